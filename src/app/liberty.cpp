@@ -1,0 +1,84 @@
+#include "app/registry.hpp"
+#include "liberty/library.hpp"
+#include "liberty/pending.hpp"
+#include "liberty/writer.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <sstream>
+#include <stdexcept>
+
+namespace threadpi::app {
+
+namespace {
+
+struct Options {
+    std::string kit_liberty, output, left_out, pending, corner = "tt", library_name = "thread_pi_sky130_fd_sc_hd__tt_025C_1v80";
+    std::vector<std::string> cells;
+};
+
+void write(const Options& options) {
+    auto header = liberty::read_header(options.kit_liberty);
+    auto absent = liberty::absent_cells(options.pending, options.corner);
+    std::vector<nlohmann::json> kept;
+    std::ofstream listing(options.left_out);
+    if (!listing)
+        throw std::runtime_error("cannot write " + options.left_out);
+
+    for (const auto& path : options.cells) {
+        std::ifstream input(path);
+        if (!input)
+            throw std::runtime_error("cannot read " + path);
+        auto cell = nlohmann::json::parse(input);
+        auto name = cell.at("cell").get<std::string>();
+        // a cell with any failed arc or pin is left out whole and listed
+        if (absent.count(name)) {
+            listing << "thread-pi:liberty:" << name << "/" << options.corner << "/present  " << absent[name] << "\n";
+            std::cout << name << ": left out of the library, as signoff/pending lists it\n";
+            continue;
+        }
+        if (!cell.at("left_out").empty()) {
+            for (const auto& entry : cell.at("left_out"))
+                listing << "thread-pi:liberty:" << name << "/" << options.corner
+                        << "/present  " << entry.at("arc").get<std::string>() << ": "
+                        << entry.at("reason").get<std::string>() << "\n";
+            std::cout << name << ": left out of the library\n";
+            continue;
+        }
+        kept.push_back(cell);
+    }
+
+    auto partial = options.output + ".partial";
+    {
+        std::ofstream output(partial);
+        if (!output)
+            throw std::runtime_error("cannot write " + options.output);
+        liberty::write_library(output, options.library_name, header, kept);
+        if (!output)
+            throw std::runtime_error("cannot write " + options.output);
+    }
+    std::filesystem::rename(partial, options.output);
+    std::cout << options.output << ": " << kept.size() << " cells\n";
+}
+
+Registration registration{[](CLI::App& app) {
+    auto options = std::make_shared<Options>();
+    auto* command = app.add_subcommand("liberty", "write the Liberty library from characterisation results");
+    command->add_option("--kit-liberty", options->kit_liberty, "kit tt Liberty (header)")->required();
+    command->add_option("--output", options->output, "Liberty file to write")->required();
+    command->add_option("--left-out", options->left_out, "listing of cells left out")->required();
+    command->add_option("--pending", options->pending, "open items; cells listed absent are left out")->required();
+    command->add_option("--corner", options->corner, "corner name in listed keys");
+    command->add_option("--library-name", options->library_name, "library name");
+    command->add_option("cells", options->cells, "characterisation results")->required();
+    command->callback([options] { write(*options); });
+}};
+
+}
+
+}

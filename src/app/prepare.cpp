@@ -1,0 +1,72 @@
+#include "app/registry.hpp"
+#include "netlist/spice_netlist.hpp"
+
+#include <fstream>
+#include <memory>
+#include <stdexcept>
+#include <string>
+
+namespace {
+
+using namespace threadpi::netlist;
+
+struct PrepareOptions {
+    std::string cell;
+    std::string extracted;
+    std::string kit;
+    std::string rc;
+    std::string devices;
+};
+
+Subcircuit load_cell(const std::string& path, const std::string& cell) {
+    Netlist netlist = read_spice_file(path);
+    try {
+        return find_subcircuit(netlist, cell);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(path + ": " + error.what());
+    }
+}
+
+void save(const std::string& path, const Subcircuit& subcircuit, const std::string& title) {
+    std::ofstream output(path);
+    if (!output)
+        throw std::runtime_error("cannot create " + path);
+    write_spice(output, subcircuit, title);
+    output.close();
+    if (!output)
+        throw std::runtime_error("cannot write " + path);
+}
+
+void prepare(const PrepareOptions& options) {
+    Subcircuit extracted = load_cell(options.extracted, options.cell);
+    Subcircuit reference = load_cell(options.kit, options.cell);
+
+    Subcircuit rc_view;
+    try {
+        rc_view = reorder_ports(extracted, reference.ports);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(options.extracted + " against " + options.kit + ": " + error.what());
+    }
+    Subcircuit devices;
+    try {
+        devices = device_view(rc_view);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(options.extracted + ": " + error.what());
+    }
+
+    save(options.rc, rc_view, options.cell + " rc view extracted by magic");
+    save(options.devices, devices, options.cell + " device view with parasitic resistors shorted");
+}
+
+}
+
+static threadpi::app::Registration registration{[](CLI::App& app) {
+    auto options = std::make_shared<PrepareOptions>();
+    auto* command = app.add_subcommand("prepare", "rc and device views of one extracted cell");
+    command->add_option("--cell", options->cell, "full cell name")->required();
+    command->add_option("--extracted", options->extracted, "netlist written by magic")->required();
+    command->add_option("--kit", options->kit, "kit spice netlist (port order)")->required();
+    command->add_option("--rc", options->rc, "rc view to write")->required();
+    command->add_option("--devices", options->devices, "device view to write")->required();
+    command->callback([options] { prepare(*options); });
+}};

@@ -1,0 +1,293 @@
+#include "liberty/library.hpp"
+
+#include "liberty/parser.hpp"
+
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace threadpi::liberty {
+
+namespace {
+
+std::string place(const std::string& path, int line) {
+    return path + ":" + std::to_string(line);
+}
+
+const Attribute& required(const Group& group, const std::string& name, const std::string& path) {
+    const Attribute* attribute = group.attribute(name);
+    if (!attribute)
+        throw std::runtime_error(place(path, group.line) + ": " + group.type + " group lacks " + name);
+    return *attribute;
+}
+
+std::string simple_text(const Attribute& attribute, const std::string& path) {
+    if (attribute.complex || attribute.values.size() != 1)
+        throw std::runtime_error(place(path, attribute.line) + ": " + attribute.name +
+                                 " must be a simple attribute 'name : value ;'");
+    return attribute.values.front();
+}
+
+std::string required_text(const Group& group, const std::string& name, const std::string& path) {
+    return simple_text(required(group, name, path), path);
+}
+
+std::string optional_text(const Group& group, const std::string& name, const std::string& path) {
+    const Attribute* attribute = group.attribute(name);
+    return attribute ? simple_text(*attribute, path) : std::string();
+}
+
+double required_number(const Group& group, const std::string& name, const std::string& path) {
+    const Attribute& attribute = required(group, name, path);
+    return parse_number(simple_text(attribute, path), place(path, attribute.line) + ": " + name);
+}
+
+std::vector<double> index_values(const Group& table, const std::string& name, const std::string& path) {
+    const Attribute& attribute = required(table, name, path);
+    if (!attribute.complex || attribute.values.size() != 1)
+        throw std::runtime_error(place(path, attribute.line) + ": " + name + " must be " + name +
+                                 " (\"v1, v2, ...\")");
+    auto values = parse_number_list(attribute.values.front(), place(path, attribute.line) + ": " + name);
+    if (values.empty())
+        throw std::runtime_error(place(path, attribute.line) + ": " + name + " is empty");
+    return values;
+}
+
+const Group& single_group(const Group& parent, const std::string& type, const std::string& path) {
+    auto found = parent.children(type);
+    if (found.empty())
+        throw std::runtime_error(place(path, parent.line) + ": " + parent.type + " group lacks " + type);
+    if (found.size() > 1)
+        throw std::runtime_error(place(path, found[1]->line) + ": more than one " + type + " group");
+    return *found.front();
+}
+
+DriverWaveform driver_waveform(const Group& library, const std::string& path) {
+    const Group& group = single_group(library, "normalized_driver_waveform", path);
+    DriverWaveform waveform;
+    waveform.name = required_text(group, "driver_waveform_name", path);
+    waveform.slews = index_values(group, "index_1", path);
+    waveform.voltages = index_values(group, "index_2", path);
+
+    const Attribute& values = required(group, "values", path);
+    if (!values.complex || values.values.size() != waveform.slews.size())
+        throw std::runtime_error(place(path, values.line) + ": normalized_driver_waveform values need " +
+                                 std::to_string(waveform.slews.size()) + " rows, one per index_1 slew");
+    for (const auto& row_text : values.values) {
+        auto row = parse_number_list(row_text, place(path, values.line) + ": values");
+        if (row.size() != waveform.voltages.size())
+            throw std::runtime_error(place(path, values.line) + ": normalized_driver_waveform row has " +
+                                     std::to_string(row.size()) + " values for " +
+                                     std::to_string(waveform.voltages.size()) + " index_2 voltages");
+        waveform.times.push_back(std::move(row));
+    }
+    return waveform;
+}
+
+TimingIndex timing_index(const Group& timing, const std::string& pin, const std::string& path) {
+    TimingIndex index;
+    index.pin = pin;
+    index.related_pin = required_text(timing, "related_pin", path);
+    index.timing_type = required_text(timing, "timing_type", path);
+    index.timing_sense = optional_text(timing, "timing_sense", path);
+    index.when = optional_text(timing, "when", path);
+
+    auto tables = timing.children("cell_rise");
+    if (tables.empty())
+        tables = timing.children("cell_fall");
+    if (tables.empty())
+        throw std::runtime_error(place(path, timing.line) + ": timing group of pin " + pin +
+                                 " has neither cell_rise nor cell_fall");
+    index.slews = index_values(*tables.front(), "index_1", path);
+    index.loads = index_values(*tables.front(), "index_2", path);
+    return index;
+}
+
+std::string single_name(const Group& group, const std::string& path) {
+    if (group.args.size() != 1 || group.args.front().empty())
+        throw std::runtime_error(place(path, group.line) + ": " + group.type + " group needs one name");
+    return group.args.front();
+}
+
+}
+
+Header read_header(const std::string& liberty_path) {
+    const std::string& path = liberty_path;
+    auto filter = [](int depth, const std::string& type, const std::vector<std::string>&) {
+        return depth == 1 && type == "cell" ? Visit::skip : Visit::keep;
+    };
+    const Group library = read_liberty(path, filter).library;
+
+    Header header;
+    header.library_name = single_name(library, path);
+
+    // units
+    header.time_unit = required_text(library, "time_unit", path);
+    header.voltage_unit = required_text(library, "voltage_unit", path);
+    header.current_unit = required_text(library, "current_unit", path);
+    header.pulling_resistance_unit = required_text(library, "pulling_resistance_unit", path);
+    header.leakage_power_unit = required_text(library, "leakage_power_unit", path);
+    try {
+        header.time_scale = time_unit_seconds(header.time_unit);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(place(path, required(library, "time_unit", path).line) + ": " + error.what());
+    }
+    const Attribute& load_unit = required(library, "capacitive_load_unit", path);
+    if (!load_unit.complex || load_unit.values.size() != 2)
+        throw std::runtime_error(place(path, load_unit.line) +
+                                 ": capacitive_load_unit must be capacitive_load_unit (value, unit)");
+    header.capacitive_load_value =
+        parse_number(load_unit.values[0], place(path, load_unit.line) + ": capacitive_load_unit");
+    header.capacitive_load_name = load_unit.values[1];
+    try {
+        header.capacitance_scale =
+            capacitance_unit_farads(header.capacitive_load_value, header.capacitive_load_name);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(place(path, load_unit.line) + ": " + error.what());
+    }
+
+    // thresholds
+    Thresholds& thresholds = header.thresholds;
+    thresholds.input_rise = required_number(library, "input_threshold_pct_rise", path);
+    thresholds.input_fall = required_number(library, "input_threshold_pct_fall", path);
+    thresholds.output_rise = required_number(library, "output_threshold_pct_rise", path);
+    thresholds.output_fall = required_number(library, "output_threshold_pct_fall", path);
+    thresholds.slew_lower_rise = required_number(library, "slew_lower_threshold_pct_rise", path);
+    thresholds.slew_lower_fall = required_number(library, "slew_lower_threshold_pct_fall", path);
+    thresholds.slew_upper_rise = required_number(library, "slew_upper_threshold_pct_rise", path);
+    thresholds.slew_upper_fall = required_number(library, "slew_upper_threshold_pct_fall", path);
+    thresholds.slew_derate = required_number(library, "slew_derate_from_library", path);
+
+    // operating point
+    header.operating_conditions = required_text(library, "default_operating_conditions", path);
+    const Group* conditions = nullptr;
+    for (const Group* group : library.children("operating_conditions"))
+        if (single_name(*group, path) == header.operating_conditions)
+            conditions = group;
+    if (!conditions)
+        throw std::runtime_error(place(path, library.line) + ": no operating_conditions group named " +
+                                 header.operating_conditions);
+    header.process = required_number(*conditions, "process", path);
+    header.voltage = required_number(*conditions, "voltage", path);
+    header.temperature = required_number(*conditions, "temperature", path);
+    header.tree_type = required_text(*conditions, "tree_type", path);
+    header.nom_process = required_number(library, "nom_process", path);
+    header.nom_voltage = required_number(library, "nom_voltage", path);
+    header.nom_temperature = required_number(library, "nom_temperature", path);
+
+    // supplies
+    for (const auto& attribute : library.attributes) {
+        if (attribute.name != "voltage_map")
+            continue;
+        if (!attribute.complex || attribute.values.size() != 2)
+            throw std::runtime_error(place(path, attribute.line) + ": voltage_map must be voltage_map (name, volts)");
+        header.voltage_map.emplace_back(
+            attribute.values[0], parse_number(attribute.values[1], place(path, attribute.line) + ": voltage_map"));
+    }
+    if (header.voltage_map.empty())
+        throw std::runtime_error(place(path, library.line) + ": library group lacks voltage_map");
+
+    // driver
+    header.driver_model = required_text(library, "driver_model", path);
+    header.default_max_transition = required_number(library, "default_max_transition", path);
+    header.driver_waveform = driver_waveform(library, path);
+    return header;
+}
+
+KitCell read_cell(const std::string& liberty_path, const std::string& cell_name) {
+    const std::string& path = liberty_path;
+    auto filter = [&cell_name](int depth, const std::string& type, const std::vector<std::string>& args) {
+        if (depth != 1)
+            return Visit::keep;
+        if (type == "cell" && args.size() == 1 && args.front() == cell_name)
+            return Visit::keep_then_stop;
+        return Visit::skip;
+    };
+    const Group library = read_liberty(path, filter).library;
+    auto cells = library.children("cell");
+    if (cells.empty())
+        throw std::runtime_error("cell " + cell_name + " not found in " + path);
+    const Group& group = *cells.front();
+
+    KitCell cell;
+    cell.name = cell_name;
+    cell.footprint = optional_text(group, "cell_footprint", path);
+
+    for (const Group* pg : group.children("pg_pin")) {
+        PgPin pin;
+        pin.name = single_name(*pg, path);
+        pin.pg_type = required_text(*pg, "pg_type", path);
+        pin.voltage_name = required_text(*pg, "voltage_name", path);
+        pin.related_bias_pin = optional_text(*pg, "related_bias_pin", path);
+        pin.physical_connection = optional_text(*pg, "physical_connection", path);
+        cell.pg_pins.push_back(std::move(pin));
+    }
+
+    for (const Group* group_pin : group.children("pin")) {
+        Pin pin;
+        pin.name = single_name(*group_pin, path);
+        pin.direction = required_text(*group_pin, "direction", path);
+        pin.function = optional_text(*group_pin, "function", path);
+        pin.three_state = optional_text(*group_pin, "three_state", path);
+        pin.related_power_pin = optional_text(*group_pin, "related_power_pin", path);
+        pin.related_ground_pin = optional_text(*group_pin, "related_ground_pin", path);
+        std::string clock = optional_text(*group_pin, "clock", path);
+        if (clock == "true")
+            pin.clock = true;
+        else if (!clock.empty() && clock != "false")
+            throw std::runtime_error(place(path, group_pin->line) + ": pin " + pin.name +
+                                     " has clock '" + clock + "', expected true or false");
+        if (group_pin->attribute("max_transition"))
+            pin.max_transition = required_number(*group_pin, "max_transition", path);
+
+        if (pin.direction == "output")
+            for (const Group* timing : group_pin->children("timing"))
+                cell.timing.push_back(timing_index(*timing, pin.name, path));
+        cell.pins.push_back(std::move(pin));
+    }
+    return cell;
+}
+
+double lef_area(const std::string& lef_path, const std::string& macro_name) {
+    std::ifstream input(lef_path);
+    if (!input)
+        throw std::runtime_error("cannot read LEF file " + lef_path);
+
+    std::string line;
+    int number = 0;
+    bool inside = false;
+    while (std::getline(input, line)) {
+        ++number;
+        std::size_t hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        std::istringstream words(line);
+        std::string keyword;
+        if (!(words >> keyword))
+            continue;
+        std::string name;
+        if (!inside) {
+            inside = keyword == "MACRO" && (words >> name) && name == macro_name;
+            continue;
+        }
+        if (keyword == "END" && (words >> name) && name == macro_name)
+            break;
+        if (keyword != "SIZE")
+            continue;
+        std::string width, by, height;
+        words >> width >> by >> height;
+        std::string where = lef_path + ":" + std::to_string(number) + ": SIZE of " + macro_name;
+        if (by != "BY")
+            throw std::runtime_error(where + " is not 'SIZE W BY H ;'");
+        double width_um = parse_number(width, where);
+        double height_um = parse_number(height, where);
+        if (!(width_um > 0) || !(height_um > 0))
+            throw std::runtime_error(where + " is not positive");
+        return width_um * height_um;
+    }
+    if (!inside)
+        throw std::runtime_error("MACRO " + macro_name + " not found in " + lef_path);
+    throw std::runtime_error("MACRO " + macro_name + " has no SIZE in " + lef_path);
+}
+
+}

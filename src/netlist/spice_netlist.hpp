@@ -1,0 +1,40 @@
+#pragma once
+
+#include <iosfwd>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace threadpi::netlist {
+
+struct Card {
+    char kind = 0;                   // lower-case first letter: r, c, x, m, ...
+    std::string name;
+    std::vector<std::string> nodes;
+    std::string model;               // x and m cards
+    std::string value;               // r and c cards, as written
+    std::vector<std::pair<std::string, std::string>> params;
+};
+
+struct Subcircuit {
+    std::string name;
+    std::vector<std::string> ports;
+    std::vector<Card> cards;
+};
+
+struct Netlist {
+    std::vector<Subcircuit> subcircuits;
+};
+
+double parse_spice_number(const std::string& text);
+
+Netlist read_spice(std::istream& input, const std::string& source_name);
+Netlist read_spice_file(const std::string& path);
+const Subcircuit& find_subcircuit(const Netlist& netlist, const std::string& name);
+
+Subcircuit reorder_ports(const Subcircuit& extracted, const std::vector<std::string>& order);
+Subcircuit device_view(const Subcircuit& rc_view);
+
+void write_spice(std::ostream& output, const Subcircuit& subcircuit, const std::string& title);
+
+}

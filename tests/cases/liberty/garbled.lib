@@ -1,0 +1,8 @@
+library (garbled) {
+    time_unit : "1ns";
+    voltage_unit : "1V"
+    current_unit : "1mA";
+    cell (buffer) {
+        area : 1;
+    }
+}

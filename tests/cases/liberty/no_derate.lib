@@ -1,0 +1,31 @@
+library (no_derate) {
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, pf);
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    nom_process : 1;
+    nom_voltage : 1.8;
+    nom_temperature : 25;
+    default_operating_conditions : typical;
+    operating_conditions (typical) {
+        process : 1;
+        voltage : 1.8;
+        temperature : 25;
+        tree_type : balanced_tree;
+    }
+    voltage_map (VPWR, 1.8);
+    voltage_map (VGND, 0);
+    driver_model : ramp;
+    default_max_transition : 1.5;
+}

@@ -1,0 +1,93 @@
+#include "liberty/parser.hpp"
+#include "liberty/table.hpp"
+#include "spice/deck.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <regex>
+#include <stdexcept>
+#include <string>
+
+namespace fs = std::filesystem;
+using namespace threadpi;
+
+namespace {
+
+const std::string source = THREADPI_SOURCE_DIR;
+const std::string library = source + "/build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib";
+
+liberty::Table written_table(const std::string& cell, const std::string& pin, const std::string& kind) {
+    auto parsed = liberty::read_liberty(library);
+    for (const auto* group : parsed.library.children("cell")) {
+        if (group->args.empty() || group->args[0] != cell)
+            continue;
+        for (const auto* pin_group : group->children("pin")) {
+            if (pin_group->args.empty() || pin_group->args[0] != pin)
+                continue;
+            for (const auto* timing : pin_group->children("timing"))
+                for (const auto* table : timing->children(kind)) {
+                    liberty::Table found;
+                    found.index_1 = liberty::parse_number_list(table->attribute("index_1")->values.at(0), kind);
+                    found.index_2 = liberty::parse_number_list(table->attribute("index_2")->values.at(0), kind);
+                    for (const auto& row : table->attribute("values")->values)
+                        found.values.push_back(liberty::parse_number_list(row, kind));
+                    return found;
+                }
+        }
+    }
+    throw std::runtime_error(library + " has no " + kind + " for " + cell + " " + pin);
+}
+
+// runs a hand-written deck behind the model library line; returns name = value of its measures
+double measured(const std::string& output, const std::string& name) {
+    std::smatch match;
+    std::regex line("(?:^|\\n)" + name + "\\s*=\\s*([-+0-9.eE]+)");
+    if (!std::regex_search(output, match, line))
+        throw std::runtime_error("no measure " + name + " in ngspice output");
+    return std::stod(match[1]);
+}
+
+std::string run_hand_deck(const std::string& deck) {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root)
+        throw std::runtime_error("PDK_ROOT is not set");
+    fs::path folder = fs::path(source) / "build/test/second";
+    fs::create_directories(folder);
+    auto stem = fs::path(deck).stem().string();
+    auto wrapper = folder / (stem + ".sp");
+    spice::write_text(wrapper.string(), "* second simulation " + stem + "\n.lib " + std::string(root) +
+                                            "/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include " + source + "/" +
+                                            deck + "\n");
+    auto output = folder / (stem + ".out");
+    auto command = "cd " + source + " && ngspice -b " + wrapper.string() + " > " + output.string() + " 2>&1";
+    if (std::system(command.c_str()) != 0)
+        throw std::runtime_error("ngspice failed on " + wrapper.string());
+    return spice::read_text(output.string());
+}
+
+void expect_close(double table, double simulated) {
+    double allowed = std::max(0.02 * std::abs(simulated), 1e-12);
+    EXPECT_NEAR(table, simulated, allowed) << "table " << table * 1e12 << " ps, hand deck " << simulated * 1e12 << " ps";
+}
+
+}
+
+// a swapped edge or a factor of 2 is far outside 2% or 1 ps
+TEST(SecondSimulation, Clkbuf8Rise) {
+    auto output = run_hand_deck("tests/cases/second/clkbuf_8_rise.sp");
+    auto delay = written_table("sky130_fd_sc_hd__clkbuf_8", "X", "cell_rise");
+    auto transition = written_table("sky130_fd_sc_hd__clkbuf_8", "X", "rise_transition");
+    expect_close(liberty::bilinear(delay, 0.0531329, 0.0213205) * 1e-9, measured(output, "delay"));
+    expect_close(liberty::bilinear(transition, 0.0531329, 0.0213205) * 1e-9, measured(output, "transition"));
+}
+
+TEST(SecondSimulation, Inv1Fall) {
+    auto output = run_hand_deck("tests/cases/second/inv_1_fall.sp");
+    auto delay = written_table("sky130_fd_sc_hd__inv_1", "Y", "cell_fall");
+    auto transition = written_table("sky130_fd_sc_hd__inv_1", "Y", "fall_transition");
+    expect_close(liberty::bilinear(delay, 0.1224745, 0.0254232) * 1e-9, measured(output, "delay"));
+    expect_close(liberty::bilinear(transition, 0.1224745, 0.0254232) * 1e-9, measured(output, "transition"));
+}

@@ -1,0 +1,587 @@
+#include "liberty/library.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/table.hpp"
+#include "liberty/writer.hpp"
+
+#include <gtest/gtest.h>
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+#include <unistd.h>
+
+using namespace threadpi::liberty;
+using nlohmann::json;
+
+namespace {
+
+std::string pdk_root() {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root)
+        throw std::runtime_error("PDK_ROOT is not set");
+    return root;
+}
+
+std::string kit_liberty() {
+    return pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+}
+
+std::string kit_lef() {
+    return pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
+}
+
+std::string case_file(const std::string& name) {
+    return std::string(THREADPI_SOURCE_DIR) + "/tests/cases/liberty/" + name;
+}
+
+void expect_error(const std::function<void()>& action, const std::string& fragment) {
+    try {
+        action();
+        ADD_FAILURE() << "no error, expected one mentioning '" << fragment << "'";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos)
+            << "error '" << error.what() << "' does not mention '" << fragment << "'";
+    }
+}
+
+std::filesystem::path scratch_folder() {
+    auto folder = std::filesystem::temp_directory_path() / ("threadpi_liberty_" + std::to_string(getpid()));
+    std::filesystem::create_directories(folder);
+    return folder;
+}
+
+// v = x*y + 2x + 3y^2 sampled, so no grid cell is a plane
+Table curved_table() {
+    Table table;
+    table.index_1 = {1, 2, 4};
+    table.index_2 = {0, 1, 3};
+    for (double x : table.index_1) {
+        std::vector<double> row;
+        for (double y : table.index_2)
+            row.push_back(x * y + 2 * x + 3 * y * y);
+        table.values.push_back(row);
+    }
+    return table;
+}
+
+Header small_header() {
+    Header header;
+    header.library_name = "small";
+    header.time_unit = "1ns";
+    header.voltage_unit = "1V";
+    header.current_unit = "1mA";
+    header.pulling_resistance_unit = "1kohm";
+    header.leakage_power_unit = "1nW";
+    header.capacitive_load_value = 1;
+    header.capacitive_load_name = "pf";
+    header.time_scale = 1e-9;
+    header.capacitance_scale = 1e-12;
+    header.thresholds = {50, 50, 50, 50, 20, 20, 80, 80, 1};
+    header.operating_conditions = "typical";
+    header.process = 1;
+    header.voltage = 1.8;
+    header.temperature = 25;
+    header.nom_process = 1;
+    header.nom_voltage = 1.8;
+    header.nom_temperature = 25;
+    header.tree_type = "balanced_tree";
+    header.voltage_map = {{"VPWR", 1.8}, {"VGND", 0}};
+    header.default_max_transition = 1.5;
+    return header;
+}
+
+json small_cell() {
+    json table = {{"index_1", {1e-11, 1e-10}},
+                  {"index_2", {1e-15, 1e-14, 1e-13}},
+                  {"values", {{1e-10, 2e-10, 3e-10}, {1.5e-10, 2.5e-10, 3.5e-10}}}};
+    return {{"cell", "small_buffer"},
+            {"area", 3.75},
+            {"pg_pins", {{{"name", "VGND"}, {"pg_type", "primary_ground"}, {"voltage_name", "VGND"},
+                          {"related_bias_pin", ""}, {"physical_connection", ""}},
+                         {{"name", "VPWR"}, {"pg_type", "primary_power"}, {"voltage_name", "VPWR"}}}},
+            {"pins", {{{"name", "A"}, {"direction", "input"}, {"capacitance", 2e-15},
+                       {"rise_capacitance", 2.1e-15}, {"fall_capacitance", 1.9e-15},
+                       {"related_power_pin", "VPWR"}, {"related_ground_pin", "VGND"}},
+                      {{"name", "X"}, {"direction", "output"}, {"function", "(A)"},
+                       {"max_capacitance", 1e-13}, {"max_transition", 1.5e-9},
+                       {"related_power_pin", "VPWR"}, {"related_ground_pin", "VGND"}}}},
+            {"arcs", {{{"pin", "X"}, {"related_pin", "A"}, {"timing_type", "combinational"},
+                       {"timing_sense", "positive_unate"}, {"when", ""},
+                       {"tables", {{"cell_rise", table}, {"rise_transition", table}}}}}}};
+}
+
+std::string written(const std::vector<json>& cells, const Header& header = small_header()) {
+    std::ostringstream out;
+    write_library(out, "small", header, cells);
+    return out.str();
+}
+
+const Group& only(const Group& parent, const std::string& type) {
+    auto found = parent.children(type);
+    if (found.size() != 1)
+        throw std::runtime_error("expected one " + type + " group in " + parent.type);
+    return *found.front();
+}
+
+std::string run(const std::string& command, int& status) {
+    std::string output;
+    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
+    if (!pipe)
+        throw std::runtime_error("cannot run " + command);
+    char buffer[4096];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        output += buffer;
+    status = pclose(pipe);
+    return output;
+}
+
+}
+
+TEST(LibertyHeader, KitTypicalCorner) {
+    Header header = read_header(kit_liberty());
+    EXPECT_EQ(header.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
+    EXPECT_EQ(header.time_unit, "1ns");
+    EXPECT_DOUBLE_EQ(header.time_scale, 1e-9);
+    EXPECT_EQ(header.capacitive_load_name, "pf");
+    EXPECT_DOUBLE_EQ(header.capacitive_load_value, 1.0);
+    EXPECT_DOUBLE_EQ(header.capacitance_scale, 1e-12);
+    EXPECT_EQ(header.voltage_unit, "1V");
+    EXPECT_EQ(header.current_unit, "1mA");
+    EXPECT_EQ(header.pulling_resistance_unit, "1kohm");
+    EXPECT_EQ(header.leakage_power_unit, "1nW");
+
+    const Thresholds& t = header.thresholds;
+    for (double pct : {t.input_rise, t.input_fall, t.output_rise, t.output_fall})
+        EXPECT_DOUBLE_EQ(pct, 50);
+    EXPECT_DOUBLE_EQ(t.slew_lower_rise, 20);
+    EXPECT_DOUBLE_EQ(t.slew_lower_fall, 20);
+    EXPECT_DOUBLE_EQ(t.slew_upper_rise, 80);
+    EXPECT_DOUBLE_EQ(t.slew_upper_fall, 80);
+    EXPECT_DOUBLE_EQ(t.slew_derate, 1.0);
+
+    EXPECT_EQ(header.operating_conditions, "tt_025C_1v80");
+    EXPECT_DOUBLE_EQ(header.voltage, 1.8);
+    EXPECT_DOUBLE_EQ(header.temperature, 25);
+    EXPECT_DOUBLE_EQ(header.process, 1);
+    EXPECT_EQ(header.tree_type, "balanced_tree");
+    EXPECT_DOUBLE_EQ(header.nom_voltage, 1.8);
+    EXPECT_DOUBLE_EQ(header.nom_temperature, 25);
+    EXPECT_DOUBLE_EQ(header.nom_process, 1);
+    EXPECT_EQ(header.voltage_map.size(), 8u);
+    EXPECT_EQ(header.driver_model, "ramp");
+    EXPECT_DOUBLE_EQ(header.default_max_transition, 1.5);
+
+    const DriverWaveform& waveform = header.driver_waveform;
+    EXPECT_EQ(waveform.name, "ramp");
+    ASSERT_EQ(waveform.slews.size(), 8u);
+    EXPECT_DOUBLE_EQ(waveform.slews.front(), 0.01);
+    EXPECT_DOUBLE_EQ(waveform.slews.back(), 1.5);
+    ASSERT_EQ(waveform.voltages.size(), 3u);
+    ASSERT_EQ(waveform.times.size(), 8u);
+    EXPECT_DOUBLE_EQ(waveform.times[7][2], 2.5);
+}
+
+TEST(LibertyHeader, MadeUpKitFailsNamingThePath) {
+    std::string path = pdk_root() + "/nokit/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    expect_error([&] { read_header(path); }, "cannot read Liberty file " + path);
+    expect_error([&] { read_cell(path, "sky130_fd_sc_hd__clkbuf_8"); }, path);
+}
+
+TEST(LibertyHeader, MissingAttributeIsNamed) {
+    expect_error([] { read_header(case_file("no_derate.lib")); }, "slew_derate_from_library");
+}
+
+TEST(LibertyCell, KitClockBuffer) {
+    auto start = std::chrono::steady_clock::now();
+    KitCell cell = read_cell(kit_liberty(), "sky130_fd_sc_hd__clkbuf_8");
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    EXPECT_LT(seconds, 2.0);
+
+    EXPECT_EQ(cell.name, "sky130_fd_sc_hd__clkbuf_8");
+    EXPECT_EQ(cell.footprint, "sky130_fd_sc_hd__clkbuf");
+    ASSERT_EQ(cell.pg_pins.size(), 4u);
+    EXPECT_EQ(cell.pg_pins[0].name, "VGND");
+    EXPECT_EQ(cell.pg_pins[0].related_bias_pin, "VNB");
+    EXPECT_EQ(cell.pg_pins[1].physical_connection, "device_layer");
+
+    ASSERT_EQ(cell.pins.size(), 2u);
+    EXPECT_EQ(cell.pins[0].name, "A");
+    EXPECT_EQ(cell.pins[0].direction, "input");
+    EXPECT_FALSE(cell.pins[0].clock);
+    EXPECT_EQ(cell.pins[1].name, "X");
+    EXPECT_EQ(cell.pins[1].direction, "output");
+    EXPECT_EQ(cell.pins[1].function, "(A)");
+    EXPECT_EQ(cell.pins[1].related_power_pin, "VPWR");
+    EXPECT_EQ(cell.pins[1].related_ground_pin, "VGND");
+    EXPECT_DOUBLE_EQ(cell.pins[1].max_transition, 1.514247);
+
+    ASSERT_EQ(cell.timing.size(), 1u);
+    const TimingIndex& arc = cell.timing[0];
+    EXPECT_EQ(arc.pin, "X");
+    EXPECT_EQ(arc.related_pin, "A");
+    EXPECT_EQ(arc.timing_type, "combinational");
+    EXPECT_EQ(arc.timing_sense, "positive_unate");
+    EXPECT_EQ(arc.when, "");
+    ASSERT_EQ(arc.slews.size(), 7u);
+    EXPECT_DOUBLE_EQ(arc.slews.front(), 0.01);
+    EXPECT_DOUBLE_EQ(arc.slews.back(), 1.5);
+    ASSERT_EQ(arc.loads.size(), 7u);
+    EXPECT_DOUBLE_EQ(arc.loads.front(), 0.0005);
+    EXPECT_DOUBLE_EQ(arc.loads.back(), 0.909128);
+}
+
+TEST(LibertyCell, MissingCellThrows) {
+    expect_error([] { read_cell(kit_liberty(), "sky130_fd_sc_hd__nocell_1"); }, "sky130_fd_sc_hd__nocell_1");
+}
+
+TEST(LibertyCell, LefAreaMatchesKitLiberty) {
+    double area = lef_area(kit_lef(), "sky130_fd_sc_hd__clkbuf_8");
+    auto filter = [](int depth, const std::string& type, const std::vector<std::string>& args) {
+        if (depth != 1)
+            return Visit::keep;
+        return type == "cell" && args.at(0) == "sky130_fd_sc_hd__clkbuf_8" ? Visit::keep_then_stop : Visit::skip;
+    };
+    ParseResult kit = read_liberty(kit_liberty(), filter);
+    const Attribute* liberty_area = only(kit.library, "cell").attribute("area");
+    ASSERT_NE(liberty_area, nullptr);
+    EXPECT_NEAR(area, parse_number(liberty_area->values.at(0), "area"), 1e-9);
+    EXPECT_NEAR(area, 13.7632, 1e-9);
+}
+
+TEST(LibertyCell, LefAreaFailures) {
+    EXPECT_NEAR(lef_area(case_file("macros.lef"), "with_size"), 0.46 * 2.72, 1e-12);
+    expect_error([] { lef_area(case_file("macros.lef"), "without_size"); }, "has no SIZE");
+    expect_error([] { lef_area(case_file("macros.lef"), "bad_size"); }, "SIZE W BY H");
+    expect_error([] { lef_area(case_file("macros.lef"), "absent"); }, "MACRO absent not found");
+    expect_error([] { lef_area(case_file("nothing.lef"), "with_size"); }, "cannot read LEF file");
+}
+
+TEST(LibertyParser, CommentsContinuationAndQuotes) {
+    std::string text =
+        "/* leading */ library (test) {\n"
+        "  time_unit : \"1ns\" ; /* trailing */\n"
+        "  index_1 (\"1, 2\", \\\n"
+        "           \"3, 4\");\n"
+        "  table : \"L : H,\\\n"
+        "H : L\";\n"
+        "  cell (\"a b\") { area : 2.5; }\n"
+        "}\n";
+    Group library = parse_liberty(text, "inline.lib").library;
+    EXPECT_EQ(library.args.at(0), "test");
+    EXPECT_EQ(library.attribute("time_unit")->values.at(0), "1ns");
+    const Attribute* index = library.attribute("index_1");
+    ASSERT_NE(index, nullptr);
+    EXPECT_TRUE(index->complex);
+    ASSERT_EQ(index->values.size(), 2u);
+    EXPECT_EQ(index->values[1], "3, 4");
+    EXPECT_EQ(index->line, 3);
+    EXPECT_EQ(library.attribute("table")->values.at(0), "L : H,H : L");
+    const Group& cell = only(library, "cell");
+    EXPECT_EQ(cell.args.at(0), "a b");
+    EXPECT_EQ(cell.line, 7);
+    EXPECT_EQ(cell.attribute("area")->values.at(0), "2.5");
+}
+
+TEST(LibertyParser, GarbledTextThrowsWithLine) {
+    expect_error([] { read_header(case_file("garbled.lib")); }, "garbled.lib:4:");
+    expect_error([] { read_cell(case_file("garbled.lib"), "buffer"); }, "garbled.lib:4:");
+    expect_error([] { parse_liberty("library (x) {\n  a : 1;\n", "open.lib"); }, "open.lib:3: missing '}'");
+    expect_error([] { parse_liberty("library (x) {\n  a : \"1;\n}\n", "quote.lib"); }, "quote.lib:2: unterminated string");
+    expect_error([] { parse_liberty("library (x) {\n /* a : 1;\n}\n", "comment.lib"); }, "comment.lib:2: unterminated comment");
+    expect_error([] { parse_liberty("library (x) {\n  a : 1 2;\n}\n", "value.lib"); }, "value.lib:2:");
+    expect_error([] { parse_liberty("library (x) {\n  a (1,);\n}\n", "args.lib"); }, "args.lib:2:");
+    expect_error([] { parse_liberty("library (x) { }\n}\n", "after.lib"); }, "after.lib:2:");
+    expect_error([] { parse_liberty("cell (x) { }\n", "top.lib"); }, "top.lib:1: expected a library group");
+    expect_error([] { parse_liberty("library (x) {\n cell (y) {\n  a : 1;\n", "skipped.lib",
+                                    [](int, const std::string&, const std::vector<std::string>&) {
+                                        return Visit::skip;
+                                    }); },
+                 "skipped.lib:4: missing '}' of cell group opened at line 2");
+    expect_error([] { parse_number_list("1, , 2", "list"); }, "list: empty number");
+    expect_error([] { parse_number("1.5x", "number"); }, "'1.5x' is not a number");
+}
+
+TEST(LibertyParser, Units) {
+    EXPECT_DOUBLE_EQ(time_unit_seconds("1ns"), 1e-9);
+    EXPECT_DOUBLE_EQ(time_unit_seconds("10ps"), 1e-11);
+    EXPECT_DOUBLE_EQ(capacitance_unit_farads(1, "pf"), 1e-12);
+    EXPECT_DOUBLE_EQ(capacitance_unit_farads(1, "ff"), 1e-15);
+    expect_error([] { time_unit_seconds("1nv"); }, "time_unit '1nv'");
+    expect_error([] { capacitance_unit_farads(1, "nf"); }, "not a capacitance");
+}
+
+TEST(LibertyTable, BilinearOnAndOffTheGrid) {
+    Table table = curved_table();
+    EXPECT_DOUBLE_EQ(bilinear(table, 2, 1), 9);
+    EXPECT_DOUBLE_EQ(bilinear(table, 4, 3), 47);
+
+    // first interval of both axes, corners 2, 4, 6, 9
+    EXPECT_DOUBLE_EQ(bilinear(table, 1.5, 0.25), 4.125);
+
+    // last interval of both axes, corners 9, 15, 37, 47
+    EXPECT_DOUBLE_EQ(bilinear(table, 3, 2), 27);
+    EXPECT_DOUBLE_EQ(bilinear(table, 2.5, 2), 0.5 * (0.75 * 9 + 0.25 * 15) + 0.5 * (0.75 * 37 + 0.25 * 47));
+
+    // outside, extrapolated from the end intervals
+    EXPECT_DOUBLE_EQ(bilinear(table, 5, 4), 69);
+    EXPECT_DOUBLE_EQ(bilinear(table, 0, -1), -3);
+}
+
+TEST(LibertyTable, BilinearRejectsBadTables) {
+    Table short_index = curved_table();
+    short_index.index_1 = {1};
+    short_index.values.resize(1);
+    expect_error([&] { bilinear(short_index, 1, 1); }, "at least 2");
+
+    Table flat = curved_table();
+    flat.index_2 = {0, 1, 1};
+    expect_error([&] { bilinear(flat, 1, 1); }, "index_2 is not ascending at point 2");
+
+    Table descending = curved_table();
+    descending.index_1 = {4, 2, 1};
+    expect_error([&] { bilinear(descending, 1, 1); }, "index_1 is not ascending at point 1");
+
+    Table ragged = curved_table();
+    ragged.values[1].pop_back();
+    expect_error([&] { bilinear(ragged, 1, 1); }, "table row 1 has 2 values");
+
+    Table missing_row = curved_table();
+    missing_row.values.pop_back();
+    expect_error([&] { bilinear(missing_row, 1, 1); }, "2 rows for 3 index_1 points");
+
+    Table not_a_number = curved_table();
+    not_a_number.values[2][0] = std::numeric_limits<double>::quiet_NaN();
+    expect_error([&] { bilinear(not_a_number, 1, 1); }, "not a number");
+}
+
+TEST(LibertyRefinement, CentreMissesPercentRegime) {
+    Table grid = curved_table();
+    // interpolated centres: 5.25, 21 / 9, 27
+    std::vector<std::vector<double>> centres = {{5.25, 21}, {9, 27}};
+
+    centres[1][0] = 9.48;
+    auto misses = centre_misses(grid, centres, 5, 0);
+    ASSERT_EQ(misses.size(), 1u);
+    EXPECT_EQ(misses[0].row, 1u);
+    EXPECT_EQ(misses[0].column, 0u);
+    EXPECT_DOUBLE_EQ(misses[0].interpolated, 9);
+    EXPECT_DOUBLE_EQ(misses[0].simulated, 9.48);
+    EXPECT_DOUBLE_EQ(misses[0].allowed, 0.05 * 9.48);
+
+    centres[1][0] = 9.47;
+    EXPECT_TRUE(centre_misses(grid, centres, 5, 0).empty());
+
+    centres[1][0] = 8.56;
+    EXPECT_EQ(centre_misses(grid, centres, 5, 0).size(), 1u);
+    centres[1][0] = 8.58;
+    EXPECT_TRUE(centre_misses(grid, centres, 5, 0).empty());
+}
+
+TEST(LibertyRefinement, CentreMissesFloorRegime) {
+    Table grid = curved_table();
+    std::vector<std::vector<double>> centres = {{5.25, 21.21}, {9, 27}};
+    auto misses = centre_misses(grid, centres, 0.1, 0.2);
+    ASSERT_EQ(misses.size(), 1u);
+    EXPECT_EQ(misses[0].row, 0u);
+    EXPECT_EQ(misses[0].column, 1u);
+    EXPECT_DOUBLE_EQ(misses[0].allowed, 0.2);
+
+    centres[0][1] = 21.19;
+    EXPECT_TRUE(centre_misses(grid, centres, 0.1, 0.2).empty());
+    centres[0][1] = 20.79;
+    EXPECT_EQ(centre_misses(grid, centres, 0.1, 0.2).size(), 1u);
+    centres[0][1] = 20.81;
+    EXPECT_TRUE(centre_misses(grid, centres, 0.1, 0.2).empty());
+}
+
+TEST(LibertyRefinement, CentreMissesRejectsBadShapes) {
+    Table grid = curved_table();
+    expect_error([&] { centre_misses(grid, {{5.25, 21}}, 5, 0); }, "1 rows for 2 grid intervals");
+    expect_error([&] { centre_misses(grid, {{5.25, 21}, {9}}, 5, 0); }, "centre row 1 has 1 values");
+    expect_error([&] { centre_misses(grid, {{5.25, 21}, {9, std::nan("")}}, 5, 0); }, "centre (1, 1)");
+    expect_error([&] { centre_misses(grid, {{5.25, 21}, {9, 27}}, -1, 0); }, "at least zero");
+}
+
+TEST(LibertyRefinement, MidpointsSortedAndUnique) {
+    Table grid = curved_table();
+    std::vector<CentreMiss> misses(3);
+    misses[0].row = 1;
+    misses[0].column = 1;
+    misses[1].row = 1;
+    misses[1].column = 0;
+    misses[2].row = 0;
+    misses[2].column = 1;
+    Refinement added = refinement(grid, misses);
+    EXPECT_EQ(added.slews, (std::vector<double>{1.5, 3}));
+    EXPECT_EQ(added.loads, (std::vector<double>{0.5, 2}));
+
+    EXPECT_TRUE(refinement(grid, {}).slews.empty());
+    misses[2].column = 2;
+    expect_error([&] { refinement(grid, misses); }, "outside the grid");
+}
+
+TEST(LibertyWriter, RoundTripInLibraryUnits) {
+    std::string text = written({small_cell()});
+    EXPECT_EQ(text.rfind("/* generated by thread-pi liberty", 0), 0u);
+    Group library = parse_liberty(text, "written.lib").library;
+    EXPECT_EQ(library.args.at(0), "small");
+    EXPECT_EQ(library.attribute("time_unit")->values.at(0), "1ns");
+    EXPECT_EQ(library.attribute("capacitive_load_unit")->values.at(1), "pf");
+    EXPECT_EQ(library.attribute("delay_model")->values.at(0), "table_lookup");
+    EXPECT_EQ(library.attribute("default_operating_conditions")->values.at(0), "typical");
+    EXPECT_EQ(only(library, "operating_conditions").attribute("tree_type")->values.at(0), "balanced_tree");
+    EXPECT_EQ(library.attribute("slew_upper_threshold_pct_fall")->values.at(0), "80");
+    EXPECT_TRUE(library.children("normalized_driver_waveform").empty());
+
+    auto templates = library.children("lu_table_template");
+    ASSERT_EQ(templates.size(), 1u);
+    EXPECT_EQ(templates[0]->args.at(0), "delay_template_2x3");
+    EXPECT_EQ(templates[0]->attribute("variable_2")->values.at(0), "total_output_net_capacitance");
+
+    const Group& cell = only(library, "cell");
+    EXPECT_EQ(cell.attribute("area")->values.at(0), "3.75");
+    EXPECT_EQ(cell.attribute("driver_waveform_rise"), nullptr);
+    auto pg_pins = cell.children("pg_pin");
+    ASSERT_EQ(pg_pins.size(), 2u);
+    EXPECT_EQ(pg_pins[0]->attribute("related_bias_pin"), nullptr);
+    EXPECT_EQ(pg_pins[0]->attribute("physical_connection"), nullptr);
+
+    auto pins = cell.children("pin");
+    ASSERT_EQ(pins.size(), 2u);
+    EXPECT_DOUBLE_EQ(parse_number(pins[0]->attribute("capacitance")->values.at(0), "capacitance"), 0.002);
+    EXPECT_DOUBLE_EQ(parse_number(pins[1]->attribute("max_transition")->values.at(0), "max_transition"), 1.5);
+    EXPECT_DOUBLE_EQ(parse_number(pins[1]->attribute("max_capacitance")->values.at(0), "max_capacitance"), 0.1);
+
+    const Group& timing = only(*pins[1], "timing");
+    EXPECT_EQ(timing.attribute("related_pin")->values.at(0), "A");
+    EXPECT_EQ(timing.attribute("when"), nullptr);
+    const Group& rise = only(timing, "cell_rise");
+    EXPECT_EQ(rise.args.at(0), "delay_template_2x3");
+    auto slews = parse_number_list(rise.attribute("index_1")->values.at(0), "index_1");
+    auto loads = parse_number_list(rise.attribute("index_2")->values.at(0), "index_2");
+    EXPECT_EQ(slews, (std::vector<double>{0.01, 0.1}));
+    EXPECT_EQ(loads, (std::vector<double>{0.001, 0.01, 0.1}));
+    const Attribute* values = rise.attribute("values");
+    ASSERT_EQ(values->values.size(), 2u);
+    auto first = parse_number_list(values->values[0], "values");
+    EXPECT_DOUBLE_EQ(first.at(0), 0.1);
+    EXPECT_DOUBLE_EQ(parse_number_list(values->values[1], "values").at(2), 0.35);
+    EXPECT_TRUE(timing.children("cell_fall").empty());
+}
+
+TEST(LibertyWriter, SevenSignificantDigits) {
+    json cell = small_cell();
+    cell["arcs"][0]["tables"]["cell_rise"]["values"][0][0] = 1.23456789e-10;
+    std::string text = written({cell});
+    EXPECT_NE(text.find("\"0.1234568, 0.2, 0.3\""), std::string::npos);
+}
+
+TEST(LibertyWriter, MissingOrNotANumberThrows) {
+    json not_a_number = small_cell();
+    not_a_number["arcs"][0]["tables"]["cell_rise"]["values"][1][2] = std::numeric_limits<double>::quiet_NaN();
+    expect_error([&] { written({not_a_number}); }, "cell_rise row 1[2] is not a number");
+
+    json null_value = small_cell();
+    null_value["arcs"][0]["tables"]["rise_transition"]["values"][0][1] = nullptr;
+    expect_error([&] { written({null_value}); }, "rise_transition row 0[1] is not a number");
+
+    json short_row = small_cell();
+    short_row["arcs"][0]["tables"]["cell_rise"]["values"][0].erase(2);
+    expect_error([&] { written({short_row}); }, "cell_rise row 0 needs 3 values");
+
+    json no_capacitance = small_cell();
+    no_capacitance["pins"][0].erase("capacitance");
+    expect_error([&] { written({no_capacitance}); }, "input without \"capacitance\"");
+
+    json stray_arc = small_cell();
+    stray_arc["arcs"][0]["pin"] = "Y";
+    expect_error([&] { written({stray_arc}); }, "arc to pin Y");
+
+    json unknown_table = small_cell();
+    unknown_table["arcs"][0]["tables"]["rise_constraint"] = unknown_table["arcs"][0]["tables"]["cell_rise"];
+    expect_error([&] { written({unknown_table}); }, "a table other than");
+
+    expect_error([&] { written({small_cell(), small_cell()}); }, "given twice");
+
+    Header wrong_scale = small_header();
+    wrong_scale.time_scale = 1e-12;
+    expect_error([&] { written({small_cell()}, wrong_scale); }, "disagrees with time_unit");
+}
+
+TEST(LibertyWriter, NothingWrittenOnError) {
+    json not_a_number = small_cell();
+    not_a_number["area"] = std::numeric_limits<double>::quiet_NaN();
+    std::ostringstream out;
+    EXPECT_THROW(write_library(out, "small", small_header(), {not_a_number}), std::runtime_error);
+    EXPECT_TRUE(out.str().empty());
+}
+
+TEST(LibertyWriter, OpenStaAndYosysReadKitShapedLibrary) {
+    Header header = read_header(kit_liberty());
+    KitCell kit = read_cell(kit_liberty(), "sky130_fd_sc_hd__clkbuf_8");
+
+    json cell = {{"cell", kit.name}, {"area", lef_area(kit_lef(), kit.name)}};
+    cell["pg_pins"] = json::array();
+    for (const auto& pg : kit.pg_pins)
+        cell["pg_pins"].push_back({{"name", pg.name}, {"pg_type", pg.pg_type}, {"voltage_name", pg.voltage_name},
+                                   {"related_bias_pin", pg.related_bias_pin},
+                                   {"physical_connection", pg.physical_connection}});
+    cell["pins"] = {{{"name", "A"}, {"direction", "input"}, {"capacitance", 3.9e-15},
+                     {"rise_capacitance", 4.1e-15}, {"fall_capacitance", 3.7e-15},
+                     {"related_power_pin", "VPWR"}, {"related_ground_pin", "VGND"}},
+                    {{"name", "X"}, {"direction", "output"}, {"function", "(A)"},
+                     {"max_capacitance", 9.09e-13}, {"max_transition", 1.5e-9},
+                     {"related_power_pin", "VPWR"}, {"related_ground_pin", "VGND"}}};
+
+    // made-up delays on the kit index, in SI units
+    const TimingIndex& arc = kit.timing.at(0);
+    json slews = json::array(), loads = json::array(), values = json::array();
+    for (double slew : arc.slews)
+        slews.push_back(slew * header.time_scale);
+    for (double load : arc.loads)
+        loads.push_back(load * header.capacitance_scale);
+    for (double slew : arc.slews) {
+        json row = json::array();
+        for (double load : arc.loads)
+            row.push_back((0.08 + 0.2 * slew + 1.2 * load) * header.time_scale);
+        values.push_back(row);
+    }
+    json table = {{"index_1", slews}, {"index_2", loads}, {"values", values}};
+    cell["arcs"] = {{{"pin", "X"}, {"related_pin", "A"}, {"timing_type", "combinational"},
+                     {"timing_sense", "positive_unate"}, {"when", ""},
+                     {"tables", {{"cell_rise", table}, {"rise_transition", table},
+                                 {"cell_fall", table}, {"fall_transition", table}}}}};
+
+    auto folder = scratch_folder();
+    auto library = folder / "kit_shaped.lib";
+    {
+        std::ofstream out(library);
+        write_library(out, "thread_pi_tt", header, {cell});
+    }
+    auto script = folder / "read.tcl";
+    {
+        std::ofstream out(script);
+        out << "read_liberty " << library.string() << "\n";
+    }
+
+    int status = 0;
+    std::string sta = run("sta -no_init -exit " + script.string(), status);
+    EXPECT_EQ(status, 0) << sta;
+    std::istringstream lines(sta);
+    std::string line;
+    while (std::getline(lines, line))
+        EXPECT_FALSE(line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0) << line;
+
+    std::string yosys = run("yosys -q -p \"read_liberty -lib " + library.string() + "\"", status);
+    EXPECT_EQ(status, 0) << yosys;
+    std::filesystem::remove_all(folder);
+}
