@@ -24,6 +24,9 @@ nlohmann::json read_report(const std::string& path);
 std::vector<DeckDifference> deck_differences(const nlohmann::json& report, const std::string& source,
                                              double pct = 2.5, double floor_ps = 1.0);
 
+// the difference with the largest share of its allowed value; the first of equals
+const DeckDifference& worst_difference(const std::vector<DeckDifference>& differences);
+
 // throws naming every difference past its allowed value
 void require_within_bound(const std::vector<DeckDifference>& differences);
 

@@ -1,0 +1,454 @@
+#include "liberty/signoff_figures.hpp"
+
+#include "liberty/parser.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <tuple>
+
+namespace threadpi::liberty {
+
+namespace {
+
+const std::vector<std::string> reference_columns = {"cell", "arc", "timing_type", "table",
+                                                    "index", "own_ps", "kit_ps"};
+
+std::vector<std::string> split(const std::string& text, char separator) {
+    std::vector<std::string> parts;
+    std::size_t start = 0;
+    while (true) {
+        std::size_t found = text.find(separator, start);
+        parts.push_back(text.substr(start, found - start));
+        if (found == std::string::npos)
+            return parts;
+        start = found + 1;
+    }
+}
+
+bool ends_with(const std::string& text, const std::string& suffix) {
+    return text.size() >= suffix.size() && text.compare(text.size() - suffix.size(), suffix.size(), suffix) == 0;
+}
+
+std::string fixed(double value, int digits) {
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
+    return buffer;
+}
+
+std::string short_number(double value) {
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.6g", value == 0 ? 0.0 : value);
+    return buffer;
+}
+
+double finite_number(const nlohmann::json& value, const std::string& where) {
+    if (!value.is_number())
+        throw std::runtime_error(where + " is not a number");
+    double number = value.get<double>();
+    if (!std::isfinite(number))
+        throw std::runtime_error(where + " is not finite");
+    return number;
+}
+
+// an empty string for a combination outside the known classes
+std::string find_class(const std::string& table, const std::string& timing_type) {
+    bool cell = table == "cell_rise" || table == "cell_fall";
+    bool transition = table == "rise_transition" || table == "fall_transition";
+    bool constraint = table == "rise_constraint" || table == "fall_constraint";
+    bool combinational = timing_type == "combinational";
+    bool clocked = timing_type == "rising_edge" || timing_type == "falling_edge";
+    bool three_state = timing_type == "three_state_enable" || timing_type == "three_state_disable";
+
+    if (transition && (combinational || clocked || three_state))
+        return "transition";
+    if (cell && combinational)
+        return "combinational delay";
+    if (cell && clocked)
+        return "clock-to-Q";
+    if (cell && three_state)
+        return "three-state";
+    if (constraint && (timing_type == "setup_rising" || timing_type == "setup_falling"))
+        return "setup";
+    if (constraint && (timing_type == "hold_rising" || timing_type == "hold_falling"))
+        return "hold";
+    return "";
+}
+
+std::string deck_table(const DeckDifference& difference) {
+    if (difference.edge != "rise" && difference.edge != "fall")
+        throw std::runtime_error(difference.name + ": edge '" + difference.edge + "' is neither rise nor fall");
+    if (difference.kind == "delay")
+        return "cell_" + difference.edge;
+    return difference.edge + "_transition";
+}
+
+using ArcKey = std::tuple<std::string, std::string, std::string>;
+
+// the class of each grid-point item, taken from the reference rows of its cell, arc and table
+std::vector<std::string> deck_classes(const std::vector<DeckDifference>& differences,
+                                      const std::vector<ReferenceRow>& rows, const std::string& reference_path) {
+    std::map<ArcKey, std::set<std::string>> classes;
+    for (const auto& row : rows)
+        classes[{row.cell, row.arc, row.table}].insert(row.arc_class);
+
+    std::vector<std::string> found;
+    for (const auto& difference : differences) {
+        std::string table = deck_table(difference);
+        auto entry = classes.find({difference.cell, difference.arc, table});
+        if (entry == classes.end())
+            throw std::runtime_error(reference_path + " has no " + table + " rows for " + difference.cell + " " +
+                                     difference.arc + ", which " + difference.name + " needs for its class");
+        if (entry->second.size() != 1)
+            throw std::runtime_error(reference_path + ": the " + table + " rows for " + difference.cell + " " +
+                                     difference.arc + " fall in more than one class");
+        found.push_back(*entry->second.begin());
+    }
+    return found;
+}
+
+std::string class_section(const std::string& class_name, const std::vector<double>& values, const std::string& unit,
+                          double low, double high, double width) {
+    std::ostringstream out;
+    out << "### " << class_name << "\n\n";
+    out << values.size() << " " << unit << ", median " << fixed(median(values), 2) << "%\n\n";
+    out << "```\n" << histogram_text(histogram(values, low, high, width)) << "```\n\n";
+    return out.str();
+}
+
+}
+
+nlohmann::json read_report(const std::string& path) {
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error("cannot read report " + path);
+    try {
+        return nlohmann::json::parse(input);
+    } catch (const nlohmann::json::parse_error& error) {
+        throw std::runtime_error(path + ": not valid JSON: " + error.what());
+    }
+}
+
+std::vector<DeckDifference> deck_differences(const nlohmann::json& report, const std::string& source, double pct,
+                                             double floor_ps) {
+    if (!report.is_object() || !report.contains("checks") || !report["checks"].is_object() ||
+        !report["checks"].contains("arcs") || !report["checks"]["arcs"].is_object())
+        throw std::runtime_error(source + ": the report has no checks.arcs");
+    const auto& arcs = report["checks"]["arcs"];
+    if (!arcs.contains("items") || !arcs["items"].is_array())
+        throw std::runtime_error(source + ": checks.arcs has no items list");
+
+    std::vector<DeckDifference> differences;
+    std::size_t position = 0;
+    for (const auto& item : arcs["items"]) {
+        ++position;
+        if (!item.is_object() || !item.contains("name") || !item["name"].is_string())
+            throw std::runtime_error(source + ": checks.arcs item " + std::to_string(position) + " has no name");
+        std::string name = item["name"].get<std::string>();
+        if (ends_with(name, "/between"))
+            continue;
+
+        auto parts = split(name, '/');
+        std::string kind = parts.size() > 2 ? parts[2] : "";
+        bool timed = kind == "delay" || kind == "slew";
+        if (!item.contains("table_ps") && !timed)
+            continue;
+
+        std::string where = source + ": " + name;
+        if (!timed)
+            throw std::runtime_error(where + ": kind '" + kind + "' carries table_ps; only delay and slew are read");
+        if (parts.size() != 5 || std::any_of(parts.begin(), parts.end(), [](const auto& p) { return p.empty(); }))
+            throw std::runtime_error(where + ": name is not CELL/CORNER/KIND/ARC/EDGE");
+        if (!item.contains("table_ps"))
+            throw std::runtime_error(where + ": no table_ps");
+        if (!item.contains("ngspice_ps"))
+            throw std::runtime_error(where + ": no ngspice_ps");
+        const auto& runs = item["ngspice_ps"];
+        if (!runs.is_array())
+            throw std::runtime_error(where + ": ngspice_ps is not a list");
+        if (runs.empty())
+            throw std::runtime_error(where + ": ngspice_ps is empty");
+
+        DeckDifference difference;
+        difference.name = name;
+        difference.cell = parts[0];
+        difference.corner = parts[1];
+        difference.kind = kind;
+        difference.arc = parts[3];
+        difference.edge = parts[4];
+        difference.table_ps = finite_number(item["table_ps"], where + ": table_ps");
+
+        // the first of equally distant runs is kept
+        double furthest = -1;
+        for (std::size_t run = 0; run < runs.size(); ++run) {
+            double value = finite_number(runs[run], where + ": ngspice_ps[" + std::to_string(run) + "]");
+            double distance = std::fabs(value - difference.table_ps);
+            if (distance > furthest) {
+                furthest = distance;
+                difference.ngspice_ps = value;
+            }
+        }
+        if (difference.ngspice_ps == 0)
+            throw std::runtime_error(where + ": ngspice gives 0 ps, so the difference has no share");
+
+        difference.difference_ps = difference.ngspice_ps - difference.table_ps;
+        difference.difference_pct = 100 * difference.difference_ps / std::fabs(difference.ngspice_ps);
+        difference.allowed_ps = std::max(pct / 100 * std::fabs(difference.ngspice_ps), floor_ps);
+        difference.within = std::fabs(difference.difference_ps) <= difference.allowed_ps;
+        differences.push_back(difference);
+    }
+
+    if (differences.empty())
+        throw std::runtime_error(source + ": checks.arcs holds no grid-point delay or slew item");
+    return differences;
+}
+
+const DeckDifference& worst_difference(const std::vector<DeckDifference>& differences) {
+    if (differences.empty())
+        throw std::runtime_error("no deck difference to rank");
+    const DeckDifference* worst = &differences.front();
+    for (const auto& difference : differences)
+        if (std::fabs(difference.difference_ps) / difference.allowed_ps >
+            std::fabs(worst->difference_ps) / worst->allowed_ps)
+            worst = &difference;
+    return *worst;
+}
+
+void require_within_bound(const std::vector<DeckDifference>& differences) {
+    std::string past;
+    std::size_t count = 0;
+    for (const auto& difference : differences) {
+        if (difference.within)
+            continue;
+        ++count;
+        past += "\n  " + difference.name + ": " + fixed(difference.difference_ps, 3) + " ps, allowed " +
+                fixed(difference.allowed_ps, 3) + " ps";
+    }
+    if (count)
+        throw std::runtime_error(std::to_string(count) + " deck difference" + (count == 1 ? "" : "s") +
+                                 " past the allowed value:" + past);
+}
+
+const std::vector<std::string>& arc_classes() {
+    static const std::vector<std::string> classes = {"combinational delay", "transition", "clock-to-Q",
+                                                     "setup", "hold", "three-state"};
+    return classes;
+}
+
+std::string arc_class(const std::string& table, const std::string& timing_type) {
+    std::string found = find_class(table, timing_type);
+    if (found.empty())
+        throw std::runtime_error("table " + table + " with timing_type " + timing_type + " is in no known class");
+    return found;
+}
+
+std::vector<ReferenceRow> read_reference(const std::string& path) {
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error("cannot read reference " + path);
+
+    std::string line;
+    if (!std::getline(input, line))
+        throw std::runtime_error(path + ": empty file, no header");
+    if (!line.empty() && line.back() == '\r')
+        line.pop_back();
+    auto header = split(line, ',');
+    std::map<std::string, std::size_t> column;
+    for (std::size_t i = 0; i < header.size(); ++i)
+        column[header[i]] = i;
+    for (const auto& name : reference_columns)
+        if (!column.count(name))
+            throw std::runtime_error(path + ":1: no column " + name + " in the header");
+
+    std::vector<ReferenceRow> rows;
+    int number = 1;
+    while (std::getline(input, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        std::string where = path + ":" + std::to_string(number);
+        if (line.empty())
+            throw std::runtime_error(where + ": empty line");
+        if (line.find('"') != std::string::npos)
+            throw std::runtime_error(where + ": quoted fields are not read");
+        auto fields = split(line, ',');
+        if (fields.size() != header.size())
+            throw std::runtime_error(where + ": " + std::to_string(fields.size()) + " fields, the header has " +
+                                     std::to_string(header.size()));
+
+        ReferenceRow row;
+        row.line = number;
+        row.cell = fields[column["cell"]];
+        row.arc = fields[column["arc"]];
+        row.timing_type = fields[column["timing_type"]];
+        row.table = fields[column["table"]];
+        row.index = fields[column["index"]];
+        if (row.cell.empty() || row.arc.empty())
+            throw std::runtime_error(where + ": empty cell or arc");
+        row.own_ps = parse_number(fields[column["own_ps"]], where + ": own_ps");
+        row.kit_ps = parse_number(fields[column["kit_ps"]], where + ": kit_ps");
+        if (row.kit_ps == 0)
+            throw std::runtime_error(where + ": kit_ps is 0, so the error has no share");
+        row.arc_class = find_class(row.table, row.timing_type);
+        if (row.arc_class.empty())
+            throw std::runtime_error(where + ": table " + row.table + " with timing_type " + row.timing_type +
+                                     " is in no known class");
+        row.error_pct = 100 * (row.own_ps / row.kit_ps - 1);
+        rows.push_back(row);
+    }
+    if (rows.empty())
+        throw std::runtime_error(path + ": no rows under the header");
+    return rows;
+}
+
+Histogram histogram(const std::vector<double>& values, double low, double high, double width) {
+    if (!(width > 0) || !(high > low))
+        throw std::runtime_error("histogram bins need low < high and a width above 0");
+    double span = (high - low) / width;
+    double bins = std::round(span);
+    if (bins < 1 || std::fabs(span - bins) > 1e-9 * bins)
+        throw std::runtime_error("histogram range " + short_number(low) + " to " + short_number(high) +
+                                 " is not a whole number of bins of " + short_number(width));
+
+    Histogram result;
+    result.low = low;
+    result.width = width;
+    result.counts.assign(static_cast<std::size_t>(bins) + 2, 0);
+    std::size_t count = result.bins();
+    result.high = result.edge(count);
+
+    for (double value : values) {
+        if (!std::isfinite(value))
+            throw std::runtime_error("histogram value is not finite");
+        if (value < low) {
+            ++result.counts.front();
+            continue;
+        }
+        if (value >= result.high) {
+            ++result.counts.back();
+            continue;
+        }
+        // the same edges as printed decide, whatever the rounding of the division
+        auto bin = static_cast<std::size_t>(
+            std::clamp(std::floor((value - low) / width), 0.0, static_cast<double>(count - 1)));
+        while (bin + 1 < count && value >= result.edge(bin + 1))
+            ++bin;
+        while (bin > 0 && value < result.edge(bin))
+            --bin;
+        ++result.counts[bin + 1];
+    }
+    return result;
+}
+
+double median(std::vector<double> values) {
+    if (values.empty())
+        throw std::runtime_error("median of no values");
+    std::sort(values.begin(), values.end());
+    std::size_t middle = values.size() / 2;
+    if (values.size() % 2)
+        return values[middle];
+    return (values[middle - 1] + values[middle]) / 2;
+}
+
+std::string histogram_text(const Histogram& histogram) {
+    constexpr std::size_t widest_bar = 40;
+    std::size_t bins = histogram.bins();
+
+    std::vector<std::string> labels;
+    labels.push_back("(-inf, " + short_number(histogram.low) + ")");
+    for (std::size_t bin = 0; bin < bins; ++bin)
+        labels.push_back("[" + short_number(histogram.edge(bin)) + ", " + short_number(histogram.edge(bin + 1)) + ")");
+    labels.push_back("[" + short_number(histogram.high) + ", inf)");
+
+    std::size_t label_width = 0;
+    for (const auto& label : labels)
+        label_width = std::max(label_width, label.size());
+    std::size_t most = *std::max_element(histogram.counts.begin(), histogram.counts.end());
+
+    std::vector<std::size_t> bars;
+    for (std::size_t count : histogram.counts) {
+        std::size_t bar = count;
+        if (most > widest_bar && count > 0)
+            bar = std::max<std::size_t>(1, static_cast<std::size_t>(std::lround(
+                                               static_cast<double>(count) * widest_bar / static_cast<double>(most))));
+        bars.push_back(bar);
+    }
+    std::size_t bar_width = *std::max_element(bars.begin(), bars.end());
+
+    std::ostringstream out;
+    for (std::size_t row = 0; row < labels.size(); ++row) {
+        out << "  " << labels[row] << std::string(label_width - labels[row].size(), ' ') << "  "
+            << std::string(bars[row], '#') << std::string(bar_width - bars[row], ' ') << "  "
+            << histogram.counts[row] << "\n";
+    }
+    return out.str();
+}
+
+SignoffFigures signoff_figures(const std::string& report_path, const std::string& reference_path, double pct,
+                               double floor_ps) {
+    SignoffFigures figures;
+    figures.differences = deck_differences(read_report(report_path), report_path, pct, floor_ps);
+    auto rows = read_reference(reference_path);
+    auto classes = deck_classes(figures.differences, rows, reference_path);
+    std::ostringstream out;
+
+    // deck difference table
+    out << "# Sign-off figures\n\n";
+    out << "## Deck difference at grid points\n\n";
+    out << "These are the delay and slew items of signoff's arcs check taken at grid points, from " << report_path
+        << ". The difference is ngspice minus the table, with the ngspice run furthest from the table, and its "
+        << "share is of the ngspice value. The allowed difference is the larger of " << short_number(pct)
+        << "% of the ngspice value and " << short_number(floor_ps) << " ps.\n\n";
+    out << "| cell | arc/edge | kind | table ps | ngspice ps | difference ps | difference % | allowed ps | within |\n";
+    out << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |\n";
+    std::size_t past = 0;
+    for (const auto& difference : figures.differences) {
+        out << "| " << difference.cell << " | " << difference.arc << "/" << difference.edge << " | "
+            << difference.kind << " | " << fixed(difference.table_ps, 3) << " | " << fixed(difference.ngspice_ps, 3)
+            << " | " << fixed(difference.difference_ps, 3) << " | " << fixed(difference.difference_pct, 2) << " | "
+            << fixed(difference.allowed_ps, 3) << " | " << (difference.within ? "yes" : "no") << " |\n";
+        if (!difference.within)
+            ++past;
+    }
+    const auto& worst = worst_difference(figures.differences);
+    out << "\n" << figures.differences.size() << " grid points, " << past << " past the allowed difference. "
+        << "Nearest its bound: " << worst.name << ", " << fixed(worst.difference_ps, 3) << " ps of "
+        << fixed(worst.allowed_ps, 3) << " ps allowed.\n\n";
+
+    // deck difference per class
+    for (const auto& class_name : arc_classes()) {
+        std::vector<double> values;
+        for (std::size_t i = 0; i < figures.differences.size(); ++i)
+            if (classes[i] == class_name)
+                values.push_back(figures.differences[i].difference_pct);
+        if (!values.empty())
+            out << class_section(class_name, values, "grid points", -5, 5, 0.5);
+    }
+
+    // error against the kit
+    out << "## Error against the kit's tables\n\n";
+    out << "The error of each table entry in " << reference_path << " is 100 (own / kit - 1) %.\n\n";
+    std::vector<double> all;
+    for (const auto& row : rows)
+        all.push_back(row.error_pct);
+    out << rows.size() << " entries, median " << fixed(median(all), 2) << "%.\n\n";
+    for (const auto& class_name : arc_classes()) {
+        std::vector<double> values;
+        for (const auto& row : rows)
+            if (row.arc_class == class_name)
+                values.push_back(row.error_pct);
+        if (!values.empty())
+            out << class_section(class_name, values, "entries", -50, 50, 5);
+    }
+
+    figures.text = out.str();
+    figures.text.pop_back();
+    return figures;
+}
+
+}

@@ -1,0 +1,268 @@
+#include "liberty/signoff_figures.hpp"
+
+#include <gtest/gtest.h>
+
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace threadpi::liberty;
+using nlohmann::json;
+
+namespace {
+
+std::string case_file(const std::string& name) {
+    return std::string(THREADPI_SOURCE_DIR) + "/tests/cases/signoff_figures/" + name;
+}
+
+void expect_error(const std::function<void()>& action, const std::string& fragment) {
+    try {
+        action();
+        ADD_FAILURE() << "no error, expected one mentioning '" << fragment << "'";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos)
+            << "error '" << error.what() << "' does not mention '" << fragment << "'";
+    }
+}
+
+json item(const std::string& name, double table_ps, const std::vector<double>& ngspice_ps) {
+    return {{"name", name}, {"status", "pass"}, {"gate", true}, {"table_ps", table_ps}, {"ngspice_ps", ngspice_ps}};
+}
+
+json report(const std::vector<json>& items) {
+    return {{"version", "1.6c"}, {"checks", {{"arcs", {{"status", "pass"}, {"items", items}}}}}};
+}
+
+const std::string fall_delay = "sky130_fd_sc_hd__inv_1/tt/delay/A-Y/fall";
+const std::string rise_slew = "sky130_fd_sc_hd__inv_1/tt/slew/A-Y/rise";
+
+DeckDifference only(const json& document) {
+    auto differences = deck_differences(document, "test.json");
+    if (differences.size() != 1)
+        throw std::runtime_error("expected one grid-point item, got " + std::to_string(differences.size()));
+    return differences.front();
+}
+
+std::vector<double> errors_of(const std::vector<ReferenceRow>& rows, const std::string& arc_class) {
+    std::vector<double> errors;
+    for (const auto& row : rows)
+        if (row.arc_class == arc_class)
+            errors.push_back(row.error_pct);
+    return errors;
+}
+
+}
+
+// 2.5% of 100 ps is 2.5 ps, above the 1 ps floor
+TEST(SignoffFiguresDeck, PercentBoundJustPastFails) {
+    auto difference = only(report({item(fall_delay, 97.49, {100})}));
+    EXPECT_NEAR(difference.difference_ps, 2.51, 1e-9);
+    EXPECT_NEAR(difference.allowed_ps, 2.5, 1e-12);
+    EXPECT_FALSE(difference.within);
+    expect_error([&] { require_within_bound({difference}); }, fall_delay);
+
+    auto above = only(report({item(fall_delay, 102.51, {100})}));
+    EXPECT_FALSE(above.within);
+    expect_error([&] { require_within_bound({above}); }, "past the allowed value");
+}
+
+TEST(SignoffFiguresDeck, PercentBoundJustUnderPasses) {
+    auto difference = only(report({item(fall_delay, 97.51, {100})}));
+    EXPECT_NEAR(difference.difference_pct, 2.49, 1e-9);
+    EXPECT_TRUE(difference.within);
+    EXPECT_NO_THROW(require_within_bound({difference}));
+
+    auto above = only(report({item(fall_delay, 102.49, {100})}));
+    EXPECT_NEAR(above.difference_ps, -2.49, 1e-9);
+    EXPECT_TRUE(above.within);
+}
+
+// 2.5% of 20 ps is 0.5 ps, so the 1 ps floor rules
+TEST(SignoffFiguresDeck, FloorBoundJustPastFails) {
+    auto difference = only(report({item(rise_slew, 18.99, {20})}));
+    EXPECT_DOUBLE_EQ(difference.allowed_ps, 1.0);
+    EXPECT_FALSE(difference.within);
+    expect_error([&] { require_within_bound({difference}); }, rise_slew);
+}
+
+TEST(SignoffFiguresDeck, FloorBoundJustUnderPasses) {
+    auto difference = only(report({item(rise_slew, 19.01, {20})}));
+    EXPECT_DOUBLE_EQ(difference.allowed_ps, 1.0);
+    EXPECT_TRUE(difference.within);
+    EXPECT_NO_THROW(require_within_bound({difference}));
+}
+
+TEST(SignoffFiguresDeck, BoundsAreParameters) {
+    auto differences = deck_differences(report({item(fall_delay, 97.49, {100})}), "test.json", 5, 2);
+    ASSERT_EQ(differences.size(), 1u);
+    EXPECT_DOUBLE_EQ(differences.front().allowed_ps, 5.0);
+    EXPECT_TRUE(differences.front().within);
+}
+
+TEST(SignoffFiguresDeck, WorstOfUnequalInBothOrders) {
+    auto small = item(fall_delay, 100.5, {100});
+    auto large = item(rise_slew, 49, {50});
+    EXPECT_EQ(worst_difference(deck_differences(report({small, large}), "test.json")).name, rise_slew);
+    EXPECT_EQ(worst_difference(deck_differences(report({large, small}), "test.json")).name, rise_slew);
+}
+
+TEST(SignoffFiguresDeck, FurthestRunFirst) {
+    auto difference = only(report({item(fall_delay, 100, {97, 101})}));
+    EXPECT_DOUBLE_EQ(difference.ngspice_ps, 97);
+    EXPECT_DOUBLE_EQ(difference.difference_ps, -3);
+    EXPECT_FALSE(difference.within);
+}
+
+TEST(SignoffFiguresDeck, FurthestRunSecond) {
+    auto difference = only(report({item(fall_delay, 100, {101, 97})}));
+    EXPECT_DOUBLE_EQ(difference.ngspice_ps, 97);
+    EXPECT_DOUBLE_EQ(difference.difference_ps, -3);
+    EXPECT_FALSE(difference.within);
+}
+
+TEST(SignoffFiguresDeck, BetweenItemIgnored) {
+    auto between = item(fall_delay + "/between", 50, {100});
+    auto differences = deck_differences(report({between, item(rise_slew, 50, {50.1})}), "test.json");
+    ASSERT_EQ(differences.size(), 1u);
+    EXPECT_EQ(differences.front().name, rise_slew);
+    EXPECT_NO_THROW(require_within_bound(differences));
+}
+
+TEST(SignoffFiguresDeck, OtherItemsWithoutTableSkipped) {
+    json capacitance = {{"name", "sky130_fd_sc_hd__inv_1/tt/capacitance/A"}, {"status", "pass"}};
+    auto differences = deck_differences(report({capacitance, item(rise_slew, 50, {50.1})}), "test.json");
+    ASSERT_EQ(differences.size(), 1u);
+    EXPECT_EQ(differences.front().cell, "sky130_fd_sc_hd__inv_1");
+    EXPECT_EQ(differences.front().corner, "tt");
+    EXPECT_EQ(differences.front().kind, "slew");
+    EXPECT_EQ(differences.front().arc, "A-Y");
+    EXPECT_EQ(differences.front().edge, "rise");
+}
+
+TEST(SignoffFiguresDeck, NoGridPointItemThrows) {
+    auto between = item(fall_delay + "/between", 50, {50});
+    expect_error([&] { deck_differences(report({between}), "test.json"); }, "no grid-point");
+    expect_error([&] { deck_differences(report({}), "test.json"); }, "no grid-point");
+}
+
+TEST(SignoffFiguresDeck, MissingArcsThrows) {
+    expect_error([] { deck_differences(read_report(case_file("no_arcs.json")), "no_arcs.json"); },
+                 "no checks.arcs");
+}
+
+TEST(SignoffFiguresDeck, GarbledJsonThrows) {
+    expect_error([] { read_report(case_file("garbled.json")); }, "garbled.json: not valid JSON");
+}
+
+TEST(SignoffFiguresDeck, MissingFileThrows) {
+    expect_error([] { read_report(case_file("absent.json")); }, "absent.json");
+}
+
+TEST(SignoffFiguresDeck, ItemWithoutNgspiceThrows) {
+    json bare = {{"name", fall_delay}, {"table_ps", 57.8}};
+    expect_error([&] { deck_differences(report({bare}), "test.json"); }, fall_delay + ": no ngspice_ps");
+
+    expect_error([] { deck_differences(report({item(fall_delay, 57.8, {})}), "test.json"); },
+                 "ngspice_ps is empty");
+
+    json text = item(fall_delay, 57.8, {57.6});
+    text["ngspice_ps"] = json::array({"57.6"});
+    expect_error([&] { deck_differences(report({text}), "test.json"); }, "ngspice_ps[0] is not a number");
+}
+
+TEST(SignoffFiguresDeck, DelayWithoutTableThrows) {
+    json bare = {{"name", fall_delay}, {"ngspice_ps", {57.6}}};
+    expect_error([&] { deck_differences(report({bare}), "test.json"); }, "no table_ps");
+}
+
+TEST(SignoffFiguresDeck, UnknownKindWithTableThrows) {
+    auto setup = item("sky130_fd_sc_hd__dfxtp_1/tt/setup/CLK-D/rise", 80, {81});
+    expect_error([&] { deck_differences(report({setup}), "test.json"); }, "kind 'setup'");
+}
+
+TEST(SignoffFiguresHistogram, MedianOfKnownValues) {
+    auto rows = read_reference(case_file("known.csv"));
+    ASSERT_EQ(rows.size(), 10u);
+    EXPECT_NEAR(median(errors_of(rows, "combinational delay")), 2, 1e-9);
+    EXPECT_NEAR(median(errors_of(rows, "transition")), 0, 1e-9);
+    EXPECT_NEAR(median(errors_of(rows, "clock-to-Q")), 50, 1e-9);
+    EXPECT_NEAR(median(errors_of(rows, "setup")), -25, 1e-9);
+    EXPECT_NEAR(median(errors_of(rows, "hold")), -25, 1e-9);
+    EXPECT_NEAR(median(errors_of(rows, "three-state")), -10, 1e-9);
+    EXPECT_DOUBLE_EQ(median({4, 1, 3, 2}), 2.5);
+    expect_error([] { median({}); }, "no values");
+}
+
+TEST(SignoffFiguresHistogram, ValueOnEdgeGoesUp) {
+    auto coarse = histogram({-5, 0, -50, 50, -50.001, 49.999}, -50, 50, 5);
+    ASSERT_EQ(coarse.counts.size(), 22u);
+    EXPECT_EQ(coarse.counts[0], 1u);             // -50.001
+    EXPECT_EQ(coarse.counts[1], 1u);             // [-50, -45) holds -50
+    EXPECT_EQ(coarse.counts[10], 1u);            // [-5, 0) holds -5
+    EXPECT_EQ(coarse.counts[11], 1u);            // [0, 5) holds 0
+    EXPECT_EQ(coarse.counts[20], 1u);            // [45, 50) holds 49.999
+    EXPECT_EQ(coarse.counts[21], 1u);            // 50 is over
+
+    auto fine = histogram({0.5, -4.5, 4.5, 0.49999}, -5, 5, 0.5);
+    ASSERT_EQ(fine.counts.size(), 22u);
+    EXPECT_EQ(fine.counts[12], 1u);              // [0.5, 1)
+    EXPECT_EQ(fine.counts[11], 1u);              // [0, 0.5)
+    EXPECT_EQ(fine.counts[2], 1u);               // [-4.5, -4)
+    EXPECT_EQ(fine.counts[20], 1u);              // [4.5, 5)
+}
+
+TEST(SignoffFiguresHistogram, TextRows) {
+    auto text = histogram_text(histogram({-1, -2, 3}, -5, 5, 5));
+    EXPECT_EQ(text,
+              "  (-inf, -5)      0\n"
+              "  [-5, 0)     ##  2\n"
+              "  [0, 5)      #   1\n"
+              "  [5, inf)        0\n");
+}
+
+TEST(SignoffFiguresHistogram, BinsMustFitRange) {
+    expect_error([] { histogram({1}, -5, 5, 3); }, "whole number of bins");
+    expect_error([] { histogram({1}, 5, -5, 1); }, "low < high");
+}
+
+TEST(SignoffFiguresReference, GarbledNumberThrows) {
+    expect_error([] { read_reference(case_file("garbled_number.csv")); }, "garbled_number.csv:2: own_ps");
+}
+
+TEST(SignoffFiguresReference, MissingColumnThrows) {
+    expect_error([] { read_reference(case_file("missing_column.csv")); }, "no column kit_ps");
+    expect_error([] { read_reference(case_file("short_row.csv")); }, "short_row.csv:3: 6 fields");
+}
+
+TEST(SignoffFiguresReference, UnknownTimingTypeThrows) {
+    expect_error([] { read_reference(case_file("unknown_timing_type.csv")); },
+                 "unknown_timing_type.csv:2: table cell_rise with timing_type clear");
+    expect_error([] { arc_class("cell_rise", "setup_rising"); }, "timing_type setup_rising");
+}
+
+TEST(SignoffFiguresReference, ZeroKitThrows) {
+    expect_error([] { read_reference(case_file("zero_kit.csv")); }, "zero_kit.csv:2: kit_ps is 0");
+}
+
+TEST(SignoffFiguresReference, HeaderOnlyThrows) {
+    expect_error([] { read_reference(case_file("header_only.csv")); }, "no rows");
+    expect_error([] { read_reference(case_file("absent.csv")); }, "absent.csv");
+}
+
+TEST(SignoffFiguresReport, CutDownRun) {
+    auto figures = signoff_figures(case_file("report.json"), case_file("reference.csv"));
+    ASSERT_EQ(figures.differences.size(), 4u);
+    EXPECT_NO_THROW(require_within_bound(figures.differences));
+    EXPECT_NE(figures.text.find("| sky130_fd_sc_hd__clkbuf_8 | A-X/fall | delay | 150.685 | 150.691 | 0.006 |"),
+              std::string::npos);
+    EXPECT_NE(figures.text.find("### combinational delay\n\n2 grid points"), std::string::npos);
+    EXPECT_NE(figures.text.find("### transition\n\n6 entries"), std::string::npos);
+    EXPECT_EQ(figures.text.find("clock-to-Q"), std::string::npos);
+    EXPECT_EQ(figures.text.find("/between"), std::string::npos);
+}
+
+TEST(SignoffFiguresReport, ItemMissingFromReferenceThrows) {
+    expect_error([] { signoff_figures(case_file("report.json"), case_file("known.csv")); },
+                 "has no cell_fall rows for sky130_fd_sc_hd__clkbuf_8 A-X");
+}
