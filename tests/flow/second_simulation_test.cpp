@@ -85,6 +85,16 @@ void expect_close(double table, double simulated) {
 
 }
 
+double written_pin_attribute(const std::string& cell, const std::string& pin, const std::string& name) {
+    auto parsed = liberty::read_liberty(library);
+    for (const auto* group : parsed.library.children("cell"))
+        if (!group->args.empty() && group->args[0] == cell)
+            for (const auto* pin_group : group->children("pin"))
+                if (!pin_group->args.empty() && pin_group->args[0] == pin && pin_group->attribute(name))
+                    return liberty::parse_number(pin_group->attribute(name)->values.at(0), name);
+    throw std::runtime_error(library + " has no " + name + " on " + cell + " " + pin);
+}
+
 // inv_1 is read from its characterisation result because the library leaves it out for now
 // a swapped edge or a factor of 2 is far outside 2% or 1 ps
 TEST(SecondSimulation, Clkbuf8Rise) {
@@ -103,4 +113,12 @@ TEST(SecondSimulation, Inv1Fall) {
     auto transition = characterised_table("sky130_fd_sc_hd__inv_1", "fall_transition");
     expect_close(liberty::bilinear(delay, 122.4745e-12, 25.4232e-15), measured(output, "delay"));
     expect_close(liberty::bilinear(transition, 122.4745e-12, 25.4232e-15), measured(output, "transition"));
+}
+
+// charge over swing of the input edge, against rise_capacitance in pF
+TEST(SecondSimulation, Clkbuf8PinCapacitance) {
+    auto output = run_hand_deck("tests/cases/second/clkbuf_8_pin_charge.sp");
+    double farads = std::abs(measured(output, "charge")) / 1.8;
+    double written = written_pin_attribute("sky130_fd_sc_hd__clkbuf_8", "A", "rise_capacitance") * 1e-12;
+    EXPECT_NEAR(written, farads, 0.02 * farads) << "Liberty " << written * 1e15 << " fF, hand deck " << farads * 1e15 << " fF";
 }
