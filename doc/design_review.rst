@@ -59,7 +59,7 @@ First review of the plan
      - Refining to exactly 5% or 2 ps leaves nothing for the difference between the project's decks and signoff's, so inv_1 at 10 ps and 0.5 fF can fail signoff.
      - serious
      - Refinement at half the bound (2.5% or 1 ps), and the project-to-signoff difference at grid points read from report.json and held inside the other half.
-     - Covered: ``LibertyTable`` tests a centre just over and just under the bound, and ``thread-pi signoff-figures`` prints and holds the grid-point difference in CI.
+     - Covered: ``LibertyRefinement`` tests a centre just over and just under the bound, and ``thread-pi signoff-figures`` prints and holds the grid-point difference in CI.
    * - DR-10
      - The AC capacitance cross-check compares an extracted netlist with ad, as, pd and ps against a plain one without them, so 3 to 4 fF of drain junction on clkbuf_8 X counts as wiring.
      - minor
