@@ -24,7 +24,7 @@ all: $(LIBRARY)
 
 tool: $(TP)
 
-$(TP): $(wildcard src/*/*.cpp src/*/*.hpp tests/unit/*.cpp tests/flow/*.cpp) CMakeLists.txt
+$(TP): $(wildcard src/*/*.cpp src/*/*.hpp tests/unit/*.cpp tests/unit/*.hpp tests/flow/*.cpp) CMakeLists.txt
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build build/cmake -j$$(nproc) --target thread-pi unit_tests flow_tests
 	@touch $@

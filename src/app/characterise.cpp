@@ -460,6 +460,8 @@ void characterise(const Options& options) {
             for (const auto& arc : arcs)
                 if (arc.index.pin == pin.name)
                     heaviest = std::max(heaviest, arc.loads.back());
+            if (!(heaviest > 0))
+                throw std::runtime_error(options.cell + ": output " + pin.name + " has no characterised arc");
             entry["max_capacitance"] = heaviest;
             if (!pin.three_state.empty())
                 entry["three_state"] = pin.three_state;

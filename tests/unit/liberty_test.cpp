@@ -3,6 +3,8 @@
 #include "liberty/table.hpp"
 #include "liberty/writer.hpp"
 
+#include "expect_error.hpp"
+
 #include <gtest/gtest.h>
 
 #include <chrono>
@@ -41,16 +43,6 @@ std::string kit_lef() {
 
 std::string case_file(const std::string& name) {
     return std::string(THREADPI_SOURCE_DIR) + "/tests/cases/liberty/" + name;
-}
-
-void expect_error(const std::function<void()>& action, const std::string& fragment) {
-    try {
-        action();
-        ADD_FAILURE() << "no error, expected one mentioning '" << fragment << "'";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos)
-            << "error '" << error.what() << "' does not mention '" << fragment << "'";
-    }
 }
 
 std::filesystem::path scratch_folder() {

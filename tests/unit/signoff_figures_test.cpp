@@ -1,5 +1,7 @@
 #include "liberty/signoff_figures.hpp"
 
+#include "expect_error.hpp"
+
 #include <gtest/gtest.h>
 
 #include <functional>
@@ -14,16 +16,6 @@ namespace {
 
 std::string case_file(const std::string& name) {
     return std::string(THREADPI_SOURCE_DIR) + "/tests/cases/signoff_figures/" + name;
-}
-
-void expect_error(const std::function<void()>& action, const std::string& fragment) {
-    try {
-        action();
-        ADD_FAILURE() << "no error, expected one mentioning '" << fragment << "'";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos)
-            << "error '" << error.what() << "' does not mention '" << fragment << "'";
-    }
 }
 
 json item(const std::string& name, double table_ps, const std::vector<double>& ngspice_ps) {
