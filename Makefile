@@ -8,19 +8,31 @@ KIT_LEF := $(KIT)/lef/sky130_fd_sc_hd.lef
 KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+MAGIC_TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+
 CELLS_ci := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__inv_1
 CELLS_full := $(CELLS_ci)
 CELLS := $(CELLS_$(cells))
+NETS := net_short net_branch net_long
+
+# every cell is extracted and checked in both sets, since magic and netgen take seconds a cell
+SCALING := $(addprefix sky130_fd_sc_hd__,clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8)
+EXTRACTED := $(addprefix sky130_fd_sc_hd__,a2bb2oi_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1 \
+  inv_1 inv_2 inv_4 nand2_1 nand2_2 dfxtp_1) $(SCALING)
+CHECKS := $(EXTRACTED:%=build/check/%.json) $(NETS:%=build/check/%.json)
 LIBRARY := build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib
 
 TP := build/cmake/thread-pi
 ROUNDS := 6
+RUN ?= make check
+space := $(subst ,, )
+comma := ,
 
-.PHONY: all deps unit tool test signoff run-decks clean
+.PHONY: all deps unit tool test signoff run-decks check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(LIBRARY)
+all: $(LIBRARY) build/report/extraction.md
 
 tool: $(TP)
 
@@ -31,11 +43,24 @@ $(TP): $(wildcard src/*/*.cpp src/*/*.hpp tests/unit/*.cpp tests/unit/*.hpp test
 
 # extraction
 build/extract/%.spice: tcl/extract.tcl
+	@command -v magic >/dev/null || { echo "$*: magic is not on PATH" >&2; exit 1; }
+	@test -r $(KIT)/mag/$*.mag || { echo "$*: no layout $(KIT)/mag/$*.mag" >&2; exit 1; }
 	@mkdir -p build/extract build/run/extract/$*
 	cd build/run/extract/$* && CELL=$* MAG=$(KIT)/mag/$*.mag OUT=$(CURDIR)/$@ \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/tcl/extract.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "$*: magic wrote no netlist" >&2; exit 1; }
+
+# routed test nets
+build/extract/net_%.spice build/layout/net_%.geometry: layout/nets.tcl
+	@command -v magic >/dev/null || { echo "net_$*: magic is not on PATH" >&2; exit 1; }
+	@mkdir -p build/extract build/layout build/run/layout/net_$*
+	cd build/run/layout/net_$* && NET=net_$* OUT=$(CURDIR)/build/extract/net_$*.spice \
+	  GEOMETRY=$(CURDIR)/build/layout/net_$*.geometry \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/nets.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; echo "net_$*: magic failed" >&2; exit 1; }
+	@grep -qs '^\.subckt net_$* ' build/extract/net_$*.spice \
+	  || { rm -f build/layout/net_$*.geometry; echo "net_$*: magic wrote no subcircuit" >&2; exit 1; }
 
 # rc and device views
 build/netlist/%.sp: build/extract/%.spice $(TP)
@@ -54,17 +79,42 @@ build/cache/%.out: build/cache/%.sp
 
 run-decks: $(DECKS:%=build/cache/%.out)
 
-# characterisation rounds: the tool writes the decks it lacks, make runs them
+# rounds: the tool writes the decks it lacks and exits 3, make runs them, the tool reads them
+define rounds
+@for round in $$(seq $(ROUNDS)); do \
+  $(1); \
+  status=$$?; \
+  [ $$status -eq 0 ] && exit 0; \
+  [ $$status -eq 3 ] || exit $$status; \
+  $(MAKE) --no-print-directory -k run-decks DECKS="$$(cat $(2) | tr '\n' ' ')" || true; \
+done; echo "$*: ngspice rounds did not finish in $(ROUNDS) rounds" >&2; exit 1
+endef
+
 build/char/%.json: build/netlist/%.sp decks/delay.sp $(TP)
 	@mkdir -p build/char build/cache
-	@for round in $$(seq $(ROUNDS)); do \
-	  $(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist $< \
-	    --template decks/delay.sp --cache build/cache --decks build/char/$*.decks --output $@; \
-	  status=$$?; \
-	  [ $$status -eq 0 ] && exit 0; \
-	  [ $$status -eq 3 ] || exit $$status; \
-	  $(MAKE) --no-print-directory -k run-decks DECKS="$$(cat build/char/$*.decks | tr '\n' ' ')" || true; \
-	done; echo "$*: characterisation did not finish in $(ROUNDS) rounds" >&2; exit 1
+	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist $< \
+	    --template decks/delay.sp --cache build/cache --decks build/char/$*.decks --output $@,build/char/$*.decks)
+
+# extraction checks
+build/check/%.json: build/netlist/%.sp decks/pin_capacitance.sp decks/net_resistance.sp $(TP)
+	@mkdir -p build/check build/cache
+	$(call rounds,$(TP) check --cell $* --netlist $< --devices build/netlist/$*.lvs.sp --ext build/extract/$*.ext \
+	    --kit $(KIT_SPICE) \
+	    --kit-liberty $(KIT_LIB) --capacitance-template decks/pin_capacitance.sp \
+	    --resistance-template decks/net_resistance.sp --probe-views build/check/$*.probe.sp \
+	    --cache build/cache --decks build/check/$*.decks --output $@,build/check/$*.decks)
+
+build/check/net_%.json: build/extract/net_%.spice build/layout/net_%.geometry $(TP)
+	@mkdir -p build/check
+	$(TP) check-net --net net_$* --netlist $< --ext build/extract/net_$*.ext --geometry build/layout/net_$*.geometry \
+	  --technology $(MAGIC_TECH) --output $@
+
+build/report/extraction.md: $(CHECKS) $(TP) signoff/pending
+	@mkdir -p build/report
+	$(TP) extraction-report --pending signoff/pending --csv build/report/extraction.csv --markdown $@ \
+	  --run "$(RUN)" --scaling $(subst $(space),$(comma),$(SCALING)) $(CHECKS) > /dev/null
+
+check: build/report/extraction.md
 
 $(LIBRARY): $(CELLS:%=build/char/%.json) $(TP) signoff/pending
 	@mkdir -p $(dir $@) build/report
@@ -73,7 +123,7 @@ $(LIBRARY): $(CELLS:%=build/char/%.json) $(TP) signoff/pending
 signoff: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)
 	signoff run signoff/thread-pi.toml -D cells=$(cells)
 
-test: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)
+test: $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md
 	cd build/cmake && ctest --output-on-failure -j$$(nproc)
 
 clean:

@@ -24,7 +24,7 @@ First review of the plan
      - netgen compares the RC netlist (split nodes, parasitic C, X cards named sky130_fd_pr__*) with a CDL of M cards and m=4, so every clean cell fails LVS and the ebufn_4 length fault has no passing item to turn.
      - serious
      - The prepare step writes an RC view for simulation and a device view (resistors shorted, capacitors dropped) for netgen from one parse.
-     - Partly covered: the two views are written for every cell and ``NetlistDeviceView`` tests the device view. netgen LVS in CI is open (``flow:lvs:netgen``).
+     - Partly covered: the two views are written for all 15 extracted cells and ``NetlistDeviceView`` tests the device view. Each net's device terminals in the device view equal the PDK netlist's (``thread-pi check``). netgen LVS in CI is open (``flow:lvs:netgen``).
    * - DR-3
      - The full tt library is 98 delay tables and 144 bisections, 80 to 110 core-minutes, too long for CI on 2 cores. A sample that shrinks with run time is not fixed.
      - serious
@@ -64,7 +64,7 @@ First review of the plan
      - The AC capacitance cross-check compares an extracted netlist with ad, as, pd and ps against a plain one without them, so 3 to 4 fF of drain junction on clkbuf_8 X counts as wiring.
      - minor
      - The plain run takes the extracted diffusion geometry.
-     - Open: the wiring check is not built (``flow:check:wiring_rc``).
+     - Covered: ``thread-pi check`` simulates each cell's first output again as Im(Y)/w at 1 MHz of the RC view against the PDK netlist with the extracted diffusion geometry copied in, for all 15 extracted cells in CI (``build/report/extraction.md``), and ``ExtractTerminals.PlainTakesGeometryByNet`` tests the copy across swapped drains and sources.
    * - DR-11
      - ``write_sdf`` rounds to 1 ps by default, so an exact read-back comparison fails by up to 0.5 ps.
      - minor
@@ -105,3 +105,59 @@ These cases were found by reading the plan. Each was run where a part exists to 
      - serious
      - Q is read against its 50% threshold at 1.1 times the relaxed clock-to-Q of the same slew and edge, and one setup and one hold point are simulated again on both sides of the written limit with the push-out measured.
      - Open: flip-flops are not built. ``flow:characterise:setup_hold_pushout`` carries the rule.
+
+
+Third review of the plan
+------------------------
+
+One reviewer worked cases through the changed reduction, SPEF and characterisation with ngspice 45 and OpenSTA 3.1. None of these parts is built yet, so every cover is open, and the rule of each row stands in the ``signoff/pending`` row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - TR-1
+     - OpenSTA's SPEF reader keeps the pi of an ``*R_NET`` under the rising edge only. A falling path through net_long arrived at 236.8 ps against 435.2 ps for the same net written as a ``*D_NET``, while rising arrivals agreed.
+     - serious
+     - The reduced SPEF is read only to prove that it parses. Timing applies the same pi and Elmore figures from a Tcl file of ``sta::set_pi_model`` and ``sta::set_elmore``, which set both edges.
+     - Open: a test of ``report_dcalc`` on a rising and a falling edge, and the timed paths on both edges (``flow:spef:writer``).
+   * - TR-2
+     - Dropping every cell whose own median against the PDK exceeds 10% drops inv_1 (15.8%) and nand2_1 (20.6%), so the path and the mapping lose their only inverter and NAND2.
+     - serious
+     - The gate is the library median that signoff computes. Per-cell medians are reported beside plain-netlist medians, cells leave only while the library median misses, furthest first, and the mapping candidates are measured before the CI sample is fixed.
+     - Open: the per-cell report of every candidate and the reference check on the CI sample (``flow:characterise:mapping_candidates``).
+   * - TR-3
+     - On net_branch with the branch 20 um from the driver the branch load has m1 = -0.846 ps and m2 = 0.840 ps^2, so b2 < 0, one root is positive, and the net would leave the SPEF with a wire delay under 1 ps.
+     - serious
+     - Two poles only where b2 > 0 and both roots are real and negative. Any other load takes one pole at its Elmore delay and is proven at unseen points.
+     - Open: a unit test of the pole choice on a near-driver branch and on net_long, and net_branch at unseen points (``flow:reduce:far_end_model``). The drawn net_branch leaves its trunk 20 um from the driver.
+   * - TR-4
+     - Setup and hold points bracketed 64 ps around their neighbour, widened once, miss their bracket where the PDK's dfxtp_1 tables step 54 to 302 ps between neighbours, so both flip-flops drop out.
+     - serious
+     - The bracket doubles until it holds, at most five times (to 2 ns), then bisects in 7 steps.
+     - Open: the dfxtp_1 constraint tables in CI with the doubling count per point (``flow:characterise:setup_hold_pushout``).
+   * - TR-5
+     - The wiring shift taken as RC view minus plain netlist counts junctions as wiring. inv_1 cell_rise at 10 ps and 0.5 fF is 17.2 ps plain, 21.3 ps plain with the extracted diffusion geometry and 29.5 ps on the RC view, so 4.1 of the 12.3 ps is not wiring.
+     - serious
+     - The wiring shift is RC view minus device view. Device view minus plain netlist is reported apart.
+     - Open: one point checked by a hand-written second simulation of the three netlists (``flow:characterise:wiring_shift``). These figures predate the extraction repair of this tree, which removed doubled coupling capacitance from every RC view, so they will change.
+   * - TR-6
+     - OpenSTA takes a reduced net's pi as its whole load and adds no pin capacitance, so a pi of the wire alone drops about half the load on net_short.
+     - minor
+     - The written pi includes the load pins. The pi of the wire alone carries the 0.5 fF proof.
+     - Open: the OpenSTA read-back of net capacitance against the written pi (``flow:reduce:moments_pi``).
+   * - TR-7
+     - OpenSTA's two-pole reduction matches three moments with poles and residues, so its far-end figures differ from the project's two poles by about 2 ps on net_long.
+     - minor
+     - OpenSTA's reduction is not called the project's model. The ``report_dcalc`` comparison allows 10%, which still catches a factor of 2 or a swapped edge.
+     - Open: the ``report_dcalc`` comparison at one load of each net (``flow:sta:ci_path``).
+   * - TR-8
+     - The budget left out the device-view and plain-netlist runs, 10 to 13 core-minutes on the CI sample, and assumed a 2.8 s model load where a 2.0 GHz host takes 9.7 s.
+     - minor
+     - The budget for the sample is 40 to 45 core-minutes, timed again on the CI machine.
+     - Open: ``reports/budget.md`` from a clean CI run once those runs exist (``flow:characterise:wiring_shift``).

@@ -72,25 +72,11 @@ struct Context {
     std::vector<std::string> pending;
 };
 
-std::string node(const std::string& pin) {
-    std::string name;
-    for (char c : pin)
-        name += std::isalnum(static_cast<unsigned char>(c)) ? static_cast<char>(std::tolower(c)) : '_';
-    return name;
-}
-
 std::vector<double> midpoints(const std::vector<double>& index) {
     std::vector<double> middle;
     for (std::size_t i = 0; i + 1 < index.size(); ++i)
         middle.push_back((index[i] + index[i + 1]) / 2);
     return middle;
-}
-
-double volts_of(const liberty::Header& header, const std::string& name) {
-    for (const auto& [voltage_name, volts] : header.voltage_map)
-        if (voltage_name == name)
-            return volts;
-    throw std::runtime_error("kit header has no voltage_map for " + name);
 }
 
 // points of one edge that the store lacks, rows by slew
@@ -131,7 +117,7 @@ std::string control_points(const Context& context, const Arc& arc, const Edge& e
     double output_upper = (out_rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall) / 100;
 
     const auto& wave = header.driver_waveform;
-    std::string in = node(arc.index.related_pin), out = node(arc.index.pin);
+    std::string in = spice::node_name(arc.index.related_pin), out = spice::node_name(arc.index.pin);
     std::string in_word = in_rise ? "rise=1" : "fall=1";
     std::string out_word = out_rise ? "rise=1" : "fall=1";
     std::ostringstream text;
@@ -182,10 +168,10 @@ std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, 
     std::ostringstream supplies, dut;
     std::set<std::string> pins;
     for (const auto& pg : context.kit.pg_pins)
-        supplies << "v" << node(pg.name) << " " << node(pg.name) << " 0 "
-                 << spice::number(volts_of(header, pg.voltage_name)) << "\n";
+        supplies << "v" << spice::node_name(pg.name) << " " << spice::node_name(pg.name) << " 0 "
+                 << spice::number(liberty::voltage_of(header, pg.voltage_name)) << "\n";
     for (const auto& port : context.subcircuit.ports)
-        dut << (dut.tellp() > 0 ? " " : "") << node(port);
+        dut << (dut.tellp() > 0 ? " " : "") << spice::node_name(port);
 
     std::map<std::string, std::string> fields{
         {"cell", context.options.cell},
@@ -200,9 +186,9 @@ std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, 
         {"options", "method=gear reltol=1e-4"},
         {"supplies", supplies.str()},
         {"sides", ""},
-        {"related_node", node(arc.index.related_pin)},
+        {"related_node", spice::node_name(arc.index.related_pin)},
         {"start_volts", spice::number(edge.input_rising ? 0 : header.voltage)},
-        {"pin_node", node(arc.index.pin)},
+        {"pin_node", spice::node_name(arc.index.pin)},
         {"first_load", spice::number(arc.loads.front())},
         {"dut_nodes", dut.str()},
         {"points", points},

@@ -43,7 +43,7 @@ void prepare(const PrepareOptions& options) {
 
     Subcircuit rc_view;
     try {
-        rc_view = reorder_ports(extracted, reference.ports);
+        rc_view = canonical_order(reorder_ports(extracted, reference.ports));
     } catch (const std::exception& error) {
         throw std::runtime_error(options.extracted + " against " + options.kit + ": " + error.what());
     }

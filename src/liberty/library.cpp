@@ -290,4 +290,11 @@ double lef_area(const std::string& lef_path, const std::string& macro_name) {
     throw std::runtime_error("MACRO " + macro_name + " has no SIZE in " + lef_path);
 }
 
+double voltage_of(const Header& header, const std::string& name) {
+    for (const auto& [voltage_name, volts] : header.voltage_map)
+        if (voltage_name == name)
+            return volts;
+    throw std::runtime_error("kit header has no voltage_map for " + name);
+}
+
 }

@@ -66,6 +66,9 @@ struct KitCell {
 };
 
 Header read_header(const std::string& liberty_path);
+
+// volts of a voltage_map name
+double voltage_of(const Header& header, const std::string& name);
 KitCell read_cell(const std::string& liberty_path, const std::string& cell_name);
 
 double lef_area(const std::string& lef_path, const std::string& macro_name);

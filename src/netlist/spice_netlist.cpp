@@ -164,15 +164,6 @@ Card parse_card(const std::vector<std::string>& tokens, const std::string& where
     return card;
 }
 
-// magic names terminals NET.tN and inner nodes NET.nN; a port name may itself hold a '.'
-std::string net_of(const std::string& node, const std::vector<std::string>& ports) {
-    std::string net;
-    for (const auto& port : ports)
-        if (port.size() > net.size() && (node == port || node.rfind(port + ".", 0) == 0))
-            net = port;
-    return net.empty() ? node.substr(0, node.find('.')) : net;
-}
-
 struct UnionFind {
     std::map<std::string, std::string> parent;
 
@@ -197,6 +188,37 @@ struct UnionFind {
     }
 };
 
+}
+
+// magic names terminals NET.tN and inner nodes NET.nN; a port name may itself hold a '.'
+std::string net_of(const std::string& node, const std::vector<std::string>& ports) {
+    std::string net;
+    for (const auto& port : ports)
+        if (port.size() > net.size() && (node == port || node.rfind(port + ".", 0) == 0))
+            net = port;
+    return net.empty() ? node.substr(0, node.find('.')) : net;
+}
+
+// magic lists coupling capacitors in a different order on each run
+Subcircuit canonical_order(const Subcircuit& subcircuit) {
+    Subcircuit ordered = subcircuit;
+    std::vector<Card> capacitors;
+    ordered.cards.clear();
+    for (const auto& card : subcircuit.cards)
+        (card.kind == 'c' ? capacitors : ordered.cards).push_back(card);
+    std::stable_sort(capacitors.begin(), capacitors.end(), [](const Card& left, const Card& right) {
+        if (left.nodes != right.nodes)
+            return left.nodes < right.nodes;
+        double left_value = parse_spice_number(left.value), right_value = parse_spice_number(right.value);
+        if (left_value != right_value)
+            return left_value < right_value;
+        return left.params < right.params;
+    });
+    for (std::size_t index = 0; index < capacitors.size(); ++index) {
+        capacitors[index].name = "C" + std::to_string(index);
+        ordered.cards.push_back(capacitors[index]);
+    }
+    return ordered;
 }
 
 double parse_spice_number(const std::string& text) {

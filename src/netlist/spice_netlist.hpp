@@ -32,6 +32,12 @@ Netlist read_spice(std::istream& input, const std::string& source_name);
 Netlist read_spice_file(const std::string& path);
 const Subcircuit& find_subcircuit(const Netlist& netlist, const std::string& name);
 
+// the net a node belongs to: the longest port that prefixes it, else the name before the first '.'
+std::string net_of(const std::string& node, const std::vector<std::string>& ports);
+
+// capacitors sorted by nodes and value and renamed C0, C1, ... after every other card
+Subcircuit canonical_order(const Subcircuit& subcircuit);
+
 Subcircuit reorder_ports(const Subcircuit& extracted, const std::vector<std::string>& order);
 Subcircuit device_view(const Subcircuit& rc_view);
 

@@ -1,5 +1,6 @@
 #include "spice/deck.hpp"
 
+#include <cctype>
 #include <cmath>
 #include <fstream>
 #include <iomanip>
@@ -103,6 +104,15 @@ std::string number(double value) {
     std::ostringstream text;
     text << std::setprecision(9) << value;
     return text.str();
+}
+
+std::string node_name(const std::string& pin) {
+    std::string name;
+    for (char character : pin)
+        name += std::isalnum(static_cast<unsigned char>(character))
+                    ? static_cast<char>(std::tolower(static_cast<unsigned char>(character)))
+                    : '_';
+    return name;
 }
 
 }

@@ -22,4 +22,7 @@ std::vector<std::pair<double, double>> edge_points(const std::vector<double>& sh
 
 std::string number(double value);
 
+// a pin name as a deck node: lower case, anything but letters and digits as _
+std::string node_name(const std::string& pin);
+
 }

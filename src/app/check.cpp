@@ -1,0 +1,363 @@
+#include "app/registry.hpp"
+#include "extract/ext_file.hpp"
+#include "extract/terminals.hpp"
+#include "extract/wiring.hpp"
+#include "liberty/library.hpp"
+#include "netlist/spice_netlist.hpp"
+#include "spice/cache.hpp"
+#include "spice/deck.hpp"
+#include "spice/results.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace threadpi::app {
+
+namespace {
+
+constexpr double frequency = 1e6;
+constexpr double probe_bias = 0.1;
+constexpr double capacitance_bound_pct = 1;
+constexpr double capacitance_floor = 0.01e-15;
+constexpr double resistance_bound_pct = 0.1;
+constexpr double extraction_share = 1e-3;
+
+struct Options {
+    std::string cell, netlist, devices, ext, kit, kit_liberty, capacitance_template, resistance_template, probe_views, cache,
+        decks_list, output, corner = "tt";
+};
+
+std::string output_pin(const liberty::KitCell& kit) {
+    for (const auto& pin : kit.pins)
+        if (pin.direction == "output")
+            return pin.name;
+    throw std::runtime_error(kit.name + ": the kit gives no output pin");
+}
+
+// one node of every net brought out as a port, nets in name order
+netlist::Subcircuit with_net_ports(const netlist::Subcircuit& subcircuit, const std::string& name,
+                                   const std::vector<std::string>& nets) {
+    std::map<std::string, std::string> chosen;
+    for (const auto& card : subcircuit.cards)
+        for (const auto& node : card.nodes) {
+            auto net = extract::kit_net_name(netlist::net_of(node, subcircuit.ports));
+            auto& entry = chosen[net];
+            bool exact = extract::kit_net_name(node) == net;
+            if (entry.empty() || exact || (extract::kit_net_name(entry) != net && node < entry))
+                entry = node;
+        }
+    for (const auto& port : subcircuit.ports)
+        chosen[port] = port;
+    if (chosen.size() != nets.size())
+        throw std::runtime_error(subcircuit.name + " has " + std::to_string(chosen.size()) + " nets, the rc view " +
+                                 std::to_string(nets.size()));
+    netlist::Subcircuit probe = subcircuit;
+    probe.name = name;
+    probe.ports.clear();
+    for (const auto& net : nets) {
+        auto found = chosen.find(net);
+        if (found == chosen.end())
+            throw std::runtime_error(subcircuit.name + " has no net " + net);
+        probe.ports.push_back(found->second);
+    }
+    return probe;
+}
+
+struct Run {
+    std::string key;
+    bool missing = false;
+    std::string failure;
+    std::vector<spice::ResultRow> rows;
+};
+
+Run run_deck(const std::string& text, const Options& options, const std::vector<std::string>& names,
+             const std::string& key_word) {
+    Run run;
+    run.key = spice::cache_key(text);
+    fs::path cache(options.cache);
+    auto output = cache / (run.key + ".out");
+    if (fs::exists(cache / (run.key + ".err"))) {
+        run.failure = "ngspice failed on deck " + (cache / (run.key + ".sp")).string();
+        return run;
+    }
+    if (!fs::exists(output)) {
+        spice::write_text((cache / (run.key + ".sp")).string(), text);
+        run.missing = true;
+        return run;
+    }
+    try {
+        run.rows = spice::parse_results(spice::read_text(output.string()), {{key_word}}, names);
+    } catch (const std::exception& error) {
+        run.failure = std::string(error.what()) + " (" + output.string() + ")";
+    }
+    return run;
+}
+
+// every net but the probed one is held at 0 V and the cell is unpowered, so each coupling capacitor is
+// seen whole and no channel conducts. a powered clkbuf_8 hid 30% of X through its on pull-down.
+// the probed net sits at 0.1 V so that every device on it has a definite drain: at 0 V BSIM4 picks
+// drain and source on rounding noise, which moved inv_1 Y by 2%
+std::string capacitance_deck(const Options& options, const liberty::Header& header, const std::vector<std::string>& nets,
+                             const std::string& probe, const std::string& stamp, const std::string& models) {
+    std::ostringstream grounds, rc_nodes, plain_nodes;
+    for (std::size_t index = 0; index < nets.size(); ++index) {
+        auto space = index ? " " : "";
+        if (nets[index] == probe) {
+            rc_nodes << space << "probe_rc";
+            plain_nodes << space << "probe_plain";
+            continue;
+        }
+        auto node = "net" + std::to_string(index);
+        grounds << "v" << node << " " << node << " 0 0\n";
+        rc_nodes << space << node;
+        plain_nodes << space << node;
+    }
+    std::map<std::string, std::string> fields{
+        {"cell", options.cell},
+        {"pin", probe},
+        {"stamp", stamp},
+        {"models", models},
+        {"corner", options.corner},
+        {"probe_views", fs::absolute(options.probe_views).string()},
+        {"temperature", spice::number(header.temperature)},
+        {"options", "reltol=1e-6"},
+        {"grounds", grounds.str()},
+        {"rc_nodes", rc_nodes.str()},
+        {"plain_nodes", plain_nodes.str()},
+        {"frequency", spice::number(frequency)},
+        {"bias", spice::number(probe_bias)},
+    };
+    return spice::fill_template(spice::read_text(options.capacitance_template), fields);
+}
+
+std::string resistance_deck(const Options& options, const netlist::Subcircuit& rc, const extract::NetWiring& net,
+                            const std::string& stamp) {
+    std::vector<netlist::Card> resistors;
+    for (const auto& card : rc.cards)
+        if (card.kind == 'r' && netlist::net_of(card.nodes.at(0), rc.ports) == net.net)
+            resistors.push_back(card);
+    std::ostringstream cards, joins;
+    for (const auto& card : extract::resistors_reached(resistors, {net.net}))
+        cards << card.name << " " << card.nodes[0] << " " << card.nodes[1] << " " << card.value << "\n";
+    std::set<std::string> nodes;
+    for (const auto& terminal : net.terminals)
+        nodes.insert(terminal.node);
+    int count = 0;
+    for (const auto& node : nodes)
+        joins << "vjoin" << count++ << " " << node << " 0 0\n";
+    std::map<std::string, std::string> fields{
+        {"cell", options.cell},
+        {"net", net.net},
+        {"resistors", cards.str()},
+        {"joins", joins.str()},
+        {"port", net.net},
+        {"stamp", stamp},
+    };
+    return spice::fill_template(spice::read_text(options.resistance_template), fields);
+}
+
+netlist::Subcircuit load(const std::string& path, const std::string& cell) {
+    auto netlist = netlist::read_spice_file(path);
+    try {
+        return netlist::find_subcircuit(netlist, cell);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(path + ": " + error.what());
+    }
+}
+
+void write_if_changed(const std::string& path, const std::string& text) {
+    if (fs::exists(path) && spice::read_text(path) == text)
+        return;
+    spice::write_text(path, text);
+}
+
+void check(const Options& options) {
+    auto rc = load(options.netlist, options.cell);
+    auto devices = load(options.devices, options.cell);
+    auto kit = load(options.kit, options.cell);
+    auto header = liberty::read_header(options.kit_liberty);
+    auto kit_cell = liberty::read_cell(options.kit_liberty, options.cell);
+
+    std::vector<extract::NetWiring> wiring;
+    try {
+        wiring = extract::wiring_of(rc);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(options.netlist + ": " + error.what());
+    }
+    auto differences = extract::compare_terminals(devices, kit);
+
+    // the written netlist against the capacitance magic extracted
+    std::map<std::string, double> held;
+    for (const auto& net : wiring)
+        held[net.net] = net.capacitance;
+    auto against_ext = extract::check_against_ext(held, extract::read_ext_capacitance(options.ext), extraction_share);
+
+    std::vector<std::string> nets;
+    for (const auto& net : wiring)
+        nets.push_back(net.net);
+    if (differences.empty()) {
+        std::ostringstream probe_text;
+        netlist::write_spice(probe_text, with_net_ports(rc, options.cell + "_rc_probe", nets),
+                             options.cell + " rc view with a node of every net as a port");
+        netlist::write_spice(probe_text,
+                             with_net_ports(extract::plain_with_geometry(kit, devices), options.cell + "_plain_probe",
+                                            nets),
+                             options.cell + " kit netlist with the extracted diffusion geometry, a node of every net as a port");
+        write_if_changed(options.probe_views, probe_text.str());
+    }
+
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root)
+        throw std::runtime_error("PDK_ROOT is not set");
+    std::string models = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+    auto version = spice::ngspice_version();
+    std::string stamp;
+    if (differences.empty()) {
+        auto inputs = spice::resolved_inputs(".lib " + models + " " + options.corner + "\n.include " +
+                                                 fs::absolute(options.probe_views).string() + "\n",
+                                             ".");
+        stamp = spice::input_stamp(inputs, version);
+        if (!stamp.empty() && stamp.back() == '\n')
+            stamp.pop_back();
+    }
+    fs::create_directories(options.cache);
+
+    auto probe = output_pin(kit_cell);
+    const extract::NetWiring* probed = nullptr;
+    for (const auto& net : wiring)
+        if (net.net == probe)
+            probed = &net;
+    if (!probed)
+        throw std::runtime_error(options.cell + ": the rc view has no net " + probe);
+
+    // the plain netlist takes the extracted geometry device by device, so it needs equal terminals
+    Run capacitance;
+    if (differences.empty())
+        capacitance = run_deck(capacitance_deck(options, header, nets, probe, stamp, models), options, {"rc", "plain"},
+                               "ac");
+    else
+        capacitance.failure = "not run, because the device terminals differ from the PDK netlist";
+    auto resistance = run_deck(resistance_deck(options, rc, *probed, spice::input_stamp({}, version)), options,
+                               {"resistance"}, "dc");
+
+    std::ofstream list(options.decks_list);
+    for (const auto* run : {&capacitance, &resistance})
+        if (run->missing)
+            list << run->key << "\n";
+    if (!list)
+        throw std::runtime_error("cannot write " + options.decks_list);
+    list.close();
+    if (capacitance.missing || resistance.missing) {
+        std::cout << options.cell << ": extraction check decks to run\n";
+        std::exit(3);
+    }
+
+    json result;
+    result["cell"] = options.cell;
+    result["netlist"] = options.netlist;
+    result["nets"] = json::array();
+    std::set<std::string> signal_pins;
+    for (const auto& pin : kit_cell.pins)
+        signal_pins.insert(pin.name);
+    for (const auto& net : wiring) {
+        json entry{{"net", net.net},
+                   {"port", net.port},
+                   {"signal", signal_pins.count(net.net) > 0},
+                   {"terminals", net.terminals.size()},
+                   {"capacitance_ff", net.capacitance * 1e15},
+                   {"resistance_ohm", net.resistance},
+                   {"resistance_path", net.resistance_path},
+                   {"diffusion_width_um", net.diffusion_width}};
+        for (const auto& difference : differences)
+            if (difference.net == net.net)
+                entry["terminal_difference"] = {{"only_extracted", difference.only_extracted},
+                                                {"only_kit", difference.only_kit}};
+        result["nets"].push_back(entry);
+    }
+    result["extraction"] = json::array();
+    for (const auto& check : against_ext)
+        result["extraction"].push_back({{"net", check.net},
+                                        {"netlist_ff", check.netlist * 1e15},
+                                        {"extracted_ff", check.extracted * 1e15},
+                                        {"within", check.within}});
+    result["terminal_differences"] = json::array();
+    for (const auto& difference : differences)
+        result["terminal_differences"].push_back({{"net", difference.net},
+                                                  {"only_extracted", difference.only_extracted},
+                                                  {"only_kit", difference.only_kit}});
+
+    json second{{"net", probe}};
+    if (!capacitance.failure.empty()) {
+        second["capacitance"] = {{"failure", capacitance.failure}};
+    } else {
+        double rc_value = capacitance.rows.at(0).values.at("rc"), plain_value = capacitance.rows.at(0).values.at("plain");
+        double wiring_value = rc_value - plain_value;
+        double allowed = std::max(capacitance_bound_pct / 100 * probed->capacitance, capacitance_floor);
+        second["capacitance"] = {{"rc_view_ff", rc_value * 1e15},
+                                 {"plain_ff", plain_value * 1e15},
+                                 {"ngspice_ff", wiring_value * 1e15},
+                                 {"graph_ff", probed->capacitance * 1e15},
+                                 {"allowed_ff", allowed * 1e15},
+                                 {"within", std::abs(wiring_value - probed->capacitance) <= allowed}};
+    }
+    if (!resistance.failure.empty()) {
+        second["resistance"] = {{"failure", resistance.failure}};
+    } else {
+        double value = resistance.rows.at(0).values.at("resistance");
+        double allowed = resistance_bound_pct / 100 * probed->resistance;
+        second["resistance"] = {{"ngspice_ohm", value},
+                                {"graph_ohm", probed->resistance},
+                                {"allowed_ohm", allowed},
+                                {"within", std::abs(value - probed->resistance) <= allowed}};
+    }
+    result["second"] = second;
+
+    std::ofstream output(options.output);
+    output << result.dump(1) << "\n";
+    if (!output)
+        throw std::runtime_error("cannot write " + options.output);
+    std::cout << options.cell << ": " << wiring.size() << " nets checked, " << differences.size()
+              << " differ from the kit netlist\n";
+}
+
+Registration registration{[](CLI::App& app) {
+    auto options = std::make_shared<Options>();
+    auto* command = app.add_subcommand("check", "wiring capacitance and resistance of every net of one cell");
+    command->add_option("--cell", options->cell, "full cell name")->required();
+    command->add_option("--netlist", options->netlist, "prepared rc view")->required();
+    command->add_option("--devices", options->devices, "prepared device view")->required();
+    command->add_option("--ext", options->ext, "magic's .ext of the cell, as extracted")->required();
+    command->add_option("--kit", options->kit, "kit spice netlist")->required();
+    command->add_option("--kit-liberty", options->kit_liberty, "kit tt Liberty (pins and supplies)")->required();
+    command->add_option("--capacitance-template", options->capacitance_template, "pin capacitance deck")->required();
+    command->add_option("--resistance-template", options->resistance_template, "wiring resistance deck")->required();
+    command->add_option("--probe-views", options->probe_views, "rc and plain views with every net a port, to write")
+        ->required();
+    command->add_option("--cache", options->cache, "deck cache folder")->required();
+    command->add_option("--decks", options->decks_list, "list of decks still to run")->required();
+    command->add_option("--output", options->output, "check result")->required();
+    command->callback([options] {
+        try {
+            check(*options);
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(options->cell + ": " + error.what());
+        }
+    });
+}};
+
+}
+
+}

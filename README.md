@@ -1,6 +1,6 @@
 # thread-pi
 
-thread-pi measures how the wiring inside sky130_fd_sc_hd cells moves their delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, and ngspice characterises the RC view into NLDM delay and transition tables. The tables are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. The reduction of routed nets to pi models and SPEF is planned and listed as open in `signoff/pending`.
+thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, and the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice. Three test nets are drawn by the project and extracted the same way. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. The reduction of routed nets to pi models and SPEF is planned and listed as open in `signoff/pending`.
 
 ## Commands
 
@@ -8,10 +8,10 @@ Both commands install the Debian packages they need (as root) and run on a fresh
 
 | Command | What it does |
 | --- | --- |
-| `make deps all` | builds `thread-pi`, extracts and characterises the CI cell set, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib` |
+| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib` and `build/report/extraction.md` |
 | `make deps test` | builds the library as above, then runs the unit tests and the flow tests with ctest |
 
-`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints `signoff/pending` and the time of each step.
+`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, `signoff/pending`, the job count and the time of each step.
 
 ## Sign-off
 
@@ -21,14 +21,36 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 
 | Step | Tool | Reads | Writes |
 | --- | --- | --- | --- |
-| extract | Magic (`tcl/extract.tcl`) | PDK .mag view | `build/extract/CELL.spice` |
-| prepare | `thread-pi prepare` | extracted netlist, PDK SPICE netlist | `build/netlist/CELL.sp` (RC view), `build/netlist/CELL.lvs.sp` (device view) |
+| extract | Magic (`tcl/extract.tcl`) | PDK .mag view | `build/extract/CELL.spice`, `build/extract/CELL.ext` (Magic's figures before extresist) |
+| layout | Magic (`layout/nets.tcl`) | the drawing in the script | `build/extract/NET.spice`, `build/extract/NET.ext`, `build/layout/NET.geometry` |
+| prepare | `thread-pi prepare` | extracted netlist, PDK SPICE netlist | `build/netlist/CELL.sp` (RC view, capacitors in a fixed order), `build/netlist/CELL.lvs.sp` (device view) |
+| check | `thread-pi check`, ngspice | RC and device views, `.ext`, PDK netlist and tt Liberty, `decks/pin_capacitance.sp`, `decks/net_resistance.sp` | `build/check/CELL.json` |
+| check-net | `thread-pi check-net` | net netlist, `.ext`, geometry, Magic technology file | `build/check/NET.json` |
+| extraction report | `thread-pi extraction-report` | every check result, `signoff/pending` | `build/report/extraction.csv`, `build/report/extraction.md` |
 | characterise | `thread-pi characterise`, ngspice | RC view, PDK tt Liberty header and index values, `decks/delay.sp` | `build/char/CELL.json` |
 | liberty | `thread-pi liberty` | characterisation results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
 | signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi/report.json` |
 | figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv` | `build/report/signoff_figures.md` |
 
-Characterisation runs in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. A deck holds one table (one arc and output edge) and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`, and its arc is left out and listed. An interrupted run leaves no entry.
+The check and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. A characterisation deck holds one table (one arc and output edge) and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
+
+## Extraction
+
+Every cell of the statement of work, the clock buffers of four strengths and the mapping candidates are extracted, 15 cells in all, in CI as well as in `make cells=full`.
+
+Magic 8.3's extresist adds every coupling capacitor to both of its nets' own capacitance, spreads that over the resistor network as capacitance to the substrate, and ext2spice then writes the coupling capacitors as well. Internal nets, which extresist renames, lost their capacitance altogether. inv_1 Y held 681.7 aF against 388.9 aF extracted, and clkbuf_8's internal net 1846 aF against 2456 aF. `tcl/extract.tcl` therefore gives extresist only each net's substrate capacitance to spread, adds each coupling capacitor once between the two nets' named nodes, and writes every capacitor again at full precision, because ext2spice prints 0.01 aF steps and anything under 1 aF as 0. The check step holds every net's capacitance in the netlist to Magic's .ext within 0.1%. Two known faults remain, each in its `signoff/pending` row. ext2spice merges every network node named after a port, so the resistors between them are shorted (18.9 Ohm within inv_1 Y, five of 21 Ohm within ebufn_4 Z). extresist divides a straight wire only where its shape changes, so net_short and net_long extract as one resistor each.
+
+| Check | Figure | Bound | Second figure |
+| --- | --- | --- | --- |
+| wiring capacitance | capacitors on the net, a coupling capacitor on both nets | equal to Magic's .ext within 0.1% | ngspice Im(Y)/w at 1 MHz on the first output: unpowered RC view minus the PDK netlist with the extracted diffusion geometry, every other net at 0 V, within 1% or 0.01 fF |
+| wiring resistance | port to every device terminal joined (internal nets: drains and sources to gates), DC solve | none | ngspice DC run of the same resistors, within 0.1% |
+| device terminals | each net's terminals as model, gate or channel or body, W and L | equal to the PDK netlist | none |
+| drive-strength scaling | z' = R W and c' = C / W of X for clkbuf_1, _2, _4, _8 | within 25% of the median | the test-structure paper's worked case, 7.63 mOhm m over 300 um giving 25.4 Ohm |
+| test nets | driver to each load R, total C | within 5% of the hand figure | hand figure from the drawn geometry and the technology file |
+
+The report step fails when `signoff/pending` misses a failing cell, net or strength, or names one that passes.
+
+## Characterisation
 
 The grid starts from the PDK's own slew and load indices. Every grid cell's centre is simulated too, and a slew and load midpoint are added where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger. This leaves half of the specification's 5% or 2 ps for the difference between the project's decks and those of `signoff`. After three refinements an arc that still misses is left out of the library and listed.
 
@@ -39,6 +61,8 @@ The figures step reads signoff's report. It holds the difference between the pro
 | Suite | Kind | What it holds |
 | --- | --- | --- |
 | `Netlist*` | unit | SPICE reading, port order against the PDK netlist, the device view |
+| `Extract*` | unit | resistance solve, net figures, terminal sets, geometry copy, canonical capacitor order, drive-strength scaling, technology and geometry readers, hand figures, Magic's .ext, open items |
+| `ExtractFlow*` | flow | two extractions give equal RC views, a missing layout, magic or ngspice and a garbled netlist fail by name |
 | `Spice*` | unit | cache key through nested includes, loop rule, strict result parser on real ngspice output |
 | `Liberty*` | unit | PDK header and cell reader, bilinear interpolation, refinement, writer, function strings, open-items rows |
 | `Deck*` | unit | template fields and the input edge |
