@@ -1,34 +1,6 @@
-# magic does not stop on a failed command, so every step is checked here and
-# a failure removes OUT and GEOMETRY and leaves magic with exit status 1
-proc fail {message} {
-    puts stderr "nets.tcl: $message"
-    foreach name {OUT GEOMETRY} {
-        if {[info exists ::env($name)] && $::env($name) ne ""} {
-            file delete -force $::env($name)
-        }
-    }
-    exit 1
-}
-
-proc require_file {path step} {
-    if {![file isfile $path] || [file size $path] == 0} {
-        fail "$step wrote no $path"
-    }
-}
-
-# file text
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+set script nets.tcl
+set outputs {OUT GEOMETRY}
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl steps.tcl]
 
 # inputs
 foreach name {NET OUT GEOMETRY} {

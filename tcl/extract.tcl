@@ -1,32 +1,6 @@
-# magic does not stop on a failed command, so every step is checked here and
-# a failure removes OUT and leaves magic with exit status 1
-proc fail {message} {
-    puts stderr "extract.tcl: $message"
-    if {[info exists ::env(OUT)] && $::env(OUT) ne ""} {
-        file delete -force $::env(OUT)
-    }
-    exit 1
-}
-
-proc require_file {path step} {
-    if {![file isfile $path] || [file size $path] == 0} {
-        fail "$step wrote no $path"
-    }
-}
-
-# file text
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+set script extract.tcl
+set outputs {OUT}
+source [file join [file dirname [file normalize [info script]]] steps.tcl]
 
 proc add {variable key value} {
     upvar 1 $variable table

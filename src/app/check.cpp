@@ -325,10 +325,7 @@ void check(const Options& options) {
     }
     result["second"] = second;
 
-    std::ofstream output(options.output);
-    output << result.dump(1) << "\n";
-    if (!output)
-        throw std::runtime_error("cannot write " + options.output);
+    spice::write_text(options.output, result.dump(1) + "\n");
     std::cout << options.cell << ": " << wiring.size() << " nets checked, " << differences.size()
               << " differ from the kit netlist\n";
 }

@@ -2,6 +2,7 @@
 #include "extract/drawn.hpp"
 #include "extract/ext_file.hpp"
 #include "netlist/spice_netlist.hpp"
+#include "spice/deck.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -64,10 +65,7 @@ void check_net(const Options& options) {
     }
     result["within"] = within;
 
-    std::ofstream output(options.output);
-    output << result.dump(1) << "\n";
-    if (!output)
-        throw std::runtime_error("cannot write " + options.output);
+    spice::write_text(options.output, result.dump(1) + "\n");
     std::cout << options.net << ": " << drawn.capacitance * 1e15 << " fF against " << drawn.hand_capacitance * 1e15
               << " fF by hand\n";
 }

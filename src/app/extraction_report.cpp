@@ -3,6 +3,7 @@
 #include "extract/open_items.hpp"
 #include "extract/scaling.hpp"
 #include "extract/wiring.hpp"
+#include "spice/deck.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -278,10 +279,7 @@ void report(const Options& options) {
             text << "| " << key << " | " << reason << " |\n";
     }
 
-    std::ofstream markdown(options.markdown);
-    markdown << text.str();
-    if (!markdown)
-        throw std::runtime_error("cannot write " + options.markdown);
+    spice::write_text(options.markdown, text.str());
     std::cout << text.str();
 
     if (!problems.empty()) {

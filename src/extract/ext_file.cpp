@@ -1,4 +1,5 @@
 #include "extract/ext_file.hpp"
+#include "extract/hand.hpp"
 #include "extract/terminals.hpp"
 
 #include <cmath>
@@ -8,21 +9,6 @@
 #include <stdexcept>
 
 namespace threadpi::extract {
-
-namespace {
-
-double number_of(const std::string& text, const std::string& where) {
-    try {
-        std::size_t used = 0;
-        double value = std::stod(text, &used);
-        if (used == text.size())
-            return value;
-    } catch (const std::exception&) {
-    }
-    throw std::runtime_error(where + ": '" + text + "' is not a number");
-}
-
-}
 
 ExtCapacitance read_ext_capacitance(const std::string& path) {
     std::ifstream input(path);
@@ -46,15 +32,15 @@ ExtCapacitance read_ext_capacitance(const std::string& path) {
         std::string where = path + ":" + std::to_string(number);
         std::smatch match;
         if (std::regex_match(line, match, scale_line)) {
-            scale = number_of(match[2], where) * 1e-18;
+            scale = decimal(match[2], where) * 1e-18;
         } else if (std::regex_match(line, match, substrate_line)) {
             result.substrate = match[1];
         } else if (std::regex_match(line, match, node_line)) {
             if (!(scale > 0))
                 throw std::runtime_error(where + ": node before the scale line");
-            result.nets[match[1]] += number_of(match[3], where) * scale;
+            result.nets[match[1]] += decimal(match[3], where) * scale;
         } else if (std::regex_match(line, match, cap_line)) {
-            caps.emplace_back(match[1], match[2], number_of(match[3], where));
+            caps.emplace_back(match[1], match[2], decimal(match[3], where));
         } else if (std::regex_match(line, match, equiv_line)) {
             alias[match[2]] = match[1];
         } else if (line.rfind("node ", 0) == 0 || line.rfind("cap ", 0) == 0 || line.rfind("scale ", 0) == 0) {

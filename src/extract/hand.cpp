@@ -30,17 +30,6 @@ std::vector<std::string> split(const std::string& text, char separator) {
     return parts;
 }
 
-double number_of(const std::string& text, const std::string& where) {
-    try {
-        std::size_t used = 0;
-        double value = std::stod(text, &used);
-        if (used == text.size())
-            return value;
-    } catch (const std::exception&) {
-    }
-    throw std::runtime_error(where + ": '" + text + "' is not a number");
-}
-
 bool variant_applies(const std::vector<std::string>& words) {
     for (std::size_t index = 1; index < words.size(); ++index)
         for (const auto& variant : split(words[index], ','))
@@ -49,6 +38,17 @@ bool variant_applies(const std::vector<std::string>& words) {
     return false;
 }
 
+}
+
+double decimal(const std::string& text, const std::string& where) {
+    try {
+        std::size_t used = 0;
+        double value = std::stod(text, &used);
+        if (used == text.size())
+            return value;
+    } catch (const std::exception&) {
+    }
+    throw std::runtime_error(where + ": '" + text + "' is not a number");
 }
 
 std::string Technology::type(const std::string& name) const {
@@ -131,19 +131,19 @@ Technology read_technology(const std::string& path) {
         if (key == "resist" && words.size() == 3 && words[2] == "None")
             continue;
         if (key == "resist" && (words.size() == 3 || words.size() == 4)) {
-            double value = number_of(words[2], where) / 1000;
+            double value = decimal(words[2], where) / 1000;
             for (const auto& type : types_of(words[1].substr(0, words[1].find('/'))))
                 technology.sheet_resistance.emplace(type, value);
         } else if (key == "contact" && words.size() == 3) {
-            double value = number_of(words[2], where) / 1000;
+            double value = decimal(words[2], where) / 1000;
             for (const auto& type : types_of(words[1]))
                 technology.contact_resistance.emplace(type, value);
         } else if (key == "defaultareacap" && words.size() == 4) {
-            double value = number_of(words[3], where) * 1e-18;
+            double value = decimal(words[3], where) * 1e-18;
             for (const auto& type : types_of(words[1]))
                 technology.area_capacitance.emplace(type, value);
         } else if (key == "defaultsideoverlap" && words.size() == 6 && words[4] == "well") {
-            double value = number_of(words[5], where) * 1e-18;
+            double value = decimal(words[5], where) * 1e-18;
             for (const auto& type : types_of(words[1]))
                 technology.fringe_capacitance.emplace(type, value);
         }
@@ -170,12 +170,12 @@ Geometry read_geometry(const std::string& path) {
         if (key == "net" && words.size() == 2) {
             geometry.net = words[1];
         } else if (key == "wire" && words.size() == 6) {
-            Geometry::Wire wire{words[1], words[2], words[3], number_of(words[4], where), number_of(words[5], where)};
+            Geometry::Wire wire{words[1], words[2], words[3], decimal(words[4], where), decimal(words[5], where)};
             if (!(wire.length > 0) || !(wire.width > 0))
                 throw std::runtime_error(where + ": wire length and width must be positive");
             geometry.wires.push_back(wire);
         } else if (key == "via" && words.size() == 5) {
-            double cuts = number_of(words[4], where);
+            double cuts = decimal(words[4], where);
             if (!(cuts >= 1) || cuts != static_cast<int>(cuts))
                 throw std::runtime_error(where + ": via cuts must be a whole number of 1 or more");
             geometry.vias.push_back({words[1], words[2], words[3], static_cast<int>(cuts)});

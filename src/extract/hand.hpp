@@ -6,6 +6,9 @@
 
 namespace threadpi::extract {
 
+// a whole decimal number, else an error that names where it stood
+double decimal(const std::string& text, const std::string& where);
+
 // the default extraction style of a magic technology file, by each layer's first type name
 struct Technology {
     std::map<std::string, double> sheet_resistance;     // ohms per square

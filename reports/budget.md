@@ -27,15 +27,31 @@ A deck holds one table: one arc, one output edge, every point that the cache lac
 | clkbuf_8 | 8 by 11 | 1 | 180 | about 52 s per edge |
 | inv_1 | 13 by 17 | 2 | 473 | about 19 s per edge |
 
+## Extraction and checks
+
+Measured in the `.ci/run` of a clean clone of commit e891076 on this machine (8 cores), with the 15 cells and three nets of the extraction check.
+
+| Step | Count | Time each |
+| --- | --- | --- |
+| Magic extraction with extresist and the capacitance rewrite | 15 cells, 3 nets | 0.8 s to 1.3 s (before the rewrite) |
+| pin capacitance deck (model load, one operating point, one AC point) | 15 | 10.9 s mean, 15.3 s at most, while the characterisation decks ran beside them |
+| wiring resistance deck (resistors only) | 15 | 0.02 s |
+
+The checks therefore add about 3 core-minutes to CI, most of it model loads.
+
 ## CI steps
+
+From the same run.
 
 | Step | Time |
 | --- | --- |
 | install packages (already installed) | 0 s |
-| build and unit tests | 66 s |
-| extract, characterise, liberty (`make -j8 cells=ci`) | 145 s |
-| tests (unit and flow) | 11 s |
-| signoff run | 2 s |
+| build and unit tests | 87 s |
+| extract, check, characterise, liberty (`make -j8 cells=ci`) | 170 s |
+| tests (unit and flow) | 12 s |
+| signoff run | 5 s |
+
+Characterisation decks in that run took 43.7 s on average and 86.4 s at most (clkbuf_8), so the step is set by clkbuf_8's rounds. Nothing was timed on 2 cores.
 
 ## Estimate for the whole CI sample
 
