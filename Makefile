@@ -15,7 +15,7 @@ CELLS_full := $(CELLS_ci)
 CELLS := $(CELLS_$(cells))
 NETS := net_short net_branch net_long
 
-# every cell is extracted and checked in both sets, since magic and netgen take seconds a cell
+# every cell is extracted and checked in both sets, since magic takes about a second a cell
 SCALING := $(addprefix sky130_fd_sc_hd__,clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8)
 EXTRACTED := $(addprefix sky130_fd_sc_hd__,a2bb2oi_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1 \
   inv_1 inv_2 inv_4 nand2_1 nand2_2 dfxtp_1) $(SCALING)
@@ -42,7 +42,7 @@ $(TP): $(wildcard src/*/*.cpp src/*/*.hpp tests/unit/*.cpp tests/unit/*.hpp test
 	@touch $@
 
 # extraction
-build/extract/%.spice: tcl/extract.tcl
+build/extract/%.spice: tcl/extract.tcl tcl/steps.tcl
 	@command -v magic >/dev/null || { echo "$*: magic is not on PATH" >&2; exit 1; }
 	@test -r $(KIT)/mag/$*.mag || { echo "$*: no layout $(KIT)/mag/$*.mag" >&2; exit 1; }
 	@mkdir -p build/extract build/run/extract/$*
@@ -52,7 +52,7 @@ build/extract/%.spice: tcl/extract.tcl
 	@test -s $@ || { echo "$*: magic wrote no netlist" >&2; exit 1; }
 
 # routed test nets
-build/extract/net_%.spice build/layout/net_%.geometry: layout/nets.tcl
+build/extract/net_%.spice build/layout/net_%.geometry: layout/nets.tcl tcl/steps.tcl
 	@command -v magic >/dev/null || { echo "net_$*: magic is not on PATH" >&2; exit 1; }
 	@mkdir -p build/extract build/layout build/run/layout/net_$*
 	cd build/run/layout/net_$* && NET=net_$* OUT=$(CURDIR)/build/extract/net_$*.spice \
