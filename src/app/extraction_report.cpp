@@ -128,19 +128,16 @@ void report(const Options& options) {
         strengths.push_back({name, net->at("diffusion_width_um").get<double>(), net->at("resistance_ohm").get<double>(),
                              net->at("capacitance_ff").get<double>()});
     }
-    extract::Scaling scaling;
-    if (!strengths.empty()) {
-        scaling = extract::drive_scaling(strengths, scaling_limit);
-        for (const auto& figures : scaling.strengths) {
-            auto key = "flow:check:drive_scaling:" + figures.strength.cell;
-            judged.insert(key);
-            if (!figures.within)
-                failing[key] = "z' " + fixed(100 * figures.resistance_deviation, 1) + "%, c' " +
-                               fixed(100 * figures.capacitance_deviation, 1) + "% from the median";
-        }
+    auto scaling = extract::drive_scaling(strengths, scaling_limit);
+    for (const auto& figures : scaling.strengths) {
+        auto key = "flow:check:drive_scaling:" + figures.strength.cell;
+        judged.insert(key);
+        if (!figures.within)
+            failing[key] = "z' " + fixed(100 * figures.resistance_deviation, 1) + "%, c' " +
+                           fixed(100 * figures.capacitance_deviation, 1) + "% from the median";
     }
 
-    auto problems = extract::open_item_problems(extract::read_open_items(options.pending), judged, failing,
+    auto problems = extract::open_item_problems(liberty::read_open_items(options.pending), judged, failing,
                                                 {"flow:check:wiring_rc", "flow:check:drive_scaling"});
 
     // table of every net
@@ -236,25 +233,23 @@ void report(const Options& options) {
              << " |\n";
     }
 
-    if (!strengths.empty()) {
-        text << "\n## Drive-strength scaling\n\n";
-        text << "Following the bulk-resistance coefficient of the substrate-effects test structure (section IV, "
-                "equation (2), and section VI, Z = z'/W), each strength's output net gives z' = R W and c' = C / W, "
-                "with W the summed width of the transistors whose drain or source is on the output. Each must lie "
-                "within 25% of its median over the strengths.\n\n";
-        text << "| cell | W, um | R, Ohm | C, fF | z', Ohm um | c', fF/um | z' from median | c' from median | within |\n";
-        text << "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |\n";
-        for (const auto& figures : scaling.strengths)
-            text << "| " << short_name(figures.strength.cell) << " | " << fixed(figures.strength.width, 2) << " | "
-                 << fixed(figures.strength.resistance, 2) << " | " << fixed(figures.strength.capacitance, 3) << " | "
-                 << fixed(figures.resistance_coefficient, 1) << " | " << fixed(figures.capacitance_coefficient, 4)
-                 << " | " << fixed(100 * figures.resistance_deviation, 1) << "% | "
-                 << fixed(100 * figures.capacitance_deviation, 1) << "% | " << (figures.within ? "yes" : "no")
-                 << " |\n";
-        text << "\nMedians: z' " << fixed(scaling.resistance_median, 1) << " Ohm um, c' "
-             << fixed(scaling.capacitance_median, 4) << " fF/um. Furthest from its median: "
-             << short_name(scaling.strengths[scaling.worst].strength.cell) << ".\n";
-    }
+    text << "\n## Drive-strength scaling\n\n";
+    text << "Following the bulk-resistance coefficient of the substrate-effects test structure (section IV, "
+            "equation (2), and section VI, Z = z'/W), each strength's output net gives z' = R W and c' = C / W, "
+            "with W the summed width of the transistors whose drain or source is on the output. Each must lie "
+            "within 25% of its median over the strengths.\n\n";
+    text << "| cell | W, um | R, Ohm | C, fF | z', Ohm um | c', fF/um | z' from median | c' from median | within |\n";
+    text << "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |\n";
+    for (const auto& figures : scaling.strengths)
+        text << "| " << short_name(figures.strength.cell) << " | " << fixed(figures.strength.width, 2) << " | "
+             << fixed(figures.strength.resistance, 2) << " | " << fixed(figures.strength.capacitance, 3) << " | "
+             << fixed(figures.resistance_coefficient, 1) << " | " << fixed(figures.capacitance_coefficient, 4)
+             << " | " << fixed(100 * figures.resistance_deviation, 1) << "% | "
+             << fixed(100 * figures.capacitance_deviation, 1) << "% | " << (figures.within ? "yes" : "no")
+             << " |\n";
+    text << "\nMedians: z' " << fixed(scaling.resistance_median, 1) << " Ohm um, c' "
+         << fixed(scaling.capacitance_median, 4) << " fF/um. Furthest from its median: "
+         << short_name(scaling.strengths[scaling.worst].strength.cell) << ".\n";
 
     if (!nets.empty()) {
         text << "\n## Test nets\n\n";
@@ -297,7 +292,8 @@ Registration registration{[](CLI::App& app) {
     command->add_option("--csv", options->csv, "table of every net to write")->required();
     command->add_option("--markdown", options->markdown, "report to write")->required();
     command->add_option("--run", options->run, "the run that made the figures")->required();
-    command->add_option("--scaling", options->scaling, "drive strengths of one cell, full names joined by commas");
+    command->add_option("--scaling", options->scaling, "drive strengths of one cell, full names joined by commas")
+        ->required();
     command->add_option("checks", options->inputs, "results of thread-pi check and check-net")->required();
     command->callback([options] { report(*options); });
 }};

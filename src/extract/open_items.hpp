@@ -1,5 +1,7 @@
 #pragma once
 
+#include "liberty/pending.hpp"
+
 #include <map>
 #include <set>
 #include <string>
@@ -7,12 +9,7 @@
 
 namespace threadpi::extract {
 
-struct OpenItem {
-    std::string key, reason;
-};
-
-// the rows of signoff/pending; a row without a reason is an error
-std::vector<OpenItem> read_open_items(const std::string& path);
+using liberty::OpenItem;
 
 // what the list gets wrong about the checks that ran: a failure it lacks, a passing item it names,
 // or a "not built" row for a check in built

@@ -6,27 +6,40 @@
 
 namespace threadpi::liberty {
 
-// cells that signoff/pending lists as absent from this corner, with the measured error as reason
-std::map<std::string, std::string> absent_cells(const std::string& path, const std::string& corner) {
+std::vector<OpenItem> read_open_items(const std::string& path) {
     std::ifstream input(path);
     if (!input)
         throw std::runtime_error("cannot read " + path);
+    std::vector<OpenItem> items;
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t") == std::string::npos || line[0] == '#')
+            continue;
+        std::istringstream words(line);
+        OpenItem item;
+        words >> item.key;
+        std::getline(words, item.reason);
+        auto start = item.reason.find_first_not_of(" \t");
+        if (start == std::string::npos)
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": " + item.key + " gives no reason");
+        item.reason = item.reason.substr(start);
+        items.push_back(item);
+    }
+    return items;
+}
+
+// cells that signoff/pending lists as absent from this corner, with the measured error as reason
+std::map<std::string, std::string> absent_cells(const std::string& path, const std::string& corner) {
     std::map<std::string, std::string> cells;
     const std::string prefix = "thread-pi:liberty:", suffix = "/" + corner + "/present";
-    std::string line;
-    while (std::getline(input, line)) {
-        std::istringstream words(line);
-        std::string key, reason;
-        words >> key;
-        std::getline(words, reason);
+    for (const auto& item : read_open_items(path)) {
+        const auto& key = item.key;
         if (key.rfind(prefix, 0) != 0 || key.size() <= prefix.size() + suffix.size() ||
             key.compare(key.size() - suffix.size(), suffix.size(), suffix) != 0)
             continue;
-        auto cell = key.substr(prefix.size(), key.size() - prefix.size() - suffix.size());
-        auto start = reason.find_first_not_of(" \t");
-        if (start == std::string::npos)
-            throw std::runtime_error(path + ": " + key + " gives no reason");
-        cells[cell] = reason.substr(start);
+        cells[key.substr(prefix.size(), key.size() - prefix.size() - suffix.size())] = item.reason;
     }
     return cells;
 }

@@ -2,8 +2,16 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 namespace threadpi::liberty {
+
+struct OpenItem {
+    std::string key, reason;
+};
+
+// the rows of signoff/pending; a row without a reason is an error
+std::vector<OpenItem> read_open_items(const std::string& path);
 
 // cells that the open-items list names as absent from a corner, with each row's reason
 std::map<std::string, std::string> absent_cells(const std::string& pending_path, const std::string& corner);

@@ -326,8 +326,8 @@ TEST(ExtractOpenItems, ListAgainstChecks) {
 TEST(ExtractOpenItems, RowWithoutReasonFails) {
     auto path = ::testing::TempDir() + "/pending";
     std::ofstream(path) << "# comment\nflow:layout:net_long\n";
-    expect_error([&] { extract::read_open_items(path); }, ":2: flow:layout:net_long gives no reason");
-    expect_error([] { extract::read_open_items("/nonexistent/pending"); }, "cannot read");
+    expect_error([&] { liberty::read_open_items(path); }, ":2: flow:layout:net_long gives no reason");
+    expect_error([] { liberty::read_open_items("/nonexistent/pending"); }, "cannot read");
 }
 
 TEST(ExtractExt, NodeAndCouplingCapacitance) {
