@@ -6,6 +6,7 @@ KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_LIB := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_LEF := $(KIT)/lef/sky130_fd_sc_hd.lef
 KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
+KIT_CDL := $(KIT)/cdl/sky130_fd_sc_hd.cdl
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 MAGIC_TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
@@ -20,26 +21,36 @@ SCALING := $(addprefix sky130_fd_sc_hd__,clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8)
 EXTRACTED := $(addprefix sky130_fd_sc_hd__,a2bb2oi_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1 \
   inv_1 inv_2 inv_4 nand2_1 nand2_2 dfxtp_1) $(SCALING)
 CHECKS := $(EXTRACTED:%=build/check/%.json) $(NETS:%=build/check/%.json)
+LVS_CELLS ?= $(EXTRACTED)
+LVS_DIR ?= build/lvs
 LIBRARY := build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib
 
+# signoff runs faults with OMP_NUM_THREADS=1, which GNU nproc would answer
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
+# a fault's build sets TP=build/fault/thread-pi, a fresh tree in signoff's copy
 TP := build/cmake/thread-pi
+TP_BUILD := $(patsubst %/,%,$(dir $(TP)))
 ROUNDS := 6
 RUN ?= make check
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all deps unit tool test signoff run-decks check clean
+.PHONY: all deps unit tool tests-built test signoff run-decks check lvs clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(LIBRARY) build/report/extraction.md
+all: $(LIBRARY) build/report/extraction.md build/report/lvs.md
 
 tool: $(TP)
 
-$(TP): $(wildcard src/*/*.cpp src/*/*.hpp tests/unit/*.cpp tests/unit/*.hpp tests/flow/*.cpp) CMakeLists.txt
-	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build build/cmake -j$$(nproc) --target thread-pi unit_tests flow_tests
+$(TP): $(wildcard src/*/*.cpp src/*/*.hpp) CMakeLists.txt
+	cmake -S . -B $(TP_BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(TP_BUILD) -j$(CORES) --target thread-pi
 	@touch $@
+
+tests-built: $(TP)
+	cmake --build $(TP_BUILD) -j$(CORES) --target unit_tests flow_tests
 
 # extraction
 build/extract/%.spice: tcl/extract.tcl tcl/steps.tcl
@@ -66,6 +77,24 @@ build/extract/net_%.spice build/layout/net_%.geometry: layout/nets.tcl tcl/steps
 build/netlist/%.sp: build/extract/%.spice $(TP)
 	@mkdir -p build/netlist
 	$(TP) prepare --cell $* --extracted $< --kit $(KIT_SPICE) --rc $@ --devices build/netlist/$*.lvs.sp
+
+# lvs of the device view against the kit CDL; a mismatch is recorded in the
+# result and judged by lvs-report against signoff/pending
+$(LVS_DIR)/%.result: build/netlist/%.sp tcl/lvs.tcl tcl/netgen_setup.tcl tcl/steps.tcl
+	@command -v netgen >/dev/null || { echo "$*: netgen is not on PATH" >&2; exit 1; }
+	@mkdir -p $(LVS_DIR) build/run/lvs/$*
+	@cd build/run/lvs/$* && CELL=$* DEVICES=$(CURDIR)/build/netlist/$*.lvs.sp CDL=$(KIT_CDL) \
+	  SETUP=$(CURDIR)/tcl/netgen_setup.tcl LOG=$(abspath $(LVS_DIR))/$*.log RESULT=$(abspath $@) \
+	  netgen -batch source $(CURDIR)/tcl/lvs.tcl > netgen.out 2>&1 \
+	  || { grep -h 'lvs.tcl:' netgen.out >&2 || tail -20 netgen.out >&2; exit 1; }
+	@test -s $@ || { echo "$*: netgen wrote no result" >&2; exit 1; }
+	@head -1 $@
+
+build/report/lvs.md: $(LVS_CELLS:%=build/lvs/%.result) $(TP) signoff/pending
+	@mkdir -p build/report
+	@$(TP) lvs-report --pending signoff/pending --markdown $@ --run "$(RUN)" $(LVS_CELLS:%=build/lvs/%.result)
+
+lvs: build/report/lvs.md
 
 # one ngspice process per deck, its own run folder, cached by deck hash
 build/cache/%.out: build/cache/%.sp
@@ -116,15 +145,16 @@ build/report/extraction.md: $(CHECKS) $(TP) signoff/pending
 
 check: build/report/extraction.md
 
-$(LIBRARY): $(CELLS:%=build/char/%.json) $(TP) signoff/pending
+$(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(TP) signoff/pending
 	@mkdir -p $(dir $@) build/report
-	$(TP) liberty --kit-liberty $(KIT_LIB) --pending signoff/pending --output $@ --left-out build/report/left_out.txt $(CELLS:%=build/char/%.json)
+	$(TP) liberty --kit-liberty $(KIT_LIB) --pending signoff/pending --output $@ --left-out build/report/left_out.txt \
+	  --lvs build/lvs $(CELLS:%=build/char/%.json)
 
 signoff: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)
 	signoff run signoff/thread-pi.toml -D cells=$(cells)
 
-test: $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md
-	cd build/cmake && ctest --output-on-failure -j$$(nproc)
+test: tests-built $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md build/report/lvs.md
+	cd build/cmake && ctest --output-on-failure -j$(CORES)
 
 clean:
 	rm -rf build
@@ -135,5 +165,5 @@ PACKAGES := cmake g++ make pkg-config libeigen3-dev libgtest-dev libgmock-dev \
 deps:
 	@dpkg -s $(PACKAGES) >/dev/null 2>&1 || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y $(PACKAGES); }
 
-unit: $(TP)
-	cd build/cmake && ctest --output-on-failure -j$$(nproc) -L unit
+unit: tests-built
+	cd build/cmake && ctest --output-on-failure -j$(CORES) -L unit

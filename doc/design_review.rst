@@ -24,7 +24,7 @@ First review of the plan
      - netgen compares the RC netlist (split nodes, parasitic C, X cards named sky130_fd_pr__*) with a CDL of M cards and m=4, so every clean cell fails LVS and the ebufn_4 length fault has no passing item to turn.
      - serious
      - The prepare step writes an RC view for simulation and a device view (resistors shorted, capacitors dropped) for netgen from one parse.
-     - Partly covered: the two views are written for all 15 extracted cells and ``NetlistDeviceView`` tests the device view. Each net's device terminals in the device view equal the PDK netlist's (``thread-pi check``). netgen LVS in CI is open (``flow:lvs:netgen``).
+     - Covered: CI runs netgen on the device view of all 15 extracted cells against the PDK CDL with ``tcl/netgen_setup.tcl``, which equates the CDL model names and merges parallel devices, and all 15 match (``build/report/lvs.md``). ``LvsFlow`` tests a width just over and just under 1%, and the fault ``ebufn_4_pulldown_length`` turns ebufn_4 into netgen's length mismatch in every ``signoff run``. ``NetlistDeviceView`` tests the device view.
    * - DR-3
      - The full tt library is 98 delay tables and 144 bisections, 80 to 110 core-minutes, too long for CI on 2 cores. A sample that shrinks with run time is not fixed.
      - serious
@@ -54,7 +54,7 @@ First review of the plan
      - signoff plants a fault in a copy of the project, and a CMake tree with absolute paths compiles the real, unpatched sources.
      - serious
      - Each fault's build configures a fresh relative build folder in the copy and builds only ``thread-pi``.
-     - Open: no fault is built yet (``flow:fault:*``).
+     - Covered for the one fault built: ``ebufn_4_pulldown_length`` builds ``make TP=build/fault/thread-pi`` in signoff's copy and is caught on netgen's length figure in every ``signoff run`` of CI. The other three faults are open (``flow:fault:*``).
    * - DR-9
      - Refining to exactly 5% or 2 ps leaves nothing for the difference between the project's decks and signoff's, so inv_1 at 10 ps and 0.5 fF can fail signoff.
      - serious

@@ -1,4 +1,5 @@
 #include "app/registry.hpp"
+#include "extract/lvs.hpp"
 #include "liberty/library.hpp"
 #include "liberty/pending.hpp"
 #include "liberty/writer.hpp"
@@ -19,6 +20,7 @@ namespace {
 
 struct Options {
     std::string kit_liberty, output, left_out, pending, corner = "tt", library_name = "thread_pi_sky130_fd_sc_hd__tt_025C_1v80";
+    std::string lvs;
     std::vector<std::string> cells;
 };
 
@@ -40,6 +42,13 @@ void write(const Options& options) {
         if (absent.count(name)) {
             listing << "thread-pi:liberty:" << name << "/" << options.corner << "/present  " << absent[name] << "\n";
             std::cout << name << ": left out of the library, as signoff/pending lists it\n";
+            continue;
+        }
+        auto lvs = extract::read_lvs_result(options.lvs + "/" + name + ".result");
+        if (!lvs.matched) {
+            listing << "thread-pi:liberty:" << name << "/" << options.corner << "/present  lvs against the kit CDL: "
+                    << extract::lvs_mismatch(lvs) << "\n";
+            std::cout << name << ": left out of the library, as it fails lvs\n";
             continue;
         }
         if (!cell.at("left_out").empty()) {
@@ -75,6 +84,7 @@ Registration registration{[](CLI::App& app) {
     command->add_option("--pending", options->pending, "open items; cells listed absent are left out")->required();
     command->add_option("--corner", options->corner, "corner name in listed keys");
     command->add_option("--library-name", options->library_name, "library name");
+    command->add_option("--lvs", options->lvs, "folder of lvs results; a cell that fails is left out")->required();
     command->add_option("cells", options->cells, "characterisation results")->required();
     command->callback([options] { write(*options); });
 }};

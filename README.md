@@ -1,6 +1,6 @@
 # thread-pi
 
-thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, and the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice. Three test nets are drawn by the project and extracted the same way. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. The reduction of routed nets to pi models and SPEF is planned and listed as open in `signoff/pending`.
+thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. Three test nets are drawn by the project and extracted the same way. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. The reduction of routed nets to pi models and SPEF is planned and listed as open in `signoff/pending`.
 
 ## Commands
 
@@ -8,10 +8,10 @@ Both commands install the Debian packages they need (as root) and run on a fresh
 
 | Command | What it does |
 | --- | --- |
-| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib` and `build/report/extraction.md` |
+| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set, runs LVS on every extracted cell, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md` and `build/report/lvs.md` |
 | `make deps test` | builds the library as above, then runs the unit tests and the flow tests with ctest |
 
-`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, `signoff/pending`, the job count and the time of each step.
+`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, and `make lvs` only the extraction and LVS. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, `signoff/pending`, the job count and the time of each step.
 
 ## Sign-off
 
@@ -24,11 +24,13 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | extract | Magic (`tcl/extract.tcl`) | PDK .mag view | `build/extract/CELL.spice`, `build/extract/CELL.ext` (Magic's figures before extresist) |
 | layout | Magic (`layout/nets.tcl`) | the drawing in the script | `build/extract/NET.spice`, `build/extract/NET.ext`, `build/layout/NET.geometry` |
 | prepare | `thread-pi prepare` | extracted netlist, PDK SPICE netlist | `build/netlist/CELL.sp` (RC view, capacitors in a fixed order), `build/netlist/CELL.lvs.sp` (device view) |
+| lvs | netgen (`tcl/lvs.tcl`, `tcl/netgen_setup.tcl`) | device view, PDK CDL | `build/lvs/CELL.log` (netgen's comparison), `build/lvs/CELL.result` (pass or fail and netgen's summary) |
+| lvs report | `thread-pi lvs-report` | every LVS result, `signoff/pending` | `build/report/lvs.md` |
 | check | `thread-pi check`, ngspice | RC and device views, `.ext`, PDK netlist and tt Liberty, `decks/pin_capacitance.sp`, `decks/net_resistance.sp` | `build/check/CELL.json` |
 | check-net | `thread-pi check-net` | net netlist, `.ext`, geometry, Magic technology file | `build/check/NET.json` |
 | extraction report | `thread-pi extraction-report` | every check result, `signoff/pending` | `build/report/extraction.csv`, `build/report/extraction.md` |
 | characterise | `thread-pi characterise`, ngspice | RC view, PDK tt Liberty header and index values, `decks/delay.sp` | `build/char/CELL.json` |
-| liberty | `thread-pi liberty` | characterisation results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
+| liberty | `thread-pi liberty` | characterisation results, LVS results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
 | signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi/report.json` |
 | figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv` | `build/report/signoff_figures.md` |
 
@@ -50,6 +52,30 @@ Magic 8.3's extresist adds every coupling capacitor to both of its nets' own cap
 
 The report step fails when `signoff/pending` misses a failing cell, net or strength, or names one that passes.
 
+## LVS
+
+netgen compares each cell's device view with the cell in the PDK's CDL, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl`. The setup file `tcl/netgen_setup.tcl` sources the PDK's sky130A netgen setup and equates the CDL's model names with Magic's.
+
+| CDL model | Extracted model |
+| --- | --- |
+| nfet_01v8 | sky130_fd_pr__nfet_01v8 |
+| special_nfet_01v8 | sky130_fd_pr__special_nfet_01v8 |
+| pfet_01v8_hvt | sky130_fd_pr__pfet_01v8_hvt |
+| special_pfet_01v8_hvt | sky130_fd_pr__special_pfet_01v8_hvt |
+
+netgen reads a CDL M card as a device with named pins and Magic's X card as a black box with numbered pins, and it cannot equate two classes whose pins differ. `tcl/lvs.tcl` therefore declares every M model of the CDL as an empty four-pin subcircuit before it reads the CDL, and the setup gives those classes the PDK's rules for MOS devices: source and drain permute, parallel devices merge with W added and L critical, and W and L must agree within 1% (netgen's delta is the difference over the mean). A card with m=4 is read as four devices and merged again, so it matches four extracted fingers.
+
+| Environment variable of `tcl/lvs.tcl` | Meaning |
+| --- | --- |
+| CELL | full cell name |
+| DEVICES | device view written by `thread-pi prepare` |
+| CDL | PDK CDL |
+| SETUP | `tcl/netgen_setup.tcl` |
+| LOG | netgen's comparison output |
+| RESULT | first line `CELL pass` or `CELL fail`, then netgen's lines from its last subcircuit summary on |
+
+A netlist that netgen reads with any line other than a placeholder for an undefined subcircuit or a property without a default fails, as do a missing input, a cell absent from either netlist and a final result that the script does not know. A mismatch is a result, not a failure of the script: `thread-pi lvs-report` prints netgen's lines for it and fails unless `signoff/pending` lists the cell as `flow:lvs:CELL`, and a listed cell that matches fails too. The liberty step leaves a cell whose LVS fails out of the library and lists it. All 15 extracted cells match (`reports/lvs.md`).
+
 ## Characterisation
 
 The grid starts from the PDK's own slew and load indices. Every grid cell's centre is simulated too, and a slew and load midpoint are added where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger. This leaves half of the specification's 5% or 2 ps for the difference between the project's decks and those of `signoff`. After three refinements an arc that still misses is left out of the library and listed.
@@ -62,12 +88,24 @@ The figures step reads signoff's report. It holds the difference between the pro
 | --- | --- | --- |
 | `Netlist*` | unit | SPICE reading, port order against the PDK netlist, the device view |
 | `Extract*` | unit | resistance solve, net figures, terminal sets, geometry copy, canonical capacitor order, drive-strength scaling, technology and geometry readers, hand figures, Magic's .ext, open items |
+| `Lvs*` | unit | netgen result reader, device counts, mismatch summary, garbled results |
+| `LvsFlow*` | flow | netgen on `tests/cases/lvs/`: a W just over and just under 1%, a missing CDL or netgen, a garbled device view and an unknown cell fail by name, and the report against the open items |
 | `ExtractFlow*` | flow | two extractions give equal RC views, a missing layout, magic or ngspice and a garbled netlist fail by name |
 | `Spice*` | unit | cache key through nested includes, loop rule, strict result parser on real ngspice output |
 | `Liberty*` | unit | PDK header and cell reader, bilinear interpolation, refinement, writer, function strings, open-items rows |
 | `Deck*` | unit | template fields and the input edge |
 | `SignoffFigures*` | unit | grid-point difference and histograms |
 | `SecondSimulation*` | flow | hand-written ngspice decks in `tests/cases/second/` against the written tables and pin capacitance |
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/`, listed as a `[[fault]]` in `signoff/thread-pi.toml`. `signoff run` applies it to a copy of the project, runs its build, and requires its command to fail with the text given, after the same command has passed on an unpatched copy. The build tree under `build/cmake` holds absolute paths back to the real sources, so each fault builds a fresh tree in the copy with `make TP=build/fault/thread-pi`, which configures `build/fault` and builds only the `thread-pi` target.
+
+| Fault | Patch | Caught by |
+| --- | --- | --- |
+| ebufn_4_pulldown_length | `prepare` doubles L of the four nfet fingers on ebufn_4 Z, in both views | `make lvs` on ebufn_4: netgen's `l circuit1: 0.3   circuit2: 0.15   (delta=66.7%, cutoff=1%)` |
+
+The other three faults of the plan stand in `signoff/pending` until the parts they test are built.
 
 ## Packages
 
