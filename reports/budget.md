@@ -39,19 +39,28 @@ Measured in the `.ci/run` of a clean clone of commit e891076 on this machine (8 
 
 The checks therefore add about 3 core-minutes to CI, most of it model loads.
 
+## LVS and planted faults
+
+| Step | Count | Time each | Run |
+| --- | --- | --- | --- |
+| netgen LVS of a device view against the kit CDL (`tcl/lvs.tcl`, which reads the whole CDL) | 15 cells | 0.97 s (fa_1) to 1.57 s (inv_4) | a loop over the 15 device views of the .ci/run of a6be4db, one netgen at a time on an idle machine |
+| fault `ebufn_4_pulldown_length`: a fresh `thread-pi` build in signoff's copy, prepare and LVS of ebufn_4 | 1 | 48 s on 8 cores | the .ci/run of a6be4db |
+
+The fresh build is most of the fault's time. signoff runs faults with `OMP_NUM_THREADS=1`, so the Makefile takes its compile job count from `nproc` with that variable removed. A first run that honoured it compiled on one core and took 273 s.
+
 ## CI steps
 
-From the same run.
+From the .ci/run of a clean clone of a6be4db on this machine (8 cores).
 
 | Step | Time |
 | --- | --- |
 | install packages (already installed) | 0 s |
-| build and unit tests | 87 s |
-| extract, check, characterise, liberty (`make -j8 cells=ci`) | 170 s |
+| build and unit tests | 75 s |
+| extract, check, lvs, characterise, liberty (`make -j8 cells=ci`) | 154 s |
 | tests (unit and flow) | 12 s |
-| signoff run | 5 s |
+| signoff run, with one planted fault | 52 s |
 
-Characterisation decks in that run took 43.7 s on average and 86.4 s at most (clkbuf_8), so the step is set by clkbuf_8's rounds. Nothing was timed on 2 cores.
+In the .ci/run of e891076 the characterisation decks took 43.7 s on average and 86.4 s at most (clkbuf_8), so the make step is set by clkbuf_8's rounds. Nothing was timed on 2 cores.
 
 ## Estimate for the whole CI sample
 
