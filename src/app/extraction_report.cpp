@@ -277,12 +277,7 @@ void report(const Options& options) {
     spice::write_text(options.markdown, text.str());
     std::cout << text.str();
 
-    if (!problems.empty()) {
-        std::string message = options.pending + " does not match the extraction checks:";
-        for (const auto& problem : problems)
-            message += "\n  " + problem;
-        throw std::runtime_error(message);
-    }
+    extract::throw_open_item_problems(problems, options.pending + " does not match the extraction checks:");
 }
 
 Registration registration{[](CLI::App& app) {

@@ -55,12 +55,7 @@ void report(const Options& options) {
 
     auto problems = extract::open_item_problems(liberty::read_open_items(options.pending), judged, failing,
                                                 {"flow:lvs:netgen"});
-    if (!problems.empty()) {
-        std::string message = options.pending + " does not match the lvs results:";
-        for (const auto& problem : problems)
-            message += "\n  " + problem;
-        throw std::runtime_error(message);
-    }
+    extract::throw_open_item_problems(problems, options.pending + " does not match the lvs results:");
 }
 
 Registration registration{[](CLI::App& app) {

@@ -22,4 +22,13 @@ std::vector<std::string> open_item_problems(const std::vector<OpenItem>& items, 
     return problems;
 }
 
+void throw_open_item_problems(const std::vector<std::string>& problems, const std::string& heading) {
+    if (problems.empty())
+        return;
+    std::string message = heading;
+    for (const auto& problem : problems)
+        message += "\n  " + problem;
+    throw std::runtime_error(message);
+}
+
 }

@@ -17,4 +17,7 @@ std::vector<std::string> open_item_problems(const std::vector<OpenItem>& items, 
                                             const std::map<std::string, std::string>& failing,
                                             const std::set<std::string>& built);
 
+// throws "heading" and one indented line per problem, if there are any
+void throw_open_item_problems(const std::vector<std::string>& problems, const std::string& heading);
+
 }

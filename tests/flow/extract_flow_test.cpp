@@ -1,9 +1,9 @@
 #include "spice/deck.hpp"
 
+#include "flow_support.hpp"
+
 #include <gtest/gtest.h>
 
-#include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <string>
 
@@ -12,40 +12,7 @@ using namespace threadpi;
 
 namespace {
 
-const std::string source = THREADPI_SOURCE_DIR;
-const std::string tool = source + "/build/cmake/thread-pi";
-
-struct Outcome {
-    int status = 0;
-    std::string output;
-};
-
-Outcome run(const std::string& command) {
-    Outcome outcome;
-    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
-    if (!pipe)
-        throw std::runtime_error("cannot run " + command);
-    char buffer[4096];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        outcome.output += buffer;
-    int status = pclose(pipe);
-    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return outcome;
-}
-
-std::string scratch(const std::string& name) {
-    auto folder = fs::path(::testing::TempDir()) / ("extract_flow_" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder.string();
-}
-
-std::string pdk() {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root)
-        throw std::runtime_error("PDK_ROOT is not set");
-    return root;
-}
+using namespace flow;
 
 std::string extract_and_prepare(const std::string& cell, const std::string& folder) {
     auto kit = pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd";
@@ -65,8 +32,8 @@ std::string extract_and_prepare(const std::string& cell, const std::string& fold
 
 // magic orders coupling capacitors differently on each run
 TEST(ExtractFlow, TwoExtractionsGiveEqualViews) {
-    auto first = extract_and_prepare("sky130_fd_sc_hd__clkbuf_8", scratch("first"));
-    auto second = extract_and_prepare("sky130_fd_sc_hd__clkbuf_8", scratch("second"));
+    auto first = extract_and_prepare("sky130_fd_sc_hd__clkbuf_8", scratch("extract_flow_first"));
+    auto second = extract_and_prepare("sky130_fd_sc_hd__clkbuf_8", scratch("extract_flow_second"));
     EXPECT_GT(first.size(), 1000u);
     EXPECT_EQ(first, second);
 }
@@ -86,7 +53,7 @@ TEST(ExtractFlow, MissingMagicFails) {
 }
 
 TEST(ExtractFlow, MissingNgspiceFails) {
-    auto folder = scratch("ngspice");
+    auto folder = scratch("extract_flow_ngspice");
     auto cell = std::string("sky130_fd_sc_hd__inv_1");
     auto kit = pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd";
     auto outcome = run("env PATH=/usr/bin:/bin " + tool + " check --cell " + cell + " --netlist " + source +
@@ -102,7 +69,7 @@ TEST(ExtractFlow, MissingNgspiceFails) {
 }
 
 TEST(ExtractFlow, GarbledNetlistFails) {
-    auto folder = scratch("garbled");
+    auto folder = scratch("extract_flow_garbled");
     auto kit = pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd";
     auto input = source + "/tests/cases/extract/garbled.spice";
     auto outcome = run(tool + " prepare --cell sky130_fd_sc_hd__inv_1 --extracted " + input + " --kit " + kit +

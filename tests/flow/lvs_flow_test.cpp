@@ -1,9 +1,9 @@
 #include "spice/deck.hpp"
 
+#include "flow_support.hpp"
+
 #include <gtest/gtest.h>
 
-#include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <string>
 
@@ -12,40 +12,12 @@ using namespace threadpi;
 
 namespace {
 
-const std::string source = THREADPI_SOURCE_DIR;
-const std::string tool = source + "/build/cmake/thread-pi";
+using namespace flow;
+
 const std::string inv = "sky130_fd_sc_hd__inv_1";
 
-struct Outcome {
-    int status = 0;
-    std::string output;
-};
-
-Outcome run(const std::string& command) {
-    Outcome outcome;
-    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
-    if (!pipe)
-        throw std::runtime_error("cannot run " + command);
-    char buffer[4096];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        outcome.output += buffer;
-    int status = pclose(pipe);
-    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return outcome;
-}
-
-std::string scratch(const std::string& name) {
-    auto folder = fs::path(::testing::TempDir()) / ("lvs_flow_" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder.string();
-}
-
 std::string cdl() {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root)
-        throw std::runtime_error("PDK_ROOT is not set");
-    return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl";
+    return pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl";
 }
 
 // tcl/lvs.tcl in its own run folder
@@ -72,7 +44,7 @@ std::string scaled_width(const std::string& folder, const std::string& width) {
 }
 
 TEST(LvsFlow, CleanViewMatches) {
-    auto folder = scratch("clean");
+    auto folder = scratch("lvs_flow_clean");
     auto outcome = lvs(folder, inv, source + "/tests/cases/lvs/inv_1.lvs.sp");
     EXPECT_EQ(outcome.status, 0) << outcome.output;
     EXPECT_EQ(spice::read_text(folder + "/" + inv + ".result").substr(0, inv.size() + 6), inv + " pass\n");
@@ -80,7 +52,7 @@ TEST(LvsFlow, CleanViewMatches) {
 
 // netgen's delta is the difference over the mean of the two widths
 TEST(LvsFlow, WidthJustOverOnePercentFails) {
-    auto folder = scratch("over");
+    auto folder = scratch("lvs_flow_over");
     auto outcome = lvs(folder, inv, scaled_width(folder, "1.011"));
     EXPECT_EQ(outcome.status, 0) << outcome.output;
     auto result = spice::read_text(folder + "/" + inv + ".result");
@@ -89,14 +61,14 @@ TEST(LvsFlow, WidthJustOverOnePercentFails) {
 }
 
 TEST(LvsFlow, WidthJustUnderOnePercentPasses) {
-    auto folder = scratch("under");
+    auto folder = scratch("lvs_flow_under");
     auto outcome = lvs(folder, inv, scaled_width(folder, "1.009"));
     EXPECT_EQ(outcome.status, 0) << outcome.output;
     EXPECT_EQ(spice::read_text(folder + "/" + inv + ".result").rfind(inv + " pass\n", 0), 0u);
 }
 
 TEST(LvsFlow, MissingCdlFails) {
-    auto folder = scratch("cdl");
+    auto folder = scratch("lvs_flow_cdl");
     auto outcome = lvs(folder, inv, source + "/tests/cases/lvs/inv_1.lvs.sp", folder + "/nokit.cdl");
     EXPECT_EQ(outcome.status, 1);
     EXPECT_NE(outcome.output.find("lvs.tcl: " + inv + ": no CDL " + folder + "/nokit.cdl"), std::string::npos)
@@ -105,7 +77,7 @@ TEST(LvsFlow, MissingCdlFails) {
 }
 
 TEST(LvsFlow, GarbledDeviceViewFails) {
-    auto folder = scratch("garbled");
+    auto folder = scratch("lvs_flow_garbled");
     auto input = source + "/tests/cases/lvs/garbled.lvs.sp";
     auto outcome = lvs(folder, inv, input);
     EXPECT_EQ(outcome.status, 1);
@@ -116,7 +88,7 @@ TEST(LvsFlow, GarbledDeviceViewFails) {
 }
 
 TEST(LvsFlow, UnknownCellFails) {
-    auto folder = scratch("nokit");
+    auto folder = scratch("lvs_flow_nokit");
     auto outcome = lvs(folder, "sky130_fd_sc_hd__nokit_1", source + "/tests/cases/lvs/inv_1.lvs.sp");
     EXPECT_EQ(outcome.status, 1);
     EXPECT_NE(outcome.output.find("sky130_fd_sc_hd__nokit_1: no subcircuit sky130_fd_sc_hd__nokit_1 in CDL"),
@@ -125,7 +97,7 @@ TEST(LvsFlow, UnknownCellFails) {
 }
 
 TEST(LvsFlow, MissingNetgenFails) {
-    auto folder = scratch("netgen");
+    auto folder = scratch("lvs_flow_netgen");
     auto outcome = run("env PATH=/usr/bin:/bin make -C " + source + " --no-print-directory LVS_DIR=" + folder + " " +
                        folder + "/" + inv + ".result");
     EXPECT_NE(outcome.status, 0);
@@ -135,7 +107,7 @@ TEST(LvsFlow, MissingNetgenFails) {
 
 // a mismatch that signoff/pending does not list fails the step with netgen's lines
 TEST(LvsFlow, UnlistedMismatchFailsReport) {
-    auto folder = scratch("report");
+    auto folder = scratch("lvs_flow_report");
     lvs(folder, inv, scaled_width(folder, "1.5"));
     spice::write_text(folder + "/pending", "flow:fit:z_parameters  not built yet\n");
     auto outcome = run(tool + " lvs-report --pending " + folder + "/pending --markdown " + folder +
@@ -153,7 +125,7 @@ TEST(LvsFlow, UnlistedMismatchFailsReport) {
 }
 
 TEST(LvsFlow, ListedCellThatPassesFailsReport) {
-    auto folder = scratch("listed");
+    auto folder = scratch("lvs_flow_listed");
     lvs(folder, inv, source + "/tests/cases/lvs/inv_1.lvs.sp");
     spice::write_text(folder + "/pending", "flow:lvs:" + inv + "  an old mismatch\n");
     auto outcome = run(tool + " lvs-report --pending " + folder + "/pending --markdown " + folder +
@@ -164,11 +136,9 @@ TEST(LvsFlow, ListedCellThatPassesFailsReport) {
 
 // a cell that fails lvs stays out of the library; one without a result stops the step
 TEST(LvsFlow, LibraryLeavesOutFailedCell) {
-    auto folder = scratch("library");
+    auto folder = scratch("lvs_flow_library");
     lvs(folder, inv, scaled_width(folder, "1.5"));
-    const char* root = std::getenv("PDK_ROOT");
-    ASSERT_NE(root, nullptr);
-    auto kit = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    auto kit = pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
     spice::write_text(folder + "/pending", "flow:lvs:" + inv + "  pfet width 1.5 against 1\n");
     auto command = tool + " liberty --kit-liberty " + kit + " --pending " + folder + "/pending --output " + folder +
                    "/cells.lib --left-out " + folder + "/left_out.txt --lvs " + folder + " " + source +
