@@ -22,6 +22,7 @@ EXTRACTED := $(addprefix sky130_fd_sc_hd__,a2bb2oi_1 mux2i_2 fa_1 ebufn_4 sdfxtp
   inv_1 inv_2 inv_4 nand2_1 nand2_2 dfxtp_1) $(SCALING)
 CHECKS := $(EXTRACTED:%=build/check/%.json) $(NETS:%=build/check/%.json)
 LVS_CELLS ?= $(EXTRACTED)
+FITS := build/fit/extrinsic.json $(CELLS_ci:%=build/fit/%.json) $(NETS:%=build/fit/%.json)
 LVS_DIR ?= build/lvs
 LIBRARY := build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib
 
@@ -36,11 +37,11 @@ RUN ?= make check
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all deps unit tool tests-built test signoff run-decks check lvs clean
+.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(LIBRARY) build/report/extraction.md build/report/lvs.md
+all: $(LIBRARY) build/report/extraction.md build/report/lvs.md build/report/lumped.md
 
 tool: $(TP)
 
@@ -96,13 +97,16 @@ build/report/lvs.md: $(LVS_CELLS:%=build/lvs/%.result) $(TP) signoff/pending
 
 lvs: build/report/lvs.md
 
-# one ngspice process per deck, its own run folder, cached by deck hash
+# one ngspice process per deck, its own run folder, cached by deck hash; the
+# sweep files that a deck writes with wrdata are kept beside its output
 build/cache/%.out: build/cache/%.sp
 	@mkdir -p build/run/decks/$*
-	@cd build/run/decks/$* && start=$$(date +%s.%N) && \
+	@cd build/run/decks/$* && rm -f *.wrdata && start=$$(date +%s.%N) && \
 	  OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/$< > ngspice.out 2>&1; status=$$?; \
 	  echo "$$start $$(date +%s.%N)" > seconds; \
-	  if [ $$status -eq 0 ]; then cp ngspice.out $(CURDIR)/$@.partial && mv $(CURDIR)/$@.partial $(CURDIR)/$@; \
+	  if [ $$status -eq 0 ]; then \
+	    for data in $$(ls *.wrdata 2>/dev/null); do cp $$data $(CURDIR)/build/cache/$*.$$data || exit 1; done; \
+	    cp ngspice.out $(CURDIR)/$@.partial && mv $(CURDIR)/$@.partial $(CURDIR)/$@; \
 	  elif [ $$status -lt 128 ]; then cp ngspice.out $(CURDIR)/build/cache/$*.err; echo "ngspice failed: build/run/decks/$*/ngspice.out" >&2; exit 1; \
 	  else exit $$status; fi
 
@@ -145,6 +149,30 @@ build/report/extraction.md: $(CHECKS) $(TP) signoff/pending
 
 check: build/report/extraction.md
 
+# small-signal fits: the extrinsic network of the proof, the CI cells, the test nets
+build/fit/extrinsic.json: tests/cases/fit/extrinsic.sp decks/two_port_ac.sp $(TP)
+	@mkdir -p build/fit build/cache
+	$(call rounds,$(TP) fit --kind network --name extrinsic --netlist $< --subcircuit extrinsic \
+	    --template decks/two_port_ac.sp --cache build/cache --decks build/fit/extrinsic.decks --output $@,build/fit/extrinsic.decks)
+
+build/fit/sky130_fd_sc_hd__%.json: build/netlist/sky130_fd_sc_hd__%.sp decks/two_port_ac.sp $(TP)
+	@mkdir -p build/fit build/cache
+	$(call rounds,$(TP) fit --kind cell --name sky130_fd_sc_hd__$* --netlist $< --subcircuit sky130_fd_sc_hd__$* \
+	    --kit-liberty $(KIT_LIB) --template decks/two_port_ac.sp --cache build/cache \
+	    --decks build/fit/sky130_fd_sc_hd__$*.decks --output $@,build/fit/sky130_fd_sc_hd__$*.decks)
+
+build/fit/net_%.json: build/extract/net_%.spice build/check/net_%.json decks/two_port_ac.sp $(TP)
+	@mkdir -p build/fit build/cache
+	$(call rounds,$(TP) fit --kind net --name net_$* --netlist $< --subcircuit net_$* --check build/check/net_$*.json \
+	    --template decks/two_port_ac.sp --cache build/cache --decks build/fit/net_$*.decks --output $@,build/fit/net_$*.decks)
+
+build/report/lumped.md: $(FITS) $(CHECKS) $(TP) signoff/pending
+	@mkdir -p build/report
+	$(TP) lumped-report --pending signoff/pending --csv build/report/lumped.csv --markdown $@ --run "$(RUN)" \
+	  --checks build/check $(FITS)
+
+fit: build/report/lumped.md
+
 $(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(TP) signoff/pending
 	@mkdir -p $(dir $@) build/report
 	$(TP) liberty --kit-liberty $(KIT_LIB) --pending signoff/pending --output $@ --left-out build/report/left_out.txt \
@@ -153,7 +181,8 @@ $(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(TP) sig
 signoff: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)
 	signoff run signoff/thread-pi.toml -D cells=$(cells)
 
-test: tests-built $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md build/report/lvs.md
+test: tests-built $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md build/report/lvs.md \
+  build/report/lumped.md
 	cd build/cmake && ctest --output-on-failure -j$(CORES)
 
 clean:

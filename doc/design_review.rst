@@ -79,7 +79,7 @@ First review of the plan
      - A 3 ns window is too short at 1.5 ns slew into the largest loads, and a 20 ps maximum step moved a fa_1 transition by 2.4 ps.
      - minor
      - The first point of each row runs 12 ns, later points the input ramp plus three times the previous point's delay and transition. The maximum step is the smaller of 5 ps and a twentieth of the slew.
-     - Covered: the 1.5 ns row of clkbuf_8 and inv_1 into the largest kit load is characterised in CI, and signoff's arcs check simulates the tables again.
+     - Covered: the 1.5 ns row of clkbuf_8 and inv_1 into the largest kit load is characterised in CI, and signoff's arcs check simulates the tables again. The sweep of the fit is written with ``wrdata`` (nine significant digits), and the extrinsic network's five elements are recovered within 1% from it in every CI run (``build/fit/extrinsic.json``, errors under 1e-4%).
 
 Second review of the plan
 -------------------------

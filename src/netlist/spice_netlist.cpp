@@ -103,7 +103,8 @@ Card parse_card(const std::vector<std::string>& tokens, const std::string& where
     Card card;
     card.name = tokens.front();
     card.kind = static_cast<char>(std::tolower(static_cast<unsigned char>(card.name.front())));
-    if (card.kind != 'r' && card.kind != 'c' && card.kind != 'x' && card.kind != 'm')
+    if (card.kind != 'r' && card.kind != 'c' && card.kind != 'l' && card.kind != 'g' && card.kind != 'x' &&
+        card.kind != 'm')
         throw std::runtime_error(where + ": unsupported card '" + card.name + "'");
 
     std::vector<std::string> positional;
@@ -138,6 +139,19 @@ Card parse_card(const std::vector<std::string>& tokens, const std::string& where
         card.model = positional.back();
         positional.pop_back();
         card.nodes = positional;
+        break;
+    case 'g':
+        if (positional.size() != 5 || !card.params.empty())
+            throw std::runtime_error(where + ": card " + card.name + " needs 4 nodes and a transconductance");
+        card.value = positional.back();
+        positional.pop_back();
+        card.nodes = positional;
+        try {
+            parse_spice_number(card.value);
+        } catch (const std::exception&) {
+            throw std::runtime_error(where + ": card " + card.name + " has value '" + card.value +
+                                     "' that is not a number");
+        }
         break;
     default: {
         std::string key(1, card.kind);

@@ -322,3 +322,17 @@ TEST(NetlistKit, FindsInverterPorts) {
     EXPECT_EQ(inverter.ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
     EXPECT_EQ(inverter.cards.size(), 2u);
 }
+
+TEST(NetlistRead, InductorAndTransconductance) {
+    auto netlist = read_text(".subckt two p1 p2\nlg p1 g 205p\ngm d s g s 20m\n.ends\n");
+    const auto& cards = netlist.subcircuits.at(0).cards;
+    ASSERT_EQ(cards.size(), 2u);
+    EXPECT_EQ(cards[0].kind, 'l');
+    EXPECT_DOUBLE_EQ(parse_spice_number(cards[0].value), 205e-12);
+    EXPECT_EQ(cards[1].kind, 'g');
+    EXPECT_EQ(cards[1].nodes, (std::vector<std::string>{"d", "s", "g", "s"}));
+    EXPECT_EQ(cards[1].value, "20m");
+    EXPECT_NE(error_of(".subckt two p1 p2\ngm d s g 20m\n.ends\n").find("needs 4 nodes and a transconductance"),
+              std::string::npos);
+    EXPECT_NE(error_of(".subckt two p1 p2\ngm d s g s x\n.ends\n").find("not a number"), std::string::npos);
+}

@@ -1,6 +1,6 @@
 # thread-pi
 
-thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. Three test nets are drawn by the project and extracted the same way. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. The reduction of routed nets to pi models and SPEF is planned and listed as open in `signoff/pending`.
+thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. An ngspice AC sweep of each CI cell and test net as a two-port is fitted to the lumped resistances and inductances of the semianalytical BSIM3v3 extraction, a method first proven on that paper's extrinsic network. Three test nets are drawn by the project and extracted the same way. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. The reduction of routed nets to pi models and SPEF is planned and listed as open in `signoff/pending`.
 
 ## Commands
 
@@ -8,10 +8,10 @@ Both commands install the Debian packages they need (as root) and run on a fresh
 
 | Command | What it does |
 | --- | --- |
-| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set, runs LVS on every extracted cell, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md` and `build/report/lvs.md` |
+| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set, runs LVS on every extracted cell, fits the two-ports, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md` and `build/report/lumped.md` |
 | `make deps test` | builds the library as above, then runs the unit tests and the flow tests with ctest |
 
-`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, and `make lvs` only the extraction and LVS. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, `signoff/pending`, the job count and the time of each step.
+`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, and `make fit` only the two-port fits and what they read. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, `signoff/pending`, the job count and the time of each step.
 
 ## Sign-off
 
@@ -29,12 +29,14 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | check | `thread-pi check`, ngspice | RC and device views, `.ext`, PDK netlist and tt Liberty, `decks/pin_capacitance.sp`, `decks/net_resistance.sp` | `build/check/CELL.json` |
 | check-net | `thread-pi check-net` | net netlist, `.ext`, geometry, Magic technology file | `build/check/NET.json` |
 | extraction report | `thread-pi extraction-report` | every check result, `signoff/pending` | `build/report/extraction.csv`, `build/report/extraction.md` |
+| fit | `thread-pi fit`, ngspice | two-port netlist, `decks/two_port_ac.sp`, PDK tt Liberty (cells), check-net result (nets) | `build/fit/NAME.json` |
+| lumped report | `thread-pi lumped-report` | every fit, the check results, `signoff/pending` | `build/report/lumped.csv`, `build/report/lumped.md` |
 | characterise | `thread-pi characterise`, ngspice | RC view, PDK tt Liberty header and index values, `decks/delay.sp` | `build/char/CELL.json` |
 | liberty | `thread-pi liberty` | characterisation results, LVS results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
 | signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi/report.json` |
 | figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv` | `build/report/signoff_figures.md` |
 
-The check and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. A characterisation deck holds one table (one arc and output edge) and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
+The check, fit and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. Sweep files that a deck writes with `wrdata` are kept beside its output as `KEY.NAME.wrdata`. A characterisation deck holds one table (one arc and output edge) and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
 
 ## Extraction
 
@@ -76,6 +78,22 @@ netgen reads a CDL M card as a device with named pins and Magic's X card as a bl
 
 A netlist that netgen reads with any line other than a placeholder for an undefined subcircuit or a property without a default fails, as do a missing input, a cell absent from either netlist and a final result that the script does not know. A mismatch is a result, not a failure of the script: `thread-pi lvs-report` prints netgen's lines for it and fails unless `signoff/pending` lists the cell as `flow:lvs:CELL`, and a listed cell that matches fails too. The liberty step leaves a cell whose LVS fails out of the library and lists it. All 15 extracted cells match (`reports/lvs.md`).
 
+## Small-signal fit
+
+Each two-port is swept by ngspice's `ac` from 100 MHz to 40 GHz, 20 points a decade, in one session from `decks/two_port_ac.sp`: port 1 driven with port 2 held, then, after `alter` on the two sources' AC magnitudes, port 2 driven. The port voltages and currents are written with `wrdata`, which keeps nine significant digits, and read strictly: a header other than the expected nine columns, a short row, a word that is not a number or a frequency that does not rise fails the fit. Y is the port currents times the inverse of the port voltages, and Z is the inverse of Y, both with Eigen's complex matrices.
+
+The fit takes the constant terms of equations (1) to (5) of the semianalytical BSIM3v3 extraction, section II-A. Each equation is multiplied through by (w^2 + B), with B shared by all five, which gives one linear system in twelve unknowns (Rd, Rg, Ls, Ld, Lg, a constant for each equation, Fg and B) solved by Eigen's column-pivoting QR. Frequencies enter as (w / 2 pi 1 GHz)^2, each equation's rows are divided by the RMS of its data and each column by its norm. Equation (5) has four unknowns of its own (Lg, its constant, Fg and B), so fewer than four frequencies fail, as does a system of rank below twelve. The result gives every element, the residual of each equation in its own form (RMS misfit over RMS data), and the condition number of the scaled system.
+
+| Two-port | Port 1 | Port 2 | Bias |
+| --- | --- | --- | --- |
+| extrinsic network (`tests/cases/fit/extrinsic.sp`) | gate side | drain side | none, it is linear |
+| CI cell | its input pin | its output pin | input at the switching point, output held at half the supply |
+| test net | driver pin | the load of the largest DC resistance | none |
+
+The switching point comes from a second copy of the cell in the same deck, whose DC transfer curve gives the input voltage at which the output crosses half the supply. Holding the output there draws the current that the result records (`held_output_current_a`).
+
+The extrinsic network places Rg 80 Ohm, Rd 35 Ohm, Ls 53 pH, Ld 204 pH and Lg 205 pH around a linear core (Cgs 100 fF, Cgd 30 fF, Cds 20 fF, gm 20 mS, gds 2 mS), for which equations (1) to (5) hold exactly, and `thread-pi fit --kind network` fails unless every element is recovered within 1%. The expected values are read from the network's own cards. The fitted Rg and Rd of the cells and nets are reported beside their DC wiring resistance, with the difference and the residual, and no bound is set on either (`reports/lumped_fit.md`). A fit that fails on a cell or net is recorded in its result, and `lumped-report` fails unless `signoff/pending` lists it as `flow:fit:NAME`.
+
 ## Characterisation
 
 The grid starts from the PDK's own slew and load indices. Every grid cell's centre is simulated too, and a slew and load midpoint are added where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger. This leaves half of the specification's 5% or 2 ps for the difference between the project's decks and those of `signoff`. After three refinements an arc that still misses is left out of the library and listed.
@@ -90,6 +108,8 @@ The figures step reads signoff's report. It holds the difference between the pro
 | `Extract*` | unit | resistance solve, net figures, terminal sets, geometry copy, canonical capacitor order, drive-strength scaling, technology and geometry readers, hand figures, Magic's .ext, open items |
 | `Lvs*` | unit | netgen result reader, device counts, mismatch summary, garbled results |
 | `LvsFlow*` | flow | netgen on `tests/cases/lvs/`: a W just over and just under 1%, a missing CDL or netgen, a garbled device view and an unknown cell fail by name, and the report against the open items |
+| `Fit*` | unit | wrdata reader and its garbled inputs, the Y and Z conversion, recovery of the extrinsic network from its exact Z, too few frequencies, a rank-deficient sweep, the 1% recovery bound |
+| `FitFlow*` | flow | Z of a series resistor and shunt capacitor from a hand-written ngspice deck against the hand formula |
 | `ExtractFlow*` | flow | two extractions give equal RC views, a missing layout, magic or ngspice and a garbled netlist fail by name |
 | `Spice*` | unit | cache key through nested includes, loop rule, strict result parser on real ngspice output |
 | `Liberty*` | unit | PDK header and cell reader, bilinear interpolation, refinement, writer, function strings, open-items rows |
@@ -104,8 +124,9 @@ Each fault is a patch in `tests/faults/`, listed as a `[[fault]]` in `signoff/th
 | Fault | Patch | Caught by |
 | --- | --- | --- |
 | ebufn_4_pulldown_length | `prepare` doubles L of the four nfet fingers on ebufn_4 Z, in both views | `make lvs` on ebufn_4: netgen's `l circuit1: 0.3   circuit2: 0.15   (delta=66.7%, cutoff=1%)` |
+| fit_resistance_zero | the fit returns zero for Rd and Rg | `make build/fit/extrinsic.json`: `Rd 0 Ohm against 35 Ohm` and Rg against 80 Ohm, outside 1% |
 
-The other three faults of the plan stand in `signoff/pending` until the parts they test are built.
+The other two faults of the plan stand in `signoff/pending` until the parts they test are built.
 
 ## Packages
 
