@@ -94,6 +94,8 @@ The switching point comes from a second copy of the cell in the same deck, whose
 
 The extrinsic network places Rg 80 Ohm, Rd 35 Ohm, Ls 53 pH, Ld 204 pH and Lg 205 pH around a linear core (Cgs 100 fF, Cgd 30 fF, Cds 20 fF, gm 20 mS, gds 2 mS), for which equations (1) to (5) hold exactly, and `thread-pi fit --kind network` fails unless every element is recovered within 1%. The expected values are read from the network's own cards. The fitted Rg and Rd of the cells and nets are reported beside their DC wiring resistance, with the difference and the residual, and no bound is set on either (`reports/lumped_fit.md`). A fit that fails on a cell or net is recorded in its result, and `lumped-report` fails unless `signoff/pending` lists it as `flow:fit:NAME`.
 
+Equations (1) to (5) describe one transistor between series elements, so a two-port of another form fits them with a large residual (clkbuf_8's two stages 248%, net_branch 2614% in the .ci/run of 3e49bcb). A resistor between two capacitors has no constant term in its Re(Z11 - Z12) at all. Its whole resistance sits in A / (w^2 + B), so where that pole falls inside the sweep, as on net_long (2.5 GHz), Rg and Rd come out near zero (3.6 Ohm each against 1374 Ohm). Where the pole lies above 40 GHz, as on net_short, the constant terms take the resistance, and Rg + Rd equals the DC figure (8.93 Ohm twice against 17.86 Ohm). inv_1 fits with a residual of 0.07%, and its Rg is 12.7% under the input's DC wiring resistance and its Rd 124% over the output's.
+
 ## Characterisation
 
 The grid starts from the PDK's own slew and load indices. Every grid cell's centre is simulated too, and a slew and load midpoint are added where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger. This leaves half of the specification's 5% or 2 ps for the difference between the project's decks and those of `signoff`. After three refinements an arc that still misses is left out of the library and listed.

@@ -39,26 +39,29 @@ Measured in the `.ci/run` of a clean clone of commit e891076 on this machine (8 
 
 The checks therefore add about 3 core-minutes to CI, most of it model loads.
 
-## LVS and planted faults
+## LVS, fits and planted faults
 
 | Step | Count | Time each | Run |
 | --- | --- | --- | --- |
 | netgen LVS of a device view against the kit CDL (`tcl/lvs.tcl`, which reads the whole CDL) | 15 cells | 0.97 s (fa_1) to 1.57 s (inv_4) | a loop over the 15 device views of the .ci/run of a6be4db, one netgen at a time on an idle machine |
-| fault `ebufn_4_pulldown_length`: a fresh `thread-pi` build in signoff's copy, prepare and LVS of ebufn_4 | 1 | 48 s on 8 cores | the .ci/run of a6be4db |
+| two-port sweep deck, linear (extrinsic network, net_short, net_branch, net_long): two sweeps of 53 frequencies | 4 | 0.02 s | the .ci/run of 3e49bcb |
+| two-port sweep deck, cell (model load, DC transfer of a second copy, operating point, two sweeps) | clkbuf_8, inv_1 | 16.8 s, 8.8 s | the .ci/run of 3e49bcb |
+| planted faults: a fresh `thread-pi` build in signoff's copy, then the step the patch touches | 2 | 99 s for both on 8 cores | the .ci/run of 3e49bcb |
+| fault `ebufn_4_pulldown_length` alone | 1 | 48 s on 8 cores | the .ci/run of a6be4db |
 
-The fresh build is most of the fault's time. signoff runs faults with `OMP_NUM_THREADS=1`, so the Makefile takes its compile job count from `nproc` with that variable removed. A first run that honoured it compiled on one core and took 273 s.
+The fresh builds are most of the faults' time. signoff runs faults with `OMP_NUM_THREADS=1`, so the Makefile takes its compile job count from `nproc` with that variable removed. A first run that honoured it compiled on one core and took 273 s for one fault.
 
 ## CI steps
 
-From the .ci/run of a clean clone of a6be4db on this machine (8 cores).
+From the .ci/run of a clean clone of 3e49bcb on this machine (8 cores).
 
 | Step | Time |
 | --- | --- |
 | install packages (already installed) | 0 s |
-| build and unit tests | 75 s |
-| extract, check, lvs, characterise, liberty (`make -j8 cells=ci`) | 154 s |
+| build and unit tests | 99 s |
+| extract, check, lvs, fit, characterise, liberty (`make -j8 cells=ci`) | 164 s |
 | tests (unit and flow) | 12 s |
-| signoff run, with one planted fault | 52 s |
+| signoff run, with two planted faults | 104 s |
 
 In the .ci/run of e891076 the characterisation decks took 43.7 s on average and 86.4 s at most (clkbuf_8), so the make step is set by clkbuf_8's rounds. Nothing was timed on 2 cores.
 
