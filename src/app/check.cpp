@@ -169,15 +169,6 @@ std::string resistance_deck(const Options& options, const netlist::Subcircuit& r
     return spice::fill_template(spice::read_text(options.resistance_template), fields);
 }
 
-netlist::Subcircuit load(const std::string& path, const std::string& cell) {
-    auto netlist = netlist::read_spice_file(path);
-    try {
-        return netlist::find_subcircuit(netlist, cell);
-    } catch (const std::exception& error) {
-        throw std::runtime_error(path + ": " + error.what());
-    }
-}
-
 void write_if_changed(const std::string& path, const std::string& text) {
     if (fs::exists(path) && spice::read_text(path) == text)
         return;
@@ -185,9 +176,9 @@ void write_if_changed(const std::string& path, const std::string& text) {
 }
 
 void check(const Options& options) {
-    auto rc = load(options.netlist, options.cell);
-    auto devices = load(options.devices, options.cell);
-    auto kit = load(options.kit, options.cell);
+    auto rc = netlist::read_subcircuit(options.netlist, options.cell);
+    auto devices = netlist::read_subcircuit(options.devices, options.cell);
+    auto kit = netlist::read_subcircuit(options.kit, options.cell);
     auto header = liberty::read_header(options.kit_liberty);
     auto kit_cell = liberty::read_cell(options.kit_liberty, options.cell);
 

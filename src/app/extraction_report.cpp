@@ -1,4 +1,5 @@
 #include "app/registry.hpp"
+#include "app/report_support.hpp"
 #include "extract/ext_file.hpp"
 #include "extract/open_items.hpp"
 #include "extract/scaling.hpp"
@@ -32,26 +33,9 @@ struct Options {
     std::vector<std::string> inputs;
 };
 
-std::string fixed(double value, int digits) {
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(digits) << value;
-    return text.str();
-}
-
 std::string short_name(const std::string& cell) {
     const std::string prefix = "sky130_fd_sc_hd__";
     return cell.rfind(prefix, 0) == 0 ? cell.substr(prefix.size()) : cell;
-}
-
-json read_json(const std::string& path) {
-    std::ifstream input(path);
-    if (!input)
-        throw std::runtime_error("cannot read " + path);
-    try {
-        return json::parse(input);
-    } catch (const std::exception& error) {
-        throw std::runtime_error(path + ": " + error.what());
-    }
 }
 
 // a cell's failures: terminal sets and the two second runs

@@ -37,24 +37,10 @@ struct Options {
         corner = "tt";
 };
 
-netlist::Subcircuit load(const std::string& path, const std::string& name) {
-    auto netlist = netlist::read_spice_file(path);
-    try {
-        return netlist::find_subcircuit(netlist, name);
-    } catch (const std::exception& error) {
-        throw std::runtime_error(path + ": " + error.what());
-    }
-}
-
 std::string join(const std::vector<std::string>& words) {
     std::string text;
     for (const auto& word : words)
         text += (text.empty() ? "" : " ") + word;
-    return text;
-}
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
     return text;
 }
 
@@ -80,7 +66,7 @@ Bench network_bench(const Options& options, const netlist::Subcircuit& network) 
     for (const auto& [card, key] : std::vector<std::pair<std::string, std::string>>{
              {"rg", "rg_ohm"}, {"rd", "rd_ohm"}, {"ls", "ls_h"}, {"ld", "ld_h"}, {"lg", "lg_h"}}) {
         auto found = std::find_if(network.cards.begin(), network.cards.end(),
-                                  [&](const netlist::Card& entry) { return lower(entry.name) == card; });
+                                  [&](const netlist::Card& entry) { return spice::node_name(entry.name) == card; });
         if (found == network.cards.end())
             throw std::runtime_error(options.netlist + ": " + network.name + " has no element " + card);
         bench.expected[key] = netlist::parse_spice_number(found->value);
@@ -196,7 +182,7 @@ json fit_figures(const fit::ExtrinsicFit& figures) {
 void fit_two_port(const Options& options) {
     if (options.kind != "network" && options.kind != "cell" && options.kind != "net")
         throw std::runtime_error("--kind is network, cell or net, not " + options.kind);
-    auto subcircuit = load(options.netlist, options.subcircuit);
+    auto subcircuit = netlist::read_subcircuit(options.netlist, options.subcircuit);
 
     std::string models;
     if (options.kind == "cell") {

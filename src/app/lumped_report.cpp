@@ -1,4 +1,5 @@
 #include "app/registry.hpp"
+#include "app/report_support.hpp"
 #include "extract/open_items.hpp"
 #include "spice/deck.hpp"
 
@@ -25,18 +26,6 @@ struct Options {
     std::vector<std::string> fits;
 };
 
-json read_json(const std::string& path) {
-    std::ifstream input(path);
-    if (!input)
-        throw std::runtime_error("cannot read " + path);
-    return json::parse(input);
-}
-
-std::string fixed(double value, int digits) {
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(digits) << value;
-    return text.str();
-}
 
 std::string significant(double value, int digits) {
     std::ostringstream text;

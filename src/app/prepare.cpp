@@ -18,15 +18,6 @@ struct PrepareOptions {
     std::string devices;
 };
 
-Subcircuit load_cell(const std::string& path, const std::string& cell) {
-    Netlist netlist = read_spice_file(path);
-    try {
-        return find_subcircuit(netlist, cell);
-    } catch (const std::exception& error) {
-        throw std::runtime_error(path + ": " + error.what());
-    }
-}
-
 void save(const std::string& path, const Subcircuit& subcircuit, const std::string& title) {
     std::ofstream output(path);
     if (!output)
@@ -38,8 +29,8 @@ void save(const std::string& path, const Subcircuit& subcircuit, const std::stri
 }
 
 void prepare(const PrepareOptions& options) {
-    Subcircuit extracted = load_cell(options.extracted, options.cell);
-    Subcircuit reference = load_cell(options.kit, options.cell);
+    Subcircuit extracted = read_subcircuit(options.extracted, options.cell);
+    Subcircuit reference = read_subcircuit(options.kit, options.cell);
 
     Subcircuit rc_view;
     try {

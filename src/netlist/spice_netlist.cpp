@@ -146,12 +146,6 @@ Card parse_card(const std::vector<std::string>& tokens, const std::string& where
         card.value = positional.back();
         positional.pop_back();
         card.nodes = positional;
-        try {
-            parse_spice_number(card.value);
-        } catch (const std::exception&) {
-            throw std::runtime_error(where + ": card " + card.name + " has value '" + card.value +
-                                     "' that is not a number");
-        }
         break;
     default: {
         std::string key(1, card.kind);
@@ -167,13 +161,15 @@ Card parse_card(const std::vector<std::string>& tokens, const std::string& where
             throw std::runtime_error(where + ": card " + card.name + " needs 2 nodes and one value");
         }
         card.nodes = positional;
+    }
+    }
+    if (!card.value.empty()) {
         try {
             parse_spice_number(card.value);
         } catch (const std::exception&) {
             throw std::runtime_error(where + ": card " + card.name + " has value '" + card.value +
                                      "' that is not a number");
         }
-    }
     }
     return card;
 }
@@ -376,6 +372,15 @@ const Subcircuit& find_subcircuit(const Netlist& netlist, const std::string& nam
         if (subcircuit.name == name)
             return subcircuit;
     throw std::runtime_error("subcircuit " + name + " not found in netlist");
+}
+
+Subcircuit read_subcircuit(const std::string& path, const std::string& name) {
+    auto netlist = read_spice_file(path);
+    try {
+        return find_subcircuit(netlist, name);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(path + ": " + error.what());
+    }
 }
 
 Subcircuit reorder_ports(const Subcircuit& extracted, const std::vector<std::string>& order) {

@@ -32,6 +32,9 @@ Netlist read_spice(std::istream& input, const std::string& source_name);
 Netlist read_spice_file(const std::string& path);
 const Subcircuit& find_subcircuit(const Netlist& netlist, const std::string& name);
 
+// one subcircuit of a file, an error naming the file
+Subcircuit read_subcircuit(const std::string& path, const std::string& name);
+
 // the net a node belongs to: the longest port that prefixes it, else the name before the first '.'
 std::string net_of(const std::string& node, const std::vector<std::string>& ports);
 
