@@ -159,11 +159,8 @@ Bench net_bench(const Options& options, const netlist::Subcircuit& net) {
 
 // an element as "Rg 80 Ohm" or "Lg 205 pH"
 std::string display(const std::string& key, double value) {
-    auto name = key.substr(0, key.find('_'));
-    name[0] = static_cast<char>(std::toupper(static_cast<unsigned char>(name[0])));
-    if (key.size() > 2 && key.compare(key.size() - 2, 2, "_h") == 0)
-        return name + " " + spice::number(value * 1e12) + " pH";
-    return name + " " + spice::number(value) + " Ohm";
+    auto element = fit::element_unit(key);
+    return element.name + " " + spice::number(value * element.scale) + " " + element.unit;
 }
 
 json fit_figures(const fit::ExtrinsicFit& figures) {
@@ -290,9 +287,9 @@ void fit_two_port(const Options& options) {
             missed = missed || !within;
         }
     }
-    spice::write_text(options.output, result.dump(1) + "\n");
     if (missed)
         throw std::runtime_error(options.name + ": an element of the network is not recovered within 1%");
+    spice::write_text(options.output, result.dump(1) + "\n");
     if (result.contains("failure"))
         std::cout << options.name << ": fit failed: " << result["failure"].get<std::string>() << "\n";
 }

@@ -1,6 +1,7 @@
 #include "app/registry.hpp"
 #include "app/report_support.hpp"
 #include "extract/open_items.hpp"
+#include "fit/z_fit.hpp"
 #include "spice/deck.hpp"
 
 #include <nlohmann/json.hpp>
@@ -35,11 +36,8 @@ std::string significant(double value, int digits) {
 
 // "Rg (Ohm)" with the value in that unit
 std::pair<std::string, double> shown(const std::string& key, double value) {
-    auto name = key.substr(0, key.find('_'));
-    name[0] = static_cast<char>(std::toupper(static_cast<unsigned char>(name[0])));
-    if (key.size() > 2 && key.compare(key.size() - 2, 2, "_h") == 0)
-        return {name + " (pH)", value * 1e12};
-    return {name + " (Ohm)", value};
+    auto element = fit::element_unit(key);
+    return {element.name + " (" + element.unit + ")", value * element.scale};
 }
 
 std::string difference(double fitted, double dc) {

@@ -1,6 +1,7 @@
 #include "fit/z_fit.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <stdexcept>
 
@@ -118,6 +119,20 @@ double largest_residual(const ExtrinsicFit& fit) {
     for (double residual : fit.residual)
         largest = std::max(largest, residual);
     return largest;
+}
+
+ElementUnit element_unit(const std::string& key) {
+    auto split = key.find('_');
+    if (key.size() < 3 || split != 2)
+        throw std::runtime_error("no element key: " + key);
+    std::string name = key.substr(0, 2);
+    name[0] = static_cast<char>(std::toupper(static_cast<unsigned char>(name[0])));
+    auto unit = key.substr(split + 1);
+    if (unit == "ohm")
+        return {name, "Ohm", 1};
+    if (unit == "h")
+        return {name, "pH", 1e12};
+    throw std::runtime_error("no element key: " + key);
 }
 
 bool recovered_within(double recovered, double expected, double limit) {

@@ -31,6 +31,13 @@ ExtrinsicFit fit_extrinsic(const std::vector<TwoPortPoint>& points);
 
 double largest_residual(const ExtrinsicFit& fit);
 
+// how a result key shows: "rg_ohm" as Rg in Ohm, "lg_h" as Lg in pH (scale 1e12); another key throws
+struct ElementUnit {
+    std::string name, unit;
+    double scale = 1;
+};
+ElementUnit element_unit(const std::string& key);
+
 // |recovered - expected| / |expected| within limit (a share, 0.01)
 bool recovered_within(double recovered, double expected, double limit);
 

@@ -148,3 +148,16 @@ TEST(FitExtrinsic, LargestResidualInEitherOrder) {
     fit.residual[4] = 0.2;
     EXPECT_DOUBLE_EQ(largest_residual(fit), 0.5);
 }
+
+TEST(FitExtrinsic, ElementUnits) {
+    auto resistance = element_unit("rg_ohm");
+    EXPECT_EQ(resistance.name, "Rg");
+    EXPECT_EQ(resistance.unit, "Ohm");
+    EXPECT_DOUBLE_EQ(resistance.scale, 1);
+    auto inductance = element_unit("lg_h");
+    EXPECT_EQ(inductance.name, "Lg");
+    EXPECT_EQ(inductance.unit, "pH");
+    EXPECT_DOUBLE_EQ(inductance.scale, 1e12);
+    expect_error([] { element_unit("rg_volt"); }, "no element key: rg_volt");
+    expect_error([] { element_unit("condition"); }, "no element key: condition");
+}
