@@ -1,0 +1,44 @@
+#pragma once
+
+#include "netlist/spice_netlist.hpp"
+
+#include <cstddef>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace threadpi::reduce {
+
+// a net as extracted alone: resistors between nodes, capacitors to ground (node 0)
+struct Network {
+    struct Resistor {
+        std::size_t first = 0, second = 0;
+        double ohms = 0;
+    };
+    std::string name;
+    std::string driver;                          // driving-point node, the driver pin
+    std::vector<std::string> loads;              // the other ports, in port order
+    std::vector<std::string> nodes;              // every node but ground; nodes[0] is the driver
+    std::vector<Resistor> resistors;
+    std::vector<double> capacitance;             // farads to ground, by node
+
+    std::size_t node(const std::string& name) const;
+    double total_capacitance() const;
+};
+
+// throws naming the net and the card or node on a device or coupling card, a
+// driver that is no port, a node that no resistor reaches from the driver, or a
+// value that is not a positive number
+Network network_of(const netlist::Subcircuit& net, const std::string& driver);
+
+struct Moments {
+    double y1 = 0, y2 = 0, y3 = 0;               // driving-point admittance, F, F s, F s^2
+    std::map<std::string, double> m1, m2;        // transfer to each load pin, s and s^2
+};
+
+// the driving point held by a voltage source, with added farads on named nodes
+// (a case's load capacitors); a sparse LU of the conductance matrix of the
+// other nodes, then the moment recursion
+Moments moments_of(const Network& network, const std::map<std::string, double>& added = {});
+
+}
