@@ -23,12 +23,14 @@ struct Bound {
     double share = 0.05;
     double floor = 2e-12;
 
-    double allowed(double full) const;
+    double allowed(double full) const;          // throws when it allows nothing
     bool within(const Compared& figure) const;
     // error over allowance, 1 at the bound
     double ratio(const Compared& figure) const;
 };
 
+// within, ratio and error_pct throw naming the figure when reduced or full is
+// not finite, error_pct also when full is 0
 double error_pct(const Compared& figure);        // 100 (reduced / full - 1)
 
 // the figure with the largest error against its allowance, the first of

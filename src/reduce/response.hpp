@@ -13,7 +13,8 @@ struct Waveform {
 // the input through 1 / prod (1 + t s) of the time constants, exact for an
 // input linear between samples, settled at the input's first value at the
 // first time; throws on a garbled waveform (unequal lengths, fewer than two
-// samples, times that do not rise, a value that is not finite)
+// samples, times that do not rise, a value that is not finite) and on poles
+// whose time constants are not one (or two, for two) finite positive values
 Waveform filtered(const Waveform& input, const Poles& poles);
 
 // time of the first crossing of level in the given direction, linear between

@@ -17,8 +17,9 @@ struct SeriesFit {
 };
 
 // Y = y1 s + y2 s^2 + ... + y_terms s^terms by linear least squares, s = j 2 pi f;
-// throws on fewer samples than twice the terms, frequencies that do not rise, a
-// value that is not finite, or a rank-deficient system
+// throws on fewer than 3 terms, fewer samples than twice the terms, frequencies
+// that are not positive or do not rise, a value that is not finite, an
+// admittance that is zero throughout, or a rank-deficient system
 SeriesFit series_fit(const std::vector<AdmittanceSample>& sweep, int terms);
 
 }
