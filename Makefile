@@ -25,6 +25,9 @@ LVS_CELLS ?= $(EXTRACTED)
 FITS := build/fit/extrinsic.json $(CELLS_ci:%=build/fit/%.json) $(NETS:%=build/fit/%.json)
 LVS_DIR ?= build/lvs
 LIBRARY := build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib
+REDUCE_DRIVERS := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__inv_1
+REDUCE_CASES := tests/cases/reduce/cases.txt
+REDUCTIONS := $(NETS:%=build/reduce/%.json)
 
 # signoff runs faults with OMP_NUM_THREADS=1, which GNU nproc would answer
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -37,11 +40,11 @@ RUN ?= make check
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit clean
+.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(LIBRARY) build/report/extraction.md build/report/lvs.md build/report/lumped.md
+all: $(LIBRARY) build/report/extraction.md build/report/lvs.md build/report/lumped.md build/report/reduction.md
 
 tool: $(TP)
 
@@ -173,6 +176,26 @@ build/report/lumped.md: $(FITS) $(CHECKS) $(TP) signoff/pending
 
 fit: build/report/lumped.md
 
+# reduced nets: the unseen points are drawn once and committed
+reduce-cases: $(TP)
+	$(TP) reduce-cases --kit-liberty $(KIT_LIB) $(NETS:%=--net %) $(REDUCE_DRIVERS:%=--driver %) \
+	  --seed 1481 --count 8 --slews 0.01 1.5 --loads 0.5 50 --off-grid 2 --output $(REDUCE_CASES)
+
+build/reduce/net_%.json: build/extract/net_%.spice build/check/net_%.json $(REDUCE_DRIVERS:%=build/netlist/%.sp) \
+  $(REDUCE_CASES) decks/reduced_net.sp decks/net_admittance.sp decks/pole_response.sp signoff/pending $(TP)
+	@mkdir -p build/reduce build/cache
+	$(call rounds,$(TP) reduce --net net_$* --netlist $< --check build/check/net_$*.json --cases $(REDUCE_CASES) \
+	    --kit-liberty $(KIT_LIB) $(foreach driver,$(REDUCE_DRIVERS),--driver $(driver)=build/netlist/$(driver).sp) \
+	    --proof-template decks/reduced_net.sp --admittance-template decks/net_admittance.sp \
+	    --pole-template decks/pole_response.sp --cache build/cache --decks build/reduce/net_$*.decks \
+	    --pending signoff/pending --output $@,build/reduce/net_$*.decks)
+
+build/report/reduction.md: $(REDUCTIONS) $(TP)
+	@mkdir -p build/report
+	$(TP) reduction-report --markdown $@ --run "$(RUN)" $(REDUCTIONS) > /dev/null
+
+reduce: build/report/reduction.md
+
 $(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(TP) signoff/pending
 	@mkdir -p $(dir $@) build/report
 	$(TP) liberty --kit-liberty $(KIT_LIB) --pending signoff/pending --output $@ --left-out build/report/left_out.txt \
@@ -182,7 +205,7 @@ signoff: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)
 	signoff run signoff/thread-pi.toml -D cells=$(cells)
 
 test: tests-built $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md build/report/lvs.md \
-  build/report/lumped.md
+  build/report/lumped.md build/report/reduction.md
 	cd build/cmake && ctest --output-on-failure -j$(CORES)
 
 clean:

@@ -111,28 +111,16 @@ std::string control_points(const Context& context, const Arc& arc, const Edge& e
 
     double input_share = (in_rise ? thresholds.input_rise : thresholds.input_fall) / 100;
     double output_share = (out_rise ? thresholds.output_rise : thresholds.output_fall) / 100;
-    double input_lower = (in_rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall) / 100;
-    double input_upper = (in_rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall) / 100;
     double output_lower = (out_rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall) / 100;
     double output_upper = (out_rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall) / 100;
 
-    const auto& wave = header.driver_waveform;
     std::string in = spice::node_name(arc.index.related_pin), out = spice::node_name(arc.index.pin);
     std::string in_word = in_rise ? "rise=1" : "fall=1";
     std::string out_word = out_rise ? "rise=1" : "fall=1";
     std::ostringstream text;
 
     for (const auto& [slew, loads] : rows) {
-        // nearest row of the kit's driver waveform, stretched to this slew
-        std::size_t nearest = 0;
-        for (std::size_t i = 0; i < wave.slews.size(); ++i)
-            if (std::abs(wave.slews[i] * header.time_scale - slew) < std::abs(wave.slews[nearest] * header.time_scale - slew))
-                nearest = i;
-        std::vector<double> times;
-        for (double time : wave.times.at(nearest))
-            times.push_back(time * header.time_scale);
-        auto points = spice::edge_points(times, wave.voltages, input_lower, input_upper,
-                                         slew * thresholds.slew_derate, edge_start, 0, vdd, in_rise);
+        auto points = liberty::input_edge(header, slew, edge_start, in_rise);
         double ramp_end = points.back().first;
         double step = std::min(largest_step, slew / 20);
 

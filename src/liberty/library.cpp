@@ -1,7 +1,8 @@
 #include "liberty/library.hpp"
-
 #include "liberty/parser.hpp"
+#include "spice/deck.hpp"
 
+#include <cmath>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -295,6 +296,24 @@ double voltage_of(const Header& header, const std::string& name) {
         if (voltage_name == name)
             return volts;
     throw std::runtime_error("kit header has no voltage_map for " + name);
+}
+
+std::vector<std::pair<double, double>> input_edge(const Header& header, double slew, double start, bool rising) {
+    const auto& thresholds = header.thresholds;
+    const auto& wave = header.driver_waveform;
+    if (wave.slews.empty())
+        throw std::runtime_error("kit header has no driver waveform");
+    std::size_t nearest = 0;
+    for (std::size_t i = 0; i < wave.slews.size(); ++i)
+        if (std::abs(wave.slews[i] * header.time_scale - slew) < std::abs(wave.slews[nearest] * header.time_scale - slew))
+            nearest = i;
+    std::vector<double> times;
+    for (double time : wave.times.at(nearest))
+        times.push_back(time * header.time_scale);
+    double lower = (rising ? thresholds.slew_lower_rise : thresholds.slew_lower_fall) / 100;
+    double upper = (rising ? thresholds.slew_upper_rise : thresholds.slew_upper_fall) / 100;
+    return spice::edge_points(times, wave.voltages, lower, upper, slew * thresholds.slew_derate, start, 0,
+                              header.voltage, rising);
 }
 
 }

@@ -71,6 +71,11 @@ Header read_header(const std::string& liberty_path);
 double voltage_of(const Header& header, const std::string& name);
 KitCell read_cell(const std::string& liberty_path, const std::string& cell_name);
 
+// the input edge of a slew in seconds: the nearest row of the header's driver
+// waveform, stretched so that its slew thresholds lie the derated slew apart,
+// starting at start; times in seconds, volts from 0 to the header's voltage
+std::vector<std::pair<double, double>> input_edge(const Header& header, double slew, double start, bool rising);
+
 double lef_area(const std::string& lef_path, const std::string& macro_name);
 
 }

@@ -1,7 +1,5 @@
 #pragma once
 
-#include "liberty/signoff_figures.hpp"
-
 #include <cstddef>
 #include <string>
 #include <vector>
