@@ -118,6 +118,9 @@ proc step {point direction length} {
 }
 
 proc pin {name index point layer role} {
+    if {[string first . $name] >= 0} {
+        error "pin name $name holds a dot, as joint names do"
+    }
     lassign $point x y
     box values [um $x]um [um $y]um [um $x]um [um $y]um
     label $name c $layer
@@ -128,6 +131,40 @@ proc pin {name index point layer role} {
 
 proc wire {from to layer length width} {
     lappend ::records "wire $from $to $layer [um $length] [um $width]"
+}
+
+# straight run in pieces
+# extresist keeps a node inside a straight wire only where a label stands. a
+# notch on one or both sides, a jog or a stub at a joint were each merged
+# into one resistor with the rest of the wire, so every joint carries a label.
+# joint names hold a dot, which no pin name does
+proc straight {start end from direction length layer width} {
+    set count [expr {($length + $::piece - 1) / $::piece}]
+    set node $start
+    set done 0
+    for {set index 1} {$index <= $count} {incr index} {
+        set reach [expr {$length * $index / $count / $::grid * $::grid}]
+        if {$index == $count} {
+            set reach $length
+        }
+        if {$reach - $done > $::piece} {
+            error "a piece of [um [expr {$reach - $done}]] um is longer than [um $::piece] um"
+        }
+        bar $layer [step $from $direction $done] [step $from $direction $reach] $width
+        incr ::pieces
+        if {$index == $count} {
+            set joint $end
+        } else {
+            set joint $::net.j[expr {[llength $::joints] + 1}]
+            lassign [step $from $direction $reach] x y
+            box values [um $x]um [um $y]um [um $x]um [um $y]um
+            label $joint c $layer
+            lappend ::joints $joint
+        }
+        wire $node $joint $layer [expr {$reach - $done}] $width
+        set node $joint
+        set done $reach
+    }
 }
 
 # via stack at a wire end
@@ -161,6 +198,8 @@ set short(metal2) m2
 set pins {}
 set pin_records {}
 set records {}
+set joints {}
+set pieces 0
 
 # the three nets
 if {[catch {
@@ -169,31 +208,33 @@ if {[catch {
     switch $net {
         net_short {
             set length 20000
-            bar metal1 {0 0} [list $length 0] $width(metal1)
+            set piece 5000
+            set least 4
+            straight drv load {0 0} {1 0} $length metal1 $width(metal1)
             pin drv 1 {0 0} metal1 driver
             pin load 2 [list $length 0] metal1 load
-            wire drv load metal1 $length $width(metal1)
         }
         net_branch {
             set trunk 200000
             set branch 80000
             set tap 20000
+            set piece 20000
+            set least 14
             set top [expr {$width(metal2) - $width(metal2) / 2}]
-            bar metal2 {0 0} [list $trunk 0] $width(metal2)
-            bar metal2 [list $tap $top] [list $tap [expr {$top + $branch}]] $width(metal2)
+            straight drv_wire tap {0 0} {1 0} $tap metal2 $width(metal2)
+            straight tap load_trunk_wire [list $tap 0] {1 0} [expr {$trunk - $tap}] metal2 $width(metal2)
+            straight tap load_branch_wire [list $tap $top] {0 1} $branch metal2 $width(metal2)
             stack drv 1 driver {0 0} {-1 0} via1 metal1 metal2
             stack load_trunk 2 load [list $trunk 0] {1 0} via1 metal1 metal2
             stack load_branch 3 load [list $tap [expr {$top + $branch}]] {0 1} via1 metal1 metal2
-            wire drv_wire tap metal2 $tap $width(metal2)
-            wire tap load_trunk_wire metal2 [expr {$trunk - $tap}] $width(metal2)
-            wire tap load_branch_wire metal2 $branch $width(metal2)
         }
         net_long {
             set length 1500000
-            bar metal1 {0 0} [list $length 0] $width(metal1)
+            set piece 50000
+            set least 30
+            straight drv_wire load_wire {0 0} {1 0} $length metal1 $width(metal1)
             stack drv 1 driver {0 0} {-1 0} mcon locali metal1
             stack load 2 load [list $length 0] {1 0} mcon locali metal1
-            wire drv_wire load_wire metal1 $length $width(metal1)
         }
     }
 } message]} {
@@ -201,6 +242,9 @@ if {[catch {
 }
 if {[cellname list self] ne $net} {
     fail "the drawn cell is [cellname list self], not $net"
+}
+if {$pieces < $least} {
+    fail "$net is drawn in $pieces pieces, fewer than its $least sections"
 }
 
 # design rule check
@@ -243,6 +287,9 @@ if {[llength $nodes] != 3} {
     fail "$net extracted as [expr {[llength $nodes] / 3}] nodes, not one"
 }
 lassign $nodes -> node capacitance
+if {$node ni $pins} {
+    fail "$ext names the net $node, not after a pin"
+}
 if {![regexp -line {^substrate "([^"]+)"} $text -> substrate]} {
     fail "$ext has no substrate node"
 }
@@ -263,8 +310,30 @@ if {[catch {
 }
 require_file [file join $folder $net.res.ext] "extresist"
 
-# drop the cap line again so that ext2spice counts the capacitance once
-write_text $ext $bare
+# joint labels
+# magic joins every label to the net by an equiv line, and ext2spice merges the
+# nodes those lines join, which shorted all sections of a wire but one. the
+# joint lines are dropped, together with the cap line, which is left out so
+# that ext2spice counts the capacitance once
+set lines {}
+set dropped {}
+foreach line [split [string trimright $bare \n] \n] {
+    if {[regexp {^equiv "([^"]+)" "([^"]+)"$} $line -> first second]} {
+        set joint [lsearch -inline -exact $joints $first]
+        if {$joint eq ""} {
+            set joint [lsearch -inline -exact $joints $second]
+        }
+        if {$joint ne ""} {
+            lappend dropped $joint
+            continue
+        }
+    }
+    lappend lines $line
+}
+if {[lsort $dropped] ne [lsort $joints]} {
+    fail "$ext joins [llength $dropped] joint labels to the net, not the [llength $joints] drawn"
+}
+write_text $ext "[join $lines \n]\n"
 
 # netlist
 if {[catch {
@@ -299,6 +368,6 @@ foreach name $pins {
 }
 
 # geometry
-write_text $geometry "[join [list "net $net" {*}$pin_records {*}$records] \n]\n"
+write_text $geometry "[join [list "net $net" "sections $least" {*}$pin_records {*}$records] \n]\n"
 
 quit -noprompt

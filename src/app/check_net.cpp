@@ -44,14 +44,16 @@ void check_net(const Options& options) {
                                                   {"", {{options.net, extracted}}}, extraction_share);
 
     double capacitance_difference = extract::difference_pct(drawn.capacitance, drawn.hand_capacitance);
-    bool within = std::abs(capacitance_difference) <= hand_bound_pct && against_ext.at(0).within;
+    bool capacitance_within = std::abs(capacitance_difference) <= hand_bound_pct && against_ext.at(0).within;
+    bool within = capacitance_within && extract::enough_sections(drawn);
     json result{{"net", options.net}, {"netlist", options.netlist}, {"driver", drawn.driver},
-                {"resistors", drawn.resistors}, {"bound_pct", hand_bound_pct}};
+                {"sections", drawn.sections}, {"sections_least", drawn.least_sections},
+                {"bound_pct", hand_bound_pct}};
     result["capacitance"] = {{"extracted_ff", drawn.capacitance * 1e15},
                              {"hand_ff", drawn.hand_capacitance * 1e15},
                              {"difference_pct", capacitance_difference},
                              {"magic_ff", extracted * 1e15},
-                             {"within", within}};
+                             {"within", capacitance_within}};
     result["loads"] = json::array();
     for (const auto& load : drawn.loads) {
         double difference = extract::difference_pct(load.extracted, load.hand);
@@ -66,8 +68,8 @@ void check_net(const Options& options) {
     result["within"] = within;
 
     spice::write_text(options.output, result.dump(1) + "\n");
-    std::cout << options.net << ": " << drawn.capacitance * 1e15 << " fF against " << drawn.hand_capacitance * 1e15
-              << " fF by hand\n";
+    std::cout << options.net << ": " << drawn.sections << " sections against at least " << drawn.least_sections
+              << ", " << drawn.capacitance * 1e15 << " fF against " << drawn.hand_capacitance * 1e15 << " fF by hand\n";
 }
 
 Registration registration{[](CLI::App& app) {

@@ -60,6 +60,28 @@ std::vector<std::string> cell_failures(const json& cell) {
     return failures;
 }
 
+// a drawn net's failures: sections, then capacitance and each load against the hand figures
+std::vector<std::string> net_failures(const json& net) {
+    std::vector<std::string> failures;
+    auto sections = net.at("sections").get<std::size_t>();
+    auto least = net.at("sections_least").get<std::size_t>();
+    if (sections < least)
+        failures.push_back(std::to_string(sections) + " sections in the netlist, drawn for at least " +
+                           std::to_string(least));
+    const auto& capacitance = net.at("capacitance");
+    if (!capacitance.at("within").get<bool>())
+        failures.push_back("capacitance " + fixed(capacitance.at("extracted_ff"), 3) + " fF against " +
+                           fixed(capacitance.at("hand_ff"), 3) + " fF by hand and " +
+                           fixed(capacitance.at("magic_ff"), 3) + " fF in magic's .ext");
+    for (const auto& load : net.at("loads"))
+        if (!load.at("within").get<bool>())
+            failures.push_back("resistance to " + load.at("pin").get<std::string>() + " " +
+                               fixed(load.at("difference_pct"), 2) + "% from the hand figure");
+    if (failures.empty() && !net.at("within").get<bool>())
+        failures.push_back("fails its check");
+    return failures;
+}
+
 void report(const Options& options) {
     std::vector<json> cells, nets;
     for (const auto& path : options.inputs) {
@@ -88,9 +110,9 @@ void report(const Options& options) {
     for (const auto& net : nets) {
         auto key = "flow:layout:" + net.at("net").get<std::string>();
         judged.insert(key);
-        if (!net.at("within").get<bool>())
-            failing[key] = "hand calculation missed by more than " + fixed(net.at("bound_pct"), 0) +
-                           "%, or the netlist's capacitance is not magic's";
+        auto failures = net_failures(net);
+        if (!failures.empty())
+            failing[key] = failures.front();
     }
 
     std::vector<extract::Strength> strengths;
@@ -149,7 +171,7 @@ void report(const Options& options) {
     for (const auto& net : nets) {
         for (const auto& load : net.at("loads"))
             csv << net.at("net").get<std::string>() << "," << net.at("net").get<std::string>() << ",drawn,"
-                << net.at("resistors") << "," << fixed(net.at("capacitance").at("extracted_ff"), 5) << ","
+                << net.at("sections") << "," << fixed(net.at("capacitance").at("extracted_ff"), 5) << ","
                 << fixed(load.at("extracted_ohm"), 3) << ",driver to " << load.at("pin").get<std::string>()
                 << ",hand resistance ohm," << fixed(load.at("hand_ohm"), 3) << ","
                 << fixed(load.at("difference_pct"), 4) << "\n";
@@ -237,18 +259,23 @@ void report(const Options& options) {
 
     if (!nets.empty()) {
         text << "\n## Test nets\n\n";
-        text << "Each net is drawn by layout/nets.tcl and extracted alone. The hand figures come from the drawn "
-                "wires and vias with the sheet resistance, contact resistance, area and fringe capacitance of the "
-                "technology file's default extraction style, and must agree within 5%.\n\n";
-        text << "| net | load | R, Ohm | R by hand, Ohm | C, fF | C by hand, fF | within |\n";
-        text << "| --- | --- | ---: | ---: | ---: | ---: | --- |\n";
+        text << "Each net is drawn in pieces by layout/nets.tcl and extracted alone. Its sections are the resistors "
+                "of the written netlist, and they must be at least as many as its geometry file states. The hand "
+                "figures come from the drawn wires and vias with the sheet resistance, contact resistance, area and "
+                "fringe capacitance of the technology file's default extraction style, and must agree within 5%.\n\n";
+        text << "| net | sections | at least | load | R, Ohm | R by hand, Ohm | C, fF | C by hand, fF | within |\n";
+        text << "| --- | ---: | ---: | --- | ---: | ---: | ---: | ---: | --- |\n";
         for (const auto& net : nets)
             for (const auto& load : net.at("loads"))
-                text << "| " << net.at("net").get<std::string>() << " | " << load.at("pin").get<std::string>()
-                     << " | " << fixed(load.at("extracted_ohm"), 2) << " | " << fixed(load.at("hand_ohm"), 2) << " | "
+                text << "| " << net.at("net").get<std::string>() << " | " << net.at("sections") << " | "
+                     << net.at("sections_least") << " | " << load.at("pin").get<std::string>() << " | "
+                     << fixed(load.at("extracted_ohm"), 2) << " | " << fixed(load.at("hand_ohm"), 2) << " | "
                      << fixed(net.at("capacitance").at("extracted_ff"), 3) << " | "
                      << fixed(net.at("capacitance").at("hand_ff"), 3) << " | "
-                     << (load.at("within").get<bool>() && net.at("capacitance").at("within").get<bool>() ? "yes" : "no")
+                     << (net.at("sections") >= net.at("sections_least") && load.at("within").get<bool>() &&
+                                 net.at("capacitance").at("within").get<bool>()
+                             ? "yes"
+                             : "no")
                      << " |\n";
     }
 

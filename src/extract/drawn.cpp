@@ -12,6 +12,10 @@ double difference_pct(double value, double reference) {
     return 100 * (value / reference - 1);
 }
 
+bool enough_sections(const DrawnNet& drawn) {
+    return drawn.sections >= drawn.least_sections;
+}
+
 DrawnNet drawn_net(const netlist::Subcircuit& subcircuit, const Geometry& geometry, const Technology& technology) {
     if (subcircuit.ports.empty())
         throw std::runtime_error("net " + subcircuit.name + " has no port");
@@ -32,7 +36,8 @@ DrawnNet drawn_net(const netlist::Subcircuit& subcircuit, const Geometry& geomet
         else
             throw std::runtime_error("net " + subcircuit.name + " holds device " + card.name);
     }
-    drawn.resistors = resistors.size();
+    drawn.sections = resistors.size();
+    drawn.least_sections = static_cast<std::size_t>(geometry.sections);
 
     for (const auto& pin : geometry.pins) {
         if (std::find(subcircuit.ports.begin(), subcircuit.ports.end(), pin.name) == subcircuit.ports.end())

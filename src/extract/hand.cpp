@@ -169,6 +169,15 @@ Geometry read_geometry(const std::string& path) {
         const auto& key = words[0];
         if (key == "net" && words.size() == 2) {
             geometry.net = words[1];
+        } else if (key == "sections") {
+            if (geometry.sections != 0)
+                throw std::runtime_error(where + ": a second sections line");
+            if (words.size() != 2)
+                throw std::runtime_error(where + ": sections takes one whole number");
+            double sections = decimal(words[1], where);
+            if (!(sections >= 1) || sections != static_cast<int>(sections))
+                throw std::runtime_error(where + ": sections must be a whole number of 1 or more");
+            geometry.sections = static_cast<int>(sections);
         } else if (key == "wire" && words.size() == 6) {
             Geometry::Wire wire{words[1], words[2], words[3], decimal(words[4], where), decimal(words[5], where)};
             if (!(wire.length > 0) || !(wire.width > 0))
@@ -187,6 +196,8 @@ Geometry read_geometry(const std::string& path) {
     }
     if (geometry.net.empty())
         throw std::runtime_error(path + " names no net");
+    if (geometry.sections == 0)
+        throw std::runtime_error(path + " gives no sections line");
     int drivers = 0, loads = 0;
     for (const auto& pin : geometry.pins)
         (pin.driver ? drivers : loads)++;
@@ -209,14 +220,30 @@ HandFigures hand_figures(const Geometry& geometry, const Technology& technology)
         return found->second;
     };
 
+    // a wire end that meets another wire of the same layer and width is a
+    // joint inside one strip, not an edge, so a wire drawn in pieces keeps the
+    // fringe of the whole
+    auto runs_on = [&](const std::string& node, std::size_t self) {
+        const auto& wire = geometry.wires[self];
+        for (std::size_t other = 0; other < geometry.wires.size(); ++other) {
+            const auto& next = geometry.wires[other];
+            if (other != self && (next.from == node || next.to == node) &&
+                technology.type(next.layer) == technology.type(wire.layer) && next.width == wire.width)
+                return true;
+        }
+        return false;
+    };
+
     HandFigures figures;
-    for (const auto& wire : geometry.wires) {
+    for (std::size_t index = 0; index < geometry.wires.size(); ++index) {
+        const auto& wire = geometry.wires[index];
         double resistance = lookup(technology.sheet_resistance, wire.layer, "sheet resistance") * wire.length / wire.width;
         edges[wire.from].push_back({wire.to, resistance});
         edges[wire.to].push_back({wire.from, resistance});
+        int ends = !runs_on(wire.from, index) + !runs_on(wire.to, index);
         figures.capacitance += lookup(technology.area_capacitance, wire.layer, "area capacitance") * wire.length * wire.width +
-                               lookup(technology.fringe_capacitance, wire.layer, "fringe capacitance") * 2 *
-                                   (wire.length + wire.width);
+                               lookup(technology.fringe_capacitance, wire.layer, "fringe capacitance") *
+                                   (2 * wire.length + ends * wire.width);
     }
     for (const auto& via : geometry.vias) {
         double resistance = lookup(technology.contact_resistance, via.type, "contact resistance") / via.cuts;

@@ -36,6 +36,7 @@ struct Geometry {
         bool driver = false;
     };
     std::string net;
+    int sections = 0;                                   // least resistors of the extracted network
     std::vector<Wire> wires;
     std::vector<Via> vias;
     std::vector<Pin> pins;
@@ -45,6 +46,7 @@ Geometry read_geometry(const std::string& path);
 
 struct HandFigures {
     double capacitance = 0;                             // farads, area and fringe of every wire
+                                                        // (no fringe where a wire runs on in its layer and width)
     std::map<std::string, double> resistance;           // ohms from the driver pin to each load pin
 };
 

@@ -1,14 +1,20 @@
+#include "extract/wiring.hpp"
+#include "netlist/spice_netlist.hpp"
 #include "spice/deck.hpp"
 
 #include "flow_support.hpp"
 
 #include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
 
+#include <cmath>
 #include <filesystem>
+#include <map>
 #include <string>
 
 namespace fs = std::filesystem;
 using namespace threadpi;
+using nlohmann::json;
 
 namespace {
 
@@ -78,4 +84,77 @@ TEST(ExtractFlow, GarbledNetlistFails) {
     EXPECT_NE(outcome.output.find(input), std::string::npos) << outcome.output;
     EXPECT_NE(outcome.output.find("has no .ends"), std::string::npos) << outcome.output;
     EXPECT_FALSE(fs::exists(folder + "/rc.sp"));
+}
+
+// a wire of four sections as drawn, and the same wire and total in three
+TEST(ExtractFlow, CheckNetCountsSections) {
+    auto folder = scratch("extract_flow_sections");
+    auto cases = source + "/tests/cases/extract/";
+    auto check = [&](const std::string& netlist) {
+        auto output = folder + "/" + netlist + ".json";
+        auto outcome = run(tool + " check-net --net chain --netlist " + cases + netlist + ".spice --ext " + cases +
+                           "chain.ext --geometry " + cases + "chain.geometry --technology " + cases +
+                           "mini.tech --output " + output);
+        EXPECT_EQ(outcome.status, 0) << outcome.output;
+        return json::parse(spice::read_text(output));
+    };
+
+    auto exact = check("chain");
+    EXPECT_EQ(exact.at("sections"), 4);
+    EXPECT_EQ(exact.at("sections_least"), 4);
+    EXPECT_TRUE(exact.at("within").get<bool>());
+
+    auto fewer = check("chain_fewer");
+    EXPECT_EQ(fewer.at("sections"), 3);
+    EXPECT_EQ(fewer.at("sections_least"), 4);
+    EXPECT_TRUE(fewer.at("capacitance").at("within").get<bool>());
+    EXPECT_TRUE(fewer.at("loads").at(0).at("within").get<bool>());
+    EXPECT_FALSE(fewer.at("within").get<bool>());
+}
+
+// the drawn nets as make check left them; sections and driver-to-load R are
+// counted again on the written netlist
+TEST(ExtractFlow, DrawnNetsHoldTheirSections) {
+    struct Expected {
+        std::string net;
+        std::size_t sections;
+        std::map<std::string, double> hand_ohm;
+        double hand_ff;
+    };
+    const std::vector<Expected> nets{
+        {"net_short", 4, {{"load", 17.857}}, 1.706},
+        {"net_branch", 14, {{"load_trunk", 187.879}, {"load_branch", 98.593}}, 22.131},
+        {"net_long", 30, {{"load", 1374.182}}, 127.313},
+    };
+    for (const auto& expected : nets) {
+        SCOPED_TRACE(expected.net);
+        auto path = source + "/build/check/" + expected.net + ".json";
+        ASSERT_TRUE(fs::exists(path)) << path << " is missing; make check writes it";
+        auto result = json::parse(spice::read_text(path));
+
+        auto netlist = netlist::read_spice_file(source + "/build/extract/" + expected.net + ".spice");
+        std::vector<netlist::Card> resistors;
+        for (const auto& card : netlist::find_subcircuit(netlist, expected.net).cards)
+            if (card.kind == 'r')
+                resistors.push_back(card);
+        EXPECT_EQ(result.at("sections").get<std::size_t>(), resistors.size());
+        EXPECT_EQ(result.at("sections_least").get<std::size_t>(), expected.sections);
+        EXPECT_GE(resistors.size(), expected.sections);
+
+        const auto& loads = result.at("loads");
+        ASSERT_EQ(loads.size(), expected.hand_ohm.size());
+        for (const auto& load : loads) {
+            auto pin = load.at("pin").get<std::string>();
+            double hand = load.at("hand_ohm");
+            double extracted = extract::resistance_between(resistors, {result.at("driver").get<std::string>()}, {pin});
+            EXPECT_NEAR(hand, expected.hand_ohm.at(pin), 1e-3) << pin;
+            EXPECT_NEAR(load.at("extracted_ohm").get<double>(), extracted, 1e-6 * hand) << pin;
+            EXPECT_LE(std::abs(extracted / hand - 1), 0.05) << pin << ": " << extracted << " Ohm";
+        }
+
+        double hand = result.at("capacitance").at("hand_ff");
+        EXPECT_NEAR(hand, expected.hand_ff, 1e-3);
+        EXPECT_LE(std::abs(result.at("capacitance").at("extracted_ff").get<double>() / hand - 1), 0.05);
+        EXPECT_TRUE(result.at("within").get<bool>());
+    }
 }

@@ -288,6 +288,45 @@ TEST(ExtractHand, FailsOnBadGeometry) {
     expect_error([] { extract::read_technology(cases + "nokit.tech"); }, "cannot read technology file");
 }
 
+TEST(ExtractHand, SectionsLine) {
+    EXPECT_EQ(extract::read_geometry(cases + "chain.geometry").sections, 4);
+    EXPECT_EQ(extract::read_geometry(cases + "branch.geometry").sections, 3);
+    expect_error([] { extract::read_geometry(cases + "sections_garbled.geometry"); },
+                 cases + "sections_garbled.geometry:2: 'four' is not a number");
+    expect_error([] { extract::read_geometry(cases + "sections_missing.geometry"); },
+                 cases + "sections_missing.geometry gives no sections line");
+}
+
+TEST(ExtractHand, PiecesKeepTheWholeWire) {
+    auto figures = extract::hand_figures(extract::read_geometry(cases + "chain.geometry"),
+                                         extract::read_technology(cases + "mini.tech"));
+    // 20 / 0.14 squares; area and fringe of one 20 by 0.14 um strip, no edges at the joints
+    EXPECT_NEAR(figures.resistance.at("load"), 17.857142857, 1e-6);
+    EXPECT_NEAR(figures.capacitance, (25.78 * 20 * 0.14 + 40.57 * 2 * 20.14) * 1e-18, 1e-24);
+}
+
+TEST(ExtractDrawn, SectionsAgainstTheDrawing) {
+    auto geometry = extract::read_geometry(cases + "chain.geometry");
+    auto technology = extract::read_technology(cases + "mini.tech");
+    auto drawn = [&](const std::string& file) {
+        auto netlist = netlist::read_spice_file(cases + file);
+        return extract::drawn_net(netlist::find_subcircuit(netlist, "chain"), geometry, technology);
+    };
+
+    auto exact = drawn("chain.spice");
+    EXPECT_EQ(exact.sections, 4u);
+    EXPECT_EQ(exact.least_sections, 4u);
+    EXPECT_TRUE(extract::enough_sections(exact));
+
+    // the same total in one section fewer
+    auto fewer = drawn("chain_fewer.spice");
+    EXPECT_EQ(fewer.sections, 3u);
+    EXPECT_FALSE(extract::enough_sections(fewer));
+    ASSERT_EQ(fewer.loads.size(), 1u);
+    EXPECT_NEAR(fewer.loads[0].extracted, exact.loads[0].extracted, 1e-3);
+    EXPECT_NEAR(fewer.capacitance, exact.capacitance, 1e-21);
+}
+
 TEST(ExtractDrawn, FigureBesideHand) {
     auto subcircuit = parse(".subckt branch drv far side\nR0 drv tap 17.857\nR1 tap far 91.5\nR2 tap side 4.464\n"
                             "C0 tap 0 5f\nC1 far 0 5.4f\n.ends\n");
