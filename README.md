@@ -42,7 +42,7 @@ The check, fit and characterise steps run ngspice in rounds. The tool writes eve
 
 Every cell of the statement of work, the clock buffers of four strengths and the mapping candidates are extracted, 15 cells in all, in CI as well as in `make cells=full`.
 
-Magic 8.3's extresist adds every coupling capacitor to both of its nets' own capacitance, spreads that over the resistor network as capacitance to the substrate, and ext2spice then writes the coupling capacitors as well. Internal nets, which extresist renames, lost their capacitance altogether. inv_1 Y held 681.7 aF against 388.9 aF extracted, and clkbuf_8's internal net 1846 aF against 2456 aF. `tcl/extract.tcl` therefore gives extresist only each net's substrate capacitance to spread, adds each coupling capacitor once between the two nets' named nodes, and writes every capacitor again at full precision, because ext2spice prints 0.01 aF steps and anything under 1 aF as 0. The check step holds every net's capacitance in the netlist to Magic's .ext within 0.1%. Two known faults remain, each in its `signoff/pending` row. ext2spice merges every network node named after a port, so the resistors between them are shorted (18.9 Ohm within inv_1 Y, five of 21 Ohm within ebufn_4 Z). extresist divides a straight wire only where its shape changes, so net_short and net_long extract as one resistor each.
+Magic 8.3's extresist adds every coupling capacitor to both of its nets' own capacitance, spreads that over the resistor network as capacitance to the substrate, and ext2spice then writes the coupling capacitors as well. Internal nets, which extresist renames, lost their capacitance altogether. inv_1 Y held 681.7 aF against 388.9 aF extracted, and clkbuf_8's internal net 1846 aF against 2456 aF. `tcl/extract.tcl` therefore gives extresist only each net's substrate capacitance to spread, adds each coupling capacitor once between the two nets' named nodes, and writes every capacitor again at full precision, because ext2spice prints 0.01 aF steps and anything under 1 aF as 0. The check step holds every net's capacitance in the netlist to Magic's .ext within 0.1%. One known fault remains, in its `signoff/pending` row. ext2spice merges every network node named after a port, so the resistors between them are shorted (18.9 Ohm within inv_1 Y, five of 21 Ohm within ebufn_4 Z). The test nets are drawn in pieces, so that each extracts as a chain or tree of sections rather than as one resistor.
 
 | Check | Figure | Bound | Second figure |
 | --- | --- | --- | --- |
@@ -50,7 +50,26 @@ Magic 8.3's extresist adds every coupling capacitor to both of its nets' own cap
 | wiring resistance | port to every device terminal joined (internal nets: drains and sources to gates), DC solve | none | ngspice DC run of the same resistors, within 0.1% |
 | device terminals | each net's terminals as model, gate or channel or body, W and L | equal to the PDK netlist | none |
 | drive-strength scaling | z' = R W and c' = C / W of X for clkbuf_1, _2, _4, _8 | within 25% of the median | the test-structure paper's worked case, 7.63 mOhm m over 300 um giving 25.4 Ohm |
-| test nets | driver to each load R, total C | within 5% of the hand figure | hand figure from the drawn geometry and the technology file |
+| test nets | sections (resistors of the written netlist), driver to each load R, total C | sections at least as many as drawn, R and C within 5% of the hand figure | hand figure from the drawn geometry and the technology file |
+
+extresist keeps a node inside a straight wire only where a label stands, so net_long drawn as one wire came out as one 1374.18 Ohm resistor between two 63.6 fF capacitors, and a pi model of it would be the net itself. `layout/nets.tcl` therefore draws each test net in pieces and puts a label at every joint. A notch on one or both sides, a jog and a short stub at the joints were tried first, and extresist merged each of them into one resistor with the rest of the wire. A joint label takes an internal name such as `net_long.j12`, whose dot no pin name holds, and carries no port.
+
+| Net | Route | Piece at most | Sections at least |
+| --- | --- | ---: | ---: |
+| net_short | 20 um of met1 | 5 um | 4 |
+| net_branch | 200 um met2 trunk, 80 um branch 20 um from the driver, via1 to met1 pads at the pins | 20 um | 14 |
+| net_long | 1500 um of met1, li1, mcon and met1 stack at each end | 50 um | 30 |
+
+Magic joins every label of a net to it by an `equiv` line in the .ext, and ext2spice merges the nodes that such lines join. A 200 um met1 wire labelled every 50 um thus kept its four 44.6 Ohm sections in the .res.ext but was written as one 44.6434 Ohm resistor, a quarter of its resistance. The script drops the `equiv` lines of the joint labels before ext2spice runs and fails unless it finds one for every joint. The geometry file lists every piece and states the net's least number of sections, and `check-net` fails a net whose written netlist holds fewer resistors than that. Where two pieces of one layer and width meet, the hand calculation counts no fringe, so a wire drawn in pieces keeps the hand figures of the whole. Magic's full DRC passes on all three nets.
+
+| Net | Sections (at least) | Load | R, Ohm | R by hand, Ohm | C, fF | C by hand, fF |
+| --- | --- | --- | ---: | ---: | ---: | ---: |
+| net_short | 4 (4) | load | 17.86 | 17.86 | 1.706 | 1.706 |
+| net_branch | 14 (14) | load_trunk | 187.88 | 187.88 | 22.089 | 22.131 |
+| net_branch | 14 (14) | load_branch | 98.60 | 98.59 | 22.089 | 22.131 |
+| net_long | 30 (30) | load | 1374.20 | 1374.18 | 127.286 | 127.313 |
+
+These figures come from `make check` on commit 36323e5. Every resistance is within 0.02% of its hand figure and every capacitance within 0.2%.
 
 The report step fails when `signoff/pending` misses a failing cell, net or strength, or names one that passes.
 
@@ -107,12 +126,12 @@ The figures step reads signoff's report. It holds the difference between the pro
 | Suite | Kind | What it holds |
 | --- | --- | --- |
 | `Netlist*` | unit | SPICE reading, port order against the PDK netlist, the device view |
-| `Extract*` | unit | resistance solve, net figures, terminal sets, geometry copy, canonical capacitor order, drive-strength scaling, technology and geometry readers, hand figures, Magic's .ext, open items |
+| `Extract*` | unit | resistance solve, net figures, terminal sets, geometry copy, canonical capacitor order, drive-strength scaling, technology and geometry readers with their sections line, hand figures of a wire in pieces, section counts against the drawing, Magic's .ext, open items |
 | `Lvs*` | unit | netgen result reader, device counts, mismatch summary, garbled results |
 | `LvsFlow*` | flow | netgen on `tests/cases/lvs/`: a W just over and just under 1%, a missing CDL or netgen, a garbled device view and an unknown cell fail by name, and the report against the open items |
 | `Fit*` | unit | wrdata reader and its garbled inputs, the Y and Z conversion, recovery of the extrinsic network from its exact Z, too few frequencies, a rank-deficient sweep, the 1% recovery bound |
 | `FitFlow*` | flow | Z of a series resistor and shunt capacitor from a hand-written ngspice deck against the hand formula |
-| `ExtractFlow*` | flow | two extractions give equal RC views, a missing layout, magic or ngspice and a garbled netlist fail by name |
+| `ExtractFlow*` | flow | two extractions give equal RC views, a missing layout, magic or ngspice and a garbled netlist fail by name, `check-net` passes a net of exactly its sections and fails one of a section fewer, and the three drawn nets hold their sections and their hand figures of R and C within 5% |
 | `Spice*` | unit | cache key through nested includes, loop rule, strict result parser on real ngspice output |
 | `Liberty*` | unit | PDK header and cell reader, bilinear interpolation, refinement, writer, function strings, open-items rows |
 | `Deck*` | unit | template fields and the input edge |
