@@ -19,7 +19,7 @@ First review of the plan
      - The far capacitor was called C2, while SPEF's ``*C2_R1_C1`` lists the driver-side capacitor first. A writer following the keyword order puts 106 fF of net_long's 127 fF on the clkbuf_8 output, which is the planted swap fault, and the summed-capacitance check cannot see it.
      - serious
      - The pieces are named c_near, r_pi and c_far everywhere, written as ``*C2_R1_C1 c_near r_pi c_far``.
-     - Open: the SPEF writer and its OpenSTA read-back test are not built (``flow:spef:writer``).
+     - Open for the SPEF: the writer and its OpenSTA read-back test are not built (``flow:spef:writer``). The reduce step names the pieces c_near, r_pi and c_far, and the fault ``pi_swap_net_long`` shows that a swap fails the unseen points on net_long in every ``signoff run``.
    * - DR-2
      - netgen compares the RC netlist (split nodes, parasitic C, X cards named sky130_fd_pr__*) with a CDL of M cards and m=4, so every clean cell fails LVS and the ebufn_4 length fault has no passing item to turn.
      - serious
@@ -44,7 +44,7 @@ First review of the plan
      - Far-end delay as near-end arrival plus a wire-only Elmore misses the load pin capacitance (28 ps on net_long against a 17.5 ps bound) and is not what OpenSTA computes.
      - serious
      - Elmore includes load pin capacitance. The far-end figure follows OpenSTA's calculator and is checked against its report at one point per net.
-     - Open: the reduce step is not built (``flow:reduce:moments_pi``). See also SR-1.
+     - Covered for the reduce step: each case's load stands on every load pin before the moments are taken, and the far end is held against the full net at that load in CI (``build/report/reduction.md``). Open: the comparison with OpenSTA's ``report_dcalc`` (``flow:sta:ci_path``) and the load pins of the written library (``flow:reduce:effective_capacitance``).
    * - DR-7
      - ``alterparam`` and ``reset`` inside a loop reread the deck and the model library, 4.3 s a point, about 10 hours for 98 tables.
      - serious
@@ -99,7 +99,7 @@ These cases were found by reading the plan. Each was run where a part exists to 
      - A single pole at the Elmore delay behind the pi's near end gives net_long's far-end slew 11.5% high with a 500 Ohm driver (17.1% at 200 Ohm, 22.6% with none) against the 5% bound, so net_long would leave the SPEF. The case held in a 1000-section ngspice study (``reports/far_end_pole.md``). Two poles matched to the load's own transfer moments came within 2.7% on delay and 2.2% on slew in every case.
      - serious
      - Keep the pi for the near end and give each load two poles matched to its own moments, with OpenSTA timing the detailed SPEF. This changes the plan and gets its own review when the reduce step is built.
-     - Open: ``flow:reduce:far_end_model`` carries the rule.
+     - Covered: the reduce step gives each load two poles where b2 > 0 with real roots, and CI holds the far-end delay and slew of every net to 5% or 2 ps at the unseen points of clkbuf_8 and inv_1 against the full extracted net (``build/report/reduction.md``).
    * - SR-2
      - A setup step that reads Q's level at a fixed late time passes a D edge that pushes clock-to-Q out by 50%, so the search settles near metastability and writes an optimistic setup time.
      - serious
@@ -110,7 +110,7 @@ These cases were found by reading the plan. Each was run where a part exists to 
 Third review of the plan
 ------------------------
 
-One reviewer worked cases through the changed reduction, SPEF and characterisation with ngspice 45 and OpenSTA 3.1. None of these parts is built yet, so every cover is open, and the rule of each row stands in the ``signoff/pending`` row named.
+One reviewer worked cases through the changed reduction, SPEF and characterisation with ngspice 45 and OpenSTA 3.1. A cover that is still open names the ``signoff/pending`` row that carries its rule.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ One reviewer worked cases through the changed reduction, SPEF and characterisati
      - On net_branch with the branch 20 um from the driver the branch load has m1 = -0.846 ps and m2 = 0.840 ps^2, so b2 < 0, one root is positive, and the net would leave the SPEF with a wire delay under 1 ps.
      - serious
      - Two poles only where b2 > 0 and both roots are real and negative. Any other load takes one pole at its Elmore delay and is proven at unseen points.
-     - Open: a unit test of the pole choice on a near-driver branch and on net_long, and net_branch at unseen points (``flow:reduce:far_end_model``). The drawn net_branch leaves its trunk 20 um from the driver.
+     - Covered: ``ReducePoles`` tests the m1 = -0.846 ps case, a built branch network, a net_long-like ladder and a discriminant just either side of zero. ``ReduceFlow.PoleChoiceOnTheDrawnNets`` finds b2 < 0 and one pole at net_branch's branch and two poles at net_long's far end, and CI proves net_branch at its unseen points.
    * - TR-4
      - Setup and hold points bracketed 64 ps around their neighbour, widened once, miss their bracket where the PDK's dfxtp_1 tables step 54 to 302 ps between neighbours, so both flip-flops drop out.
      - serious
@@ -150,7 +150,7 @@ One reviewer worked cases through the changed reduction, SPEF and characterisati
      - OpenSTA takes a reduced net's pi as its whole load and adds no pin capacitance, so a pi of the wire alone drops about half the load on net_short.
      - minor
      - The written pi includes the load pins. The pi of the wire alone carries the 0.5 fF proof.
-     - Open: the OpenSTA read-back of net capacitance against the written pi (``flow:reduce:moments_pi``).
+     - Covered for the pi of the wire alone: the reduce step holds c_near + c_far to the check step's extracted total within 0.5 fF in CI. Open: the pi with load pins (``flow:reduce:effective_capacitance``) and its OpenSTA read-back (``flow:spef:writer``).
    * - TR-7
      - OpenSTA's two-pole reduction matches three moments with poles and residues, so its far-end figures differ from the project's two poles by about 2 ps on net_long.
      - minor
@@ -161,3 +161,44 @@ One reviewer worked cases through the changed reduction, SPEF and characterisati
      - minor
      - The budget for the sample is 40 to 45 core-minutes, timed again on the CI machine.
      - Open: ``reports/budget.md`` from a clean CI run once those runs exist (``flow:characterise:wiring_shift``).
+
+
+Fourth review of the plan
+-------------------------
+
+One reviewer worked the sectioned nets, the pin labels, the moment check, the effective capacitance and the path stages through the changed plan with Magic 8.3.629 on a copy of inv_1 and a drawn met1 wire, and with a hand model of a ramp-plus-resistor driver into a 30-section net_long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - FR-1
+     - Renaming inv_1's second Y label left the netlist unchanged, because the .ext's ``equiv`` line made ext2spice merge the renamed node with the port again. A 200 um met1 wire labelled every 50 um kept four 44.6 Ohm sections in the .res.ext and was written as one 44.6434 Ohm resistor, a quarter of 178.6 Ohm.
+     - serious
+     - The extract step removes the ``equiv`` lines of renamed and joint labels before ext2spice. Sections and total R are counted on the written netlist and held to the hand figure within 5%.
+     - Covered for the test nets: ``layout/nets.tcl`` drops the joint ``equiv`` lines and fails unless it finds one for every joint, ``check-net`` counts the sections on the written netlist (4, 14 and 30, each at its least) and holds R and C to the hand figures, ``ExtractFlow`` tests a net of exactly its sections and one of a section fewer, and CI extracts the three nets. Open for the pin labels of cells (``flow:extract:port_node_resistors``).
+   * - FR-2
+     - A fixed-point Ceff iteration on a 30-section net_long with Rd 1.05 to 1.7 kOhm and a 37 to 95 ps ramp needed 16 to 28 steps to settle under 0.1%, more than 20 in 6 of 9 cases.
+     - serious
+     - The matching point is the near end's 50% point, and Ceff is solved by a bracketed secant on [c_near, c_near + c_far] in at most 20 steps.
+     - Open: the effective-capacitance step is not built (``flow:reduce:effective_capacitance``).
+   * - FR-3
+     - The cell's Liberty delay at one Ceff missed the near end of net_long by about 22 ps of 73 ps in a hand model, and OpenSTA computes its own Ceff, so the project's never enters a timed path.
+     - serious
+     - Ceff only fits the driver. The near end is the fitted driver into the pi, held to 5% or 2 ps at unseen points, and the single-Ceff lookup is reported beside it.
+     - Open: the effective-capacitance step is not built (``flow:reduce:effective_capacitance``). The pi itself is proven with the cells' RC views as drivers (``build/report/reduction.md``).
+   * - FR-4
+     - A CI path that follows the written library shrinks as cells leave it, so the timed-path gate gets shorter instead of failing.
+     - serious
+     - One committed path per build stage, shortened only where a cell is not built yet. A path cell left out by a check fails the gate.
+     - Open: the timed paths are not built (``flow:sta:ci_path``).
+   * - FR-5
+     - The reduce step ran before characterisation but read the written Liberty, so a clean build reduced nothing and an incremental one read the previous library.
+     - serious
+     - The reduce step needs no Liberty and stays before characterisation. The pi with load pins, the driver fit and Ceff move to a later step after the liberty step.
+     - Covered for the reduce step: it reads only the PDK's header and index values, ``ReduceFlow.NeedsNoWrittenLiberty`` finds no characterise or liberty command among its prerequisites, and CI reduces the three nets from a clean tree. Open: the later step (``flow:reduce:effective_capacitance``).

@@ -1,12 +1,10 @@
 #include "fit/two_port.hpp"
 
 #include "spice/deck.hpp"
+#include "spice/wrdata.hpp"
 
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
-#include <sstream>
 #include <stdexcept>
 
 namespace threadpi::fit {
@@ -16,57 +14,23 @@ namespace {
 const std::vector<std::string> columns = {"frequency", "v(port1)", "v(port1)", "v(port2)", "v(port2)",
                                           "i(v1)",     "i(v1)",    "i(v2)",    "i(v2)"};
 
-double parse_number(const std::string& word, const std::string& where) {
-    errno = 0;
-    char* end = nullptr;
-    double value = std::strtod(word.c_str(), &end);
-    if (word.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-        throw std::runtime_error(where + ": not a number: " + word);
-    return value;
-}
-
 }
 
 PortSweep parse_wrdata(const std::string& text, const std::string& source) {
-    std::istringstream input(text);
-    std::string line;
-    if (!std::getline(input, line))
+    if (text.find_first_not_of(" \t\r\n") == std::string::npos)
         throw std::runtime_error(source + ": empty sweep");
-    std::istringstream header(line);
-    std::vector<std::string> names;
-    for (std::string word; header >> word;)
-        names.push_back(word);
-    if (names != columns) {
-        std::string expected;
-        for (const auto& name : columns)
-            expected += " " + name;
-        throw std::runtime_error(source + ": header is not" + expected + ": " + line);
-    }
+    auto values = spice::parse_wrdata_columns(text, source, columns);
+    if (values[0].front() <= 0)
+        throw std::runtime_error(source + ": frequency " + spice::number(values[0].front()) + " is not positive");
 
     PortSweep sweep;
-    int number = 1;
-    while (std::getline(input, line)) {
-        ++number;
-        auto where = source + ":" + std::to_string(number);
-        std::istringstream row(line);
-        std::vector<double> values;
-        for (std::string word; row >> word;)
-            values.push_back(parse_number(word, where));
-        if (values.empty())
-            continue;
-        if (values.size() != columns.size())
-            throw std::runtime_error(where + ": " + std::to_string(values.size()) + " columns, not " +
-                                     std::to_string(columns.size()));
-        if (values[0] <= 0 || (!sweep.frequency.empty() && values[0] <= sweep.frequency.back()))
-            throw std::runtime_error(where + ": frequency " + spice::number(values[0]) + " does not rise");
-        sweep.frequency.push_back(values[0]);
-        sweep.v1.emplace_back(values[1], values[2]);
-        sweep.v2.emplace_back(values[3], values[4]);
-        sweep.i1.emplace_back(-values[5], -values[6]);
-        sweep.i2.emplace_back(-values[7], -values[8]);
+    sweep.frequency = values[0];
+    for (std::size_t row = 0; row < values[0].size(); ++row) {
+        sweep.v1.emplace_back(values[1][row], values[2][row]);
+        sweep.v2.emplace_back(values[3][row], values[4][row]);
+        sweep.i1.emplace_back(-values[5][row], -values[6][row]);
+        sweep.i2.emplace_back(-values[7][row], -values[8][row]);
     }
-    if (sweep.frequency.empty())
-        throw std::runtime_error(source + ": no sweep rows");
     return sweep;
 }
 

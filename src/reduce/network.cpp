@@ -7,6 +7,7 @@
 #include <cmath>
 #include <deque>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 namespace threadpi::reduce {
@@ -29,6 +30,12 @@ double card_value(const std::string& net, const netlist::Card& card) {
     return value;
 }
 
+}
+
+std::string shown(double value) {
+    std::ostringstream out;
+    out << value;
+    return out.str();
 }
 
 std::size_t Network::node(const std::string& wanted) const {

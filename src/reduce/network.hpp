@@ -32,6 +32,9 @@ struct Network {
 // number
 Network network_of(const netlist::Subcircuit& net, const std::string& driver);
 
+// a value for an error message, finite or not
+std::string shown(double value);
+
 struct Moments {
     double y1 = 0, y2 = 0, y3 = 0;               // driving-point admittance, F, F s, F s^2
     std::map<std::string, double> m1, m2;        // transfer to each load pin, s and s^2

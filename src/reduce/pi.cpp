@@ -1,26 +1,15 @@
 #include "reduce/pi.hpp"
 
 #include <cmath>
-#include <sstream>
 #include <stdexcept>
 
 namespace threadpi::reduce {
 
-namespace {
-
-std::string text(double value) {
-    std::ostringstream out;
-    out << value;
-    return out.str();
-}
-
-}
-
 Pi pi_of(const Moments& moments) {
     const double y1 = moments.y1, y2 = moments.y2, y3 = moments.y3;
     if (!(y1 > 0) || !(y2 < 0) || !(y3 > 0) || !std::isfinite(y1) || !std::isfinite(y2) || !std::isfinite(y3))
-        throw std::runtime_error("no pi from moments y1 = " + text(y1) + ", y2 = " + text(y2) + ", y3 = " +
-                                 text(y3) + ": the pi needs y1 > 0, y2 < 0 and y3 > 0");
+        throw std::runtime_error("no pi from moments y1 = " + shown(y1) + ", y2 = " + shown(y2) + ", y3 = " +
+                                 shown(y3) + ": the pi needs y1 > 0, y2 < 0 and y3 > 0");
     Pi pi;
     pi.c_far = y2 * y2 / y3;
     pi.c_near = y1 - pi.c_far;
@@ -30,7 +19,7 @@ Pi pi_of(const Moments& moments) {
 
 Poles poles_of(double m1, double m2) {
     if (!std::isfinite(m1) || !std::isfinite(m2) || !(m1 < 0))
-        throw std::runtime_error("no poles from m1 = " + text(m1) + ", m2 = " + text(m2) +
+        throw std::runtime_error("no poles from m1 = " + shown(m1) + ", m2 = " + shown(m2) +
                                  ": the Elmore delay -m1 must be positive");
     Poles poles;
     poles.b1 = -m1;

@@ -1,29 +1,24 @@
 #include "reduce/proof.hpp"
 
+#include "reduce/network.hpp"
+
 #include <algorithm>
 #include <cmath>
-#include <sstream>
 #include <stdexcept>
 
 namespace threadpi::reduce {
 
 namespace {
 
-std::string text(double value) {
-    std::ostringstream out;
-    out << value;
-    return out.str();
-}
-
 std::string named(const Compared& figure) {
-    return figure.net + " " + figure.pin + " " + figure.kind + " " + figure.edge + " at slew " + text(figure.slew) +
-           " s, load " + text(figure.load) + " F";
+    return figure.net + " " + figure.pin + " " + figure.kind + " " + figure.edge + " at slew " + shown(figure.slew) +
+           " s, load " + shown(figure.load) + " F";
 }
 
 void require_finite(const Compared& figure) {
     if (!std::isfinite(figure.reduced) || !std::isfinite(figure.full))
-        throw std::runtime_error(named(figure) + ": reduced " + text(figure.reduced) + " s or full " +
-                                 text(figure.full) + " s is not a finite number");
+        throw std::runtime_error(named(figure) + ": reduced " + shown(figure.reduced) + " s or full " +
+                                 shown(figure.full) + " s is not a finite number");
 }
 
 }
@@ -36,8 +31,8 @@ const std::vector<std::string>& figure_classes() {
 double Bound::allowed(double full) const {
     double allowance = std::max(share * std::fabs(full), floor);
     if (!std::isfinite(allowance) || !(allowance > 0))
-        throw std::runtime_error("bound of share " + text(share) + " and floor " + text(floor) + " s allows " +
-                                 text(allowance) + " s at " + text(full) + " s");
+        throw std::runtime_error("bound of share " + shown(share) + " and floor " + shown(floor) + " s allows " +
+                                 shown(allowance) + " s at " + shown(full) + " s");
     return allowance;
 }
 

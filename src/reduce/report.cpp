@@ -149,4 +149,26 @@ std::string reduction_report(const std::vector<json>& results, const std::string
     return out.str();
 }
 
+std::string swap_section(const std::string& log_text, const std::string& log_path) {
+    const std::string mark = "net_long misses: ";
+    std::vector<std::string> misses;
+    std::istringstream lines(log_text);
+    for (std::string line; std::getline(lines, line);) {
+        auto at = line.find(mark);
+        if (at != std::string::npos)
+            misses.push_back(line.substr(at + mark.size()));
+    }
+    if (std::none_of(misses.begin(), misses.end(),
+                     [](const std::string& miss) { return miss.rfind("far-end delay ", 0) == 0; }))
+        throw std::runtime_error(log_path + " holds no far-end delay miss of net_long");
+
+    std::ostringstream out;
+    out << "## Swap of c_near and c_far on net_long\n\n";
+    out << "The planted fault pi_swap_net_long exchanges c_near and c_far of net_long in every pi that the reduce "
+           "step computes. signoff's run of it (" << log_path << ") printed these worst errors at the unseen points:\n\n";
+    for (const auto& miss : misses)
+        out << "- " << miss << "\n";
+    return out.str();
+}
+
 }

@@ -12,4 +12,9 @@ namespace threadpi::reduce {
 // on a result that lacks a section
 std::string reduction_report(const std::vector<nlohmann::json>& results, const std::string& run);
 
+// the section on the planted swap of c_near and c_far, from the lines
+// "net_long misses: ..." that the fault's reduce step printed in signoff's
+// log; throws when the log holds no far-end delay miss
+std::string swap_section(const std::string& log_text, const std::string& log_path);
+
 }

@@ -1,18 +1,13 @@
 #include "reduce/response.hpp"
 
+#include "reduce/network.hpp"
+
 #include <cmath>
-#include <sstream>
 #include <stdexcept>
 
 namespace threadpi::reduce {
 
 namespace {
-
-std::string text(double value) {
-    std::ostringstream out;
-    out << value;
-    return out.str();
-}
 
 void require_waveform(const Waveform& waveform) {
     if (waveform.times.size() != waveform.volts.size())
@@ -24,7 +19,7 @@ void require_waveform(const Waveform& waveform) {
         if (!std::isfinite(waveform.times[k]) || !std::isfinite(waveform.volts[k]))
             throw std::runtime_error("waveform sample " + std::to_string(k) + " is not a finite number");
         if (k > 0 && !(waveform.times[k] > waveform.times[k - 1]))
-            throw std::runtime_error("waveform time " + text(waveform.times[k]) + " at sample " +
+            throw std::runtime_error("waveform time " + shown(waveform.times[k]) + " at sample " +
                                      std::to_string(k) + " does not rise");
     }
 }
@@ -50,7 +45,7 @@ Waveform filtered(const Waveform& input, const Poles& poles) {
                                  (poles.two ? "two poles" : "one pole"));
     for (double constant : constants)
         if (!std::isfinite(constant) || !(constant > 0))
-            throw std::runtime_error("time constant " + text(constant) + " is not a finite positive number");
+            throw std::runtime_error("time constant " + shown(constant) + " is not a finite positive number");
 
     Waveform output;
     output.times = input.times;
@@ -97,7 +92,7 @@ Waveform filtered(const Waveform& input, const Poles& poles) {
 double crossing(const Waveform& waveform, double level, bool rising) {
     require_waveform(waveform);
     if (!std::isfinite(level))
-        throw std::runtime_error("crossing level " + text(level) + " is not a finite number");
+        throw std::runtime_error("crossing level " + shown(level) + " is not a finite number");
     const auto& t = waveform.times;
     const auto& v = waveform.volts;
     for (std::size_t k = 1; k < t.size(); ++k) {
@@ -105,9 +100,9 @@ double crossing(const Waveform& waveform, double level, bool rising) {
         if (crosses)
             return t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]);
     }
-    throw std::runtime_error(std::string("waveform never crosses ") + text(level) + " V " +
-                             (rising ? "rising" : "falling") + " between " + text(t.front()) + " and " +
-                             text(t.back()) + " s");
+    throw std::runtime_error(std::string("waveform never crosses ") + shown(level) + " V " +
+                             (rising ? "rising" : "falling") + " between " + shown(t.front()) + " and " +
+                             shown(t.back()) + " s");
 }
 
 }

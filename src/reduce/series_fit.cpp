@@ -1,23 +1,14 @@
 #include "reduce/series_fit.hpp"
 
+#include "reduce/network.hpp"
+
 #include <Eigen/Dense>
 
 #include <cmath>
-#include <sstream>
 #include <stdexcept>
 #include <string>
 
 namespace threadpi::reduce {
-
-namespace {
-
-std::string text(double value) {
-    std::ostringstream out;
-    out << value;
-    return out.str();
-}
-
-}
 
 SeriesFit series_fit(const std::vector<AdmittanceSample>& sweep, int terms) {
     const int count = static_cast<int>(sweep.size());
@@ -30,10 +21,10 @@ SeriesFit series_fit(const std::vector<AdmittanceSample>& sweep, int terms) {
         const auto& sample = sweep[k];
         if (!std::isfinite(sample.frequency) || !(sample.frequency > 0) ||
             !std::isfinite(sample.admittance.real()) || !std::isfinite(sample.admittance.imag()))
-            throw std::runtime_error("admittance sample " + std::to_string(k) + " at " + text(sample.frequency) +
+            throw std::runtime_error("admittance sample " + std::to_string(k) + " at " + shown(sample.frequency) +
                                      " Hz is not a finite number at a positive frequency");
         if (k > 0 && !(sample.frequency > sweep[k - 1].frequency))
-            throw std::runtime_error("frequency " + text(sample.frequency) + " Hz at sample " +
+            throw std::runtime_error("frequency " + shown(sample.frequency) + " Hz at sample " +
                                      std::to_string(k) + " does not rise");
     }
 

@@ -59,8 +59,8 @@ std::vector<std::vector<double>> parse_wrdata_columns(const std::string& text, c
         for (std::size_t column = 0; column < values.size(); ++column)
             columns[column].push_back(values[column]);
     }
-    if (columns[0].size() < 2)
-        throw std::runtime_error(source + ": fewer than two rows");
+    if (columns[0].empty())
+        throw std::runtime_error(source + ": no rows");
     return columns;
 }
 

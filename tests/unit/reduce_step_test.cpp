@@ -1,6 +1,7 @@
 #include "expect_error.hpp"
 #include "reduce/cases.hpp"
 #include "reduce/reduction.hpp"
+#include "reduce/report.hpp"
 
 #include <gtest/gtest.h>
 
@@ -119,4 +120,19 @@ TEST(ReduceListing, MissMustBeListedAndListedNetMustMiss) {
     reduce::judge_listing("net_long", {}, other);
     expect_error([&] { reduce::judge_listing("net_long", misses, other); }, "net_long misses: far-end delay +7.00%");
     expect_error([&] { reduce::judge_listing("net_long", {}, listed); }, "must drop its row flow:reduce:net_long");
+}
+
+TEST(ReduceReport, SwapSectionQuotesTheFaultsMisses) {
+    std::string log = "make: entering\nthread-pi: net_long: net_long misses and signoff/pending has no row flow:reduce:net_long:\n"
+                      "  net_long misses: near-end delay +32.11% (a point), past 5% or 2 ps\n"
+                      "  net_long misses: far-end delay +17.09% (a point), past 5% or 2 ps\n";
+    auto section = reduce::swap_section(log, "command.log");
+    EXPECT_NE(section.find("- far-end delay +17.09% (a point)"), std::string::npos) << section;
+    EXPECT_NE(section.find("- near-end delay +32.11% (a point)"), std::string::npos) << section;
+    EXPECT_NE(section.find("command.log"), std::string::npos) << section;
+
+    expect_error([] { reduce::swap_section("  net_long misses: near-end delay +32.11%\n", "near.log"); },
+                 "near.log holds no far-end delay miss");
+    expect_error([] { reduce::swap_section("", "empty.log"); }, "empty.log");
+    expect_error([] { reduce::swap_section("  net_short misses: far-end delay +9.00%\n", "other.log"); }, "other.log");
 }

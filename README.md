@@ -1,6 +1,6 @@
 # thread-pi
 
-thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. An ngspice AC sweep of each CI cell and test net as a two-port is fitted to the lumped resistances and inductances of the semianalytical BSIM3v3 extraction, a method first proven on that paper's extrinsic network. Three test nets are drawn by the project and extracted the same way. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. The reduction of routed nets to pi models and SPEF is planned and listed as open in `signoff/pending`.
+thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. An ngspice AC sweep of each CI cell and test net as a two-port is fitted to the lumped resistances and inductances of the semianalytical BSIM3v3 extraction, a method first proven on that paper's extrinsic network. Three test nets are drawn by the project and extracted the same way, and each is reduced to the pi of its first three admittance moments with poles at each load, proven against the full extracted net at points that no characterisation grid holds. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. The driver fit, effective capacitance and SPEF of the reduced nets are planned and listed as open in `signoff/pending`.
 
 ## Commands
 
@@ -8,10 +8,10 @@ Both commands install the Debian packages they need (as root) and run on a fresh
 
 | Command | What it does |
 | --- | --- |
-| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set, runs LVS on every extracted cell, fits the two-ports, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md` and `build/report/lumped.md` |
+| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set, runs LVS on every extracted cell, fits the two-ports, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md`, `build/report/lumped.md` and `build/report/reduction.md` |
 | `make deps test` | builds the library as above, then runs the unit tests and the flow tests with ctest |
 
-`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, and `make fit` only the two-port fits and what they read. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, `signoff/pending`, the job count and the time of each step.
+`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, `make fit` only the two-port fits and what they read, and `make reduce` only the reduced nets and what they read. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, the reduced nets with their error histograms, `signoff/pending`, the job count and the time of each step.
 
 ## Sign-off
 
@@ -31,12 +31,14 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | extraction report | `thread-pi extraction-report` | every check result, `signoff/pending` | `build/report/extraction.csv`, `build/report/extraction.md` |
 | fit | `thread-pi fit`, ngspice | two-port netlist, `decks/two_port_ac.sp`, PDK tt Liberty (cells), check-net result (nets) | `build/fit/NAME.json` |
 | lumped report | `thread-pi lumped-report` | every fit, the check results, `signoff/pending` | `build/report/lumped.csv`, `build/report/lumped.md` |
+| reduce | `thread-pi reduce`, ngspice | net netlist, check-net result, `tests/cases/reduce/cases.txt`, the drivers' RC views, PDK tt Liberty header and index values, `decks/reduced_net.sp`, `decks/net_admittance.sp`, `decks/pole_response.sp`, `signoff/pending` | `build/reduce/NET.json` |
+| reduction report | `thread-pi reduction-report` | every reduce result | `build/report/reduction.md` |
 | characterise | `thread-pi characterise`, ngspice | RC view, PDK tt Liberty header and index values, `decks/delay.sp` | `build/char/CELL.json` |
 | liberty | `thread-pi liberty` | characterisation results, LVS results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
 | signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi/report.json` |
 | figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv` | `build/report/signoff_figures.md` |
 
-The check, fit and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. Sweep files that a deck writes with `wrdata` are kept beside its output as `KEY.NAME.wrdata`. A characterisation deck holds one table (one arc and output edge) and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
+The check, fit, reduce and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. Sweep files that a deck writes with `wrdata` are kept beside its output as `KEY.NAME.wrdata`. A characterisation deck holds one table (one arc and output edge) and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
 
 ## Extraction
 
@@ -115,6 +117,23 @@ The extrinsic network places Rg 80 Ohm, Rd 35 Ohm, Ls 53 pH, Ld 204 pH and Lg 20
 
 Equations (1) to (5) describe one transistor between series elements, so a two-port of another form fits them with a large residual (clkbuf_8's two stages 248%, net_branch 2614% in the .ci/run of 3e49bcb). A resistor between two capacitors has no constant term in its Re(Z11 - Z12) at all. Its whole resistance sits in A / (w^2 + B), so where that pole falls inside the sweep, as on net_long (2.5 GHz), Rg and Rd come out near zero (3.6 Ohm each against 1374 Ohm). Where the pole lies above 40 GHz, as on net_short, the constant terms take the resistance, and Rg + Rd equals the DC figure (8.93 Ohm twice against 17.86 Ohm). inv_1 fits with a residual of 0.07%, and its Rg is 12.7% under the input's DC wiring resistance and its Rd 124% over the output's.
 
+## Reduced nets
+
+Each test net is reduced to the pi of the compact equivalent circuit model, section 2.6: c_near on the driver pin, r_pi, and c_far behind it. The first three driving-point admittance moments come from the net's RC graph, by a sparse LU of the conductance matrix of every node but the driver pin and the moment recursion, and the pi follows in closed form (c_far = y2^2 / y3, c_near = y1 - c_far, r_pi = -y3^2 / y2^3). Each load pin takes its transfer moments m1 and m2, with b1 = -m1 and b2 = m1^2 - m2. Where b2 > 0 and both roots of 1 + b1 s + b2 s^2 are real, the load gets those two poles. Otherwise it gets one pole at its Elmore delay, as on the branch of net_branch, which leaves the trunk 20 um from the driver.
+
+The reduce step reads no Liberty but the PDK's header and index values, so it runs before characterisation. Its loads are the lumped capacitors of the case being proven, placed on every load pin before the moments are taken. The pi written in `build/reduce/NET.json` is that of the wire alone. The pi with the written library's load pins belongs to the later effective-capacitance step.
+
+| Check | Figure | Bound | Second figure |
+| --- | --- | --- | --- |
+| summed capacitance | c_near + c_far of the wire alone | within 0.5 fF of the check step's extracted total | none |
+| moments | y1, y2, y3 from the graph | within 1% of an ngspice AC sweep of the driving point with the load pins open, fitted by least squares to y1 s + ... + y6 s^6 over three decades up to a tenth of the pi's own pole | the AC sweep |
+| pole response | each load's far end from the pi run's near end, computed exactly for a waveform linear between samples | within 0.5% or 0.1 ps of ngspice at the 20%, 50% and 80% thresholds | an ngspice deck of the same poles as buffered RC stages, at one point per net |
+| unseen points | near-end delay and slew, and far-end delay and slew (20% to 80%) at every load | worst error at most 5% or 2 ps, whichever is larger | the driver's RC view into the full extracted net in ngspice |
+
+The unseen points are drawn once by `make reduce-cases` with a fixed seed and committed as `tests/cases/reduce/cases.txt`: eight points a net and driver, log-uniform from 10 ps to 1.5 ns of input slew and from 0.5 fF to 50 fF on each load pin, each more than 2% from every slew and load index value of its driver in the PDK and from every point that three midpoint refinements of the characterisation can add. The reduce step checks the list again and fails on a point that lies on a grid. The drivers are clkbuf_8 and inv_1, each simulated as its RC view. One deck for each net, driver and output edge holds the driver into the full RC net and, in the same circuit, a second copy into the pi, and steps through the points with `alter` on the input, the pi and the load capacitors. Near-end figures come from ngspice for both. The far-end figures of the reduced model are the pi run's near-end waveform (`wrdata`) passed through each load's poles in C++, against the full net's own load pins.
+
+The unseen points are an accuracy gate, whose key `flow:unseen:reduce` never stands in `signoff/pending` (`.ci/run` fails if it does). A net that misses any check of the table is written without its model, and the reduce step fails unless `signoff/pending` lists it as `flow:reduce:NET` with its measured error; a listed net that holds every bound fails too. `thread-pi reduction-report` writes the pi, the load poles, the second figures, the worst error per net, driver and class and one histogram per class (near-end delay, near-end slew, far-end delay, far-end slew) to `build/report/reduction.md`, which CI prints. `reports/reduction.md` is the report of a clean CI run.
+
 ## Characterisation
 
 The grid starts from the PDK's own slew and load indices. Every grid cell's centre is simulated too, and a slew and load midpoint are added where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger. This leaves half of the specification's 5% or 2 ps for the difference between the project's decks and those of `signoff`. After three refinements an arc that still misses is left out of the library and listed.
@@ -136,6 +155,8 @@ The figures step reads signoff's report. It holds the difference between the pro
 | `Liberty*` | unit | PDK header and cell reader, bilinear interpolation, refinement, writer, function strings, open-items rows |
 | `Deck*` | unit | template fields and the input edge |
 | `SignoffFigures*` | unit | grid-point difference and histograms |
+| `Reduce*` | unit | moments and pi of networks worked by hand, transfer moments against the Elmore delay, the pole choice on a near-driver branch, on a net_long-like ladder and with the roots just either side of real, the response through one, two and a double pole against closed forms, the series fit, the bound just inside and past 5% and 2 ps, the worst figure in both orders, the 1000-section ladder against C/6, 5C/6 and 12R/25 within 0.5%, networks that fail by name, the case list and its draw, the open-items rule |
+| `ReduceFlow*` | flow | no Liberty step among the reduce step's prerequisites, the committed case list equal to a fresh draw, a garbled netlist, a floating node, a net without its driver pin, a missing check result and a missing ngspice fail by name, a listed net that holds fails, the pole choice on the drawn nets, every net proven at eight points of each driver and edge |
 | `SecondSimulation*` | flow | hand-written ngspice decks in `tests/cases/second/` against the written tables and pin capacitance |
 
 ## Planted faults
@@ -146,8 +167,9 @@ Each fault is a patch in `tests/faults/`, listed as a `[[fault]]` in `signoff/th
 | --- | --- | --- |
 | ebufn_4_pulldown_length | `prepare` doubles L of the four nfet fingers on ebufn_4 Z, in both views | `make lvs` on ebufn_4: netgen's `l circuit1: 0.3   circuit2: 0.15   (delta=66.7%, cutoff=1%)` |
 | fit_resistance_zero | the fit returns zero for Rd and Rg | `make build/fit/extrinsic.json`: `Rd 0 Ohm against 35 Ohm` and Rg against 80 Ohm, outside 1% |
+| pi_swap_net_long | c_near and c_far of net_long change places in every pi that the reduce step computes | `make build/reduce/net_long.json`: `net_long misses: far-end delay` at the unseen points, beyond 5% or 2 ps |
 
-The other two faults of the plan stand in `signoff/pending` until the parts they test are built.
+The SPEF unit fault stands in `signoff/pending` until the SPEF writer is built.
 
 ## Packages
 
