@@ -257,6 +257,10 @@ TEST(ExtractHand, TechnologyReader) {
     // the fringe to locali is not the fringe to substrate
     EXPECT_DOUBLE_EQ(technology.fringe_capacitance.at("metal1"), 40.57e-18);
     EXPECT_EQ(technology.type("m2c"), "via1");
+    // poly sits on the active plane and is named through an alias, so the type word must file its capacitance
+    ASSERT_EQ(technology.area_capacitance.count("poly"), 1u);
+    EXPECT_DOUBLE_EQ(technology.area_capacitance.at(technology.type("p")), 106.13e-18);
+    EXPECT_DOUBLE_EQ(technology.area_capacitance.at(technology.type("pc")), 106.13e-18);
 }
 
 TEST(ExtractHand, PdkTechnologyFile) {
@@ -267,6 +271,8 @@ TEST(ExtractHand, PdkTechnologyFile) {
     EXPECT_DOUBLE_EQ(technology.area_capacitance.at("metal1"), 25.78e-18);
     EXPECT_DOUBLE_EQ(technology.fringe_capacitance.at("metal1"), 40.57e-18);
     EXPECT_DOUBLE_EQ(technology.contact_resistance.at(technology.type("mcon")), 9.3);
+    ASSERT_EQ(technology.area_capacitance.count("poly"), 1u);
+    EXPECT_DOUBLE_EQ(technology.area_capacitance.at("poly"), 106.13e-18);
 }
 
 TEST(ExtractHand, BranchByHand) {

@@ -21,28 +21,44 @@ const std::string row_one = " 1.00000000e+08  1.00000000e+00  0.00000000e+00  0.
 const std::string row_two = " 1.12212081e+08  1.00000000e+00  0.00000000e+00  0.00000000e+00  0.00000000e+00 "
                             "-9.27601291e-07 -1.05487626e-04 -1.86900202e-02  2.18445490e-04\n";
 
-// Z of the extrinsic network around a linear core, from the core's Y
-Eigen::Matrix2cd network_z(double frequency) {
+// Z of the extrinsic network around a linear core, from the core's Y, with a source resistance shared by both ports
+Eigen::Matrix2cd network_z(double frequency, double source_resistance) {
     const double cgs = 100e-15, cgd = 30e-15, cds = 20e-15, gm = 20e-3, gds = 2e-3;
     const double rg = 80, rd = 35, ls = 53e-12, ld = 204e-12, lg = 205e-12;
     Complex jw(0, 2 * M_PI * frequency);
     Eigen::Matrix2cd core;
     core << jw * (cgs + cgd), -jw * cgd, gm - jw * cgd, gds + jw * (cds + cgd);
     Eigen::Matrix2cd z = core.inverse();
-    z(0, 0) += rg + jw * (lg + ls);
-    z(0, 1) += jw * ls;
-    z(1, 0) += jw * ls;
-    z(1, 1) += rd + jw * (ld + ls);
+    const double rs = source_resistance;
+    z(0, 0) += rg + rs + jw * (lg + ls);
+    z(0, 1) += rs + jw * ls;
+    z(1, 0) += rs + jw * ls;
+    z(1, 1) += rd + rs + jw * (ld + ls);
     return z;
 }
 
-std::vector<TwoPortPoint> network_points(const std::vector<double>& frequencies) {
+std::vector<TwoPortPoint> network_points(const std::vector<double>& frequencies, double source_resistance = 0) {
     std::vector<TwoPortPoint> points;
     for (double frequency : frequencies) {
         TwoPortPoint point;
         point.frequency = frequency;
-        point.z = network_z(frequency);
+        point.z = network_z(frequency, source_resistance);
         point.y = point.z.inverse();
+        points.push_back(point);
+    }
+    return points;
+}
+
+// a series resistor with a capacitor to ground at each end
+std::vector<TwoPortPoint> resistor_points(const std::vector<double>& frequencies, double resistance,
+                                          double capacitance) {
+    std::vector<TwoPortPoint> points;
+    for (double frequency : frequencies) {
+        Complex jw(0, 2 * M_PI * frequency);
+        TwoPortPoint point;
+        point.frequency = frequency;
+        point.y << jw * capacitance + 1 / resistance, -1 / resistance, -1 / resistance, jw * capacitance + 1 / resistance;
+        point.z = point.y.inverse();
         points.push_back(point);
     }
     return points;
@@ -101,6 +117,23 @@ TEST(FitExtrinsic, RecoversNetworkElements) {
     for (double residual : fit.residual)
         EXPECT_LT(residual, 1e-9);
     EXPECT_GT(fit.condition, 1);
+}
+
+// Rs adds to all four Z terms, so equations (1) and (2) cancel it through Z12
+TEST(FitExtrinsic, SourceResistanceStaysOutOfRgAndRd) {
+    auto fit = fit_extrinsic(network_points(log_sweep(53), 10));
+    EXPECT_NEAR(fit.rg, 80, 80e-6);
+    EXPECT_NEAR(fit.rd, 35, 35e-6);
+    EXPECT_NEAR(fit.ls, 53e-12, 53e-18);
+    EXPECT_LT(largest_residual(fit), 1e-9);
+}
+
+// net_short as Magic extracts it: its pole lies far above the sweep, so the constant terms carry the resistance
+TEST(FitNet, ResistorBetweenCapacitorsSplitsIntoRgAndRd) {
+    const double resistance = 17.8576;
+    auto fit = fit_extrinsic(resistor_points(log_sweep(53), resistance, 0.85317e-15));
+    EXPECT_TRUE(recovered_within(fit.rg + fit.rd, resistance, 0.01)) << "Rg " << fit.rg << " Ohm, Rd " << fit.rd << " Ohm";
+    EXPECT_NEAR(fit.rg, fit.rd, 1e-3 * resistance);
 }
 
 TEST(FitExtrinsic, TooFewFrequenciesFail) {
