@@ -62,6 +62,13 @@ void write(const Options& options) {
         kept.push_back(cell);
     }
 
+    // remove an earlier run's library, so that no later step reads it as this one's
+    if (kept.empty()) {
+        std::filesystem::remove(options.output);
+        throw std::runtime_error(options.output + ": no cell to write, all " + std::to_string(options.cells.size()) +
+                                 " left out (" + options.left_out + ")");
+    }
+
     auto partial = options.output + ".partial";
     {
         std::ofstream output(partial);

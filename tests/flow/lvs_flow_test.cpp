@@ -6,6 +6,7 @@
 
 #include <filesystem>
 #include <string>
+#include <vector>
 
 namespace fs = std::filesystem;
 using namespace threadpi;
@@ -15,9 +16,20 @@ namespace {
 using namespace flow;
 
 const std::string inv = "sky130_fd_sc_hd__inv_1";
+const std::string buffer = "sky130_fd_sc_hd__clkbuf_8";
 
 std::string cdl() {
     return pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl";
+}
+
+// the liberty step on characterisation results that make has built
+std::string liberty(const std::string& folder, const std::vector<std::string>& cells) {
+    auto command = tool + " liberty --kit-liberty " + pdk() +
+                   "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending " + folder +
+                   "/pending --output " + folder + "/cells.lib --left-out " + folder + "/left_out.txt --lvs " + folder;
+    for (const auto& cell : cells)
+        command += " " + source + "/build/char/" + cell + ".json";
+    return command;
 }
 
 // tcl/lvs.tcl in its own run folder
@@ -138,14 +150,14 @@ TEST(LvsFlow, ListedCellThatPassesFailsReport) {
 TEST(LvsFlow, LibraryLeavesOutFailedCell) {
     auto folder = scratch("lvs_flow_library");
     lvs(folder, inv, scaled_width(folder, "1.5"));
-    auto kit = pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    fs::copy_file(source + "/build/lvs/" + buffer + ".result", folder + "/" + buffer + ".result");
     spice::write_text(folder + "/pending", "flow:lvs:" + inv + "  pfet width 1.5 against 1\n");
-    auto command = tool + " liberty --kit-liberty " + kit + " --pending " + folder + "/pending --output " + folder +
-                   "/cells.lib --left-out " + folder + "/left_out.txt --lvs " + folder + " " + source +
-                   "/build/char/" + inv + ".json";
+    auto command = liberty(folder, {inv, buffer});
     auto outcome = run(command);
     EXPECT_EQ(outcome.status, 0) << outcome.output;
-    EXPECT_EQ(spice::read_text(folder + "/cells.lib").find("cell (\"" + inv + "\")"), std::string::npos);
+    auto library = spice::read_text(folder + "/cells.lib");
+    EXPECT_EQ(library.find("cell (\"" + inv + "\")"), std::string::npos);
+    EXPECT_NE(library.find("cell (\"" + buffer + "\")"), std::string::npos);
     EXPECT_NE(spice::read_text(folder + "/left_out.txt")
                   .find("thread-pi:liberty:" + inv + "/tt/present  lvs against the kit CDL: "
                         "sky130_fd_pr__pfet_01v8_hvt:1 vs. pfet_01v8_hvt:MIP1: w circuit1: 1.5"),
@@ -156,4 +168,25 @@ TEST(LvsFlow, LibraryLeavesOutFailedCell) {
     EXPECT_EQ(outcome.status, 1);
     EXPECT_NE(outcome.output.find("no lvs result " + folder + "/" + inv + ".result"), std::string::npos)
         << outcome.output;
+}
+
+// a library of no cell would pass as an empty one, so the step fails and drops the earlier library
+TEST(LvsFlow, LibraryOfNoCellFails) {
+    auto folder = scratch("lvs_flow_no_cell");
+    spice::write_text(folder + "/cells.lib", "library (earlier) {\n}\n");
+    spice::write_text(folder + "/pending", "thread-pi:liberty:" + inv + "/tt/present  left out\nthread-pi:liberty:" +
+                                               buffer + "/tt/present  left out\n");
+    auto outcome = run(liberty(folder, {inv, buffer}));
+    EXPECT_EQ(outcome.status, 1);
+    EXPECT_NE(outcome.output.find(folder + "/cells.lib: no cell to write, all 2 left out (" + folder + "/left_out.txt)"),
+              std::string::npos)
+        << outcome.output;
+    EXPECT_FALSE(fs::exists(folder + "/cells.lib"));
+
+    lvs(folder, inv, scaled_width(folder, "1.5"));
+    spice::write_text(folder + "/pending", "flow:lvs:" + inv + "  pfet width 1.5 against 1\n");
+    outcome = run(liberty(folder, {inv}));
+    EXPECT_EQ(outcome.status, 1);
+    EXPECT_NE(outcome.output.find("no cell to write, all 1 left out"), std::string::npos) << outcome.output;
+    EXPECT_FALSE(fs::exists(folder + "/cells.lib"));
 }

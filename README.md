@@ -76,7 +76,7 @@ netgen reads a CDL M card as a device with named pins and Magic's X card as a bl
 | LOG | netgen's comparison output |
 | RESULT | first line `CELL pass` or `CELL fail`, then netgen's lines from its last subcircuit summary on |
 
-A netlist that netgen reads with any line other than a placeholder for an undefined subcircuit or a property without a default fails, as do a missing input, a cell absent from either netlist and a final result that the script does not know. A mismatch is a result, not a failure of the script: `thread-pi lvs-report` prints netgen's lines for it and fails unless `signoff/pending` lists the cell as `flow:lvs:CELL`, and a listed cell that matches fails too. The liberty step leaves a cell whose LVS fails out of the library and lists it. All 15 extracted cells match (`reports/lvs.md`).
+A netlist that netgen reads with any line other than a placeholder for an undefined subcircuit or a property without a default fails, as do a missing input, a cell absent from either netlist and a final result that the script does not know. A mismatch is a result, not a failure of the script: `thread-pi lvs-report` prints netgen's lines for it and fails unless `signoff/pending` lists the cell as `flow:lvs:CELL`, and a listed cell that matches fails too. The liberty step leaves a cell whose LVS fails out of the library and lists it. A liberty step left with no cell to write fails, and removes the library of an earlier run. All 15 extracted cells match (`reports/lvs.md`).
 
 ## Small-signal fit
 
@@ -107,10 +107,10 @@ The figures step reads signoff's report. It holds the difference between the pro
 | Suite | Kind | What it holds |
 | --- | --- | --- |
 | `Netlist*` | unit | SPICE reading, port order against the PDK netlist, the device view |
-| `Extract*` | unit | resistance solve, net figures, terminal sets, geometry copy, canonical capacitor order, drive-strength scaling, technology and geometry readers, hand figures, Magic's .ext, open items |
+| `Extract*` | unit | resistance solve, net figures, terminal sets, geometry copy, canonical capacitor order, drive-strength scaling, technology and geometry readers (poly's capacitance reached through an alias on the active plane), hand figures, Magic's .ext, open items |
 | `Lvs*` | unit | netgen result reader, device counts, mismatch summary, garbled results |
-| `LvsFlow*` | flow | netgen on `tests/cases/lvs/`: a W just over and just under 1%, a missing CDL or netgen, a garbled device view and an unknown cell fail by name, and the report against the open items |
-| `Fit*` | unit | wrdata reader and its garbled inputs, the Y and Z conversion, recovery of the extrinsic network from its exact Z, too few frequencies, a rank-deficient sweep, the 1% recovery bound |
+| `LvsFlow*` | flow | netgen on `tests/cases/lvs/`: a W just over and just under 1%, a missing CDL or netgen, a garbled device view and an unknown cell fail by name, the report against the open items, and a library left with no cell |
+| `Fit*` | unit | wrdata reader and its garbled inputs, the Y and Z conversion, recovery of the extrinsic network from its exact Z, also with a source resistance that Rg and Rd must not take, Rg + Rd of net_short's resistor between two capacitors within 1%, too few frequencies, a rank-deficient sweep, the 1% recovery bound |
 | `FitFlow*` | flow | Z of a series resistor and shunt capacitor from a hand-written ngspice deck against the hand formula |
 | `ExtractFlow*` | flow | two extractions give equal RC views, a missing layout, magic or ngspice and a garbled netlist fail by name |
 | `Spice*` | unit | cache key through nested includes, loop rule, strict result parser on real ngspice output |
