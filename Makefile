@@ -32,6 +32,15 @@ CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 # a fault's build sets TP=build/fault/thread-pi, a fresh tree in signoff's copy
 TP := build/cmake/thread-pi
 TP_BUILD := $(patsubst %/,%,$(dir $(TP)))
+
+# ccache keeps its cache in build/, which signoff copies with the project. With the
+# root as base directory it hashes paths relative to the tree, and build/cmake and
+# build/fault lie at the same depth, so a fault's fresh tree compiles only what its
+# patch touches.
+COMPILER_CACHE := build/ccache
+export CCACHE_DIR := $(CURDIR)/$(COMPILER_CACHE)
+export CCACHE_BASEDIR := $(CURDIR)
+
 ROUNDS := 6
 RUN ?= make check
 space := $(subst ,, )
@@ -46,7 +55,8 @@ all: $(LIBRARY) build/report/extraction.md build/report/lvs.md build/report/lump
 tool: $(TP)
 
 $(TP): $(wildcard src/*/*.cpp src/*/*.hpp) CMakeLists.txt
-	cmake -S . -B $(TP_BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	@command -v ccache >/dev/null || { echo "ccache is not on PATH (make deps installs it)" >&2; exit 1; }
+	cmake -S . -B $(TP_BUILD) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
 	cmake --build $(TP_BUILD) -j$(CORES) --target thread-pi
 	@touch $@
 
@@ -188,7 +198,7 @@ test: tests-built $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extracti
 clean:
 	rm -rf build
 
-PACKAGES := cmake g++ make pkg-config libeigen3-dev libgtest-dev libgmock-dev \
+PACKAGES := cmake g++ make ccache pkg-config libeigen3-dev libgtest-dev libgmock-dev \
   libtomlplusplus-dev nlohmann-json3-dev libcli11-dev libssl-dev
 
 deps:

@@ -121,7 +121,7 @@ The figures step reads signoff's report. It holds the difference between the pro
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/`, listed as a `[[fault]]` in `signoff/thread-pi.toml`. `signoff run` applies it to a copy of the project, runs its build, and requires its command to fail with the text given, after the same command has passed on an unpatched copy. The build tree under `build/cmake` holds absolute paths back to the real sources, so each fault builds a fresh tree in the copy with `make TP=build/fault/thread-pi`, which configures `build/fault` and builds only the `thread-pi` target.
+Each fault is a patch in `tests/faults/`, listed as a `[[fault]]` in `signoff/thread-pi.toml`. `signoff run` applies it to a copy of the project, runs its build, and requires its command to fail with the text given, after the same command has passed on an unpatched copy. The build tree under `build/cmake` holds absolute paths back to the real sources, so each fault builds a fresh tree in the copy with `make TP=build/fault/thread-pi`, which configures `build/fault` and builds only the `thread-pi` target. Every tree that the Makefile configures compiles through ccache, with its cache in `build/ccache`, which the copy carries, and the project root as its base directory. The paths it hashes are then relative, and `build/fault` lies as deep as `build/cmake`, so the fresh tree takes every object that the patch leaves alone from what the main build stored and compiles only the files it touches.
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
@@ -132,4 +132,4 @@ The other two faults of the plan stand in `signoff/pending` until the parts they
 
 ## Packages
 
-CMake, GoogleTest, Eigen 3, toml++, nlohmann-json, CLI11 and OpenSSL libcrypto come from Debian 13 packages under their usual names. No package stands in for another.
+CMake, ccache, GoogleTest, Eigen 3, toml++, nlohmann-json, CLI11 and OpenSSL libcrypto come from Debian 13 packages under their usual names. No package stands in for another.
