@@ -97,7 +97,7 @@ netgen reads a CDL M card as a device with named pins and Magic's X card as a bl
 | LOG | netgen's comparison output |
 | RESULT | first line `CELL pass` or `CELL fail`, then netgen's lines from its last subcircuit summary on |
 
-A netlist that netgen reads with any line other than a placeholder for an undefined subcircuit or a property without a default fails, as do a missing input, a cell absent from either netlist and a final result that the script does not know. A mismatch is a result, not a failure of the script: `thread-pi lvs-report` prints netgen's lines for it and fails unless `signoff/pending` lists the cell as `flow:lvs:CELL`, and a listed cell that matches fails too. The liberty step leaves a cell whose LVS fails out of the library and lists it. All 15 extracted cells match (`reports/lvs.md`).
+A netlist that netgen reads with any line other than a placeholder for an undefined subcircuit or a property without a default fails, as do a missing input, a cell absent from either netlist and a final result that the script does not know. A mismatch is a result, not a failure of the script: `thread-pi lvs-report` prints netgen's lines for it and fails unless `signoff/pending` lists the cell as `flow:lvs:CELL`, and a listed cell that matches fails too. The liberty step leaves a cell whose LVS fails out of the library and lists it. A liberty step left with no cell to write fails, and removes the library of an earlier run. All 15 extracted cells match (`reports/lvs.md`).
 
 ## Small-signal fit
 
@@ -145,10 +145,10 @@ The figures step reads signoff's report. It holds the difference between the pro
 | Suite | Kind | What it holds |
 | --- | --- | --- |
 | `Netlist*` | unit | SPICE reading, port order against the PDK netlist, the device view |
-| `Extract*` | unit | resistance solve, net figures, terminal sets, geometry copy, canonical capacitor order, drive-strength scaling, technology and geometry readers with their sections line, hand figures of a wire in pieces, section counts against the drawing, Magic's .ext, open items |
+| `Extract*` | unit | resistance solve, net figures, terminal sets, geometry copy, canonical capacitor order, drive-strength scaling, technology and geometry readers (poly's capacitance reached through an alias on the active plane, the sections line), hand figures of a wire in pieces, section counts against the drawing, Magic's .ext, open items |
 | `Lvs*` | unit | netgen result reader, device counts, mismatch summary, garbled results |
-| `LvsFlow*` | flow | netgen on `tests/cases/lvs/`: a W just over and just under 1%, a missing CDL or netgen, a garbled device view and an unknown cell fail by name, and the report against the open items |
-| `Fit*` | unit | wrdata reader and its garbled inputs, the Y and Z conversion, recovery of the extrinsic network from its exact Z, too few frequencies, a rank-deficient sweep, the 1% recovery bound |
+| `LvsFlow*` | flow | netgen on `tests/cases/lvs/`: a W just over and just under 1%, a missing CDL or netgen, a garbled device view and an unknown cell fail by name, the report against the open items, and a library left with no cell |
+| `Fit*` | unit | wrdata reader and its garbled inputs, the Y and Z conversion, recovery of the extrinsic network from its exact Z, also with a source resistance that Rg and Rd must not take, Rg + Rd of net_short's resistor between two capacitors within 1%, too few frequencies, a rank-deficient sweep, the 1% recovery bound |
 | `FitFlow*` | flow | Z of a series resistor and shunt capacitor from a hand-written ngspice deck against the hand formula |
 | `ExtractFlow*` | flow | two extractions give equal RC views, a missing layout, magic or ngspice and a garbled netlist fail by name, `check-net` passes a net of exactly its sections and fails one of a section fewer, and the three drawn nets hold their sections and their hand figures of R and C within 5% |
 | `Spice*` | unit | cache key through nested includes, loop rule, strict result parser on real ngspice output |
@@ -161,7 +161,7 @@ The figures step reads signoff's report. It holds the difference between the pro
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/`, listed as a `[[fault]]` in `signoff/thread-pi.toml`. `signoff run` applies it to a copy of the project, runs its build, and requires its command to fail with the text given, after the same command has passed on an unpatched copy. The build tree under `build/cmake` holds absolute paths back to the real sources, so each fault builds a fresh tree in the copy with `make TP=build/fault/thread-pi`, which configures `build/fault` and builds only the `thread-pi` target.
+Each fault is a patch in `tests/faults/`, listed as a `[[fault]]` in `signoff/thread-pi.toml`. `signoff run` applies it to a copy of the project, runs its build, and requires its command to fail with the text given, after the same command has passed on an unpatched copy. The build tree under `build/cmake` holds absolute paths back to the real sources, so each fault builds a fresh tree in the copy with `make TP=build/fault/thread-pi`, which configures `build/fault` and builds only the `thread-pi` target. Every tree that the Makefile configures compiles through ccache, with its cache in `build/ccache`, which the copy carries, and the project root as its base directory. The paths it hashes are then relative, and `build/fault` lies as deep as `build/cmake`, so the fresh tree takes every object that the patch leaves alone from what the main build stored and compiles only the files it touches.
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
@@ -173,4 +173,4 @@ The SPEF unit fault stands in `signoff/pending` until the SPEF writer is built.
 
 ## Packages
 
-CMake, GoogleTest, Eigen 3, toml++, nlohmann-json, CLI11 and OpenSSL libcrypto come from Debian 13 packages under their usual names. No package stands in for another.
+CMake, ccache, GoogleTest, Eigen 3, toml++, nlohmann-json, CLI11 and OpenSSL libcrypto come from Debian 13 packages under their usual names. No package stands in for another.
