@@ -54,7 +54,7 @@ First review of the plan
      - signoff plants a fault in a copy of the project, and a CMake tree with absolute paths compiles the real, unpatched sources.
      - serious
      - Each fault's build configures a fresh relative build folder in the copy and builds only ``thread-pi``.
-     - Covered for the one fault built: ``ebufn_4_pulldown_length`` builds ``make TP=build/fault/thread-pi`` in signoff's copy and is caught on netgen's length figure in every ``signoff run`` of CI. The other three faults are open (``flow:fault:*``).
+     - Covered for the three faults built: ``ebufn_4_pulldown_length``, ``fit_resistance_zero`` and ``pi_swap_net_long`` each build ``make TP=build/fault/thread-pi`` in signoff's copy and are caught on a value in every ``signoff run`` of CI. The fresh tree compiles through ccache, whose cache lies in the copied ``build/ccache`` with the project root as base directory, so the file a patch touches misses the cache and is compiled from the patched copy while the others are taken from it (one miss of 32 compiles in a copy with a changed ``src/app/liberty.cpp``). The SPEF unit fault is open (``flow:fault:spef_unit_1000``).
    * - DR-9
      - Refining to exactly 5% or 2 ps leaves nothing for the difference between the project's decks and signoff's, so inv_1 at 10 ps and 0.5 fF can fail signoff.
      - serious

@@ -16,7 +16,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
-#include <set>
+#include <tuple>
 #include <sstream>
 #include <stdexcept>
 
@@ -102,6 +102,18 @@ std::string point_text(const Compared& figure) {
 
 }
 
+bool sum_within(double sum, double extracted) {
+    return std::abs(sum - extracted) <= sum_bound;
+}
+
+bool moment_within(double graph, double ac) {
+    return std::abs(ac / graph - 1) <= moment_bound_pct / 100;
+}
+
+double pole_allowance(double simulated) {
+    return std::max(pole_bound_share * std::abs(simulated), pole_bound_floor);
+}
+
 void judge_listing(const std::string& net, const std::vector<std::string>& misses,
                    const std::vector<liberty::OpenItem>& items) {
     std::string key = "flow:reduce:" + net;
@@ -146,14 +158,14 @@ bool reduce_net(const Inputs& inputs) {
     const auto& wire = wire_model.moments;
     const auto& wire_pi = wire_model.pi;
     double sum = wire_pi.c_near + wire_pi.c_far;
-    bool sum_within = std::abs(sum - extracted) <= sum_bound;
+    bool sum_holds = sum_within(sum, extracted);
     result["moments"] = {{"y1_f", wire.y1}, {"y2_fs", wire.y2}, {"y3_fs2", wire.y3}};
     result["wire_pi"] = pi_json(wire_pi);
     result["wire_pi"]["sum_ff"] = sum * 1e15;
     result["wire_pi"]["extracted_ff"] = extracted * 1e15;
     result["wire_pi"]["difference_ff"] = (sum - extracted) * 1e15;
-    result["wire_pi"]["within"] = sum_within;
-    if (!sum_within)
+    result["wire_pi"]["within"] = sum_holds;
+    if (!sum_holds)
         misses.push_back("c_near + c_far " + fixed(sum * 1e15, 3) + " fF against the extracted " +
                          fixed(extracted * 1e15, 3) + " fF, past 0.5 fF");
     result["wire_loads"] = json::array();
@@ -179,7 +191,7 @@ bool reduce_net(const Inputs& inputs) {
         for (const auto& [name, graph, ac] : std::vector<std::tuple<std::string, double, double>>{
                  {"y1", wire.y1, fit.y1}, {"y2", wire.y2, fit.y2}, {"y3", wire.y3, fit.y3}}) {
             double difference = 100 * (ac / graph - 1);
-            bool row_within = std::abs(difference) <= moment_bound_pct;
+            bool row_within = moment_within(graph, ac);
             within = within && row_within;
             check["rows"].push_back({{"moment", name}, {"graph", graph}, {"ac", ac}, {"difference_pct", difference},
                                      {"within", row_within}});
@@ -270,7 +282,7 @@ bool reduce_net(const Inputs& inputs) {
                 for (const auto& crossing : pole_crossings(bench, near_end, reduced.front().poles, rising,
                                                            pole_rows.front())) {
                     double computed = crossing.computed - start, simulated = crossing.simulated - start;
-                    double allowed = std::max(pole_bound_share * std::abs(simulated), pole_bound_floor);
+                    double allowed = pole_allowance(simulated);
                     bool row_within = std::abs(computed - simulated) <= allowed;
                     within = within && row_within;
                     pole_check["rows"].push_back({{"pin", crossing.pin}, {"level", crossing.level},

@@ -15,6 +15,13 @@ struct Inputs {
     std::string cache, decks, pending, output;
 };
 
+// the step's own bounds: the summed capacitance within 0.5 fF of the extracted
+// total, a moment within 1% of the ac sweep's, and the pole response within
+// 0.5% or 0.1 ps of ngspice
+bool sum_within(double sum, double extracted);
+bool moment_within(double graph, double ac);
+double pole_allowance(double simulated);
+
 // a net that misses must stand in the list as flow:reduce:NET, and a net that
 // holds must not; throws naming every miss otherwise
 void judge_listing(const std::string& net, const std::vector<std::string>& misses,

@@ -16,7 +16,7 @@ namespace threadpi::reduce {
 
 namespace {
 
-constexpr double histogram_low = -5, histogram_high = 5, histogram_width = 0.5;
+constexpr double histogram_low = -1, histogram_high = 1, histogram_width = 0.1;
 
 std::string fixed(double value, int digits) {
     std::ostringstream text;
@@ -128,7 +128,8 @@ std::string reduction_report(const std::vector<json>& results, const std::string
 
     out << "\n## Error histograms\n\n";
     out << "Error of the reduced model against the full net, in percent of the full net's figure, over every net, "
-           "driver, edge and point.\n\n";
+           "driver, edge and point. The bins are 0.1% wide, and the outer rows hold "
+           "everything beyond 1%, a fifth of the bound.\n\n";
     for (const auto& kind : figure_classes()) {
         auto found = errors.find(kind);
         if (found == errors.end())

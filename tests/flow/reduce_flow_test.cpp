@@ -76,6 +76,39 @@ TEST(ReduceFlow, CommittedCasesAreTheDraw) {
     EXPECT_EQ(spice::read_text(folder + "/cases.txt"), spice::read_text(source + "/tests/cases/reduce/cases.txt"));
 }
 
+TEST(ReduceFlow, SevenPointsAreTooFew) {
+    auto folder = scratch("reduce_flow_seven");
+    auto text = spice::read_text(source + "/tests/cases/reduce/cases.txt");
+    auto line = text.find("net_short sky130_fd_sc_hd__inv_1 ");
+    ASSERT_NE(line, std::string::npos);
+    text.erase(line, text.find('\n', line) + 1 - line);
+    {
+        std::ofstream cases(folder + "/cases.txt");
+        cases << text;
+    }
+    auto outcome = run(reduce_command(folder, {{"--cases", folder + "/cases.txt"}}));
+    EXPECT_EQ(outcome.status, 1) << outcome.output;
+    EXPECT_NE(outcome.output.find("net_short and sky130_fd_sc_hd__inv_1 have 7 cases, fewer than 8"), std::string::npos)
+        << outcome.output;
+}
+
+// 0.0100 ns is the first slew of the PDK index, and 0.0135 ns lies 1.8% from 0.01326 ns, a point that two
+// midpoint refinements can add
+TEST(ReduceFlow, PointOnAGridFails) {
+    for (const std::string slew : {"0.0100", "0.0135"}) {
+        auto folder = scratch("reduce_flow_grid");
+        auto text = spice::read_text(source + "/tests/cases/reduce/cases.txt");
+        text += "net_short sky130_fd_sc_hd__clkbuf_8 " + slew + " 5.5\n";
+        {
+            std::ofstream cases(folder + "/cases.txt");
+            cases << text;
+        }
+        auto outcome = run(reduce_command(folder, {{"--cases", folder + "/cases.txt"}}));
+        EXPECT_EQ(outcome.status, 1) << outcome.output;
+        EXPECT_NE(outcome.output.find("lies on a characterisation grid"), std::string::npos) << outcome.output;
+    }
+}
+
 TEST(ReduceFlow, ListedNetThatHoldsFails) {
     auto folder = scratch("reduce_flow_listed");
     {

@@ -136,3 +136,20 @@ TEST(ReduceReport, SwapSectionQuotesTheFaultsMisses) {
     expect_error([] { reduce::swap_section("", "empty.log"); }, "empty.log");
     expect_error([] { reduce::swap_section("  net_short misses: far-end delay +9.00%\n", "other.log"); }, "other.log");
 }
+
+TEST(ReduceBounds, JustInsideAndJustPast) {
+    EXPECT_TRUE(reduce::sum_within(127.2864e-15, 127.786e-15));
+    EXPECT_FALSE(reduce::sum_within(127.2855e-15, 127.786e-15));
+    EXPECT_TRUE(reduce::sum_within(128.2855e-15, 127.786e-15));
+    EXPECT_FALSE(reduce::sum_within(128.2865e-15, 127.786e-15));
+
+    EXPECT_TRUE(reduce::moment_within(-5.0e-24, -5.0499e-24));
+    EXPECT_FALSE(reduce::moment_within(-5.0e-24, -5.0501e-24));
+    EXPECT_TRUE(reduce::moment_within(4.0e-34, 3.9601e-34));
+    EXPECT_FALSE(reduce::moment_within(4.0e-34, 3.9599e-34));
+
+    EXPECT_DOUBLE_EQ(reduce::pole_allowance(400e-12), 2e-12);
+    EXPECT_DOUBLE_EQ(reduce::pole_allowance(-400e-12), 2e-12);
+    EXPECT_DOUBLE_EQ(reduce::pole_allowance(10e-12), 0.1e-12);
+    EXPECT_DOUBLE_EQ(reduce::pole_allowance(20.2e-12), 0.101e-12);
+}

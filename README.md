@@ -54,7 +54,7 @@ Magic 8.3's extresist adds every coupling capacitor to both of its nets' own cap
 | drive-strength scaling | z' = R W and c' = C / W of X for clkbuf_1, _2, _4, _8 | within 25% of the median | the test-structure paper's worked case, 7.63 mOhm m over 300 um giving 25.4 Ohm |
 | test nets | sections (resistors of the written netlist), driver to each load R, total C | sections at least as many as drawn, R and C within 5% of the hand figure | hand figure from the drawn geometry and the technology file |
 
-extresist keeps a node inside a straight wire only where a label stands, so net_long drawn as one wire came out as one 1374.18 Ohm resistor between two 63.6 fF capacitors, and a pi model of it would be the net itself. `layout/nets.tcl` therefore draws each test net in pieces and puts a label at every joint. A notch on one or both sides, a jog and a short stub at the joints were tried first, and extresist merged each of them into one resistor with the rest of the wire. A joint label takes an internal name such as `net_long.j12`, whose dot no pin name holds, and carries no port.
+extresist keeps a node inside a straight wire where a label stands, and at none of the changes of shape tried below, so net_long drawn as one wire came out as one 1374.18 Ohm resistor between two 63.6 fF capacitors, and a pi model of it would be the net itself. `layout/nets.tcl` therefore draws each test net in pieces and puts a label at every joint. A notch on one or both sides, a jog and a short stub at the joints were tried first, and extresist merged each of them into one resistor with the rest of the wire. A joint label takes an internal name such as `net_long.j12`, whose dot no pin name holds, and carries no port.
 
 | Net | Route | Piece at most | Sections at least |
 | --- | --- | ---: | ---: |
@@ -115,7 +115,7 @@ The switching point comes from a second copy of the cell in the same deck, whose
 
 The extrinsic network places Rg 80 Ohm, Rd 35 Ohm, Ls 53 pH, Ld 204 pH and Lg 205 pH around a linear core (Cgs 100 fF, Cgd 30 fF, Cds 20 fF, gm 20 mS, gds 2 mS), for which equations (1) to (5) hold exactly, and `thread-pi fit --kind network` fails unless every element is recovered within 1%. The expected values are read from the network's own cards. The fitted Rg and Rd of the cells and nets are reported beside their DC wiring resistance, with the difference and the residual, and no bound is set on either (`reports/lumped_fit.md`). A fit that fails on a cell or net is recorded in its result, and `lumped-report` fails unless `signoff/pending` lists it as `flow:fit:NAME`.
 
-Equations (1) to (5) describe one transistor between series elements, so a two-port of another form fits them with a large residual (clkbuf_8's two stages 248%, net_branch 2614% in the .ci/run of 3e49bcb). A resistor between two capacitors has no constant term in its Re(Z11 - Z12) at all. Its whole resistance sits in A / (w^2 + B), so where that pole falls inside the sweep, as on net_long (2.5 GHz), Rg and Rd come out near zero (3.6 Ohm each against 1374 Ohm). Where the pole lies above 40 GHz, as on net_short, the constant terms take the resistance, and Rg + Rd equals the DC figure (8.93 Ohm twice against 17.86 Ohm). inv_1 fits with a residual of 0.07%, and its Rg is 12.7% under the input's DC wiring resistance and its Rd 124% over the output's.
+Equations (1) to (5) describe one transistor between series elements, so a two-port of another form fits them with a large residual (clkbuf_8's two stages 248%, net_branch 1112% and net_long 86% in the .ci/run of fdd851f). A distributed line has no constant term in its Re(Z11 - Z12) that stands for its whole resistance. On net_long, 30 sections whose fitted pole sqrt(B) / 2 pi lies inside the sweep (4.05 GHz), Rg and Rd come out at 162.76 Ohm each against 1374.20 Ohm through the line. Where the poles lie above 40 GHz, as on net_short, the constant terms take the resistance, and Rg + Rd equals the DC figure (8.93 Ohm twice against 17.86 Ohm). inv_1 fits with a residual of 0.07%, and its Rg is 12.7% under the input's DC wiring resistance and its Rd 124% over the output's.
 
 ## Reduced nets
 
