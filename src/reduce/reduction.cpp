@@ -16,9 +16,9 @@
 #include <fstream>
 #include <iostream>
 #include <map>
-#include <tuple>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 namespace fs = std::filesystem;
 using nlohmann::json;
