@@ -71,7 +71,7 @@ Magic joins every label of a net to it by an `equiv` line in the .ext, and ext2s
 | net_branch | 14 (14) | load_branch | 98.60 | 98.59 | 22.089 | 22.131 |
 | net_long | 30 (30) | load | 1374.20 | 1374.18 | 127.286 | 127.313 |
 
-These figures come from `make check` on commit 36323e5. Every resistance is within 0.02% of its hand figure and every capacitance within 0.2%.
+These figures come from `make check` on commit 36323e5 and agree with the .ci/run of af8df99 (`reports/extraction.md`). Every resistance is within 0.02% of its hand figure and every capacitance within 0.2%.
 
 The report step fails when `signoff/pending` misses a failing cell, net or strength, or names one that passes.
 
@@ -115,7 +115,7 @@ The switching point comes from a second copy of the cell in the same deck, whose
 
 The extrinsic network places Rg 80 Ohm, Rd 35 Ohm, Ls 53 pH, Ld 204 pH and Lg 205 pH around a linear core (Cgs 100 fF, Cgd 30 fF, Cds 20 fF, gm 20 mS, gds 2 mS), for which equations (1) to (5) hold exactly, and `thread-pi fit --kind network` fails unless every element is recovered within 1%. The expected values are read from the network's own cards. The fitted Rg and Rd of the cells and nets are reported beside their DC wiring resistance, with the difference and the residual, and no bound is set on either (`reports/lumped_fit.md`). A fit that fails on a cell or net is recorded in its result, and `lumped-report` fails unless `signoff/pending` lists it as `flow:fit:NAME`.
 
-Equations (1) to (5) describe one transistor between series elements, so a two-port of another form fits them with a large residual (clkbuf_8's two stages 248%, net_branch 1112% and net_long 86% in the .ci/run of fdd851f). A distributed line has no constant term in its Re(Z11 - Z12) that stands for its whole resistance. On net_long, 30 sections whose fitted pole sqrt(B) / 2 pi lies inside the sweep (4.05 GHz), Rg and Rd come out at 162.76 Ohm each against 1374.20 Ohm through the line. Where the poles lie above 40 GHz, as on net_short, the constant terms take the resistance, and Rg + Rd equals the DC figure (8.93 Ohm twice against 17.86 Ohm). inv_1 fits with a residual of 0.07%, and its Rg is 12.7% under the input's DC wiring resistance and its Rd 124% over the output's.
+Equations (1) to (5) describe one transistor between series elements, so a two-port of another form fits them with a large residual (clkbuf_8's two stages 248%, net_branch 1112% and net_long 86% in the .ci/run of af8df99). A distributed line has no constant term in its Re(Z11 - Z12) that stands for its whole resistance. On net_long, 30 sections whose fitted pole sqrt(B) / 2 pi lies inside the sweep (4.05 GHz), Rg and Rd come out at 162.76 Ohm each against 1374.20 Ohm through the line. Where the poles lie above 40 GHz, as on net_short, the constant terms take the resistance, and Rg + Rd equals the DC figure (8.93 Ohm twice against 17.86 Ohm). inv_1 fits with a residual of 0.07%, and its Rg is 12.7% under the input's DC wiring resistance and its Rd 124% over the output's.
 
 ## Reduced nets
 
@@ -131,6 +131,14 @@ The reduce step reads no Liberty but the PDK's header and index values, so it ru
 | unseen points | near-end delay and slew, and far-end delay and slew (20% to 80%) at every load | worst error at most 5% or 2 ps, whichever is larger | the driver's RC view into the full extracted net in ngspice |
 
 The unseen points are drawn once by `make reduce-cases` with a fixed seed and committed as `tests/cases/reduce/cases.txt`: eight points a net and driver, log-uniform from 10 ps to 1.5 ns of input slew and from 0.5 fF to 50 fF on each load pin, each more than 2% from every slew and load index value of its driver in the PDK and from every point that three midpoint refinements of the characterisation can add. The reduce step checks the list again and fails on a point that lies on a grid. The drivers are clkbuf_8 and inv_1, each simulated as its RC view. One deck for each net, driver and output edge holds the driver into the full RC net and, in the same circuit, a second copy into the pi, and steps through the points with `alter` on the input, the pi and the load capacitors. Near-end figures come from ngspice for both. The far-end figures of the reduced model are the pi run's near-end waveform (`wrdata`) passed through each load's poles in C++, against the full net's own load pins.
+
+| Net | c_near (fF) | r_pi (Ohm) | c_far (fF) | near-end delay | near-end slew | far-end delay | far-end slew |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| net_short | 0.328 | 8.98 | 1.378 | +0.00% | +0.00% | -0.00% | +0.07% |
+| net_branch | 3.667 | 64.70 | 18.422 | -0.00% | +0.01% | -0.01% | +0.13% |
+| net_long | 20.020 | 652.61 | 107.266 | -0.39% | -0.36% | +0.21% | +0.15% |
+
+The table gives the pi of the wire alone and the worst error of each class over both drivers, both edges and every point, from the .ci/run of af8df99 (`reports/reduction.md`). net_long's far end takes two poles, and the branch of net_branch takes one (b2 = -0.144 ps^2). With c_near and c_far of net_long exchanged, the same points give a far-end delay error of +17.1% and a near-end delay error of +32.1%.
 
 The unseen points are an accuracy gate, whose key `flow:unseen:reduce` never stands in `signoff/pending` (`.ci/run` fails if it does). A net that misses any check of the table is written without its model, and the reduce step fails unless `signoff/pending` lists it as `flow:reduce:NET` with its measured error; a listed net that holds every bound fails too. `thread-pi reduction-report` writes the pi, the load poles, the second figures, the worst error per net, driver and class and one histogram per class (near-end delay, near-end slew, far-end delay, far-end slew) to `build/report/reduction.md`, which CI prints. `reports/reduction.md` is the report of a clean CI run.
 

@@ -49,21 +49,48 @@ The checks therefore add about 3 core-minutes to CI, most of it model loads.
 | planted faults: a fresh `thread-pi` build in signoff's copy, then the step the patch touches | 2 | 99 s for both on 8 cores | the .ci/run of 3e49bcb |
 | fault `ebufn_4_pulldown_length` alone | 1 | 48 s on 8 cores | the .ci/run of a6be4db |
 
-The fresh builds are most of the faults' time. signoff runs faults with `OMP_NUM_THREADS=1`, so the Makefile takes its compile job count from `nproc` with that variable removed. A first run that honoured it compiled on one core and took 273 s for one fault.
+The fresh builds were most of the faults' time. signoff runs faults with `OMP_NUM_THREADS=1`, so the Makefile takes its compile job count from `nproc` with that variable removed. A first run that honoured it compiled on one core and took 273 s for one fault.
+
+Each fault's fresh tree now compiles through ccache, whose cache lies in `build/ccache` and travels with signoff's copy of `build/`. With the project root as base directory, a copy at another path hits every file that its patch leaves alone. In a copy with one changed line in `src/app/liberty.cpp`, 31 of 32 compiles hit and the one miss was that file. The times below are `signoff run signoff/thread-pi.toml --only faults` after a full build, with 2 cores taken by `taskset -c 6,7`.
+
+| Faults | Fresh tree | Cores | Time | Run |
+| --- | --- | --- | --- | --- |
+| ebufn_4_pulldown_length, fit_resistance_zero | compiled in full | 8 | 112 s | f11dada on a quiet machine |
+| the same | compiled in full | 2 | 382 s | f11dada on a quiet machine |
+| the same | through ccache | 8 | 27 s | 7813699 |
+| the same | through ccache | 2 | 28 s | 7813699 |
+| the two above and pi_swap_net_long | through ccache | 8 | 54 s | the .ci/run of fdd851f |
+| the same | through ccache | 2 | 75 s | the build of that .ci/run, again with `taskset -c 6,7` |
+
+pi_swap_net_long adds its net_long decks to the fault's own time. Their text holds the copy's paths and the swapped pi, so all five run again in the copy (four proof decks of 41 to 44 s and 10 to 11 s, and the pole deck).
+
+## Reduced nets
+
+From the .ci/run of fdd851f on this machine (8 cores). Deck times are the wall time of each `ngspice -b` process and include the model load of the proof decks.
+
+| Deck | Per net | Time each |
+| --- | --- | --- |
+| admittance sweep, linear, three decades at 20 points | 1 | under 0.05 s |
+| proof, clkbuf_8 into the full net and the pi, 8 points, one edge | 2 | 29 to 50 s |
+| proof, inv_1 into the full net and the pi, 8 points, one edge | 2 | 10 to 13 s |
+| pole stages, linear, one point | 1 | 0.6 to 0.9 s |
+
+The three nets take 18 decks and 309 core-seconds, about 5 core-minutes, in two rounds for each net. The proof decks of clkbuf_8 set the step's wall time, because its RC view holds 185 resistors and each point runs 6 ns past its input ramp.
 
 ## CI steps
 
-From the .ci/run of a clean clone of 3e49bcb on this machine (8 cores).
+From `.ci/run` on clean clones with an empty HOME on this machine: fdd851f with all 8 cores, and af8df99 with 2 cores taken by `taskset -c 6,7` (`nproc` then answers 2). The earlier figures of 3e49bcb and 38bfbf7 had no reduce step and compiled each fault in full.
 
-| Step | Time |
-| --- | --- |
-| install packages (already installed) | 0 s |
-| build and unit tests | 99 s |
-| extract, check, lvs, fit, characterise, liberty (`make -j8 cells=ci`) | 164 s |
-| tests (unit and flow) | 12 s |
-| signoff run, with two planted faults | 104 s |
+| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores |
+| --- | --- | --- | --- | --- |
+| install packages (already installed) | 0 s | 0 s | | 0 s |
+| build and unit tests | 99 s | 130 s | | 281 s |
+| extract, check, lvs, fit, reduce, characterise, liberty | 164 s | 224 s | | 496 s |
+| tests (unit and flow) | 12 s | 15 s | | 48 s |
+| signoff run | 104 s, two faults | 58 s, three faults | 478 s, two faults | 87 s, three faults |
+| whole run | | 7 min 7 s | 19 min 58 s | 15 min 12 s |
 
-In the .ci/run of e891076 the characterisation decks took 43.7 s on average and 86.4 s at most (clkbuf_8), so the make step is set by clkbuf_8's rounds. Nothing was timed on 2 cores.
+On 2 cores the reduce step's 18 decks took 334 core-seconds. In the .ci/run of e891076 the characterisation decks took 43.7 s on average and 86.4 s at most (clkbuf_8), so the make step is set by clkbuf_8's rounds.
 
 ## Estimate for the whole CI sample
 
