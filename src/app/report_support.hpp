@@ -1,11 +1,11 @@
 #pragma once
 
+#include "spice/deck.hpp"
+
 #include <nlohmann/json.hpp>
 
-#include <fstream>
 #include <iomanip>
 #include <sstream>
-#include <stdexcept>
 #include <string>
 
 namespace threadpi::app {
@@ -16,16 +16,6 @@ inline std::string fixed(double value, int digits) {
     return text.str();
 }
 
-// a result file, an error naming it
-inline nlohmann::json read_json(const std::string& path) {
-    std::ifstream input(path);
-    if (!input)
-        throw std::runtime_error("cannot read " + path);
-    try {
-        return nlohmann::json::parse(input);
-    } catch (const std::exception& error) {
-        throw std::runtime_error(path + ": " + error.what());
-    }
-}
+using spice::read_json;
 
 }

@@ -13,7 +13,6 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -54,20 +53,9 @@ std::string signed_pct(double value) {
     return (value >= 0 ? "+" : "") + fixed(value, 2) + "%";
 }
 
-json read_json(const std::string& path) {
-    std::ifstream input(path);
-    if (!input)
-        throw std::runtime_error("cannot read " + path);
-    try {
-        return json::parse(input);
-    } catch (const std::exception& error) {
-        throw std::runtime_error(path + ": " + error.what());
-    }
-}
-
 // the extraction check's driver pin and total capacitance of the net
 std::pair<std::string, double> checked_net(const std::string& path, const std::string& net) {
-    auto check = read_json(path);
+    auto check = spice::read_json(path);
     try {
         if (check.at("net").get<std::string>() != net)
             throw std::runtime_error("it checks " + check.at("net").get<std::string>() + ", not " + net);
@@ -210,10 +198,16 @@ bool reduce_net(const Inputs& inputs) {
     for (const auto& point : all_cases)
         if (point.net == inputs.net)
             cases[point.driver].push_back(point);
+    for (const auto& [cell, own] : cases)
+        if (std::none_of(inputs.drivers.begin(), inputs.drivers.end(),
+                         [&](const auto& driver) { return driver.first == cell; }))
+            throw std::runtime_error(inputs.cases + ": " + inputs.net + " has cases of " + cell +
+                                     ", which is no driver of this step");
 
     std::vector<Compared> figures;
     json points_json = json::array();
     json pole_check;
+    bool pole_tried = false;
     for (const auto& [cell, view] : inputs.drivers) {
         auto kit = liberty::read_cell(inputs.kit_liberty, cell);
         auto view_path = fs::absolute(view).string();
@@ -264,14 +258,14 @@ bool reduce_net(const Inputs& inputs) {
             }
 
             // the pole response at one point, again in ngspice
-            if (pole_check.is_null() && rising) {
+            if (!pole_tried && rising) {
+                pole_tried = true;
                 const auto& near_end = near_ends.front();
                 auto poles_deck = pole_deck(spice::read_text(inputs.pole_template), bench, near_end,
                                             reduced.front().poles, rising);
                 auto pole_output = runs.output(poles_deck.text, inputs.net + " pole stages");
                 if (!pole_output) {
                     complete = false;
-                    pole_check = json::object();
                     continue;
                 }
                 auto pole_rows = spice::parse_results(*pole_output, poles_deck.keys, poles_deck.names);
@@ -305,6 +299,8 @@ bool reduce_net(const Inputs& inputs) {
         return false;
     }
     runs.write_list(inputs.decks);
+    if (!pole_check.contains("rows") || pole_check["rows"].empty())
+        throw std::runtime_error(inputs.net + ": the pole response was compared with ngspice at no threshold");
     result["pole_check"] = pole_check;
 
     // the proof: worst error of each class against the bound

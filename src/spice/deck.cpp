@@ -47,6 +47,17 @@ std::string read_text(const std::string& path) {
     return text.str();
 }
 
+nlohmann::json read_json(const std::string& path) {
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error("cannot read " + path);
+    try {
+        return nlohmann::json::parse(input);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(path + ": " + error.what());
+    }
+}
+
 void write_text(const std::string& path, const std::string& text) {
     auto partial = path + ".partial";
     {

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <nlohmann/json.hpp>
+
 #include <map>
 #include <string>
 #include <utility>
@@ -12,6 +14,9 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 
 std::string read_text(const std::string& path);
 void write_text(const std::string& path, const std::string& text);
+
+// a result file, an error naming it
+nlohmann::json read_json(const std::string& path);
 
 // times and volts of an input edge whose thresholds are slew apart, starting at start
 std::vector<std::pair<double, double>> edge_points(const std::vector<double>& shape_times,

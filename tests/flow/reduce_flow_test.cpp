@@ -109,6 +109,19 @@ TEST(ReduceFlow, PointOnAGridFails) {
     }
 }
 
+TEST(ReduceFlow, CaseOfAnotherDriverFails) {
+    auto folder = scratch("reduce_flow_other_driver");
+    {
+        std::ofstream cases(folder + "/cases.txt");
+        cases << spice::read_text(source + "/tests/cases/reduce/cases.txt") << "net_short sky130_fd_sc_hd__nokit_1 0.1234 5.5\n";
+    }
+    auto outcome = run(reduce_command(folder, {{"--cases", folder + "/cases.txt"}}));
+    EXPECT_EQ(outcome.status, 1) << outcome.output;
+    EXPECT_NE(outcome.output.find("net_short has cases of sky130_fd_sc_hd__nokit_1, which is no driver"),
+              std::string::npos)
+        << outcome.output;
+}
+
 TEST(ReduceFlow, ListedNetThatHoldsFails) {
     auto folder = scratch("reduce_flow_listed");
     {
