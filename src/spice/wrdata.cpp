@@ -40,8 +40,11 @@ std::vector<std::vector<double>> parse_wrdata_columns(const std::string& text, c
         throw std::runtime_error(source + ": header is not" + expected + ": " + line);
     }
 
+    // ngspice can write the stop time twice; the later sample stands, and a
+    // repeat anywhere else fails
     std::vector<std::vector<double>> columns(names.size());
     int line_number = 1;
+    std::string repeat;
     while (std::getline(input, line)) {
         ++line_number;
         auto where = source + ":" + std::to_string(line_number);
@@ -54,8 +57,17 @@ std::vector<std::vector<double>> parse_wrdata_columns(const std::string& text, c
         if (values.size() != names.size())
             throw std::runtime_error(where + ": " + std::to_string(values.size()) + " columns, not " +
                                      std::to_string(names.size()));
-        if (!columns[0].empty() && values[0] <= columns[0].back())
-            throw std::runtime_error(where + ": " + names[0] + " " + number(values[0]) + " does not rise");
+        if (!repeat.empty())
+            throw std::runtime_error(repeat);
+        if (!columns[0].empty() && values[0] == columns[0].back()) {
+            repeat = where + ": " + names[0] + " " + number(values[0]) + " repeats before the last row";
+            for (std::size_t column = 0; column < values.size(); ++column)
+                columns[column].back() = values[column];
+            continue;
+        }
+        if (!columns[0].empty() && values[0] < columns[0].back())
+            throw std::runtime_error(where + ": " + names[0] + " " + number(values[0]) + " goes back from " +
+                                     number(columns[0].back()));
         for (std::size_t column = 0; column < values.size(); ++column)
             columns[column].push_back(values[column]);
     }

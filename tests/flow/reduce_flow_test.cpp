@@ -5,10 +5,13 @@
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <sstream>
 #include <string>
+#include <vector>
 
 namespace fs = std::filesystem;
 using namespace threadpi;
@@ -204,4 +207,54 @@ TEST(ReduceFlow, EveryNetIsProvenAtItsPoints) {
             EXPECT_GE(count, 8) << net << " " << key;
         EXPECT_EQ(result.at("proof").at("worst").size(), 4u) << net;
     }
+}
+
+// ngspice ends this point's transient with its stop time written twice, in
+// both edges' decks; the reader keeps the later sample and the net is proven
+TEST(ReduceFlow, RepeatedStopTimeIsProven) {
+    auto folder = scratch("reduce_flow_repeat");
+    const std::string added = "net_long sky130_fd_sc_hd__inv_1 0.0256 26.14";
+    {
+        std::ofstream cases(folder + "/cases.txt");
+        std::istringstream committed(spice::read_text(source + "/tests/cases/reduce/cases.txt"));
+        for (std::string line; std::getline(committed, line);)
+            if (line.rfind("net_long ", 0) == 0)
+                cases << line << "\n";
+        cases << added << "\n";
+    }
+    auto command = reduce_command(folder, {{"--net", "net_long"},
+                                           {"--netlist", "build/extract/net_long.spice"},
+                                           {"--check", "build/check/net_long.json"},
+                                           {"--cases", folder + "/cases.txt"},
+                                           {"--output", folder + "/net_long.json"}});
+    Outcome outcome;
+    for (int round = 0; round < 3; ++round) {
+        outcome = run(command);
+        if (outcome.status != 3)
+            break;
+        run("make -C " + source + " --no-print-directory -k run-decks DECKS=\"$(cat " + folder + "/decks | tr '\\n' ' ')\"");
+    }
+    ASSERT_EQ(outcome.status, 0) << outcome.output;
+
+    std::ifstream input(folder + "/net_long.json");
+    auto result = json::parse(input);
+    EXPECT_TRUE(result.at("written").get<bool>()) << outcome.output;
+    int repeated = 0;
+    for (const auto& point : result.at("proof").at("points")) {
+        if (point.at("driver") != "sky130_fd_sc_hd__inv_1" || std::abs(point.at("load_ff").get<double>() - 26.14) > 1e-9)
+            continue;
+        auto path = source + "/build/cache/" + point.at("deck").get<std::string>() + ".near" +
+                    std::to_string(point.at("point").get<int>()) + ".wrdata";
+        std::istringstream lines(spice::read_text(path));
+        std::vector<double> times;
+        for (std::string line; std::getline(lines, line);) {
+            std::istringstream words(line);
+            double time = 0;
+            if (words >> time)
+                times.push_back(time);
+        }
+        ASSERT_GE(times.size(), 2u) << path;
+        repeated += times[times.size() - 1] == times[times.size() - 2];
+    }
+    EXPECT_EQ(repeated, 2) << "the point's stop time is written twice in both edges' decks";
 }

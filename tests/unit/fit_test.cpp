@@ -91,7 +91,9 @@ TEST(FitSweep, GarbledSweepsFail) {
     auto garbled = row_one;
     garbled.replace(garbled.find("1.00000000e+00"), 14, "1.0000000x+00");
     expect_error([&] { parse_wrdata(header + garbled, "garbled"); }, "garbled:2: not a number: 1.0000000x+00");
-    expect_error([&] { parse_wrdata(header + row_two + row_one, "order"); }, "order:3: frequency 100000000 does not rise");
+    expect_error([&] { parse_wrdata(header + row_two + row_one, "order"); }, "order:3: frequency 100000000 goes back from 112212081");
+    expect_error([&] { parse_wrdata(header + row_one + row_one + row_two, "repeat"); },
+                 "repeat:3: frequency 100000000 repeats before the last row");
     expect_error([&] { parse_wrdata(header, "rows"); }, "rows: no rows");
     expect_error([&] { parse_wrdata("", "empty"); }, "empty: empty sweep");
     expect_error([] { read_wrdata(testing::TempDir() + "no_such.wrdata"); }, "no sweep");

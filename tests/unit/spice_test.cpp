@@ -1,5 +1,7 @@
+#include "expect_error.hpp"
 #include "spice/cache.hpp"
 #include "spice/results.hpp"
+#include "spice/wrdata.hpp"
 
 #include <gtest/gtest.h>
 
@@ -470,4 +472,33 @@ TEST(SpiceResults, RealRunParsesAndRejectsFailedMeasure)
 
     const auto failed = run_ngspice(cases / "rc_failed_measure.sp", folder.path() / "failed.out");
     EXPECT_THROW(parse_results(failed, {{"3", "1e-12"}, {"3", "2e-12"}}, delay_only), std::runtime_error);
+}
+
+// ngspice can write a transient's stop time twice, the second value differing
+// in the last printed digit
+TEST(SpiceWrdata, RepeatedStopTimeKeepsTheLaterSample)
+{
+    const auto cases = std::string(THREADPI_SOURCE_DIR) + "/tests/cases/spice/";
+    auto columns = read_wrdata_columns(cases + "repeated_stop.wrdata", {"time", "v(near_pi)"});
+    ASSERT_EQ(columns[0].size(), 3u);
+    EXPECT_DOUBLE_EQ(columns[0].back(), 6.06266667e-09);
+    EXPECT_DOUBLE_EQ(columns[1].back(), 2.11178688e-07);
+    EXPECT_DOUBLE_EQ(columns[1][1], 1.79);
+}
+
+TEST(SpiceWrdata, TimeThatRepeatsOrGoesBackFails)
+{
+    const auto cases = std::string(THREADPI_SOURCE_DIR) + "/tests/cases/spice/";
+    const std::vector<std::string> names{"time", "v(near_pi)"};
+    expect_error([&] { read_wrdata_columns(cases + "repeated_inside.wrdata", names); },
+                 "repeated_inside.wrdata:4: time 1e-12 repeats before the last row");
+    expect_error([&] { read_wrdata_columns(cases + "time_goes_back.wrdata", names); },
+                 "time_goes_back.wrdata:4: time 1e-12 goes back from 2e-12");
+    expect_error([&] { read_wrdata_columns(cases + "stop_three_times.wrdata", names); },
+                 "stop_three_times.wrdata:4: time 6.06266667e-09 repeats before the last row");
+    expect_error([&] { read_wrdata_columns(cases + "back_after_repeat.wrdata", names); },
+                 "back_after_repeat.wrdata:4: time 6.06266667e-09 repeats before the last row");
+    expect_error([&] { read_wrdata_columns(cases + "no_such.wrdata", names); }, "no_such.wrdata");
+    expect_error([&] { read_wrdata_columns(cases + "repeated_stop.wrdata", {"time", "v(near_full)"}); },
+                 "header is not time v(near_full)");
 }
