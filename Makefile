@@ -39,10 +39,13 @@ TP_BUILD := $(patsubst %/,%,$(dir $(TP)))
 # ccache keeps its cache in build/, which signoff copies with the project. With the
 # root as base directory it hashes paths relative to the tree, and build/cmake and
 # build/fault lie at the same depth, so a fault's fresh tree compiles only what its
-# patch touches.
+# patch touches. ccache hashes LANG and the LC variables by default, and a fault
+# build that signoff starts can carry another locale than the main build, so the
+# locale is left out of the hash.
 COMPILER_CACHE := build/ccache
 export CCACHE_DIR := $(CURDIR)/$(COMPILER_CACHE)
 export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_SLOPPINESS := locale
 
 ROUNDS := 6
 RUN ?= make check
