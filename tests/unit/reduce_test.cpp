@@ -314,6 +314,18 @@ TEST(ReduceResponse, CrossingTakesTheFirstInItsDirection) {
     expect_error([&] { crossing(rising, 0.5, false); }, "never crosses 0.5 V falling");
 }
 
+// a waveform that starts at the level has not crossed it there
+TEST(ReduceResponse, StartAtTheLevelIsNoCrossing) {
+    expect_error([] { crossing({{0, 1 * ps}, {0.5, 1.0}}, 0.5, true); }, "never crosses 0.5 V rising");
+    expect_error([] { crossing({{0, 1 * ps, 2 * ps}, {0.5, 0.5, 1.0}}, 0.5, true); }, "never crosses 0.5 V rising");
+    expect_error([] { crossing({{0, 1 * ps}, {0.5, 0.0}}, 0.5, false); }, "never crosses 0.5 V falling");
+    expect_error([] { crossing({{0, 1 * ps, 2 * ps}, {0.5, 0.5, 0.0}}, 0.5, false); }, "never crosses 0.5 V falling");
+
+    // one that leaves the level and comes back crosses on the way back
+    EXPECT_NEAR(crossing({{0, 1 * ps, 2 * ps}, {0.5, 0.0, 1.0}}, 0.5, true), 1.5 * ps, 1e-24);
+    EXPECT_NEAR(crossing({{0, 1 * ps, 2 * ps}, {0.5, 1.0, 0.0}}, 0.5, false), 1.5 * ps, 1e-24);
+}
+
 TEST(ReduceResponse, GarbledWaveformsFail) {
     auto poles = given({10 * ps});
     expect_error([&] { filtered({{0, 1 * ps}, {0}}, poles); }, "waveform has 2 times and 1 values");
@@ -388,6 +400,17 @@ TEST(ReduceSeriesFit, GarbledSweepsFail) {
     expect_error([&] { series_fit(missing, 3); }, "admittance sample 6");
 
     expect_error([] { series_fit(pair_sweep(10, 1e6, 1e8), 2); }, "y1, y2 and y3 need 3");
+}
+
+TEST(ReduceSeriesFit, ZeroAdmittanceFails) {
+    std::vector<AdmittanceSample> zero;
+    for (int k = 1; k <= 12; ++k)
+        zero.push_back({k * 1e6, {0, 0}});
+    expect_error([&] { series_fit(zero, 3); }, "series fit of an admittance that is zero at every sample");
+
+    // one sample off zero is enough to fit
+    zero[5].admittance = {0, 1e-6};
+    EXPECT_TRUE(std::isfinite(series_fit(zero, 3).residual));
 }
 
 TEST(ReduceNetwork, FailsNamingTheInput) {
