@@ -102,6 +102,87 @@ double pole_allowance(double simulated) {
     return std::max(pole_bound_share * std::abs(simulated), pole_bound_floor);
 }
 
+Check check_moments(const Moments& wire, const SeriesFit& fit) {
+    Check check;
+    for (const auto& [name, graph, ac] : std::vector<std::tuple<std::string, double, double>>{
+             {"y1", wire.y1, fit.y1}, {"y2", wire.y2, fit.y2}, {"y3", wire.y3, fit.y3}}) {
+        double difference = 100 * (ac / graph - 1);
+        bool within = moment_within(graph, ac);
+        check.within = check.within && within;
+        check.rows.push_back(
+            {{"moment", name}, {"graph", graph}, {"ac", ac}, {"difference_pct", difference}, {"within", within}});
+        if (!within)
+            check.misses.push_back(name + " from the graph " + spice::number(graph) + " against " + spice::number(ac) +
+                                   " from the ac sweep, " + signed_pct(difference) + ", past 1%");
+    }
+    return check;
+}
+
+Check check_poles(const std::vector<PoleCrossing>& crossings, double start) {
+    Check check;
+    for (const auto& crossing : crossings) {
+        double computed = crossing.computed - start, simulated = crossing.simulated - start;
+        double allowed = pole_allowance(simulated);
+        bool within = std::abs(computed - simulated) <= allowed;
+        check.within = check.within && within;
+        check.rows.push_back({{"pin", crossing.pin}, {"level", crossing.level}, {"computed_ps", computed * 1e12},
+                              {"ngspice_ps", simulated * 1e12}, {"difference_ps", (computed - simulated) * 1e12},
+                              {"allowed_ps", allowed * 1e12}, {"within", within}});
+        if (!within)
+            check.misses.push_back("pole response at " + crossing.pin + " " + crossing.level + " threshold " +
+                                   fixed(computed * 1e12, 3) + " ps here against " + fixed(simulated * 1e12, 3) +
+                                   " ps in ngspice");
+    }
+    return check;
+}
+
+Check check_proof(const std::string& net, const std::vector<Compared>& figures, const Bound& bound) {
+    Check check;
+    for (const auto& kind : figure_classes()) {
+        std::vector<Compared> own;
+        for (const auto& figure : figures)
+            if (figure.kind == kind)
+                own.push_back(figure);
+        if (own.empty())
+            throw std::runtime_error(net + ": the proof has no " + class_names.at(kind) + " figure");
+        const auto& worst_figure = own[worst(own, bound)];
+        bool within = bound.within(worst_figure);
+        check.within = check.within && within;
+        check.rows.push_back({{"kind", kind}, {"driver", worst_figure.driver}, {"edge", worst_figure.edge},
+                              {"pin", worst_figure.pin}, {"slew_ns", worst_figure.slew * 1e9},
+                              {"load_ff", worst_figure.load * 1e15}, {"reduced_ps", worst_figure.reduced * 1e12},
+                              {"full_ps", worst_figure.full * 1e12}, {"error_pct", error_pct(worst_figure)},
+                              {"ratio", bound.ratio(worst_figure)}, {"within", within}});
+        if (!within)
+            check.misses.push_back(class_names.at(kind) + " " + signed_pct(error_pct(worst_figure)) + " (" +
+                                   point_text(worst_figure) + "), past 5% or 2 ps");
+    }
+    return check;
+}
+
+DriverGrid driver_grid(const liberty::KitCell& kit, const liberty::Header& header) {
+    DriverGrid grid;
+    for (const auto& index : kit.timing) {
+        for (double slew : refined_grid(index.slews))
+            grid.slews.push_back(slew * header.time_scale);
+        for (double load : refined_grid(index.loads))
+            grid.loads.push_back(load * header.capacitance_scale);
+    }
+    return grid;
+}
+
+void require_cases(const std::string& source, const std::string& net, const std::string& cell,
+                   const std::vector<Case>& cases, const DriverGrid& grid) {
+    if (cases.size() < least_points)
+        throw std::runtime_error(source + ": " + net + " and " + cell + " have " + std::to_string(cases.size()) +
+                                 " cases, fewer than " + std::to_string(least_points));
+    for (const auto& point : cases)
+        if (near_grid(point.slew, grid.slews, grid_share) || near_grid(point.load, grid.loads, grid_share))
+            throw std::runtime_error(source + ": " + net + " " + cell + " slew " + spice::number(point.slew * 1e9) +
+                                     " ns, load " + spice::number(point.load * 1e15) +
+                                     " fF lies on a characterisation grid");
+}
+
 void judge_listing(const std::string& net, const std::vector<std::string>& misses,
                    const std::vector<liberty::OpenItem>& items) {
     std::string key = "flow:reduce:" + net;
@@ -173,22 +254,15 @@ bool reduce_net(const Inputs& inputs) {
             throw std::runtime_error(inputs.net + ": the admittance sweep holds " + std::to_string(sweep.size()) +
                                      " frequencies, ngspice reported " + spice::number(rows[0].values.at("points")));
         auto fit = series_fit(sweep, series_terms);
-        json check{{"deck", runs.key(admittance.text)}, {"start_hz", corner_hz / std::pow(10.0, sweep_decades)},
-                   {"stop_hz", corner_hz}, {"terms", fit.terms}, {"residual", fit.residual}, {"rows", json::array()}};
-        bool within = true;
-        for (const auto& [name, graph, ac] : std::vector<std::tuple<std::string, double, double>>{
-                 {"y1", wire.y1, fit.y1}, {"y2", wire.y2, fit.y2}, {"y3", wire.y3, fit.y3}}) {
-            double difference = 100 * (ac / graph - 1);
-            bool row_within = moment_within(graph, ac);
-            within = within && row_within;
-            check["rows"].push_back({{"moment", name}, {"graph", graph}, {"ac", ac}, {"difference_pct", difference},
-                                     {"within", row_within}});
-            if (!row_within)
-                misses.push_back(name + " from the graph " + spice::number(graph) + " against " + spice::number(ac) +
-                                 " from the ac sweep, " + signed_pct(difference) + ", past 1%");
-        }
-        check["within"] = within;
-        result["moment_check"] = check;
+        auto check = check_moments(wire, fit);
+        result["moment_check"] = {{"deck", runs.key(admittance.text)},
+                                  {"start_hz", corner_hz / std::pow(10.0, sweep_decades)},
+                                  {"stop_hz", corner_hz},
+                                  {"terms", fit.terms},
+                                  {"residual", fit.residual},
+                                  {"rows", check.rows},
+                                  {"within", check.within}};
+        misses.insert(misses.end(), check.misses.begin(), check.misses.end());
     } else {
         complete = false;
     }
@@ -213,21 +287,7 @@ bool reduce_net(const Inputs& inputs) {
         auto view_path = fs::absolute(view).string();
         auto driver = driver_of(cell, view_path, netlist::read_subcircuit(view, cell).ports, kit, bench.header);
         const auto& own = cases[cell];
-        if (own.size() < least_points)
-            throw std::runtime_error(inputs.cases + ": " + inputs.net + " and " + cell + " have " +
-                                     std::to_string(own.size()) + " cases, fewer than " + std::to_string(least_points));
-        DriverGrid grid;
-        for (const auto& index : kit.timing) {
-            for (double slew : refined_grid(index.slews))
-                grid.slews.push_back(slew * bench.header.time_scale);
-            for (double load : refined_grid(index.loads))
-                grid.loads.push_back(load * bench.header.capacitance_scale);
-        }
-        for (const auto& point : own)
-            if (near_grid(point.slew, grid.slews, grid_share) || near_grid(point.load, grid.loads, grid_share))
-                throw std::runtime_error(inputs.cases + ": " + inputs.net + " " + cell + " slew " +
-                                         spice::number(point.slew * 1e9) + " ns, load " +
-                                         spice::number(point.load * 1e15) + " fF lies on a characterisation grid");
+        require_cases(inputs.cases, inputs.net, cell, own, driver_grid(kit, bench.header));
 
         std::vector<Reduced> reduced;
         for (const auto& point : own)
@@ -270,25 +330,11 @@ bool reduce_net(const Inputs& inputs) {
                 }
                 auto pole_rows = spice::parse_results(*pole_output, poles_deck.keys, poles_deck.names);
                 double start = rows.front().values.at("t_in");
+                auto check = check_poles(
+                    pole_crossings(bench, near_end, reduced.front().poles, rising, pole_rows.front()), start);
                 pole_check = {{"driver", cell}, {"edge", "rise"}, {"point", 0}, {"deck", runs.key(poles_deck.text)},
-                              {"rows", json::array()}};
-                bool within = true;
-                for (const auto& crossing : pole_crossings(bench, near_end, reduced.front().poles, rising,
-                                                           pole_rows.front())) {
-                    double computed = crossing.computed - start, simulated = crossing.simulated - start;
-                    double allowed = pole_allowance(simulated);
-                    bool row_within = std::abs(computed - simulated) <= allowed;
-                    within = within && row_within;
-                    pole_check["rows"].push_back({{"pin", crossing.pin}, {"level", crossing.level},
-                                                  {"computed_ps", computed * 1e12}, {"ngspice_ps", simulated * 1e12},
-                                                  {"difference_ps", (computed - simulated) * 1e12},
-                                                  {"allowed_ps", allowed * 1e12}, {"within", row_within}});
-                    if (!row_within)
-                        misses.push_back("pole response at " + crossing.pin + " " + crossing.level + " threshold " +
-                                         fixed(computed * 1e12, 3) + " ps here against " + fixed(simulated * 1e12, 3) +
-                                         " ps in ngspice");
-                }
-                pole_check["within"] = within;
+                              {"rows", check.rows}, {"within", check.within}};
+                misses.insert(misses.end(), check.misses.begin(), check.misses.end());
             }
         }
     }
@@ -306,34 +352,17 @@ bool reduce_net(const Inputs& inputs) {
     // the proof: worst error of each class against the bound
     Bound bound;
     json proof{{"bound", {{"share", bound.share}, {"floor_ps", bound.floor * 1e12}}}, {"points", points_json},
-               {"figures", json::array()}, {"worst", json::array()}};
+               {"figures", json::array()}};
     for (const auto& figure : figures)
         proof["figures"].push_back({{"driver", figure.driver}, {"edge", figure.edge}, {"pin", figure.pin},
                                     {"kind", figure.kind}, {"slew_ns", figure.slew * 1e9}, {"load_ff", figure.load * 1e15},
                                     {"reduced_ps", figure.reduced * 1e12}, {"full_ps", figure.full * 1e12},
                                     {"error_pct", error_pct(figure)}, {"within", bound.within(figure)}});
-    bool proven = true;
-    for (const auto& kind : figure_classes()) {
-        std::vector<Compared> own;
-        for (const auto& figure : figures)
-            if (figure.kind == kind)
-                own.push_back(figure);
-        if (own.empty())
-            throw std::runtime_error(inputs.net + ": the proof has no " + class_names.at(kind) + " figure");
-        const auto& worst_figure = own[worst(own, bound)];
-        bool within = bound.within(worst_figure);
-        proven = proven && within;
-        proof["worst"].push_back({{"kind", kind}, {"driver", worst_figure.driver}, {"edge", worst_figure.edge},
-                                  {"pin", worst_figure.pin}, {"slew_ns", worst_figure.slew * 1e9},
-                                  {"load_ff", worst_figure.load * 1e15}, {"reduced_ps", worst_figure.reduced * 1e12},
-                                  {"full_ps", worst_figure.full * 1e12}, {"error_pct", error_pct(worst_figure)},
-                                  {"ratio", bound.ratio(worst_figure)}, {"within", within}});
-        if (!within)
-            misses.push_back(class_names.at(kind) + " " + signed_pct(error_pct(worst_figure)) + " (" +
-                             point_text(worst_figure) + "), past 5% or 2 ps");
-    }
-    proof["within"] = proven;
+    auto proven = check_proof(inputs.net, figures, bound);
+    proof["worst"] = proven.rows;
+    proof["within"] = proven.within;
     result["proof"] = proof;
+    misses.insert(misses.end(), proven.misses.begin(), proven.misses.end());
 
     // written only when every check holds
     result["misses"] = misses;

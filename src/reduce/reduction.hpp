@@ -1,6 +1,12 @@
 #pragma once
 
+#include "liberty/library.hpp"
 #include "liberty/pending.hpp"
+#include "reduce/bench.hpp"
+#include "reduce/cases.hpp"
+#include "reduce/proof.hpp"
+
+#include <nlohmann/json.hpp>
 
 #include <string>
 #include <utility>
@@ -21,6 +27,33 @@ struct Inputs {
 bool sum_within(double sum, double extracted);
 bool moment_within(double graph, double ac);
 double pole_allowance(double simulated);
+
+// rows of one check as the result holds them, whether every row holds, and a
+// miss for each row that does not
+struct Check {
+    nlohmann::json rows = nlohmann::json::array();
+    bool within = true;
+    std::vector<std::string> misses;
+};
+
+// y1, y2 and y3 of the graph against the ac sweep's fit
+Check check_moments(const Moments& wire, const SeriesFit& fit);
+
+// each load's crossings here against ngspice, both taken from start
+Check check_poles(const std::vector<PoleCrossing>& crossings, double start);
+
+// the worst figure of each class against the bound; throws naming the net
+// when a class has no figure
+Check check_proof(const std::string& net, const std::vector<Compared>& figures, const Bound& bound);
+
+// the refined slews and loads of every timing table of the kit cell, in
+// seconds and farads
+DriverGrid driver_grid(const liberty::KitCell& kit, const liberty::Header& header);
+
+// throws naming the cases file unless the net and cell have 8 cases or more,
+// none within 2% of a value of the grid
+void require_cases(const std::string& source, const std::string& net, const std::string& cell,
+                   const std::vector<Case>& cases, const DriverGrid& grid);
 
 // a net that misses must stand in the list as flow:reduce:NET, and a net that
 // holds must not; throws naming every miss otherwise
