@@ -202,3 +202,90 @@ One reviewer worked the sectioned nets, the pin labels, the moment check, the ef
      - serious
      - The reduce step needs no Liberty and stays before characterisation. The pi with load pins, the driver fit and Ceff move to a later step after the liberty step.
      - Covered for the reduce step: it reads only the PDK's header and index values, ``ReduceFlow.NeedsNoWrittenLiberty`` finds no characterise or liberty command among its prerequisites, and CI reduces the three nets from a clean tree. Open: the later step (``flow:reduce:effective_capacitance``).
+
+
+Fifth review of the plan
+------------------------
+
+One reviewer worked the flip-flops, ebufn_4's three-state arcs, the ``wrdata`` rule and the accuracy guard through the changed plan with ngspice 45 on the project's RC views, OpenSTA 3.1 and ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - NR-1
+     - ebufn_4's enable arc (TE_B falling at 10 ps, A high, Z rising from 0) with a fixed pull resistor on Z during the edge: at 100 kOhm the slew is 87.3 ps against 80.5 ps with the pull released (+8.4%), at 10 kOhm Z stops at 1.29 V, at 3.64 kOhm at 0.65 V. ``signoff`` releases its own pull 0.6 ns before the edge, and a missed delay cannot stand on the list.
+     - serious
+     - Z is pulled by a switched element set per point and released before the edge.
+     - Open: ebufn_4 is not characterised (``flow:characterise:sky130_fd_sc_hd__ebufn_4``). The cover will be the enable arc within 1% of a run with no pull at 10 ps and 5.7 fF, and ``signoff``'s arcs items for TE_B.
+   * - NR-2
+     - Disable timed to a 10% move of Z through 100 kOhm gives 265 ps at 5.7 fF and 1.91 ns at 225 fF (25.7 ns at 1 MOhm), against the kit's 41 to 42 ps, flat in load. ``signoff`` does not simulate three_state_disable, yet OpenSTA uses the table in arrivals.
+     - serious
+     - Disable is the time until the output device's current falls to 10% of its value before the edge, with Z held by an ideal source 10% of the swing from its rail. The table is held to direct ngspice runs at unseen slews within 5% or 2 ps, and the TE_B arcs are compared arc by arc in the paths.
+     - Open: ebufn_4 is not characterised (``flow:characterise:sky130_fd_sc_hd__ebufn_4``). The cover will be the disable check and a hand-written deck at one point.
+   * - NR-3
+     - ebufn_4 Z with TE_B high: charge over swing 8.3 fF with A low and 9.1 fF with A high, small-signal capacitance at 1 MHz from 4.2 to 14.9 fF across 0 to 1.8 V. A check at one bias misses 2% by 17% to 20%, so ebufn_4 would be left out.
+     - serious
+     - The small-signal capacitance is integrated over a DC sweep of Z (at least 19 points, same A) and compared with the charge within 2%. The charge is taken after one full cycle, the larger over both levels of A.
+     - Open: ebufn_4 is not characterised (``flow:characterise:sky130_fd_sc_hd__ebufn_4``).
+   * - NR-4
+     - ``write_sdf -digits 4`` writes ``IOPATH TE_B Z (0.1269) (0.1191)`` with the enable values only. After ``read_sdf`` both TE_B arcs are unannotated with no warning, so a 0.1 ps read-back passes without covering them.
+     - serious
+     - Any unannotated cell arc fails the read-back except TE_B to Z, which is compared between the two OpenSTA runs by ``report_dcalc``. A row of ``signoff/pending`` says that the SDF lacks the disable values.
+     - Open: the SDF read-back is not built (``flow:sta:ci_path``).
+   * - NR-5
+     - Unbuilt register and three-state path parts were to stand as rows of their own. Under ``flow:paths:`` the guard turns CI red, and under ``flow:sta:`` a built path gate could stand on the list unnoticed. CI's guard matched only ``flow:unseen:reduce``, so a later step's gate under another ``flow:unseen:`` key could stand on the list while CI passed.
+     - serious
+     - Unbuilt parts stand under their step's key and say so. ``flow:unseen:`` and ``flow:paths:`` name built gates and never stand on the list. The path parts need no rows, because the cells' ``flow:characterise`` rows hold them.
+     - Covered: ``.ci/accuracy-guard`` fails on every ``flow:unseen:`` and ``flow:paths:`` row and on signoff's ``:reference`` and ``:arcs`` items, and ``AccuracyGuard.GateRowOfEachKindFails`` runs it on copies of the list with ``flow:unseen:nokit``, ``flow:paths:nokit``, ``thread-pi:reference:nokit`` and ``thread-pi:arcs:nokit``, each of which fails, while ``AccuracyGuard.TodaysListPasses`` passes on today's list.
+   * - NR-m1
+     - After five doublings, 7 bisection steps leave a 16 ps bracket, not one under 1 ps.
+     - minor
+     - The search bisects until the bracket is under 1 ps (7 to 11 steps).
+     - Open: the constraint search is not built (``flow:characterise:setup_hold_pushout``).
+   * - NR-m2
+     - A 0.5 ps largest step at a 10 ps slew makes a 6 ns dfxtp_1 transient take 3.3 s against 0.4 s, so dfxtp_1's searches cost about 17 core-minutes, not 6.
+     - minor
+     - The budget is raised. A step limit that is fine only around the edges is a budget study.
+     - Open: ``reports/budget.md`` from a clean CI run once the flip-flops are characterised (``flow:characterise:sky130_fd_sc_hd__dfxtp_1``).
+   * - NR-m3
+     - The first swing after the operating point reads 9.75 fF on disabled Z, against 9.1 fF afterwards.
+     - minor
+     - Z's capacitance is measured after one full cycle (NR-3).
+     - Open: ebufn_4 is not characterised (``flow:characterise:sky130_fd_sc_hd__ebufn_4``).
+
+
+Review of the reduce step
+-------------------------
+
+One reviewer ran the reduce step on clean clones of 9f86ade with a new draw of 48 unseen points, timed ``.ci/run`` under ``env -i`` on 2 and 8 cores, and drew 12 one-line mutants of ``src/reduce`` and the reduce step's commands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - RS-1
+     - net_long driven by inv_1 with a falling input at 25.6 ps and 26.14 fF could not be reduced. ngspice wrote the transient's stop time twice in both edges' decks, the second value differing in the last printed digit, and the ``wrdata`` reader rejected the repeated time.
+     - serious
+     - The reader keeps the later of two samples at the file's last time and fails, naming the file and line, on a time that goes back and on a repeated time anywhere else.
+     - ``SpiceWrdata.RepeatedStopTimeKeepsTheLaterSample`` and ``SpiceWrdata.TimeThatRepeatsOrGoesBackFails`` on small files in ``tests/cases/spice``, and ``ReduceFlow.RepeatedStopTimeIsProven``, which runs that point through the reduce step and finds its stop time written twice in both decks.
+   * - RS-2
+     - The three faults' builds missed the compiler cache on every file (95 calls, 0 hits), because ccache hashes LANG and the LC variables and a fault build ran under another locale than the main build. ``signoff run`` spent 951 s on 2 cores.
+     - serious
+     - ``CCACHE_SLOPPINESS=locale`` stands beside the other ccache settings in the Makefile.
+     - ``CompilerCache.FaultBuildAtAnotherPathHits`` builds the tool in a copy of the tree at another path under another LANG, with the swap fault's patch applied, and finds one miss and a hit for every other file. The faults' time on 2 and 8 cores is in ``reports/budget.md``.
+   * - RS-3
+     - Two mutants survived every test: a deleted throw for an admittance that is zero at every sample (the fit returned zeros and a NaN residual), and ``<=`` for ``<`` in the crossing search (a waveform that starts at the level gave 0 or NaN). Five more were caught only by flow tests that run ngspice: a deleted ``alter rpi`` line, swapped arguments of a crossing measurement, a swapped template field, an inverted test where misses are collected, and a deleted loop that fills a driver's grid.
+     - minor
+     - Unit tests of each, without ngspice. The grid, the moment and pole checks and the proof's worst figures move out of ``reduce_net`` into functions of their own.
+     - ``ReduceSeriesFit.ZeroAdmittanceFails`` and ``ReduceResponse.StartAtTheLevelIsNoCrossing`` hold the two survivors. ``ReduceDeck.ProofDeckOfARisingOutput``, ``ReduceDeck.ProofDeckOfAFallingOutput``, ``ReduceDeck.AdmittanceDeckSweepsFromStartToStop`` and ``ReduceDeck.PoleDeckStagesEachLoad`` render the three decks from the real templates and compare them with the expected text. ``ReduceChecks.MomentRowsJustWithinAndJustPast``, ``ReduceChecks.PoleRowsJustWithinAndJustPast`` and ``ReduceChecks.ProofWorstJustWithinAndJustPast`` hold the misses, and ``ReduceChecks.DriverGridHoldsBothTablesRefinedAndScaled`` and ``ReduceChecks.CaseJustWithinAGridValueFails`` the driver's grid. Each failed on its mutant, applied to a copy of the source, and passes on the code.

@@ -38,7 +38,7 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi/report.json` |
 | figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv` | `build/report/signoff_figures.md` |
 
-The check, fit, reduce and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. Sweep files that a deck writes with `wrdata` are kept beside its output as `KEY.NAME.wrdata`. A characterisation deck holds one table (one arc and output edge) and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
+The check, fit, reduce and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. Sweep files that a deck writes with `wrdata` are kept beside its output as `KEY.NAME.wrdata`. ngspice can write a transient's stop time twice, the second value differing in the last printed digit, so the reader keeps the later of two samples at the last time and fails, naming the file and line, on any other time that repeats or goes back. A characterisation deck holds one table (one arc and output edge) and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
 
 ## Extraction
 
@@ -140,7 +140,7 @@ The unseen points are drawn once by `make reduce-cases` with a fixed seed and co
 
 The table gives the pi of the wire alone and the worst error of each class over both drivers, both edges and every point, from the .ci/run of af8df99 (`reports/reduction.md`). net_long's far end takes two poles, and the branch of net_branch takes one (b2 = -0.144 ps^2). With c_near and c_far of net_long exchanged, the same points give a far-end delay error of +17.1% and a near-end delay error of +32.1%.
 
-The unseen points are an accuracy gate, whose key `flow:unseen:reduce` never stands in `signoff/pending` (`.ci/run` fails if it does). A net that misses any check of the table is written without its model, and the reduce step fails unless `signoff/pending` lists it as `flow:reduce:NET` with its measured error; a listed net that holds every bound fails too. `thread-pi reduction-report` writes the pi, the load poles, the second figures, the worst error per net, driver and class and one histogram per class (near-end delay, near-end slew, far-end delay, far-end slew) to `build/report/reduction.md`, which CI prints. `reports/reduction.md` is the report of a clean CI run.
+The unseen points are an accuracy gate, whose key `flow:unseen:reduce` never stands in `signoff/pending`. `.ci/accuracy-guard`, which `.ci/run` calls after printing the list, fails on any row under `flow:unseen:` or `flow:paths:` and on signoff's `:reference` and `:arcs` items, whatever step adds them. A net that misses any check of the table is written without its model, and the reduce step fails unless `signoff/pending` lists it as `flow:reduce:NET` with its measured error; a listed net that holds every bound fails too. `thread-pi reduction-report` writes the pi, the load poles, the second figures, the worst error per net, driver and class and one histogram per class (near-end delay, near-end slew, far-end delay, far-end slew) to `build/report/reduction.md`, which CI prints. `reports/reduction.md` is the report of a clean CI run.
 
 ## Characterisation
 
@@ -159,17 +159,19 @@ The figures step reads signoff's report. It holds the difference between the pro
 | `Fit*` | unit | wrdata reader and its garbled inputs, the Y and Z conversion, recovery of the extrinsic network from its exact Z, also with a source resistance that Rg and Rd must not take, Rg + Rd of net_short's resistor between two capacitors within 1%, too few frequencies, a rank-deficient sweep, the 1% recovery bound |
 | `FitFlow*` | flow | Z of a series resistor and shunt capacitor from a hand-written ngspice deck against the hand formula |
 | `ExtractFlow*` | flow | two extractions give equal RC views, a missing layout, magic or ngspice and a garbled netlist fail by name, `check-net` passes a net of exactly its sections and fails one of a section fewer, and the three drawn nets hold their sections and their hand figures of R and C within 5% |
-| `Spice*` | unit | cache key through nested includes, loop rule, strict result parser on real ngspice output |
+| `Spice*` | unit | cache key through nested includes, loop rule, strict result parser on real ngspice output, the `wrdata` reader on a repeated stop time, a time repeated before the last row and a time that goes back (`tests/cases/spice/`) |
 | `Liberty*` | unit | PDK header and cell reader, bilinear interpolation, refinement, writer, function strings, open-items rows |
 | `Deck*` | unit | template fields and the input edge |
 | `SignoffFigures*` | unit | grid-point difference and histograms |
-| `Reduce*` | unit | moments and pi of networks worked by hand, transfer moments against the Elmore delay, the pole choice on a near-driver branch, on a net_long-like ladder and with the roots just either side of real, the response through one, two and a double pole against closed forms, the series fit, the bound just inside and past 5% and 2 ps, the worst figure in both orders, the 1000-section ladder against C/6, 5C/6 and 12R/25 within 0.5%, networks that fail by name, the case list and its draw, the open-items rule |
-| `ReduceFlow*` | flow | no Liberty step among the reduce step's prerequisites, the committed case list equal to a fresh draw, seven points of a driver, a point on a grid, a case of a driver the step is not given, a garbled netlist, a floating node, a net without its driver pin, a missing check result and a missing ngspice fail by name, a listed net that holds fails, the pole choice on the drawn nets, every net proven at eight points of each driver and edge |
+| `Reduce*` | unit | moments and pi of networks worked by hand, transfer moments against the Elmore delay, the pole choice on a near-driver branch, on a net_long-like ladder and with the roots just either side of real, the response through one, two and a double pole against closed forms, the series fit and an admittance that is zero at every sample, a waveform that starts at the crossing level, the bound just inside and past 5% and 2 ps, the worst figure in both orders, the 1000-section ladder against C/6, 5C/6 and 12R/25 within 0.5%, networks that fail by name, the case list and its draw, the open-items rule, the proof, admittance and pole decks rendered from their templates against the expected text, the moment, pole and proof checks just within and just past their bounds, the driver's refined grid and a case just either side of 2% from it |
+| `ReduceFlow*` | flow | no Liberty step among the reduce step's prerequisites, the committed case list equal to a fresh draw, seven points of a driver, a point on a grid, a case of a driver the step is not given, a garbled netlist, a floating node, a net without its driver pin, a missing check result and a missing ngspice fail by name, a listed net that holds fails, the pole choice on the drawn nets, every net proven at eight points of each driver and edge, net_long proven at a point whose transient ends with its stop time written twice |
+| `AccuracyGuard*` | flow | `.ci/accuracy-guard` on today's list, on copies with a made-up row under `flow:unseen:`, `flow:paths:`, `:reference` and `:arcs` (each fails), on rows of other checks, and on a missing list |
+| `CompilerCache*` | flow | the swap fault's tool built in a copy of the tree at another path under another LANG, with one compiler-cache miss (the patched file) and a hit for every other file |
 | `SecondSimulation*` | flow | hand-written ngspice decks in `tests/cases/second/` against the written tables and pin capacitance |
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/`, listed as a `[[fault]]` in `signoff/thread-pi.toml`. `signoff run` applies it to a copy of the project, runs its build, and requires its command to fail with the text given, after the same command has passed on an unpatched copy. The build tree under `build/cmake` holds absolute paths back to the real sources, so each fault builds a fresh tree in the copy with `make TP=build/fault/thread-pi`, which configures `build/fault` and builds only the `thread-pi` target. Every tree that the Makefile configures compiles through ccache, with its cache in `build/ccache`, which the copy carries, and the project root as its base directory. The paths it hashes are then relative, and `build/fault` lies as deep as `build/cmake`, so the fresh tree takes every object that the patch leaves alone from what the main build stored and compiles only the files it touches.
+Each fault is a patch in `tests/faults/`, listed as a `[[fault]]` in `signoff/thread-pi.toml`. `signoff run` applies it to a copy of the project, runs its build, and requires its command to fail with the text given, after the same command has passed on an unpatched copy. The build tree under `build/cmake` holds absolute paths back to the real sources, so each fault builds a fresh tree in the copy with `make TP=build/fault/thread-pi`, which configures `build/fault` and builds only the `thread-pi` target. Every tree that the Makefile configures compiles through ccache, with its cache in `build/ccache`, which the copy carries, and the project root as its base directory and the locale left out of its hash (`CCACHE_SLOPPINESS=locale`), because a fault build can run under another LANG than the main build. The paths it hashes are then relative, and `build/fault` lies as deep as `build/cmake`, so the fresh tree takes every object that the patch leaves alone from what the main build stored and compiles only the files it touches.
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
