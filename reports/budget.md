@@ -62,6 +62,13 @@ Each fault's fresh tree now compiles through ccache, whose cache lies in `build/
 | the two above and pi_swap_net_long | through ccache | 8 | 54 s | the .ci/run of fdd851f |
 | the same | through ccache | 2 | 75 s | the build of that .ci/run, again with `taskset -c 6,7` |
 
+Those runs started the main build with LANG set, as signoff's fault builds have it. A `.ci/run` of 9f86ade started with `env -i`, so with no LANG in the main build, missed the cache on every file of every fault build, because ccache hashes LANG and the LC variables: its `signoff run` took 951 s on 2 cores and 327 s on 8. The Makefile now sets `CCACHE_SLOPPINESS=locale`. The rows below are `.ci/run` of 35b05d2 started as `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=<empty folder> CI=true bash .ci/run` on clean clones. A fault's build time runs from its `patch.log` to its `build.log` in `build/signoff/thread-pi/faults/`.
+
+| Cores | ebufn_4_pulldown_length build | fit_resistance_zero build | pi_swap_net_long build | builds together | faults check | `signoff run` |
+| --- | --- | --- | --- | --- | --- | --- |
+| 8 | 18.7 s | 24.0 s | 12.0 s | 54.7 s | 64 s | 69 s |
+| 2 (`taskset -c 6,7`) | 20.4 s | 27.6 s | 13.8 s | 61.8 s | 97 s | 103 s |
+
 pi_swap_net_long adds its net_long decks to the fault's own time. Their text holds the copy's paths and the swapped pi, so all five run again in the copy (four proof decks of 41 to 44 s and 10 to 11 s, and the pole deck).
 
 ## Reduced nets
@@ -79,16 +86,16 @@ The three nets take 18 decks and 309 core-seconds, about 5 core-minutes, in two 
 
 ## CI steps
 
-From `.ci/run` on clean clones with an empty HOME on this machine: fdd851f with all 8 cores, and af8df99 with 2 cores taken by `taskset -c 6,7` (`nproc` then answers 2). The earlier figures of 3e49bcb and 38bfbf7 had no reduce step and compiled each fault in full.
+From `.ci/run` on clean clones with an empty HOME on this machine: fdd851f with all 8 cores, and af8df99 with 2 cores taken by `taskset -c 6,7` (`nproc` then answers 2). 35b05d2 was started under `env -i` on both. The earlier figures of 3e49bcb and 38bfbf7 had no reduce step and compiled each fault in full.
 
-| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores |
-| --- | --- | --- | --- | --- |
-| install packages (already installed) | 0 s | 0 s | | 0 s |
-| build and unit tests | 99 s | 130 s | | 281 s |
-| extract, check, lvs, fit, reduce, characterise, liberty | 164 s | 224 s | | 496 s |
-| tests (unit and flow) | 12 s | 15 s | | 48 s |
-| signoff run | 104 s, two faults | 58 s, three faults | 478 s, two faults | 87 s, three faults |
-| whole run | | 7 min 7 s | 19 min 58 s | 15 min 12 s |
+| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 35b05d2, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores | 35b05d2, 2 cores |
+| --- | --- | --- | --- | --- | --- | --- |
+| install packages (already installed) | 0 s | 0 s | 0 s | | 0 s | 0 s |
+| build and unit tests | 99 s | 130 s | 115 s | | 281 s | 377 s |
+| extract, check, lvs, fit, reduce, characterise, liberty | 164 s | 224 s | 220 s | | 496 s | 496 s |
+| tests (unit and flow) | 12 s | 15 s | 16 s | | 48 s | 76 s |
+| signoff run | 104 s, two faults | 58 s, three faults | 69 s, three faults | 478 s, two faults | 87 s, three faults | 103 s, three faults |
+| whole run | | 7 min 7 s | 7 min 0 s | 19 min 58 s | 15 min 12 s | 17 min 32 s |
 
 On 2 cores the reduce step's 18 decks took 334 core-seconds. In the .ci/run of e891076 the characterisation decks took 43.7 s on average and 86.4 s at most (clkbuf_8), so the make step is set by clkbuf_8's rounds.
 
