@@ -110,19 +110,7 @@ std::string single_name(const Group& group, const std::string& path) {
     return group.args.front();
 }
 
-}
-
-Header read_header(const std::string& liberty_path) {
-    const std::string& path = liberty_path;
-    auto filter = [](int depth, const std::string& type, const std::vector<std::string>&) {
-        return depth == 1 && type == "cell" ? Visit::skip : Visit::keep;
-    };
-    const Group library = read_liberty(path, filter).library;
-
-    Header header;
-    header.library_name = single_name(library, path);
-
-    // units
+void read_units(const Group& library, const std::string& path, Header& header) {
     header.time_unit = required_text(library, "time_unit", path);
     header.voltage_unit = required_text(library, "voltage_unit", path);
     header.current_unit = required_text(library, "current_unit", path);
@@ -146,6 +134,114 @@ Header read_header(const std::string& liberty_path) {
     } catch (const std::exception& error) {
         throw std::runtime_error(place(path, load_unit.line) + ": " + error.what());
     }
+}
+
+// the library's own attributes and the one cell group
+Group library_with_cell(const std::string& path, const std::string& cell_name) {
+    auto filter = [&cell_name](int depth, const std::string& type, const std::vector<std::string>& args) {
+        if (depth != 1)
+            return Visit::keep;
+        if (type == "cell" && args.size() == 1 && args.front() == cell_name)
+            return Visit::keep_then_stop;
+        return Visit::skip;
+    };
+    Group library = read_liberty(path, filter).library;
+    if (library.children("cell").empty())
+        throw std::runtime_error("cell " + cell_name + " not found in " + path);
+    return library;
+}
+
+std::string scale_text(double scale) {
+    std::ostringstream out;
+    out << scale;
+    return out.str();
+}
+
+void check_scales(const Group& library, const Header& header, const std::string& path) {
+    Header units;
+    read_units(library, path, units);
+    auto same = [](double a, double b) { return std::fabs(a - b) <= 1e-9 * std::fabs(b); };
+    if (!same(header.time_scale, units.time_scale))
+        throw std::runtime_error(path + ": time_unit " + units.time_unit + " is " + scale_text(units.time_scale) +
+                                 " s, the header scales time by " + scale_text(header.time_scale));
+    if (!same(header.capacitance_scale, units.capacitance_scale))
+        throw std::runtime_error(path + ": capacitive_load_unit " + units.capacitive_load_name + " is " +
+                                 scale_text(units.capacitance_scale) + " F, the header scales capacitance by " +
+                                 scale_text(header.capacitance_scale));
+}
+
+std::vector<double> scaled_index(const Group& table, const std::string& name, double scale, const std::string& path) {
+    auto values = index_values(table, name, path);
+    for (std::size_t i = 1; i < values.size(); ++i)
+        if (!(values[i] > values[i - 1]))
+            throw std::runtime_error(place(path, required(table, name, path).line) + ": " + table.type + " " + name +
+                                     " is not ascending at point " + std::to_string(i));
+    for (double& value : values)
+        value *= scale;
+    return values;
+}
+
+Table scaled_table(const Group& timing, const std::string& type, const std::string& what, const Header& header,
+                   const std::string& path) {
+    auto found = timing.children(type);
+    if (found.empty())
+        throw std::runtime_error(place(path, timing.line) + ": " + what + " lacks " + type);
+    if (found.size() > 1)
+        throw std::runtime_error(place(path, found[1]->line) + ": " + what + " has more than one " + type);
+    const Group& group = *found.front();
+
+    Table table;
+    table.index_1 = scaled_index(group, "index_1", header.time_scale, path);
+    table.index_2 = scaled_index(group, "index_2", header.capacitance_scale, path);
+
+    const Attribute& values = required(group, "values", path);
+    std::string where = place(path, values.line) + ": " + type + " values";
+    if (!values.complex)
+        throw std::runtime_error(where + " must be values (\"v1, v2, ...\", ...)");
+    if (values.values.size() != table.index_1.size())
+        throw std::runtime_error(where + " have " + std::to_string(values.values.size()) + " rows for " +
+                                 std::to_string(table.index_1.size()) + " index_1 slews");
+    for (std::size_t i = 0; i < values.values.size(); ++i) {
+        auto row = parse_number_list(values.values[i], where);
+        if (row.size() != table.index_2.size())
+            throw std::runtime_error(where + " row " + std::to_string(i) + " has " + std::to_string(row.size()) +
+                                     " values for " + std::to_string(table.index_2.size()) + " index_2 loads");
+        for (double& value : row)
+            value *= header.time_scale;
+        table.values.push_back(std::move(row));
+    }
+    return table;
+}
+
+Arc arc_tables(const Group& timing, const std::string& pin, const Header& header, const std::string& path) {
+    Arc arc;
+    arc.pin = pin;
+    arc.related_pin = required_text(timing, "related_pin", path);
+    arc.timing_sense = required_text(timing, "timing_sense", path);
+    arc.timing_type = required_text(timing, "timing_type", path);
+    arc.when = optional_text(timing, "when", path);
+
+    std::string what = "timing group from " + arc.related_pin + " to " + pin;
+    arc.cell_rise = scaled_table(timing, "cell_rise", what, header, path);
+    arc.cell_fall = scaled_table(timing, "cell_fall", what, header, path);
+    arc.rise_transition = scaled_table(timing, "rise_transition", what, header, path);
+    arc.fall_transition = scaled_table(timing, "fall_transition", what, header, path);
+    return arc;
+}
+
+}
+
+Header read_header(const std::string& liberty_path) {
+    const std::string& path = liberty_path;
+    auto filter = [](int depth, const std::string& type, const std::vector<std::string>&) {
+        return depth == 1 && type == "cell" ? Visit::skip : Visit::keep;
+    };
+    const Group library = read_liberty(path, filter).library;
+
+    Header header;
+    header.library_name = single_name(library, path);
+
+    read_units(library, path, header);
 
     // thresholds
     Thresholds& thresholds = header.thresholds;
@@ -197,18 +293,8 @@ Header read_header(const std::string& liberty_path) {
 
 KitCell read_cell(const std::string& liberty_path, const std::string& cell_name) {
     const std::string& path = liberty_path;
-    auto filter = [&cell_name](int depth, const std::string& type, const std::vector<std::string>& args) {
-        if (depth != 1)
-            return Visit::keep;
-        if (type == "cell" && args.size() == 1 && args.front() == cell_name)
-            return Visit::keep_then_stop;
-        return Visit::skip;
-    };
-    const Group library = read_liberty(path, filter).library;
-    auto cells = library.children("cell");
-    if (cells.empty())
-        throw std::runtime_error("cell " + cell_name + " not found in " + path);
-    const Group& group = *cells.front();
+    const Group library = library_with_cell(path, cell_name);
+    const Group& group = *library.children("cell").front();
 
     KitCell cell;
     cell.name = cell_name;
@@ -247,6 +333,62 @@ KitCell read_cell(const std::string& liberty_path, const std::string& cell_name)
         cell.pins.push_back(std::move(pin));
     }
     return cell;
+}
+
+CellTables read_cell_tables(const std::string& liberty_path, const std::string& cell_name, const Header& header) {
+    const std::string& path = liberty_path;
+    const Group library = library_with_cell(path, cell_name);
+    check_scales(library, header, path);
+    const Group& group = *library.children("cell").front();
+
+    CellTables cell;
+    cell.name = cell_name;
+    cell.liberty_path = path;
+    for (const Group* pin_group : group.children("pin")) {
+        std::string name = single_name(*pin_group, path);
+        std::string direction = required_text(*pin_group, "direction", path);
+        auto timing = pin_group->children("timing");
+
+        if (direction == "output") {
+            for (const Group* arc : timing)
+                cell.arcs.push_back(arc_tables(*arc, name, header, path));
+            continue;
+        }
+        if (direction != "input")
+            throw std::runtime_error(place(path, pin_group->line) + ": pin " + name + " of " + cell_name +
+                                     " has direction '" + direction + "', expected input or output");
+
+        // constraints on inputs are not read, so one fails here rather than go missing
+        if (!timing.empty())
+            throw std::runtime_error(place(path, timing.front()->line) + ": input pin " + name + " of " + cell_name +
+                                     " has a timing group");
+        const Attribute* capacitance = pin_group->attribute("capacitance");
+        if (!capacitance)
+            throw std::runtime_error(place(path, pin_group->line) + ": input pin " + name + " of " + cell_name +
+                                     " lacks capacitance");
+        std::string where = place(path, capacitance->line) + ": capacitance of pin " + name;
+        double value = parse_number(simple_text(*capacitance, path), where);
+        if (!(value > 0))
+            throw std::runtime_error(where + " is not positive");
+        cell.inputs.push_back({name, value * header.capacitance_scale});
+    }
+    return cell;
+}
+
+const Arc& arc_of(const CellTables& cell, const std::string& related_pin, const std::string& pin) {
+    const Arc* found = nullptr;
+    for (const Arc& arc : cell.arcs) {
+        if (arc.related_pin != related_pin || arc.pin != pin)
+            continue;
+        if (found)
+            throw std::runtime_error(cell.liberty_path + ": cell " + cell.name + " has more than one arc from " +
+                                     related_pin + " to " + pin);
+        found = &arc;
+    }
+    if (!found)
+        throw std::runtime_error(cell.liberty_path + ": cell " + cell.name + " has no arc from " + related_pin +
+                                 " to " + pin);
+    return *found;
 }
 
 double lef_area(const std::string& lef_path, const std::string& macro_name) {

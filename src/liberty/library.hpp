@@ -1,5 +1,7 @@
 #pragma once
 
+#include "liberty/table.hpp"
+
 #include <map>
 #include <string>
 #include <utility>
@@ -65,11 +67,33 @@ struct KitCell {
     std::string footprint;
 };
 
+struct Arc {
+    std::string pin, related_pin, timing_sense, timing_type, when;
+    Table cell_rise, cell_fall, rise_transition, fall_transition;   // seconds against seconds and farads
+};
+
+struct InputPin {
+    std::string name;
+    double capacitance = 0;                       // farads
+};
+
+struct CellTables {
+    std::string name, liberty_path;
+    std::vector<InputPin> inputs;
+    std::vector<Arc> arcs;                        // in the order of the file
+};
+
 Header read_header(const std::string& liberty_path);
 
 // volts of a voltage_map name
 double voltage_of(const Header& header, const std::string& name);
 KitCell read_cell(const std::string& liberty_path, const std::string& cell_name);
+
+// the file's time_unit and capacitive_load_unit must give the header's scales
+CellTables read_cell_tables(const std::string& liberty_path, const std::string& cell_name, const Header& header);
+
+// the one arc from related_pin to pin
+const Arc& arc_of(const CellTables& cell, const std::string& related_pin, const std::string& pin);
 
 // the input edge of a slew in seconds: the nearest row of the header's driver
 // waveform, stretched so that its slew thresholds lie the derated slew apart,

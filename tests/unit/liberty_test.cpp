@@ -136,6 +136,44 @@ std::string run(const std::string& command, int& status) {
     return output;
 }
 
+std::string text_of(const std::string& path) {
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
+// cell_tables.lib with the first from replaced by to, written to the scratch folder
+std::string broken_tables(const std::string& from, const std::string& to) {
+    std::string text = text_of(case_file("cell_tables.lib"));
+    std::size_t at = text.find(from);
+    if (at == std::string::npos)
+        throw std::runtime_error("cell_tables.lib holds no '" + from + "'");
+    text.replace(at, from.size(), to);
+    auto path = scratch_folder() / "broken.lib";
+    std::ofstream(path) << text;
+    return path.string();
+}
+
+// table k of cell_tables.lib holds 0.kij ns at row i and column j, counted from 1
+void expect_pattern(const Table& table, int k, const std::vector<double>& slews, const std::vector<double>& loads) {
+    ASSERT_EQ(table.index_1.size(), 3u);
+    ASSERT_EQ(table.index_2.size(), 4u);
+    for (std::size_t i = 0; i < 3; ++i)
+        EXPECT_DOUBLE_EQ(table.index_1[i], slews[i] * 1e-9);
+    for (std::size_t j = 0; j < 4; ++j)
+        EXPECT_DOUBLE_EQ(table.index_2[j], loads[j] * 1e-12);
+    ASSERT_EQ(table.values.size(), 3u);
+    for (std::size_t i = 0; i < 3; ++i) {
+        ASSERT_EQ(table.values[i].size(), 4u);
+        for (std::size_t j = 0; j < 4; ++j)
+            EXPECT_DOUBLE_EQ(table.values[i][j], (100 * k + 10 * (i + 1) + (j + 1)) / 1000.0 * 1e-9)
+                << "table " << k << " row " << i << " column " << j;
+    }
+}
+
 }
 
 TEST(LibertyHeader, KitTypicalCorner) {
@@ -576,4 +614,183 @@ TEST(LibertyWriter, OpenStaAndYosysReadKitShapedLibrary) {
     std::string yosys = run("yosys -q -p \"read_liberty -lib " + library.string() + "\"", status);
     EXPECT_EQ(status, 0) << yosys;
     std::filesystem::remove_all(folder);
+}
+
+TEST(LibertyCellTables, TwoArcsInSecondsAndFarads) {
+    CellTables cell = read_cell_tables(case_file("cell_tables.lib"), "nokit_nand2", small_header());
+    EXPECT_EQ(cell.name, "nokit_nand2");
+    EXPECT_EQ(cell.liberty_path, case_file("cell_tables.lib"));
+    ASSERT_EQ(cell.arcs.size(), 2u);
+
+    const Arc& a = cell.arcs[0];
+    EXPECT_EQ(a.pin, "Y");
+    EXPECT_EQ(a.related_pin, "A");
+    EXPECT_EQ(a.timing_sense, "negative_unate");
+    EXPECT_EQ(a.timing_type, "combinational");
+    EXPECT_EQ(a.when, "");
+    std::vector<double> a_slews = {0.01, 0.1, 0.5}, a_loads = {0.001, 0.01, 0.02, 0.06};
+    expect_pattern(a.cell_rise, 1, a_slews, a_loads);
+    expect_pattern(a.rise_transition, 2, a_slews, a_loads);
+    expect_pattern(a.cell_fall, 3, a_slews, a_loads);
+    expect_pattern(a.fall_transition, 4, a_slews, a_loads);
+
+    const Arc& b = cell.arcs[1];
+    EXPECT_EQ(b.pin, "Y");
+    EXPECT_EQ(b.related_pin, "B");
+    EXPECT_EQ(b.timing_sense, "negative_unate");
+    EXPECT_EQ(b.timing_type, "combinational");
+    EXPECT_EQ(b.when, "");
+    std::vector<double> b_slews = {0.02, 0.2, 1}, b_loads = {0.002, 0.005, 0.03, 0.09};
+    expect_pattern(b.cell_rise, 5, b_slews, b_loads);
+    expect_pattern(b.rise_transition, 6, b_slews, b_loads);
+    expect_pattern(b.cell_fall, 7, b_slews, b_loads);
+    expect_pattern(b.fall_transition, 8, b_slews, b_loads);
+
+    EXPECT_EQ(&arc_of(cell, "A", "Y"), &a);
+    EXPECT_EQ(&arc_of(cell, "B", "Y"), &b);
+}
+
+TEST(LibertyCellTables, BilinearInTheLastIntervals) {
+    CellTables cell = read_cell_tables(case_file("cell_tables.lib"), "nokit_nand2", small_header());
+    const Arc& a = arc_of(cell, "A", "Y");
+    const Arc& b = arc_of(cell, "B", "Y");
+
+    // 0.2 ns and 0.05 pf lie a quarter and three quarters into A's last intervals, so cell_rise
+    // weighs its corners 0.123, 0.133, 0.124, 0.134 by 3/16, 1/16, 9/16, 3/16
+    EXPECT_NEAR(bilinear(a.cell_rise, 0.2e-9, 0.05e-12), 0.12625e-9, 1e-21);
+    EXPECT_NEAR(bilinear(a.rise_transition, 0.2e-9, 0.05e-12), 0.22625e-9, 1e-21);
+    EXPECT_NEAR(bilinear(a.cell_fall, 0.2e-9, 0.05e-12), 0.32625e-9, 1e-21);
+    EXPECT_NEAR(bilinear(a.fall_transition, 0.2e-9, 0.05e-12), 0.42625e-9, 1e-21);
+
+    // 0.8 ns and 0.045 pf lie three quarters and a quarter into B's last intervals
+    EXPECT_NEAR(bilinear(b.cell_rise, 0.8e-9, 0.045e-12), 0.53075e-9, 1e-21);
+    EXPECT_NEAR(bilinear(b.rise_transition, 0.8e-9, 0.045e-12), 0.63075e-9, 1e-21);
+    EXPECT_NEAR(bilinear(b.cell_fall, 0.8e-9, 0.045e-12), 0.73075e-9, 1e-21);
+    EXPECT_NEAR(bilinear(b.fall_transition, 0.8e-9, 0.045e-12), 0.83075e-9, 1e-21);
+}
+
+TEST(LibertyCellTables, InputCapacitance) {
+    CellTables nand = read_cell_tables(case_file("cell_tables.lib"), "nokit_nand2", small_header());
+    ASSERT_EQ(nand.inputs.size(), 2u);
+    EXPECT_EQ(nand.inputs[0].name, "A");
+    EXPECT_DOUBLE_EQ(nand.inputs[0].capacitance, 2.1e-15);
+    EXPECT_EQ(nand.inputs[1].name, "B");
+    EXPECT_DOUBLE_EQ(nand.inputs[1].capacitance, 2.3e-15);
+
+    CellTables xor_cell = read_cell_tables(case_file("cell_tables.lib"), "nokit_xor2", small_header());
+    ASSERT_EQ(xor_cell.inputs.size(), 2u);
+    EXPECT_DOUBLE_EQ(xor_cell.inputs[0].capacitance, 3.1e-15);
+    EXPECT_DOUBLE_EQ(xor_cell.inputs[1].capacitance, 3.2e-15);
+}
+
+TEST(LibertyCellTables, WhenAndDuplicatedArc) {
+    CellTables cell = read_cell_tables(case_file("cell_tables.lib"), "nokit_xor2", small_header());
+    ASSERT_EQ(cell.arcs.size(), 2u);
+    EXPECT_EQ(cell.arcs[0].when, "!B");
+    EXPECT_EQ(cell.arcs[0].timing_sense, "positive_unate");
+    EXPECT_EQ(cell.arcs[1].when, "B");
+    EXPECT_EQ(cell.arcs[1].timing_sense, "negative_unate");
+    expect_error([&] { arc_of(cell, "A", "X"); },
+                 case_file("cell_tables.lib") + ": cell nokit_xor2 has more than one arc from A to X");
+    expect_error([&] { arc_of(cell, "B", "X"); },
+                 case_file("cell_tables.lib") + ": cell nokit_xor2 has no arc from B to X");
+}
+
+TEST(LibertyCellTables, OtherTimeUnit) {
+    std::string path = broken_tables("time_unit : \"1ns\"", "time_unit : \"1ps\"");
+    Header header = small_header();
+    header.time_unit = "1ps";
+    header.time_scale = 1e-12;
+    CellTables cell = read_cell_tables(path, "nokit_nand2", header);
+    EXPECT_DOUBLE_EQ(cell.arcs.at(0).cell_rise.index_1.at(1), 0.1e-12);
+    EXPECT_DOUBLE_EQ(cell.arcs.at(0).cell_rise.index_2.at(1), 0.01e-12);
+    EXPECT_DOUBLE_EQ(cell.arcs.at(0).cell_rise.values.at(1).at(2), 0.123e-12);
+    EXPECT_DOUBLE_EQ(cell.inputs.at(0).capacitance, 2.1e-15);
+
+    expect_error([&] { read_cell_tables(path, "nokit_nand2", small_header()); },
+                 path + ": time_unit 1ps is 1e-12 s, the header scales time by 1e-09");
+    Header femtofarads = small_header();
+    femtofarads.capacitance_scale = 1e-15;
+    expect_error([&] { read_cell_tables(case_file("cell_tables.lib"), "nokit_nand2", femtofarads); },
+                 "capacitive_load_unit pf is 1e-12 F, the header scales capacitance by 1e-15");
+    std::filesystem::remove_all(scratch_folder());
+}
+
+TEST(LibertyCellTables, WrittenLibraryReadsBack) {
+    json cell = small_cell();
+    json fall = {{"index_1", {1e-11, 1e-10}},
+                 {"index_2", {1e-15, 1e-14, 1e-13}},
+                 {"values", {{1.2e-10, 2.2e-10, 3.2e-10}, {1.7e-10, 2.7e-10, 3.7e-10}}}};
+    cell["arcs"][0]["tables"]["cell_fall"] = fall;
+    cell["arcs"][0]["tables"]["fall_transition"] = fall;
+    cell["arcs"][0]["tables"]["fall_transition"]["values"][1][2] = 4.1e-10;
+
+    auto path = scratch_folder() / "written.lib";
+    std::ofstream(path) << written({cell});
+    CellTables tables = read_cell_tables(path.string(), "small_buffer", small_header());
+    ASSERT_EQ(tables.inputs.size(), 1u);
+    EXPECT_NEAR(tables.inputs[0].capacitance, 2e-15, 1e-24);
+
+    const Arc& arc = arc_of(tables, "A", "X");
+    EXPECT_EQ(arc.timing_sense, "positive_unate");
+    const json& given = cell["arcs"][0]["tables"];
+    const std::pair<const char*, const Table*> read[] = {{"cell_rise", &arc.cell_rise},
+                                                         {"rise_transition", &arc.rise_transition},
+                                                         {"cell_fall", &arc.cell_fall},
+                                                         {"fall_transition", &arc.fall_transition}};
+    for (const auto& [name, table] : read) {
+        const json& expected = given.at(name);
+        ASSERT_EQ(table->index_1.size(), 2u) << name;
+        ASSERT_EQ(table->index_2.size(), 3u) << name;
+        for (std::size_t i = 0; i < 2; ++i)
+            EXPECT_NEAR(table->index_1[i], expected["index_1"][i].get<double>(), 1e-20) << name;
+        for (std::size_t j = 0; j < 3; ++j)
+            EXPECT_NEAR(table->index_2[j], expected["index_2"][j].get<double>(), 1e-24) << name;
+        for (std::size_t i = 0; i < 2; ++i)
+            for (std::size_t j = 0; j < 3; ++j)
+                EXPECT_NEAR(table->values.at(i).at(j), expected["values"][i][j].get<double>(), 1e-20) << name;
+    }
+    std::filesystem::remove_all(scratch_folder());
+}
+
+TEST(LibertyCellTables, FailuresNameTheFile) {
+    std::string good = case_file("cell_tables.lib");
+    expect_error([&] { read_cell_tables(good, "sky130_fd_sc_hd__nokit_1", small_header()); },
+                 "cell sky130_fd_sc_hd__nokit_1 not found in " + good);
+
+    auto absent = (scratch_folder() / "absent.lib").string();
+    expect_error([&] { read_cell_tables(absent, "nokit_nand2", small_header()); },
+                 "cannot read Liberty file " + absent);
+
+    CellTables cell = read_cell_tables(good, "nokit_nand2", small_header());
+    expect_error([&] { arc_of(cell, "Y", "A"); }, good + ": cell nokit_nand2 has no arc from Y to A");
+
+    struct Change {
+        std::string from, to, error;
+    };
+    const Change changes[] = {
+        {"fall_transition (", "fall_power (", "timing group from A to Y lacks fall_transition"},
+        {"\"0.121, 0.122, 0.123, 0.124\"", "\"0.121, 0.122, 0.123\"",
+         "cell_rise values row 1 has 3 values for 4 index_2 loads"},
+        {"\"0.511, 0.512, 0.513, 0.514\",", "\"0.511, 0.512, 0.513, 0.514\", \"0.5, 0.5, 0.5, 0.5\",",
+         "cell_rise values have 4 rows for 3 index_1 slews"},
+        {"0.612", "0.6l2", "rise_transition values: '0.6l2' is not a number"},
+        {"            capacitance : 0.0023;\n", "", "input pin B of nokit_nand2 lacks capacitance"},
+        {"capacitance : 0.0021;", "capacitance : 0;", "capacitance of pin A is not positive"},
+        {"index_1 (\"0.01, 0.1, 0.5\")", "index_1 (\"0.01, 0.5, 0.1\")",
+         "cell_rise index_1 is not ascending at point 2"},
+        {"direction : \"input\";", "direction : \"inout\";",
+         "pin A of nokit_nand2 has direction 'inout', expected input or output"},
+        {"rise_capacitance : 0.00215;",
+         "rise_capacitance : 0.00215;\n timing () { related_pin : \"B\"; timing_type : \"setup_rising\"; }",
+         "input pin A of nokit_nand2 has a timing group"},
+        {"timing_sense : \"negative_unate\";", "", "timing group lacks timing_sense"},
+    };
+    for (const auto& change : changes) {
+        SCOPED_TRACE(change.from);
+        std::string path = broken_tables(change.from, change.to);
+        expect_error([&] { read_cell_tables(path, "nokit_nand2", small_header()); }, path + ":");
+        expect_error([&] { read_cell_tables(path, "nokit_nand2", small_header()); }, change.error);
+    }
+    std::filesystem::remove_all(scratch_folder());
 }
