@@ -19,13 +19,17 @@ constexpr double edge_start = 20e-12;
 constexpr double settle_window = 6e-9;
 constexpr double largest_step = 5e-12;
 constexpr double pole_step = 0.1e-12;
+// charge deck times run this far behind the input crossing; ngspice echoes six
+// digits, so its mid times resolve to 10 fs
+constexpr double charge_origin = 1e-9;
+constexpr int charge_steps = 200;
 
 // output thresholds of one edge in volts; slews run from the first to the second
-struct Levels {
+struct EdgeVolts {
     double low = 0, mid = 0, high = 0;
 };
 
-Levels output_levels(const liberty::Header& header, bool rising) {
+EdgeVolts output_levels(const liberty::Header& header, bool rising) {
     const auto& thresholds = header.thresholds;
     double vdd = header.voltage;
     return {vdd * (rising ? thresholds.slew_lower_rise : thresholds.slew_lower_fall) / 100,
@@ -54,6 +58,36 @@ std::string load_node(const std::string& pin) {
 
 std::string femto(double farads) {
     return spice::number(farads * 1e15) + " fF";
+}
+
+// a share of the swing from the rail that the edge leaves, in volts
+double share_volts(const liberty::Header& header, bool rising, double share) {
+    return header.voltage * (rising ? share : 1 - share);
+}
+
+std::string edge_name(bool rising) {
+    return rising ? "rise" : "fall";
+}
+
+std::string joined(const std::vector<std::string>& words) {
+    std::string text;
+    for (const auto& word : words)
+        text += (text.empty() ? "" : " ") + word;
+    return text;
+}
+
+double value_of(const spice::ResultRow& row, const std::string& name, const std::string& where) {
+    auto found = row.values.find(name);
+    if (found == row.values.end() || !std::isfinite(found->second))
+        throw std::runtime_error(where + " gives no " + name);
+    return found->second;
+}
+
+// the faster of the two modes of a ramp's resistor and the pi
+double fastest_constant(const Ramp& ramp, const Pi& pi) {
+    double sum = 1 / (ramp.rd * pi.c_near) + 1 / (pi.r_pi * pi.c_near) + 1 / (pi.r_pi * pi.c_far);
+    double product = 1 / (ramp.rd * pi.c_near * pi.r_pi * pi.c_far);
+    return 2 / (sum + std::sqrt(sum * sum - 4 * product));
 }
 
 // slew between the two slew thresholds, whichever the edge crosses first
@@ -363,6 +397,165 @@ std::vector<PoleCrossing> pole_crossings(const Bench& bench, const Waveform& nea
                                  row.values.at("far_" + spice::node_name(pin) + "_" + level)});
     }
     return crossings;
+}
+
+Deck lumped_deck(const std::string& template_text, const Bench& bench, const Driver& driver, bool output_rising,
+                 double slew, double load) {
+    const auto& header = bench.header;
+    std::string where = bench.network.name + ": the lumped deck of " + driver.cell;
+    if (!(slew > 0) || !std::isfinite(slew) || !(load > 0) || !std::isfinite(load))
+        throw std::runtime_error(where + " needs a positive slew and load, not " + shown(slew) + " s and " +
+                                 shown(load) + " F");
+    bool input_rising = driver.inverting ? !output_rising : output_rising;
+    auto levels = edge_levels(header, output_rising);
+    double vdd = header.voltage;
+
+    // supplies and the input edge
+    std::ostringstream supplies, input, nodes;
+    for (const auto& [pin, volts] : driver.supplies)
+        supplies << "v" << spice::node_name(pin) << " " << spice::node_name(pin) << " 0 " << spice::number(volts) << "\n";
+    auto edge = liberty::input_edge(header, slew, edge_start, input_rising);
+    input << "0 " << spice::number(input_rising ? 0 : vdd);
+    for (const auto& [time, volts] : edge)
+        input << " " << spice::number(time) << " " << spice::number(volts);
+    input << " 1 " << spice::number(input_rising ? vdd : 0);
+    for (const auto& port : driver.ports)
+        nodes << (nodes.tellp() > 0 ? " " : "")
+              << (port == driver.input ? std::string("in") : port == driver.output ? "out" : spice::node_name(port));
+
+    // input crossing, then the output at each level; the keys carry the driver
+    // and edge so that the reader can name and check them
+    Deck deck;
+    deck.keys = {{"lumped", driver.cell, edge_name(output_rising)}};
+    deck.names = {"t_in"};
+    std::ostringstream measures;
+    measures << "meas tran t_in when v(in)=" << spice::number(input_level(header, input_rising)) << " "
+             << word(input_rising) << "\n";
+    for (const auto& [level, share] :
+         std::vector<std::pair<std::string, double>>{{"low", levels.low}, {"mid", levels.mid}, {"high", levels.high}}) {
+        measures << "meas tran out_" << level << " when v(out)="
+                 << spice::number(share_volts(header, output_rising, share)) << " " << word(output_rising) << "\n";
+        deck.names.push_back("out_" + level);
+    }
+    measures << "echo \"result " << joined(deck.keys.front());
+    for (const auto& name : deck.names)
+        measures << " " << name << "=$&" << name;
+    measures << "\"";
+
+    double step = std::min(largest_step, slew / 20);
+    std::string head = ".lib " + bench.models + " " + bench.corner + "\n.include " + driver.netlist + "\n";
+    std::map<std::string, std::string> fields{
+        {"net", bench.network.name},
+        {"driver", driver.cell},
+        {"edge", edge_name(output_rising)},
+        {"slew", spice::number(slew * 1e9) + " ns"},
+        {"load", femto(load)},
+        {"stamp", head_stamp(head, bench.version)},
+        {"models", bench.models},
+        {"corner", bench.corner},
+        {"driver_netlist", driver.netlist},
+        {"temperature", spice::number(header.temperature)},
+        {"options", "method=gear reltol=1e-4"},
+        {"supplies", supplies.str()},
+        {"input", input.str()},
+        {"driver_nodes", nodes.str()},
+        {"farads", spice::number(load)},
+        {"step", spice::number(step / 10)},
+        {"stop", spice::number(edge.back().first + settle_window)},
+        {"largest_step", spice::number(step)},
+        {"measures", measures.str()},
+    };
+    deck.text = spice::fill_template(template_text, fields);
+    return deck;
+}
+
+Crossings lumped_crossings_of(const Bench& bench, bool output_rising, const spice::ResultRow& row) {
+    const auto& keys = row.keys;
+    if (keys.size() != 3 || keys[0] != "lumped" || keys[2] != edge_name(output_rising))
+        throw std::runtime_error(bench.network.name + ": result keys \"" + joined(keys) + "\" are no lumped run of a " +
+                                 (output_rising ? "rising" : "falling") + " output");
+    std::string where = bench.network.name + ": the lumped run of " + keys[1];
+    double start = value_of(row, "t_in", where);
+    Crossings crossings{value_of(row, "out_low", where) - start, value_of(row, "out_mid", where) - start,
+                        value_of(row, "out_high", where) - start};
+    if (!(crossings.low < crossings.mid && crossings.mid < crossings.high))
+        throw std::runtime_error(where + " crosses its levels out of order: low, mid and high at " +
+                                 spice::number(crossings.low * 1e12) + ", " + spice::number(crossings.mid * 1e12) +
+                                 " and " + spice::number(crossings.high * 1e12) + " ps");
+    return crossings;
+}
+
+Deck charge_deck(const std::string& template_text, const Bench& bench, const Ramp& ramp, const Pi& pi,
+                 bool output_rising) {
+    const auto& header = bench.header;
+    std::string where = bench.network.name + ": the charge deck";
+    bool finite = true;
+    for (double value : {ramp.t0, ramp.dt, ramp.rd, pi.c_near, pi.r_pi, pi.c_far})
+        finite = finite && std::isfinite(value);
+    if (!finite || !(ramp.dt > 0) || !(ramp.rd > 0) || !(pi.c_near > 0) || !(pi.r_pi > 0) || !(pi.c_far > 0))
+        throw std::runtime_error(where + " needs a finite t0 and a finite positive dt, rd and pi, not t0 " +
+                                 shown(ramp.t0) + " s, dt " + shown(ramp.dt) + " s, rd " + shown(ramp.rd) +
+                                 " Ohm and pi " + shown(pi.c_near) + " F, " + shown(pi.r_pi) + " Ohm, " +
+                                 shown(pi.c_far) + " F");
+    if (!(charge_origin + ramp.t0 > 0))
+        throw std::runtime_error(where + ": the ramp starts at " + spice::number(ramp.t0) + " s, before the origin " +
+                                 spice::number(-charge_origin) + " s");
+    double mid = edge_levels(header, output_rising).mid;
+    double start_volts = output_rising ? 0 : header.voltage, end_volts = header.voltage - start_volts;
+    double begin = charge_origin + ramp.t0;
+
+    std::ostringstream source;
+    source << "0 " << spice::number(start_volts) << " " << spice::number(begin) << " " << spice::number(start_volts)
+           << " " << spice::number(begin + ramp.dt) << " " << spice::number(end_volts);
+
+    // the near end's step response behind the ramp is a distribution whose mean
+    // is rd (c_near + c_far), so by markov's bound it passes mid within that
+    // mean over 1 - mid after the ramp ends; the stop doubles this
+    double step = std::min(ramp.dt, fastest_constant(ramp, pi)) / charge_steps;
+    double stop = begin + ramp.dt + 2 * ramp.rd * (pi.c_near + pi.c_far) / (1 - mid);
+
+    Deck deck;
+    deck.keys = {{"charge", edge_name(output_rising)}};
+    deck.names = {"near_mid", "delivered"};
+    std::ostringstream measures;
+    measures << "meas tran near_mid when v(near)=" << spice::number(share_volts(header, output_rising, mid)) << " "
+             << word(output_rising) << "\n"
+             << "meas tran delivered integ i(vsrc) from=0 to=$&near_mid\n"
+             << "echo \"result " << joined(deck.keys.front()) << " near_mid=$&near_mid delivered=$&delivered\"";
+
+    std::map<std::string, std::string> fields{
+        {"net", bench.network.name},
+        {"edge", edge_name(output_rising)},
+        {"stamp", head_stamp("", bench.version)},
+        {"origin", spice::number(charge_origin)},
+        {"source", source.str()},
+        {"rd", spice::number(ramp.rd)},
+        {"c_near", spice::number(pi.c_near)},
+        {"r_pi", spice::number(pi.r_pi)},
+        {"c_far", spice::number(pi.c_far)},
+        {"step", spice::number(step)},
+        {"stop", spice::number(stop)},
+        {"measures", measures.str()},
+    };
+    deck.text = spice::fill_template(template_text, fields);
+    return deck;
+}
+
+ChargeRun charge_of(const Bench& bench, const spice::ResultRow& row) {
+    const auto& keys = row.keys;
+    if (keys.size() != 2 || keys[0] != "charge" || (keys[1] != "rise" && keys[1] != "fall"))
+        throw std::runtime_error(bench.network.name + ": result keys \"" + joined(keys) + "\" are no charge run");
+    std::string where = bench.network.name + ": the charge run of a " + (keys[1] == "rise" ? "rising" : "falling") +
+                        " output";
+
+    // ngspice counts a source's current into its positive node, so the charge
+    // that a rising edge delivers reads negative
+    ChargeRun run;
+    run.mid_time = value_of(row, "near_mid", where) - charge_origin;
+    run.charge = (keys[1] == "rise" ? -1 : 1) * value_of(row, "delivered", where);
+    if (!(run.charge > 0))
+        throw std::runtime_error(where + " delivers " + spice::number(run.charge) + " C up to its mid crossing");
+    return run;
 }
 
 }

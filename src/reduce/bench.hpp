@@ -2,6 +2,7 @@
 
 #include "liberty/library.hpp"
 #include "reduce/cases.hpp"
+#include "reduce/driver.hpp"
 #include "reduce/network.hpp"
 #include "reduce/pi.hpp"
 #include "reduce/proof.hpp"
@@ -90,5 +91,26 @@ Deck pole_deck(const std::string& template_text, const Bench& bench, const Wavef
 std::vector<PoleCrossing> pole_crossings(const Bench& bench, const Waveform& near_end,
                                          const std::map<std::string, Poles>& poles, bool output_rising,
                                          const spice::ResultRow& row);
+
+// the driver cell into one lumped load, one point
+Deck lumped_deck(const std::string& template_text, const Bench& bench, const Driver& driver, bool output_rising,
+                 double slew, double load);
+
+// the output's crossings of the edge levels, seconds from the input's threshold
+// crossing; the row's keys name the driver and edge, and a missing crossing or
+// one out of order throws naming the net and driver
+Crossings lumped_crossings_of(const Bench& bench, bool output_rising, const spice::ResultRow& row);
+
+// the ramp behind its resistor into a pi, no models; the deck shifts every time
+// by a fixed origin, since t0 may be negative, and charge_of takes it off
+Deck charge_deck(const std::string& template_text, const Bench& bench, const Ramp& ramp, const Pi& pi,
+                 bool output_rising);
+
+struct ChargeRun {
+    double mid_time = 0;                         // the near end at its mid level, seconds from the input crossing
+    double charge = 0;                           // coulombs through the resistor up to mid_time, positive
+};
+
+ChargeRun charge_of(const Bench& bench, const spice::ResultRow& row);
 
 }

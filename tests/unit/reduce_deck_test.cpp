@@ -356,3 +356,210 @@ TEST(ReduceDeck, PoleDeckStagesEachLoad) {
     expect_error([&] { pole_deck(spice::read_text(decks + "pole_response.sp"), bench, garbled, poles, true); },
                  "tee: garbled near-end waveform");
 }
+
+TEST(ReduceDeck, LumpedDeckOfARisingOutput) {
+    Folder folder;
+    auto bench = bench_in(folder);
+    auto driver = driver_in(folder);
+    auto deck = lumped_deck(spice::read_text(decks + "ceff_lumped.sp"), bench, driver, true, 60e-12, 20e-15);
+
+    // the inverter's input falls, as in the proof deck's first point
+    std::string expected =
+        "* thread-pi " + inverter + " into a lumped load for tee: slew 0.06 ns, load 20 fF, output rise\n" +
+        stamp_of({driver.netlist, bench.models}) +
+        ".lib " + bench.models + " tt\n"
+        ".include " + driver.netlist + "\n"
+        ".temp 25\n"
+        ".option method=gear reltol=1e-4\n"
+        "\n"
+        "vvgnd vgnd 0 0\n"
+        "vvnb vnb 0 0\n"
+        "vvpb vpb 0 1.8\n"
+        "vvpwr vpwr 0 1.8\n"
+        "\n"
+        "vin in 0 pwl(0 1.8 2e-11 1.8 9.5e-11 0.9 1.7e-10 0 1 0)\n"
+        "\n"
+        "xdriver in vgnd vnb vpb vpwr out " + inverter + "\n"
+        "cload out 0 2e-14\n"
+        "\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "tran 3e-13 6.17e-09 0 3e-12\n"
+        "meas tran t_in when v(in)=0.72 fall=1\n"
+        "meas tran out_low when v(out)=0.36 rise=1\n"
+        "meas tran out_mid when v(out)=0.99 rise=1\n"
+        "meas tran out_high when v(out)=1.44 rise=1\n"
+        "echo \"result lumped " + inverter + " rise t_in=$&t_in out_low=$&out_low out_mid=$&out_mid"
+        " out_high=$&out_high\"\n"
+        "quit\n"
+        ".endc\n"
+        ".end\n";
+    EXPECT_EQ(deck.text, expected);
+    EXPECT_EQ(deck.keys, (std::vector<std::vector<std::string>>{{"lumped", inverter, "rise"}}));
+    EXPECT_EQ(deck.names, (std::vector<std::string>{"t_in", "out_low", "out_mid", "out_high"}));
+}
+
+// the low level is the first that a falling output crosses, at 70% of the supply
+TEST(ReduceDeck, LumpedDeckOfAFallingOutput) {
+    Folder folder;
+    auto bench = bench_in(folder);
+    auto deck = lumped_deck(spice::read_text(decks + "ceff_lumped.sp"), bench, driver_in(folder), false, 120e-12,
+                            7e-15);
+
+    EXPECT_NE(deck.text.find("load 7 fF, output fall\n"), std::string::npos) << deck.text;
+    expect_block(deck.text, {"vin in 0 pwl(0 0 2e-11 0 1.2e-10 0.9 2.2e-10 1.8 1 1.8)"});
+    expect_block(deck.text, {"cload out 0 7e-15"});
+    expect_block(deck.text, {"tran 5e-13 6.22e-09 0 5e-12", "meas tran t_in when v(in)=0.9 rise=1",
+                             "meas tran out_low when v(out)=1.26 fall=1", "meas tran out_mid when v(out)=0.81 fall=1",
+                             "meas tran out_high when v(out)=0.54 fall=1"});
+    EXPECT_EQ(deck.keys, (std::vector<std::vector<std::string>>{{"lumped", inverter, "fall"}}));
+}
+
+TEST(ReduceDeck, LumpedDeckNeedsASlewAndLoad) {
+    Folder folder;
+    auto bench = bench_in(folder);
+    auto text = spice::read_text(decks + "ceff_lumped.sp");
+    expect_error([&] { lumped_deck(text, bench, driver_in(folder), true, 60e-12, 0); },
+                 "tee: the lumped deck of " + inverter + " needs a positive slew and load");
+    expect_error([&] { lumped_deck(text, bench, driver_in(folder), true, -1e-12, 20e-15); },
+                 "tee: the lumped deck of " + inverter + " needs a positive slew and load");
+}
+
+TEST(ReduceDeck, LumpedCrossingsFromTheInputCrossing) {
+    Folder folder;
+    auto bench = bench_in(folder);
+    auto deck = lumped_deck(spice::read_text(decks + "ceff_lumped.sp"), bench, driver_in(folder), true, 60e-12, 20e-15);
+    auto rows = spice::parse_results("result lumped " + inverter +
+                                         " rise t_in=1.2E-10 out_low=1.7E-10 out_mid=2.2E-10 out_high=2.8E-10\n",
+                                     deck.keys, deck.names);
+    auto crossings = lumped_crossings_of(bench, true, rows.at(0));
+    EXPECT_NEAR(crossings.low, 50e-12, 1e-18);
+    EXPECT_NEAR(crossings.mid, 100e-12, 1e-18);
+    EXPECT_NEAR(crossings.high, 160e-12, 1e-18);
+}
+
+TEST(ReduceDeck, GarbledLumpedRowFails) {
+    Folder folder;
+    auto bench = bench_in(folder);
+    spice::ResultRow row{{"lumped", inverter, "rise"},
+                         {{"t_in", 1.2e-10}, {"out_low", 1.7e-10}, {"out_mid", 2.2e-10}, {"out_high", 2.8e-10}}};
+
+    auto missing = row;
+    missing.values.erase("out_mid");
+    expect_error([&] { lumped_crossings_of(bench, true, missing); },
+                 "tee: the lumped run of " + inverter + " gives no out_mid");
+
+    auto swapped = row;
+    swapped.values["out_low"] = 2.5e-10;
+    expect_error([&] { lumped_crossings_of(bench, true, swapped); },
+                 "tee: the lumped run of " + inverter + " crosses its levels out of order: low, mid and high at 130, "
+                 "100 and 160 ps");
+
+    expect_error([&] { lumped_crossings_of(bench, false, row); },
+                 "tee: result keys \"lumped " + inverter + " rise\" are no lumped run of a falling output");
+    auto keyless = row;
+    keyless.keys.clear();
+    expect_error([&] { lumped_crossings_of(bench, true, keyless); },
+                 "tee: result keys \"\" are no lumped run of a rising output");
+}
+
+// a ramp that starts 10 ps before the input crossing, so the origin must shift it
+TEST(ReduceDeck, ChargeDeckOfARisingOutput) {
+    Folder folder;
+    auto bench = bench_in(folder);
+    auto deck = charge_deck(spice::read_text(decks + "ceff_charge.sp"), bench, Ramp{-10e-12, 37e-12, 1200},
+                            Pi{25e-15, 820, 138e-15}, true);
+
+    // the fast mode of 11.417 ps sets the step, and the stop lies 2 rd (c_near + c_far) / (1 - 0.55) after the ramp
+    std::string expected = "* thread-pi ramp behind a resistor into the pi of tee, output rise\n"
+                           "* ngspice ngspice-45\n"
+                           "* the input's threshold crossing lies at 1e-09 s\n"
+                           "vsrc src 0 pwl(0 0 9.9e-10 0 1.027e-09 1.8)\n"
+                           "rd src near 1200\n"
+                           "cnear near 0 2.5e-14\n"
+                           "rpi near far 820\n"
+                           "cfar far 0 1.38e-13\n"
+                           "\n"
+                           ".control\n"
+                           "set num_threads=1\n"
+                           "tran 5.70856115e-14 1.89633333e-09 0 5.70856115e-14\n"
+                           "meas tran near_mid when v(near)=0.99 rise=1\n"
+                           "meas tran delivered integ i(vsrc) from=0 to=$&near_mid\n"
+                           "echo \"result charge rise near_mid=$&near_mid delivered=$&delivered\"\n"
+                           "quit\n"
+                           ".endc\n"
+                           ".end\n";
+    EXPECT_EQ(deck.text, expected);
+    EXPECT_EQ(deck.keys, (std::vector<std::vector<std::string>>{{"charge", "rise"}}));
+    EXPECT_EQ(deck.names, (std::vector<std::string>{"near_mid", "delivered"}));
+}
+
+// a ramp of 4 ps, shorter than the fast mode, sets the step
+TEST(ReduceDeck, ChargeDeckOfAFallingOutput) {
+    Folder folder;
+    auto bench = bench_in(folder);
+    auto deck = charge_deck(spice::read_text(decks + "ceff_charge.sp"), bench, Ramp{-10e-12, 4e-12, 1200},
+                            Pi{25e-15, 820, 138e-15}, false);
+    EXPECT_NE(deck.text.find("of tee, output fall\n"), std::string::npos) << deck.text;
+    expect_block(deck.text, {"* the input's threshold crossing lies at 1e-09 s",
+                             "vsrc src 0 pwl(0 1.8 9.9e-10 1.8 9.94e-10 0)", "rd src near 1200",
+                             "cnear near 0 2.5e-14", "rpi near far 820", "cfar far 0 1.38e-13"});
+    expect_block(deck.text, {"tran 2e-14 1.86333333e-09 0 2e-14", "meas tran near_mid when v(near)=0.81 fall=1",
+                             "meas tran delivered integ i(vsrc) from=0 to=$&near_mid",
+                             "echo \"result charge fall near_mid=$&near_mid delivered=$&delivered\""});
+    EXPECT_EQ(deck.keys, (std::vector<std::vector<std::string>>{{"charge", "fall"}}));
+}
+
+TEST(ReduceDeck, ChargeDeckNeedsARampAfterTheOrigin) {
+    Folder folder;
+    auto bench = bench_in(folder);
+    auto text = spice::read_text(decks + "ceff_charge.sp");
+    Pi pi{25e-15, 820, 138e-15};
+    expect_error([&] { charge_deck(text, bench, Ramp{-1.5e-9, 37e-12, 1200}, pi, true); },
+                 "tee: the charge deck: the ramp starts at -1.5e-09 s, before the origin -1e-09 s");
+    expect_error([&] { charge_deck(text, bench, Ramp{0, 0, 1200}, pi, true); },
+                 "tee: the charge deck needs a finite t0 and a finite positive dt, rd and pi");
+    expect_error([&] { charge_deck(text, bench, Ramp{0, 37e-12, 1200}, Pi{25e-15, 820, 0}, true); },
+                 "tee: the charge deck needs a finite t0 and a finite positive dt, rd and pi");
+}
+
+// the source's current is negative while it charges the pi and positive while it discharges it
+TEST(ReduceDeck, ChargeRunFromTheOrigin) {
+    Folder folder;
+    auto bench = bench_in(folder);
+    Pi pi{25e-15, 820, 138e-15};
+    auto text = spice::read_text(decks + "ceff_charge.sp");
+
+    auto rising = charge_deck(text, bench, Ramp{-10e-12, 37e-12, 1200}, pi, true);
+    auto run = charge_of(bench, spice::parse_results("result charge rise near_mid=1.08443E-09 delivered=-7.06869E-14\n",
+                                                     rising.keys, rising.names)
+                                    .at(0));
+    EXPECT_NEAR(run.mid_time, 84.43e-12, 1e-18);
+    EXPECT_DOUBLE_EQ(run.charge, 7.06869e-14);
+
+    auto falling = charge_deck(text, bench, Ramp{-10e-12, 37e-12, 1200}, pi, false);
+    run = charge_of(bench, spice::parse_results("result charge fall near_mid=1.06E-09 delivered=5.1E-14\n",
+                                                falling.keys, falling.names)
+                               .at(0));
+    EXPECT_NEAR(run.mid_time, 60e-12, 1e-18);
+    EXPECT_DOUBLE_EQ(run.charge, 5.1e-14);
+}
+
+TEST(ReduceDeck, GarbledChargeRowFails) {
+    Folder folder;
+    auto bench = bench_in(folder);
+    spice::ResultRow row{{"charge", "rise"}, {{"near_mid", 1.08443e-9}, {"delivered", -7.06869e-14}}};
+
+    auto missing = row;
+    missing.values.erase("delivered");
+    expect_error([&] { charge_of(bench, missing); }, "tee: the charge run of a rising output gives no delivered");
+
+    auto swapped = row;
+    swapped.keys = {"charge", "fall"};
+    expect_error([&] { charge_of(bench, swapped); },
+                 "tee: the charge run of a falling output delivers -7.06869e-14 C up to its mid crossing");
+
+    auto garbled = row;
+    garbled.keys = {"charge", "up"};
+    expect_error([&] { charge_of(bench, garbled); }, "tee: result keys \"charge up\" are no charge run");
+}
