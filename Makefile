@@ -28,6 +28,8 @@ LIBRARY := build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib
 REDUCE_DRIVERS := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__inv_1
 REDUCE_CASES := tests/cases/reduce/cases.txt
 REDUCTIONS := $(NETS:%=build/reduce/%.json)
+CEFF_LOADS := tests/cases/ceff/loads.txt
+CEFFS := $(NETS:%=build/ceff/%.json)
 
 # signoff runs faults with OMP_NUM_THREADS=1, which GNU nproc would answer
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -52,7 +54,7 @@ RUN ?= make check
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases clean
+.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases ceff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -203,11 +205,23 @@ build/reduce/net_%.json: build/extract/net_%.spice build/check/net_%.json $(REDU
 	    --pole-template decks/pole_response.sp --cache build/cache --decks build/reduce/net_$*.decks \
 	    --pending signoff/pending --output $@,build/reduce/net_$*.decks)
 
-build/report/reduction.md: $(REDUCTIONS) $(TP)
+# effective capacitance: after the liberty step, because it reads the written library
+build/ceff/net_%.json: build/reduce/net_%.json build/extract/net_%.spice build/check/net_%.json $(LIBRARY) \
+  $(CEFF_LOADS) $(REDUCE_DRIVERS:%=build/netlist/%.sp) decks/ceff_lumped.sp decks/ceff_charge.sp signoff/pending $(TP)
+	@mkdir -p build/ceff build/cache
+	$(call rounds,$(TP) ceff --net net_$* --netlist build/extract/net_$*.spice --check build/check/net_$*.json \
+	    --reduction $< --liberty $(LIBRARY) --kit-liberty $(KIT_LIB) --loads $(CEFF_LOADS) \
+	    $(foreach driver,$(REDUCE_DRIVERS),--driver $(driver)=build/netlist/$(driver).sp) \
+	    --lumped-template decks/ceff_lumped.sp --charge-template decks/ceff_charge.sp \
+	    --cache build/cache --decks build/ceff/net_$*.decks --pending signoff/pending --output $@,build/ceff/net_$*.decks)
+
+build/report/reduction.md: $(REDUCTIONS) $(CEFFS) $(TP)
 	@mkdir -p build/report
 	$(TP) reduction-report --markdown $@ --run "$(RUN)" $(REDUCTIONS) > /dev/null
 
-reduce: build/report/reduction.md
+reduce: $(REDUCTIONS)
+
+ceff: $(CEFFS)
 
 $(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(TP) signoff/pending
 	@mkdir -p $(dir $@) build/report

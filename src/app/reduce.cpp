@@ -27,12 +27,7 @@ Registration registration{[](CLI::App& app) {
     command->add_option("--pending", inputs->pending, "open-items list")->required();
     command->add_option("--output", inputs->output, "reduction result")->required();
     command->callback([inputs, drivers] {
-        for (const auto& text : *drivers) {
-            auto equals = text.find('=');
-            if (equals == std::string::npos || equals == 0 || equals + 1 == text.size())
-                throw std::runtime_error("--driver takes CELL=VIEW, not " + text);
-            inputs->drivers.emplace_back(text.substr(0, equals), text.substr(equals + 1));
-        }
+        inputs->drivers = cell_views(*drivers);
         try {
             if (!reduce::reduce_net(*inputs))
                 std::exit(3);

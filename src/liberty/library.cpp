@@ -391,6 +391,23 @@ const Arc& arc_of(const CellTables& cell, const std::string& related_pin, const 
     return *found;
 }
 
+std::vector<std::string> cell_names(const std::string& liberty_path) {
+    std::vector<std::string> names;
+    auto filter = [&names, &liberty_path](int depth, const std::string& type, const std::vector<std::string>& args) {
+        if (depth != 1)
+            return Visit::keep;
+        if (type == "cell") {
+            if (args.size() != 1)
+                throw std::runtime_error(liberty_path + ": a cell group with " + std::to_string(args.size()) +
+                                         " names");
+            names.push_back(args.front());
+        }
+        return Visit::skip;
+    };
+    read_liberty(liberty_path, filter);
+    return names;
+}
+
 double lef_area(const std::string& lef_path, const std::string& macro_name) {
     std::ifstream input(lef_path);
     if (!input)

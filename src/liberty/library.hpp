@@ -92,6 +92,9 @@ KitCell read_cell(const std::string& liberty_path, const std::string& cell_name)
 // the file's time_unit and capacitive_load_unit must give the header's scales
 CellTables read_cell_tables(const std::string& liberty_path, const std::string& cell_name, const Header& header);
 
+// names of the cells a library holds, in its order
+std::vector<std::string> cell_names(const std::string& liberty_path);
+
 // the one arc from related_pin to pin
 const Arc& arc_of(const CellTables& cell, const std::string& related_pin, const std::string& pin);
 

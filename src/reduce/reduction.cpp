@@ -53,6 +53,14 @@ std::string signed_pct(double value) {
     return (value >= 0 ? "+" : "") + fixed(value, 2) + "%";
 }
 
+std::string point_text(const Compared& figure) {
+    return figure.driver + " " + figure.edge + ", slew " + spice::number(figure.slew * 1e9) + " ns, load " +
+           spice::number(figure.load * 1e15) + " fF, pin " + figure.pin + ": " + fixed(figure.reduced * 1e12, 2) +
+           " ps against " + fixed(figure.full * 1e12, 2) + " ps";
+}
+
+}
+
 // the extraction check's driver pin and total capacitance of the net
 std::pair<std::string, double> checked_net(const std::string& path, const std::string& net) {
     auto check = spice::read_json(path);
@@ -82,12 +90,20 @@ json poles_json(const std::string& pin, const Moments& moments, const Poles& pol
             {"time_constants_ps", times}};
 }
 
-std::string point_text(const Compared& figure) {
-    return figure.driver + " " + figure.edge + ", slew " + spice::number(figure.slew * 1e9) + " ns, load " +
-           spice::number(figure.load * 1e15) + " fF, pin " + figure.pin + ": " + fixed(figure.reduced * 1e12, 2) +
-           " ps against " + fixed(figure.full * 1e12, 2) + " ps";
-}
-
+Bench make_bench(const Network& network, const netlist::Subcircuit& subcircuit, const std::string& netlist_path,
+                 const liberty::Header& header, const std::string& corner) {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root)
+        throw std::runtime_error("PDK_ROOT is not set");
+    Bench bench;
+    bench.header = header;
+    bench.models = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+    bench.corner = corner;
+    bench.version = spice::ngspice_version();
+    bench.net_netlist = fs::absolute(netlist_path).string();
+    bench.ports = subcircuit.ports;
+    bench.network = network;
+    return bench;
 }
 
 bool sum_within(double sum, double extracted) {
@@ -205,17 +221,7 @@ bool reduce_net(const Inputs& inputs) {
     if (inputs.drivers.empty())
         throw std::runtime_error(inputs.net + ": no driver cell given");
 
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root)
-        throw std::runtime_error("PDK_ROOT is not set");
-    Bench bench;
-    bench.header = liberty::read_header(inputs.kit_liberty);
-    bench.models = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
-    bench.corner = inputs.corner;
-    bench.version = spice::ngspice_version();
-    bench.net_netlist = fs::absolute(inputs.netlist).string();
-    bench.ports = subcircuit.ports;
-    bench.network = network;
+    auto bench = make_bench(network, subcircuit, inputs.netlist, liberty::read_header(inputs.kit_liberty), inputs.corner);
 
     spice::DeckRuns runs{inputs.cache, {}};
     json result{{"net", inputs.net}, {"netlist", inputs.netlist}, {"driver_pin", network.driver},

@@ -2,6 +2,7 @@
 
 #include "liberty/library.hpp"
 #include "liberty/pending.hpp"
+#include "netlist/spice_netlist.hpp"
 #include "reduce/bench.hpp"
 #include "reduce/cases.hpp"
 #include "reduce/proof.hpp"
@@ -20,6 +21,16 @@ struct Inputs {
     std::string proof_template, admittance_template, pole_template;
     std::string cache, decks, pending, output;
 };
+
+// the extraction check's driver pin and total capacitance of the net
+std::pair<std::string, double> checked_net(const std::string& path, const std::string& net);
+
+// what every deck of the net shares, with the PDK's combined models
+Bench make_bench(const Network& network, const netlist::Subcircuit& subcircuit, const std::string& netlist_path,
+                 const liberty::Header& header, const std::string& corner = "tt");
+
+nlohmann::json pi_json(const Pi& pi);
+nlohmann::json poles_json(const std::string& pin, const Moments& moments, const Poles& poles);
 
 // the step's own bounds: the summed capacitance within 0.5 fF of the extracted
 // total, a moment within 1% of the ac sweep's, and the pole response within
