@@ -186,12 +186,12 @@ One reviewer worked the sectioned nets, the pin labels, the moment check, the ef
      - A fixed-point Ceff iteration on a 30-section net_long with Rd 1.05 to 1.7 kOhm and a 37 to 95 ps ramp needed 16 to 28 steps to settle under 0.1%, more than 20 in 6 of 9 cases.
      - serious
      - The matching point is the near end's 50% point, and Ceff is solved by a bracketed secant on [c_near, c_near + c_far] in at most 20 steps.
-     - Open: the effective-capacitance step is not built (``flow:reduce:effective_capacitance``).
+     - Covered: ``CeffSolve.SecantSettlesOnAThirtySectionLine`` settles a 30-section line of net_long's R and C behind 1.2 kOhm and a 37 ps ramp within 20 steps, ``CeffSolve.StepLimitJustReachedAndJustNot`` fails one step short with the last two iterates, and ``CeffFlow.SecantSettlesAtEveryPoint`` finds every one of the 96 points settled inside its bracket in at most 20 steps (6 at most on net_long in ``make ceff`` of f6a37b4).
    * - FR-3
      - The cell's Liberty delay at one Ceff missed the near end of net_long by about 22 ps of 73 ps in a hand model, and OpenSTA computes its own Ceff, so the project's never enters a timed path.
      - serious
      - Ceff only fits the driver. The near end is the fitted driver into the pi, held to 5% or 2 ps at unseen points, and the single-Ceff lookup is reported beside it.
-     - Open: the effective-capacitance step is not built (``flow:reduce:effective_capacitance``). The pi itself is proven with the cells' RC views as drivers (``build/report/reduction.md``).
+     - Covered: the ceff step holds the fitted driver into the pi to 5% or 2 ps at the 96 unseen points and reports the table read at Ceff beside it (``build/report/reduction.md``). In ``make ceff`` of f6a37b4 the single-Ceff figure missed net_long's near end by up to -14.9% on delay and -54.3% on slew. The fitted driver itself misses on net_long with both drivers (RD-1), and those two stand in ``signoff/pending``.
    * - FR-4
      - A CI path that follows the written library shrinks as cells leave it, so the timed-path gate gets shorter instead of failing.
      - serious
@@ -201,7 +201,7 @@ One reviewer worked the sectioned nets, the pin labels, the moment check, the ef
      - The reduce step ran before characterisation but read the written Liberty, so a clean build reduced nothing and an incremental one read the previous library.
      - serious
      - The reduce step needs no Liberty and stays before characterisation. The pi with load pins, the driver fit and Ceff move to a later step after the liberty step.
-     - Covered for the reduce step: it reads only the PDK's header and index values, ``ReduceFlow.NeedsNoWrittenLiberty`` finds no characterise or liberty command among its prerequisites, and CI reduces the three nets from a clean tree. Open: the later step (``flow:reduce:effective_capacitance``).
+     - Covered: the reduce step reads only the PDK's header and index values, ``ReduceFlow.NeedsNoWrittenLiberty`` finds no characterise or liberty command among its prerequisites, and CI reduces the three nets from a clean tree. The ceff step reads the written library, ``CeffFlow.ComesAfterTheLibertyStep`` finds the liberty command before it, and ``CeffStep.DriverAbsentFromTheWrittenLibrary`` and ``CeffStep.LoadCellAbsentFromTheWrittenLibrary`` leave only the missing cell's figures open.
 
 
 Fifth review of the plan
@@ -289,3 +289,55 @@ One reviewer ran the reduce step on clean clones of 9f86ade with a new draw of 4
      - minor
      - Unit tests of each, without ngspice. The grid, the moment and pole checks and the proof's worst figures move out of ``reduce_net`` into functions of their own.
      - ``ReduceSeriesFit.ZeroAdmittanceFails`` and ``ReduceResponse.StartAtTheLevelIsNoCrossing`` hold the two survivors. ``ReduceDeck.ProofDeckOfARisingOutput``, ``ReduceDeck.ProofDeckOfAFallingOutput``, ``ReduceDeck.AdmittanceDeckSweepsFromStartToStop`` and ``ReduceDeck.PoleDeckStagesEachLoad`` render the three decks from the real templates and compare them with the expected text. ``ReduceChecks.MomentRowsJustWithinAndJustPast``, ``ReduceChecks.PoleRowsJustWithinAndJustPast`` and ``ReduceChecks.ProofWorstJustWithinAndJustPast`` hold the misses, and ``ReduceChecks.DriverGridHoldsBothTablesRefinedAndScaled`` and ``ReduceChecks.CaseJustWithinAGridValueFails`` the driver's grid. Each failed on its mutant, applied to a copy of the source, and passes on the code.
+
+
+Review of the driver fit of the ceff step
+-----------------------------------------
+
+A Liberty holds only the 50% delay and the 20% to 80% transition at each input slew and load. Its 20% and 80% crossings therefore lie on a straight line through the 50% crossing, and a ramp through a resistor fits a straight line only with no resistor at all, so the plan's three parameters cannot all be fitted to the three crossings. The step takes Rd from the slope of the span over load divided by ln 4, and fits t0 and dt to the 50% crossing and the span exactly. A study ran three readings against the reduce step's ngspice runs at the 96 unseen points before the step was built: Rd from the delay's slope over ln 2 with t0 and dt fitted to the 20% and 50% crossings (as OpenSTA's DMP calculator does) gave near-end slews 40% to 97% high on net_long and no fit for inv_1's falling edge there, and a least-squares fit over the three crossings gave slews up to 95% high. One reviewer who had no part in the change reran that study, tried five more readings, and ran 256 ngspice runs of the cells' RC views into lumped loads at net_long's points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - RD-1
+     - net_long misses the 5% or 2 ps gate with both drivers: 22 of its 32 near-end points and 23 of 32 far-end points, worst near-end slew +14.49% (clkbuf_8, falling, 0.0586 ns). The pi driven by the cell's RC view is within 0.4% of the full net, so the error is the driver model's. No other reading helped: a fit to the cell's own ngspice crossings gave +4.4% to +23.9% on the same slew, Rd at c_near + c_far +17.7%, one Ceff per crossing +27.4%.
+     - serious
+     - The gate stands. net_long's two drivers are left out of the step's results and listed with their measured errors. A driver's miss leaves the net's pi with load pins as it is, so the SPEF step is not held back by it.
+     - ``CeffFlow.EveryWrittenDriverHoldsTheBound`` on every written driver and every listed one; ``flow:ceff:net_long:sky130_fd_sc_hd__clkbuf_8`` and ``flow:ceff:net_long:sky130_fd_sc_hd__inv_1`` in ``signoff/pending``.
+   * - RD-2
+     - Rd read from the span's slope is an asymptote. On a driver that is exactly a ramp behind Rd it reads Rd 23% low at RdC/dt 0.55 and 90% low at 0.09. The reading that is consistent with the model does worse against ngspice, so the step's accuracy is measured, not derived, and only for clkbuf_8 and inv_1.
+     - minor
+     - The README calls Rd a reading of the table and claims accuracy only for the drivers run at unseen points.
+     - Open: no unit test pins the reading on a table made from an exact ramp behind Rd, and the CI path's other drivers are not run at unseen points until they are written.
+   * - RD-3
+     - The residual at 20% and 80% is the same number twice, the model's skew against a straight line. Against the cells' own ngspice crossings the fitted 20% crossing lies 47 to 140 ps late for inv_1 and 1.4 to 5.1 ps early for clkbuf_8, and a 1% check of the crossings can fail on the table's interpolation alone (delay down to -1.31%).
+     - minor
+     - The report says once that the two residuals are equal. The 1% check of the three crossings against the cell into a lumped Ceff stays as the issue sets it, and its misses are listed.
+     - ``flow:ceff:net_long:second`` (-1.19% at 20%) and ``flow:ceff:net_short:second`` (-1.27% at 20%, -1.01% at 80%) in ``signoff/pending``.
+   * - RD-4
+     - The interval slope of a table jumps at a grid value (by -21.4% for inv_1 falling at 25.42 fF), so Rd and the charge balance jump with Ceff there.
+     - minor
+     - The slope is a centred difference over 0.1% of the load either side, so Rd blends from one interval's slope to the next across the grid value, and every point writes both charges at its Ceff.
+     - ``CeffTables.SlopeAcrossAGridValueOfTwoSlopes`` (each interval's slope outside the window, their mean on the grid value, three quarters of the way inside it).
+   * - RD-5
+     - A table's span can have an intercept at or below zero, or a slope at or below zero, over some load interval (395 of 111,636 intervals of 13 kit cells, none of the written ones), where no ramp fits or Rd is not positive.
+     - minor
+     - The fit fails by name when the span is not longer than Rd C ln 4 or its slope is not positive, and solves dt by bisection.
+     - ``CeffDriver.SpanJustOverAndJustUnderTheResistorAlone`` and ``CeffDriver.GarbledCrossingsFailNamingThePoint``.
+   * - RD-6
+     - The kit's thresholds are symmetric and its derate 1, so a falling edge read with the rising shares or a forgotten derate would pass unseen: with 10% and 70% thresholds a falling edge misread as rising gives Rd 1.77 times off.
+     - minor
+     - A falling edge's shares are one minus the upper, output and lower thresholds, and the span is the transition times the derate.
+     - ``CeffDriver.EdgeLevelsOfBothEdges``, ``CeffDriver.TableCrossingsByHand`` (10%, 40% and 90% at derate 2) and ``CeffTables.FitOffTheGridInBothAxes`` (derate 1 and 0.5).
+   * - RD-7
+     - Beyond the table's slew index or loads the fit extrapolates and still succeeds (inv_1 falling at 181 fF reads 2437 Ohm at 1.5 ns and 1416 Ohm at 3 ns), and net_long's near-end slews reach 1.88 ns, past the 1.5 ns index.
+     - minor
+     - Every point writes the axes on which its slew or Ceff lies outside the table.
+     - Open: no unseen point lies outside the grid today, and no test fits one.
+

@@ -54,6 +54,16 @@ json second_row(const std::string& name, double ours, double ngspice, bool& with
             {"within", row_within}};
 }
 
+// the axes on which a point lies beyond the table, where bilinear extrapolates
+json outside_grid(const liberty::Table& table, double slew, double load) {
+    json axes = json::array();
+    if (slew < table.index_1.front() || slew > table.index_1.back())
+        axes.push_back("slew");
+    if (load < table.index_2.front() || load > table.index_2.back())
+        axes.push_back("load");
+    return axes;
+}
+
 std::string joined(const std::vector<std::string>& parts, const std::string& separator) {
     std::string text;
     for (const auto& part : parts)
@@ -332,6 +342,7 @@ bool ceff_net(const CeffInputs& inputs) {
                                   {"mid", (fit.model.mid - fit.table.mid) * 1e12},
                                   {"high", (fit.model.high - fit.table.high) * 1e12}}},
                  {"charge_ff", {{"pi", solve.pi_charge * 1e15}, {"lumped", solve.lumped_charge * 1e15}}},
+                 {"outside_grid", outside_grid(driver_tables.delay, slew_ns * 1e-9, solve.ceff)},
                  {"figures", figures_json}, {"single", single_json}});
             if (seconds.empty() && rising) {
                 auto kit = liberty::read_cell(inputs.liberty, cell);

@@ -142,6 +142,23 @@ TEST(CeffTables, FitOnAGridValue) {
     EXPECT_NEAR(on.ramp.dt, beside.ramp.dt, 1e-3 * ps);
 }
 
+// across a grid value where the slope halves, rd follows each
+// interval's slope outside 0.1% of it and their mean on it, with no jump between
+TEST(CeffTables, SlopeAcrossAGridValueOfTwoSlopes) {
+    auto tables = linear_tables(1);
+    const double upper = 0.5 * 2.5 * 2000 * std::log(4.0);
+    for (std::size_t i = 0; i < tables.transition.index_1.size(); ++i) {
+        auto& row = tables.transition.values[i];
+        row[3] = row[2] + upper * (200 * fF - 50 * fF);
+    }
+    auto rd_at = [&](double load) { return fit_from_tables(tables, 100 * ps, load, twenty_eighty, "grid").ramp.rd; };
+    EXPECT_NEAR(rd_at(50 * fF * 0.998), 5000, 1e-6);
+    EXPECT_NEAR(rd_at(50 * fF * 1.002), 2500, 1e-6);
+    EXPECT_NEAR(rd_at(50 * fF), 3750, 1e-6);
+    // three quarters of the window below the grid value
+    EXPECT_NEAR(rd_at(50 * fF * 0.9995), 4375, 1);
+}
+
 TEST(CeffCalculate, FiguresOfEachPinAndKind) {
     auto tables = linear_tables(0.5);
     Pi pi{20 * fF, 800, 100 * fF};

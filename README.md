@@ -1,6 +1,6 @@
 # thread-pi
 
-thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. An ngspice AC sweep of each CI cell and test net as a two-port is fitted to the lumped resistances and inductances of the semianalytical BSIM3v3 extraction, a method first proven on that paper's extrinsic network. Three test nets are drawn by the project and extracted the same way, and each is reduced to the pi of its first three admittance moments with poles at each load, proven against the full extracted net at points that no characterisation grid holds. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. The driver fit, effective capacitance and SPEF of the reduced nets are planned and listed as open in `signoff/pending`.
+thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. An ngspice AC sweep of each CI cell and test net as a two-port is fitted to the lumped resistances and inductances of the semianalytical BSIM3v3 extraction, a method first proven on that paper's extrinsic network. Three test nets are drawn by the project and extracted the same way, and each is reduced to the pi of its first three admittance moments with poles at each load, proven against the full extracted net at points that no characterisation grid holds. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. After the library is written, the ceff step fits a ramp-plus-resistor driver to each driver cell's tables, solves the effective capacitance that it sees through each net's pi, and holds the project's own delay calculation to the same unseen points. The SPEF of the reduced nets and the timed paths are planned and listed as open in `signoff/pending`.
 
 ## Commands
 
@@ -35,6 +35,7 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | reduction report | `thread-pi reduction-report` | every reduce result | `build/report/reduction.md` |
 | characterise | `thread-pi characterise`, ngspice | RC view, PDK tt Liberty header and index values, `decks/delay.sp` | `build/char/CELL.json` |
 | liberty | `thread-pi liberty` | characterisation results, LVS results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
+| ceff | `thread-pi ceff`, ngspice | reduce result, net netlist and check-net result, the written library, PDK tt Liberty header, `tests/cases/ceff/loads.txt`, the drivers' RC views, `decks/ceff_lumped.sp`, `decks/ceff_charge.sp`, `signoff/pending` | `build/ceff/NET.json` |
 | signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi/report.json` |
 | figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv` | `build/report/signoff_figures.md` |
 
@@ -142,6 +143,35 @@ The table gives the pi of the wire alone and the worst error of each class over 
 
 The unseen points are an accuracy gate, whose key `flow:unseen:reduce` never stands in `signoff/pending`. `.ci/accuracy-guard`, which `.ci/run` calls after printing the list, fails on any row under `flow:unseen:` or `flow:paths:` and on signoff's `:reference` and `:arcs` items, whatever step adds them. A net that misses any check of the table is written without its model, and the reduce step fails unless `signoff/pending` lists it as `flow:reduce:NET` with its measured error; a listed net that holds every bound fails too. `thread-pi reduction-report` writes the pi, the load poles, the second figures, the worst error per net, driver and class and one histogram per class (near-end delay, near-end slew, far-end delay, far-end slew) to `build/report/reduction.md`, which CI prints. `reports/reduction.md` is the report of a clean CI run.
 
+## Effective capacitance
+
+The ceff step runs after the liberty step, because it reads the written library. It computes the pi that the SPEF step will write and the project's own delay calculation through it.
+
+The pi with load pins puts each load pin's capacitance from the written library on its node and computes the moments, the pi and each load's poles again. `tests/cases/ceff/loads.txt` names the cell pin on every load pin of the test nets, as the timed path joins them. While a load cell is not in the written library, the net's pi with load pins stands open as `flow:ceff:NET:load_pins`.
+
+The driver is a ramp from t0 to t0 + dt over the whole swing behind a resistance Rd. At a trial load C it is fitted to the written table of its cell at the point's input slew. The table gives the 50% crossing (the delay) and the 20% to 80% span (the transition times the slew derate). Rd is the span's slope over load divided by ln 4, the span that an RC exponential has per unit of RdC, and t0 and dt then meet the 50% crossing and the span exactly. The table's 20% and 80% crossings lie on a straight line through the 50% crossing, which a ramp through a resistor cannot follow, so the fit reports its equal residual at the two. Fitting Rd to the three crossings as well would drive it to zero, because only Rd = 0 gives a straight line.
+
+Ceff makes the charge that the driver fitted at Ceff delivers into Ceff up to the pi's near-end 50% crossing equal to the charge that it delivers into the pi by the same time. The pi's near end runs behind c_near alone and ahead of c_near + c_far, so the two ends always bracket a root. A secant with the Illinois rule searches [c_near, c_near + c_far] for at most 20 steps and stops when a step moves Ceff by less than 0.1%; a search that does not settle fails with its last two iterates. The near-end figures are those of the fitted driver into the pi, from the closed-form response of its two modes, and the far-end figures are that waveform through each load's poles.
+
+| Check | Figure | Bound | Against |
+| --- | --- | --- | --- |
+| unseen points | near-end delay and slew, far-end delay and slew at every load, at the reduce step's points and loads | worst error at most 5% or 2 ps, whichever is larger, per net and driver | the reduce step's ngspice runs of the driver's RC view into the full net |
+| fitted driver | the fitted driver's 20%, 50% and 80% crossings into a lumped Ceff, at one point per net | within 1% | the driver's RC view into the same lumped Ceff in ngspice (`decks/ceff_lumped.sp`) |
+| charge | the charge into the pi up to its near-end 50% crossing and that crossing's time, at the same point | within 1% | the fitted ramp and Rd into the pi in ngspice (`decks/ceff_charge.sp`) |
+
+The unseen points are an accuracy gate like the reduce step's. A net and driver that miss are left out of the step's results and stand in `signoff/pending` as `flow:ceff:NET:DRIVER` with their measured error, and a second figure that misses stands as `flow:ceff:NET:second`. The step fails when the list and its open items differ. Beside the gated figures, the step reads the written table at Ceff and takes it as the near end, as a single-Ceff calculation would, and reports its error against the same ngspice runs. That figure gates nothing, because OpenSTA computes its own Ceff, and because one capacitor cannot carry the long tail of the near end on a resistive net.
+
+| Net and driver | Ceff over c_near + c_far | near-end delay | near-end slew | far-end delay | far-end slew | table at Ceff, delay and slew |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| net_short, clkbuf_8 | 0.98 to 1.00 | -1.36% | +2.00% | -1.36% | +2.00% | -1.36%, +1.99% |
+| net_short, inv_1 | 0.99 to 1.00 | -1.41% | -0.87% | -1.41% | -0.87% | -1.45%, -0.92% |
+| net_branch, clkbuf_8 | 0.90 to 0.98 | -0.93% | -1.57% | -0.93% | -1.52% | -1.55%, -8.70% |
+| net_branch, inv_1 | 0.96 to 0.99 | -1.48% | +1.63% | -1.48% | +1.62% | -2.17%, -4.52% |
+| net_long, clkbuf_8 | 0.37 to 0.56 | -5.37% | +14.49% | -1.50% | +9.71% | -11.33%, -54.26% |
+| net_long, inv_1 | 0.71 to 0.89 | -2.86% | +7.39% | -1.02% | +9.31% | -14.86%, -32.02% |
+
+The table gives the range of Ceff's share and the worst error of each class over both edges and eight points of each, from `make ceff` on commit f6a37b4 on this machine. net_long misses with both drivers: the fitted ramp behind one resistance gives the pi's near end too slow a tail, so its slew comes out 7% to 14% high. `build/report/reduction.md` gives every point, the fitted drivers, the histograms and the second figures.
+
 ## Characterisation
 
 The grid starts from the PDK's own slew and load indices. Every grid cell's centre is simulated too, and a slew and load midpoint are added where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger. This leaves half of the specification's 5% or 2 ps for the difference between the project's decks and those of `signoff`. After three refinements an arc that still misses is left out of the library and listed.
@@ -167,6 +197,10 @@ The figures step reads signoff's report. It holds the difference between the pro
 | `ReduceFlow*` | flow | no Liberty step among the reduce step's prerequisites, the committed case list equal to a fresh draw, seven points of a driver, a point on a grid, a case of a driver the step is not given, a garbled netlist, a floating node, a net without its driver pin, a missing check result and a missing ngspice fail by name, a listed net that holds fails, the pole choice on the drawn nets, every net proven at eight points of each driver and edge, net_long proven at a point whose transient ends with its stop time written twice |
 | `AccuracyGuard*` | flow | `.ci/accuracy-guard` on today's list, on copies with a made-up row under `flow:unseen:`, `flow:paths:`, `:reference` and `:arcs` (each fails), on rows of other checks, and on a missing list |
 | `CompilerCache*` | flow | the swap fault's tool built in a copy of the tree at another path under another LANG, with one compiler-cache miss (the patched file) and a hit for every other file |
+| `CeffDriver*`, `CeffSolve*` | unit | the ramp into a lumped load against its closed form, the ramp into a pi against small steps of RK4 and in its limits of a vanishing and a huge resistance, the table's crossings, the thresholds of both edges, a known ramp recovered from its own crossings, the residual of a straight-line table, a span just over and just under RdC ln 4, crossings out of order or never reaching 80%, Ceff at c_near + c_far and at c_near in the two limits, the secant on a 30-section line at 1.2 kOhm and a 37 ps ramp, and the step limit just reached and just not |
+| `CeffLoads*`, `CeffTables*`, `CeffCalculate*`, `CeffListing*`, `CeffStep*` | unit | the load-pin list and its garbled forms, the fit off the grid in both axes and on a grid value of a table whose corners all differ, each figure matched to its ngspice figure by pin and kind, the open items against the list, a driver or load cell absent from the written library, a missing library and garbled inputs, a net the reduce step left out |
+| `CeffDeckFlow*` | flow | the charge deck against the closed-form pi response on both edges, within 0.1%, and the lumped deck of inv_1 |
+| `CeffFlow*` | flow | the ceff step after the liberty step, every written driver within the bound at eight points of each edge and every missing one listed, the secant settled inside its bracket at all 96 points, net_long's shielding against net_short's, the charge into the pi against ngspice, a missing library |
 | `SecondSimulation*` | flow | hand-written ngspice decks in `tests/cases/second/` against the written tables and pin capacitance |
 
 ## Planted faults
