@@ -149,7 +149,7 @@ The ceff step runs after the liberty step, because it reads the written library.
 
 The pi with load pins puts each load pin's capacitance from the written library on its node and computes the moments, the pi and each load's poles again. `tests/cases/ceff/loads.txt` names the cell pin on every load pin of the test nets, as the timed path joins them. While a load cell is not in the written library, the net's pi with load pins stands open as `flow:ceff:NET:load_pins`.
 
-The driver is a ramp from t0 to t0 + dt over the whole swing behind a resistance Rd. At a trial load C it is fitted to the written table of its cell at the point's input slew. The table gives the 50% crossing (the delay) and the 20% to 80% span (the transition times the slew derate). Rd is the span's slope over load divided by ln 4, the span that an RC exponential has per unit of RdC, and t0 and dt then meet the 50% crossing and the span exactly. The table's 20% and 80% crossings lie on a straight line through the 50% crossing, which a ramp through a resistor cannot follow, so the fit reports its equal residual at the two. Fitting Rd to the three crossings as well would drive it to zero, because only Rd = 0 gives a straight line.
+The driver is a ramp from t0 to t0 + dt over the whole swing behind a resistance Rd. At a trial load C it is fitted to the written table of its cell at the point's input slew. The table gives the 50% crossing (the delay) and the 20% to 80% span (the transition times the slew derate). Rd is the span's slope over load divided by ln 4, the span that an RC exponential has per unit of RdC, taken as a centred difference over 0.1% of the load, and t0 and dt then meet the 50% crossing and the span exactly. Rd is a reading of the table, not a property of the model, so the step's accuracy is the one measured below, for clkbuf_8 and inv_1 only. The table's 20% and 80% crossings lie on a straight line through the 50% crossing, which a ramp through a resistor cannot follow, so the fit reports its equal residual at the two. Fitting Rd to the three crossings as well would drive it to zero, because only Rd = 0 gives a straight line.
 
 Ceff makes the charge that the driver fitted at Ceff delivers into Ceff up to the pi's near-end 50% crossing equal to the charge that it delivers into the pi by the same time. The pi's near end runs behind c_near alone and ahead of c_near + c_far, so the two ends always bracket a root. A secant with the Illinois rule searches [c_near, c_near + c_far] for at most 20 steps and stops when a step moves Ceff by less than 0.1%; a search that does not settle fails with its last two iterates. The near-end figures are those of the fitted driver into the pi, from the closed-form response of its two modes, and the far-end figures are that waveform through each load's poles.
 
