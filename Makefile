@@ -217,7 +217,7 @@ build/ceff/net_%.json: build/reduce/net_%.json build/extract/net_%.spice build/c
 
 build/report/reduction.md: $(REDUCTIONS) $(CEFFS) $(TP)
 	@mkdir -p build/report
-	$(TP) reduction-report --markdown $@ --run "$(RUN)" $(REDUCTIONS) > /dev/null
+	$(TP) reduction-report --markdown $@ --run "$(RUN)" $(CEFFS:%=--ceff %) $(REDUCTIONS) > /dev/null
 
 reduce: $(REDUCTIONS)
 

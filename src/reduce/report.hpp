@@ -17,4 +17,10 @@ std::string reduction_report(const std::vector<nlohmann::json>& results, const s
 // log; throws when the log holds no far-end delay miss
 std::string swap_section(const std::string& log_text, const std::string& log_path);
 
+// markdown of the ceff step's results: Ceff and the fitted driver per point,
+// the pi with load pins, the project's delay calculation against the full net,
+// the single-Ceff and second figures, and the open items; throws naming the
+// net and the section of a result that lacks one
+std::string ceff_report(const std::vector<nlohmann::json>& results, const std::string& run);
+
 }

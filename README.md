@@ -32,7 +32,7 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | fit | `thread-pi fit`, ngspice | two-port netlist, `decks/two_port_ac.sp`, PDK tt Liberty (cells), check-net result (nets) | `build/fit/NAME.json` |
 | lumped report | `thread-pi lumped-report` | every fit, the check results, `signoff/pending` | `build/report/lumped.csv`, `build/report/lumped.md` |
 | reduce | `thread-pi reduce`, ngspice | net netlist, check-net result, `tests/cases/reduce/cases.txt`, the drivers' RC views, PDK tt Liberty header and index values, `decks/reduced_net.sp`, `decks/net_admittance.sp`, `decks/pole_response.sp`, `signoff/pending` | `build/reduce/NET.json` |
-| reduction report | `thread-pi reduction-report` | every reduce result | `build/report/reduction.md` |
+| reduction report | `thread-pi reduction-report` | every reduce result, every ceff result (`--ceff`) | `build/report/reduction.md` |
 | characterise | `thread-pi characterise`, ngspice | RC view, PDK tt Liberty header and index values, `decks/delay.sp` | `build/char/CELL.json` |
 | liberty | `thread-pi liberty` | characterisation results, LVS results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
 | signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi/report.json` |
@@ -164,6 +164,7 @@ The figures step reads signoff's report. It holds the difference between the pro
 | `Deck*` | unit | template fields and the input edge |
 | `SignoffFigures*` | unit | grid-point difference and histograms |
 | `Reduce*` | unit | moments and pi of networks worked by hand, transfer moments against the Elmore delay, the pole choice on a near-driver branch, on a net_long-like ladder and with the roots just either side of real, the response through one, two and a double pole against closed forms, the series fit and an admittance that is zero at every sample, a waveform that starts at the crossing level, the bound just inside and past 5% and 2 ps, the worst figure in both orders, the 1000-section ladder against C/6, 5C/6 and 12R/25 within 0.5%, networks that fail by name, the case list and its draw, the open-items rule, the proof, admittance and pole decks rendered from their templates against the expected text, the moment, pole and proof checks just within and just past their bounds, the driver's refined grid and a case just either side of 2% from it |
+| `CeffReport*` | unit | the ceff sections of the reduction report from hand-made results of a figured net with a driver not in the library and a net left out: each section's rows, the worst row in both orders of its points, a histogram's counts beyond 15%, and a result lacking a section failing by net and section |
 | `ReduceFlow*` | flow | no Liberty step among the reduce step's prerequisites, the committed case list equal to a fresh draw, seven points of a driver, a point on a grid, a case of a driver the step is not given, a garbled netlist, a floating node, a net without its driver pin, a missing check result and a missing ngspice fail by name, a listed net that holds fails, the pole choice on the drawn nets, every net proven at eight points of each driver and edge, net_long proven at a point whose transient ends with its stop time written twice |
 | `AccuracyGuard*` | flow | `.ci/accuracy-guard` on today's list, on copies with a made-up row under `flow:unseen:`, `flow:paths:`, `:reference` and `:arcs` (each fails), on rows of other checks, and on a missing list |
 | `CompilerCache*` | flow | the swap fault's tool built in a copy of the tree at another path under another LANG, with one compiler-cache miss (the patched file) and a hit for every other file |
