@@ -2,6 +2,7 @@
 #include "liberty/table.hpp"
 #include "reduce/ceff_step.hpp"
 #include "spice/deck.hpp"
+#include "temp_folder.hpp"
 
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
@@ -41,29 +42,6 @@ DriverTables linear_tables(double derate) {
     return tables;
 }
 
-class Folder {
-public:
-    Folder() {
-        std::string pattern = (fs::temp_directory_path() / "threadpi-ceff-XXXXXX").string();
-        if (mkdtemp(pattern.data()) == nullptr)
-            throw std::runtime_error("cannot make a temporary folder from " + pattern);
-        path_ = pattern;
-    }
-    ~Folder() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    std::string file(const std::string& name, const std::string& text) const {
-        auto path = (path_ / name).string();
-        std::ofstream(path) << text;
-        return path;
-    }
-    std::string path(const std::string& name) const { return (path_ / name).string(); }
-
-private:
-    fs::path path_;
-};
-
 std::string kit_liberty() {
     const char* root = std::getenv("PDK_ROOT");
     if (!root)
@@ -72,7 +50,7 @@ std::string kit_liberty() {
 }
 
 // a 1 kOhm net of 20 and 100 fF, written by a reduce step that proved it at no point
-CeffInputs pair_inputs(const Folder& folder, const std::string& loads, const std::string& pending) {
+CeffInputs pair_inputs(const TempFolder& folder, const std::string& loads, const std::string& pending) {
     CeffInputs inputs;
     inputs.net = "pair";
     inputs.netlist = folder.file("pair.spice", ".subckt pair a b\nC1 a 0 20f\nR1 a b 1k\nC2 b 0 100f\n.ends\n");
@@ -212,7 +190,7 @@ TEST(CeffListing, OpenItemsAndTheListAgree) {
 // the load cell is written, the driver is not: the pi with load pins carries
 // A's 2.1 fF, and the driver's figures are open
 TEST(CeffStep, DriverAbsentFromTheWrittenLibrary) {
-    Folder folder;
+    TempFolder folder;
     auto inputs = pair_inputs(folder, "pair b nokit_nand2 A\n", "");
     expect_error([&] { ceff_net(inputs); }, "no row flow:ceff:pair:sky130_fd_sc_hd__nokit_1");
 
@@ -227,7 +205,7 @@ TEST(CeffStep, DriverAbsentFromTheWrittenLibrary) {
 }
 
 TEST(CeffStep, LoadCellAbsentFromTheWrittenLibrary) {
-    Folder folder;
+    TempFolder folder;
     auto inputs = pair_inputs(folder, "pair b sky130_fd_sc_hd__nokit_2 A\n", absent_driver);
     expect_error([&] { ceff_net(inputs); }, "no row flow:ceff:pair:load_pins: sky130_fd_sc_hd__nokit_2 not in");
 
@@ -238,7 +216,7 @@ TEST(CeffStep, LoadCellAbsentFromTheWrittenLibrary) {
 }
 
 TEST(CeffStep, MissingOrGarbledInputsFail) {
-    Folder folder;
+    TempFolder folder;
     auto inputs = pair_inputs(folder, "pair b nokit_nand2 A\n", absent_driver);
     inputs.liberty = folder.file("none", "") + ".lib";
     expect_error([&] { ceff_net(inputs); }, inputs.liberty);
@@ -260,7 +238,7 @@ TEST(CeffStep, MissingOrGarbledInputsFail) {
 
 // a net that the reduce step left out has no ceff figures and needs no row of its own
 TEST(CeffStep, NetLeftOutByTheReduceStep) {
-    Folder folder;
+    TempFolder folder;
     auto inputs = pair_inputs(folder, "pair b nokit_nand2 A\n", "");
     inputs.reduction = folder.file("left_out.json", R"({"net": "pair", "written": false, "proof": {"points": []}})");
     EXPECT_TRUE(ceff_net(inputs));

@@ -3,6 +3,7 @@
 #include "reduce/bench.hpp"
 #include "spice/cache.hpp"
 #include "spice/deck.hpp"
+#include "temp_folder.hpp"
 
 #include <gtest/gtest.h>
 
@@ -38,28 +39,6 @@ const std::string tee =
 
 const std::string inverter = "sky130_fd_sc_hd__inv_1";
 
-class Folder {
-public:
-    Folder() {
-        std::string pattern = (fs::temp_directory_path() / "threadpi-deck-XXXXXX").string();
-        if (mkdtemp(pattern.data()) == nullptr)
-            throw std::runtime_error("cannot make a temporary folder from " + pattern);
-        path_ = pattern;
-    }
-    ~Folder() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    std::string file(const std::string& name, const std::string& text) const {
-        auto path = (path_ / name).string();
-        std::ofstream(path, std::ios::binary) << text;
-        return path;
-    }
-
-private:
-    fs::path path_;
-};
-
 // every threshold differs between rise and fall, so a swapped edge shows
 liberty::Header header() {
     liberty::Header header;
@@ -85,7 +64,7 @@ liberty::Header header() {
     return header;
 }
 
-Bench bench_in(const Folder& folder) {
+Bench bench_in(const TempFolder& folder) {
     std::istringstream input(tee);
     auto net = netlist::read_spice(input, "tee.sp").subcircuits.at(0);
     Bench bench;
@@ -99,7 +78,7 @@ Bench bench_in(const Folder& folder) {
     return bench;
 }
 
-Driver driver_in(const Folder& folder) {
+Driver driver_in(const TempFolder& folder) {
     Driver driver;
     driver.cell = inverter;
     driver.netlist = folder.file("inv_1.sp", ".subckt " + inverter + " A VGND VNB VPB VPWR Y\n.ends\n");
@@ -171,7 +150,7 @@ std::string rise_measures() {
 }
 
 TEST(ReduceDeck, ProofDeckOfARisingOutput) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     auto driver = driver_in(folder);
     auto deck = proof_deck(spice::read_text(decks + "reduced_net.sp"), bench, driver, true, two_points());
@@ -249,7 +228,7 @@ TEST(ReduceDeck, ProofDeckOfARisingOutput) {
 }
 
 TEST(ReduceDeck, ProofDeckOfAFallingOutput) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     auto deck = proof_deck(spice::read_text(decks + "reduced_net.sp"), bench, driver_in(folder), false, two_points());
 
@@ -271,14 +250,14 @@ TEST(ReduceDeck, ProofDeckOfAFallingOutput) {
 }
 
 TEST(ReduceDeck, ProofDeckNeedsPoints) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     expect_error([&] { proof_deck(spice::read_text(decks + "reduced_net.sp"), bench, driver_in(folder), true, {}); },
                  "tee: no points for " + inverter);
 }
 
 TEST(ReduceDeck, AdmittanceDeckSweepsFromStartToStop) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     auto deck = admittance_deck(spice::read_text(decks + "net_admittance.sp"), bench, 2.5e6, 2.5e9, 20);
     std::string expected = "* thread-pi driving-point admittance of tee, load pins open\n" +
@@ -305,7 +284,7 @@ TEST(ReduceDeck, AdmittanceDeckSweepsFromStartToStop) {
 }
 
 TEST(ReduceDeck, PoleDeckStagesEachLoad) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     Waveform near_end{{0, 10e-12, 20e-12, 30e-12, 40e-12}, {0, 0.45, 0.9, 1.35, 1.8}};
     std::map<std::string, Poles> poles;
@@ -358,7 +337,7 @@ TEST(ReduceDeck, PoleDeckStagesEachLoad) {
 }
 
 TEST(ReduceDeck, LumpedDeckOfARisingOutput) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     auto driver = driver_in(folder);
     auto deck = lumped_deck(spice::read_text(decks + "ceff_lumped.sp"), bench, driver, true, 60e-12, 20e-15);
@@ -401,7 +380,7 @@ TEST(ReduceDeck, LumpedDeckOfARisingOutput) {
 
 // the low level is the first that a falling output crosses, at 70% of the supply
 TEST(ReduceDeck, LumpedDeckOfAFallingOutput) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     auto deck = lumped_deck(spice::read_text(decks + "ceff_lumped.sp"), bench, driver_in(folder), false, 120e-12,
                             7e-15);
@@ -416,7 +395,7 @@ TEST(ReduceDeck, LumpedDeckOfAFallingOutput) {
 }
 
 TEST(ReduceDeck, LumpedDeckNeedsASlewAndLoad) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     auto text = spice::read_text(decks + "ceff_lumped.sp");
     expect_error([&] { lumped_deck(text, bench, driver_in(folder), true, 60e-12, 0); },
@@ -426,7 +405,7 @@ TEST(ReduceDeck, LumpedDeckNeedsASlewAndLoad) {
 }
 
 TEST(ReduceDeck, LumpedCrossingsFromTheInputCrossing) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     auto deck = lumped_deck(spice::read_text(decks + "ceff_lumped.sp"), bench, driver_in(folder), true, 60e-12, 20e-15);
     auto rows = spice::parse_results("result lumped " + inverter +
@@ -439,7 +418,7 @@ TEST(ReduceDeck, LumpedCrossingsFromTheInputCrossing) {
 }
 
 TEST(ReduceDeck, GarbledLumpedRowFails) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     spice::ResultRow row{{"lumped", inverter, "rise"},
                          {{"t_in", 1.2e-10}, {"out_low", 1.7e-10}, {"out_mid", 2.2e-10}, {"out_high", 2.8e-10}}};
@@ -465,7 +444,7 @@ TEST(ReduceDeck, GarbledLumpedRowFails) {
 
 // a ramp that starts 10 ps before the input crossing, so the origin must shift it
 TEST(ReduceDeck, ChargeDeckOfARisingOutput) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     auto deck = charge_deck(spice::read_text(decks + "ceff_charge.sp"), bench, Ramp{-10e-12, 37e-12, 1200},
                             Pi{25e-15, 820, 138e-15}, true);
@@ -496,7 +475,7 @@ TEST(ReduceDeck, ChargeDeckOfARisingOutput) {
 
 // a ramp of 4 ps, shorter than the fast mode, sets the step
 TEST(ReduceDeck, ChargeDeckOfAFallingOutput) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     auto deck = charge_deck(spice::read_text(decks + "ceff_charge.sp"), bench, Ramp{-10e-12, 4e-12, 1200},
                             Pi{25e-15, 820, 138e-15}, false);
@@ -511,7 +490,7 @@ TEST(ReduceDeck, ChargeDeckOfAFallingOutput) {
 }
 
 TEST(ReduceDeck, ChargeDeckNeedsARampAfterTheOrigin) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     auto text = spice::read_text(decks + "ceff_charge.sp");
     Pi pi{25e-15, 820, 138e-15};
@@ -525,7 +504,7 @@ TEST(ReduceDeck, ChargeDeckNeedsARampAfterTheOrigin) {
 
 // the source's current is negative while it charges the pi and positive while it discharges it
 TEST(ReduceDeck, ChargeRunFromTheOrigin) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     Pi pi{25e-15, 820, 138e-15};
     auto text = spice::read_text(decks + "ceff_charge.sp");
@@ -546,7 +525,7 @@ TEST(ReduceDeck, ChargeRunFromTheOrigin) {
 }
 
 TEST(ReduceDeck, GarbledChargeRowFails) {
-    Folder folder;
+    TempFolder folder;
     auto bench = bench_in(folder);
     spice::ResultRow row{{"charge", "rise"}, {{"near_mid", 1.08443e-9}, {"delivered", -7.06869e-14}}};
 

@@ -2,6 +2,7 @@
 #include "spice/cache.hpp"
 #include "spice/results.hpp"
 #include "spice/wrdata.hpp"
+#include "temp_folder.hpp"
 
 #include <gtest/gtest.h>
 
@@ -20,26 +21,6 @@ namespace fs = std::filesystem;
 using namespace threadpi::spice;
 
 namespace {
-
-class TempFolder {
-public:
-    TempFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "threadpi-spice-XXXXXX").string();
-        if (mkdtemp(pattern.data()) == nullptr)
-            throw std::runtime_error("cannot make a temporary folder from " + pattern);
-        path_ = pattern;
-    }
-    ~TempFolder()
-    {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
 
 void write(const fs::path& path, const std::string& text)
 {
