@@ -83,11 +83,11 @@ double value_of(const spice::ResultRow& row, const std::string& name, const std:
     return found->second;
 }
 
-// the faster of the two modes of a ramp's resistor and the pi
-double fastest_constant(const Ramp& ramp, const Pi& pi) {
+// the slower of the two modes of a ramp's resistor and the pi
+double slowest_constant(const Ramp& ramp, const Pi& pi) {
     double sum = 1 / (ramp.rd * pi.c_near) + 1 / (pi.r_pi * pi.c_near) + 1 / (pi.r_pi * pi.c_far);
     double product = 1 / (ramp.rd * pi.c_near * pi.r_pi * pi.c_far);
-    return 2 / (sum + std::sqrt(sum * sum - 4 * product));
+    return 2 / (sum - std::sqrt(sum * sum - 4 * product));
 }
 
 // slew between the two slew thresholds, whichever the edge crosses first
@@ -511,7 +511,9 @@ Deck charge_deck(const std::string& template_text, const Bench& bench, const Ram
     // the near end's step response behind the ramp is a distribution whose mean
     // is rd (c_near + c_far), so by markov's bound it passes mid within that
     // mean over 1 - mid after the ramp ends; the stop doubles this
-    double step = std::min(ramp.dt, fastest_constant(ramp, pi)) / charge_steps;
+    // the step follows the ramp and the slow mode; the fast mode of a short net
+    // lasts femtoseconds, which ngspice's own step control resolves
+    double step = std::min(ramp.dt, slowest_constant(ramp, pi)) / charge_steps;
     double stop = begin + ramp.dt + 2 * ramp.rd * (pi.c_near + pi.c_far) / (1 - mid);
 
     Deck deck;

@@ -449,7 +449,8 @@ TEST(ReduceDeck, ChargeDeckOfARisingOutput) {
     auto deck = charge_deck(spice::read_text(decks + "ceff_charge.sp"), bench, Ramp{-10e-12, 37e-12, 1200},
                             Pi{25e-15, 820, 138e-15}, true);
 
-    // the fast mode of 11.417 ps sets the step, and the stop lies 2 rd (c_near + c_far) / (1 - 0.55) after the ramp
+    // the ramp of 37 ps, shorter than the slow mode of 297.3 ps, sets the step, and the
+    // stop lies 2 rd (c_near + c_far) / (1 - 0.55) after the ramp
     std::string expected = "* thread-pi ramp behind a resistor into the pi of tee, output rise\n"
                            "* ngspice ngspice-45\n"
                            "* the input's threshold crossing lies at 1e-09 s\n"
@@ -461,7 +462,7 @@ TEST(ReduceDeck, ChargeDeckOfARisingOutput) {
                            "\n"
                            ".control\n"
                            "set num_threads=1\n"
-                           "tran 5.70856115e-14 1.89633333e-09 0 5.70856115e-14\n"
+                           "tran 1.85e-13 1.89633333e-09 0 1.85e-13\n"
                            "meas tran near_mid when v(near)=0.99 rise=1\n"
                            "meas tran delivered integ i(vsrc) from=0 to=$&near_mid\n"
                            "echo \"result charge rise near_mid=$&near_mid delivered=$&delivered\"\n"
@@ -473,7 +474,7 @@ TEST(ReduceDeck, ChargeDeckOfARisingOutput) {
     EXPECT_EQ(deck.names, (std::vector<std::string>{"near_mid", "delivered"}));
 }
 
-// a ramp of 4 ps, shorter than the fast mode, sets the step
+// a ramp of 4 ps sets the step
 TEST(ReduceDeck, ChargeDeckOfAFallingOutput) {
     TempFolder folder;
     auto bench = bench_in(folder);
@@ -487,6 +488,18 @@ TEST(ReduceDeck, ChargeDeckOfAFallingOutput) {
                              "meas tran delivered integ i(vsrc) from=0 to=$&near_mid",
                              "echo \"result charge fall near_mid=$&near_mid delivered=$&delivered\""});
     EXPECT_EQ(deck.keys, (std::vector<std::vector<std::string>>{{"charge", "fall"}}));
+}
+
+// a ramp of 1 ns is longer than the slow mode of 297.3 ps, which sets the step; the
+// femtosecond fast mode of a short net does not
+TEST(ReduceDeck, ChargeDeckStepFollowsTheSlowMode) {
+    TempFolder folder;
+    auto bench = bench_in(folder);
+    auto text = spice::read_text(decks + "ceff_charge.sp");
+    auto deck = charge_deck(text, bench, Ramp{0, 1e-9, 1200}, Pi{25e-15, 820, 138e-15}, true);
+    EXPECT_NE(deck.text.find("tran 1.48671439e-12 "), std::string::npos) << deck.text;
+    deck = charge_deck(text, bench, Ramp{0, 80e-12, 1000}, Pi{0.33e-15, 9, 1.38e-15}, true);
+    EXPECT_NE(deck.text.find("tran 8.60018572e-15 "), std::string::npos) << deck.text;
 }
 
 TEST(ReduceDeck, ChargeDeckNeedsARampAfterTheOrigin) {
