@@ -170,7 +170,7 @@ The unseen points are an accuracy gate like the reduce step's. A net and driver 
 | net_long, clkbuf_8 | 0.37 to 0.56 | -5.37% | +14.49% | -1.50% | +9.71% | -11.33%, -54.26% |
 | net_long, inv_1 | 0.71 to 0.89 | -2.86% | +7.39% | -1.02% | +9.31% | -14.86%, -32.02% |
 
-The table gives the range of Ceff's share and the worst error of each class over both edges and eight points of each, from `make ceff` on commit f6a37b4 on this machine. net_long misses with both drivers: the fitted ramp behind one resistance gives the pi's near end too slow a tail, so its slew comes out 7% to 14% high. `build/report/reduction.md` gives every point, the fitted drivers, the histograms and the second figures.
+The table gives the range of Ceff's share and the worst error of each class over both edges and eight points of each, from the .ci/run of eecd15d (`reports/reduction.md`), whose figures equal those of `make ceff` on f6a37b4. net_long misses with both drivers: the fitted ramp behind one resistance gives the pi's near end too slow a tail, so its slew comes out 7% to 14% high. `build/report/reduction.md` gives every point, the fitted drivers, the histograms and the second figures.
 
 ## Characterisation
 

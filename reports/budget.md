@@ -84,18 +84,31 @@ From the .ci/run of fdd851f on this machine (8 cores). Deck times are the wall t
 
 The three nets take 18 decks and 309 core-seconds, about 5 core-minutes, in two rounds for each net. The proof decks of clkbuf_8 set the step's wall time, because its RC view holds 185 resistors and each point runs 6 ns past its input ramp.
 
+## Effective capacitance
+
+From the .ci/run of eecd15d on this machine (8 cores). The ceff step runs two decks a net for its second figures. Its own arithmetic, 32 points of two drivers and both edges a net with a secant of up to 7 steps each, took 0.49 s to 0.75 s a net with every deck cached (`/usr/bin/time` on 94bc146).
+
+| Deck | Per net | Time each |
+| --- | --- | --- |
+| clkbuf_8's RC view into a lumped Ceff, one point (model load, one transient) | 1 | 9.7 to 10.5 s |
+| fitted ramp and Rd into the pi, linear | 1 | 0.03 to 0.16 s |
+
+The three nets take 6 decks and 30.5 core-seconds. The step runs after the liberty step, so it adds about 11 s to the wall time of the make step. In the .ci/run of 94bc146 the charge deck of net_short took 195 s, because its step followed the pi's fast mode, which lasts femtoseconds on a net of 9 Ohm; the step now follows the ramp and the slow mode.
+
 ## CI steps
 
 From `.ci/run` on clean clones with an empty HOME on this machine: fdd851f with all 8 cores, and af8df99 with 2 cores taken by `taskset -c 6,7` (`nproc` then answers 2). 35b05d2 was started under `env -i` on both. The earlier figures of 3e49bcb and 38bfbf7 had no reduce step and compiled each fault in full.
 
-| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 35b05d2, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores | 35b05d2, 2 cores |
-| --- | --- | --- | --- | --- | --- | --- |
-| install packages (already installed) | 0 s | 0 s | 0 s | | 0 s | 0 s |
-| build and unit tests | 99 s | 130 s | 115 s | | 281 s | 377 s |
-| extract, check, lvs, fit, reduce, characterise, liberty | 164 s | 224 s | 220 s | | 496 s | 496 s |
-| tests (unit and flow) | 12 s | 15 s | 16 s | | 48 s | 76 s |
-| signoff run | 104 s, two faults | 58 s, three faults | 69 s, three faults | 478 s, two faults | 87 s, three faults | 103 s, three faults |
-| whole run | | 7 min 7 s | 7 min 0 s | 19 min 58 s | 15 min 12 s | 17 min 32 s |
+| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 35b05d2, 8 cores | eecd15d, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores | 35b05d2, 2 cores |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| install packages (already installed) | 0 s | 0 s | 0 s | 0 s | | 0 s | 0 s |
+| build and unit tests | 99 s | 130 s | 115 s | 140 s | | 281 s | 377 s |
+| extract, check, lvs, fit, reduce, characterise, liberty (and ceff from eecd15d) | 164 s | 224 s | 220 s | 249 s | | 496 s | 496 s |
+| tests (unit and flow) | 12 s | 15 s | 16 s | 18 s | | 48 s | 76 s |
+| signoff run | 104 s, two faults | 58 s, three faults | 69 s, three faults | 73 s, three faults | 478 s, two faults | 87 s, three faults | 103 s, three faults |
+| whole run | | 7 min 7 s | 7 min 0 s | 8 min 0 s | 19 min 58 s | 15 min 12 s | 17 min 32 s |
+
+On 2 cores the ceff step adds its 30.5 core-seconds, about 15 s of wall time after the liberty step, to the 17 min 32 s of 35b05d2; that is an estimate from the 8-core run, not a timed run.
 
 On 2 cores the reduce step's 18 decks took 334 core-seconds. In the .ci/run of e891076 the characterisation decks took 43.7 s on average and 86.4 s at most (clkbuf_8), so the make step is set by clkbuf_8's rounds.
 
