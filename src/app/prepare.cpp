@@ -1,7 +1,6 @@
 #include "app/registry.hpp"
 #include "netlist/spice_netlist.hpp"
 
-#include <fstream>
 #include <memory>
 #include <stdexcept>
 #include <string>
@@ -17,16 +16,6 @@ struct PrepareOptions {
     std::string rc;
     std::string devices;
 };
-
-void save(const std::string& path, const Subcircuit& subcircuit, const std::string& title) {
-    std::ofstream output(path);
-    if (!output)
-        throw std::runtime_error("cannot create " + path);
-    write_spice(output, subcircuit, title);
-    output.close();
-    if (!output)
-        throw std::runtime_error("cannot write " + path);
-}
 
 void prepare(const PrepareOptions& options) {
     Subcircuit extracted = read_subcircuit(options.extracted, options.cell);
@@ -45,8 +34,8 @@ void prepare(const PrepareOptions& options) {
         throw std::runtime_error(options.extracted + ": " + error.what());
     }
 
-    save(options.rc, rc_view, options.cell + " rc view extracted by magic");
-    save(options.devices, devices, options.cell + " device view with parasitic resistors shorted");
+    write_spice_file(options.rc, rc_view, options.cell + " rc view extracted by magic");
+    write_spice_file(options.devices, devices, options.cell + " device view with parasitic resistors shorted");
 }
 
 }

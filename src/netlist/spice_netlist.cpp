@@ -490,4 +490,14 @@ void write_spice(std::ostream& output, const Subcircuit& subcircuit, const std::
     output << ".ends\n";
 }
 
+void write_spice_file(const std::string& path, const Subcircuit& subcircuit, const std::string& title) {
+    std::ofstream output(path);
+    if (!output)
+        throw std::runtime_error("cannot create " + path);
+    write_spice(output, subcircuit, title);
+    output.close();
+    if (!output)
+        throw std::runtime_error("cannot write " + path);
+}
+
 }

@@ -45,5 +45,6 @@ Subcircuit reorder_ports(const Subcircuit& extracted, const std::vector<std::str
 Subcircuit device_view(const Subcircuit& rc_view);
 
 void write_spice(std::ostream& output, const Subcircuit& subcircuit, const std::string& title);
+void write_spice_file(const std::string& path, const Subcircuit& subcircuit, const std::string& title);
 
 }
