@@ -9,6 +9,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <regex>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -72,10 +73,52 @@ std::string run_hand_deck(const std::string& deck) {
                                             "/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include " + source + "/" +
                                             deck + "\n");
     auto output = folder / (stem + ".out");
-    auto command = "cd " + source + " && ngspice -b " + wrapper.string() + " > " + output.string() + " 2>&1";
+    auto command =
+        "cd " + source + " && OMP_NUM_THREADS=1 ngspice -b " + wrapper.string() + " > " + output.string() + " 2>&1";
     if (std::system(command.c_str()) != 0)
         throw std::runtime_error("ngspice failed on " + wrapper.string());
     return spice::read_text(output.string());
+}
+
+// the figure on the grid itself, not one read between points
+double figure_at(const liberty::Table& table, double slew, double load) {
+    auto position = [](const std::vector<double>& index, double value, const char* what) {
+        for (std::size_t i = 0; i < index.size(); ++i)
+            if (std::abs(index[i] - value) <= 1e-6 * value)
+                return i;
+        throw std::runtime_error(std::string("no ") + what + " " + std::to_string(value) +
+                                 " in the characterised index");
+    };
+    return table.values.at(position(table.index_1, slew, "slew")).at(position(table.index_2, load, "load"));
+}
+
+// the views share one subcircuit name, so each is copied under its own; returns its ports
+std::string write_renamed_view(const std::string& from, const std::string& cell, const std::string& name) {
+    std::istringstream lines(spice::read_text(from));
+    std::string line, ports, text;
+    bool inside = false;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string keyword, subcircuit;
+        words >> keyword >> subcircuit;
+        if (!inside && keyword == ".subckt" && subcircuit == cell) {
+            for (std::string port; words >> port;)
+                ports += (ports.empty() ? "" : " ") + port;
+            text = "* " + cell + " from " + from + " as " + name + "\n.subckt " + name + " " + ports + "\n";
+            inside = true;
+        } else if (inside && keyword.rfind('+', 0) == 0) {
+            throw std::runtime_error(from + ": continued line in " + cell + " is not copied");
+        } else if (inside) {
+            text += line + "\n";
+            if (keyword == ".ends") {
+                fs::path folder = fs::path(source) / "build/test/second";
+                fs::create_directories(folder);
+                spice::write_text((folder / (name + ".sp")).string(), text);
+                return ports;
+            }
+        }
+    }
+    throw std::runtime_error(from + " has no whole subcircuit " + cell);
 }
 
 void expect_close(double table, double simulated) {
@@ -121,4 +164,42 @@ TEST(SecondSimulation, Clkbuf8PinCapacitance) {
     double farads = std::abs(measured(output, "charge")) / 1.8;
     double written = written_pin_attribute("sky130_fd_sc_hd__clkbuf_8", "A", "rise_capacitance") * 1e-12;
     EXPECT_NEAR(written, farads, 0.02 * farads) << "Liberty " << written * 1e15 << " fF, hand deck " << farads * 1e15 << " fF";
+}
+
+// rc view minus device view is the wiring shift, device view minus kit netlist the junction part
+TEST(SecondSimulation, Inv1WiringShiftThreeViews) {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root)
+        throw std::runtime_error("PDK_ROOT is not set");
+    const std::string cell = "sky130_fd_sc_hd__inv_1";
+    const std::string ports = "A VGND VNB VPB VPWR Y";
+    EXPECT_EQ(ports, write_renamed_view(source + "/build/netlist/" + cell + ".sp", cell, "inv_1_rc_view"));
+    EXPECT_EQ(ports, write_renamed_view(source + "/build/netlist/" + cell + ".lvs.sp", cell, "inv_1_device_view"));
+    auto kit = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+    EXPECT_EQ(ports, write_renamed_view(kit, cell, "inv_1_plain"));
+    auto output = run_hand_deck("tests/cases/second/inv_1_three_views.sp");
+    double rc = measured(output, "delay_rc");
+    double device = measured(output, "delay_device");
+    double plain = measured(output, "delay_plain");
+
+    // smallest slew and load of the kit index: 0.01 ns, 0.0005 pF
+    double slew = 10e-12, load = 0.5e-15, allowed = 0.5e-12;
+    double rc_table = figure_at(characterised_table(cell, "cell_rise"), slew, load);
+    EXPECT_NEAR(rc_table, rc, allowed)
+        << "rc view: table " << rc_table * 1e12 << " ps, hand deck " << rc * 1e12 << " ps";
+    double device_table = figure_at(characterised_table(cell + ".device", "cell_rise"), slew, load);
+    EXPECT_NEAR(device_table, device, allowed)
+        << "device view: table " << device_table * 1e12 << " ps, hand deck " << device * 1e12 << " ps";
+    double plain_table = figure_at(characterised_table(cell + ".plain", "cell_rise"), slew, load);
+    EXPECT_NEAR(plain_table, plain, allowed)
+        << "kit netlist: table " << plain_table * 1e12 << " ps, hand deck " << plain * 1e12 << " ps";
+
+    // a common offset of the three cancels in the shifts; 1 ps is both allowances
+    EXPECT_GT(rc - device, 0) << "wiring shift in the hand deck " << (rc - device) * 1e12 << " ps";
+    EXPECT_GT(device - plain, 0) << "junction part in the hand deck " << (device - plain) * 1e12 << " ps";
+    EXPECT_GT(rc_table - device_table, 0) << "characterised wiring shift " << (rc_table - device_table) * 1e12 << " ps";
+    EXPECT_GT(device_table - plain_table, 0)
+        << "characterised junction part " << (device_table - plain_table) * 1e12 << " ps";
+    EXPECT_NEAR(rc_table - device_table, rc - device, 2 * allowed);
+    EXPECT_NEAR(device_table - plain_table, device - plain, 2 * allowed);
 }
