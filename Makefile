@@ -30,6 +30,7 @@ REDUCE_CASES := tests/cases/reduce/cases.txt
 REDUCTIONS := $(NETS:%=build/reduce/%.json)
 CEFF_LOADS := tests/cases/ceff/loads.txt
 CEFFS := $(NETS:%=build/ceff/%.json)
+SHIFTS := $(CELLS:%=build/shift/%.json)
 
 # signoff runs faults with OMP_NUM_THREADS=1, which GNU nproc would answer
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -54,11 +55,12 @@ RUN ?= make check
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases ceff clean
+.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases ceff shift clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(LIBRARY) build/report/extraction.md build/report/lvs.md build/report/lumped.md build/report/reduction.md
+all: $(LIBRARY) build/report/extraction.md build/report/lvs.md build/report/lumped.md build/report/reduction.md \
+  build/report/wiring_shift.md
 
 tool: $(TP)
 
@@ -146,6 +148,28 @@ build/char/%.json: build/netlist/%.sp decks/delay.sp $(TP)
 	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist $< \
 	    --template decks/delay.sp --cache build/cache --decks build/char/$*.decks --output $@,build/char/$*.decks)
 
+# the written grid again on the device view and on the kit's plain netlist, for the wiring shift
+build/char/%.device.json: build/char/%.json build/netlist/%.sp decks/delay.sp $(TP)
+	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist build/netlist/$*.lvs.sp \
+	    --template decks/delay.sp --grid-from $< --cache build/cache --decks build/char/$*.device.decks --output $@,build/char/$*.device.decks)
+
+build/char/%.plain.json: build/char/%.json $(KIT_SPICE) decks/delay.sp $(TP)
+	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist $(KIT_SPICE) \
+	    --template decks/delay.sp --grid-from $< --cache build/cache --decks build/char/$*.plain.decks --output $@,build/char/$*.plain.decks)
+
+# the wiring shift, with each pin's wiring alone put back at the largest
+build/shift/%.json: build/char/%.json build/char/%.device.json build/char/%.plain.json build/netlist/%.sp \
+  decks/delay.sp $(TP)
+	@mkdir -p build/shift build/cache
+	$(call rounds,$(TP) wiring-shift --cell $* --rc build/char/$*.json --device build/char/$*.device.json \
+	    --plain build/char/$*.plain.json --rc-view build/netlist/$*.sp --device-view build/netlist/$*.lvs.sp \
+	    --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --template decks/delay.sp --cache build/cache --restored build/shift \
+	    --decks build/shift/$*.decks --output $@,build/shift/$*.decks)
+
+build/report/wiring_shift.md: $(SHIFTS) $(TP)
+	@mkdir -p build/report
+	$(TP) wiring-shift-report --markdown $@ --run "$(RUN)" $(SHIFTS) > /dev/null
+
 # extraction checks
 build/check/%.json: build/netlist/%.sp decks/pin_capacitance.sp decks/net_resistance.sp $(TP)
 	@mkdir -p build/check build/cache
@@ -223,6 +247,8 @@ reduce: $(REDUCTIONS)
 
 ceff: $(CEFFS)
 
+shift: build/report/wiring_shift.md
+
 $(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(TP) signoff/pending
 	@mkdir -p $(dir $@) build/report
 	$(TP) liberty --kit-liberty $(KIT_LIB) --pending signoff/pending --output $@ --left-out build/report/left_out.txt \
@@ -232,7 +258,7 @@ signoff: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)
 	signoff run signoff/thread-pi.toml -D cells=$(cells)
 
 test: tests-built $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md build/report/lvs.md \
-  build/report/lumped.md build/report/reduction.md
+  build/report/lumped.md build/report/reduction.md build/report/wiring_shift.md
 	cd build/cmake && ctest --output-on-failure -j$(CORES)
 
 clean:

@@ -389,6 +389,28 @@ std::string histogram_text(const Histogram& histogram) {
     return out.str();
 }
 
+std::string trimmed_histogram_text(const Histogram& histogram) {
+    std::istringstream rows(histogram_text(histogram));
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(rows, line);)
+        lines.push_back(line);
+    std::size_t first = 0, last = 0;
+    bool any = false;
+    for (std::size_t row = 0; row < histogram.counts.size(); ++row)
+        if (histogram.counts[row] > 0) {
+            if (!any)
+                first = row;
+            last = row;
+            any = true;
+        }
+    if (!any)
+        throw std::runtime_error("a histogram of no values");
+    std::string text;
+    for (std::size_t row = first; row <= last; ++row)
+        text += lines.at(row) + "\n";
+    return text;
+}
+
 SignoffFigures signoff_figures(const std::string& report_path, const std::string& reference_path, double pct,
                                double floor_ps) {
     SignoffFigures figures;

@@ -56,6 +56,8 @@ struct Histogram {
 Histogram histogram(const std::vector<double>& values, double low, double high, double width);
 double median(std::vector<double> values);
 std::string histogram_text(const Histogram& histogram);
+// the rows from the first that holds a value to the last
+std::string trimmed_histogram_text(const Histogram& histogram);
 
 struct SignoffFigures {
     std::string text;                             // markdown

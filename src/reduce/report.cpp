@@ -126,21 +126,7 @@ std::string histogram_block(const std::vector<double>& values) {
         << counts.counts.front() + counts.counts.back() << " beyond " << fixed(ceff_high, 0)
         << "% either way; empty rows above the first figure and below the last are left out\n\n";
 
-    // rows from the first bin that holds a figure to the last
-    std::istringstream rows(liberty::histogram_text(counts));
-    std::vector<std::string> lines;
-    for (std::string line; std::getline(rows, line);)
-        lines.push_back(line);
-    std::size_t first = 0, last = lines.size();
-    for (std::size_t row = 0; row < counts.counts.size(); ++row)
-        if (counts.counts[row] > 0) {
-            if (last == lines.size())
-                first = row;
-            last = row;
-        }
-    out << "```\n";
-    for (std::size_t row = first; row <= last && row < lines.size(); ++row)
-        out << lines[row] << "\n";
+    out << "```\n" << liberty::trimmed_histogram_text(counts);
     out << "```\n\n";
     return out.str();
 }

@@ -1,0 +1,64 @@
+#include "app/registry.hpp"
+#include "characterise/shift_step.hpp"
+#include "spice/deck.hpp"
+
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <memory>
+#include <stdexcept>
+
+namespace threadpi::app {
+
+namespace {
+
+struct Options {
+    characterise::ShiftInputs inputs;
+    std::string decks_list;
+};
+
+Registration registration{[](CLI::App& app) {
+    auto options = std::make_shared<Options>();
+    auto& inputs = options->inputs;
+    auto* command = app.add_subcommand("wiring-shift", "RC view against device view and plain netlist of one cell");
+    command->add_option("--cell", inputs.cell, "full cell name")->required();
+    command->add_option("--rc", inputs.rc_result, "characterisation of the RC view")->required();
+    command->add_option("--device", inputs.device_result, "characterisation of the device view")->required();
+    command->add_option("--plain", inputs.plain_result, "characterisation of the kit's plain netlist")->required();
+    command->add_option("--rc-view", inputs.rc_view, "RC view")->required();
+    command->add_option("--device-view", inputs.device_view, "device view")->required();
+    command->add_option("--kit-liberty", inputs.run.kit_liberty, "kit tt Liberty (header and index values)")->required();
+    command->add_option("--lef", inputs.run.lef, "kit LEF")->required();
+    command->add_option("--template", inputs.run.deck_template, "delay deck template")->required();
+    command->add_option("--cache", inputs.run.cache, "deck cache folder")->required();
+    command->add_option("--restored", inputs.restored_folder, "folder of the views with one net's wiring")->required();
+    command->add_option("--decks", options->decks_list, "list of decks still to run")->required();
+    command->add_option("--output", inputs.output, "wiring-shift result")->required();
+    command->callback([options] {
+        const auto& inputs = options->inputs;
+        characterise::Outcome outcome;
+        try {
+            outcome = characterise::wiring_shift(inputs);
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(inputs.cell + ": " + error.what());
+        }
+        std::ofstream list(options->decks_list);
+        for (const auto& key : outcome.pending)
+            list << key << "\n";
+        if (!list)
+            throw std::runtime_error("cannot write " + options->decks_list);
+        list.close();
+        if (!outcome.complete) {
+            std::cout << inputs.cell << ": " << outcome.pending.size() << " decks to run\n";
+            std::exit(3);
+        }
+        spice::write_text(inputs.output, outcome.cell.dump(1) + "\n");
+        const auto& top = outcome.cell.at("largest");
+        std::cout << inputs.cell << ": largest wiring shift " << top.at("wiring_ps").get<double>() << " ps in "
+                  << top.at("table").get<std::string>() << "\n";
+    });
+}};
+
+}
+
+}

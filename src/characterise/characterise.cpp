@@ -1,0 +1,486 @@
+#include "characterise/characterise.hpp"
+
+#include "liberty/function.hpp"
+#include "liberty/library.hpp"
+#include "liberty/table.hpp"
+#include "netlist/spice_netlist.hpp"
+#include "spice/cache.hpp"
+#include "spice/deck.hpp"
+#include "spice/results.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace threadpi::characterise {
+
+namespace {
+
+constexpr int refinement_rounds = 3;
+constexpr double first_window = 12e-9;
+constexpr double edge_start = 20e-12;
+constexpr double largest_step = 5e-12;
+constexpr double refine_pct = 2.5;
+constexpr double refine_floor = 1e-12;
+
+struct Measured {
+    double delay = 0, transition = 0, charge = 0;
+};
+
+using Store = std::map<std::pair<std::string, std::string>, Measured>;
+
+struct Edge {
+    bool output_rising = true;
+    bool input_rising = true;
+    Store store;
+};
+
+struct Arc {
+    liberty::TimingIndex index;
+    std::vector<double> slews, loads;
+    Edge edges[2];
+    int refinements = 0;
+    bool fixed = false;                          // written points only, no centres, no refinement
+    std::vector<std::string> misses;
+    bool failed = false;
+    std::string failure;
+};
+
+struct Context {
+    Inputs options;
+    liberty::Header header;
+    liberty::KitCell kit;
+    netlist::Subcircuit subcircuit;
+    std::string models;
+    std::string stamp;
+    std::string template_text;
+    std::vector<std::string> pending;
+};
+
+std::vector<double> midpoints(const std::vector<double>& index) {
+    std::vector<double> middle;
+    for (std::size_t i = 0; i + 1 < index.size(); ++i)
+        middle.push_back((index[i] + index[i + 1]) / 2);
+    return middle;
+}
+
+// points of one edge that the store lacks, rows by slew
+std::vector<std::pair<double, std::vector<double>>> missing_points(const Arc& arc, const Edge& edge) {
+    std::map<double, std::set<double>> rows;
+    for (double slew : arc.slews)
+        for (double load : arc.loads)
+            rows[slew].insert(load);
+    if (!arc.fixed)
+        for (double slew : midpoints(arc.slews))
+            for (double load : midpoints(arc.loads))
+                rows[slew].insert(load);
+
+    std::vector<std::pair<double, std::vector<double>>> missing;
+    for (const auto& [slew, loads] : rows) {
+        std::vector<double> row;
+        for (double load : loads)
+            if (!edge.store.count({spice::number(slew), spice::number(load)}))
+                row.push_back(load);
+        if (!row.empty())
+            missing.emplace_back(slew, row);
+    }
+    return missing;
+}
+
+std::string control_points(const Context& context, const Arc& arc, const Edge& edge,
+                           const std::vector<std::pair<double, std::vector<double>>>& rows,
+                           std::vector<std::vector<std::string>>& expected_keys) {
+    const auto& header = context.header;
+    const auto& thresholds = header.thresholds;
+    double vdd = header.voltage;
+    bool in_rise = edge.input_rising, out_rise = edge.output_rising;
+
+    double input_share = (in_rise ? thresholds.input_rise : thresholds.input_fall) / 100;
+    double output_share = (out_rise ? thresholds.output_rise : thresholds.output_fall) / 100;
+    double output_lower = (out_rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall) / 100;
+    double output_upper = (out_rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall) / 100;
+
+    std::string in = spice::node_name(arc.index.related_pin), out = spice::node_name(arc.index.pin);
+    std::string in_word = in_rise ? "rise=1" : "fall=1";
+    std::string out_word = out_rise ? "rise=1" : "fall=1";
+    std::ostringstream text;
+
+    for (const auto& [slew, loads] : rows) {
+        auto points = liberty::input_edge(header, slew, edge_start, in_rise);
+        double ramp_end = points.back().first;
+        double step = std::min(largest_step, slew / 20);
+
+        text << "alter @vin[pwl] = [ 0 " << spice::number(in_rise ? 0 : vdd);
+        for (const auto& [time, volts] : points)
+            text << " " << spice::number(time) << " " << spice::number(volts);
+        text << " 1 " << spice::number(in_rise ? vdd : 0) << " ]\n";
+        text << "let window = " << spice::number(first_window) << "\n";
+        text << "foreach load";
+        for (double load : loads)
+            text << " " << spice::number(load);
+        text << "\n";
+        text << "  alter cload = $load\n";
+        text << "  tran " << spice::number(step / 10) << " $&window 0 " << spice::number(step) << "\n";
+        text << "  meas tran delay trig v(" << in << ") val=" << spice::number(input_share * vdd) << " " << in_word
+             << " targ v(" << out << ") val=" << spice::number(output_share * vdd) << " " << out_word << "\n";
+        double first = out_rise ? output_lower : output_upper, second = out_rise ? output_upper : output_lower;
+        text << "  meas tran transition trig v(" << out << ") val=" << spice::number(first * vdd) << " " << out_word
+             << " targ v(" << out << ") val=" << spice::number(second * vdd) << " " << out_word << "\n";
+        text << "  meas tran charge integ i(vin) from=0 to=$&window\n";
+        text << "  echo \"result " << spice::number(slew) << " $load delay=$&delay transition=$&transition charge=$&charge\"\n";
+        text << "  let window = " << spice::number(ramp_end) << " + 3 * (delay + transition)\n";
+        text << "  destroy all\n";
+        text << "end\n";
+        for (double load : loads)
+            expected_keys.push_back({spice::number(slew), spice::number(load)});
+    }
+    return text.str();
+}
+
+std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, const std::string& points) {
+    const auto& header = context.header;
+    std::ostringstream supplies, dut;
+    std::set<std::string> pins;
+    for (const auto& pg : context.kit.pg_pins)
+        supplies << "v" << spice::node_name(pg.name) << " " << spice::node_name(pg.name) << " 0 "
+                 << spice::number(liberty::voltage_of(header, pg.voltage_name)) << "\n";
+    for (const auto& port : context.subcircuit.ports)
+        dut << (dut.tellp() > 0 ? " " : "") << spice::node_name(port);
+
+    std::map<std::string, std::string> fields{
+        {"cell", context.options.cell},
+        {"related", arc.index.related_pin},
+        {"pin", arc.index.pin},
+        {"edge", edge.output_rising ? "rise" : "fall"},
+        {"stamp", context.stamp},
+        {"models", context.models},
+        {"corner", context.options.corner},
+        {"netlist", fs::absolute(context.options.netlist).string()},
+        {"temperature", spice::number(header.temperature)},
+        {"options", "method=gear reltol=1e-4"},
+        {"supplies", supplies.str()},
+        {"sides", ""},
+        {"related_node", spice::node_name(arc.index.related_pin)},
+        {"start_volts", spice::number(edge.input_rising ? 0 : header.voltage)},
+        {"pin_node", spice::node_name(arc.index.pin)},
+        {"first_load", spice::number(arc.loads.front())},
+        {"dut_nodes", dut.str()},
+        {"points", points},
+    };
+    auto text = spice::fill_template(context.template_text, fields);
+    spice::check_loop_rules(text);
+    return text;
+}
+
+// true when every point of this edge is in the store
+bool gather(Context& context, Arc& arc, Edge& edge) {
+    auto rows = missing_points(arc, edge);
+    if (rows.empty())
+        return true;
+    std::vector<std::vector<std::string>> keys;
+    auto points = control_points(context, arc, edge, rows, keys);
+    auto text = deck_text(context, arc, edge, points);
+    auto key = spice::cache_key(text);
+    fs::path cache(context.options.cache);
+    auto output = cache / (key + ".out");
+    auto failure = cache / (key + ".err");
+
+    if (fs::exists(failure)) {
+        arc.failed = true;
+        arc.failure = "ngspice failed on deck " + (cache / (key + ".sp")).string();
+        return true;
+    }
+    if (!fs::exists(output)) {
+        spice::write_text((cache / (key + ".sp")).string(), text);
+        context.pending.push_back(key);
+        return false;
+    }
+
+    std::vector<spice::ResultRow> results;
+    try {
+        results = spice::parse_results(spice::read_text(output.string()), keys, {"delay", "transition", "charge"});
+    } catch (const std::exception& error) {
+        arc.failed = true;
+        arc.failure = std::string(error.what()) + " (" + output.string() + ")";
+        return true;
+    }
+    for (const auto& row : results) {
+        Measured measured{row.values.at("delay"), row.values.at("transition") / context.header.thresholds.slew_derate,
+                          row.values.at("charge")};
+        // a slow input into a light load can cross the output threshold first, so only the transition must be positive
+        if (!(measured.transition > 0))
+            throw std::runtime_error(context.options.cell + ": non-positive transition at slew " + row.keys[0] +
+                                     " load " + row.keys[1] + " in " + output.string());
+        edge.store[{row.keys[0], row.keys[1]}] = measured;
+    }
+    return true;
+}
+
+liberty::Table table_of(const Arc& arc, const Edge& edge, bool transition) {
+    liberty::Table table{arc.slews, arc.loads, {}};
+    for (double slew : arc.slews) {
+        std::vector<double> row;
+        for (double load : arc.loads) {
+            const auto& measured = edge.store.at({spice::number(slew), spice::number(load)});
+            row.push_back(transition ? measured.transition : measured.delay);
+        }
+        table.values.push_back(row);
+    }
+    return table;
+}
+
+std::vector<std::vector<double>> centres_of(const Arc& arc, const Edge& edge, bool transition) {
+    std::vector<std::vector<double>> centres;
+    for (double slew : midpoints(arc.slews)) {
+        std::vector<double> row;
+        for (double load : midpoints(arc.loads)) {
+            const auto& measured = edge.store.at({spice::number(slew), spice::number(load)});
+            row.push_back(transition ? measured.transition : measured.delay);
+        }
+        centres.push_back(row);
+    }
+    return centres;
+}
+
+std::vector<double> merged(std::vector<double> index, const std::vector<double>& added) {
+    index.insert(index.end(), added.begin(), added.end());
+    std::sort(index.begin(), index.end());
+    index.erase(std::unique(index.begin(), index.end()), index.end());
+    return index;
+}
+
+// refines the grid until every centre is inside half the bound; false while runs are missing
+bool settle(Context& context, Arc& arc) {
+    for (;;) {
+        bool complete = true;
+        for (auto& edge : arc.edges)
+            complete = gather(context, arc, edge) && complete;
+        if (!complete || arc.failed || arc.fixed)
+            return complete;
+
+        liberty::Refinement wanted;
+        arc.misses.clear();
+        for (auto& edge : arc.edges)
+            for (bool transition : {false, true}) {
+                auto grid = table_of(arc, edge, transition);
+                auto misses = liberty::centre_misses(grid, centres_of(arc, edge, transition), refine_pct, refine_floor);
+                auto refinement = liberty::refinement(grid, misses);
+                wanted.slews = merged(wanted.slews, refinement.slews);
+                wanted.loads = merged(wanted.loads, refinement.loads);
+                for (const auto& miss : misses) {
+                    std::ostringstream text;
+                    text << (transition ? (edge.output_rising ? "rise_transition" : "fall_transition")
+                                        : (edge.output_rising ? "cell_rise" : "cell_fall"))
+                         << " centre of cell " << miss.row << "," << miss.column << " misses by "
+                         << std::abs(miss.interpolated - miss.simulated) * 1e12 << " ps ("
+                         << 100 * std::abs(miss.interpolated / miss.simulated - 1) << "%)";
+                    arc.misses.push_back(text.str());
+                }
+            }
+        if (wanted.slews.empty() && wanted.loads.empty())
+            return true;
+        if (arc.refinements == refinement_rounds) {
+            arc.failed = true;
+            arc.failure = "grid still misses after " + std::to_string(refinement_rounds) + " refinements: " + arc.misses.front();
+            return true;
+        }
+        arc.slews = merged(arc.slews, wanted.slews);
+        arc.loads = merged(arc.loads, wanted.loads);
+        ++arc.refinements;
+    }
+}
+
+json table_json(const liberty::Table& table) {
+    return {{"index_1", table.index_1}, {"index_2", table.index_2}, {"values", table.values}};
+}
+
+}
+
+Outcome characterise_cell(const Inputs& options) {
+    Context context;
+    context.options = options;
+    context.header = liberty::read_header(options.kit_liberty);
+    context.kit = liberty::read_cell(options.kit_liberty, options.cell);
+    context.subcircuit = netlist::find_subcircuit(netlist::read_spice_file(options.netlist), options.cell);
+    context.template_text = spice::read_text(options.deck_template);
+
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root)
+        throw std::runtime_error("PDK_ROOT is not set");
+    context.models = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+    auto inputs = spice::resolved_inputs(".lib " + context.models + " " + options.corner + "\n.include " +
+                                         fs::absolute(options.netlist).string() + "\n", ".");
+    context.stamp = spice::input_stamp(inputs, spice::ngspice_version());
+    if (!context.stamp.empty() && context.stamp.back() == '\n')
+        context.stamp.pop_back();
+    fs::create_directories(options.cache);
+
+    std::vector<Arc> arcs;
+    std::map<std::string, const liberty::Pin*> pins;
+    for (const auto& pin : context.kit.pins)
+        pins[pin.name] = &pin;
+    for (const auto& index : context.kit.timing) {
+        if (index.timing_type != "combinational" || !index.when.empty())
+            throw std::runtime_error(options.cell + ": arc " + index.related_pin + " to " + index.pin + " of type " +
+                                     index.timing_type + " is not built yet");
+        const auto& function = pins.at(index.pin)->function;
+        auto names = liberty::function_inputs(function);
+        if (names.size() != 1 || names.front() != index.related_pin)
+            throw std::runtime_error(options.cell + ": side states of " + function + " are not built yet");
+        bool high = liberty::evaluate(function, {{index.related_pin, true}});
+        bool low = liberty::evaluate(function, {{index.related_pin, false}});
+        if (high == low)
+            throw std::runtime_error(options.cell + ": " + index.pin + " does not follow " + index.related_pin);
+        Arc arc;
+        arc.index = index;
+        arc.index.timing_sense = high ? "positive_unate" : "negative_unate";
+        if (options.fixed_grid.empty()) {
+            for (double slew : index.slews)
+                arc.slews.push_back(slew * context.header.time_scale);
+            for (double load : index.loads)
+                arc.loads.push_back(load * context.header.capacitance_scale);
+        } else {
+            auto found = options.fixed_grid.find({index.related_pin, index.pin});
+            if (found == options.fixed_grid.end())
+                throw std::runtime_error(options.cell + ": the fixed grid has no arc " + index.related_pin + " to " +
+                                         index.pin);
+            arc.slews = found->second.slews;
+            arc.loads = found->second.loads;
+            arc.fixed = true;
+        }
+        for (int rising = 0; rising < 2; ++rising) {
+            arc.edges[rising].output_rising = rising;
+            arc.edges[rising].input_rising = high ? rising : !rising;
+        }
+        arcs.push_back(arc);
+    }
+    if (arcs.empty())
+        throw std::runtime_error(options.cell + ": the kit gives no timing arcs");
+
+    bool complete = true;
+    for (auto& arc : arcs)
+        complete = settle(context, arc) && complete;
+
+    Outcome outcome;
+    outcome.pending = context.pending;
+    if (!complete)
+        return outcome;
+    outcome.complete = true;
+
+    json cell;
+    cell["cell"] = options.cell;
+    cell["area"] = liberty::lef_area(options.lef, options.cell);
+    cell["pg_pins"] = json::array();
+    for (const auto& pg : context.kit.pg_pins) {
+        json entry{{"name", pg.name}, {"pg_type", pg.pg_type}, {"voltage_name", pg.voltage_name}};
+        if (!pg.related_bias_pin.empty())
+            entry["related_bias_pin"] = pg.related_bias_pin;
+        if (!pg.physical_connection.empty())
+            entry["physical_connection"] = pg.physical_connection;
+        cell["pg_pins"].push_back(entry);
+    }
+
+    std::map<std::string, std::map<bool, double>> charges;
+    json arcs_json = json::array(), left_out = json::array(), grids = json::array();
+    for (const auto& arc : arcs) {
+        for (const auto& edge : arc.edges) {
+            auto first = edge.store.find({spice::number(arc.index.slews.front() * context.header.time_scale),
+                                          spice::number(arc.index.loads.front() * context.header.capacitance_scale)});
+            if (first != edge.store.end())
+                charges[arc.index.related_pin][edge.input_rising] = std::abs(first->second.charge) / context.header.voltage;
+        }
+        std::string name = arc.index.related_pin + " to " + arc.index.pin;
+        if (arc.failed) {
+            left_out.push_back({{"arc", name}, {"reason", arc.failure}});
+            continue;
+        }
+        json tables;
+        for (const auto& edge : arc.edges) {
+            std::string word = edge.output_rising ? "rise" : "fall";
+            tables["cell_" + word] = table_json(table_of(arc, edge, false));
+            tables[word + "_transition"] = table_json(table_of(arc, edge, true));
+        }
+        arcs_json.push_back({{"pin", arc.index.pin}, {"related_pin", arc.index.related_pin},
+                             {"timing_type", arc.index.timing_type}, {"timing_sense", arc.index.timing_sense},
+                             {"when", arc.index.when}, {"tables", tables}});
+        grids.push_back({{"arc", name}, {"slews", arc.slews.size()}, {"loads", arc.loads.size()},
+                         {"refinements", arc.refinements},
+                         {"points", arc.edges[0].store.size() + arc.edges[1].store.size()}});
+    }
+
+    cell["pins"] = json::array();
+    for (const auto& pin : context.kit.pins) {
+        json entry{{"name", pin.name}, {"direction", pin.direction},
+                   {"related_power_pin", pin.related_power_pin}, {"related_ground_pin", pin.related_ground_pin}};
+        if (pin.direction == "input") {
+            auto found = charges.find(pin.name);
+            if (found == charges.end() || found->second.size() != 2) {
+                left_out.push_back({{"arc", "pin " + pin.name}, {"reason", "no charge measured on both edges"}});
+                continue;
+            }
+            entry["rise_capacitance"] = found->second[true];
+            entry["fall_capacitance"] = found->second[false];
+            entry["capacitance"] = (found->second[true] + found->second[false]) / 2;
+        } else {
+            entry["function"] = pin.function;
+            double heaviest = 0;
+            for (const auto& arc : arcs)
+                if (arc.index.pin == pin.name)
+                    heaviest = std::max(heaviest, arc.loads.back());
+            if (!(heaviest > 0))
+                throw std::runtime_error(options.cell + ": output " + pin.name + " has no characterised arc");
+            entry["max_capacitance"] = heaviest;
+            if (!pin.three_state.empty())
+                entry["three_state"] = pin.three_state;
+        }
+        cell["pins"].push_back(entry);
+    }
+    cell["arcs"] = arcs_json;
+    cell["left_out"] = left_out;
+    cell["grids"] = grids;
+
+    outcome.cell = cell;
+    return outcome;
+}
+
+
+std::map<std::pair<std::string, std::string>, Grid> written_grid(const json& result, const std::string& source) {
+    std::map<std::pair<std::string, std::string>, Grid> grid;
+    try {
+        for (const auto& arc : result.at("arcs")) {
+            const auto& table = arc.at("tables").at("cell_rise");
+            Grid points{table.at("index_1").get<std::vector<double>>(), table.at("index_2").get<std::vector<double>>()};
+            if (points.slews.empty() || points.loads.empty())
+                throw std::runtime_error("an arc with an empty index");
+            for (const char* name : {"cell_fall", "rise_transition", "fall_transition"}) {
+                const auto& other = arc.at("tables").at(name);
+                if (other.at("index_1").get<std::vector<double>>() != points.slews ||
+                    other.at("index_2").get<std::vector<double>>() != points.loads)
+                    throw std::runtime_error(std::string(name) + " has another index than cell_rise");
+            }
+            auto key = std::make_pair(arc.at("related_pin").get<std::string>(), arc.at("pin").get<std::string>());
+            if (!grid.emplace(key, points).second)
+                throw std::runtime_error("arc " + key.first + " to " + key.second + " twice");
+        }
+    } catch (const std::exception& error) {
+        throw std::runtime_error(source + ": " + error.what());
+    }
+    if (grid.empty())
+        throw std::runtime_error(source + ": no arcs");
+    return grid;
+}
+
+}

@@ -11,7 +11,7 @@ Both commands install the Debian packages they need (as root) and run on a fresh
 | `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set, runs LVS on every extracted cell, fits the two-ports, reduces the test nets and solves their effective capacitance, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md`, `build/report/lumped.md` and `build/report/reduction.md` |
 | `make deps test` | builds the library as above, then runs the unit tests and the flow tests with ctest |
 
-`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, `make fit` only the two-port fits and what they read, `make reduce` only the reduced nets and what they read, and `make ceff` the effective capacitance of each net, which needs the written library. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, the reduced nets and the ceff step with their error histograms, `signoff/pending`, the job count and the time of each step, and runs `.ci/accuracy-guard` on the list.
+`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, `make fit` only the two-port fits and what they read, `make reduce` only the reduced nets and what they read, `make ceff` the effective capacitance of each net, which needs the written library, and `make shift` the wiring shift of every characterised cell. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, the reduced nets and the ceff step with their error histograms, `signoff/pending`, the job count and the time of each step, and runs `.ci/accuracy-guard` on the list.
 
 ## Sign-off
 
@@ -34,6 +34,9 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | reduce | `thread-pi reduce`, ngspice | net netlist, check-net result, `tests/cases/reduce/cases.txt`, the drivers' RC views, PDK tt Liberty header and index values, `decks/reduced_net.sp`, `decks/net_admittance.sp`, `decks/pole_response.sp`, `signoff/pending` | `build/reduce/NET.json` |
 | reduction report | `thread-pi reduction-report` | every reduce result, every ceff result (`--ceff`) | `build/report/reduction.md` |
 | characterise | `thread-pi characterise`, ngspice | RC view, PDK tt Liberty header and index values, `decks/delay.sp` | `build/char/CELL.json` |
+| characterise again | `thread-pi characterise --grid-from`, ngspice | the RC view's result, the device view, the PDK SPICE netlist | `build/char/CELL.device.json`, `build/char/CELL.plain.json` |
+| wiring shift | `thread-pi wiring-shift`, ngspice | the three results, the RC and device views, `decks/delay.sp` | `build/shift/CELL.json`, `build/shift/CELL.NET.sp` (the device view with one net's wiring) |
+| wiring-shift report | `thread-pi wiring-shift-report` | every wiring-shift result | `build/report/wiring_shift.md` |
 | liberty | `thread-pi liberty` | characterisation results, LVS results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
 | ceff | `thread-pi ceff`, ngspice | reduce result, net netlist and check-net result, the written library, PDK tt Liberty header, `tests/cases/ceff/loads.txt`, the drivers' RC views, `decks/ceff_lumped.sp`, `decks/ceff_charge.sp`, `signoff/pending` | `build/ceff/NET.json` |
 | signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi/report.json` |
@@ -172,6 +175,21 @@ The unseen points are an accuracy gate like the reduce step's. A net and driver 
 
 The table gives the range of Ceff's share and the worst error of each class over both edges and eight points of each, from the .ci/run of eecd15d (`reports/reduction.md`), whose figures equal those of `make ceff` on f6a37b4. net_long misses with both drivers: the fitted ramp behind one resistance gives the pi's near end too slow a tail, so its slew comes out 7% to 14% high. `build/report/reduction.md` gives every point, the fitted drivers, the histograms and the second figures.
 
+## Wiring shift
+
+Every characterised cell is characterised twice more at its written grid points, without centres or refinement, through the same decks and cache: on its device view (the extracted devices with their diffusion geometry, resistors shorted and capacitors dropped, the view netgen reads) and on the kit's plain SPICE netlist. The wiring shift is the RC view's figure less the device view's, the wiring's own effect on delay and transition. The junction part is the device view's figure less the plain netlist's. The plain netlist gives its devices no drain and source geometry, so that part is the junctions and is never counted as wiring. `thread-pi wiring-shift` first holds the device view's devices to the RC view's (model, terminals by net and every parameter within 1e-6) and fails naming the cell and device where they differ.
+
+At the largest wiring shift of each cell, every net with wiring is put back alone on the device view (its resistors, and the capacitors that touch it) and that one point is run again, so that the report can say which wire carries the shift.
+
+| Cell | Class | Median wiring shift | Largest wiring shift | Median junction part | Largest shift carried by |
+| --- | --- | ---: | ---: | ---: | --- |
+| clkbuf_8 | combinational delay | +41.36 ps (+16.8%) | +267.39 ps (cell_rise, 1.5 ns, 909 fF) | +4.18 ps (+1.7%) | |
+| clkbuf_8 | transition | +14.44 ps (+24.4%) | +335.99 ps (rise_transition, 1.5 ns, 909 fF) | +1.68 ps (+2.9%) | VPWR 269.87 ps, X 65.13 ps |
+| inv_1 | combinational delay | +13.36 ps (+7.3%) | +91.49 ps (cell_rise, 10 ps, 181 fF) | +3.87 ps (+3.7%) | |
+| inv_1 | transition | +9.63 ps (+7.8%) | +138.18 ps (rise_transition, 10 ps, 181 fF) | +4.25 ps (+3.3%) | VPWR 108.18 ps, Y 31.16 ps |
+
+The figures are from `make shift` on this machine before the run that `reports/wiring_shift.md` names. The largest shifts sit at the heaviest load on the rising edge, where the pull-up's current flows through the cell's own VPWR wiring (265 Ohm to inv_1's pull-up source in its RC view), and VPWR's wiring alone gives 78% to 80% of them. That resistance runs from the VPWR label to the device, while in a placed row the rail is fed along its whole length by its neighbours, so the supply part is an upper bound for a cell in a row. On inv_1 cell_rise at 10 ps and 0.5 fF the three views give 26.89, 21.29 and 17.22 ps, so the wiring adds 5.60 ps and the junctions 4.07 ps; a hand-written deck of the three netlists (`tests/cases/second/inv_1_three_views.sp`) gives the same figures within 0.5 ps.
+
 ## Characterisation
 
 The grid starts from the PDK's own slew and load indices. Every grid cell's centre is simulated too, and a slew and load midpoint are added where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger. This leaves half of the specification's 5% or 2 ps for the difference between the project's decks and those of `signoff`. After three refinements an arc that still misses is left out of the library and listed.
@@ -202,7 +220,10 @@ The figures step reads signoff's report. It holds the difference between the pro
 | `CeffLoads*`, `CeffTables*`, `CeffCalculate*`, `CeffListing*`, `CeffStep*` | unit | the load-pin list and its garbled forms, the fit off the grid in both axes and on a grid value of a table whose corners all differ, each figure matched to its ngspice figure by pin and kind, the open items against the list, a driver or load cell absent from the written library, a missing library and garbled inputs, a net the reduce step left out |
 | `CeffDeckFlow*` | flow | the charge deck against the closed-form pi response on both edges, within 0.1%, and the lumped deck of inv_1 |
 | `CeffFlow*` | flow | the ceff step after the liberty step, every written driver within the bound at eight points of each edge and every missing one listed, the secant settled inside its bracket at all 96 points, net_long's shielding against net_short's, the charge into the pi against ngspice, a missing library |
-| `SecondSimulation*` | flow | hand-written ngspice decks in `tests/cases/second/` against the written tables and pin capacitance |
+| `SecondSimulation*` | flow | hand-written ngspice decks in `tests/cases/second/` against the written tables and pin capacitance, and inv_1's three netlists at 10 ps and 0.5 fF against the three characterisations within 0.5 ps |
+| `WiringShift*`, `WiringShiftReport*` | unit | the shift and the junction part on small tables with known values, the largest picked in both orders and by size, a delay at or below zero without a share, garbled, missing and other-grid results naming the cell, a net's share by hand, the report's tables, net table and histograms |
+| `ViewsNet*`, `ViewsRestore*`, `ViewsSameDevices*` | unit | a node's net, the device view with one net's wiring put back on a hand-written pair of nets and on inv_1, the device check against a changed W, a missing device and a terminal on another net |
+| `ShiftFlow*` | flow | a device view with another W, a missing plain result, a missing plain netlist and a garbled result fail naming inv_1; every wired net of inv_1 carries its part |
 
 ## Planted faults
 
