@@ -42,16 +42,7 @@ Registration registration{[](CLI::App& app) {
             throw std::runtime_error(inputs.cell + ": " + error.what());
         }
 
-        std::ofstream list(options->decks_list);
-        for (const auto& key : outcome.pending)
-            list << key << "\n";
-        if (!list)
-            throw std::runtime_error("cannot write " + options->decks_list);
-        list.close();
-        if (!outcome.complete) {
-            std::cout << inputs.cell << ": " << outcome.pending.size() << " decks to run\n";
-            std::exit(3);
-        }
+        finish_round(options->decks_list, outcome.pending, outcome.complete, inputs.cell);
         spice::write_text(options->output, outcome.cell.dump(1) + "\n");
         std::cout << inputs.cell << ": characterised, " << outcome.cell.at("arcs").size() << " arcs, "
                   << outcome.cell.at("left_out").size() << " left out\n";

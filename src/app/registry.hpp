@@ -2,7 +2,10 @@
 
 #include <CLI/CLI.hpp>
 
+#include <cstdlib>
+#include <fstream>
 #include <functional>
+#include <iostream>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -29,6 +32,23 @@ inline std::vector<std::pair<std::string, std::string>> cell_views(const std::ve
         pairs.emplace_back(text.substr(0, equals), text.substr(equals + 1));
     }
     return pairs;
+}
+
+
+// writes the decks still to run, one key a line, and exits with status 3 while
+// there are any, so that make runs them and calls the step again
+inline void finish_round(const std::string& list_path, const std::vector<std::string>& pending, bool complete,
+                         const std::string& name) {
+    std::ofstream list(list_path);
+    for (const auto& key : pending)
+        list << key << "\n";
+    list.close();
+    if (!list)
+        throw std::runtime_error("cannot write " + list_path);
+    if (!complete) {
+        std::cout << name << ": " << pending.size() << " decks to run\n";
+        std::exit(3);
+    }
 }
 
 }

@@ -1,5 +1,6 @@
 #pragma once
 
+#include "report/format.hpp"
 #include "spice/deck.hpp"
 
 #include <nlohmann/json.hpp>
@@ -10,11 +11,7 @@
 
 namespace threadpi::app {
 
-inline std::string fixed(double value, int digits) {
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(digits) << value;
-    return text.str();
-}
+using report::fixed;
 
 using spice::read_json;
 

@@ -1,6 +1,7 @@
 #include "liberty/signoff_figures.hpp"
 
 #include "liberty/parser.hpp"
+#include "report/format.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -15,6 +16,8 @@
 namespace threadpi::liberty {
 
 namespace {
+
+using report::fixed;
 
 const std::vector<std::string> reference_columns = {"cell", "arc", "timing_type", "table",
                                                     "index", "own_ps", "kit_ps"};
@@ -33,12 +36,6 @@ std::vector<std::string> split(const std::string& text, char separator) {
 
 bool ends_with(const std::string& text, const std::string& suffix) {
     return text.size() >= suffix.size() && text.compare(text.size() - suffix.size(), suffix.size(), suffix) == 0;
-}
-
-std::string fixed(double value, int digits) {
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
-    return buffer;
 }
 
 std::string short_number(double value) {

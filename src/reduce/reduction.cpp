@@ -6,6 +6,7 @@
 #include "spice/cache.hpp"
 #include "spice/deck.hpp"
 #include "spice/runs.hpp"
+#include "report/format.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -26,6 +27,8 @@ namespace threadpi::reduce {
 
 namespace {
 
+using report::fixed;
+
 constexpr double sum_bound = 0.5e-15;
 constexpr double moment_bound_pct = 1;
 constexpr int series_terms = 6;
@@ -40,14 +43,6 @@ const std::map<std::string, std::string> class_names{{"near_delay", "near-end de
                                                      {"near_slew", "near-end slew"},
                                                      {"far_delay", "far-end delay"},
                                                      {"far_slew", "far-end slew"}};
-
-std::string fixed(double value, int digits) {
-    std::ostringstream text;
-    text.setf(std::ios::fixed);
-    text.precision(digits);
-    text << value;
-    return text.str();
-}
 
 std::string signed_pct(double value) {
     return (value >= 0 ? "+" : "") + fixed(value, 2) + "%";

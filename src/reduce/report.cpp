@@ -2,6 +2,7 @@
 
 #include "liberty/signoff_figures.hpp"
 #include "reduce/proof.hpp"
+#include "report/format.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -17,6 +18,9 @@ namespace threadpi::reduce {
 
 namespace {
 
+using report::fixed;
+using report::signed_fixed;
+
 constexpr double histogram_low = -1, histogram_high = 1, histogram_width = 0.1;
 constexpr double ceff_low = -15, ceff_high = 15, ceff_width = 1;
 constexpr double residual_tolerance_ps = 1e-6;
@@ -25,16 +29,6 @@ const std::map<std::string, std::string> class_names{{"near_delay", "near-end de
                                                      {"near_slew", "near-end slew"},
                                                      {"far_delay", "far-end delay"},
                                                      {"far_slew", "far-end slew"}};
-
-std::string fixed(double value, int digits) {
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(digits) << value;
-    return text.str();
-}
-
-std::string signed_fixed(double value, int digits) {
-    return (value >= 0 ? "+" : "") + fixed(value, digits);
-}
 
 const json& section(const json& result, const std::string& key) {
     if (!result.contains(key) || result.at(key).is_null())

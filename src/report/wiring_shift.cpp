@@ -1,6 +1,7 @@
 #include "report/wiring_shift.hpp"
 
 #include "liberty/signoff_figures.hpp"
+#include "report/format.hpp"
 
 #include <cmath>
 #include <iomanip>
@@ -15,16 +16,6 @@ namespace threadpi::report {
 namespace {
 
 constexpr double histogram_low = -20, histogram_high = 60, histogram_width = 2.5;
-
-std::string fixed(double value, int digits) {
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(digits) << value;
-    return text.str();
-}
-
-std::string signed_fixed(double value, int digits) {
-    return (value >= 0 ? "+" : "") + fixed(value, digits);
-}
 
 const json& field(const json& object, const std::string& key, const std::string& cell) {
     if (!object.is_object() || !object.contains(key) || object.at(key).is_null())

@@ -188,7 +188,7 @@ At the largest wiring shift of each cell, every net with wiring is put back alon
 | inv_1 | combinational delay | +13.36 ps (+7.3%) | +91.49 ps (cell_rise, 10 ps, 181 fF) | +3.87 ps (+3.7%) | |
 | inv_1 | transition | +9.63 ps (+7.8%) | +138.18 ps (rise_transition, 10 ps, 181 fF) | +4.25 ps (+3.3%) | VPWR 108.18 ps, Y 31.16 ps |
 
-The figures are from `make shift` on this machine before the run that `reports/wiring_shift.md` names. The largest shifts sit at the heaviest load on the rising edge, where the pull-up's current flows through the cell's own VPWR wiring (265 Ohm to inv_1's pull-up source in its RC view), and VPWR's wiring alone gives 78% to 80% of them. That resistance runs from the VPWR label to the device, while in a placed row the rail is fed along its whole length by its neighbours, so the supply part is an upper bound for a cell in a row. On inv_1 cell_rise at 10 ps and 0.5 fF the three views give 26.89, 21.29 and 17.22 ps, so the wiring adds 5.60 ps and the junctions 4.07 ps; a hand-written deck of the three netlists (`tests/cases/second/inv_1_three_views.sp`) gives the same figures within 0.5 ps.
+The figures are from the .ci/run of 052aa78 (`reports/wiring_shift.md`). The largest shifts sit at the heaviest load on the rising edge, where the pull-up's current flows through the cell's own VPWR wiring (265 Ohm to inv_1's pull-up source in its RC view), and VPWR's wiring alone gives 78% to 80% of them. That resistance runs from the VPWR label to the device, while in a placed row the rail is fed along its whole length by its neighbours, so the supply part is an upper bound for a cell in a row. On inv_1 cell_rise at 10 ps and 0.5 fF the three views give 26.89, 21.29 and 17.22 ps, so the wiring adds 5.60 ps and the junctions 4.07 ps; a hand-written deck of the three netlists (`tests/cases/second/inv_1_three_views.sp`) gives the same figures within 0.5 ps.
 
 ## Characterisation
 

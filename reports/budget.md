@@ -95,18 +95,31 @@ From the .ci/run of eecd15d on this machine (8 cores). The ceff step runs two de
 
 The three nets take 6 decks and 30.5 core-seconds. The step runs after the liberty step, so it adds about 11 s to the wall time of the make step. In the .ci/run of 94bc146 the charge deck of net_short took 195 s, because its step followed the pi's fast mode, which lasts femtoseconds on a net of 9 Ohm; the step now follows the ramp and the slow mode.
 
+## Wiring shift
+
+From the .ci/run of 052aa78 on this machine (8 cores). The device view and the plain netlist are run at the written grid of each cell without centres, so each takes one deck per output edge; the runs with one net's wiring put back take one point per net and edge. Deck times are wall times of each `ngspice -b` process with its model load.
+
+| Runs | clkbuf_8 | inv_1 |
+| --- | --- | --- |
+| RC view, for comparison (grid, centres and refinement rounds) | 4 decks, 316.3 s | 6 decks, 78.8 s |
+| device view, written grid | 2 decks, 60.7 s | 2 decks, 26.3 s |
+| plain netlist, written grid | 2 decks, 57.0 s | 2 decks, 28.3 s |
+| one net's wiring put back, one point | 14 decks (7 nets), 126.9 s | 12 decks (6 nets), 108.5 s |
+
+The wiring shift of the CI sample takes 46 decks and 408 core-seconds, about 6.8 core-minutes, against the 10 to 13 that the third review of the plan estimated (TR-8). The one-point decks are mostly model loads of about 9 s each. On 2 cores they would add about 3.5 minutes of wall time to the 17 min 32 s of 35b05d2, an estimate from these deck times and not a timed run, so CI runs the wiring shift on the CI sample, which today holds every written cell, and `make cells=full` runs the same cells.
+
 ## CI steps
 
 From `.ci/run` on clean clones with an empty HOME on this machine: fdd851f with all 8 cores, and af8df99 with 2 cores taken by `taskset -c 6,7` (`nproc` then answers 2). 35b05d2 was started under `env -i` on both. The earlier figures of 3e49bcb and 38bfbf7 had no reduce step and compiled each fault in full.
 
-| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 35b05d2, 8 cores | eecd15d, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores | 35b05d2, 2 cores |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| install packages (already installed) | 0 s | 0 s | 0 s | 0 s | | 0 s | 0 s |
-| build and unit tests | 99 s | 130 s | 115 s | 140 s | | 281 s | 377 s |
-| extract, check, lvs, fit, reduce, characterise, liberty (and ceff from eecd15d) | 164 s | 224 s | 220 s | 249 s | | 496 s | 496 s |
-| tests (unit and flow) | 12 s | 15 s | 16 s | 18 s | | 48 s | 76 s |
-| signoff run | 104 s, two faults | 58 s, three faults | 69 s, three faults | 73 s, three faults | 478 s, two faults | 87 s, three faults | 103 s, three faults |
-| whole run | | 7 min 7 s | 7 min 0 s | 8 min 0 s | 19 min 58 s | 15 min 12 s | 17 min 32 s |
+| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 35b05d2, 8 cores | eecd15d, 8 cores | 052aa78, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores | 35b05d2, 2 cores |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| install packages (already installed) | 0 s | 0 s | 0 s | 0 s | 0 s | | 0 s | 0 s |
+| build and unit tests | 99 s | 130 s | 115 s | 140 s | 187 s | | 281 s | 377 s |
+| extract, check, lvs, fit, reduce, characterise, liberty (ceff from eecd15d, wiring shift from 052aa78) | 164 s | 224 s | 220 s | 249 s | 269 s | | 496 s | 496 s |
+| tests (unit and flow) | 12 s | 15 s | 16 s | 18 s | 18 s | | 48 s | 76 s |
+| signoff run | 104 s, two faults | 58 s, three faults | 69 s, three faults | 73 s, three faults | 71 s, three faults | 478 s, two faults | 87 s, three faults | 103 s, three faults |
+| whole run | | 7 min 7 s | 7 min 0 s | 8 min 0 s | 9 min 6 s | 19 min 58 s | 15 min 12 s | 17 min 32 s |
 
 On 2 cores the ceff step adds its 30.5 core-seconds, about 15 s of wall time after the liberty step, to the 17 min 32 s of 35b05d2; that is an estimate from the 8-core run, not a timed run.
 
