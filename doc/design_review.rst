@@ -145,7 +145,7 @@ One reviewer worked cases through the changed reduction, SPEF and characterisati
      - The wiring shift taken as RC view minus plain netlist counts junctions as wiring. inv_1 cell_rise at 10 ps and 0.5 fF is 17.2 ps plain, 21.3 ps plain with the extracted diffusion geometry and 29.5 ps on the RC view, so 4.1 of the 12.3 ps is not wiring.
      - serious
      - The wiring shift is RC view minus device view. Device view minus plain netlist is reported apart.
-     - Covered: the wiring-shift step takes RC view minus device view and reports device view minus plain netlist apart (``reports/wiring_shift.md``, from the .ci/run of 052aa78). ``SecondSimulation.Inv1WiringShiftThreeViews`` runs a hand-written deck of the three netlists at 10 ps and 0.5 fF and holds each characterised figure to it within 0.5 ps. In that run the three views give 26.89, 21.29 and 17.22 ps, so 4.07 of the 9.67 ps between RC view and plain netlist are the junctions. The RC figure is below the review's 29.5 ps because the extraction repair of this tree removed doubled coupling capacitance from every RC view.
+     - Covered: the wiring-shift step takes RC view minus device view and reports device view minus plain netlist apart (``reports/wiring_shift.md``, from the .ci/run of 052aa78). ``SecondSimulation.Inv1WiringShiftThreeViews`` runs a hand-written deck of the three netlists at 10 ps and 0.5 fF and holds each characterised figure to it within 0.5 ps. In that run the three views give 26.89, 21.29 and 17.22 ps, so 4.07 of the 9.67 ps between RC view and plain netlist are the junctions. The RC figure is below the review's 29.5 ps. The review's views predate the extraction repair of this tree, which removed doubled coupling capacitance from every RC view; the difference was not traced further.
    * - TR-6
      - OpenSTA takes a reduced net's pi as its whole load and adds no pin capacitance, so a pi of the wire alone drops about half the load on net_short.
      - minor
