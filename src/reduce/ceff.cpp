@@ -83,9 +83,10 @@ CeffSolve solve_ceff(const std::function<DriverFit(double)>& fit_at, const Pi& p
             kept = 1;
         }
     }
-    throw std::runtime_error(where + ": Ceff did not settle in " + std::to_string(limits.steps) +
-                             " steps; the last two iterates are " + femto(iterates[iterates.size() - 2]) + " and " +
-                             femto(iterates.back()));
+    auto last = iterates.size() < 2 ? "its only iterate is " + femto(iterates.back())
+                                    : "the last two iterates are " + femto(iterates[iterates.size() - 2]) + " and " +
+                                          femto(iterates.back());
+    throw std::runtime_error(where + ": Ceff did not settle in " + std::to_string(limits.steps) + " steps; " + last);
 }
 
 }

@@ -212,6 +212,19 @@ TEST(CeffDriver, GarbledCrossingsFailNamingThePoint) {
                  "net_short cell point 6: the span grows by -1");
 }
 
+// two crossings at the same time are out of order too
+TEST(CeffDriver, EqualCrossingsFail) {
+    const double slope = 1000 * std::log(4.0);
+    Crossings low_at_mid{100 * ps, 100 * ps, 130 * ps};
+    expect_error([&] { fit_driver(low_at_mid, slope, 20 * fF, twenty_eighty, "net_long cell rise point 8"); },
+                 "net_long cell rise point 8: crossings out of order");
+    Crossings mid_at_high{70 * ps, 100 * ps, 100 * ps};
+    expect_error([&] { fit_driver(mid_at_high, slope, 20 * fF, twenty_eighty, "net_long cell fall point 9"); },
+                 "net_long cell fall point 9: crossings out of order");
+    Crossings just_apart{100 * ps, 100 * ps * (1 + 1e-12), 130 * ps};
+    EXPECT_NO_THROW(fit_driver(just_apart, slope, 20 * fF, twenty_eighty, "net_long cell rise point 10"));
+}
+
 // r_pi near zero: Ceff is the whole pi
 TEST(CeffSolve, WholePiWhenTheResistanceVanishes) {
     Pi pi{20 * fF, 1e-3, 80 * fF};
@@ -260,4 +273,14 @@ TEST(CeffSolve, StepLimitJustReachedAndJustNot) {
         [&] { solve_ceff(fixed({0, 37 * ps, 1200}), pi, twenty_eighty, "net_long inv_1 rise point 7", {solved.steps - 1, 1e-3}); },
         "net_long inv_1 rise point 7: Ceff did not settle in " + std::to_string(solved.steps - 1) +
             " steps; the last two iterates are");
+}
+
+// a limit of one step leaves one iterate to name
+TEST(CeffSolve, OneStepLimitNamesItsOnlyIterate) {
+    auto pi = line_pi(30, 1374.2, 127.3 * fF);
+    expect_error(
+        [&] { solve_ceff(fixed({0, 37 * ps, 1200}), pi, twenty_eighty, "net_long inv_1 rise point 11", {1, 1e-3}); },
+        "net_long inv_1 rise point 11: Ceff did not settle in 1 steps; its only iterate is ");
+    expect_error([&] { solve_ceff(fixed({0, 37 * ps, 1200}), pi, twenty_eighty, "net_long", {0, 1e-3}); },
+                 "net_long: a Ceff search needs a step and a positive tolerance");
 }
