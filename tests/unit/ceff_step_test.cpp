@@ -1,6 +1,7 @@
 #include "expect_error.hpp"
 #include "liberty/table.hpp"
 #include "reduce/ceff_step.hpp"
+#include "reduce/response.hpp"
 #include "spice/deck.hpp"
 #include "temp_folder.hpp"
 
@@ -161,6 +162,13 @@ TEST(CeffCalculate, FiguresOfEachPinAndKind) {
     EXPECT_NEAR(by.at({"drv", "near_slew"}).reduced, (drive.near_crossing(0.8) - drive.near_crossing(0.2)) / 0.5,
                 2e-3 * ps);
     EXPECT_GT(by.at({"load", "far_delay"}).reduced, by.at({"drv", "near_delay"}).reduced);
+
+    // far end through the load's pole, its slew divided by the derate too
+    auto far = filtered(drive.near_waveform(20000), one);
+    EXPECT_NEAR(by.at({"load", "far_delay"}).reduced, crossing(far, 0.5, true), 1e-3 * ps);
+    EXPECT_NEAR(by.at({"load", "far_slew"}).reduced,
+                (crossing(far, 0.8, true) - crossing(far, 0.2, true)) / 0.5, 2e-3 * ps);
+    EXPECT_GT(by.at({"load", "far_slew"}).reduced, by.at({"drv", "near_slew"}).reduced);
     EXPECT_EQ(by.at({"drv", "near_delay"}).edge, "rise");
 
     // the single-ceff figures are the tables at ceff

@@ -148,6 +148,12 @@ TEST(WiringShiftReport, TablesSentenceAndHistograms) {
     EXPECT_NE(text.find("The nets' parts add to 12.35 ps of the 13.00 ps"), std::string::npos) << text;
     EXPECT_NE(text.find("### combinational delay, wiring shift"), std::string::npos) << text;
     EXPECT_NE(text.find("### transition, junction part"), std::string::npos) << text;
+    // wiring 10 to 13 ps over cell_rise 30 to 42 ps and cell_fall 130 to 142 ps: 9.15% and 30.95% in the middle
+    EXPECT_NE(text.find("### combinational delay, wiring shift\n\n8 points, median 20.1%\n"), std::string::npos)
+        << text;
+    // 3 ps of junction over 42 and 130 ps in the middle
+    EXPECT_NE(text.find("### combinational delay, junction part\n\n8 points, median 4.7%\n"), std::string::npos)
+        << text;
 
     auto swapped = result;
     std::swap(swapped["carried"][0], swapped["carried"][1]);
