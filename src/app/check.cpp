@@ -190,6 +190,17 @@ void check(const Options& options) {
     }
     auto differences = extract::compare_terminals(devices, kit);
 
+    // each renamed pin label against its port
+    std::vector<std::pair<std::string, std::string>> renamed;
+    for (const auto& label : extract::read_renamed_labels(options.ext))
+        renamed.emplace_back(label.pin, label.label);
+    std::vector<extract::LabelResistance> labels;
+    try {
+        labels = extract::label_resistances(rc, renamed);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(options.netlist + ": " + error.what());
+    }
+
     // the written netlist against the capacitance magic extracted
     std::map<std::string, double> held;
     for (const auto& net : wiring)
@@ -277,6 +288,13 @@ void check(const Options& options) {
                 entry["terminal_difference"] = {{"only_extracted", difference.only_extracted},
                                                 {"only_kit", difference.only_kit}};
         result["nets"].push_back(entry);
+    }
+    result["labels"] = json::array();
+    for (const auto& label : labels) {
+        json entry{{"pin", label.pin}, {"label", label.label}, {"node", label.node}};
+        if (label.node)
+            entry["resistance_ohm"] = label.resistance;
+        result["labels"].push_back(entry);
     }
     result["extraction"] = json::array();
     for (const auto& check : against_ext)

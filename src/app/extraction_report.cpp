@@ -144,7 +144,8 @@ void report(const Options& options) {
     }
 
     auto problems = extract::open_item_problems(liberty::read_open_items(options.pending), judged, failing,
-                                                {"flow:check:wiring_rc", "flow:check:drive_scaling"});
+                                                {"flow:check:wiring_rc", "flow:check:drive_scaling",
+                                                 "flow:extract:port_node_resistors"});
 
     // table of every net
     std::ofstream csv(options.csv);
@@ -215,6 +216,37 @@ void report(const Options& options) {
              << (differences ? std::to_string(differences) + " nets differ" : std::string("equal")) << " | "
              << fixed(extremes.resistance, 1) << " (" << extremes.resistance_pin << ") | "
              << fixed(extremes.capacitance, 3) << " (" << extremes.capacitance_pin << ") |\n";
+    }
+
+    text << "\n## Pin labels\n\n";
+    text << "A kit pin often carries several labels of its name, and ext2spice merged every node that extresist named "
+            "after a port, which shorted the resistors between them. The extract step keeps the first label of each "
+            "pin, in the order of the .mag file, as the port and renames the others PIN.labelN, N the label's place "
+            "among the pin's labels, so that each keeps a node of its own. The table gives the resistance from the "
+            "port to each renamed label. A label on which extresist placed no node (the rectangle labels of the "
+            "supply rails) is listed apart.\n\n";
+    text << "| cell | pin | R from the port to each renamed label, Ohm | labels without a node |\n";
+    text << "| --- | --- | --- | --- |\n";
+    for (const auto& cell : cells) {
+        if (!cell.contains("labels"))
+            throw std::runtime_error(cell.at("cell").get<std::string>() + " has no pin labels in its check result");
+        std::map<std::string, std::map<int, json>> pins;
+        for (const auto& label : cell.at("labels")) {
+            auto pin = label.at("pin").get<std::string>(), name = label.at("label").get<std::string>();
+            pins[pin][std::stoi(name.substr(pin.size() + std::string(".label").size()))] = label;
+        }
+        for (const auto& [pin, labels] : pins) {
+            std::string measured, missing;
+            for (const auto& [place, label] : labels) {
+                auto name = "label" + std::to_string(place);
+                if (label.at("node").get<bool>())
+                    measured += (measured.empty() ? "" : ", ") + name + " " + fixed(label.at("resistance_ohm"), 2);
+                else
+                    missing += (missing.empty() ? "" : ", ") + name;
+            }
+            text << "| " << short_name(cell.at("cell")) << " | " << pin << " | " << measured << " | " << missing
+                 << " |\n";
+        }
     }
 
     text << "\n## Second simulation\n\n";

@@ -73,6 +73,40 @@ ExtCapacitance read_ext_capacitance(const std::string& path) {
     return result;
 }
 
+std::string pin_of_label(const std::string& name) {
+    static const std::regex label(R"re(^(.+)\.label[0-9]+$)re");
+    std::smatch match;
+    return std::regex_match(name, match, label) ? match[1].str() : "";
+}
+
+std::vector<RenamedLabel> read_renamed_labels(const std::string& path) {
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error("cannot read extraction " + path);
+    static const std::regex equiv_line(R"re(^equiv\s+"([^"]+)"\s+"([^"]+)"\s*$)re");
+    std::vector<RenamedLabel> labels;
+    std::set<std::string> seen;
+    std::string line;
+    while (std::getline(input, line)) {
+        std::smatch match;
+        if (!std::regex_match(line, match, equiv_line))
+            continue;
+        for (const auto& [label, other] : {std::pair{match[1].str(), match[2].str()},
+                                            std::pair{match[2].str(), match[1].str()}}) {
+            auto pin = pin_of_label(label);
+            if (pin.empty())
+                continue;
+            if (pin != other)
+                throw std::runtime_error(path + " joins label " + label + " to " + other + ", not to its pin " + pin);
+            if (seen.insert(label).second)
+                labels.push_back({pin, label});
+        }
+    }
+    if (input.bad())
+        throw std::runtime_error(path + ": read error");
+    return labels;
+}
+
 std::vector<CapacitanceCheck> check_against_ext(const std::map<std::string, double>& netlist,
                                                 const ExtCapacitance& extracted, double share) {
     std::set<std::string> names;

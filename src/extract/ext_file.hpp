@@ -15,6 +15,17 @@ struct ExtCapacitance {
 // a magic .ext file; net names lose a trailing #, the substrate is not a net
 ExtCapacitance read_ext_capacitance(const std::string& path);
 
+// a pin label that the extract step renamed PIN.labelN, N its place among the pin's labels
+struct RenamedLabel {
+    std::string pin, label;
+};
+
+// the pin of a renamed label, or "" for any other name
+std::string pin_of_label(const std::string& name);
+
+// every renamed label that an equiv line of the .ext joins to its pin
+std::vector<RenamedLabel> read_renamed_labels(const std::string& path);
+
 struct CapacitanceCheck {
     std::string net;
     double netlist = 0, extracted = 0;      // farads

@@ -253,6 +253,30 @@ std::vector<NetWiring> wiring_of(const netlist::Subcircuit& rc_view) {
     return result;
 }
 
+std::vector<LabelResistance> label_resistances(const netlist::Subcircuit& rc_view,
+                                               const std::vector<std::pair<std::string, std::string>>& labels) {
+    std::vector<LabelResistance> result;
+    for (const auto& [pin, label] : labels) {
+        if (std::find(rc_view.ports.begin(), rc_view.ports.end(), pin) == rc_view.ports.end())
+            throw std::runtime_error(rc_view.name + ": label " + label + " belongs to " + pin + ", which is no port");
+        if (netlist::net_of(label, rc_view.ports) != pin)
+            throw std::runtime_error(rc_view.name + ": label " + label + " is not placed on net " + pin);
+        std::vector<netlist::Card> resistors;
+        bool present = false;
+        for (const auto& card : rc_view.cards) {
+            if (std::find(card.nodes.begin(), card.nodes.end(), label) != card.nodes.end())
+                present = true;
+            if (card.kind == 'r' && netlist::net_of(card.nodes.at(0), rc_view.ports) == pin)
+                resistors.push_back(card);
+        }
+        LabelResistance entry{pin, label, present, 0};
+        if (present)
+            entry.resistance = resistance_between(resistors, {pin}, {label});
+        result.push_back(entry);
+    }
+    return result;
+}
+
 PinExtremes largest_on_pins(const std::vector<NetWiring>& nets, const std::set<std::string>& pins) {
     PinExtremes extremes;
     for (const auto& net : nets) {

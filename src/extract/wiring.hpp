@@ -4,6 +4,7 @@
 
 #include <set>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace threadpi::extract {
@@ -35,6 +36,16 @@ std::vector<netlist::Card> resistors_reached(const std::vector<netlist::Card>& r
 std::vector<Terminal> terminals_of(const netlist::Card& device);
 
 std::vector<NetWiring> wiring_of(const netlist::Subcircuit& rc_view);
+
+struct LabelResistance {
+    std::string pin, label;
+    bool node = false;               // extresist gave the label a node of its own
+    double resistance = 0;           // ohms from the port, when it has a node
+};
+
+// resistance from each pin's port to each of its renamed labels, through the pin's resistors
+std::vector<LabelResistance> label_resistances(const netlist::Subcircuit& rc_view,
+                                               const std::vector<std::pair<std::string, std::string>>& labels);
 
 struct PinExtremes {
     std::string resistance_pin, capacitance_pin;

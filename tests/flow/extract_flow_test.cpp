@@ -1,3 +1,4 @@
+#include "extract/ext_file.hpp"
 #include "extract/wiring.hpp"
 #include "netlist/spice_netlist.hpp"
 #include "spice/deck.hpp"
@@ -157,4 +158,30 @@ TEST(ExtractFlow, DrawnNetsHoldTheirSections) {
         EXPECT_LE(std::abs(result.at("capacitance").at("extracted_ff").get<double>() / hand - 1), 0.05);
         EXPECT_TRUE(result.at("within").get<bool>());
     }
+}
+
+// a wire with a label of its pin at each end, and a second label of VNB that magic would name the
+// substrate after. 19.86 um of 0.14 um met1 at 0.125 Ohm a square lie between the two P labels' corners
+TEST(ExtractFlow, PinLabelsKeepTheirResistor) {
+    auto folder = scratch("extract_flow_labels");
+    auto outcome = run("cd " + folder + " && CELL=label_pair MAG=" + source + "/tests/cases/extract/label_pair.mag OUT=" +
+                       folder + "/out.spice magic -dnull -noconsole -rcfile " + pdk() +
+                       "/sky130A/libs.tech/magic/sky130A.magicrc " + source + "/tcl/extract.tcl");
+    ASSERT_EQ(outcome.status, 0) << outcome.output;
+
+    auto cell = netlist::find_subcircuit(netlist::read_spice_file(folder + "/out.spice"), "label_pair");
+    EXPECT_EQ(cell.ports, (std::vector<std::string>{"P", "VNB"}));
+    std::vector<netlist::Card> resistors;
+    for (const auto& card : cell.cards)
+        if (card.kind == 'r' && netlist::net_of(card.nodes.at(0), cell.ports) == "P")
+            resistors.push_back(card);
+    ASSERT_FALSE(resistors.empty());
+    EXPECT_NEAR(extract::resistance_between(resistors, {"P"}, {"P.label2"}), 19.86 / 0.14 * 0.125, 0.01 * 17.73);
+
+    auto ext = spice::read_text(folder + "/out.ext");
+    EXPECT_NE(ext.find("\nsubstrate \"VNB\" 0 0 0 0 pw "), std::string::npos) << ext;
+    auto labels = extract::read_renamed_labels(folder + "/out.ext");
+    ASSERT_EQ(labels.size(), 2u);
+    EXPECT_EQ(labels[0].pin + " " + labels[0].label, "P P.label2");
+    EXPECT_EQ(labels[1].pin + " " + labels[1].label, "VNB VNB.label2");
 }

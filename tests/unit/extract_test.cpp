@@ -156,6 +156,19 @@ TEST(ExtractWiring, FailsOnUnconnectedPort) {
     expect_error([&] { extract::wiring_of(parse(text)); }, "port SPARE is not connected");
 }
 
+// X labelled again beyond X.t0, and a VGND label that extresist gave no node
+TEST(ExtractWiring, RenamedLabelsFromThePort) {
+    auto text = replaced(buffer, "R7 X X.t0 10\n", "R7 X X.t0 10\nR17 X.t0 X.label2 6\n");
+    auto labels = extract::label_resistances(parse(text), {{"X", "X.label2"}, {"VGND", "VGND.label2"}});
+    ASSERT_EQ(labels.size(), 2u);
+    EXPECT_TRUE(labels[0].node);
+    EXPECT_NEAR(labels[0].resistance, 16, 1e-9);
+    EXPECT_FALSE(labels[1].node);
+    EXPECT_EQ(extract::pin_of_label("X.label12"), "X");
+    EXPECT_EQ(extract::pin_of_label("X.t0"), "");
+    expect_error([&] { extract::label_resistances(parse(text), {{"Q", "Q.label2"}}); }, "Q, which is no port");
+}
+
 TEST(ExtractTerminals, EqualToKitAcrossSwappedDrains) {
     auto devices = netlist::device_view(parse(buffer));
     EXPECT_TRUE(extract::compare_terminals(devices, parse(kit_buffer)).empty());

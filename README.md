@@ -48,7 +48,7 @@ The check, fit, reduce and characterise steps run ngspice in rounds. The tool wr
 
 Every cell of the statement of work, the clock buffers of four strengths and the mapping candidates are extracted, 15 cells in all, in CI as well as in `make cells=full`.
 
-Magic 8.3's extresist adds every coupling capacitor to both of its nets' own capacitance, spreads that over the resistor network as capacitance to the substrate, and ext2spice then writes the coupling capacitors as well. Internal nets, which extresist renames, lost their capacitance altogether. inv_1 Y held 681.7 aF against 388.9 aF extracted, and clkbuf_8's internal net 1846 aF against 2456 aF. `tcl/extract.tcl` therefore gives extresist only each net's substrate capacitance to spread, adds each coupling capacitor once between the two nets' named nodes, and writes every capacitor again at full precision, because ext2spice prints 0.01 aF steps and anything under 1 aF as 0. The check step holds every net's capacitance in the netlist to Magic's .ext within 0.1%. One known fault remains, in its `signoff/pending` row. ext2spice merges every network node named after a port, so the resistors between them are shorted (18.9 Ohm within inv_1 Y, five of 21 Ohm within ebufn_4 Z). The test nets are drawn in pieces, so that each extracts as a chain or tree of sections rather than as one resistor.
+Magic 8.3's extresist adds every coupling capacitor to both of its nets' own capacitance, spreads that over the resistor network as capacitance to the substrate, and ext2spice then writes the coupling capacitors as well. Internal nets, which extresist renames, lost their capacitance altogether. inv_1 Y held 681.7 aF against 388.9 aF extracted, and clkbuf_8's internal net 1846 aF against 2456 aF. `tcl/extract.tcl` therefore gives extresist only each net's substrate capacitance to spread, adds each coupling capacitor once between the two nets' named nodes, and writes every capacitor again at full precision, because ext2spice prints 0.01 aF steps and anything under 1 aF as 0. The check step holds every net's capacitance in the netlist to Magic's .ext within 0.1%. A kit pin often carries several labels of its name, and ext2spice merged every network node named after a port, so the resistors between those labels were shorted (18.9 Ohm within inv_1 Y, five of 21 Ohm within ebufn_4 Z). The script now keeps the first label of each pin, in the order of the .mag file, as the port, renames the others `PIN.labelN` in a copy of the .mag that Magic extracts, and drops their `equiv` lines before ext2spice, so that each keeps its own node (inv_1 keeps 18.92 Ohm between its two Y labels). It fails on a resistor from a node to itself and on two nodes of one name at different points. Magic named the substrate of dfxtp_1 and sdfxtp_1 after a renamed VNB label and placed it nowhere, which crashed extresist, so such a node takes back its pin's name and the port's position. Once the labels stood apart, extresist's negative node capacitance (a sign slip in its tile areas, 202 aF on one fa_1 A label) no longer vanished into the port node, so a negative share is passed across the node's smallest resistor until no node is negative, and each net keeps its total. `build/report/extraction.md` gives the resistance from each port to each of its renamed labels. The test nets are drawn in pieces, so that each extracts as a chain or tree of sections rather than as one resistor.
 
 | Check | Figure | Bound | Second figure |
 | --- | --- | --- | --- |
