@@ -181,7 +181,7 @@ One reviewer worked the sectioned nets, the pin labels, the moment check, the ef
      - Renaming inv_1's second Y label left the netlist unchanged, because the .ext's ``equiv`` line made ext2spice merge the renamed node with the port again. A 200 um met1 wire labelled every 50 um kept four 44.6 Ohm sections in the .res.ext and was written as one 44.6434 Ohm resistor, a quarter of 178.6 Ohm.
      - serious
      - The extract step removes the ``equiv`` lines of renamed and joint labels before ext2spice. Sections and total R are counted on the written netlist and held to the hand figure within 5%.
-     - Covered for the test nets: ``layout/nets.tcl`` drops the joint ``equiv`` lines and fails unless it finds one for every joint, ``check-net`` counts the sections on the written netlist (4, 14 and 30, each at its least) and holds R and C to the hand figures, ``ExtractFlow`` tests a net of exactly its sections and one of a section fewer, and CI extracts the three nets. Open for the pin labels of cells (``flow:extract:port_node_resistors``).
+     - Covered for the test nets: ``layout/nets.tcl`` drops the joint ``equiv`` lines and fails unless it finds one for every joint, ``check-net`` counts the sections on the written netlist (4, 14 and 30, each at its least) and holds R and C to the hand figures, ``ExtractFlow`` tests a net of exactly its sections and one of a section fewer, and CI extracts the three nets. Covered for the pin labels of cells: the extract step renames every label of a pin after its first to ``PIN.labelN`` and drops their ``equiv`` lines, ``ExtractFlow.PinLabelsKeepTheirResistor`` extracts a 20 um wire with a label of one pin at each end and finds its 17.73 Ohm resistor, and inv_1 keeps its 18.92 Ohm between the two Y labels (``build/report/extraction.md``). A negative node capacitance that extresist gives some renamed labels is passed across the node's smallest resistor; that rule was not reviewed.
    * - FR-2
      - A fixed-point Ceff iteration on a 30-section net_long with Rd 1.05 to 1.7 kOhm and a 37 to 95 ps ramp needed 16 to 28 steps to settle under 0.1%, more than 20 in 6 of 9 cases.
      - serious
