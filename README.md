@@ -75,7 +75,7 @@ Magic joins every label of a net to it by an `equiv` line in the .ext, and ext2s
 | net_branch | 14 (14) | load_branch | 98.60 | 98.59 | 22.089 | 22.131 |
 | net_long | 30 (30) | load | 1374.20 | 1374.18 | 127.286 | 127.313 |
 
-These figures come from `make check` on commit 36323e5 and agree with the .ci/run of af8df99 (`reports/extraction.md`). Every resistance is within 0.02% of its hand figure and every capacitance within 0.2%.
+These figures come from `make check` on commit 36323e5 and agree with the .ci/run of 72d8917 (`reports/extraction.md`), which also gives the resistance from each port to its renamed labels. Every resistance is within 0.02% of its hand figure and every capacitance within 0.2%.
 
 The report step fails when `signoff/pending` misses a failing cell, net or strength, or names one that passes.
 
