@@ -9,6 +9,8 @@ namespace threadpi::reduce {
 
 namespace {
 
+// the charge that the driver fitted at a trial Ceff delivers into Ceff up to the
+// pi's near-end mid crossing, less what it delivers into the pi
 struct Balance {
     double value = 0, mid_time = 0, pi_charge = 0, lumped_charge = 0;
     DriverFit fit;
@@ -29,10 +31,6 @@ std::string femto(double farads) {
     return shown(farads * 1e15) + " fF";
 }
 
-}
-
-double charge_balance(const DriverFit& fit, const Pi& pi, const Levels& levels) {
-    return balance_at([&](double) { return fit; }, fit.load, pi, levels).value;
 }
 
 CeffSolve solve_ceff(const std::function<DriverFit(double)>& fit_at, const Pi& pi, const Levels& levels,

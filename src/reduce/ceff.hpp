@@ -23,10 +23,6 @@ struct CeffSolve {
     double pi_charge = 0, lumped_charge = 0;     // farads times share of the swing, up to mid_time
 };
 
-// the charge that the driver fitted at a trial Ceff delivers into Ceff up to the
-// pi's near-end mid crossing, less what it delivers into the pi
-double charge_balance(const DriverFit& fit, const Pi& pi, const Levels& levels);
-
 // bracketed secant on [c_near, c_near + c_far]; throws naming where when the
 // ends do not bracket a root or when the steps run out, with the last two iterates
 CeffSolve solve_ceff(const std::function<DriverFit(double)>& fit_at, const Pi& pi, const Levels& levels,

@@ -118,8 +118,8 @@ DriverFit fit_from_tables(const DriverTables& tables, double slew, double load, 
     return fit_driver(table_crossings(delay, transition, tables.derate, levels), slope, load, levels, where);
 }
 
-Calculated calculate(const std::string& net, const std::string& driver, bool rising, double slew, double load,
-                     const Pi& pi, const std::map<std::string, Poles>& poles,
+Calculated calculate(const std::string& net, const std::string& driver, const std::string& driver_pin, bool rising,
+                     double slew, double load, const Pi& pi, const std::map<std::string, Poles>& poles,
                      const std::map<std::pair<std::string, std::string>, double>& full, const DriverTables& tables,
                      const Levels& levels, const std::string& where) {
     Calculated calculated;
@@ -136,13 +136,6 @@ Calculated calculate(const std::string& net, const std::string& driver, bool ris
     auto compared = [&](std::vector<Compared>& into, const std::string& pin, const std::string& kind, double ours) {
         into.push_back({net, driver, edge_word(rising), pin, kind, slew, load, ours, ngspice(pin, kind)});
     };
-    std::string driver_pin;
-    for (const auto& [key, value] : full)
-        if (key.second == "near_delay")
-            driver_pin = key.first;
-    if (driver_pin.empty())
-        throw std::runtime_error(where + ": the reduce step gives no near-end figure");
-
     // near end: the fitted driver into the pi
     PiDrive drive(solve.fit.ramp, pi);
     double low = drive.near_crossing(levels.low), high = drive.near_crossing(levels.high);
@@ -263,6 +256,14 @@ bool ceff_net(const CeffInputs& inputs) {
             [{figure.at("pin").get<std::string>(), figure.at("kind").get<std::string>()}] =
                 figure.at("full_ps").get<double>() * 1e-12;
 
+    // every point of the reduce step belongs to a driver of this step
+    for (const auto& point : reduction.at("proof").at("points")) {
+        auto cell = point.at("driver").get<std::string>();
+        if (std::none_of(inputs.drivers.begin(), inputs.drivers.end(),
+                         [&](const auto& driver) { return driver.first == cell; }))
+            throw std::runtime_error(inputs.reduction + " holds points of " + cell + ", which is no driver of this step");
+    }
+
     Bound bound;
     json drivers_json = json::array();
     std::vector<Compared> single_all;
@@ -317,7 +318,7 @@ bool ceff_net(const CeffInputs& inputs) {
             if (found == full.end())
                 throw std::runtime_error(where + ": " + inputs.reduction + " holds no figures of this point");
             auto levels = edge_levels(header, rising);
-            auto calculated = calculate(net, cell, rising, slew_ns * 1e-9, load_ff * 1e-15, reduced.pi,
+            auto calculated = calculate(net, cell, network.driver, rising, slew_ns * 1e-9, load_ff * 1e-15, reduced.pi,
                                         reduced.poles, found->second, driver_tables, levels, where);
             figures.insert(figures.end(), calculated.figures.begin(), calculated.figures.end());
             single_all.insert(single_all.end(), calculated.single.begin(), calculated.single.end());

@@ -43,8 +43,8 @@ struct Calculated {
 
 // a net with its pi and poles at a point, the full net's figures from the reduce
 // step keyed by pin and kind, and the driver's tables
-Calculated calculate(const std::string& net, const std::string& driver, bool rising, double slew, double load,
-                     const Pi& pi, const std::map<std::string, Poles>& poles,
+Calculated calculate(const std::string& net, const std::string& driver, const std::string& driver_pin, bool rising,
+                     double slew, double load, const Pi& pi, const std::map<std::string, Poles>& poles,
                      const std::map<std::pair<std::string, std::string>, double>& full, const DriverTables& tables,
                      const Levels& levels, const std::string& where);
 

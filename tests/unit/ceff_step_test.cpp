@@ -147,7 +147,7 @@ TEST(CeffCalculate, FiguresOfEachPinAndKind) {
     std::map<std::pair<std::string, std::string>, double> full{
         {{"drv", "near_delay"}, 200 * ps}, {{"drv", "near_slew"}, 300 * ps},
         {{"load", "far_delay"}, 290 * ps}, {{"load", "far_slew"}, 380 * ps}};
-    auto calculated = calculate("net_long", "cell_a", true, 60 * ps, 30 * fF, pi, {{"load", one}}, full, tables,
+    auto calculated = calculate("net_long", "cell_a", "drv", true, 60 * ps, 30 * fF, pi, {{"load", one}}, full, tables,
                                 twenty_eighty, "net_long cell_a rise point 0");
     ASSERT_EQ(calculated.figures.size(), 4u);
     std::map<std::pair<std::string, std::string>, Compared> by;
@@ -179,9 +179,16 @@ TEST(CeffCalculate, FiguresOfEachPinAndKind) {
     EXPECT_EQ(calculated.single[1].full, 300 * ps);
 
     full.erase({"load", "far_slew"});
-    expect_error([&] { calculate("net_long", "cell_a", true, 60 * ps, 30 * fF, pi, {{"load", one}}, full, tables,
+    expect_error([&] { calculate("net_long", "cell_a", "drv", true, 60 * ps, 30 * fF, pi, {{"load", one}}, full, tables,
                                  twenty_eighty, "net_long cell_a rise point 0"); },
                  "net_long cell_a rise point 0: the reduce step gives no ngspice far_slew at load");
+
+    // the near end is the net's driver pin, not whatever pin the figures name
+    full = {{{"drv", "near_delay"}, 200 * ps}, {{"drv", "near_slew"}, 300 * ps},
+            {{"load", "far_delay"}, 290 * ps}, {{"load", "far_slew"}, 380 * ps}};
+    expect_error([&] { calculate("net_long", "cell_a", "load", true, 60 * ps, 30 * fF, pi, {{"load", one}}, full, tables,
+                                 twenty_eighty, "net_long cell_a rise point 0"); },
+                 "the reduce step gives no ngspice near_delay at load");
 }
 
 TEST(CeffListing, OpenItemsAndTheListAgree) {
@@ -242,6 +249,16 @@ TEST(CeffStep, MissingOrGarbledInputsFail) {
     expect_error([&] { ceff_net(inputs); }, "it reduces net_long, not pair");
     inputs.reduction = folder.file("garbled.json", R"({"net": "pair"})");
     expect_error([&] { ceff_net(inputs); }, "garbled.json");
+}
+
+// a point of a driver that the step is not given fails, rather than going unread
+TEST(CeffStep, PointOfAnotherDriverFails) {
+    TempFolder folder;
+    auto inputs = pair_inputs(folder, "pair b nokit_nand2 A\n", absent_driver);
+    inputs.reduction = folder.file("other_driver.json", R"({"net": "pair", "written": true,
+        "proof": {"points": [{"driver": "sky130_fd_sc_hd__nokit_9", "edge": "rise", "point": 0,
+                              "slew_ns": 0.1, "load_ff": 5}], "figures": []}})");
+    expect_error([&] { ceff_net(inputs); }, "holds points of sky130_fd_sc_hd__nokit_9, which is no driver of this step");
 }
 
 // a net that the reduce step left out has no ceff figures and needs no row of its own
