@@ -12,7 +12,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC_TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 
 CELLS_ci := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__inv_1
-CELLS_full := $(CELLS_ci)
+CELLS_full := $(addprefix sky130_fd_sc_hd__,a2bb2oi_1 mux2i_2 fa_1 clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 \
+  inv_1 inv_2 inv_4 nand2_1 nand2_2)
 CELLS := $(CELLS_$(cells))
 NETS := net_short net_branch net_long
 
@@ -31,6 +32,13 @@ REDUCTIONS := $(NETS:%=build/reduce/%.json)
 CEFF_LOADS := tests/cases/ceff/loads.txt
 CEFFS := $(NETS:%=build/ceff/%.json)
 SHIFTS := $(CELLS:%=build/shift/%.json)
+
+# mapping candidates are weighed in the full set, against the CI sample's median
+MEDIANS_full = --family inverter=$(subst $(space),$(comma),$(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4)) \
+  --family nand2=$(subst $(space),$(comma),$(addprefix sky130_fd_sc_hd__,nand2_1 nand2_2)) $(CELLS_ci:%=--sample %)
+MEDIANS = $(TP) cell-medians --kit-liberty $(KIT_LIB) $(CELLS:%=--rc build/char/%.json) \
+  $(CELLS:%=--plain build/char/%.plain.json) $(MEDIANS_$(cells)) --run "$(RUN)"
+SIGNOFF_DIR := build/signoff/thread-pi
 
 # signoff runs faults with OMP_NUM_THREADS=1, which GNU nproc would answer
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -55,12 +63,13 @@ RUN ?= make check
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases ceff shift clean
+.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases ceff shift clean \
+  medians-signoff
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: $(LIBRARY) build/report/extraction.md build/report/lvs.md build/report/lumped.md build/report/reduction.md \
-  build/report/wiring_shift.md
+  build/report/wiring_shift.md build/report/cell_medians.md
 
 tool: $(TP)
 
@@ -243,6 +252,17 @@ build/report/reduction.md: $(REDUCTIONS) $(CEFFS) $(TP)
 	@mkdir -p build/report
 	$(TP) reduction-report --markdown $@ --run "$(RUN)" $(CEFFS:%=--ceff %) $(REDUCTIONS) > /dev/null
 
+# each cell's median against the kit, RC view beside plain netlist; medians-signoff
+# adds signoff's figures once signoff has run
+build/report/cell_medians.md: $(CELLS:%=build/char/%.json) $(CELLS:%=build/char/%.plain.json) $(TP)
+	@mkdir -p build/report
+	$(MEDIANS) --markdown $@ > /dev/null
+
+medians-signoff: $(CELLS:%=build/char/%.json) $(CELLS:%=build/char/%.plain.json) $(TP)
+	@test -s $(SIGNOFF_DIR)/report.json || { echo "no signoff report in $(SIGNOFF_DIR)" >&2; exit 1; }
+	$(MEDIANS) --report $(SIGNOFF_DIR)/report.json --reference $(SIGNOFF_DIR)/models/reference.tt.csv \
+	  --markdown build/report/cell_medians.md > /dev/null
+
 reduce: $(REDUCTIONS)
 
 ceff: $(CEFFS)
@@ -258,7 +278,7 @@ signoff: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)
 	signoff run signoff/thread-pi.toml -D cells=$(cells)
 
 test: tests-built $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md build/report/lvs.md \
-  build/report/lumped.md build/report/reduction.md build/report/wiring_shift.md
+  build/report/lumped.md build/report/reduction.md build/report/wiring_shift.md build/report/cell_medians.md
 	cd build/cmake && ctest --output-on-failure -j$(CORES)
 
 clean:

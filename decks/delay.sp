@@ -1,4 +1,4 @@
-* thread-pi delay and transition: {cell} {related} to {pin}, output {edge}
+* thread-pi delay and transition: {cell} {related} to {pin}, output {edge}{state}
 {stamp}
 .lib {models} {corner}
 .include {netlist}

@@ -1,5 +1,7 @@
 #include "characterise/characterise.hpp"
 
+#include "characterise/side_states.hpp"
+
 #include "liberty/function.hpp"
 #include "liberty/library.hpp"
 #include "liberty/table.hpp"
@@ -42,7 +44,9 @@ struct Measured {
 
 using Store = std::map<std::pair<std::string, std::string>, Measured>;
 
+// one side state and input edge of an arc
 struct Edge {
+    SideState state;
     bool output_rising = true;
     bool input_rising = true;
     Store store;
@@ -51,7 +55,7 @@ struct Edge {
 struct Arc {
     liberty::TimingIndex index;
     std::vector<double> slews, loads;
-    Edge edges[2];
+    std::vector<Edge> edges;
     int refinements = 0;
     bool fixed = false;                          // written points only, no centres, no refinement
     std::vector<std::string> misses;
@@ -152,11 +156,13 @@ std::string control_points(const Context& context, const Arc& arc, const Edge& e
 
 std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, const std::string& points) {
     const auto& header = context.header;
-    std::ostringstream supplies, dut;
-    std::set<std::string> pins;
+    std::ostringstream supplies, sides, dut;
     for (const auto& pg : context.kit.pg_pins)
         supplies << "v" << spice::node_name(pg.name) << " " << spice::node_name(pg.name) << " 0 "
                  << spice::number(liberty::voltage_of(header, pg.voltage_name)) << "\n";
+    for (const auto& [pin, level] : edge.state.levels)
+        sides << "vside_" << spice::node_name(pin) << " " << spice::node_name(pin) << " 0 "
+              << spice::number(level ? header.voltage : 0) << "\n";
     for (const auto& port : context.subcircuit.ports)
         dut << (dut.tellp() > 0 ? " " : "") << spice::node_name(port);
 
@@ -165,6 +171,7 @@ std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, 
         {"related", arc.index.related_pin},
         {"pin", arc.index.pin},
         {"edge", edge.output_rising ? "rise" : "fall"},
+        {"state", edge.state.levels.empty() ? "" : ", side " + edge.state.name()},
         {"stamp", context.stamp},
         {"models", context.models},
         {"corner", context.options.corner},
@@ -172,7 +179,7 @@ std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, 
         {"temperature", spice::number(header.temperature)},
         {"options", "method=gear reltol=1e-4"},
         {"supplies", supplies.str()},
-        {"sides", ""},
+        {"sides", sides.str()},
         {"related_node", spice::node_name(arc.index.related_pin)},
         {"start_volts", spice::number(edge.input_rising ? 0 : header.voltage)},
         {"pin_node", spice::node_name(arc.index.pin)},
@@ -229,27 +236,54 @@ bool gather(Context& context, Arc& arc, Edge& edge) {
     return true;
 }
 
-liberty::Table table_of(const Arc& arc, const Edge& edge, bool transition) {
+// the point of the slowest side state with this output edge
+const Measured& slowest_at(const Arc& arc, bool output_rising, double slew, double load) {
+    std::vector<const Measured*> found;
+    std::vector<double> delays;
+    for (const auto& edge : arc.edges)
+        if (edge.output_rising == output_rising) {
+            const auto& measured = edge.store.at({spice::number(slew), spice::number(load)});
+            found.push_back(&measured);
+            delays.push_back(measured.delay);
+        }
+    if (found.empty())
+        throw std::runtime_error(arc.index.related_pin + " to " + arc.index.pin + " has no " +
+                                 (output_rising ? "rising" : "falling") + " output");
+    return *found[slowest(delays)];
+}
+
+double figure(const Measured& measured, bool transition) {
+    return transition ? measured.transition : measured.delay;
+}
+
+liberty::Table table_of(const Arc& arc, bool output_rising, bool transition) {
     liberty::Table table{arc.slews, arc.loads, {}};
     for (double slew : arc.slews) {
         std::vector<double> row;
-        for (double load : arc.loads) {
-            const auto& measured = edge.store.at({spice::number(slew), spice::number(load)});
-            row.push_back(transition ? measured.transition : measured.delay);
-        }
+        for (double load : arc.loads)
+            row.push_back(figure(slowest_at(arc, output_rising, slew, load), transition));
         table.values.push_back(row);
     }
     return table;
 }
 
-std::vector<std::vector<double>> centres_of(const Arc& arc, const Edge& edge, bool transition) {
+liberty::Table edge_table(const Arc& arc, const Edge& edge, bool transition) {
+    liberty::Table table{arc.slews, arc.loads, {}};
+    for (double slew : arc.slews) {
+        std::vector<double> row;
+        for (double load : arc.loads)
+            row.push_back(figure(edge.store.at({spice::number(slew), spice::number(load)}), transition));
+        table.values.push_back(row);
+    }
+    return table;
+}
+
+std::vector<std::vector<double>> centres_of(const Arc& arc, bool output_rising, bool transition) {
     std::vector<std::vector<double>> centres;
     for (double slew : midpoints(arc.slews)) {
         std::vector<double> row;
-        for (double load : midpoints(arc.loads)) {
-            const auto& measured = edge.store.at({spice::number(slew), spice::number(load)});
-            row.push_back(transition ? measured.transition : measured.delay);
-        }
+        for (double load : midpoints(arc.loads))
+            row.push_back(figure(slowest_at(arc, output_rising, slew, load), transition));
         centres.push_back(row);
     }
     return centres;
@@ -273,17 +307,17 @@ bool settle(Context& context, Arc& arc) {
 
         liberty::Refinement wanted;
         arc.misses.clear();
-        for (auto& edge : arc.edges)
+        for (bool rising : {true, false})
             for (bool transition : {false, true}) {
-                auto grid = table_of(arc, edge, transition);
-                auto misses = liberty::centre_misses(grid, centres_of(arc, edge, transition), refine_pct, refine_floor);
+                auto grid = table_of(arc, rising, transition);
+                auto misses = liberty::centre_misses(grid, centres_of(arc, rising, transition), refine_pct, refine_floor);
                 auto refinement = liberty::refinement(grid, misses);
                 wanted.slews = merged(wanted.slews, refinement.slews);
                 wanted.loads = merged(wanted.loads, refinement.loads);
                 for (const auto& miss : misses) {
                     std::ostringstream text;
-                    text << (transition ? (edge.output_rising ? "rise_transition" : "fall_transition")
-                                        : (edge.output_rising ? "cell_rise" : "cell_fall"))
+                    text << (transition ? (rising ? "rise_transition" : "fall_transition")
+                                        : (rising ? "cell_rise" : "cell_fall"))
                          << " centre of cell " << miss.row << "," << miss.column << " misses by "
                          << std::abs(miss.interpolated - miss.simulated) * 1e12 << " ps ("
                          << 100 * std::abs(miss.interpolated / miss.simulated - 1) << "%)";
@@ -314,6 +348,7 @@ Outcome characterise_cell(const Inputs& options) {
     context.options = options;
     context.header = liberty::read_header(options.kit_liberty);
     context.kit = liberty::read_cell(options.kit_liberty, options.cell);
+    auto plans = plan_arcs(context.kit);
     context.subcircuit = netlist::find_subcircuit(netlist::read_spice_file(options.netlist), options.cell);
     context.template_text = spice::read_text(options.deck_template);
 
@@ -329,24 +364,11 @@ Outcome characterise_cell(const Inputs& options) {
     fs::create_directories(options.cache);
 
     std::vector<Arc> arcs;
-    std::map<std::string, const liberty::Pin*> pins;
-    for (const auto& pin : context.kit.pins)
-        pins[pin.name] = &pin;
-    for (const auto& index : context.kit.timing) {
-        if (index.timing_type != "combinational" || !index.when.empty())
-            throw std::runtime_error(options.cell + ": arc " + index.related_pin + " to " + index.pin + " of type " +
-                                     index.timing_type + " is not built yet");
-        const auto& function = pins.at(index.pin)->function;
-        auto names = liberty::function_inputs(function);
-        if (names.size() != 1 || names.front() != index.related_pin)
-            throw std::runtime_error(options.cell + ": side states of " + function + " are not built yet");
-        bool high = liberty::evaluate(function, {{index.related_pin, true}});
-        bool low = liberty::evaluate(function, {{index.related_pin, false}});
-        if (high == low)
-            throw std::runtime_error(options.cell + ": " + index.pin + " does not follow " + index.related_pin);
+    for (const auto& plan : plans) {
+        const auto& index = plan.index;
+        const auto& states = plan.states;
         Arc arc;
         arc.index = index;
-        arc.index.timing_sense = high ? "positive_unate" : "negative_unate";
         if (options.fixed_grid.empty()) {
             for (double slew : index.slews)
                 arc.slews.push_back(slew * context.header.time_scale);
@@ -361,14 +383,16 @@ Outcome characterise_cell(const Inputs& options) {
             arc.loads = found->second.loads;
             arc.fixed = true;
         }
-        for (int rising = 0; rising < 2; ++rising) {
-            arc.edges[rising].output_rising = rising;
-            arc.edges[rising].input_rising = high ? rising : !rising;
-        }
+        for (const auto& state : states)
+            for (bool rising : {true, false}) {
+                Edge edge;
+                edge.state = state;
+                edge.output_rising = rising;
+                edge.input_rising = state.positive ? rising : !rising;
+                arc.edges.push_back(edge);
+            }
         arcs.push_back(arc);
     }
-    if (arcs.empty())
-        throw std::runtime_error(options.cell + ": the kit gives no timing arcs");
 
     bool complete = true;
     for (auto& arc : arcs)
@@ -399,26 +423,40 @@ Outcome characterise_cell(const Inputs& options) {
         for (const auto& edge : arc.edges) {
             auto first = edge.store.find({spice::number(arc.index.slews.front() * context.header.time_scale),
                                           spice::number(arc.index.loads.front() * context.header.capacitance_scale)});
-            if (first != edge.store.end())
-                charges[arc.index.related_pin][edge.input_rising] = std::abs(first->second.charge) / context.header.voltage;
+            if (first == edge.store.end())
+                continue;
+            double capacitance = std::abs(first->second.charge) / context.header.voltage;
+            auto& pin = charges[arc.index.related_pin];
+            auto known = pin.find(edge.input_rising);
+            if (known == pin.end() || capacitance > known->second)
+                pin[edge.input_rising] = capacitance;
         }
         std::string name = arc.index.related_pin + " to " + arc.index.pin;
         if (arc.failed) {
             left_out.push_back({{"arc", name}, {"reason", arc.failure}});
             continue;
         }
-        json tables;
+        json tables, states = json::array();
+        for (bool rising : {true, false}) {
+            std::string word = rising ? "rise" : "fall";
+            tables["cell_" + word] = table_json(table_of(arc, rising, false));
+            tables[word + "_transition"] = table_json(table_of(arc, rising, true));
+        }
+        std::size_t points = 0;
         for (const auto& edge : arc.edges) {
             std::string word = edge.output_rising ? "rise" : "fall";
-            tables["cell_" + word] = table_json(table_of(arc, edge, false));
-            tables[word + "_transition"] = table_json(table_of(arc, edge, true));
+            states.push_back({{"side", edge.state.levels}, {"input", edge.input_rising ? "rise" : "fall"},
+                              {"output", word},
+                              {"tables", {{"cell_" + word, table_json(edge_table(arc, edge, false))},
+                                          {word + "_transition", table_json(edge_table(arc, edge, true))}}}});
+            points += edge.store.size();
         }
         arcs_json.push_back({{"pin", arc.index.pin}, {"related_pin", arc.index.related_pin},
                              {"timing_type", arc.index.timing_type}, {"timing_sense", arc.index.timing_sense},
-                             {"when", arc.index.when}, {"tables", tables}});
+                             {"when", arc.index.when}, {"tables", tables}, {"side_states", states}});
         grids.push_back({{"arc", name}, {"slews", arc.slews.size()}, {"loads", arc.loads.size()},
-                         {"refinements", arc.refinements},
-                         {"points", arc.edges[0].store.size() + arc.edges[1].store.size()}});
+                         {"refinements", arc.refinements}, {"side_states", arc.edges.size() / 2},
+                         {"points", points}});
     }
 
     cell["pins"] = json::array();

@@ -1,0 +1,92 @@
+#include "app/registry.hpp"
+#include "app/report_support.hpp"
+#include "liberty/signoff_figures.hpp"
+#include "report/cell_medians.hpp"
+
+#include <iostream>
+#include <memory>
+
+namespace threadpi::app {
+
+namespace {
+
+struct Options {
+    std::string kit_liberty, markdown, run, report, reference;
+    std::vector<std::string> rc, plain, families, sample;
+    double bound_pct = 10;
+};
+
+void run(const Options& options) {
+    if (options.rc.size() != options.plain.size())
+        throw std::runtime_error("--rc and --plain need one result each for every cell");
+    auto header = liberty::read_header(options.kit_liberty);
+
+    report::MedianInputs inputs;
+    inputs.run = options.run;
+    inputs.bound_pct = options.bound_pct;
+    for (std::size_t i = 0; i < options.rc.size(); ++i) {
+        auto rc = read_json(options.rc[i]), plain = read_json(options.plain[i]);
+        auto cell = rc.at("cell").get<std::string>();
+        if (plain.at("cell") != cell)
+            throw std::runtime_error(options.plain[i] + " is not a result of " + cell);
+        if (inputs.rc_errors.count(cell))
+            throw std::runtime_error(cell + " is given twice");
+        auto kit = liberty::read_cell_tables(options.kit_liberty, cell, header);
+        auto errors = report::kit_errors(rc, kit);
+        auto plain_errors = report::kit_errors(plain, kit);
+        inputs.cells.push_back({cell, errors.size(), report::median_error(errors), report::median_error(plain_errors)});
+        inputs.rc_errors[cell] = errors;
+    }
+
+    if (options.report.empty() != options.reference.empty())
+        throw std::runtime_error("--report and --reference go together");
+    if (!options.report.empty()) {
+        auto figures = liberty::read_report(options.report).at("figures");
+        if (!figures.contains("kit_median_error_tt_extracted_pct"))
+            throw std::runtime_error(options.report + " has no kit_median_error_tt_extracted_pct");
+        inputs.signoff_pct = figures.at("kit_median_error_tt_extracted_pct").get<double>();
+        inputs.signoff_source = options.report;
+        std::map<std::string, std::vector<double>> rows;
+        for (const auto& row : liberty::read_reference(options.reference))
+            rows[row.cell].push_back(row.error_pct);
+        for (const auto& [cell, errors] : rows)
+            inputs.signoff_cells[cell] = report::median_error(errors);
+    }
+
+    for (const auto& family : options.families) {
+        auto equals = family.find('=');
+        if (equals == std::string::npos || equals == 0 || equals + 1 == family.size())
+            throw std::runtime_error("--family needs KIND=CELL,CELL: " + family);
+        std::vector<std::string> candidates;
+        std::stringstream list(family.substr(equals + 1));
+        for (std::string cell; std::getline(list, cell, ',');)
+            candidates.push_back(cell);
+        inputs.families[family.substr(0, equals)] = candidates;
+    }
+    inputs.sample = options.sample;
+
+    auto text = report::cell_medians_report(inputs);
+    spice::write_text(options.markdown, text);
+    std::cout << text;
+}
+
+Registration registration{[](CLI::App& app) {
+    auto options = std::make_shared<Options>();
+    auto* command = app.add_subcommand("cell-medians", "each written cell's median error against the kit's tables");
+    command->add_option("--kit-liberty", options->kit_liberty, "kit tt Liberty")->required();
+    command->add_option("--rc", options->rc, "characterisation results of the RC views")->required();
+    command->add_option("--plain", options->plain, "the same cells on the kit's plain netlist, in the same order")
+        ->required();
+    command->add_option("--report", options->report, "signoff's report.json, for its library median");
+    command->add_option("--reference", options->reference, "signoff's models/reference.tt.csv, for each cell's");
+    command->add_option("--family", options->families, "a mapping cell kind and its candidates, KIND=CELL,CELL");
+    command->add_option("--sample", options->sample, "cells of the CI sample");
+    command->add_option("--bound", options->bound_pct, "library median bound, percent");
+    command->add_option("--markdown", options->markdown, "report to write")->required();
+    command->add_option("--run", options->run, "the run that made the results")->required();
+    command->callback([options] { run(*options); });
+}};
+
+}
+
+}

@@ -1,0 +1,117 @@
+#include "characterise/side_states.hpp"
+
+#include "liberty/function.hpp"
+
+#include <algorithm>
+#include <stdexcept>
+
+namespace threadpi::characterise {
+
+std::string SideState::name() const {
+    std::string text;
+    for (const auto& [pin, level] : levels)
+        text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
+    return text;
+}
+
+std::vector<SideState> side_states(const std::string& function, const std::string& related_pin) {
+    auto names = liberty::function_inputs(function);
+    if (std::find(names.begin(), names.end(), related_pin) == names.end())
+        throw std::runtime_error("function \"" + function + "\" does not hold " + related_pin);
+    std::vector<std::string> others;
+    for (const auto& name : names)
+        if (name != related_pin)
+            others.push_back(name);
+    if (others.size() > 16)
+        throw std::runtime_error("function \"" + function + "\" has more than 16 side inputs");
+
+    std::vector<SideState> states;
+    for (unsigned long code = 0; code < (1ul << others.size()); ++code) {
+        SideState state;
+        for (std::size_t bit = 0; bit < others.size(); ++bit)
+            state.levels[others[bit]] = (code >> (others.size() - 1 - bit)) & 1;
+        auto levels = state.levels;
+        levels[related_pin] = true;
+        bool high = liberty::evaluate(function, levels);
+        levels[related_pin] = false;
+        bool low = liberty::evaluate(function, levels);
+        if (high == low)
+            continue;
+        state.positive = high;
+        states.push_back(state);
+    }
+    if (states.empty())
+        throw std::runtime_error("no side state lets " + related_pin + " switch \"" + function + "\"");
+    return states;
+}
+
+std::string timing_sense(const std::vector<SideState>& states) {
+    if (states.empty())
+        throw std::runtime_error("timing sense of no side state");
+    bool positive = false, negative = false;
+    for (const auto& state : states)
+        (state.positive ? positive : negative) = true;
+    if (positive && negative)
+        return "non_unate";
+    return positive ? "positive_unate" : "negative_unate";
+}
+
+std::vector<ArcPlan> plan_arcs(const liberty::KitCell& kit) {
+    std::map<std::string, const liberty::Pin*> pins;
+    for (const auto& pin : kit.pins)
+        pins[pin.name] = &pin;
+
+    std::vector<ArcPlan> plans;
+    for (const auto& index : kit.timing) {
+        std::string name = kit.name + ": arc " + index.related_pin + " to " + index.pin;
+        if (index.timing_type != "combinational" || !index.when.empty())
+            throw std::runtime_error(name + " of type " + index.timing_type +
+                                     (index.when.empty() ? "" : " when " + index.when) + " is not built yet");
+
+        // the kit splits a non-unate arc into one group a sense
+        auto same = std::find_if(plans.begin(), plans.end(), [&](const ArcPlan& plan) {
+            return plan.index.related_pin == index.related_pin && plan.index.pin == index.pin;
+        });
+        if (same != plans.end()) {
+            if (same->index.slews != index.slews || same->index.loads != index.loads)
+                throw std::runtime_error(name + " comes twice with different grids");
+            continue;
+        }
+
+        auto pin = pins.find(index.pin);
+        if (pin == pins.end())
+            throw std::runtime_error(name + ": no pin " + index.pin);
+        const auto& function = pin->second->function;
+        if (function.empty())
+            throw std::runtime_error(name + ": pin " + index.pin + " has no function");
+        ArcPlan plan{index, {}};
+        try {
+            plan.states = side_states(function, index.related_pin);
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(name + ": " + error.what());
+        }
+        for (const auto& [side, level] : plan.states.front().levels) {
+            auto found = pins.find(side);
+            if (found == pins.end() || found->second->direction != "input")
+                throw std::runtime_error(name + ": " + side + " in the function of " + index.pin +
+                                         " is not an input pin");
+        }
+        plan.index.timing_sense = timing_sense(plan.states);
+        plans.push_back(plan);
+    }
+    if (plans.empty())
+        throw std::runtime_error(kit.name + ": the kit gives no timing arcs");
+    return plans;
+}
+
+std::size_t slowest(const std::vector<double>& delays) {
+    if (delays.empty())
+        throw std::runtime_error("slowest of no delays");
+    std::size_t found = 0;
+    for (std::size_t i = 1; i < delays.size(); ++i)
+        if (delays[i] > delays[found])
+            found = i;
+    return found;
+}
+
+}

@@ -1,0 +1,48 @@
+#pragma once
+
+#include "liberty/library.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace threadpi::report {
+
+// 100 (own / kit - 1) of every written table entry, the kit's table interpolated at
+// the entry's slew and load; where the kit splits an arc by sense, the kit's figure
+// is that of its slower group at the point, as the written one is
+std::vector<double> kit_errors(const nlohmann::json& result, const liberty::CellTables& kit);
+
+// median of the magnitudes, percent
+double median_error(const std::vector<double>& errors);
+
+// cells left out one at a time, furthest own median first, until the median over
+// the entries of the rest is at most bound_pct
+std::vector<std::string> leave_out(const std::map<std::string, std::vector<double>>& errors, double bound_pct);
+
+struct CellMedian {
+    std::string cell;
+    std::size_t entries = 0;
+    double rc_pct = 0, plain_pct = 0;
+};
+
+// the candidate of least median on its RC view, the first of equals
+const CellMedian& least(const std::vector<CellMedian>& medians, const std::vector<std::string>& candidates);
+
+struct MedianInputs {
+    std::string run;
+    std::vector<CellMedian> cells;
+    std::map<std::string, std::vector<double>> rc_errors;
+    double bound_pct = 10;
+    double signoff_pct = -1;                      // the library median from report.json, below 0 when not given
+    std::string signoff_source;
+    std::map<std::string, double> signoff_cells;  // each cell's median from reference.tt.csv
+    std::map<std::string, std::vector<std::string>> families;   // mapping cell kind: candidates
+    std::vector<std::string> sample;
+};
+
+std::string cell_medians_report(const MedianInputs& inputs);
+
+}
