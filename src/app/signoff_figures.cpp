@@ -1,5 +1,5 @@
 #include "app/registry.hpp"
-#include "liberty/signoff_figures.hpp"
+#include "report/signoff_figures.hpp"
 
 #include <filesystem>
 #include <fstream>
@@ -20,7 +20,7 @@ struct Options {
 };
 
 void run(const Options& options) {
-    auto figures = liberty::signoff_figures(options.report, options.reference, options.pct, options.floor_ps);
+    auto figures = report::signoff_figures(options.report, options.reference, options.pct, options.floor_ps);
     std::cout << figures.text << std::flush;
 
     if (!options.output.empty()) {
@@ -37,7 +37,7 @@ void run(const Options& options) {
     }
 
     // the figures are printed and written before a difference past its bound fails the command
-    liberty::require_within_bound(figures.differences);
+    report::require_within_bound(figures.differences);
 }
 
 Registration registration{[](CLI::App& app) {

@@ -1,70 +1,12 @@
 #pragma once
 
-#include <nlohmann/json.hpp>
-
-#include <cstddef>
-#include <string>
-#include <vector>
+// characterise/shift.cpp still reaches the arc classes and the median through
+// this header; it can go once that file includes the two below itself
+#include "liberty/arc_class.hpp"
+#include "report/histogram.hpp"
 
 namespace threadpi::liberty {
 
-struct DeckDifference {
-    std::string name;                             // the arcs item
-    std::string cell, corner, kind, arc, edge;    // kind is delay or slew
-    double table_ps = 0, ngspice_ps = 0;          // ngspice_ps: the value furthest from the table
-    double difference_ps = 0;                     // ngspice minus table
-    double difference_pct = 0;                    // of |ngspice|
-    double allowed_ps = 0;
-    bool within = true;
-};
-
-nlohmann::json read_report(const std::string& path);
-
-// grid-point delay and slew items of checks.arcs; allowed is max(pct of |ngspice|, floor_ps)
-std::vector<DeckDifference> deck_differences(const nlohmann::json& report, const std::string& source,
-                                             double pct = 2.5, double floor_ps = 1.0);
-
-// the difference with the largest share of its allowed value; the first of equals
-const DeckDifference& worst_difference(const std::vector<DeckDifference>& differences);
-
-// throws naming every difference past its allowed value
-void require_within_bound(const std::vector<DeckDifference>& differences);
-
-struct ReferenceRow {
-    int line = 0;
-    std::string cell, arc, timing_type, table, index;
-    double own_ps = 0, kit_ps = 0;
-    std::string arc_class;
-    double error_pct = 0;                         // 100 (own / kit - 1)
-};
-
-// combinational delay, transition, clock-to-Q, setup, hold or three-state; throws on anything else
-std::string arc_class(const std::string& table, const std::string& timing_type);
-const std::vector<std::string>& arc_classes();
-
-std::vector<ReferenceRow> read_reference(const std::string& path);
-
-// counts[0] is below low, counts.back() at or above high; a value on an edge goes to the upper bin
-struct Histogram {
-    double low = 0, high = 0, width = 0;
-    std::vector<std::size_t> counts;
-
-    std::size_t bins() const { return counts.size() - 2; }
-    double edge(std::size_t bin) const { return low + static_cast<double>(bin) * width; }
-};
-
-Histogram histogram(const std::vector<double>& values, double low, double high, double width);
-double median(std::vector<double> values);
-std::string histogram_text(const Histogram& histogram);
-// the rows from the first that holds a value to the last
-std::string trimmed_histogram_text(const Histogram& histogram);
-
-struct SignoffFigures {
-    std::string text;                             // markdown
-    std::vector<DeckDifference> differences;
-};
-
-SignoffFigures signoff_figures(const std::string& report_path, const std::string& reference_path,
-                               double pct = 2.5, double floor_ps = 1.0);
+using report::median;
 
 }

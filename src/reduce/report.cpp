@@ -1,8 +1,8 @@
 #include "reduce/report.hpp"
 
-#include "liberty/signoff_figures.hpp"
 #include "reduce/proof.hpp"
 #include "report/format.hpp"
+#include "report/histogram.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -114,13 +114,13 @@ std::string point_cells(const json& point) {
 }
 
 std::string histogram_block(const std::vector<double>& values) {
-    auto counts = liberty::histogram(values, ceff_low, ceff_high, ceff_width);
+    auto counts = report::histogram(values, ceff_low, ceff_high, ceff_width);
     std::ostringstream out;
-    out << values.size() << " figures, median " << fixed(liberty::median(values), 2) << "%, "
+    out << values.size() << " figures, median " << fixed(report::median(values), 2) << "%, "
         << counts.counts.front() + counts.counts.back() << " beyond " << fixed(ceff_high, 0)
         << "% either way; empty rows above the first figure and below the last are left out\n\n";
 
-    out << "```\n" << liberty::trimmed_histogram_text(counts);
+    out << "```\n" << report::trimmed_histogram_text(counts);
     out << "```\n\n";
     return out.str();
 }
@@ -225,9 +225,9 @@ std::string reduction_report(const std::vector<json>& results, const std::string
         if (found == errors.end())
             throw std::runtime_error("reduction report: no " + kind + " figures");
         out << "### " << kind << "\n\n";
-        out << found->second.size() << " figures, median " << fixed(liberty::median(found->second), 2) << "%\n\n";
+        out << found->second.size() << " figures, median " << fixed(report::median(found->second), 2) << "%\n\n";
         out << "```\n"
-            << liberty::histogram_text(liberty::histogram(found->second, histogram_low, histogram_high, histogram_width))
+            << report::histogram_text(report::histogram(found->second, histogram_low, histogram_high, histogram_width))
             << "```\n\n";
     }
 

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstdio>
 #include <iomanip>
 #include <sstream>
 #include <string>
@@ -14,6 +15,13 @@ inline std::string fixed(double value, int digits) {
 
 inline std::string signed_fixed(double value, int digits) {
     return (value >= 0 ? "+" : "") + fixed(value, digits);
+}
+
+// six significant digits, and 0 for a negative zero
+inline std::string short_number(double value) {
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.6g", value == 0 ? 0.0 : value);
+    return buffer;
 }
 
 }

@@ -1,7 +1,8 @@
 #include "report/wiring_shift.hpp"
 
-#include "liberty/signoff_figures.hpp"
+#include "liberty/arc_class.hpp"
 #include "report/format.hpp"
+#include "report/histogram.hpp"
 
 #include <cmath>
 #include <iomanip>
@@ -127,10 +128,9 @@ std::string wiring_shift_report(const std::vector<json>& results, const std::str
             if (found == shares->end())
                 continue;
             out << "### " << name << ", " << part << "\n\n";
-            out << found->second.size() << " points, median " << fixed(liberty::median(found->second), 1) << "%\n\n";
+            out << found->second.size() << " points, median " << fixed(median(found->second), 1) << "%\n\n";
             out << "```\n"
-                << liberty::trimmed_histogram_text(
-                       liberty::histogram(found->second, histogram_low, histogram_high, histogram_width))
+                << trimmed_histogram_text(histogram(found->second, histogram_low, histogram_high, histogram_width))
                 << "```\n\n";
         }
     return out.str();

@@ -1,4 +1,6 @@
-#include "liberty/signoff_figures.hpp"
+#include "liberty/arc_class.hpp"
+#include "report/histogram.hpp"
+#include "report/signoff_figures.hpp"
 
 #include "expect_error.hpp"
 
@@ -9,7 +11,8 @@
 #include <string>
 #include <vector>
 
-using namespace threadpi::liberty;
+using namespace threadpi::report;
+using threadpi::liberty::arc_class;
 using nlohmann::json;
 
 namespace {

@@ -1,11 +1,12 @@
-#include "liberty/signoff_figures.hpp"
+#include "report/signoff_figures.hpp"
 
+#include "liberty/arc_class.hpp"
 #include "liberty/parser.hpp"
 #include "report/format.hpp"
+#include "report/histogram.hpp"
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <fstream>
 #include <map>
 #include <set>
@@ -13,11 +14,9 @@
 #include <stdexcept>
 #include <tuple>
 
-namespace threadpi::liberty {
+namespace threadpi::report {
 
 namespace {
-
-using report::fixed;
 
 const std::vector<std::string> reference_columns = {"cell", "arc", "timing_type", "table",
                                                     "index", "own_ps", "kit_ps"};
@@ -38,12 +37,6 @@ bool ends_with(const std::string& text, const std::string& suffix) {
     return text.size() >= suffix.size() && text.compare(text.size() - suffix.size(), suffix.size(), suffix) == 0;
 }
 
-std::string short_number(double value) {
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.6g", value == 0 ? 0.0 : value);
-    return buffer;
-}
-
 double finite_number(const nlohmann::json& value, const std::string& where) {
     if (!value.is_number())
         throw std::runtime_error(where + " is not a number");
@@ -51,30 +44,6 @@ double finite_number(const nlohmann::json& value, const std::string& where) {
     if (!std::isfinite(number))
         throw std::runtime_error(where + " is not finite");
     return number;
-}
-
-// an empty string for a combination outside the known classes
-std::string find_class(const std::string& table, const std::string& timing_type) {
-    bool cell = table == "cell_rise" || table == "cell_fall";
-    bool transition = table == "rise_transition" || table == "fall_transition";
-    bool constraint = table == "rise_constraint" || table == "fall_constraint";
-    bool combinational = timing_type == "combinational";
-    bool clocked = timing_type == "rising_edge" || timing_type == "falling_edge";
-    bool three_state = timing_type == "three_state_enable" || timing_type == "three_state_disable";
-
-    if (transition && (combinational || clocked || three_state))
-        return "transition";
-    if (cell && combinational)
-        return "combinational delay";
-    if (cell && clocked)
-        return "clock-to-Q";
-    if (cell && three_state)
-        return "three-state";
-    if (constraint && (timing_type == "setup_rising" || timing_type == "setup_falling"))
-        return "setup";
-    if (constraint && (timing_type == "hold_rising" || timing_type == "hold_falling"))
-        return "hold";
-    return "";
 }
 
 std::string deck_table(const DeckDifference& difference) {
@@ -231,19 +200,6 @@ void require_within_bound(const std::vector<DeckDifference>& differences) {
                                  " past the allowed value:" + past);
 }
 
-const std::vector<std::string>& arc_classes() {
-    static const std::vector<std::string> classes = {"combinational delay", "transition", "clock-to-Q",
-                                                     "setup", "hold", "three-state"};
-    return classes;
-}
-
-std::string arc_class(const std::string& table, const std::string& timing_type) {
-    std::string found = find_class(table, timing_type);
-    if (found.empty())
-        throw std::runtime_error("table " + table + " with timing_type " + timing_type + " is in no known class");
-    return found;
-}
-
 std::vector<ReferenceRow> read_reference(const std::string& path) {
     std::ifstream input(path);
     if (!input)
@@ -287,125 +243,21 @@ std::vector<ReferenceRow> read_reference(const std::string& path) {
         row.index = fields[column["index"]];
         if (row.cell.empty() || row.arc.empty())
             throw std::runtime_error(where + ": empty cell or arc");
-        row.own_ps = parse_number(fields[column["own_ps"]], where + ": own_ps");
-        row.kit_ps = parse_number(fields[column["kit_ps"]], where + ": kit_ps");
+        row.own_ps = liberty::parse_number(fields[column["own_ps"]], where + ": own_ps");
+        row.kit_ps = liberty::parse_number(fields[column["kit_ps"]], where + ": kit_ps");
         if (row.kit_ps == 0)
             throw std::runtime_error(where + ": kit_ps is 0, so the error has no share");
-        row.arc_class = find_class(row.table, row.timing_type);
-        if (row.arc_class.empty())
-            throw std::runtime_error(where + ": table " + row.table + " with timing_type " + row.timing_type +
-                                     " is in no known class");
+        try {
+            row.arc_class = liberty::arc_class(row.table, row.timing_type);
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(where + ": " + error.what());
+        }
         row.error_pct = 100 * (row.own_ps / row.kit_ps - 1);
         rows.push_back(row);
     }
     if (rows.empty())
         throw std::runtime_error(path + ": no rows under the header");
     return rows;
-}
-
-Histogram histogram(const std::vector<double>& values, double low, double high, double width) {
-    if (!(width > 0) || !(high > low))
-        throw std::runtime_error("histogram bins need low < high and a width above 0");
-    double span = (high - low) / width;
-    double bins = std::round(span);
-    if (bins < 1 || std::fabs(span - bins) > 1e-9 * bins)
-        throw std::runtime_error("histogram range " + short_number(low) + " to " + short_number(high) +
-                                 " is not a whole number of bins of " + short_number(width));
-
-    Histogram result;
-    result.low = low;
-    result.width = width;
-    result.counts.assign(static_cast<std::size_t>(bins) + 2, 0);
-    std::size_t count = result.bins();
-    result.high = result.edge(count);
-
-    for (double value : values) {
-        if (!std::isfinite(value))
-            throw std::runtime_error("histogram value is not finite");
-        if (value < low) {
-            ++result.counts.front();
-            continue;
-        }
-        if (value >= result.high) {
-            ++result.counts.back();
-            continue;
-        }
-        // the same edges as printed decide, whatever the rounding of the division
-        auto bin = static_cast<std::size_t>(
-            std::clamp(std::floor((value - low) / width), 0.0, static_cast<double>(count - 1)));
-        while (bin + 1 < count && value >= result.edge(bin + 1))
-            ++bin;
-        while (bin > 0 && value < result.edge(bin))
-            --bin;
-        ++result.counts[bin + 1];
-    }
-    return result;
-}
-
-double median(std::vector<double> values) {
-    if (values.empty())
-        throw std::runtime_error("median of no values");
-    std::sort(values.begin(), values.end());
-    std::size_t middle = values.size() / 2;
-    if (values.size() % 2)
-        return values[middle];
-    return (values[middle - 1] + values[middle]) / 2;
-}
-
-std::string histogram_text(const Histogram& histogram) {
-    constexpr std::size_t widest_bar = 40;
-    std::size_t bins = histogram.bins();
-
-    std::vector<std::string> labels;
-    labels.push_back("(-inf, " + short_number(histogram.low) + ")");
-    for (std::size_t bin = 0; bin < bins; ++bin)
-        labels.push_back("[" + short_number(histogram.edge(bin)) + ", " + short_number(histogram.edge(bin + 1)) + ")");
-    labels.push_back("[" + short_number(histogram.high) + ", inf)");
-
-    std::size_t label_width = 0;
-    for (const auto& label : labels)
-        label_width = std::max(label_width, label.size());
-    std::size_t most = *std::max_element(histogram.counts.begin(), histogram.counts.end());
-
-    std::vector<std::size_t> bars;
-    for (std::size_t count : histogram.counts) {
-        std::size_t bar = count;
-        if (most > widest_bar && count > 0)
-            bar = std::max<std::size_t>(1, static_cast<std::size_t>(std::lround(
-                                               static_cast<double>(count) * widest_bar / static_cast<double>(most))));
-        bars.push_back(bar);
-    }
-    std::size_t bar_width = *std::max_element(bars.begin(), bars.end());
-
-    std::ostringstream out;
-    for (std::size_t row = 0; row < labels.size(); ++row) {
-        out << "  " << labels[row] << std::string(label_width - labels[row].size(), ' ') << "  "
-            << std::string(bars[row], '#') << std::string(bar_width - bars[row], ' ') << "  "
-            << histogram.counts[row] << "\n";
-    }
-    return out.str();
-}
-
-std::string trimmed_histogram_text(const Histogram& histogram) {
-    std::istringstream rows(histogram_text(histogram));
-    std::vector<std::string> lines;
-    for (std::string line; std::getline(rows, line);)
-        lines.push_back(line);
-    std::size_t first = 0, last = 0;
-    bool any = false;
-    for (std::size_t row = 0; row < histogram.counts.size(); ++row)
-        if (histogram.counts[row] > 0) {
-            if (!any)
-                first = row;
-            last = row;
-            any = true;
-        }
-    if (!any)
-        throw std::runtime_error("a histogram of no values");
-    std::string text;
-    for (std::size_t row = first; row <= last; ++row)
-        text += lines.at(row) + "\n";
-    return text;
 }
 
 SignoffFigures signoff_figures(const std::string& report_path, const std::string& reference_path, double pct,
@@ -440,7 +292,7 @@ SignoffFigures signoff_figures(const std::string& report_path, const std::string
         << fixed(worst.allowed_ps, 3) << " ps allowed.\n\n";
 
     // deck difference per class
-    for (const auto& class_name : arc_classes()) {
+    for (const auto& class_name : liberty::arc_classes()) {
         std::vector<double> values;
         for (std::size_t i = 0; i < figures.differences.size(); ++i)
             if (classes[i] == class_name)
@@ -456,7 +308,7 @@ SignoffFigures signoff_figures(const std::string& report_path, const std::string
     for (const auto& row : rows)
         all.push_back(row.error_pct);
     out << rows.size() << " entries, median " << fixed(median(all), 2) << "%.\n\n";
-    for (const auto& class_name : arc_classes()) {
+    for (const auto& class_name : liberty::arc_classes()) {
         std::vector<double> values;
         for (const auto& row : rows)
             if (row.arc_class == class_name)

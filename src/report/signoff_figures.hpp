@@ -1,0 +1,50 @@
+#pragma once
+
+#include <nlohmann/json.hpp>
+
+#include <string>
+#include <vector>
+
+namespace threadpi::report {
+
+struct DeckDifference {
+    std::string name;                             // the arcs item
+    std::string cell, corner, kind, arc, edge;    // kind is delay or slew
+    double table_ps = 0, ngspice_ps = 0;          // ngspice_ps: the value furthest from the table
+    double difference_ps = 0;                     // ngspice minus table
+    double difference_pct = 0;                    // of |ngspice|
+    double allowed_ps = 0;
+    bool within = true;
+};
+
+nlohmann::json read_report(const std::string& path);
+
+// grid-point delay and slew items of checks.arcs; allowed is max(pct of |ngspice|, floor_ps)
+std::vector<DeckDifference> deck_differences(const nlohmann::json& report, const std::string& source,
+                                             double pct = 2.5, double floor_ps = 1.0);
+
+// the difference with the largest share of its allowed value; the first of equals
+const DeckDifference& worst_difference(const std::vector<DeckDifference>& differences);
+
+// throws naming every difference past its allowed value
+void require_within_bound(const std::vector<DeckDifference>& differences);
+
+struct ReferenceRow {
+    int line = 0;
+    std::string cell, arc, timing_type, table, index;
+    double own_ps = 0, kit_ps = 0;
+    std::string arc_class;                        // one of liberty::arc_classes
+    double error_pct = 0;                         // 100 (own / kit - 1)
+};
+
+std::vector<ReferenceRow> read_reference(const std::string& path);
+
+struct SignoffFigures {
+    std::string text;                             // markdown
+    std::vector<DeckDifference> differences;
+};
+
+SignoffFigures signoff_figures(const std::string& report_path, const std::string& reference_path,
+                               double pct = 2.5, double floor_ps = 1.0);
+
+}
