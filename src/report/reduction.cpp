@@ -1,8 +1,9 @@
-#include "reduce/report.hpp"
+#include "report/reduction.hpp"
 
 #include "reduce/proof.hpp"
 #include "report/format.hpp"
 #include "report/histogram.hpp"
+#include "spice/deck.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -14,12 +15,15 @@
 
 using nlohmann::json;
 
-namespace threadpi::reduce {
+namespace threadpi::report {
 
 namespace {
 
-using report::fixed;
-using report::signed_fixed;
+using reduce::Bound;
+using reduce::Compared;
+using reduce::error_pct;
+using reduce::figure_classes;
+using reduce::worst;
 
 constexpr double histogram_low = -1, histogram_high = 1, histogram_width = 0.1;
 constexpr double ceff_low = -15, ceff_high = 15, ceff_width = 1;
@@ -113,14 +117,21 @@ std::string point_cells(const json& point) {
     return field(point, "edge").get<std::string>() + " | " + std::to_string(field(point, "point").get<int>());
 }
 
+std::string joined(const std::set<std::string>& nets) {
+    std::string text;
+    for (const auto& net : nets)
+        text += (text.empty() ? "" : ", ") + net;
+    return text;
+}
+
 std::string histogram_block(const std::vector<double>& values) {
-    auto counts = report::histogram(values, ceff_low, ceff_high, ceff_width);
+    auto counts = histogram(values, ceff_low, ceff_high, ceff_width);
     std::ostringstream out;
-    out << values.size() << " figures, median " << fixed(report::median(values), 2) << "%, "
+    out << values.size() << " figures, median " << fixed(median(values), 2) << "%, "
         << counts.counts.front() + counts.counts.back() << " beyond " << fixed(ceff_high, 0)
         << "% either way; empty rows above the first figure and below the last are left out\n\n";
 
-    out << "```\n" << report::trimmed_histogram_text(counts);
+    out << "```\n" << trimmed_histogram_text(counts);
     out << "```\n\n";
     return out.str();
 }
@@ -225,9 +236,9 @@ std::string reduction_report(const std::vector<json>& results, const std::string
         if (found == errors.end())
             throw std::runtime_error("reduction report: no " + kind + " figures");
         out << "### " << kind << "\n\n";
-        out << found->second.size() << " figures, median " << fixed(report::median(found->second), 2) << "%\n\n";
+        out << found->second.size() << " figures, median " << fixed(median(found->second), 2) << "%\n\n";
         out << "```\n"
-            << report::histogram_text(report::histogram(found->second, histogram_low, histogram_high, histogram_width))
+            << histogram_text(histogram(found->second, histogram_low, histogram_high, histogram_width))
             << "```\n\n";
     }
 
@@ -486,6 +497,31 @@ std::string swap_section(const std::string& log_text, const std::string& log_pat
     for (const auto& miss : misses)
         out << "- " << miss << "\n";
     return out.str();
+}
+
+std::string reduction_markdown(const ReductionSources& sources, const std::string& run) {
+    std::vector<json> results;
+    for (const auto& path : sources.results)
+        results.push_back(spice::read_json(path));
+    auto text = reduction_report(results, run);
+    if (!sources.fault_log.empty())
+        text += "\n" + swap_section(spice::read_text(sources.fault_log), sources.fault_log);
+    if (sources.ceffs.empty())
+        return text;
+
+    // a result without a net stands under its path
+    std::vector<json> ceffs;
+    std::set<std::string> reduced, calculated;
+    for (const auto& path : sources.ceffs) {
+        ceffs.push_back(spice::read_json(path));
+        calculated.insert(ceffs.back().value("net", path));
+    }
+    for (std::size_t k = 0; k < results.size(); ++k)
+        reduced.insert(results[k].value("net", sources.results[k]));
+    if (reduced != calculated)
+        throw std::runtime_error("the ceff results are of " + joined(calculated) + ", the reduce results of " +
+                                 joined(reduced));
+    return text + "\n" + ceff_report(ceffs, run);
 }
 
 }
