@@ -1,9 +1,10 @@
 #include "app/registry.hpp"
 #include "app/report_support.hpp"
 #include "extract/ext_file.hpp"
-#include "extract/open_items.hpp"
 #include "extract/scaling.hpp"
 #include "extract/wiring.hpp"
+#include "liberty/pending.hpp"
+#include "report/open_items.hpp"
 #include "spice/deck.hpp"
 
 #include <nlohmann/json.hpp>
@@ -143,9 +144,9 @@ void report(const Options& options) {
                            fixed(100 * figures.capacitance_deviation, 1) + "% from the median";
     }
 
-    auto problems = extract::open_item_problems(liberty::read_open_items(options.pending), judged, failing,
-                                                {"flow:check:wiring_rc", "flow:check:drive_scaling",
-                                                 "flow:extract:port_node_resistors"});
+    report::Verdicts verdicts{judged, failing,
+                              {"flow:check:wiring_rc", "flow:check:drive_scaling", "flow:extract:port_node_resistors"}};
+    auto problems = report::open_item_problems(liberty::read_open_items(options.pending), verdicts);
 
     // table of every net
     std::ofstream csv(options.csv);
@@ -320,7 +321,7 @@ void report(const Options& options) {
     spice::write_text(options.markdown, text.str());
     std::cout << text.str();
 
-    extract::throw_open_item_problems(problems, options.pending + " does not match the extraction checks:");
+    report::throw_open_item_problems(problems, options.pending + " does not match the extraction checks:");
 }
 
 Registration registration{[](CLI::App& app) {

@@ -1,7 +1,8 @@
 #include "app/registry.hpp"
 #include "app/report_support.hpp"
-#include "extract/open_items.hpp"
 #include "fit/z_fit.hpp"
+#include "liberty/pending.hpp"
+#include "report/open_items.hpp"
 #include "spice/deck.hpp"
 
 #include <nlohmann/json.hpp>
@@ -147,9 +148,9 @@ void report(const Options& options) {
     spice::write_text(options.markdown, text.str());
     std::cout << text.str();
 
-    auto problems = extract::open_item_problems(liberty::read_open_items(options.pending), judged, failing,
-                                                {"flow:fit:z_parameters"});
-    extract::throw_open_item_problems(problems, options.pending + " does not match the fits:");
+    auto problems = report::open_item_problems(liberty::read_open_items(options.pending),
+                                               {judged, failing, {"flow:fit:z_parameters"}});
+    report::throw_open_item_problems(problems, options.pending + " does not match the fits:");
 }
 
 Registration registration{[](CLI::App& app) {

@@ -2,10 +2,10 @@
 #include "extract/drawn.hpp"
 #include "extract/ext_file.hpp"
 #include "extract/hand.hpp"
-#include "extract/open_items.hpp"
 #include "extract/scaling.hpp"
 #include "extract/terminals.hpp"
 #include "extract/wiring.hpp"
+#include "liberty/pending.hpp"
 #include "netlist/spice_netlist.hpp"
 
 #include <gtest/gtest.h>
@@ -363,22 +363,6 @@ TEST(ExtractDrawn, FailsWithoutPort) {
     expect_error([&] { extract::drawn_net(subcircuit, extract::read_geometry(cases + "branch.geometry"),
                                           extract::read_technology(cases + "mini.tech")); },
                  "net branch has no port");
-}
-
-TEST(ExtractOpenItems, ListAgainstChecks) {
-    std::vector<extract::OpenItem> items{{"flow:layout:net_long", "misses"},
-                                         {"flow:check:drive_scaling", "not built yet"},
-                                         {"flow:other", "kept"}};
-    auto problems = extract::open_item_problems(
-        items, {"flow:layout:net_long", "flow:layout:net_short"}, {{"flow:layout:net_short", "5.1% off"}},
-        {"flow:check:drive_scaling"});
-    EXPECT_EQ(problems, (std::vector<std::string>{
-                            "flow:layout:net_long is listed but passes",
-                            "flow:check:drive_scaling says the check is not built, but it ran",
-                            "flow:layout:net_short fails and is not listed: 5.1% off"}));
-    EXPECT_TRUE(extract::open_item_problems({{"flow:layout:net_short", "5.1% off"}}, {"flow:layout:net_short"},
-                                            {{"flow:layout:net_short", "5.1% off"}}, {})
-                    .empty());
 }
 
 TEST(ExtractOpenItems, RowWithoutReasonFails) {

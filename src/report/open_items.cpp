@@ -1,22 +1,20 @@
-#include "extract/open_items.hpp"
+#include "report/open_items.hpp"
 
 #include <stdexcept>
 
-namespace threadpi::extract {
+namespace threadpi::report {
 
-std::vector<std::string> open_item_problems(const std::vector<OpenItem>& items, const std::set<std::string>& judged,
-                                            const std::map<std::string, std::string>& failing,
-                                            const std::set<std::string>& built) {
+std::vector<std::string> open_item_problems(const std::vector<OpenItem>& items, const Verdicts& verdicts) {
     std::vector<std::string> problems;
     std::set<std::string> listed;
     for (const auto& item : items) {
         listed.insert(item.key);
-        if (built.count(item.key))
+        if (verdicts.built.count(item.key))
             problems.push_back(item.key + " says the check is not built, but it ran");
-        else if (judged.count(item.key) && !failing.count(item.key))
+        else if (verdicts.judged.count(item.key) && !verdicts.failing.count(item.key))
             problems.push_back(item.key + " is listed but passes");
     }
-    for (const auto& [key, reason] : failing)
+    for (const auto& [key, reason] : verdicts.failing)
         if (!listed.count(key))
             problems.push_back(key + " fails and is not listed: " + reason);
     return problems;
