@@ -1,6 +1,6 @@
 #include "app/registry.hpp"
-#include "app/report_support.hpp"
 #include "report/wiring_shift.hpp"
+#include "spice/deck.hpp"
 
 #include <iostream>
 #include <memory>
@@ -23,7 +23,7 @@ Registration registration{[](CLI::App& app) {
     command->callback([options] {
         std::vector<nlohmann::json> results;
         for (const auto& path : options->results)
-            results.push_back(read_json(path));
+            results.push_back(spice::read_json(path));
         auto text = report::wiring_shift_report(results, options->run);
         spice::write_text(options->markdown, text);
         std::cout << text;

@@ -1,4 +1,5 @@
 #include "expect_error.hpp"
+#include "report/extraction.hpp"
 #include "report/lumped.hpp"
 #include "report/lvs.hpp"
 #include "report/open_items.hpp"
@@ -8,9 +9,11 @@
 
 #include <nlohmann/json.hpp>
 
+#include <algorithm>
 #include <map>
 #include <set>
 #include <string>
+#include <utility>
 #include <vector>
 
 using namespace threadpi;
@@ -20,6 +23,62 @@ namespace {
 
 void expect_holds(const std::string& text, const std::string& part) {
     EXPECT_NE(text.find(part), std::string::npos) << "no '" << part << "' in\n" << text;
+}
+
+json net_figures(const std::string& net, bool signal, double resistance_ohm, double capacitance_ff, double width_um) {
+    return {{"net", net},
+            {"port", true},
+            {"signal", signal},
+            {"terminals", 2},
+            {"capacitance_ff", capacitance_ff},
+            {"resistance_ohm", resistance_ohm},
+            {"resistance_path", "port to every terminal"},
+            {"diffusion_width_um", width_um}};
+}
+
+json against_ext(const std::string& net, double netlist_ff, double extracted_ff) {
+    return {{"net", net}, {"netlist_ff", netlist_ff}, {"extracted_ff", extracted_ff}, {"within", true}};
+}
+
+// an inverter whose Y is the probed output, every check within its bound
+json cell_check(const std::string& cell, double width_um = 1, double resistance_ohm = 100,
+                double capacitance_ff = 0.4) {
+    return {{"cell", cell},
+            {"nets",
+             {net_figures("A", true, 250, 0.25, 0), net_figures("Y", true, resistance_ohm, capacitance_ff, width_um),
+              net_figures("VGND", false, 400, 0.75, 0.65)}},
+            {"labels",
+             {{{"pin", "Y"}, {"label", "Y.label2"}, {"node", true}, {"resistance_ohm", 18.5}},
+              {{"pin", "VGND"}, {"label", "VGND.label2"}, {"node", false}}}},
+            {"extraction", {against_ext("A", 0.25, 0.25), against_ext("Y", 0.4, 0.4)}},
+            {"terminal_differences", json::array()},
+            {"second",
+             {{"net", "Y"},
+              {"capacitance", {{"graph_ff", 0.4}, {"ngspice_ff", 0.401}, {"within", true}}},
+              {"resistance", {{"graph_ohm", 100.0}, {"ngspice_ohm", 100.05}, {"within", true}}}}}};
+}
+
+json net_check(const std::string& net) {
+    return {{"net", net},
+            {"sections", 4},
+            {"sections_least", 4},
+            {"capacitance", {{"extracted_ff", 1.75}, {"hand_ff", 1.75}, {"magic_ff", 1.75}, {"within", true}}},
+            {"loads",
+             {{{"pin", "load"}, {"extracted_ohm", 17.876}, {"hand_ohm", 17.75}, {"difference_pct", 0.7},
+               {"within", true}}}},
+            {"within", true}};
+}
+
+report::ExtractionChecks extraction_checks(const std::vector<json>& cells, const std::vector<json>& nets = {}) {
+    return {cells, nets};
+}
+
+const std::string inverter = "sky130_fd_sc_hd__inv_1";
+const std::vector<std::string> strengths{inverter, "sky130_fd_sc_hd__inv_2"};
+
+// the inverter's second strength, with the same z' and c'
+json second_strength() {
+    return cell_check("sky130_fd_sc_hd__inv_2", 2, 50, 0.8);
 }
 
 }
@@ -41,6 +100,128 @@ TEST(ReportOpenItems, ListAgainstChecks) {
 
     report::throw_open_item_problems({}, "nothing to say");
     expect_error([] { report::throw_open_item_problems({"one", "two"}, "pending:"); }, "pending:\n  one\n  two");
+}
+
+TEST(ExtractionReport, FailuresInTheirOrder) {
+    auto cell = cell_check(inverter);
+    EXPECT_TRUE(report::cell_failures(cell).empty());
+    cell["extraction"][1]["within"] = false;
+    cell["terminal_differences"] = {{{"net", "A"}}};
+    cell["second"]["resistance"] = {{"failure", "no output"}};
+    EXPECT_EQ(report::cell_failures(cell),
+              (std::vector<std::string>{"capacitance of Y is 0.4000 fF in the netlist against 0.4000 fF extracted",
+                                        "terminals of A differ from the PDK netlist",
+                                        "resistance run failed: no output"}));
+
+    auto net = net_check("net_short");
+    EXPECT_TRUE(report::net_failures(net).empty());
+    net["within"] = false;
+    EXPECT_EQ(report::net_failures(net), std::vector<std::string>{"fails its check"});
+    net["sections"] = 3;
+    net["loads"][0]["within"] = false;
+    EXPECT_EQ(report::net_failures(net),
+              (std::vector<std::string>{"3 sections in the netlist, drawn for at least 4",
+                                        "resistance to load 0.70% from the hand figure"}));
+}
+
+TEST(ExtractionReport, JudgedUnderTheirKeysWithTheFirstReason) {
+    auto failing = cell_check(inverter);
+    failing["second"]["capacitance"]["within"] = false;
+    failing["second"]["resistance"]["within"] = false;
+    auto checks = extraction_checks({failing, second_strength()}, {net_check("net_short")});
+    auto judgement = report::judge_extraction(checks, strengths);
+    EXPECT_EQ(judgement.verdicts.judged,
+              (std::set<std::string>{"flow:check:wiring_rc:" + inverter, "flow:check:wiring_rc:" + strengths[1],
+                                     "flow:layout:net_short", "flow:check:drive_scaling:" + inverter,
+                                     "flow:check:drive_scaling:" + strengths[1]}));
+    EXPECT_EQ(judgement.verdicts.failing,
+              (std::map<std::string, std::string>{{"flow:check:wiring_rc:" + inverter, "capacitance of Y misses its "
+                                                                                       "ngspice run"}}));
+    EXPECT_EQ(judgement.verdicts.built.count("flow:check:drive_scaling"), 1u);
+
+    expect_error([] { report::judge_extraction(extraction_checks({cell_check(inverter)}), {"sky130_fd_sc_hd__inv_2"}); },
+                 "drive-strength cell sky130_fd_sc_hd__inv_2 has no check result");
+    auto without_output = cell_check(inverter);
+    without_output["second"]["net"] = "Z";
+    expect_error([&] { report::judge_extraction(extraction_checks({without_output}), {inverter}); },
+                 inverter + " has no figures for its output Z");
+}
+
+TEST(ExtractionReport, ChecksAreCellsOrNets) {
+    TempFolder folder;
+    auto cell = folder.file("cell.json", cell_check(inverter).dump());
+    auto net = folder.file("net.json", net_check("net_short").dump());
+    auto checks = report::read_extraction_checks({net, cell});
+    EXPECT_EQ(checks.cells.size(), 1u);
+    EXPECT_EQ(checks.nets.size(), 1u);
+
+    auto other = folder.file("other.json", json{{"two_port", "extrinsic"}}.dump());
+    expect_error([&] { report::read_extraction_checks({cell, other}); }, "other.json is neither a cell nor a net check");
+    expect_error([&] { report::read_extraction_checks({net}); }, "no cell checks given");
+    expect_error([&] { report::read_extraction_checks({folder.path("absent.json")}); }, "cannot read");
+}
+
+TEST(ExtractionReport, TableOfEveryNet) {
+    auto csv = report::extraction_csv(extraction_checks({cell_check(inverter)}, {net_check("net_short")}));
+    expect_holds(csv, "source,net,kind,terminals,capacitance_ff,resistance_ohm,resistance_path,second_figure,"
+                      "second_value,difference_pct\n");
+    expect_holds(csv, inverter + ",A,port,2,0.25000,250.000,port to every terminal,,,\n");
+    expect_holds(csv, inverter + ",Y,port,2,0.40000,100.000,port to every terminal,ngspice ac capacitance ff and dc "
+                                 "resistance ohm,0.40100 100.050,0.2500\n");
+    expect_holds(csv, "net_short,net_short,drawn,4,1.75000,17.876,driver to load,hand resistance ohm,17.750,0.7000\n");
+}
+
+TEST(ExtractionReport, WorstNetAndLargestPinsInBothOrders) {
+    for (bool reversed : {false, true}) {
+        auto cell = cell_check(inverter);
+        cell["extraction"] = {against_ext("A", 0.25, 0.2505), against_ext("Y", 0.4, 0.4002)};
+        cell["nets"] = {net_figures("A", true, 250, 0.25, 0), net_figures("Y", true, 100, 0.4, 1)};
+        if (reversed) {
+            std::swap(cell["extraction"][0], cell["extraction"][1]);
+            std::swap(cell["nets"][0], cell["nets"][1]);
+        }
+        auto checks = extraction_checks({cell, second_strength()});
+        auto text = report::extraction_markdown(checks, report::judge_extraction(checks, strengths), "a test run");
+        expect_holds(text, "| inv_1 | 2 | 0.1996% (A) | equal | 250.0 (A) | 0.400 (Y) |");
+    }
+}
+
+TEST(ExtractionReport, FurthestStrengthInBothOrders) {
+    std::vector<json> cells{cell_check("sky130_fd_sc_hd__clkbuf_1", 1, 100, 0.4),
+                            cell_check("sky130_fd_sc_hd__clkbuf_2", 2, 52, 0.8),
+                            cell_check("sky130_fd_sc_hd__clkbuf_4", 4, 20, 1.6)};
+    std::vector<std::string> scaled{"sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__clkbuf_2",
+                                    "sky130_fd_sc_hd__clkbuf_4"};
+    for (bool reversed : {false, true}) {
+        if (reversed)
+            std::reverse(scaled.begin(), scaled.end());
+        auto checks = extraction_checks(cells);
+        auto judgement = report::judge_extraction(checks, scaled);
+        auto text = report::extraction_markdown(checks, judgement, "a test run");
+        expect_holds(text, "Medians: z' 100.0 Ohm um, c' 0.4000 fF/um. Furthest from its median: clkbuf_4.\n");
+        expect_holds(text, "| clkbuf_4 | 4.00 | 20.00 | 1.600 | 80.0 | 0.4000 | -20.0% | 0.0% | yes |");
+        EXPECT_TRUE(judgement.verdicts.failing.empty());
+    }
+}
+
+TEST(ExtractionReport, SectionsAndMisses) {
+    auto failing = net_check("net_long");
+    failing["sections"] = 3;
+    auto checks = extraction_checks({cell_check(inverter), second_strength()}, {failing});
+    auto text = report::extraction_markdown(checks, report::judge_extraction(checks, strengths), "a test run");
+    expect_holds(text, "Generated by `thread-pi extraction-report` from a test run.\n\n# Extraction figures\n");
+    expect_holds(text, "| inv_1 | Y | label2 18.50 |  |\n");
+    expect_holds(text, "| inv_1 | VGND |  | label2 |\n");
+    expect_holds(text, "| inv_1 | Y | 0.4000 | 0.4010 | 100.000 | 100.050 | yes |\n");
+    expect_holds(text, "| net_long | 3 | 4 | load | 17.88 | 17.75 | 1.750 | 1.750 | no |\n");
+    expect_holds(text, "## Misses\n\n| key | reason |\n| --- | --- |\n"
+                       "| flow:layout:net_long | 3 sections in the netlist, drawn for at least 4 |\n");
+
+    auto unlabelled = cell_check(inverter);
+    unlabelled.erase("labels");
+    auto bare = extraction_checks({unlabelled, second_strength()});
+    expect_error([&] { report::extraction_markdown(bare, report::judge_extraction(bare, strengths), "run"); },
+                 inverter + " has no pin labels in its check result");
 }
 
 namespace {
