@@ -1,6 +1,6 @@
 #include "app/registry.hpp"
-#include "app/report_support.hpp"
-#include "liberty/signoff_figures.hpp"
+#include "spice/deck.hpp"
+#include "report/signoff_figures.hpp"
 #include "report/cell_medians.hpp"
 
 #include <iostream>
@@ -25,7 +25,7 @@ void run(const Options& options) {
     inputs.run = options.run;
     inputs.bound_pct = options.bound_pct;
     for (std::size_t i = 0; i < options.rc.size(); ++i) {
-        auto rc = read_json(options.rc[i]), plain = read_json(options.plain[i]);
+        auto rc = spice::read_json(options.rc[i]), plain = spice::read_json(options.plain[i]);
         auto cell = rc.at("cell").get<std::string>();
         if (plain.at("cell") != cell)
             throw std::runtime_error(options.plain[i] + " is not a result of " + cell);
@@ -41,13 +41,13 @@ void run(const Options& options) {
     if (options.report.empty() != options.reference.empty())
         throw std::runtime_error("--report and --reference go together");
     if (!options.report.empty()) {
-        auto figures = liberty::read_report(options.report).at("figures");
+        auto figures = report::read_report(options.report).at("figures");
         if (!figures.contains("kit_median_error_tt_extracted_pct"))
             throw std::runtime_error(options.report + " has no kit_median_error_tt_extracted_pct");
         inputs.signoff_pct = figures.at("kit_median_error_tt_extracted_pct").get<double>();
         inputs.signoff_source = options.report;
         std::map<std::string, std::vector<double>> rows;
-        for (const auto& row : liberty::read_reference(options.reference))
+        for (const auto& row : report::read_reference(options.reference))
             rows[row.cell].push_back(row.error_pct);
         for (const auto& [cell, errors] : rows)
             inputs.signoff_cells[cell] = report::median_error(errors);

@@ -1,6 +1,7 @@
 #include "characterise/shift.hpp"
 
-#include "liberty/signoff_figures.hpp"
+#include "liberty/arc_class.hpp"
+#include "report/histogram.hpp"
 
 #include <cmath>
 #include <map>
@@ -131,12 +132,12 @@ std::vector<ClassSummary> summarise(const std::vector<ShiftPoint>& points) {
             wiring_pct.push_back(100 * point.wiring() / point.rc);
             junction_pct.push_back(100 * point.junction() / point.rc);
         }
-        summary.median_wiring = liberty::median(wiring);
-        summary.median_junction = liberty::median(junction);
+        summary.median_wiring = report::median(wiring);
+        summary.median_junction = report::median(junction);
         if (wiring_pct.empty())
             throw std::runtime_error("no " + name + " figure of the RC view is positive, so no share can be given");
-        summary.median_wiring_pct = liberty::median(wiring_pct);
-        summary.median_junction_pct = liberty::median(junction_pct);
+        summary.median_wiring_pct = report::median(wiring_pct);
+        summary.median_junction_pct = report::median(junction_pct);
         summary.largest_wiring = own[largest(own, Part::wiring)];
         summary.largest_junction = own[largest(own, Part::junction)];
         summaries.push_back(summary);

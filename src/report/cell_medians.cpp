@@ -1,6 +1,6 @@
 #include "report/cell_medians.hpp"
 
-#include "liberty/signoff_figures.hpp"
+#include "report/histogram.hpp"
 #include "liberty/table.hpp"
 #include "report/format.hpp"
 
@@ -96,7 +96,7 @@ double median_error(const std::vector<double>& errors) {
     std::vector<double> sizes;
     for (double error : errors)
         sizes.push_back(std::abs(error));
-    return liberty::median(sizes);
+    return median(sizes);
 }
 
 std::vector<std::string> leave_out(const std::map<std::string, std::vector<double>>& errors, double bound_pct) {
