@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 MAGIC_TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 
-CELLS_ci := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__inv_1
+CELLS_ci := $(addprefix sky130_fd_sc_hd__,clkbuf_8 a2bb2oi_1 inv_1 nand2_2)
 CELLS_full := $(addprefix sky130_fd_sc_hd__,a2bb2oi_1 mux2i_2 fa_1 clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 \
   inv_1 inv_2 inv_4 nand2_1 nand2_2)
 CELLS := $(CELLS_$(cells))
@@ -23,7 +23,9 @@ EXTRACTED := $(addprefix sky130_fd_sc_hd__,a2bb2oi_1 mux2i_2 fa_1 ebufn_4 sdfxtp
   inv_1 inv_2 inv_4 nand2_1 nand2_2 dfxtp_1) $(SCALING)
 CHECKS := $(EXTRACTED:%=build/check/%.json) $(NETS:%=build/check/%.json)
 LVS_CELLS ?= $(EXTRACTED)
-FITS := build/fit/extrinsic.json $(CELLS_ci:%=build/fit/%.json) $(NETS:%=build/fit/%.json)
+# the two-port fit is built for cells of one input and one output
+FIT_CELLS := $(addprefix sky130_fd_sc_hd__,clkbuf_8 inv_1)
+FITS := build/fit/extrinsic.json $(FIT_CELLS:%=build/fit/%.json) $(NETS:%=build/fit/%.json)
 LVS_DIR ?= build/lvs
 LIBRARY := build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib
 REDUCE_DRIVERS := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__inv_1
@@ -36,9 +38,11 @@ SHIFTS := $(CELLS:%=build/shift/%.json)
 # mapping candidates are weighed in the full set, against the CI sample's median
 MEDIANS_full = --family inverter=$(subst $(space),$(comma),$(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4)) \
   --family nand2=$(subst $(space),$(comma),$(addprefix sky130_fd_sc_hd__,nand2_1 nand2_2)) $(CELLS_ci:%=--sample %)
+MEDIANS_ci = $(CELLS_ci:%=--sample %)
 MEDIANS = $(TP) cell-medians --kit-liberty $(KIT_LIB) $(CELLS:%=--rc build/char/%.json) \
-  $(CELLS:%=--plain build/char/%.plain.json) $(MEDIANS_$(cells)) --run "$(RUN)"
-SIGNOFF_DIR := build/signoff/thread-pi
+  $(CELLS:%=--device build/char/%.device.json) $(CELLS:%=--plain build/char/%.plain.json) $(MEDIANS_$(cells)) \
+  --run "$(RUN)"
+SIGNOFF_DIR := build/signoff/thread-pi-$(cells)
 
 # signoff runs faults with OMP_NUM_THREADS=1, which GNU nproc would answer
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -246,7 +250,8 @@ build/ceff/net_%.json: build/reduce/net_%.json build/extract/net_%.spice build/c
 	    --reduction $< --liberty $(LIBRARY) --kit-liberty $(KIT_LIB) --loads $(CEFF_LOADS) \
 	    $(foreach driver,$(REDUCE_DRIVERS),--driver $(driver)=build/netlist/$(driver).sp) \
 	    --lumped-template decks/ceff_lumped.sp --charge-template decks/ceff_charge.sp \
-	    --cache build/cache --decks build/ceff/net_$*.decks --pending signoff/pending --output $@,build/ceff/net_$*.decks)
+	    --cache build/cache --decks build/ceff/net_$*.decks --pending signoff/pending --cell-set $(cells) \
+	    --output $@,build/ceff/net_$*.decks)
 
 build/report/reduction.md: $(REDUCTIONS) $(CEFFS) $(TP)
 	@mkdir -p build/report
@@ -254,11 +259,13 @@ build/report/reduction.md: $(REDUCTIONS) $(CEFFS) $(TP)
 
 # each cell's median against the kit, RC view beside plain netlist; medians-signoff
 # adds signoff's figures once signoff has run
-build/report/cell_medians.md: $(CELLS:%=build/char/%.json) $(CELLS:%=build/char/%.plain.json) $(TP)
+MEDIAN_RESULTS := $(CELLS:%=build/char/%.json) $(CELLS:%=build/char/%.device.json) $(CELLS:%=build/char/%.plain.json)
+
+build/report/cell_medians.md: $(MEDIAN_RESULTS) $(TP)
 	@mkdir -p build/report
 	$(MEDIANS) --markdown $@ > /dev/null
 
-medians-signoff: $(CELLS:%=build/char/%.json) $(CELLS:%=build/char/%.plain.json) $(TP)
+medians-signoff: $(MEDIAN_RESULTS) $(TP)
 	@test -s $(SIGNOFF_DIR)/report.json || { echo "no signoff report in $(SIGNOFF_DIR)" >&2; exit 1; }
 	$(MEDIANS) --report $(SIGNOFF_DIR)/report.json --reference $(SIGNOFF_DIR)/models/reference.tt.csv \
 	  --markdown build/report/cell_medians.md > /dev/null
@@ -271,7 +278,8 @@ shift: build/report/wiring_shift.md
 
 $(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(TP) signoff/pending
 	@mkdir -p $(dir $@) build/report
-	$(TP) liberty --kit-liberty $(KIT_LIB) --pending signoff/pending --output $@ --left-out build/report/left_out.txt \
+	$(TP) liberty --kit-liberty $(KIT_LIB) --pending signoff/pending --signoff-name thread-pi-$(cells) --output $@ \
+	  --left-out build/report/left_out.txt \
 	  --lvs build/lvs $(CELLS:%=build/char/%.json)
 
 signoff: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)

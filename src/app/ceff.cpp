@@ -26,6 +26,7 @@ Registration registration{[](CLI::App& app) {
     command->add_option("--cache", inputs->cache, "deck cache folder")->required();
     command->add_option("--decks", inputs->decks, "list of decks still to run")->required();
     command->add_option("--pending", inputs->pending, "open-items list")->required();
+    command->add_option("--cell-set", inputs->cell_set, "the cell set built (ci or full), whose own rows count too");
     command->add_option("--output", inputs->output, "ceff result")->required();
     command->callback([inputs, drivers] {
         inputs->drivers = cell_views(*drivers);

@@ -20,13 +20,13 @@ namespace {
 
 struct Options {
     std::string kit_liberty, output, left_out, pending, corner = "tt", library_name = "thread_pi_sky130_fd_sc_hd__tt_025C_1v80";
-    std::string lvs;
+    std::string lvs, signoff_name;
     std::vector<std::string> cells;
 };
 
 void write(const Options& options) {
     auto header = liberty::read_header(options.kit_liberty);
-    auto absent = liberty::absent_cells(options.pending, options.corner);
+    auto absent = liberty::absent_cells(options.pending, options.corner, options.signoff_name);
     std::vector<nlohmann::json> kept;
     std::ofstream listing(options.left_out);
     if (!listing)
@@ -89,6 +89,8 @@ Registration registration{[](CLI::App& app) {
     command->add_option("--output", options->output, "Liberty file to write")->required();
     command->add_option("--left-out", options->left_out, "listing of cells left out")->required();
     command->add_option("--pending", options->pending, "open items; cells listed absent are left out")->required();
+    command->add_option("--signoff-name", options->signoff_name,
+                        "signoff's name of this cell set (thread-pi-ci), whose own absent rows count too");
     command->add_option("--corner", options->corner, "corner name in listed keys");
     command->add_option("--library-name", options->library_name, "library name");
     command->add_option("--lvs", options->lvs, "folder of lvs results; a cell that fails is left out")->required();

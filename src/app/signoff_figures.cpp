@@ -13,8 +13,8 @@ namespace threadpi::app {
 namespace {
 
 struct Options {
-    std::string report = "build/signoff/thread-pi/report.json";
-    std::string reference = "build/signoff/thread-pi/models/reference.tt.csv";
+    std::string report = "build/signoff/thread-pi-ci/report.json";
+    std::string reference = "build/signoff/thread-pi-ci/models/reference.tt.csv";
     std::string output;
     double pct = 2.5, floor_ps = 1.0;
 };

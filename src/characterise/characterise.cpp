@@ -236,20 +236,20 @@ bool gather(Context& context, Arc& arc, Edge& edge) {
     return true;
 }
 
-// the point of the slowest side state with this output edge
-const Measured& slowest_at(const Arc& arc, bool output_rising, double slew, double load) {
-    std::vector<const Measured*> found;
-    std::vector<double> delays;
+// the worst side state with this output edge: the greatest delay, and apart from
+// it the greatest transition, since the side state that is slowest can change
+// along a table and its own transition jumps where it does
+double worst_at(const Arc& arc, bool output_rising, bool transition, double slew, double load) {
+    std::vector<double> figures;
     for (const auto& edge : arc.edges)
         if (edge.output_rising == output_rising) {
             const auto& measured = edge.store.at({spice::number(slew), spice::number(load)});
-            found.push_back(&measured);
-            delays.push_back(measured.delay);
+            figures.push_back(transition ? measured.transition : measured.delay);
         }
-    if (found.empty())
+    if (figures.empty())
         throw std::runtime_error(arc.index.related_pin + " to " + arc.index.pin + " has no " +
                                  (output_rising ? "rising" : "falling") + " output");
-    return *found[slowest(delays)];
+    return figures[slowest(figures)];
 }
 
 double figure(const Measured& measured, bool transition) {
@@ -261,7 +261,7 @@ liberty::Table table_of(const Arc& arc, bool output_rising, bool transition) {
     for (double slew : arc.slews) {
         std::vector<double> row;
         for (double load : arc.loads)
-            row.push_back(figure(slowest_at(arc, output_rising, slew, load), transition));
+            row.push_back(worst_at(arc, output_rising, transition, slew, load));
         table.values.push_back(row);
     }
     return table;
@@ -283,7 +283,7 @@ std::vector<std::vector<double>> centres_of(const Arc& arc, bool output_rising, 
     for (double slew : midpoints(arc.slews)) {
         std::vector<double> row;
         for (double load : midpoints(arc.loads))
-            row.push_back(figure(slowest_at(arc, output_rising, slew, load), transition));
+            row.push_back(worst_at(arc, output_rising, transition, slew, load));
         centres.push_back(row);
     }
     return centres;
@@ -364,9 +364,12 @@ Outcome characterise_cell(const Inputs& options) {
     fs::create_directories(options.cache);
 
     std::vector<Arc> arcs;
+    const auto& probe = options.probe;
     for (const auto& plan : plans) {
         const auto& index = plan.index;
         const auto& states = plan.states;
+        if (probe && (probe->related_pin != index.related_pin || probe->pin != index.pin))
+            continue;
         Arc arc;
         arc.index = index;
         if (options.fixed_grid.empty()) {
@@ -385,6 +388,8 @@ Outcome characterise_cell(const Inputs& options) {
         }
         for (const auto& state : states)
             for (bool rising : {true, false}) {
+                if (probe && probe->output_rising != rising)
+                    continue;
                 Edge edge;
                 edge.state = state;
                 edge.output_rising = rising;
@@ -393,6 +398,8 @@ Outcome characterise_cell(const Inputs& options) {
             }
         arcs.push_back(arc);
     }
+    if (probe && arcs.empty())
+        throw std::runtime_error(options.cell + ": no arc " + probe->related_pin + " to " + probe->pin + " to probe");
 
     bool complete = true;
     for (auto& arc : arcs)
@@ -438,6 +445,8 @@ Outcome characterise_cell(const Inputs& options) {
         }
         json tables, states = json::array();
         for (bool rising : {true, false}) {
+            if (probe && probe->output_rising != rising)
+                continue;
             std::string word = rising ? "rise" : "fall";
             tables["cell_" + word] = table_json(table_of(arc, rising, false));
             tables[word + "_transition"] = table_json(table_of(arc, rising, true));
@@ -461,6 +470,8 @@ Outcome characterise_cell(const Inputs& options) {
 
     cell["pins"] = json::array();
     for (const auto& pin : context.kit.pins) {
+        if (probe)
+            break;
         json entry{{"name", pin.name}, {"direction", pin.direction},
                    {"related_power_pin", pin.related_power_pin}, {"related_ground_pin", pin.related_ground_pin}};
         if (pin.direction == "input") {

@@ -3,6 +3,7 @@
 #include <nlohmann/json.hpp>
 
 #include <map>
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -19,6 +20,12 @@ struct Inputs {
     // given, every arc is run at exactly these points, without centres or
     // refinement; keyed by related pin and pin
     std::map<std::pair<std::string, std::string>, Grid> fixed_grid;
+    // given, only this arc and output edge are run, and no pin is measured
+    struct Probe {
+        std::string related_pin, pin;
+        bool output_rising = true;
+    };
+    std::optional<Probe> probe;
 };
 
 struct Outcome {

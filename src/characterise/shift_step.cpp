@@ -86,9 +86,10 @@ Outcome wiring_shift(const ShiftInputs& inputs) {
         auto run = inputs.run;
         run.cell = cell;
         run.netlist = path;
+        // the one arc and edge of the largest shift, at its one point
         run.fixed_grid.clear();
-        for (const auto& [key, grid] : written_grid(rc, inputs.rc_result))
-            run.fixed_grid[key] = Grid{{top.slew}, {top.load}};
+        run.fixed_grid[{top.related_pin, top.pin}] = Grid{{top.slew}, {top.load}};
+        run.probe = Inputs::Probe{top.related_pin, top.pin, top.table.find("rise") != std::string::npos};
         auto restored = characterise_cell(run);
         outcome.pending.insert(outcome.pending.end(), restored.pending.begin(), restored.pending.end());
         if (!restored.complete) {

@@ -30,16 +30,23 @@ std::vector<OpenItem> read_open_items(const std::string& path) {
     return items;
 }
 
-// cells that signoff/pending lists as absent from this corner, with the measured error as reason
-std::map<std::string, std::string> absent_cells(const std::string& path, const std::string& corner) {
+std::map<std::string, std::string> absent_cells(const std::string& path, const std::string& corner,
+                                                const std::string& variant) {
     std::map<std::string, std::string> cells;
-    const std::string prefix = "thread-pi:liberty:", suffix = "/" + corner + "/present";
+    const std::string suffix = "/" + corner + "/present";
+    std::vector<std::string> prefixes{"thread-pi:liberty:"};
+    if (!variant.empty())
+        prefixes.push_back(variant + ":liberty:");
     for (const auto& item : read_open_items(path)) {
         const auto& key = item.key;
-        if (key.rfind(prefix, 0) != 0 || key.size() <= prefix.size() + suffix.size() ||
-            key.compare(key.size() - suffix.size(), suffix.size(), suffix) != 0)
-            continue;
-        cells[key.substr(prefix.size(), key.size() - prefix.size() - suffix.size())] = item.reason;
+        for (const auto& prefix : prefixes) {
+            if (key.rfind(prefix, 0) != 0 || key.size() <= prefix.size() + suffix.size() ||
+                key.compare(key.size() - suffix.size(), suffix.size(), suffix) != 0)
+                continue;
+            auto cell = key.substr(prefix.size(), key.size() - prefix.size() - suffix.size());
+            if (!cells.emplace(cell, item.reason).second)
+                throw std::runtime_error(path + ": " + cell + " is listed absent from " + corner + " twice");
+        }
     }
     return cells;
 }

@@ -158,21 +158,27 @@ Calculated calculate(const std::string& net, const std::string& driver, const st
 }
 
 void judge_ceff_listing(const std::string& net, const std::vector<std::pair<std::string, std::string>>& open,
-                        const std::vector<liberty::OpenItem>& items) {
-    const std::string prefix = "flow:ceff:" + net + ":";
-    std::set<std::string> expected, listed;
-    for (const auto& [item, reason] : open)
-        expected.insert(prefix + item);
-    for (const auto& item : items)
-        if (item.key.rfind(prefix, 0) == 0)
-            listed.insert(item.key);
+                        const std::vector<liberty::OpenItem>& items, const std::string& cell_set) {
+    // flow:ceff: rows hold for every cell set, flow-SET:ceff: rows for that set alone
+    std::vector<std::string> prefixes{"flow:ceff:" + net + ":"};
+    if (!cell_set.empty())
+        prefixes.push_back("flow-" + cell_set + ":ceff:" + net + ":");
 
     std::string problems;
-    for (const auto& [item, reason] : open)
-        if (!listed.count(prefix + item))
-            problems += "\n  signoff/pending has no row " + prefix + item + ": " + reason;
-    for (const auto& key : listed)
-        if (!expected.count(key))
+    std::map<std::string, std::string> listed;
+    for (const auto& item : items)
+        for (const auto& prefix : prefixes)
+            if (item.key.rfind(prefix, 0) == 0 && !listed.emplace(item.key.substr(prefix.size()), item.key).second)
+                problems += "\n  " + item.key + " lists an item that another row lists";
+
+    std::set<std::string> expected;
+    for (const auto& [item, reason] : open) {
+        expected.insert(item);
+        if (!listed.count(item))
+            problems += "\n  signoff/pending has no row " + prefixes.front() + item + ": " + reason;
+    }
+    for (const auto& [item, key] : listed)
+        if (!expected.count(item))
             problems += "\n  " + key + " holds, so signoff/pending must drop its row";
     if (!problems.empty())
         throw std::runtime_error(net + ": the ceff step's open items and signoff/pending differ:" + problems);
@@ -195,7 +201,7 @@ bool ceff_net(const CeffInputs& inputs) {
     if (!reduction["written"].get<bool>()) {
         result["written"] = false;
         result["reason"] = "the reduce step left the net out";
-        judge_ceff_listing(net, open, items);
+        judge_ceff_listing(net, open, items, inputs.cell_set);
         spice::write_text(inputs.output, result.dump(1) + "\n");
         std::cout << net << ": left out by the reduce step\n";
         return true;
@@ -428,7 +434,7 @@ bool ceff_net(const CeffInputs& inputs) {
         open_json.push_back({{"key", "flow:ceff:" + net + ":" + item}, {"reason", reason}});
     result["open"] = open_json;
     result["written"] = true;
-    judge_ceff_listing(net, open, items);
+    judge_ceff_listing(net, open, items, inputs.cell_set);
     spice::write_text(inputs.output, result.dump(1) + "\n");
     for (const auto& driver : result["drivers"])
         for (const auto& worst : driver.value("worst", json::array()))

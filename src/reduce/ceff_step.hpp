@@ -53,12 +53,13 @@ struct CeffInputs {
     std::vector<std::pair<std::string, std::string>> drivers;   // cell, RC view
     std::string lumped_template, charge_template;
     std::string cache, decks, pending, output;
+    std::string cell_set;                         // ci or full, whose own rows count too
 };
 
-// each open item of the net stands under flow:ceff:NET:ITEM in the list, and
-// nothing else of the net does; throws naming every difference
+// each open item of the net stands under flow:ceff:NET:ITEM or flow-SET:ceff:NET:ITEM
+// in the list, and nothing else of the net does; throws naming every difference
 void judge_ceff_listing(const std::string& net, const std::vector<std::pair<std::string, std::string>>& open,
-                        const std::vector<liberty::OpenItem>& items);
+                        const std::vector<liberty::OpenItem>& items, const std::string& cell_set = "");
 
 // false while ngspice decks are to be run
 bool ceff_net(const CeffInputs& inputs);

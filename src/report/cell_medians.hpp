@@ -10,10 +10,15 @@
 
 namespace threadpi::report {
 
+struct KitErrors {
+    std::vector<double> errors;
+    std::size_t without_share = 0;                // entries where the kit's figure is at or below zero
+};
+
 // 100 (own / kit - 1) of every written table entry, the kit's table interpolated at
 // the entry's slew and load; where the kit splits an arc by sense, the kit's figure
 // is that of its slower group at the point, as the written one is
-std::vector<double> kit_errors(const nlohmann::json& result, const liberty::CellTables& kit);
+KitErrors kit_errors(const nlohmann::json& result, const liberty::CellTables& kit);
 
 // median of the magnitudes, percent
 double median_error(const std::vector<double>& errors);
@@ -24,12 +29,36 @@ std::vector<std::string> leave_out(const std::map<std::string, std::vector<doubl
 
 struct CellMedian {
     std::string cell;
-    std::size_t entries = 0;
-    double rc_pct = 0, plain_pct = 0;
+    std::size_t entries = 0, without_share = 0;
+    double rc_pct = 0, device_pct = 0, plain_pct = 0;
 };
 
 // the candidate of least median on its RC view, the first of equals
 const CellMedian& least(const std::vector<CellMedian>& medians, const std::vector<std::string>& candidates);
+
+// a library of some cells after the leave-out rule
+struct Library {
+    std::vector<std::string> kept, left;
+    double median_pct = 0;
+};
+
+Library library_of(const std::map<std::string, std::vector<double>>& errors, const std::vector<std::string>& cells,
+                   double bound_pct);
+
+// one mapping candidate put in the sample in place of its kind's other candidates
+struct Weighed {
+    std::string cell;
+    Library library;
+    bool kept = false;
+};
+
+std::vector<Weighed> weigh(const std::map<std::string, std::vector<double>>& errors,
+                           const std::vector<std::string>& sample, const std::vector<std::string>& candidates,
+                           double bound_pct);
+
+// the candidate that stays in its library with the least library median, the first
+// of equals; where none stays, the one of least median on its RC view
+std::string choose(const std::vector<Weighed>& weighed, const std::vector<CellMedian>& medians);
 
 struct MedianInputs {
     std::string run;

@@ -56,7 +56,8 @@ TEST(AccuracyGuard, TodaysListPasses) {
 // every kind of gate row fails, named in the output
 TEST(AccuracyGuard, GateRowOfEachKindFails) {
     for (const std::string key :
-         {"flow:unseen:nokit", "flow:paths:nokit", "thread-pi:reference:nokit", "thread-pi:arcs:nokit"}) {
+         {"flow:unseen:nokit", "flow:paths:nokit", "flow-full:unseen:nokit", "flow-ci:paths:nokit",
+          "thread-pi:reference:nokit", "thread-pi:arcs:nokit", "thread-pi-ci:reference:nokit"}) {
         auto folder = scratch("guard_" + key.substr(key.find(':') + 1, key.rfind(':') - key.find(':') - 1));
         auto outcome = run(guard(list_with(folder, key + "  a made-up row")));
         EXPECT_NE(outcome.status, 0) << key;

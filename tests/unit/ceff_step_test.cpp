@@ -202,6 +202,19 @@ TEST(CeffListing, OpenItemsAndTheListAgree) {
                  "flow:ceff:net_short:cell_a holds, so signoff/pending must drop its row");
 }
 
+TEST(CeffListing, RowsOfOneCellSetCountForItAlone) {
+    std::vector<std::pair<std::string, std::string>> open{{"cell_a", "cell_a left out of the full library"}};
+    std::vector<liberty::OpenItem> listed{{"flow-full:ceff:net_long:cell_a", "left out"}};
+    judge_ceff_listing("net_long", open, listed, "full");
+    expect_error([&] { judge_ceff_listing("net_long", open, listed, "ci"); },
+                 "no row flow:ceff:net_long:cell_a: cell_a left out of the full library");
+    expect_error([&] { judge_ceff_listing("net_long", {}, listed, "full"); },
+                 "flow-full:ceff:net_long:cell_a holds, so signoff/pending must drop its row");
+    judge_ceff_listing("net_long", {}, listed, "ci");
+    listed.push_back({"flow:ceff:net_long:cell_a", "misses"});
+    expect_error([&] { judge_ceff_listing("net_long", open, listed, "full"); }, "lists an item that another row lists");
+}
+
 // the load cell is written, the driver is not: the pi with load pins carries
 // A's 2.1 fF, and the driver's figures are open
 TEST(CeffStep, DriverAbsentFromTheWrittenLibrary) {

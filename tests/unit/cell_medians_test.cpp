@@ -51,10 +51,10 @@ TEST(CellMedians, ErrorAgainstTheKitOffTheGridInTheLastInterval) {
     kit.name = "nokit_mux2i";
     kit.arcs.push_back(kit_arc("A0", 1e-10, 7e-11, 4e-11, 3e-11));
     // three quarters along the slews, half along the loads: 3.375 times the first corner
-    auto errors = kit_errors(result("A0", "cell_rise", 7.525e-10, 5.05e-14, 3.375e-10 * 1.1), kit);
+    auto errors = kit_errors(result("A0", "cell_rise", 7.525e-10, 5.05e-14, 3.375e-10 * 1.1), kit).errors;
     ASSERT_EQ(errors.size(), 1u);
     EXPECT_NEAR(errors[0], 10.0, 1e-9);
-    errors = kit_errors(result("A0", "fall_transition", 7.525e-10, 5.05e-14, 3e-11 * 3.375 * 0.8), kit);
+    errors = kit_errors(result("A0", "fall_transition", 7.525e-10, 5.05e-14, 3e-11 * 3.375 * 0.8), kit).errors;
     EXPECT_NEAR(errors[0], -20.0, 1e-9);
 }
 
@@ -66,12 +66,28 @@ TEST(CellMedians, SplitArcTakesTheSlowerGroupInBothOrders) {
     for (int order = 0; order < 2; ++order) {
         kit.arcs = order ? std::vector<liberty::Arc>{slow, fast} : std::vector<liberty::Arc>{fast, slow};
         // rising output: the slow group's delay and its own transition
-        EXPECT_NEAR(kit_errors(result("S", "cell_rise", 1e-11, 1e-15, 2e-10), kit)[0], 0, 1e-9);
-        EXPECT_NEAR(kit_errors(result("S", "rise_transition", 1e-11, 1e-15, 4e-11), kit)[0], 0, 1e-9);
+        EXPECT_NEAR(kit_errors(result("S", "cell_rise", 1e-11, 1e-15, 2e-10), kit).errors[0], 0, 1e-9);
+        EXPECT_NEAR(kit_errors(result("S", "rise_transition", 1e-11, 1e-15, 4e-11), kit).errors[0], 0, 1e-9);
         // falling output: the other group is slower
-        EXPECT_NEAR(kit_errors(result("S", "cell_fall", 1e-11, 1e-15, 2e-10), kit)[0], 0, 1e-9);
-        EXPECT_NEAR(kit_errors(result("S", "fall_transition", 1e-11, 1e-15, 7e-11), kit)[0], 0, 1e-9);
+        EXPECT_NEAR(kit_errors(result("S", "cell_fall", 1e-11, 1e-15, 2e-10), kit).errors[0], 0, 1e-9);
+        EXPECT_NEAR(kit_errors(result("S", "fall_transition", 1e-11, 1e-15, 7e-11), kit).errors[0], 0, 1e-9);
     }
+}
+
+TEST(CellMedians, KitFigureAtOrBelowZeroHasNoShare) {
+    liberty::CellTables kit;
+    kit.name = "nokit_mux2i";
+    auto arc = kit_arc("A0", 1e-10, 1e-10, 1e-10, 1e-10);
+    arc.cell_fall.values = {{-2e-11, 1e-10}, {0, 3e-10}};
+    kit.arcs.push_back(arc);
+    auto both = result("A0", "cell_fall", 1e-11, 1e-15, 5e-11);
+    both["arcs"][0]["tables"]["cell_rise"] = one_point(1e-11, 1e-15, 1.1e-10);
+    auto found = kit_errors(both, kit);
+    EXPECT_EQ(found.without_share, 1u);
+    ASSERT_EQ(found.errors.size(), 1u);
+    EXPECT_NEAR(found.errors[0], 10, 1e-9);
+    expect_error([&] { kit_errors(result("A0", "cell_fall", 1e-9, 1e-15, 5e-11), kit); },
+                 "nokit_mux2i: no table entries with a positive figure in the kit");
 }
 
 TEST(CellMedians, ArcMissingFromTheKitFails) {
@@ -109,7 +125,7 @@ TEST(CellMedians, MissingLibraryLeavesTheFurthestFirst) {
 }
 
 TEST(CellMedians, LeastPicksTheSmallestInBothOrders) {
-    std::vector<CellMedian> medians{{"inv_1", 10, 12.6, 9.0}, {"inv_2", 10, 7.1, 8.0}};
+    std::vector<CellMedian> medians{{"inv_1", 10, 0, 12.6, 8.0, 9.0}, {"inv_2", 10, 0, 7.1, 4.0, 8.0}};
     EXPECT_EQ(least(medians, {"inv_1", "inv_2"}).cell, "inv_2");
     EXPECT_EQ(least(medians, {"inv_2", "inv_1"}).cell, "inv_2");
     medians[0].rc_pct = 5;
@@ -118,28 +134,86 @@ TEST(CellMedians, LeastPicksTheSmallestInBothOrders) {
     expect_error([&] { least(medians, {"inv_1", "nokit_inv"}); }, "candidate nokit_inv was not characterised");
 }
 
+namespace {
+
+// buf holds the sample's median down; inv_a and inv_b each hold it alone, inv_a with more
+// room, while inv_c and nand_a leave with any inverter
+const std::map<std::string, std::vector<double>> sample_errors{
+    {"buf", {1, 2, 3, 4}},      {"inv_a", {11, 12}},       {"inv_b", {11, 13, 14}},
+    {"inv_c", {30, 30, 30, 30}}, {"nand_a", {20, 20, 20}}, {"nand_b", {25, 25, 25}}};
+
+std::vector<CellMedian> sample_medians() {
+    std::vector<CellMedian> medians;
+    for (const auto& [cell, errors] : sample_errors)
+        medians.push_back({cell, errors.size(), 0, median_error(errors), 0, 0});
+    return medians;
+}
+
+}
+
+TEST(CellMedians, LibraryOfKeepsWhatHolds) {
+    auto library = report::library_of(sample_errors, {"buf", "inv_a", "nand_a"}, 10);
+    EXPECT_EQ(library.left, (std::vector<std::string>{"nand_a"}));
+    EXPECT_EQ(library.kept, (std::vector<std::string>{"buf", "inv_a"}));
+    EXPECT_DOUBLE_EQ(library.median_pct, 3.5);
+    expect_error([] { report::library_of(sample_errors, {"buf", "nokit_inv"}, 10); }, "nokit_inv was not characterised");
+}
+
+TEST(CellMedians, ChoiceStaysInTheLibraryWithTheMostRoomInBothOrders) {
+    for (const auto& candidates : {std::vector<std::string>{"inv_a", "inv_b"}, std::vector<std::string>{"inv_b", "inv_a"}}) {
+        auto weighed = report::weigh(sample_errors, {"buf", "inv_b", "nand_a"}, candidates, 10);
+        ASSERT_EQ(weighed.size(), 2u);
+        for (const auto& one : weighed)
+            EXPECT_TRUE(one.kept) << one.cell;
+        EXPECT_EQ(report::choose(weighed, sample_medians()), "inv_a");
+    }
+    // inv_c leaves, so inv_b is chosen although inv_c's library keeps a lower median
+    auto weighed = report::weigh(sample_errors, {"buf", "inv_b", "nand_a"}, {"inv_c", "inv_b"}, 10);
+    EXPECT_FALSE(weighed[0].kept);
+    EXPECT_EQ(report::choose(weighed, sample_medians()), "inv_b");
+}
+
+TEST(CellMedians, NoCandidateStaysTakesTheLeastOwnMedianInBothOrders) {
+    for (const auto& candidates :
+         {std::vector<std::string>{"nand_a", "nand_b"}, std::vector<std::string>{"nand_b", "nand_a"}}) {
+        auto weighed = report::weigh(sample_errors, {"buf", "inv_a", "nand_b"}, candidates, 10);
+        for (const auto& one : weighed)
+            EXPECT_FALSE(one.kept) << one.cell;
+        EXPECT_EQ(report::choose(weighed, sample_medians()), "nand_a");
+    }
+}
+
 TEST(CellMedians, ReportNamesTheChoiceAndTheSample) {
     report::MedianInputs inputs;
     inputs.run = "a test run";
-    inputs.cells = {{"inv_1", 3, 12.0, 9.0}, {"inv_2", 3, 4.0, 3.0}, {"nand2_1", 3, 21.0, 19.0}};
-    inputs.rc_errors = {{"inv_1", {12, -12, 3}}, {"inv_2", {4, 1, -5}}, {"nand2_1", {20, 21, -22}}};
-    inputs.families = {{"inverter", {"inv_1", "inv_2"}}};
-    inputs.sample = {"inv_2", "nand2_1"};
+    inputs.cells = sample_medians();
+    inputs.cells[1].device_pct = 4.5;
+    inputs.cells[1].plain_pct = 3.5;
+    inputs.rc_errors = sample_errors;
+    inputs.families = {{"inverter", {"inv_a", "inv_b"}}};
+    inputs.sample = {"buf", "inv_b", "nand_a"};
     auto text = report::cell_medians_report(inputs);
-    EXPECT_NE(text.find("| inv_1 | 3 | 12.0% | 9.0% |\n"), std::string::npos) << text;
-    EXPECT_NE(text.find("over all 9 entries above is 12.0% by this count, against a bound of 10%. It misses, so "
-                        "these cells are left out, furthest first, until it holds: nand2_1.\n"),
+    EXPECT_NE(text.find("| inv_a | 2 | 0 | 11.5% | 4.5% | 3.5% |\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("over all 19 entries above is 20.0% by this count, against a bound of 10%. It misses, so "
+                        "these cells are left out, furthest first, until it holds: inv_c, nand_b, nand_a, inv_b. The "
+                        "rest hold 3.5%.\n"),
               std::string::npos)
         << text;
-    EXPECT_NE(text.find("| inverter | inv_1 (12.0%, 9.0%), inv_2 (4.0%, 3.0%) | inv_2 |"), std::string::npos) << text;
-    EXPECT_NE(text.find("holds 6 of these entries, with a median of 12.5% by this count"), std::string::npos) << text;
+    EXPECT_NE(text.find("| inverter | inv_a | 11.5% | 4.5% | 3.5% | 3.5% | nand_a | yes |\n"), std::string::npos)
+        << text;
+    EXPECT_NE(text.find("| inverter | inv_b | 13.0% | 0.0% | 0.0% | 4.0% | nand_a |  |\n"), std::string::npos)
+        << text;
+    EXPECT_NE(text.find("The CI sample (buf, inv_b, nand_a) keeps buf, inv_b with a library median of 4.0% by this "
+                        "count, and leaves out nand_a.\n"),
+              std::string::npos)
+        << text;
 
     inputs.signoff_pct = 9.5;
     inputs.signoff_source = "report.json";
-    inputs.signoff_cells = {{"inv_1", 11.9}, {"inv_2", 4.1}};
-    expect_error([&] { report::cell_medians_report(inputs); }, "report.json has no entries of nand2_1");
-    inputs.signoff_cells["nand2_1"] = 20.4;
+    inputs.signoff_cells = {{"buf", 2.4}, {"inv_a", 11.4}, {"inv_b", 13.1}, {"inv_c", 30}, {"nand_a", 20}};
+    expect_error([&] { report::cell_medians_report(inputs); }, "report.json has no entries of nand_b");
+    inputs.signoff_cells["nand_b"] = 24.9;
     text = report::cell_medians_report(inputs);
-    EXPECT_NE(text.find("| nand2_1 | 3 | 21.0% | 19.0% | 20.4% |\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("| nand_b | 3 | 0 | 25.0% | 0.0% | 0.0% | 24.9% |\n"), std::string::npos) << text;
     EXPECT_NE(text.find("and 9.50% by signoff (report.json)"), std::string::npos) << text;
 }

@@ -30,6 +30,27 @@ TEST(LibertyPending, ListsAbsentCellsOfTheCorner) {
     EXPECT_EQ(cells.at("sky130_fd_sc_hd__inv_1"), "rise 36% above the kit");
 }
 
+TEST(LibertyPending, VariantRowsCountOnlyForTheirVariant) {
+    auto path = written("pending_v", "thread-pi-ci:liberty:sky130_fd_sc_hd__nand2_2/tt/present  ci median\n"
+                                     "thread-pi-full:liberty:sky130_fd_sc_hd__inv_1/tt/present  full median\n"
+                                     "thread-pi:liberty:sky130_fd_sc_hd__fa_1/tt/present  every set\n");
+    auto ci = absent_cells(path, "tt", "thread-pi-ci");
+    ASSERT_EQ(ci.size(), 2u);
+    EXPECT_EQ(ci.at("sky130_fd_sc_hd__nand2_2"), "ci median");
+    EXPECT_EQ(ci.at("sky130_fd_sc_hd__fa_1"), "every set");
+    auto full = absent_cells(path, "tt", "thread-pi-full");
+    ASSERT_EQ(full.size(), 2u);
+    EXPECT_EQ(full.at("sky130_fd_sc_hd__inv_1"), "full median");
+    EXPECT_EQ(absent_cells(path, "tt").size(), 1u);
+}
+
+TEST(LibertyPending, CellListedTwiceForOneSetThrows) {
+    auto path = written("pending_w", "thread-pi-ci:liberty:sky130_fd_sc_hd__inv_1/tt/present  one\n"
+                                     "thread-pi:liberty:sky130_fd_sc_hd__inv_1/tt/present  two\n");
+    EXPECT_THROW(absent_cells(path, "tt", "thread-pi-ci"), std::runtime_error);
+    EXPECT_EQ(absent_cells(path, "tt", "thread-pi-full").size(), 1u);
+}
+
 TEST(LibertyPending, RowWithoutReasonThrows) {
     auto path = written("pending_b", "thread-pi:liberty:sky130_fd_sc_hd__inv_1/tt/present\n");
     EXPECT_THROW(absent_cells(path, "tt"), std::runtime_error);
