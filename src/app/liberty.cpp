@@ -40,7 +40,8 @@ void write(const Options& options) {
         auto name = cell.at("cell").get<std::string>();
         // a cell with any failed arc or pin is left out whole and listed
         if (absent.count(name)) {
-            listing << "thread-pi:liberty:" << name << "/" << options.corner << "/present  " << absent[name] << "\n";
+            listing << (options.signoff_name.empty() ? "thread-pi" : options.signoff_name) << ":liberty:" << name << "/"
+                    << options.corner << "/present  " << absent[name] << "\n";
             std::cout << name << ": left out of the library, as signoff/pending lists it\n";
             continue;
         }
