@@ -11,7 +11,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 MAGIC_TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 
-CELLS_ci := $(addprefix sky130_fd_sc_hd__,clkbuf_8 a2bb2oi_1 inv_1 nand2_2)
+# inv_1 is the reduce step's weak driver and the case of the flow tests, inv_2 and
+# nand2_2 the mapping inverter and NAND2 (reports/cell_medians.md)
+CELLS_ci := $(addprefix sky130_fd_sc_hd__,clkbuf_8 a2bb2oi_1 inv_1 inv_2 nand2_2)
 CELLS_full := $(addprefix sky130_fd_sc_hd__,a2bb2oi_1 mux2i_2 fa_1 clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 \
   inv_1 inv_2 inv_4 nand2_1 nand2_2)
 CELLS := $(CELLS_$(cells))

@@ -40,8 +40,7 @@ void write(const Options& options) {
         auto name = cell.at("cell").get<std::string>();
         // a cell with any failed arc or pin is left out whole and listed
         if (absent.count(name)) {
-            listing << (options.signoff_name.empty() ? "thread-pi" : options.signoff_name) << ":liberty:" << name << "/"
-                    << options.corner << "/present  " << absent[name] << "\n";
+            listing << absent[name].key << "  " << absent[name].reason << "\n";
             std::cout << name << ": left out of the library, as signoff/pending lists it\n";
             continue;
         }

@@ -30,9 +30,9 @@ std::vector<OpenItem> read_open_items(const std::string& path) {
     return items;
 }
 
-std::map<std::string, std::string> absent_cells(const std::string& path, const std::string& corner,
-                                                const std::string& variant) {
-    std::map<std::string, std::string> cells;
+std::map<std::string, OpenItem> absent_cells(const std::string& path, const std::string& corner,
+                                             const std::string& variant) {
+    std::map<std::string, OpenItem> cells;
     const std::string suffix = "/" + corner + "/present";
     std::vector<std::string> prefixes{"thread-pi:liberty:"};
     if (!variant.empty())
@@ -44,7 +44,7 @@ std::map<std::string, std::string> absent_cells(const std::string& path, const s
                 key.compare(key.size() - suffix.size(), suffix.size(), suffix) != 0)
                 continue;
             auto cell = key.substr(prefix.size(), key.size() - prefix.size() - suffix.size());
-            if (!cells.emplace(cell, item.reason).second)
+            if (!cells.emplace(cell, item).second)
                 throw std::runtime_error(path + ": " + cell + " is listed absent from " + corner + " twice");
         }
     }

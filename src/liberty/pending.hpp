@@ -16,7 +16,7 @@ std::vector<OpenItem> read_open_items(const std::string& path);
 // cells that the open-items list names as absent from a corner, with each row's reason:
 // rows of every variant (thread-pi:liberty:CELL/CORNER/present) and of this one
 // (thread-pi-ci:...), as signoff reads them
-std::map<std::string, std::string> absent_cells(const std::string& pending_path, const std::string& corner,
-                                                const std::string& variant = "");
+std::map<std::string, OpenItem> absent_cells(const std::string& pending_path, const std::string& corner,
+                                             const std::string& variant = "");
 
 }

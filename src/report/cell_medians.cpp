@@ -1,5 +1,6 @@
 #include "report/cell_medians.hpp"
 
+#include "characterise/side_states.hpp"
 #include "report/histogram.hpp"
 #include "liberty/table.hpp"
 #include "report/format.hpp"
@@ -25,15 +26,6 @@ const liberty::Table& kit_table(const liberty::Arc& arc, const std::string& name
     if (name == "fall_transition")
         return arc.fall_transition;
     throw std::runtime_error("no kit table " + name);
-}
-
-// the delay table of a table's output edge
-std::string delay_of(const std::string& name) {
-    if (name == "cell_rise" || name == "rise_transition")
-        return "cell_rise";
-    if (name == "cell_fall" || name == "fall_transition")
-        return "cell_fall";
-    throw std::runtime_error("no table " + name);
 }
 
 const CellMedian& find_cell(const std::vector<CellMedian>& medians, const std::string& cell) {
@@ -72,13 +64,11 @@ KitErrors kit_errors(const json& result, const liberty::CellTables& kit) {
                     throw std::runtime_error(cell + " " + related + " to " + pin + " " + name +
                                              ": a row differs from index_2");
                 for (std::size_t j = 0; j < loads.size(); ++j) {
-                    const liberty::Arc* slower = groups.front();
+                    std::vector<double> figures;
                     for (const auto* group : groups)
-                        if (liberty::bilinear(kit_table(*group, delay_of(name)), slews[i], loads[j]) >
-                            liberty::bilinear(kit_table(*slower, delay_of(name)), slews[i], loads[j]))
-                            slower = group;
-                    double reference = liberty::bilinear(kit_table(*slower, name), slews[i], loads[j]);
-                    if (reference > 0)
+                        figures.push_back(liberty::bilinear(kit_table(*group, name), slews[i], loads[j]));
+                    double reference = figures[characterise::slowest(figures)];
+                    if (reference != 0)
                         found.errors.push_back(100 * (values[i][j].get<double>() / reference - 1));
                     else
                         ++found.without_share;
@@ -87,7 +77,7 @@ KitErrors kit_errors(const json& result, const liberty::CellTables& kit) {
         }
     }
     if (found.errors.empty())
-        throw std::runtime_error(cell + ": no table entries with a positive figure in the kit");
+        throw std::runtime_error(cell + ": no table entries with a figure other than zero in the kit");
     return found;
 }
 
@@ -153,7 +143,7 @@ Library library_of(const std::map<std::string, std::vector<double>>& errors, con
 
 std::vector<Weighed> weigh(const std::map<std::string, std::vector<double>>& errors,
                            const std::vector<std::string>& sample, const std::vector<std::string>& candidates,
-                           double bound_pct) {
+                           const Library& full, double bound_pct) {
     std::vector<Weighed> weighed;
     for (const auto& candidate : candidates) {
         std::vector<std::string> cells;
@@ -161,8 +151,9 @@ std::vector<Weighed> weigh(const std::map<std::string, std::vector<double>>& err
             if (std::find(candidates.begin(), candidates.end(), cell) == candidates.end())
                 cells.push_back(cell);
         cells.push_back(candidate);
-        Weighed one{candidate, library_of(errors, cells, bound_pct), false};
+        Weighed one{candidate, library_of(errors, cells, bound_pct), false, false};
         one.kept = std::find(one.library.kept.begin(), one.library.kept.end(), candidate) != one.library.kept.end();
+        one.kept_in_full = std::find(full.kept.begin(), full.kept.end(), candidate) != full.kept.end();
         weighed.push_back(one);
     }
     return weighed;
@@ -171,7 +162,7 @@ std::vector<Weighed> weigh(const std::map<std::string, std::vector<double>>& err
 std::string choose(const std::vector<Weighed>& weighed, const std::vector<CellMedian>& medians) {
     const Weighed* best = nullptr;
     for (const auto& one : weighed)
-        if (one.kept && (!best || one.library.median_pct < best->library.median_pct))
+        if (one.kept && one.kept_in_full && (!best || one.library.median_pct < best->library.median_pct))
             best = &one;
     if (best)
         return best->cell;
@@ -201,8 +192,9 @@ std::string cell_medians_report(const MedianInputs& inputs) {
         << "devices with their diffusion geometry and no wiring) and the kit's plain SPICE netlist are run at the "
         << "same grid without refinement, so the RC and device columns differ by the wiring alone, and the device "
         << "and plain columns by the junctions. Where the kit splits a non-unate arc into one group a sense, its "
-        << "figure at a point is that of the slower group. An entry where the kit's figure is at or below zero (a "
-        << "slow input into a light load) has no share and is counted apart, outside the medians.\n\n";
+        << "figure at a point is the greater of the two groups', table by table, as the written tables take the "
+        << "worst side state. A negative kit figure (a slow input into a light load) counts by its magnitude, and "
+        << "an entry where the kit's figure is zero has no share and is counted apart.\n\n";
 
     out << "| cell | entries | without share | RC view | device view | plain netlist |"
         << (inputs.signoff_cells.empty() ? "" : " signoff |") << "\n"
@@ -239,19 +231,24 @@ std::string cell_medians_report(const MedianInputs& inputs) {
     if (!inputs.families.empty()) {
         out << "\n## Mapping cells\n\n"
             << "Each candidate is put in the CI sample in place of the others of its kind, and the sample is then "
-            << "held to the library median as above. The candidate chosen is the one that stays in its library with "
-            << "the least library median, or where none stays, the one of least median on its RC view.\n\n"
-            << "| kind | candidate | RC view | device view | plain netlist | CI library with it | left out | chosen |\n"
-            << "| --- | --- | ---: | ---: | ---: | ---: | --- | --- |\n";
+            << "held to the library median as above. The candidate chosen is the one that stays both in that library "
+            << "and in the library of every cell above, with the least median of the sample's library, or where none "
+            << "stays in both, the one of least median on its RC view.\n\n"
+            << "| kind | candidate | RC view | device view | plain netlist | CI library with it | left out of it | "
+            << "in the full library | chosen |\n"
+            << "| --- | --- | ---: | ---: | ---: | ---: | --- | --- | --- |\n";
         for (const auto& [kind, candidates] : inputs.families) {
-            auto weighed = weigh(inputs.rc_errors, inputs.sample, candidates, inputs.bound_pct);
+            auto weighed = weigh(inputs.rc_errors, inputs.sample, candidates, library, inputs.bound_pct);
             auto chosen = choose(weighed, inputs.cells);
             for (const auto& one : weighed) {
                 const auto& cell = find_cell(inputs.cells, one.cell);
                 out << "| " << kind << " | " << one.cell << " | " << percent(cell.rc_pct) << " | "
                     << percent(cell.device_pct) << " | " << percent(cell.plain_pct) << " | "
                     << percent(one.library.median_pct) << " | " << listed(one.library.left) << " | "
-                    << (one.cell == chosen ? (one.kept ? "yes" : "yes, left out with every candidate") : "") << " |\n";
+                    << (one.kept_in_full ? "kept" : "left out") << " | "
+                    << (one.cell == chosen ? (one.kept && one.kept_in_full ? "yes" : "yes, no candidate stays in both")
+                                           : "")
+                    << " |\n";
             }
         }
     }

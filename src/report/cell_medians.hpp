@@ -12,12 +12,12 @@ namespace threadpi::report {
 
 struct KitErrors {
     std::vector<double> errors;
-    std::size_t without_share = 0;                // entries where the kit's figure is at or below zero
+    std::size_t without_share = 0;                // entries where the kit's figure is zero
 };
 
 // 100 (own / kit - 1) of every written table entry, the kit's table interpolated at
 // the entry's slew and load; where the kit splits an arc by sense, the kit's figure
-// is that of its slower group at the point, as the written one is
+// is the greater of its groups' at the point, table by table, as the written one is
 KitErrors kit_errors(const nlohmann::json& result, const liberty::CellTables& kit);
 
 // median of the magnitudes, percent
@@ -49,15 +49,16 @@ Library library_of(const std::map<std::string, std::vector<double>>& errors, con
 struct Weighed {
     std::string cell;
     Library library;
-    bool kept = false;
+    bool kept = false;                            // in the sample's library
+    bool kept_in_full = false;                    // in the library of every cell
 };
 
 std::vector<Weighed> weigh(const std::map<std::string, std::vector<double>>& errors,
                            const std::vector<std::string>& sample, const std::vector<std::string>& candidates,
-                           double bound_pct);
+                           const Library& full, double bound_pct);
 
-// the candidate that stays in its library with the least library median, the first
-// of equals; where none stays, the one of least median on its RC view
+// the candidate that stays in both libraries with the least median of the sample's,
+// the first of equals; where none does, the one of least median on its RC view
 std::string choose(const std::vector<Weighed>& weighed, const std::vector<CellMedian>& medians);
 
 struct MedianInputs {

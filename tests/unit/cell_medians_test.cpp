@@ -58,23 +58,22 @@ TEST(CellMedians, ErrorAgainstTheKitOffTheGridInTheLastInterval) {
     EXPECT_NEAR(errors[0], -20.0, 1e-9);
 }
 
-TEST(CellMedians, SplitArcTakesTheSlowerGroupInBothOrders) {
+TEST(CellMedians, SplitArcTakesTheGreaterGroupTableByTableInBothOrders) {
     liberty::CellTables kit;
     kit.name = "nokit_mux2i";
     auto slow = kit_arc("S", 2e-10, 1e-10, 4e-11, 5e-11);
     auto fast = kit_arc("S", 1e-10, 2e-10, 6e-11, 7e-11);
     for (int order = 0; order < 2; ++order) {
         kit.arcs = order ? std::vector<liberty::Arc>{slow, fast} : std::vector<liberty::Arc>{fast, slow};
-        // rising output: the slow group's delay and its own transition
+        // the slow group's delay, the fast group's greater transition
         EXPECT_NEAR(kit_errors(result("S", "cell_rise", 1e-11, 1e-15, 2e-10), kit).errors[0], 0, 1e-9);
-        EXPECT_NEAR(kit_errors(result("S", "rise_transition", 1e-11, 1e-15, 4e-11), kit).errors[0], 0, 1e-9);
-        // falling output: the other group is slower
+        EXPECT_NEAR(kit_errors(result("S", "rise_transition", 1e-11, 1e-15, 6e-11), kit).errors[0], 0, 1e-9);
         EXPECT_NEAR(kit_errors(result("S", "cell_fall", 1e-11, 1e-15, 2e-10), kit).errors[0], 0, 1e-9);
         EXPECT_NEAR(kit_errors(result("S", "fall_transition", 1e-11, 1e-15, 7e-11), kit).errors[0], 0, 1e-9);
     }
 }
 
-TEST(CellMedians, KitFigureAtOrBelowZeroHasNoShare) {
+TEST(CellMedians, NegativeKitFigureCountsAndZeroHasNoShare) {
     liberty::CellTables kit;
     kit.name = "nokit_mux2i";
     auto arc = kit_arc("A0", 1e-10, 1e-10, 1e-10, 1e-10);
@@ -83,11 +82,18 @@ TEST(CellMedians, KitFigureAtOrBelowZeroHasNoShare) {
     auto both = result("A0", "cell_fall", 1e-11, 1e-15, 5e-11);
     both["arcs"][0]["tables"]["cell_rise"] = one_point(1e-11, 1e-15, 1.1e-10);
     auto found = kit_errors(both, kit);
+    EXPECT_EQ(found.without_share, 0u);
+    // tables in name order: cell_fall against -20 ps, then cell_rise
+    ASSERT_EQ(found.errors.size(), 2u);
+    EXPECT_NEAR(found.errors[0], -350, 1e-9);
+    EXPECT_NEAR(found.errors[1], 10, 1e-9);
+    auto zero = result("A0", "cell_fall", 1e-9, 1e-15, 5e-11);
+    zero["arcs"][0]["tables"]["cell_rise"] = one_point(1e-11, 1e-15, 1.1e-10);
+    found = kit_errors(zero, kit);
     EXPECT_EQ(found.without_share, 1u);
     ASSERT_EQ(found.errors.size(), 1u);
-    EXPECT_NEAR(found.errors[0], 10, 1e-9);
     expect_error([&] { kit_errors(result("A0", "cell_fall", 1e-9, 1e-15, 5e-11), kit); },
-                 "nokit_mux2i: no table entries with a positive figure in the kit");
+                 "nokit_mux2i: no table entries with a figure other than zero in the kit");
 }
 
 TEST(CellMedians, ArcMissingFromTheKitFails) {
@@ -160,23 +166,34 @@ TEST(CellMedians, LibraryOfKeepsWhatHolds) {
 }
 
 TEST(CellMedians, ChoiceStaysInTheLibraryWithTheMostRoomInBothOrders) {
+    report::Library full{{"buf", "inv_a", "inv_b"}, {}, 0};
     for (const auto& candidates : {std::vector<std::string>{"inv_a", "inv_b"}, std::vector<std::string>{"inv_b", "inv_a"}}) {
-        auto weighed = report::weigh(sample_errors, {"buf", "inv_b", "nand_a"}, candidates, 10);
+        auto weighed = report::weigh(sample_errors, {"buf", "inv_b", "nand_a"}, candidates, full, 10);
         ASSERT_EQ(weighed.size(), 2u);
         for (const auto& one : weighed)
-            EXPECT_TRUE(one.kept) << one.cell;
+            EXPECT_TRUE(one.kept && one.kept_in_full) << one.cell;
         EXPECT_EQ(report::choose(weighed, sample_medians()), "inv_a");
     }
     // inv_c leaves, so inv_b is chosen although inv_c's library keeps a lower median
-    auto weighed = report::weigh(sample_errors, {"buf", "inv_b", "nand_a"}, {"inv_c", "inv_b"}, 10);
+    auto weighed = report::weigh(sample_errors, {"buf", "inv_b", "nand_a"}, {"inv_c", "inv_b"}, full, 10);
     EXPECT_FALSE(weighed[0].kept);
     EXPECT_EQ(report::choose(weighed, sample_medians()), "inv_b");
 }
 
+TEST(CellMedians, ChoiceMustStayInTheFullLibraryTooInBothOrders) {
+    // inv_a gives the sample more room, but the full library leaves it out
+    report::Library full{{"buf", "inv_b"}, {"inv_a"}, 0};
+    for (const auto& candidates : {std::vector<std::string>{"inv_a", "inv_b"}, std::vector<std::string>{"inv_b", "inv_a"}}) {
+        auto weighed = report::weigh(sample_errors, {"buf", "inv_b", "nand_a"}, candidates, full, 10);
+        EXPECT_EQ(report::choose(weighed, sample_medians()), "inv_b");
+    }
+}
+
 TEST(CellMedians, NoCandidateStaysTakesTheLeastOwnMedianInBothOrders) {
+    report::Library full{{"buf", "inv_a", "nand_a", "nand_b"}, {}, 0};
     for (const auto& candidates :
          {std::vector<std::string>{"nand_a", "nand_b"}, std::vector<std::string>{"nand_b", "nand_a"}}) {
-        auto weighed = report::weigh(sample_errors, {"buf", "inv_a", "nand_b"}, candidates, 10);
+        auto weighed = report::weigh(sample_errors, {"buf", "inv_a", "nand_b"}, candidates, full, 10);
         for (const auto& one : weighed)
             EXPECT_FALSE(one.kept) << one.cell;
         EXPECT_EQ(report::choose(weighed, sample_medians()), "nand_a");
@@ -199,9 +216,12 @@ TEST(CellMedians, ReportNamesTheChoiceAndTheSample) {
                         "rest hold 3.5%.\n"),
               std::string::npos)
         << text;
-    EXPECT_NE(text.find("| inverter | inv_a | 11.5% | 4.5% | 3.5% | 3.5% | nand_a | yes |\n"), std::string::npos)
+    // the library of every cell keeps buf and inv_a only
+    EXPECT_NE(text.find("| inverter | inv_a | 11.5% | 4.5% | 3.5% | 3.5% | nand_a | kept | yes |\n"),
+              std::string::npos)
         << text;
-    EXPECT_NE(text.find("| inverter | inv_b | 13.0% | 0.0% | 0.0% | 4.0% | nand_a |  |\n"), std::string::npos)
+    EXPECT_NE(text.find("| inverter | inv_b | 13.0% | 0.0% | 0.0% | 4.0% | nand_a | left out |  |\n"),
+              std::string::npos)
         << text;
     EXPECT_NE(text.find("The CI sample (buf, inv_b, nand_a) keeps buf, inv_b with a library median of 4.0% by this "
                         "count, and leaves out nand_a.\n"),

@@ -27,7 +27,7 @@ TEST(LibertyPending, ListsAbsentCellsOfTheCorner) {
                                      "flow:characterise:sky130_fd_sc_hd__fa_1  not built yet\n");
     auto cells = absent_cells(path, "tt");
     ASSERT_EQ(cells.size(), 1u);
-    EXPECT_EQ(cells.at("sky130_fd_sc_hd__inv_1"), "rise 36% above the kit");
+    EXPECT_EQ(cells.at("sky130_fd_sc_hd__inv_1").reason, "rise 36% above the kit");
 }
 
 TEST(LibertyPending, VariantRowsCountOnlyForTheirVariant) {
@@ -36,11 +36,13 @@ TEST(LibertyPending, VariantRowsCountOnlyForTheirVariant) {
                                      "thread-pi:liberty:sky130_fd_sc_hd__fa_1/tt/present  every set\n");
     auto ci = absent_cells(path, "tt", "thread-pi-ci");
     ASSERT_EQ(ci.size(), 2u);
-    EXPECT_EQ(ci.at("sky130_fd_sc_hd__nand2_2"), "ci median");
-    EXPECT_EQ(ci.at("sky130_fd_sc_hd__fa_1"), "every set");
+    EXPECT_EQ(ci.at("sky130_fd_sc_hd__nand2_2").reason, "ci median");
+    EXPECT_EQ(ci.at("sky130_fd_sc_hd__nand2_2").key, "thread-pi-ci:liberty:sky130_fd_sc_hd__nand2_2/tt/present");
+    EXPECT_EQ(ci.at("sky130_fd_sc_hd__fa_1").reason, "every set");
+    EXPECT_EQ(ci.at("sky130_fd_sc_hd__fa_1").key, "thread-pi:liberty:sky130_fd_sc_hd__fa_1/tt/present");
     auto full = absent_cells(path, "tt", "thread-pi-full");
     ASSERT_EQ(full.size(), 2u);
-    EXPECT_EQ(full.at("sky130_fd_sc_hd__inv_1"), "full median");
+    EXPECT_EQ(full.at("sky130_fd_sc_hd__inv_1").reason, "full median");
     EXPECT_EQ(absent_cells(path, "tt").size(), 1u);
 }
 

@@ -8,14 +8,14 @@ Both commands install the Debian packages they need (as root) and run on a fresh
 
 | Command | What it does |
 | --- | --- |
-| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set, runs LVS on every extracted cell, fits the two-ports, reduces the test nets and solves their effective capacitance, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md`, `build/report/lumped.md` and `build/report/reduction.md` |
+| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set on its RC, device and plain views, runs LVS on every extracted cell, fits the two-ports, reduces the test nets and solves their effective capacitance, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md`, `build/report/lumped.md`, `build/report/reduction.md`, `build/report/wiring_shift.md` and `build/report/cell_medians.md` |
 | `make deps test` | builds the library as above, then runs the unit tests and the flow tests with ctest |
 
 `make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, `make fit` only the two-port fits and what they read, `make reduce` only the reduced nets and what they read, `make ceff` the effective capacitance of each net, which needs the written library, and `make shift` the wiring shift of every characterised cell. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, the reduced nets and the ceff step with their error histograms, `signoff/pending`, the job count and the time of each step, and runs `.ci/accuracy-guard` on the list.
 
 ## Sign-off
 
-The project needs the `signoff` tool installed on the machine. It reads the written Liberty in OpenSTA and Yosys, simulates each delay and transition table again in ngspice on and between grid points, compares pin capacitance, and holds the library's median error against the PDK's tt tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. The limits are the specification's, in the locked file `signoff/thread-pi.limits.toml`.
+The project needs the `signoff` tool installed on the machine. It reads the written Liberty in OpenSTA and Yosys, simulates each delay and transition table again in ngspice on and between grid points, compares pin capacitance, and holds the library's median error against the PDK's tt tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. The limits are the specification's, in the locked file `signoff/thread-pi.limits.toml`. Each cell set runs under its own name (`thread-pi-ci`, `thread-pi-full`), so a `thread-pi-full:` row of `signoff/pending` holds for the full set alone, while a `thread-pi:` row holds for both. A cell left out of the written library stands in `signoff/pending` as `NAME:liberty:CELL/tt/present`, and signoff then ends `SIGNOFF OPEN`, not `PASS`, for as long as the row stands.
 
 ## Flow
 
@@ -39,7 +39,8 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | wiring-shift report | `thread-pi wiring-shift-report` | every wiring-shift result | `build/report/wiring_shift.md` |
 | liberty | `thread-pi liberty` | characterisation results, LVS results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
 | ceff | `thread-pi ceff`, ngspice | reduce result, net netlist and check-net result, the written library, PDK tt Liberty header, `tests/cases/ceff/loads.txt`, the drivers' RC views, `decks/ceff_lumped.sp`, `decks/ceff_charge.sp`, `signoff/pending` | `build/ceff/NET.json` |
-| signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi/report.json` |
+| signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi-SET/report.json` |
+| cell medians | `thread-pi cell-medians` | the RC, device and plain results of every cell, PDK tt Liberty, report.json and `models/reference.tt.csv` (`make medians-signoff`) | `build/report/cell_medians.md` |
 | figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv` | `build/report/signoff_figures.md` |
 
 The check, fit, reduce and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. Sweep files that a deck writes with `wrdata` are kept beside its output as `KEY.NAME.wrdata`. ngspice can write a transient's stop time twice, the second value differing in the last printed digit, so the reader keeps the later of two samples at the last time and fails, naming the file and line, on any other time that repeats or goes back. A characterisation deck holds one table (one arc and output edge) and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
@@ -194,7 +195,42 @@ The figures are from the .ci/run of 052aa78 (`reports/wiring_shift.md`). The lar
 
 The grid starts from the PDK's own slew and load indices. Every grid cell's centre is simulated too, and a slew and load midpoint are added where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger. This leaves half of the specification's 5% or 2 ps for the difference between the project's decks and those of `signoff`. After three refinements an arc that still misses is left out of the library and listed.
 
-The figures step reads signoff's report. It holds the difference between the project's tables and signoff's own ngspice runs at grid points to the other half of the bound (2.5% or 1 ps) and fails CI beyond it, and it prints histograms of the error against the PDK's tables for each class of arc. A cell that the open-items list names as absent (`thread-pi:liberty:CELL/tt/present`) is characterised but left out of the written library, and the row gives its measured error.
+Each arc is run in every side state that lets its input switch the output, found from the output pin's function with the other inputs held at a rail (`vside_` sources in `decks/delay.sp`). One deck holds one side state and output edge. The kit splits a non-unate arc into two timing groups of opposite sense, and the project writes one arc with `timing_sense : "non_unate"`, taking its sense from the function rather than from the kit.
+
+| Cell | Arcs | Side states an arc | Sense |
+| --- | --- | --- | --- |
+| a2bb2oi_1 | A1_N, A2_N to Y | 3 | positive_unate |
+| a2bb2oi_1 | B1, B2 to Y | 3 | negative_unate |
+| mux2i_2 | A0, A1 to Y | 2 | negative_unate |
+| mux2i_2 | S to Y | 2 (A0 and A1 apart, one of each sense) | non_unate |
+| fa_1 | A, B, CIN to COUT | 2 | positive_unate |
+| fa_1 | A, B, CIN to SUM | 4 | non_unate |
+| inv, nand2, clkbuf | every input | 1 | as the function |
+
+The written tables are when-less, so at each point the delay is the greatest over the side states of that output edge, and the transition is the greatest transition over the same states, taken apart from the delay. The side state that is slowest can change along a table, and its own transition jumps where it does. On mux2i_2 S to Y rising, the two states swap at a slew of about 0.31 ns while their transitions differ by 31 ps, so a table of the slowest state's transitions missed its centre by 8.7% after three refinements and was left out. Every side state's own tables are kept in `build/char/CELL.json`. Input capacitance is the larger charge over swing of the side states at the first grid point, per input edge. The wiring shift puts each net's wiring back for the one arc and output edge of the largest shift (a probe run), so a cell of many arcs and nets costs one deck a side state and net.
+
+## Cell medians and mapping cells
+
+`thread-pi cell-medians` compares every written table entry of each cell with the PDK's tt table interpolated at the same point, as 100 (own / kit - 1) %, and takes the median of the magnitudes on the RC view, the device view and the plain netlist. Where the PDK splits a non-unate arc into two groups, the greater of the two is taken table by table, as the written tables take the worst side state. The library median is signoff's reference check, the specification's 10% for extracted netlists. While it holds, no cell leaves for its own median. When it misses, cells leave the library one at a time, furthest first, until it holds, and each stands in `signoff/pending` with its three medians. The CI sample and the full set are held apart, each under its own signoff name.
+
+| Cell | RC view | Device view | Plain netlist |
+| --- | ---: | ---: | ---: |
+| a2bb2oi_1 | 16.8% | 4.2% | 7.8% |
+| mux2i_2 | 12.7% | 13.2% | 19.0% |
+| fa_1 | 18.6% | 12.9% | 19.3% |
+| clkbuf_1 | 16.7% | 7.4% | 13.1% |
+| clkbuf_2 | 10.2% | 9.8% | 13.4% |
+| clkbuf_4 | 10.0% | 11.0% | 14.3% |
+| clkbuf_8 | 6.1% | 14.8% | 18.2% |
+| inv_1 | 12.6% | 8.7% | 11.1% |
+| inv_2 | 10.7% | 4.6% | 5.6% |
+| inv_4 | 11.0% | 4.2% | 6.1% |
+| nand2_1 | 13.7% | 5.4% | 6.7% |
+| nand2_2 | 13.0% | 4.5% | 5.8% |
+
+The figures are from `make cells=full` of 05ce6c7 with every cell written. `signoff run signoff/thread-pi.toml -D cells=full --only logic,liberty,arcs,reference` on that library passed logic, liberty and all 213 arcs items, so every side-state and non-unate table holds to signoff's own ngspice runs within 5% or 2 ps, and gave a library median of 13.42% over 11580 entries. Its per-cell medians equal the RC column above (`reports/cell_medians.md`). Against the device view the small logic cells sit 4% to 5% from the PDK's tables, and on the RC view 11% to 17%, so the resistance of the wiring inside the cell, which the PDK's tables leave out, moves them past the bound. The clock buffers shift as much, but their device views are 8% to 15% fast against the PDK, so clkbuf_2, _4 and _8 land near or inside it. The full set keeps clkbuf_2, clkbuf_4, clkbuf_8 and inv_2 (9.8%) and leaves out fa_1, a2bb2oi_1, clkbuf_1, nand2_1, nand2_2, mux2i_2, inv_1 and inv_4 in that order. No library of these twelve cells that holds a logic gate comes within 10%, so the Yosys mapping and the planned CI path cannot yet be built from the written library (design review CM-1).
+
+The mapping inverter and NAND2 are chosen by putting each candidate in the CI sample and holding the sample to the library median. The candidate chosen stays both in that library and in the full set's, with the least median of the sample's library, or where none stays in both, it is the one of least median on its RC view. inv_2 is the only inverter that stays in both (inv_1 gives the sample 9.2% but leaves the full set seventh), so it is the mapping inverter. Neither NAND2 stays, and nand2_2, the nearer of the two, is the sample's NAND2 and stands in `signoff/pending` as left out. The CI sample is clkbuf_8, a2bb2oi_1, inv_1, inv_2 and nand2_2. inv_1 stays characterised in CI as the reduce step's weak driver and as the case of the flow tests, but leaves the CI library, whose median is then 9.6% with clkbuf_8 and inv_2. The ceff step therefore fits only clkbuf_8, and its inv_1 rows stand in `signoff/pending`.
 
 ## Tests
 
@@ -208,7 +244,9 @@ The figures step reads signoff's report. It holds the difference between the pro
 | `FitFlow*` | flow | Z of a series resistor and shunt capacitor from a hand-written ngspice deck against the hand formula |
 | `ExtractFlow*` | flow | two extractions give equal RC views, a missing layout, magic or ngspice and a garbled netlist fail by name, `check-net` passes a net of exactly its sections and fails one of a section fewer, and the three drawn nets hold their sections and their hand figures of R and C within 5% |
 | `Spice*` | unit | cache key through nested includes, loop rule, strict result parser on real ngspice output, the `wrdata` reader on a repeated stop time, a time repeated before the last row and a time that goes back (`tests/cases/spice/`) |
-| `Liberty*` | unit | PDK header and cell reader, bilinear interpolation, refinement, writer, function strings, open-items rows |
+| `Liberty*` | unit | PDK header and cell reader, bilinear interpolation, refinement, writer, function strings, open-items rows and the rows of one cell set |
+| `SideStates*`, `ArcPlans*` | unit | side states of a2bb2oi_1, mux2i_2 and fa_1's functions, each named and none that holds the output, senses, both edges of a non-unate arc, the slowest in both orders, the kit's split arc as one, and a missing or garbled function, a side pin that is no input, an arc type not built and the made-up cell nokit failing by name |
+| `CellMedians*` | unit | the error against a kit table off the grid in both axes and in the last interval, the greater group of a split arc in both orders, a negative and a zero kit figure, the leave-out rule just past the bound, the mapping choice in both orders, a candidate that leaves the sample's or the full library, and the report |
 | `Deck*` | unit | template fields and the input edge |
 | `SignoffFigures*` | unit | grid-point difference and histograms |
 | `Reduce*` | unit | moments and pi of networks worked by hand, transfer moments against the Elmore delay, the pole choice on a near-driver branch, on a net_long-like ladder and with the roots just either side of real, the response through one, two and a double pole against closed forms, the series fit and an admittance that is zero at every sample, a waveform that starts at the crossing level, the bound just inside and past 5% and 2 ps, the worst figure in both orders, the 1000-section ladder against C/6, 5C/6 and 12R/25 within 0.5%, networks that fail by name, the case list and its draw, the open-items rule, the proof, admittance and pole decks rendered from their templates against the expected text, the moment, pole and proof checks just within and just past their bounds, the driver's refined grid and a case just either side of 2% from it |
