@@ -269,7 +269,7 @@ build/report/cell_medians.md: $(MEDIAN_RESULTS) $(TP)
 
 medians-signoff: $(MEDIAN_RESULTS) $(TP)
 	@test -s $(SIGNOFF_DIR)/report.json || { echo "no signoff report in $(SIGNOFF_DIR)" >&2; exit 1; }
-	$(MEDIANS) --report $(SIGNOFF_DIR)/report.json --reference $(SIGNOFF_DIR)/models/reference.tt.csv \
+	$(MEDIANS) --report $(SIGNOFF_DIR)/report.json --reference $(SIGNOFF_DIR)/models/reference.tt.csv --liberty $(LIBRARY) \
 	  --markdown build/report/cell_medians.md > /dev/null
 
 reduce: $(REDUCTIONS)

@@ -341,3 +341,45 @@ A Liberty holds only the 50% delay and the 20% to 80% transition at each input s
      - Every point writes the axes on which its slew or Ceff lies outside the table.
      - Open: no unseen point lies outside the grid today, and no test fits one.
 
+
+Review of side states, cell medians and the cell sets
+------------------------------------------------------
+
+The characterise step gained side states and non-unate arcs, the cell medians gained their leave-out rule and the mapping choice, and signoff's configuration took one name a cell set. One reviewer who had no part in the change worked the twelve characterised cells through it with the results of ``make cells=full`` of 05ce6c7, hand comparisons against the PDK's tables and a run of the same cells with every resistor at 1 mOhm (C only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - CM-1
+     - No library of the twelve cells that holds a logic gate meets the 10% library median. Over all 4095 subsets the lowest median of a library holding each gate is 11.06% (mux2i_2), 11.25% (nand2_2), 11.30% (nand2_1), 12.37% (fa_1) and 12.46% (a2bb2oi_1). The Yosys mapping onto the written library and the CI path through a2bb2oi_1 and the NAND2 therefore cannot pass, whatever the order of leaving.
+     - serious
+     - None in this change. The plan must decide how the mapping and the paths are built before ``flow:map:yosys`` and ``flow:sta:ci_path`` are, for example from a second, unsigned library of every characterised cell beside the signed one.
+     - Open: ``flow:sta:ci_path`` and ``flow:map:yosys`` carry it. ``reports/cell_medians.md`` gives every cell's medians.
+   * - CM-2
+     - The mapping choice took inv_1, which gives the CI sample 9.25% against 9.55% with inv_2, but the full set leaves inv_1 seventh and keeps inv_2, so the full library would lack the mapping inverter.
+     - serious
+     - The chosen candidate must stay both in the CI sample's library and in the full set's. inv_2 is chosen. inv_1 stays characterised in CI as the reduce step's weak driver and leaves the CI library, and the ceff step's inv_1 figures stand in ``signoff/pending``.
+     - Covered: ``CellMedians.ChoiceMustStayInTheFullLibraryTooInBothOrders`` and ``reports/cell_medians.md``.
+   * - CM-3
+     - The cell medians took, for a kit arc split by sense, the slower-delay group's transition, and dropped entries where the kit's figure is at or below zero. mux2i_2 came to 13.1% and fa_1 to 18.8% against signoff's 12.7% and 18.6%, which swapped the order in which nand2_2 and mux2i_2 leave the full set.
+     - minor
+     - The kit's figure is the greater of the groups' table by table, as the written tables take the worst side state, and a negative figure counts by its magnitude. Every cell's RC median now equals signoff's.
+     - Covered: ``CellMedians.SplitArcTakesTheGreaterGroupTableByTableInBothOrders``, ``CellMedians.NegativeKitFigureCountsAndZeroHasNoShare``, and the signoff column of ``reports/cell_medians.md``.
+   * - CM-4
+     - The listings named a row by a key other than its own: ``left_out.txt`` printed ``thread-pi-full:liberty:...a2bb2oi_1`` for a ``thread-pi:`` row, and the ceff results print ``flow:ceff:`` where a row is ``flow-full:ceff:``. Copying such a listing into the list makes the liberty step fail on a cell listed twice.
+     - minor
+     - The liberty step prints the matched row's own key. The ceff results still print ``flow:ceff:`` keys.
+     - Covered for the liberty step: ``LibertyPending.VariantRowsCountOnlyForTheirVariant`` checks the keys. Open for the ceff step, which holds no ``flow-SET:`` row today.
+   * - CM-5
+     - The report said that the wiring moves the small logic cells past the bound. On signed delay medians it moves clkbuf_8 as much (+17.5 points against +15.6 for a2bb2oi_1), and a C-only run splits the shift: a2bb2oi_1 B1 rise +1.0% on the device view, +3.2% C only, +15.8% RC; nand2_2 A fall -3.5%, +1.1%, +13.6%; clkbuf_8 rise -17.3%, -5.6%, +2.5%. The resistance adds 5 to 13 points in every cell tried, and a2bb2oi_1's VPWR has 609.9 Ohm through one p-diffusion contact.
+     - minor
+     - The README says that resistance moves every cell and that the kept clock buffers start from a fast device view.
+     - Open: no C-only view is characterised in the flow.
+
+Checked and found sound in this round: the side-state enumeration and senses, the worst-delay and worst-transition tables (signoff's arcs check passed 213 of 213 items on all twelve cells), input capacitance within the PDK's by a factor under 1.35, the scoping of ``thread-pi-SET:`` and ``flow-SET:`` rows, the accuracy guard's pattern, and by the project's rule the order of leaving and the figures of the CI sample as it stood then (clkbuf_8, a2bb2oi_1, inv_1, nand2_2: 14.1%, 11.9% and 9.2%).

@@ -11,7 +11,7 @@ namespace threadpi::app {
 namespace {
 
 struct Options {
-    std::string kit_liberty, markdown, run, report, reference;
+    std::string kit_liberty, markdown, run, report, reference, liberty;
     std::vector<std::string> rc, device, plain, families, sample;
     double bound_pct = 10;
 };
@@ -43,9 +43,10 @@ void run(const Options& options) {
         inputs.rc_errors[cell] = errors.errors;
     }
 
-    if (options.report.empty() != options.reference.empty())
-        throw std::runtime_error("--report and --reference go together");
+    if (options.report.empty() != options.reference.empty() || options.report.empty() != options.liberty.empty())
+        throw std::runtime_error("--report, --reference and --liberty go together");
     if (!options.report.empty()) {
+        inputs.written = liberty::cell_names(options.liberty);
         auto figures = report::read_report(options.report).at("figures");
         if (!figures.contains("kit_median_error_tt_extracted_pct"))
             throw std::runtime_error(options.report + " has no kit_median_error_tt_extracted_pct");
@@ -86,6 +87,7 @@ Registration registration{[](CLI::App& app) {
         ->required();
     command->add_option("--report", options->report, "signoff's report.json, for its library median");
     command->add_option("--reference", options->reference, "signoff's models/reference.tt.csv, for each cell's");
+    command->add_option("--liberty", options->liberty, "the written library that signoff read");
     command->add_option("--family", options->families, "a mapping cell kind and its candidates, KIND=CELL,CELL");
     command->add_option("--sample", options->sample, "cells of the CI sample");
     command->add_option("--bound", options->bound_pct, "library median bound, percent");

@@ -204,10 +204,15 @@ std::string cell_medians_report(const MedianInputs& inputs) {
         out << "| " << cell.cell << " | " << cell.entries << " | " << cell.without_share << " | "
             << percent(cell.rc_pct) << " | " << percent(cell.device_pct) << " | " << percent(cell.plain_pct) << " |";
         if (!inputs.signoff_cells.empty()) {
+            // only a written cell has signoff's figures, and every written cell has them
             auto found = inputs.signoff_cells.find(cell.cell);
-            if (found == inputs.signoff_cells.end())
+            bool written = std::find(inputs.written.begin(), inputs.written.end(), cell.cell) != inputs.written.end();
+            if (written && found == inputs.signoff_cells.end())
                 throw std::runtime_error(inputs.signoff_source + " has no entries of " + cell.cell);
-            out << " " << percent(found->second) << " |";
+            if (!written && found != inputs.signoff_cells.end())
+                throw std::runtime_error(inputs.signoff_source + " has entries of " + cell.cell +
+                                         ", which the written library leaves out");
+            out << " " << (written ? percent(found->second) : std::string("left out")) << " |";
         }
         out << "\n";
         all.push_back(cell.cell);
@@ -216,17 +221,17 @@ std::string cell_medians_report(const MedianInputs& inputs) {
     std::vector<double> pooled;
     for (const auto& cell : all)
         pooled.insert(pooled.end(), inputs.rc_errors.at(cell).begin(), inputs.rc_errors.at(cell).end());
-    out << "\nThe library median over all " << pooled.size() << " entries above is " << percent(median_error(pooled))
-        << " by this count";
-    if (inputs.signoff_pct >= 0)
-        out << ", and " << fixed(inputs.signoff_pct, 2) << "% by signoff (" << inputs.signoff_source << ")";
-    out << ", against a bound of " << fixed(inputs.bound_pct, 0) << "%.";
+    out << "\nWith every cell above written, the library median over all " << pooled.size() << " entries is "
+        << percent(median_error(pooled)) << " by this count, against a bound of " << fixed(inputs.bound_pct, 0) << "%.";
     auto library = library_of(inputs.rc_errors, all, inputs.bound_pct);
     if (library.left.empty())
         out << " It holds, so no cell is left out for its own median.\n";
     else
         out << " It misses, so these cells are left out, furthest first, until it holds: " << listed(library.left)
             << ". The rest hold " << percent(library.median_pct) << ".\n";
+    if (inputs.signoff_pct >= 0)
+        out << "\nsignoff's library median of the written library (" << listed(inputs.written) << ") is "
+            << fixed(inputs.signoff_pct, 2) << "% (" << inputs.signoff_source << ").\n";
 
     if (!inputs.families.empty()) {
         out << "\n## Mapping cells\n\n"

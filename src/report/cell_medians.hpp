@@ -69,6 +69,7 @@ struct MedianInputs {
     double signoff_pct = -1;                      // the library median from report.json, below 0 when not given
     std::string signoff_source;
     std::map<std::string, double> signoff_cells;  // each cell's median from reference.tt.csv
+    std::vector<std::string> written;             // the cells of the written library, with signoff's figures
     std::map<std::string, std::vector<std::string>> families;   // mapping cell kind: candidates
     std::vector<std::string> sample;
 };

@@ -211,9 +211,9 @@ TEST(CellMedians, ReportNamesTheChoiceAndTheSample) {
     inputs.sample = {"buf", "inv_b", "nand_a"};
     auto text = report::cell_medians_report(inputs);
     EXPECT_NE(text.find("| inv_a | 2 | 0 | 11.5% | 4.5% | 3.5% |\n"), std::string::npos) << text;
-    EXPECT_NE(text.find("over all 19 entries above is 20.0% by this count, against a bound of 10%. It misses, so "
-                        "these cells are left out, furthest first, until it holds: inv_c, nand_b, nand_a, inv_b. The "
-                        "rest hold 3.5%.\n"),
+    EXPECT_NE(text.find("With every cell above written, the library median over all 19 entries is 20.0% by this "
+                        "count, against a bound of 10%. It misses, so these cells are left out, furthest first, until "
+                        "it holds: inv_c, nand_b, nand_a, inv_b. The rest hold 3.5%.\n"),
               std::string::npos)
         << text;
     // the library of every cell keeps buf and inv_a only
@@ -230,10 +230,22 @@ TEST(CellMedians, ReportNamesTheChoiceAndTheSample) {
 
     inputs.signoff_pct = 9.5;
     inputs.signoff_source = "report.json";
+    inputs.written = {"buf", "inv_a", "inv_b", "inv_c", "nand_a", "nand_b"};
     inputs.signoff_cells = {{"buf", 2.4}, {"inv_a", 11.4}, {"inv_b", 13.1}, {"inv_c", 30}, {"nand_a", 20}};
     expect_error([&] { report::cell_medians_report(inputs); }, "report.json has no entries of nand_b");
     inputs.signoff_cells["nand_b"] = 24.9;
     text = report::cell_medians_report(inputs);
     EXPECT_NE(text.find("| nand_b | 3 | 0 | 25.0% | 0.0% | 0.0% | 24.9% |\n"), std::string::npos) << text;
-    EXPECT_NE(text.find("and 9.50% by signoff (report.json)"), std::string::npos) << text;
+
+    // a left-out cell has no figures of signoff's, and must have none
+    inputs.written = {"buf", "inv_a", "inv_b", "inv_c", "nand_a"};
+    expect_error([&] { report::cell_medians_report(inputs); },
+                 "report.json has entries of nand_b, which the written library leaves out");
+    inputs.signoff_cells.erase("nand_b");
+    text = report::cell_medians_report(inputs);
+    EXPECT_NE(text.find("| nand_b | 3 | 0 | 25.0% | 0.0% | 0.0% | left out |\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("signoff's library median of the written library (buf, inv_a, inv_b, inv_c, nand_a) "
+                        "is 9.50% (report.json).\n"),
+              std::string::npos)
+        << text;
 }
