@@ -11,7 +11,7 @@ Both commands install the Debian packages they need (as root) and run on a fresh
 | `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set on its RC, device and plain views, runs LVS on every extracted cell, fits the two-ports, reduces the test nets and solves their effective capacitance, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md`, `build/report/lumped.md`, `build/report/reduction.md`, `build/report/wiring_shift.md` and `build/report/cell_medians.md` |
 | `make deps test` | builds the library as above, then runs the unit tests and the flow tests with ctest |
 
-`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, `make fit` only the two-port fits and what they read, `make reduce` only the reduced nets and what they read, `make ceff` the effective capacitance of each net, which needs the written library, and `make shift` the wiring shift of every characterised cell. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, the reduced nets and the ceff step with their error histograms, `signoff/pending`, the job count and the time of each step, and runs `.ci/accuracy-guard` on the list.
+`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, `make fit` only the two-port fits and what they read, `make reduce` only the reduced nets and what they read, `make ceff` the effective capacitance of each net, which needs the written library, and `make shift` the wiring shift of every characterised cell. `make signoff` runs the sign-off on what was built, and `make medians-signoff` writes the cell medians again with signoff's figures once it has run. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, the reduced nets and the ceff step with their error histograms, the wiring shift, the cell medians, `signoff/pending`, the job count and the time of each step, and runs `.ci/accuracy-guard` on the list.
 
 ## Sign-off
 
@@ -174,7 +174,7 @@ The unseen points are an accuracy gate like the reduce step's. A net and driver 
 | net_long, clkbuf_8 | 0.37 to 0.56 | -5.37% | +14.49% | -1.50% | +9.71% | -11.33%, -54.26% |
 | net_long, inv_1 | 0.71 to 0.89 | -2.86% | +7.39% | -1.02% | +9.31% | -14.86%, -32.02% |
 
-The table gives the range of Ceff's share and the worst error of each class over both edges and eight points of each, from the .ci/run of eecd15d (`reports/reduction.md`), whose figures equal those of `make ceff` on f6a37b4. net_long misses with both drivers: the fitted ramp behind one resistance gives the pi's near end too slow a tail, so its slew comes out 7% to 14% high. `build/report/reduction.md` gives every point, the fitted drivers, the histograms and the second figures.
+The table gives the range of Ceff's share and the worst error of each class over both edges and eight points of each, from the .ci/run of eecd15d (`reports/reduction.md`), whose figures equal those of `make ceff` on f6a37b4. net_long misses with both drivers: the fitted ramp behind one resistance gives the pi's near end too slow a tail, so its slew comes out 7% to 14% high. `build/report/reduction.md` gives every point, the fitted drivers, the histograms and the second figures. Since the library median took inv_1 out of the written library (`reports/cell_medians.md`), the ceff step fits clkbuf_8 alone, and the inv_1 rows above are those of that earlier run, when inv_1 was written. Its three nets stand in `signoff/pending` as `flow:ceff:NET:sky130_fd_sc_hd__inv_1`.
 
 ## Wiring shift
 
