@@ -1,0 +1,52 @@
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace threadpi::liberty {
+
+struct StatRow {
+    std::string type;
+    int count = 0;
+    std::string area;                             // as stat printed it, empty without an area column or for "-"
+    int line = 0;
+};
+
+// the one stat section of a Yosys log
+struct MapStatistics {
+    std::string module;
+    int module_line = 0;
+    bool has_area = false;
+    StatRow cells;                                // the "cells" row, count 0 and line 0 if stat printed none
+    std::vector<StatRow> types;                   // in stat's order
+};
+
+struct MappedNetlist {
+    std::string module;
+    int module_line = 0;
+    std::map<std::string, int> counts;            // instances by cell type
+    std::map<std::string, int> first_lines;       // line of each type's first instance
+};
+
+struct Mapping {
+    std::string library;                          // name of the Liberty library group
+    MapStatistics statistics;
+    MappedNetlist netlist;
+};
+
+// fails on a Warning or Error line, a missing or garbled stat section and a log that stops before Yosys's end
+MapStatistics read_map_log(const std::string& log_path);
+
+MappedNetlist read_mapped_netlist(const std::string& netlist_path);
+
+// every instance a cell of the library, stat's counts equal to the netlist's and at least one cell
+Mapping check_mapping(const std::string& log_path, const std::string& netlist_path, const std::string& liberty_path);
+
+// fails while the list still calls the map step not built
+void check_map_open_items(const std::string& pending_path);
+
+std::string map_report(const Mapping& mapping, const std::string& run);
+
+}
