@@ -31,6 +31,8 @@ REDUCTIONS := $(NETS:%=build/reduce/%.json)
 CEFF_LOADS := tests/cases/ceff/loads.txt
 CEFFS := $(NETS:%=build/ceff/%.json)
 SHIFTS := $(CELLS:%=build/shift/%.json)
+MAP_DESIGN := tests/cases/map/adder.v
+MAP_TOP := ripple_adder
 
 # signoff runs faults with OMP_NUM_THREADS=1, which GNU nproc would answer
 CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
@@ -55,12 +57,12 @@ RUN ?= make check
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases ceff shift clean
+.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases ceff shift map clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: $(LIBRARY) build/report/extraction.md build/report/lvs.md build/report/lumped.md build/report/reduction.md \
-  build/report/wiring_shift.md
+  build/report/wiring_shift.md build/report/map.md
 
 tool: $(TP)
 
@@ -254,11 +256,33 @@ $(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(TP) sig
 	$(TP) liberty --kit-liberty $(KIT_LIB) --pending signoff/pending --output $@ --left-out build/report/left_out.txt \
 	  --lvs build/lvs $(CELLS:%=build/char/%.json)
 
+# yosys keeps abc's conversion of a library under TMPDIR, found again by the
+# library's path and trusted while it is no older than the file to the second,
+# so a library written again within a second of an earlier map would be read
+# stale. Each run therefore gets an empty TMPDIR of its own.
+build/map/netlist.v build/map/yosys.log &: $(LIBRARY) $(MAP_DESIGN) tcl/map.tcl tcl/steps.tcl
+	@command -v yosys >/dev/null || { echo "map: yosys is not on PATH" >&2; exit 1; }
+	@rm -rf build/run/map && mkdir -p build/map build/run/map/tmp
+	cd build/run/map && TMPDIR=$(CURDIR)/build/run/map/tmp LIBERTY=$(CURDIR)/$(LIBRARY) \
+	  DESIGN=$(CURDIR)/$(MAP_DESIGN) TOP=$(MAP_TOP) NETLIST=$(CURDIR)/build/map/netlist.v \
+	  yosys -c $(CURDIR)/tcl/map.tcl > yosys.log 2>&1 \
+	  || { grep -E '^(Warning|ERROR|Error|ABC: Error|map\.tcl:)' yosys.log >&2 || tail -20 yosys.log >&2; \
+	       echo "map: yosys failed (build/run/map/yosys.log)" >&2; exit 1; }
+	@cp build/run/map/yosys.log build/map/yosys.log
+	@test -s build/map/netlist.v || { echo "map: yosys wrote no netlist" >&2; exit 1; }
+
+build/report/map.md: build/map/netlist.v build/map/yosys.log $(LIBRARY) signoff/pending $(TP)
+	@mkdir -p build/report
+	$(TP) map-check --log build/map/yosys.log --netlist build/map/netlist.v --liberty $(LIBRARY) \
+	  --pending signoff/pending --markdown $@ --run "$(RUN)"
+
+map: build/report/map.md
+
 signoff: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)
 	signoff run signoff/thread-pi.toml -D cells=$(cells)
 
 test: tests-built $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md build/report/lvs.md \
-  build/report/lumped.md build/report/reduction.md build/report/wiring_shift.md
+  build/report/lumped.md build/report/reduction.md build/report/wiring_shift.md build/report/map.md
 	cd build/cmake && ctest --output-on-failure -j$(CORES)
 
 clean:

@@ -1,6 +1,6 @@
 # thread-pi
 
-thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. An ngspice AC sweep of each CI cell and test net as a two-port is fitted to the lumped resistances and inductances of the semianalytical BSIM3v3 extraction, a method first proven on that paper's extrinsic network. Three test nets are drawn by the project and extracted the same way, and each is reduced to the pi of its first three admittance moments with poles at each load, proven against the full extracted net at points that no characterisation grid holds. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. After the library is written, the ceff step fits a ramp-plus-resistor driver to each driver cell's tables, solves the effective capacitance that it sees through each net's pi, and holds the project's own delay calculation to the same unseen points. The SPEF of the reduced nets and the timed paths are planned and listed as open in `signoff/pending`.
+thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. An ngspice AC sweep of each CI cell and test net as a two-port is fitted to the lumped resistances and inductances of the semianalytical BSIM3v3 extraction, a method first proven on that paper's extrinsic network. Three test nets are drawn by the project and extracted the same way, and each is reduced to the pi of its first three admittance moments with poles at each load, proven against the full extracted net at points that no characterisation grid holds. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. After the library is written, the ceff step fits a ramp-plus-resistor driver to each driver cell's tables, solves the effective capacitance that it sees through each net's pi, and holds the project's own delay calculation to the same unseen points. Yosys maps a 4-bit ripple adder onto the written library, and the map check holds the mapped netlist to the library's cells and to the cell counts that Yosys printed. The SPEF of the reduced nets and the timed paths are planned and listed as open in `signoff/pending`.
 
 ## Commands
 
@@ -8,10 +8,10 @@ Both commands install the Debian packages they need (as root) and run on a fresh
 
 | Command | What it does |
 | --- | --- |
-| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set, runs LVS on every extracted cell, fits the two-ports, reduces the test nets and solves their effective capacitance, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md`, `build/report/lumped.md` and `build/report/reduction.md` |
+| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set, runs LVS on every extracted cell, fits the two-ports, reduces the test nets and solves their effective capacitance, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md`, `build/report/lumped.md`, `build/report/reduction.md` and `build/report/map.md` |
 | `make deps test` | builds the library as above, then runs the unit tests and the flow tests with ctest |
 
-`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, `make fit` only the two-port fits and what they read, `make reduce` only the reduced nets and what they read, `make ceff` the effective capacitance of each net, which needs the written library, and `make shift` the wiring shift of every characterised cell. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, the reduced nets and the ceff step with their error histograms, `signoff/pending`, the job count and the time of each step, and runs `.ci/accuracy-guard` on the list.
+`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, `make fit` only the two-port fits and what they read, `make reduce` only the reduced nets and what they read, `make ceff` the effective capacitance of each net, which needs the written library, `make shift` the wiring shift of every characterised cell, and `make map` the Yosys mapping of `tests/cases/map` onto the written library. `make signoff` runs the sign-off on what was built. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, the reduced nets and the ceff step with their error histograms, the mapped cell counts, `signoff/pending`, the job count and the time of each step, and runs `.ci/accuracy-guard` on the list.
 
 ## Sign-off
 
@@ -39,6 +39,8 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | wiring-shift report | `thread-pi wiring-shift-report` | every wiring-shift result | `build/report/wiring_shift.md` |
 | liberty | `thread-pi liberty` | characterisation results, LVS results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
 | ceff | `thread-pi ceff`, ngspice | reduce result, net netlist and check-net result, the written library, PDK tt Liberty header, `tests/cases/ceff/loads.txt`, the drivers' RC views, `decks/ceff_lumped.sp`, `decks/ceff_charge.sp`, `signoff/pending` | `build/ceff/NET.json` |
+| map | Yosys (`tcl/map.tcl`) | the written library, `tests/cases/map/adder.v` | `build/map/netlist.v`, `build/map/yosys.log` |
+| map check | `thread-pi map-check` | the Yosys log, the mapped netlist, the written library, `signoff/pending` | `build/report/map.md` |
 | signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi/report.json` |
 | figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv` | `build/report/signoff_figures.md` |
 
@@ -196,6 +198,14 @@ The grid starts from the PDK's own slew and load indices. Every grid cell's cent
 
 The figures step reads signoff's report. It holds the difference between the project's tables and signoff's own ngspice runs at grid points to the other half of the bound (2.5% or 1 ps) and fails CI beyond it, and it prints histograms of the error against the PDK's tables for each class of arc. A cell that the open-items list names as absent (`thread-pi:liberty:CELL/tt/present`) is characterised but left out of the written library, and the row gives its measured error.
 
+## Mapping
+
+`tcl/map.tcl` reads the written library with `read_liberty -lib`, synthesises the 4-bit ripple adder with carry in and out of `tests/cases/map/adder.v` (module `ripple_adder`) with `synth`, maps it with `abc -liberty` onto the same library, and prints the cell count and area of each cell type with `stat -liberty`. The netlist is written with `write_verilog -noattr -noexpr`, so that a cell which abc left unmapped appears as an instance of its internal type rather than as an expression. The counter register joins the design once dfxtp_1 is written, together with `dfflibmap` (`flow:map:flip_flop`).
+
+`thread-pi map-check` fails, naming the file and line, on any log line that starts with `Warning`, `ERROR`, `Error` or `ABC: Error`, on an instance or a counted cell type that is not a cell of the written library, on a count of one cell type or of all cells that differs between `stat` and the netlist, on a missing, empty or garbled log, stat section or netlist, on a log that ends before Yosys's `End of script.` line, and on a design mapped to no cells. abc's own warnings begin with `ABC: Warning:` and do not fail, because every combinational design draws "The network is combinational". Only the stat section of the script's own `stat` step is read, not the statistics that `synth` prints as one of its substeps.
+
+Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPDIR, found again by the file's path and trusted while it is no older than the file to the second. A library written again within a second of an earlier map would be read stale, so the Makefile gives every Yosys run an empty TMPDIR under `build/run/map`.
+
 ## Tests
 
 | Suite | Kind | What it holds |
@@ -223,6 +233,8 @@ The figures step reads signoff's report. It holds the difference between the pro
 | `SecondSimulation*` | flow | hand-written ngspice decks in `tests/cases/second/` against the written tables and pin capacitance, and inv_1's three netlists at 10 ps and 0.5 fF against the three characterisations within 0.5 ps |
 | `WiringShift*`, `WiringShiftReport*` | unit | the shift and the junction part on small tables with known values, the largest picked in both orders and by size, a delay at or below zero without a share, garbled, missing and other-grid results naming the cell, a net's share by hand, the report's tables, net table and histograms |
 | `ViewsNet*`, `ViewsRestore*`, `ViewsSameDevices*` | unit | a node's net, the device view with one net's wiring put back on a hand-written pair of nets and on inv_1, the device check against a changed W, a missing device and a terminal on another net |
+| `Mapping*` | unit | the map check on a hand-written Yosys log, netlist and library: a clean run and its report with and without stat's area column, Warning, ERROR, Error and ABC: Error lines named by line, an instance and a counted type outside the library, a count one more in stat and one more in the netlist, stat's total one more and one less than its rows, missing, empty and garbled logs, stat tables and netlists, a second module or stat section, a log that stops early, no cells, and a list that still calls the map step not built |
+| `MapFlow*` | flow | Yosys on the PATH, the map step after the liberty step, `tcl/map.tcl` without its library, and the real map outputs through the checker: the clean run against counts taken from the netlist apart from the checker, a planted Warning line and a netlist with one instance fewer |
 | `ShiftFlow*` | flow | a device view with another W, a missing plain result, a missing plain netlist and a garbled result fail naming inv_1; every wired net of inv_1 carries its part |
 
 ## Planted faults
