@@ -1,7 +1,7 @@
 #include "liberty/mapping.hpp"
 
-#include "extract/open_items.hpp"
 #include "liberty/library.hpp"
+#include "report/open_items.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -42,17 +42,9 @@ std::vector<std::string> split_lines(const std::string& text) {
     std::vector<std::string> lines;
     std::istringstream input(text);
     std::string line;
-    while (std::getline(input, line)) {
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
+    while (std::getline(input, line))
         lines.push_back(line);
-    }
     return lines;
-}
-
-std::string trim_end(const std::string& text) {
-    auto end = text.find_last_not_of(" \t");
-    return end == std::string::npos ? std::string() : text.substr(0, end + 1);
 }
 
 // log lines
@@ -73,27 +65,23 @@ struct Row {
 };
 
 Row stat_row(const std::string& line, bool has_area, const std::string& where) {
-    static const std::regex with_area(R"(^\s*(\d{1,9})\s+(\S+)\s+(\S.*)$)");
-    static const std::regex without_area(R"(^\s*(\d{1,9})\s+(\S.*)$)");
+    static const std::regex with_area(R"(^\s*(\d{1,9})\s+(\S+)\s+(\S|\S.*\S)\s*$)");
+    static const std::regex without_area(R"(^\s*(\d{1,9})\s+(\S|\S.*\S)\s*$)");
     std::smatch match;
     if (!std::regex_match(line, match, has_area ? with_area : without_area))
         throw std::runtime_error(where + ": unparsed stat line '" + line + "'");
     Row row;
     row.count = std::stoi(match[1].str());
     auto label_group = has_area ? 3 : 2;
-    row.label = trim_end(match[label_group].str());
+    row.label = match[label_group].str();
     row.column = static_cast<std::size_t>(match.position(label_group));
     if (has_area) {
         row.area = match[2].str();
-        if (row.area == "-") {
-            row.area.clear();
-        } else {
-            std::istringstream number(row.area);
-            double value = 0;
-            char rest = 0;
-            if (!(number >> value) || number >> rest)
-                throw std::runtime_error(where + ": unparsed area '" + row.area + "' in stat line '" + line + "'");
-        }
+        std::istringstream number(row.area);
+        double value = 0;
+        char rest = 0;
+        if (row.area != "-" && (!(number >> value) || number >> rest))
+            throw std::runtime_error(where + ": unparsed area '" + row.area + "' in stat line '" + line + "'");
     }
     return row;
 }
@@ -134,7 +122,7 @@ MapStatistics stat_section(const std::vector<std::string>& lines, std::size_t st
     }
 
     // rows, the cell types below the cells row and indented further
-    std::optional<std::size_t> top_column, cells_column;
+    std::optional<std::size_t> top_column;
     bool under_cells = false;
     for (; index < end && !blank(lines[index]); ++index) {
         auto line = static_cast<int>(index + 1);
@@ -142,7 +130,7 @@ MapStatistics stat_section(const std::vector<std::string>& lines, std::size_t st
         auto row = stat_row(lines[index], statistics.has_area, where);
         if (!top_column)
             top_column = row.column;
-        if (under_cells && row.column > *cells_column) {
+        if (under_cells && row.column > *top_column) {
             if (row.label.find_first_of(" \t") != std::string::npos)
                 throw std::runtime_error(where + ": unparsed cell type in stat line '" + lines[index] + "'");
             statistics.types.push_back({row.label, row.count, row.area, line});
@@ -153,7 +141,6 @@ MapStatistics stat_section(const std::vector<std::string>& lines, std::size_t st
             throw std::runtime_error(where + ": stat line '" + lines[index] + "' is out of its column");
         if (row.label == "cells") {
             statistics.cells = {row.label, row.count, row.area, line};
-            cells_column = row.column;
             under_cells = true;
         }
     }
@@ -194,10 +181,6 @@ std::vector<Word> verilog_words(const std::string& text, const std::string& path
             ++at;
         } else if (std::isspace(static_cast<unsigned char>(c))) {
             ++at;
-        } else if (text.compare(at, 2, "//") == 0) {
-            at = text.find('\n', at);
-            if (at == std::string::npos)
-                at = text.size();
         } else if (text.compare(at, 2, "/*") == 0) {
             auto close = text.find("*/", at + 2);
             if (close == std::string::npos)
@@ -392,8 +375,10 @@ Mapping check_mapping(const std::string& log_path, const std::string& netlist_pa
 }
 
 void check_map_open_items(const std::string& pending_path) {
-    auto problems = extract::open_item_problems(read_open_items(pending_path), {}, {}, {"flow:map:yosys"});
-    extract::throw_open_item_problems(problems, pending_path + " does not match the map step:");
+    report::Verdicts verdicts;
+    verdicts.built.insert("flow:map:yosys");
+    auto problems = report::open_item_problems(read_open_items(pending_path), verdicts);
+    report::throw_open_item_problems(problems, pending_path + " does not match the map step:");
 }
 
 std::string map_report(const Mapping& mapping, const std::string& run) {
@@ -407,9 +392,9 @@ std::string map_report(const Mapping& mapping, const std::string& run) {
     if (statistics.has_area) {
         text << "| cell type | count | area |\n| --- | ---: | ---: |\n";
         for (const auto& row : statistics.types)
-            text << "| " << row.type << " | " << row.count << " | " << (row.area.empty() ? "-" : row.area) << " |\n";
+            text << "| " << row.type << " | " << row.count << " | " << row.area << " |\n";
         text << "| total | " << statistics.cells.count << " | "
-             << (statistics.cells.area.empty() ? "-" : statistics.cells.area) << " |\n";
+             << statistics.cells.area << " |\n";
     } else {
         text << "| cell type | count |\n| --- | ---: |\n";
         for (const auto& row : statistics.types)

@@ -10,7 +10,7 @@ namespace threadpi::liberty {
 struct StatRow {
     std::string type;
     int count = 0;
-    std::string area;                             // as stat printed it, empty without an area column or for "-"
+    std::string area;                             // as stat printed it, "-" for none, empty without an area column
     int line = 0;
 };
 

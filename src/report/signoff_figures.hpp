@@ -2,11 +2,10 @@
 
 #include <nlohmann/json.hpp>
 
-#include <cstddef>
 #include <string>
 #include <vector>
 
-namespace threadpi::liberty {
+namespace threadpi::report {
 
 struct DeckDifference {
     std::string name;                             // the arcs item
@@ -34,30 +33,11 @@ struct ReferenceRow {
     int line = 0;
     std::string cell, arc, timing_type, table, index;
     double own_ps = 0, kit_ps = 0;
-    std::string arc_class;
+    std::string arc_class;                        // one of liberty::arc_classes
     double error_pct = 0;                         // 100 (own / kit - 1)
 };
 
-// combinational delay, transition, clock-to-Q, setup, hold or three-state; throws on anything else
-std::string arc_class(const std::string& table, const std::string& timing_type);
-const std::vector<std::string>& arc_classes();
-
 std::vector<ReferenceRow> read_reference(const std::string& path);
-
-// counts[0] is below low, counts.back() at or above high; a value on an edge goes to the upper bin
-struct Histogram {
-    double low = 0, high = 0, width = 0;
-    std::vector<std::size_t> counts;
-
-    std::size_t bins() const { return counts.size() - 2; }
-    double edge(std::size_t bin) const { return low + static_cast<double>(bin) * width; }
-};
-
-Histogram histogram(const std::vector<double>& values, double low, double high, double width);
-double median(std::vector<double> values);
-std::string histogram_text(const Histogram& histogram);
-// the rows from the first that holds a value to the last
-std::string trimmed_histogram_text(const Histogram& histogram);
 
 struct SignoffFigures {
     std::string text;                             // markdown
