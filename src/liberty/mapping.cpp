@@ -305,7 +305,7 @@ MappedNetlist read_mapped_netlist(const std::string& path) {
             auto end = statement_end(at);
             bool declaration = keyword(word, "input") || keyword(word, "output") || keyword(word, "inout") ||
                                keyword(word, "wire") || keyword(word, "assign");
-            bool instance = word.name && end >= at + 4 && words[at + 1].name && punctuation(words[at + 2], "(") &&
+            bool instance = word.name && end > at + 2 && words[at + 1].name && punctuation(words[at + 2], "(") &&
                             punctuation(words[end - 1], ")");
             if (!declaration && !instance)
                 throw std::runtime_error(place(path, word.line) + ": '" + word.text +
