@@ -247,13 +247,11 @@ MapStatistics read_map_log(const std::string& path) {
     if (!start)
         throw std::runtime_error(path + " holds no stat section ('N. Printing statistics.')");
 
+    auto closing = [](const std::string& line) { return line.rfind("End of script.", 0) == 0; };
     auto end = *start;
-    while (end < lines.size() && !std::regex_match(lines[end], next_step) && lines[end].rfind("End of script.", 0) != 0)
+    while (end < lines.size() && !std::regex_match(lines[end], next_step) && !closing(lines[end]))
         ++end;
-    auto finished = std::find_if(lines.begin() + static_cast<std::ptrdiff_t>(end), lines.end(), [](const std::string& line) {
-        return line.rfind("End of script.", 0) == 0;
-    });
-    if (finished == lines.end())
+    if (std::find_if(lines.begin() + static_cast<std::ptrdiff_t>(end), lines.end(), closing) == lines.end())
         throw std::runtime_error(path + " stops before Yosys's 'End of script.' line");
 
     return stat_section(lines, *start, end, path);
@@ -365,8 +363,8 @@ Mapping check_mapping(const std::string& log_path, const std::string& netlist_pa
                                      " instances of " + type + ", which stat does not count in " + log_path);
     }
     if (sum != statistics.cells.count)
-        throw std::runtime_error(place(log_path, statistics.cells.line ? statistics.cells.line : statistics.module_line) +
-                                 ": stat counts " + std::to_string(statistics.cells.count) +
+        throw std::runtime_error(place(log_path, statistics.cells.line) + ": stat counts " +
+                                 std::to_string(statistics.cells.count) +
                                  " cells, and its rows by cell type add up to " + std::to_string(sum));
     if (statistics.cells.count == 0)
         throw std::runtime_error(place(log_path, statistics.module_line) + ": " + statistics.module +

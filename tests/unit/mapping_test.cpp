@@ -441,7 +441,8 @@ TEST(Mapping, GarbledNetlistFails) {
 // write_verilog escapes the names of yosys's own cell types
 TEST(Mapping, EscapedInternalCellFails) {
     auto netlist = replaced(clean_netlist, "  assign carry_out",
-                            "  \\$_AND_  _49_ (\n    .A(a[0]),\n    .B(b[0]),\n    .Y(_000_)\n  );\n  assign carry_out");
+                            "  \\$_AND_  _49_ (\n    .A(a[0]),\n    .B(b[0]),\n    .Y(_000_)\n  );\n"
+                            "  assign carry_out");
     Files files(clean_log, netlist);
     expect_error([&] { files.check(); }, files.at(files.netlist, netlist, "$_AND_") +
                                              " an instance of $_AND_, which is not a cell of " + files.library);
