@@ -286,20 +286,25 @@ $(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(TP) sig
 	  --left-out build/report/left_out.txt \
 	  --lvs build/lvs $(CELLS:%=build/char/%.json)
 
-# yosys keeps abc's conversion of a library under TMPDIR, found again by the
-# library's path and trusted while it is no older than the file to the second,
-# so a library written again within a second of an earlier map would be read
-# stale. Each run therefore gets an empty TMPDIR of its own.
+# a yosys run that ends in an error keeps its log and leaves no netlist, and
+# map-check judges it against signoff/pending. Yosys keeps abc's conversion of a
+# library under TMPDIR, found again by the library's path and trusted while it is
+# no older than the file to the second, so a library written again within a
+# second of an earlier map would be read stale. Each run therefore gets an empty
+# TMPDIR of its own.
 build/map/netlist.v build/map/yosys.log &: $(LIBRARY) $(MAP_DESIGN) tcl/map.tcl tcl/steps.tcl
 	@command -v yosys >/dev/null || { echo "map: yosys is not on PATH" >&2; exit 1; }
-	@rm -rf build/run/map && mkdir -p build/map build/run/map/tmp
-	cd build/run/map && TMPDIR=$(CURDIR)/build/run/map/tmp LIBERTY=$(CURDIR)/$(LIBRARY) \
+	@rm -rf build/run/map build/map && mkdir -p build/map build/run/map/tmp
+	@cd build/run/map && TMPDIR=$(CURDIR)/build/run/map/tmp LIBERTY=$(CURDIR)/$(LIBRARY) \
 	  DESIGN=$(CURDIR)/$(MAP_DESIGN) TOP=$(MAP_TOP) NETLIST=$(CURDIR)/build/map/netlist.v \
-	  yosys -c $(CURDIR)/tcl/map.tcl > yosys.log 2>&1 \
-	  || { grep -E '^(Warning|ERROR|Error|ABC: Error|map\.tcl:)' yosys.log >&2 || tail -20 yosys.log >&2; \
-	       echo "map: yosys failed (build/run/map/yosys.log)" >&2; exit 1; }
-	@cp build/run/map/yosys.log build/map/yosys.log
-	@test -s build/map/netlist.v || { echo "map: yosys wrote no netlist" >&2; exit 1; }
+	  yosys -c $(CURDIR)/tcl/map.tcl > yosys.log 2>&1; status=$$?; \
+	  [ $$status -lt 128 ] || exit $$status; \
+	  cp yosys.log $(CURDIR)/build/map/yosys.log || exit 1; \
+	  if [ $$status -ne 0 ]; then \
+	    rm -f $(CURDIR)/build/map/netlist.v; \
+	    grep -E '^(Warning|ERROR|Error|ABC: Error|map\.tcl:)' yosys.log >&2; \
+	    echo "map: yosys ended with status $$status (build/run/map/yosys.log)" >&2; \
+	  fi
 
 build/report/map.md: build/map/netlist.v build/map/yosys.log $(LIBRARY) signoff/pending $(TP)
 	@mkdir -p build/report

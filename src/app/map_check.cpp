@@ -18,11 +18,13 @@ void check(const Options& options) {
     // an earlier run's report must not outlive a failed check
     std::filesystem::remove(options.markdown);
 
-    auto mapping = liberty::check_mapping(options.log, options.netlist, options.liberty);
-    liberty::check_map_open_items(options.pending);
-    spice::write_text(options.markdown, liberty::map_report(mapping, options.run));
-    std::cout << "map: " << mapping.statistics.module << " mapped to " << mapping.statistics.cells.count
-              << " cells of " << options.liberty << "\n";
+    auto verdict = liberty::judge_mapping(options.log, options.netlist, options.liberty, options.pending);
+    spice::write_text(options.markdown, liberty::map_report(verdict, options.run));
+    if (verdict.mapping)
+        std::cout << "map: " << verdict.mapping->statistics.module << " mapped to "
+                  << verdict.mapping->statistics.cells.count << " cells of " << options.liberty << "\n";
+    else
+        std::cout << "map: open, as " << options.pending << " lists it\n" << verdict.miss << "\n";
 }
 
 Registration registration{[](CLI::App& app) {

@@ -2,6 +2,7 @@
 
 #include <map>
 #include <optional>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -31,12 +32,24 @@ struct MappedNetlist {
 };
 
 struct Mapping {
-    std::string library;                          // name of the Liberty library group
+    std::string library;                          // the Liberty file mapped onto
     MapStatistics statistics;
     MappedNetlist netlist;
 };
 
-// fails on a Warning or Error line, a missing or garbled stat section and a log that stops before Yosys's end
+// a map that ran and missed, which the open-items list may hold; a missing or garbled input is a plain error
+class MapMiss : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// the outcome of the map step held against the open-items list
+struct MapVerdict {
+    std::optional<Mapping> mapping;               // a map that passed
+    std::string miss, reason;                     // a listed miss and its row's reason
+};
+
+// misses on a Warning or Error line; fails on a missing or garbled stat section and a log that stops before Yosys's end
 MapStatistics read_map_log(const std::string& log_path);
 
 MappedNetlist read_mapped_netlist(const std::string& netlist_path);
@@ -44,9 +57,10 @@ MappedNetlist read_mapped_netlist(const std::string& netlist_path);
 // every instance a cell of the library, stat's counts equal to the netlist's and at least one cell
 Mapping check_mapping(const std::string& log_path, const std::string& netlist_path, const std::string& liberty_path);
 
-// fails while the list still calls the map step not built
-void check_map_open_items(const std::string& pending_path);
+// a miss must stand in the list as flow:map:yosys, and a map that passes must not
+MapVerdict judge_mapping(const std::string& log_path, const std::string& netlist_path,
+                         const std::string& liberty_path, const std::string& pending_path);
 
-std::string map_report(const Mapping& mapping, const std::string& run);
+std::string map_report(const MapVerdict& verdict, const std::string& run);
 
 }
