@@ -238,15 +238,17 @@ The mapping inverter and NAND2 are chosen by putting each candidate in the CI sa
 
 `tcl/map.tcl` reads the written library with `read_liberty -lib`, synthesises the 4-bit ripple adder with carry in and out of `tests/cases/map/adder.v` (module `ripple_adder`) with `synth`, maps it with `abc -liberty` onto the same library, and prints the cell count and area of each cell type with `stat -liberty`. The netlist is written with `write_verilog -noattr -noexpr`, so that a cell which abc left unmapped appears as an instance of its internal type rather than as an expression. The counter register joins the design once dfxtp_1 is written, together with `dfflibmap` (`flow:map:flip_flop`).
 
+`thread-pi map-check` misses, naming the file and line, on any log line that starts with `Warning`, `ERROR`, `Error` or `ABC: Error`, on an instance or a counted cell type that is not a cell of the written library, on a count of one cell type or of all cells that differs between `stat` and the netlist, and on a design mapped to no cells. A miss must stand in `signoff/pending` as `flow:map:yosys` with its reason, and the row must go once the map passes. A missing, empty or garbled log, stat section or netlist, a log that ends before Yosys's `End of script.` line, and a netlist of another module than the one `stat` counted are never misses and always fail. A Yosys run that ends in an error keeps its log and leaves no netlist, so that map-check judges it like any other miss. abc's own warnings begin with `ABC: Warning:` and do not count, because every combinational design draws "The network is combinational". Only the stat section of the script's own `stat` step is read, not the statistics that `synth` prints as one of its substeps.
+
 | Library | Cells in the mapped netlist |
 | --- | --- |
-| the written CI library (clkbuf_8, a2bb2oi_1, inv_1, nand2_2) | 20 inv_1, 28 nand2_2 |
-| the kit's tt library with every cell but those four passed to abc as `-dont_use` | 20 inv_1, 28 nand2_2 |
+| the written CI library of 05ce6c7 (clkbuf_8, a2bb2oi_1, inv_1, nand2_2) | 20 inv_1, 28 nand2_2 (`reports/map.md`) |
+| the written CI library of a trial run with nand2_2's left-out row taken from the list (clkbuf_8, inv_2, nand2_2) | 20 inv_2, 28 nand2_2 |
+| the written CI library now (clkbuf_8, inv_2) | none, abc stops with "Library with only 2 cell classes cannot be used." |
+| the kit's tt library with every cell but clkbuf_8, a2bb2oi_1, inv_1 and nand2_2 passed to abc as `-dont_use` | 20 inv_1, 28 nand2_2 |
 | the kit's tt library, whole | 4 maj3_1, 8 xnor2_1 |
 
-abc builds the adder from the inverter and the NAND2 alone and leaves a2bb2oi_1 and clkbuf_8 unused. With only clkbuf_8 and inv_1 in the library, abc stops with "Library with only 2 cell classes cannot be used." and Yosys ends with an error, so the map step needs the NAND2 in the written library.
-
-`thread-pi map-check` fails, naming the file and line, on any log line that starts with `Warning`, `ERROR`, `Error` or `ABC: Error`, on an instance or a counted cell type that is not a cell of the written library, on a count of one cell type or of all cells that differs between `stat` and the netlist, on a missing, empty or garbled log, stat section or netlist, on a log that ends before Yosys's `End of script.` line, and on a design mapped to no cells. abc's own warnings begin with `ABC: Warning:` and do not fail, because every combinational design draws "The network is combinational". Only the stat section of the script's own `stat` step is read, not the statistics that `synth` prints as one of its substeps.
+abc builds the adder from the inverter and the NAND2 alone and leaves a2bb2oi_1 and clkbuf_8 unused. The library median now leaves nand2_2 out of the written library, so the map of the CI library stands open in `signoff/pending` until a NAND2 is written again.
 
 Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPDIR, found again by the file's path and trusted while it is no older than the file to the second. A library written again within a second of an earlier map would be read stale, so the Makefile gives every Yosys run an empty TMPDIR under `build/run/map`.
 
@@ -279,8 +281,8 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `SecondSimulation*` | flow | hand-written ngspice decks in `tests/cases/second/` against the written tables and pin capacitance, and inv_1's three netlists at 10 ps and 0.5 fF against the three characterisations within 0.5 ps |
 | `WiringShift*`, `WiringShiftReport*` | unit | the shift and the junction part on small tables with known values, the largest picked in both orders and by size, a delay at or below zero without a share, garbled, missing and other-grid results naming the cell, a net's share by hand, the report's tables, net table and histograms |
 | `ViewsNet*`, `ViewsRestore*`, `ViewsSameDevices*` | unit | a node's net, the device view with one net's wiring put back on a hand-written pair of nets and on inv_1, the device check against a changed W, a missing device and a terminal on another net |
-| `Mapping*` | unit | the map check on a hand-written Yosys log, netlist and library: a clean run and its report with and without stat's area column, Warning, ERROR, Error and ABC: Error lines named by line, an instance and a counted type outside the library, a count one more in stat and one more in the netlist, stat's total one more and one less than its rows, missing, empty and garbled logs, stat tables and netlists (each named by line), an escaped internal cell, a netlist without a module, a name or an endmodule, a second module or stat section, a row after the cell types, a log that stops early, no cells, and a list that still calls the map step not built |
-| `MapFlow*` | flow | Yosys on the PATH, the map step after the liberty step, `tcl/map.tcl` without its library, and the real map outputs through the checker: the clean run against counts taken from the netlist apart from the checker, a planted Warning line and a netlist with one instance fewer |
+| `Mapping*` | unit | the map check on a hand-written Yosys log, netlist and library: a clean run and its report with and without stat's area column, Warning, ERROR, Error and ABC: Error lines named by line, an instance and a counted type outside the library, a count one more in stat and one more in the netlist, stat's total one more and one less than its rows, missing, empty and garbled logs, stat tables and netlists (each named by line), an escaped internal cell, a netlist without a module, a name or an endmodule, a second module or stat section, a row after the cell types, a log that stops early, no cells, every miss held against a list with and without the map's row, the report of a listed miss, plain errors that no row can hold, and a listed map that passes |
+| `MapFlow*` | flow | Yosys on the PATH, the map step after the liberty step, `tcl/map.tcl` without its library, the real map outputs through the checker against `signoff/pending` (counts taken from the netlist apart from the checker when the map passes, the map's row when it misses), and a planted Warning line in the real log against the list without the map's row |
 | `ShiftFlow*` | flow | a device view with another W, a missing plain result, a missing plain netlist and a garbled result fail naming inv_1; every wired net of inv_1 carries its part |
 
 ## Planted faults
