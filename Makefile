@@ -36,6 +36,8 @@ REDUCTIONS := $(NETS:%=build/reduce/%.json)
 CEFF_LOADS := tests/cases/ceff/loads.txt
 CEFFS := $(NETS:%=build/ceff/%.json)
 SHIFTS := $(CELLS:%=build/shift/%.json)
+MAP_DESIGN := tests/cases/map/adder.v
+MAP_TOP := ripple_adder
 
 # mapping candidates are weighed in the full set, against the CI sample's median
 MEDIANS_full = --family inverter=$(subst $(space),$(comma),$(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4)) \
@@ -69,13 +71,13 @@ RUN ?= make check
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases ceff shift clean \
+.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases ceff shift map clean \
   medians-signoff
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: $(LIBRARY) build/report/extraction.md build/report/lvs.md build/report/lumped.md build/report/reduction.md \
-  build/report/wiring_shift.md build/report/cell_medians.md
+  build/report/wiring_shift.md build/report/cell_medians.md build/report/map.md
 
 tool: $(TP)
 
@@ -284,11 +286,39 @@ $(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(TP) sig
 	  --left-out build/report/left_out.txt \
 	  --lvs build/lvs $(CELLS:%=build/char/%.json)
 
+# a yosys run that ends in an error keeps its log and leaves no netlist, and
+# map-check judges it against signoff/pending. Yosys keeps abc's conversion of a
+# library under TMPDIR, found again by the library's path and trusted while it is
+# no older than the file to the second, so a library written again within a
+# second of an earlier map would be read stale. Each run therefore gets an empty
+# TMPDIR of its own.
+build/map/netlist.v build/map/yosys.log &: $(LIBRARY) $(MAP_DESIGN) tcl/map.tcl tcl/steps.tcl
+	@command -v yosys >/dev/null || { echo "map: yosys is not on PATH" >&2; exit 1; }
+	@rm -rf build/run/map build/map && mkdir -p build/map build/run/map/tmp
+	@cd build/run/map && TMPDIR=$(CURDIR)/build/run/map/tmp LIBERTY=$(CURDIR)/$(LIBRARY) \
+	  DESIGN=$(CURDIR)/$(MAP_DESIGN) TOP=$(MAP_TOP) NETLIST=$(CURDIR)/build/map/netlist.v \
+	  yosys -c $(CURDIR)/tcl/map.tcl > yosys.log 2>&1; status=$$?; \
+	  [ $$status -lt 128 ] || exit $$status; \
+	  cp yosys.log $(CURDIR)/build/map/yosys.log || exit 1; \
+	  if [ $$status -ne 0 ]; then \
+	    rm -f $(CURDIR)/build/map/netlist.v; \
+	    grep -E '^(Warning|ERROR|Error|ABC: Error|map\.tcl:)' yosys.log >&2; \
+	    echo "map: yosys ended with status $$status (build/run/map/yosys.log)" >&2; \
+	  fi
+
+build/report/map.md: build/map/netlist.v build/map/yosys.log $(LIBRARY) signoff/pending $(TP)
+	@mkdir -p build/report
+	$(TP) map-check --log build/map/yosys.log --netlist build/map/netlist.v --liberty $(LIBRARY) \
+	  --pending signoff/pending --markdown $@ --run "$(RUN)"
+
+map: build/report/map.md
+
 signoff: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)
 	signoff run signoff/thread-pi.toml -D cells=$(cells)
 
 test: tests-built $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md build/report/lvs.md \
-  build/report/lumped.md build/report/reduction.md build/report/wiring_shift.md build/report/cell_medians.md
+  build/report/lumped.md build/report/reduction.md build/report/wiring_shift.md build/report/cell_medians.md \
+  build/report/map.md
 	cd build/cmake && ctest --output-on-failure -j$(CORES)
 
 clean:
