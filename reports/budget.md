@@ -108,18 +108,34 @@ From the .ci/run of 052aa78 on this machine (8 cores). The device view and the p
 
 The wiring shift of the CI sample takes 46 decks and 408 core-seconds, about 6.8 core-minutes, against the 10 to 13 that the third review of the plan estimated (TR-8). The one-point decks are mostly model loads of about 9 s each. On 2 cores they would add about 3.5 minutes of wall time to the 17 min 32 s of 35b05d2, an estimate from these deck times and not a timed run, so CI runs the wiring shift on the CI sample, which today holds every written cell, and `make cells=full` runs the same cells.
 
+## Side-state and two-input tables
+
+Deck times of the .ci/run of 2f0e518 on a clean clone (8 cores, empty HOME), summed over every deck of each cell and view from `build/run/decks/KEY/seconds`. A table is one arc, side state and output edge. The probe decks are the wiring shift's one-point runs of each wired net at the largest shift.
+
+| Cell | Tables (arcs, side states, edges) | RC view decks, points, core-seconds | Per table, RC view | Device view | Plain netlist | Probe decks, core-seconds |
+| --- | --- | --- | --- | --- | --- | --- |
+| a2bb2oi_1 | 24 (4, 3, 2) | 48, 4578, 1744 s | 73 s | 24 decks, 517 s | 24 decks, 496 s | 39, 515 s |
+| nand2_2 | 4 (2, 1, 2) | 10, 1198, 335 s | 84 s | 4 decks, 92 s | 4 decks, 93 s | 8, 86 s |
+| inv_2 | 2 (1, 1, 2) | 6, 1150, 150 s | 75 s | 2 decks, 41 s | 2 decks, 43 s | 6, 69 s |
+| inv_1 | 2 (1, 1, 2) | 6, 1008, 106 s | 53 s | 2 decks, 35 s | 2 decks, 40 s | 6, 62 s |
+| clkbuf_8 | 2 (1, 1, 2) | 4, 398, 368 s | 184 s | 2 decks, 58 s | 2 decks, 58 s | 7, 77 s |
+
+The CI sample's decks take 4984 core-seconds (83 core-minutes), two thirds of them a2bb2oi_1's. In `make cells=full` mux2i_2 took 44 RC-view decks and 5627 core-seconds for its 12 tables, and fa_1 88 decks and 20973 core-seconds for its 36, while the load average stood near 20 on 8 cores, so those two figures are about 2.5 times an unloaded run's. `make cells=full` was not timed from a clean tree.
+
 ## CI steps
 
 From `.ci/run` on clean clones with an empty HOME on this machine: fdd851f with all 8 cores, and af8df99 with 2 cores taken by `taskset -c 6,7` (`nproc` then answers 2). 35b05d2 was started under `env -i` on both. The earlier figures of 3e49bcb and 38bfbf7 had no reduce step and compiled each fault in full.
 
-| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 35b05d2, 8 cores | eecd15d, 8 cores | 052aa78, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores | 35b05d2, 2 cores |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| install packages (already installed) | 0 s | 0 s | 0 s | 0 s | 0 s | | 0 s | 0 s |
-| build and unit tests | 99 s | 130 s | 115 s | 140 s | 187 s | | 281 s | 377 s |
-| extract, check, lvs, fit, reduce, characterise, liberty (ceff from eecd15d, wiring shift from 052aa78) | 164 s | 224 s | 220 s | 249 s | 269 s | | 496 s | 496 s |
-| tests (unit and flow) | 12 s | 15 s | 16 s | 18 s | 18 s | | 48 s | 76 s |
-| signoff run | 104 s, two faults | 58 s, three faults | 69 s, three faults | 73 s, three faults | 71 s, three faults | 478 s, two faults | 87 s, three faults | 103 s, three faults |
-| whole run | | 7 min 7 s | 7 min 0 s | 8 min 0 s | 9 min 6 s | 19 min 58 s | 15 min 12 s | 17 min 32 s |
+| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 35b05d2, 8 cores | eecd15d, 8 cores | 052aa78, 8 cores | 2f0e518, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores | 35b05d2, 2 cores |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| install packages (already installed) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | | 0 s | 0 s |
+| build and unit tests | 99 s | 130 s | 115 s | 140 s | 187 s | 198 s | | 281 s | 377 s |
+| extract, check, lvs, fit, reduce, characterise, liberty (ceff from eecd15d, wiring shift from 052aa78, the sample of five cells from 2f0e518) | 164 s | 224 s | 220 s | 249 s | 269 s | 760 s | | 496 s | 496 s |
+| tests (unit and flow) | 12 s | 15 s | 16 s | 18 s | 18 s | 20 s | | 48 s | 76 s |
+| signoff run | 104 s, two faults | 58 s, three faults | 69 s, three faults | 73 s, three faults | 71 s, three faults | 73 s, three faults | 478 s, two faults | 87 s, three faults | 103 s, three faults |
+| whole run | | 7 min 7 s | 7 min 0 s | 8 min 0 s | 9 min 6 s | 17 min 32 s | 19 min 58 s | 15 min 12 s | 17 min 32 s |
+
+The sample of 2f0e518 (clkbuf_8, a2bb2oi_1, inv_1, inv_2 and nand2_2, each on three views with its wiring shift) was not run on 2 cores. An estimate from the figures above: the make step of 35b05d2 took 496 s on 2 cores, and the new sample adds about 66 core-minutes of decks (83 against about 17 for clkbuf_8 and inv_1 with their wiring shift), so about 33 minutes more, and the whole run comes to about 50 minutes, inside the 60 but with little room.
 
 On 2 cores the ceff step adds its 30.5 core-seconds, about 15 s of wall time after the liberty step, to the 17 min 32 s of 35b05d2; that is an estimate from the 8-core run, not a timed run.
 
