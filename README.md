@@ -266,6 +266,7 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `Spice*` | unit | cache key through nested includes, loop rule, strict result parser on real ngspice output, the `wrdata` reader on a repeated stop time, a time repeated before the last row and a time that goes back (`tests/cases/spice/`) |
 | `Liberty*` | unit | PDK header and cell reader, bilinear interpolation, refinement, writer, function strings, open-items rows and the rows of one cell set |
 | `SideStates*`, `ArcPlans*` | unit | side states of a2bb2oi_1, mux2i_2 and fa_1's functions, each named and none that holds the output, senses, both edges of a non-unate arc, the slowest in both orders, the kit's split arc as one, and a missing or garbled function, a side pin that is no input, an arc type not built and the made-up cell nokit failing by name |
+| `SideStateFlow*` | flow | the CI sample's a2bb2oi_1: four arcs of three side states each and their senses, and every written entry the greatest of its side states' delays and transitions, with some entries taking them from different states |
 | `CellMedians*` | unit | the error against a kit table off the grid in both axes and in the last interval, the greater group of a split arc in both orders, a negative and a zero kit figure, the leave-out rule just past the bound, the mapping choice in both orders, a candidate that leaves the sample's or the full library, and the report |
 | `Deck*` | unit | template fields and the input edge |
 | `SignoffFigures*` | unit | grid-point difference and histograms |
