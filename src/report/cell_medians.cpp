@@ -199,6 +199,10 @@ std::string cell_medians_report(const MedianInputs& inputs) {
     out << "| cell | entries | without share | RC view | device view | plain netlist |"
         << (inputs.signoff_cells.empty() ? "" : " signoff |") << "\n"
         << "| --- | ---: | ---: | ---: | ---: | ---: |" << (inputs.signoff_cells.empty() ? "" : " ---: |") << "\n";
+    for (const auto& cell : inputs.written)
+        if (std::none_of(inputs.cells.begin(), inputs.cells.end(), [&](const CellMedian& m) { return m.cell == cell; }))
+            throw std::runtime_error("the written library holds " + cell + ", which no result here characterises");
+
     std::vector<std::string> all;
     for (const auto& cell : inputs.cells) {
         out << "| " << cell.cell << " | " << cell.entries << " | " << cell.without_share << " | "

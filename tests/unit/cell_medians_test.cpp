@@ -244,6 +244,11 @@ TEST(CellMedians, ReportNamesTheChoiceAndTheSample) {
     inputs.signoff_cells.erase("nand_b");
     text = report::cell_medians_report(inputs);
     EXPECT_NE(text.find("| nand_b | 3 | 0 | 25.0% | 0.0% | 0.0% | left out |\n"), std::string::npos) << text;
+
+    // a written cell that no result characterises
+    inputs.written.push_back("nokit_inv");
+    expect_error([&] { report::cell_medians_report(inputs); },
+                 "the written library holds nokit_inv, which no result here characterises");
     EXPECT_NE(text.find("signoff's library median of the written library (buf, inv_a, inv_b, inv_c, nand_a) "
                         "is 9.50% (report.json).\n"),
               std::string::npos)
