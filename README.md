@@ -37,6 +37,7 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | characterise again | `thread-pi characterise --grid-from`, ngspice | the RC view's result, the device view, the PDK SPICE netlist | `build/char/CELL.device.json`, `build/char/CELL.plain.json` |
 | wiring shift | `thread-pi wiring-shift`, ngspice | the three results, the RC and device views, `decks/delay.sp` | `build/shift/CELL.json`, `build/shift/CELL.NET.sp` (the device view with one net's wiring) |
 | wiring-shift report | `thread-pi wiring-shift-report` | every wiring-shift result | `build/report/wiring_shift.md` |
+| Z capacitance | `thread-pi z-capacitance`, ngspice | RC view of a three-state cell, PDK tt Liberty header, pins and supplies, `decks/z_capacitance.sp` | `build/char/CELL.zcap.json` |
 | liberty | `thread-pi liberty` | characterisation results, LVS results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
 | ceff | `thread-pi ceff`, ngspice | reduce result, net netlist and check-net result, the written library, PDK tt Liberty header, `tests/cases/ceff/loads.txt`, the drivers' RC views, `decks/ceff_lumped.sp`, `decks/ceff_charge.sp`, `signoff/pending` | `build/ceff/NET.json` |
 | map | Yosys (`tcl/map.tcl`) | the written library, `tests/cases/map/adder.v` | `build/map/netlist.v`, `build/map/yosys.log` |
@@ -211,6 +212,15 @@ Each arc is run in every side state that lets its input switch the output, found
 
 The written tables are when-less, so at each point the delay is the greatest over the side states of that output edge, and the transition is the greatest transition over the same states, taken apart from the delay. The side state that is slowest can change along a table, and its own transition jumps where it does. On mux2i_2 S to Y rising, the two states swap at a slew of about 0.31 ns while their transitions differ by 31 ps, so a table of the slowest state's transitions missed its centre by 8.7% after three refinements and was left out. Every side state's own tables are kept in `build/char/CELL.json`. Input capacitance is the larger charge over swing of the side states at the first grid point, per input edge. The wiring shift puts each net's wiring back for the one arc and output edge of the largest shift (a probe run), so a cell of many arcs and nets costs one deck a side state and net.
 
+The capacitance of ebufn_4's Z with the driver off (TE_B high) is measured by `thread-pi z-capacitance`, with one deck from `decks/z_capacitance.sp` for each level of A. An ideal source drives Z through one full cycle, which is discarded because the first swing after the operating point reads about 8% high, and then through a rising and a falling edge, each a 100 ps ramp and a 3 ns flat. An edge's capacitance is the integral of the source current over its ramp and flat, divided by the swing, and the figure written is the largest over both levels of A and both edges. The same deck sweeps the bias of Z from 0 V to the supply in 37 points and runs an AC analysis at each, at 1/(2 pi T) with T the 3 ns flat (53.05 MHz), so that the sweep sees the same inner nodes settle as the edges do. The small-signal capacitance is integrated over the sweep by trapezoids and divided by the swing, and it must agree with the written figure within 2% for the same level of A. A single bias cannot stand in for the sweep, because the capacitance moves from about 4 to 15 fF across the swing. A miss is written into the result with `within` false and the command still succeeds, while a missing, garbled or repeated result line fails naming its deck.
+
+| A | Rising edge | Falling edge | Sweep, integrated |
+| --- | --- | --- | --- |
+| 0 | 8.29 fF | 8.29 fF | 8.30 fF |
+| 1 | 9.06 fF | 9.07 fF | 9.24 fF |
+
+The written figure is A high on the falling edge, 1.89% below its sweep. A transient step of 1 ps is used, because a 5 ps step moves the two edges' charges apart by 0.8%.
+
 ## Cell medians and mapping cells
 
 `thread-pi cell-medians` compares every written table entry of each cell with the PDK's tt table interpolated at the same point, as 100 (own / kit - 1) %, and takes the median of the magnitudes on the RC view, the device view and the plain netlist. Where the PDK splits a non-unate arc into two groups, the greater of the two is taken table by table, as the written tables take the worst side state. The library median is signoff's reference check, the specification's 10% for extracted netlists. While it holds, no cell leaves for its own median. When it misses, cells leave the library one at a time, furthest first, until it holds, and each stands in `signoff/pending` with its three medians. The CI sample and the full set are held apart, each under its own signoff name.
@@ -285,6 +295,8 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `Mapping*` | unit | the map check on a hand-written Yosys log, netlist and library: a clean run and its report with and without stat's area column, Warning, ERROR, Error and ABC: Error lines named by line, an instance and a counted type outside the library, a count one more in stat and one more in the netlist, stat's total one more and one less than its rows, missing, empty and garbled logs, stat tables and netlists (each named by line), an escaped internal cell, a netlist without a module, a name or an endmodule, a second module or stat section, a row after the cell types, a log that stops early, no cells, every miss held against a list with and without the map's row, the report of a listed miss, plain errors that no row can hold, and a listed map that passes |
 | `MapFlow*` | flow | Yosys on the PATH, the map step after the liberty step, `tcl/map.tcl` without its library, the real map outputs through the checker against `signoff/pending` (counts taken from the netlist apart from the checker when the map passes, the map's row when it misses), and a planted Warning line in the real log against the list without the map's row |
 | `ShiftFlow*` | flow | a device view with another W, a missing plain result, a missing plain netlist and a garbled result fail naming inv_1; every wired net of inv_1 carries its part |
+| `ZCapacitance*` | unit | the largest charge over swing picked over levels and over edges in both orders and the first of equals, a sweep of 18 points failing and of 19 passing, a sweep that misses either end, a bias that repeats or goes back, a capacitance of zero or below, the trapezoids against a hand sum on uneven steps, the 2% bound just inside and just past on both sides, and a missing, garbled, repeated, stray or wrongly signed result line naming its deck |
+| `ZCapacitanceFlow*` | flow | ebufn_4's Z result: both levels of A and both edges, at least 19 sweep points a level from 0 V to the supply, the written figure the largest of the four, and the check against its own level's sweep |
 
 ## Planted faults
 
