@@ -13,11 +13,14 @@ MAGIC_TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 
 # inv_1 is the reduce step's weak driver and the case of the flow tests, inv_2 and
 # nand2_2 the mapping inverter and NAND2 (reports/cell_medians.md)
-CELLS_ci := $(addprefix sky130_fd_sc_hd__,clkbuf_8 a2bb2oi_1 inv_1 inv_2 nand2_2)
-CELLS_full := $(addprefix sky130_fd_sc_hd__,a2bb2oi_1 mux2i_2 fa_1 clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 \
+CELLS_ci := $(addprefix sky130_fd_sc_hd__,clkbuf_8 a2bb2oi_1 ebufn_4 inv_1 inv_2 nand2_2)
+CELLS_full := $(addprefix sky130_fd_sc_hd__,a2bb2oi_1 mux2i_2 fa_1 ebufn_4 clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 \
   inv_1 inv_2 inv_4 nand2_1 nand2_2)
 CELLS := $(CELLS_$(cells))
 NETS := net_short net_branch net_long
+THREE_STATE := $(filter %ebufn_4,$(CELLS))
+DISABLE_SLEWS := tests/cases/three_state/disable_slews.txt
+THREE_STATE_RESULTS := $(if $(THREE_STATE),build/report/three_state.md)
 
 # every cell is extracted and checked in both sets, since magic takes about a second a cell
 SCALING := $(addprefix sky130_fd_sc_hd__,clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8)
@@ -67,17 +70,20 @@ export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_SLOPPINESS := locale
 
 ROUNDS := 6
+DELAY_DECKS := decks/delay.sp decks/three_state_enable.sp decks/three_state_disable.sp
+DELAY_TEMPLATES := --template decks/delay.sp --enable-template decks/three_state_enable.sp \
+  --disable-template decks/three_state_disable.sp
 RUN ?= make check
 space := $(subst ,, )
 comma := ,
 
 .PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases ceff shift map clean \
-  medians-signoff
+  medians-signoff disable-slews
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: $(LIBRARY) build/report/extraction.md build/report/lvs.md build/report/lumped.md build/report/reduction.md \
-  build/report/wiring_shift.md build/report/cell_medians.md build/report/map.md
+  build/report/wiring_shift.md build/report/cell_medians.md build/report/map.md $(THREE_STATE_RESULTS)
 
 tool: $(TP)
 
@@ -160,27 +166,65 @@ define rounds
 done; echo "$*: ngspice rounds did not finish in $(ROUNDS) rounds" >&2; exit 1
 endef
 
-build/char/%.json: build/netlist/%.sp decks/delay.sp $(TP)
+build/char/%.json: build/netlist/%.sp $(DELAY_DECKS) $(TP)
 	@mkdir -p build/char build/cache
 	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist $< \
-	    --template decks/delay.sp --cache build/cache --decks build/char/$*.decks --output $@,build/char/$*.decks)
+	    $(DELAY_TEMPLATES) --cache build/cache --decks build/char/$*.decks --output $@,build/char/$*.decks)
 
 # the written grid again on the device view and on the kit's plain netlist, for the wiring shift
-build/char/%.device.json: build/char/%.json build/netlist/%.sp decks/delay.sp $(TP)
+build/char/%.device.json: build/char/%.json build/netlist/%.sp $(DELAY_DECKS) $(TP)
 	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist build/netlist/$*.lvs.sp \
-	    --template decks/delay.sp --grid-from $< --cache build/cache --decks build/char/$*.device.decks --output $@,build/char/$*.device.decks)
+	    $(DELAY_TEMPLATES) --grid-from $< --cache build/cache --decks build/char/$*.device.decks --output $@,build/char/$*.device.decks)
 
-build/char/%.plain.json: build/char/%.json $(KIT_SPICE) decks/delay.sp $(TP)
+build/char/%.plain.json: build/char/%.json $(KIT_SPICE) $(DELAY_DECKS) $(TP)
 	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist $(KIT_SPICE) \
-	    --template decks/delay.sp --grid-from $< --cache build/cache --decks build/char/$*.plain.decks --output $@,build/char/$*.plain.decks)
+	    $(DELAY_TEMPLATES) --grid-from $< --cache build/cache --decks build/char/$*.plain.decks --output $@,build/char/$*.plain.decks)
+
+# the output capacitance of a three-state cell with its driver off
+build/char/%.zcap.json: build/netlist/%.sp decks/z_capacitance.sp $(TP)
+	@mkdir -p build/char build/cache
+	$(call rounds,$(TP) z-capacitance --cell $* --netlist $< --kit-liberty $(KIT_LIB) \
+	    --template decks/z_capacitance.sp --cache build/cache --decks build/char/$*.zcap.decks --output $@,build/char/$*.zcap.decks)
+
+# three-state cells: the disable tables against direct runs at unseen slews, drawn once and committed
+
+disable-slews: $(TP)
+	$(TP) disable-slews --kit-liberty $(KIT_LIB) --cell sky130_fd_sc_hd__ebufn_4 --seed 2291 --count 8 \
+	  --slews 0.01 1.5 --off-grid 2 --output $(DISABLE_SLEWS)
+
+build/three_state/%.disable.json: build/char/%.json build/netlist/%.sp $(DISABLE_SLEWS) $(DELAY_DECKS) $(TP)
+	@mkdir -p build/three_state build/cache
+	$(call rounds,$(TP) disable-check --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist build/netlist/$*.sp \
+	    $(DELAY_TEMPLATES) --result $< --cases $(DISABLE_SLEWS) --cache build/cache \
+	    --decks build/three_state/$*.disable.decks --output $@,build/three_state/$*.disable.decks)
+
+# hand-written decks of ebufn_4 for second figures, filled with the models and the rc view
+build/three_state/%.out: tests/cases/three_state/%.sp build/netlist/sky130_fd_sc_hd__ebufn_4.sp
+	@mkdir -p build/three_state build/run/three_state/$*
+	@sed -e 's|{models}|$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice|' \
+	  -e 's|{netlist}|$(CURDIR)/build/netlist/sky130_fd_sc_hd__ebufn_4.sp|' $< > build/run/three_state/$*/deck.sp
+	@cd build/run/three_state/$* && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.out 2>&1 \
+	  || { tail -20 ngspice.out; echo "$*: ngspice failed" >&2; exit 1; }
+	@grep -q '^second ' build/run/three_state/$*/ngspice.out || { echo "$*: no second figure" >&2; exit 1; }
+	@cp build/run/three_state/$*/ngspice.out $@
+
+build/report/three_state.md: build/char/sky130_fd_sc_hd__ebufn_4.json build/char/sky130_fd_sc_hd__ebufn_4.device.json \
+  build/char/sky130_fd_sc_hd__ebufn_4.plain.json build/three_state/sky130_fd_sc_hd__ebufn_4.disable.json \
+  build/char/sky130_fd_sc_hd__ebufn_4.zcap.json build/three_state/enable_no_pull.out build/three_state/disable_point.out $(TP)
+	@mkdir -p build/report
+	$(TP) three-state-report --kit-liberty $(KIT_LIB) --rc build/char/sky130_fd_sc_hd__ebufn_4.json \
+	  --device build/char/sky130_fd_sc_hd__ebufn_4.device.json --plain build/char/sky130_fd_sc_hd__ebufn_4.plain.json \
+	  --disable build/three_state/sky130_fd_sc_hd__ebufn_4.disable.json \
+	  --z-capacitance build/char/sky130_fd_sc_hd__ebufn_4.zcap.json --enable-second build/three_state/enable_no_pull.out \
+	  --disable-second build/three_state/disable_point.out --markdown $@ --run "$(RUN)"
 
 # the wiring shift, with each pin's wiring alone put back at the largest
 build/shift/%.json: build/char/%.json build/char/%.device.json build/char/%.plain.json build/netlist/%.sp \
-  decks/delay.sp $(TP)
+  $(DELAY_DECKS) $(TP)
 	@mkdir -p build/shift build/cache
 	$(call rounds,$(TP) wiring-shift --cell $* --rc build/char/$*.json --device build/char/$*.device.json \
 	    --plain build/char/$*.plain.json --rc-view build/netlist/$*.sp --device-view build/netlist/$*.lvs.sp \
-	    --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --template decks/delay.sp --cache build/cache --restored build/shift \
+	    --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) $(DELAY_TEMPLATES) --cache build/cache --restored build/shift \
 	    --decks build/shift/$*.decks --output $@,build/shift/$*.decks)
 
 build/report/wiring_shift.md: $(SHIFTS) $(TP)
@@ -280,10 +324,11 @@ ceff: $(CEFFS)
 
 shift: build/report/wiring_shift.md
 
-$(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(TP) signoff/pending
+$(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(THREE_STATE:%=build/char/%.zcap.json) $(TP) \
+  signoff/pending
 	@mkdir -p $(dir $@) build/report
 	$(TP) liberty --kit-liberty $(KIT_LIB) --pending signoff/pending --signoff-name thread-pi-$(cells) --output $@ \
-	  --left-out build/report/left_out.txt \
+	  --left-out build/report/left_out.txt $(THREE_STATE:%=--output-capacitance build/char/%.zcap.json) \
 	  --lvs build/lvs $(CELLS:%=build/char/%.json)
 
 # a yosys run that ends in an error keeps its log and leaves no netlist, and
@@ -318,7 +363,7 @@ signoff: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)
 
 test: tests-built $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md build/report/lvs.md \
   build/report/lumped.md build/report/reduction.md build/report/wiring_shift.md build/report/cell_medians.md \
-  build/report/map.md
+  build/report/map.md $(THREE_STATE_RESULTS)
 	cd build/cmake && ctest --output-on-failure -j$(CORES)
 
 clean:

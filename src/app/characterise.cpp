@@ -26,6 +26,8 @@ Registration registration{[](CLI::App& app) {
     command->add_option("--lef", inputs.lef, "kit LEF (cell area)")->required();
     command->add_option("--netlist", inputs.netlist, "RC view, device view or plain netlist of the cell")->required();
     command->add_option("--template", inputs.deck_template, "delay deck template")->required();
+    command->add_option("--enable-template", inputs.enable_template, "three-state enable deck template");
+    command->add_option("--disable-template", inputs.disable_template, "three-state disable deck template");
     command->add_option("--cache", inputs.cache, "deck cache folder")->required();
     command->add_option("--grid-from", options->grid_from,
                         "a characterisation result whose written grid is run as it is, without refinement");

@@ -1,6 +1,7 @@
 #include "app/registry.hpp"
 #include "extract/lvs.hpp"
 #include "liberty/library.hpp"
+#include "liberty/output_capacitance.hpp"
 #include "liberty/pending.hpp"
 #include "liberty/writer.hpp"
 
@@ -21,13 +22,21 @@ namespace {
 struct Options {
     std::string kit_liberty, output, left_out, pending, corner = "tt", library_name = "thread_pi_sky130_fd_sc_hd__tt_025C_1v80";
     std::string lvs, signoff_name;
-    std::vector<std::string> cells;
+    std::vector<std::string> cells, output_capacitances;
 };
 
 void write(const Options& options) {
     auto header = liberty::read_header(options.kit_liberty);
     auto absent = liberty::absent_cells(options.pending, options.corner, options.signoff_name);
     std::vector<nlohmann::json> kept;
+    std::map<std::string, nlohmann::json> capacitances;
+    for (const auto& path : options.output_capacitances) {
+        std::ifstream input(path);
+        if (!input)
+            throw std::runtime_error("cannot read " + path);
+        auto result = nlohmann::json::parse(input);
+        capacitances[result.at("cell").get<std::string>()] = result;
+    }
     std::ofstream listing(options.left_out);
     if (!listing)
         throw std::runtime_error("cannot write " + options.left_out);
@@ -57,6 +66,12 @@ void write(const Options& options) {
                         << "/present  " << entry.at("arc").get<std::string>() << ": "
                         << entry.at("reason").get<std::string>() << "\n";
             std::cout << name << ": left out of the library\n";
+            continue;
+        }
+        auto reason = liberty::apply_output_capacitance(cell, capacitances);
+        if (!reason.empty()) {
+            listing << "thread-pi:liberty:" << name << "/" << options.corner << "/present  " << reason << "\n";
+            std::cout << name << ": left out of the library, as its output capacitance misses its check\n";
             continue;
         }
         kept.push_back(cell);
@@ -94,6 +109,9 @@ Registration registration{[](CLI::App& app) {
     command->add_option("--corner", options->corner, "corner name in listed keys");
     command->add_option("--library-name", options->library_name, "library name");
     command->add_option("--lvs", options->lvs, "folder of lvs results; a cell that fails is left out")->required();
+    command->add_option("--output-capacitance", options->output_capacitances,
+                        "driver-off capacitance result of a three-state cell")
+        ->allow_extra_args(false);
     command->add_option("cells", options->cells, "characterisation results")->required();
     command->callback([options] { write(*options); });
 }};

@@ -30,6 +30,8 @@ Registration registration{[](CLI::App& app) {
     command->add_option("--kit-liberty", inputs.run.kit_liberty, "kit tt Liberty (header and index values)")->required();
     command->add_option("--lef", inputs.run.lef, "kit LEF")->required();
     command->add_option("--template", inputs.run.deck_template, "delay deck template")->required();
+    command->add_option("--enable-template", inputs.run.enable_template, "three-state enable deck template");
+    command->add_option("--disable-template", inputs.run.disable_template, "three-state disable deck template");
     command->add_option("--cache", inputs.run.cache, "deck cache folder")->required();
     command->add_option("--restored", inputs.restored_folder, "folder of the views with one net's wiring")->required();
     command->add_option("--decks", options->decks_list, "list of decks still to run")->required();

@@ -1,6 +1,7 @@
 #include "characterise/characterise.hpp"
 
 #include "characterise/side_states.hpp"
+#include "characterise/three_state.hpp"
 
 #include "liberty/function.hpp"
 #include "liberty/library.hpp"
@@ -37,10 +38,23 @@ constexpr double edge_start = 20e-12;
 constexpr double largest_step = 5e-12;
 constexpr double refine_pct = 2.5;
 constexpr double refine_floor = 1e-12;
+// a disable run goes on this long after the input edge, so the output device's current has settled
+constexpr double disable_tail = 1e-9;
+constexpr double switch_time = 1e-12;
 
 struct Measured {
     double delay = 0, transition = 0, charge = 0;
 };
+
+enum class Kind { combinational, enable, disable };
+
+Kind kind_of(const std::string& timing_type) {
+    if (timing_type == "three_state_enable")
+        return Kind::enable;
+    if (timing_type == "three_state_disable")
+        return Kind::disable;
+    return Kind::combinational;
+}
 
 using Store = std::map<std::pair<std::string, std::string>, Measured>;
 
@@ -54,6 +68,7 @@ struct Edge {
 
 struct Arc {
     liberty::TimingIndex index;
+    Kind kind = Kind::combinational;
     std::vector<double> slews, loads;
     std::vector<Edge> edges;
     int refinements = 0;
@@ -70,7 +85,7 @@ struct Context {
     netlist::Subcircuit subcircuit;
     std::string models;
     std::string stamp;
-    std::string template_text;
+    std::string template_text, enable_text, disable_text;
     std::vector<std::string> pending;
 };
 
@@ -84,10 +99,19 @@ std::vector<double> midpoints(const std::vector<double>& index) {
 // points of one edge that the store lacks, rows by slew
 std::vector<std::pair<double, std::vector<double>>> missing_points(const Arc& arc, const Edge& edge) {
     std::map<double, std::set<double>> rows;
-    for (double slew : arc.slews)
-        for (double load : arc.loads)
-            rows[slew].insert(load);
-    if (!arc.fixed)
+    // a disable edge does not see the load, so it runs once a slew
+    if (arc.kind == Kind::disable) {
+        for (double slew : arc.slews)
+            rows[slew].insert(arc.loads.front());
+        if (!arc.fixed)
+            for (double slew : midpoints(arc.slews))
+                rows[slew].insert(arc.loads.front());
+    } else {
+        for (double slew : arc.slews)
+            for (double load : arc.loads)
+                rows[slew].insert(load);
+    }
+    if (!arc.fixed && arc.kind != Kind::disable)
         for (double slew : midpoints(arc.slews))
             for (double load : midpoints(arc.loads))
                 rows[slew].insert(load);
@@ -131,12 +155,39 @@ std::string control_points(const Context& context, const Arc& arc, const Edge& e
         for (const auto& [time, volts] : points)
             text << " " << spice::number(time) << " " << spice::number(volts);
         text << " 1 " << spice::number(in_rise ? vdd : 0) << " ]\n";
+
+        if (arc.kind == Kind::disable) {
+            double load = loads.front();
+            double window = ramp_end + disable_tail;
+            text << "echo \"point " << spice::number(slew) << " " << spice::number(load) << "\"\n";
+            text << "tran " << spice::number(step / 10) << " " << spice::number(window) << " 0 " << spice::number(step)
+                 << "\n";
+            text << "meas tran current find i(vhold) at=" << spice::number(edge_start) << "\n";
+            text << "let target = " << spice::number(disable_share) << " * current\n";
+            text << "meas tran delay trig v(" << in << ") val=" << spice::number(input_share * vdd) << " " << in_word
+                 << " targ i(vhold) val=$&target cross=last\n";
+            text << "meas tran tail find i(vhold) at=" << spice::number(window - step) << "\n";
+            text << "meas tran charge integ i(vin) from=0 to=" << spice::number(window) << "\n";
+            text << "echo \"result " << spice::number(slew) << " " << spice::number(load)
+                 << " delay=$&delay current=$&current tail=$&tail charge=$&charge\"\n";
+            text << "destroy all\n";
+            expected_keys.push_back({spice::number(slew), spice::number(load)});
+            continue;
+        }
+
+        if (arc.kind == Kind::enable) {
+            double release = release_time(edge_start);
+            text << "alter @vpull_control[pwl] = [ 0 1 " << spice::number(release) << " 1 "
+                 << spice::number(release + switch_time) << " 0 1 0 ]\n";
+        }
         text << "let window = " << spice::number(first_window) << "\n";
         text << "foreach load";
         for (double load : loads)
             text << " " << spice::number(load);
         text << "\n";
         text << "  alter cload = $load\n";
+        if (arc.kind == Kind::enable)
+            text << "  echo \"point " << spice::number(slew) << " $load\"\n";
         text << "  tran " << spice::number(step / 10) << " $&window 0 " << spice::number(step) << "\n";
         text << "  meas tran delay trig v(" << in << ") val=" << spice::number(input_share * vdd) << " " << in_word
              << " targ v(" << out << ") val=" << spice::number(output_share * vdd) << " " << out_word << "\n";
@@ -144,7 +195,17 @@ std::string control_points(const Context& context, const Arc& arc, const Edge& e
         text << "  meas tran transition trig v(" << out << ") val=" << spice::number(first * vdd) << " " << out_word
              << " targ v(" << out << ") val=" << spice::number(second * vdd) << " " << out_word << "\n";
         text << "  meas tran charge integ i(vin) from=0 to=$&window\n";
-        text << "  echo \"result " << spice::number(slew) << " $load delay=$&delay transition=$&transition charge=$&charge\"\n";
+        if (arc.kind == Kind::enable) {
+            text << "  meas tran rail find v(" << out << ") at=" << spice::number(edge_start) << "\n";
+            text << "  meas tran pull_high max i(vpull) from=" << spice::number(edge_start) << " to=$&window\n";
+            text << "  meas tran pull_low min i(vpull) from=" << spice::number(edge_start) << " to=$&window\n";
+            text << "  echo \"result " << spice::number(slew)
+                 << " $load delay=$&delay transition=$&transition charge=$&charge rail=$&rail pull_high=$&pull_high"
+                    " pull_low=$&pull_low\"\n";
+        } else {
+            text << "  echo \"result " << spice::number(slew)
+                 << " $load delay=$&delay transition=$&transition charge=$&charge\"\n";
+        }
         text << "  let window = " << spice::number(ramp_end) << " + 3 * (delay + transition)\n";
         text << "  destroy all\n";
         text << "end\n";
@@ -183,11 +244,25 @@ std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, 
         {"related_node", spice::node_name(arc.index.related_pin)},
         {"start_volts", spice::number(edge.input_rising ? 0 : header.voltage)},
         {"pin_node", spice::node_name(arc.index.pin)},
-        {"first_load", spice::number(arc.loads.front())},
         {"dut_nodes", dut.str()},
         {"points", points},
     };
-    auto text = spice::fill_template(context.template_text, fields);
+    const std::string* template_text = &context.template_text;
+    if (arc.kind == Kind::disable) {
+        // rise is the output leaving 0 for Z
+        fields["hold_volts"] = spice::number(hold_volts(!edge.output_rising, header.voltage));
+        template_text = &context.disable_text;
+    } else {
+        fields["first_load"] = spice::number(arc.loads.front());
+    }
+    if (arc.kind == Kind::enable) {
+        fields["rail_volts"] = spice::number(edge.output_rising ? 0 : header.voltage);
+        template_text = &context.enable_text;
+    }
+    if (template_text->empty())
+        throw std::runtime_error(context.options.cell + ": " + arc.index.related_pin + " to " + arc.index.pin + " " +
+                                 arc.index.timing_type + " needs its deck template");
+    auto text = spice::fill_template(*template_text, fields);
     spice::check_loop_rules(text);
     return text;
 }
@@ -216,15 +291,46 @@ bool gather(Context& context, Arc& arc, Edge& edge) {
         return false;
     }
 
+    std::vector<std::string> names{"delay", "transition", "charge"};
+    if (arc.kind == Kind::enable)
+        names.insert(names.end(), {"rail", "pull_high", "pull_low"});
+    if (arc.kind == Kind::disable)
+        names = {"delay", "current", "tail", "charge"};
+    std::string arc_name = arc.index.related_pin + " to " + arc.index.pin + " " + arc.index.timing_type;
+    std::string edge_name = std::string(edge.output_rising ? "rise" : "fall") +
+                            (edge.state.levels.empty() ? "" : ", side " + edge.state.name());
+
     std::vector<spice::ResultRow> results;
+    auto output_text = spice::read_text(output.string());
     try {
-        results = spice::parse_results(spice::read_text(output.string()), keys, {"delay", "transition", "charge"});
+        results = spice::parse_results(output_text, keys, names);
     } catch (const std::exception& error) {
         arc.failed = true;
-        arc.failure = std::string(error.what()) + " (" + output.string() + ")";
+        auto point = failing_point(output_text);
+        arc.failure = context.options.cell + ": " + arc_name + ", output " + edge_name +
+                      (point.empty() ? "" : ", at slew and load " + point) + ": " + error.what() + " (" +
+                      output.string() + ")";
         return true;
     }
     for (const auto& row : results) {
+        PointName where{context.options.cell, arc_name, edge_name, std::stod(row.keys[0]), std::stod(row.keys[1])};
+        if (arc.kind != Kind::combinational) {
+            try {
+                if (arc.kind == Kind::enable)
+                    check_enable_point(where, row.values.at("rail"), edge.output_rising, context.header.voltage,
+                                       row.values.at("pull_high"), row.values.at("pull_low"));
+                else
+                    check_disable_point(where, row.values.at("current"), row.values.at("tail"));
+            } catch (const std::runtime_error& error) {
+                arc.failed = true;
+                arc.failure = std::string(error.what()) + " (" + output.string() + ")";
+                return true;
+            }
+        }
+        if (arc.kind == Kind::disable) {
+            edge.store[{row.keys[0], row.keys[1]}] = Measured{row.values.at("delay"), 0, row.values.at("charge")};
+            continue;
+        }
         Measured measured{row.values.at("delay"), row.values.at("transition") / context.header.thresholds.slew_derate,
                           row.values.at("charge")};
         // a slow input into a light load can cross the output threshold first, so only the transition must be positive
@@ -256,12 +362,17 @@ double figure(const Measured& measured, bool transition) {
     return transition ? measured.transition : measured.delay;
 }
 
+// the load a point is stored under: a disable edge runs at the first load alone
+double stored_load(const Arc& arc, double load) {
+    return arc.kind == Kind::disable ? arc.loads.front() : load;
+}
+
 liberty::Table table_of(const Arc& arc, bool output_rising, bool transition) {
     liberty::Table table{arc.slews, arc.loads, {}};
     for (double slew : arc.slews) {
         std::vector<double> row;
         for (double load : arc.loads)
-            row.push_back(worst_at(arc, output_rising, transition, slew, load));
+            row.push_back(worst_at(arc, output_rising, transition, slew, stored_load(arc, load)));
         table.values.push_back(row);
     }
     return table;
@@ -272,7 +383,7 @@ liberty::Table edge_table(const Arc& arc, const Edge& edge, bool transition) {
     for (double slew : arc.slews) {
         std::vector<double> row;
         for (double load : arc.loads)
-            row.push_back(figure(edge.store.at({spice::number(slew), spice::number(load)}), transition));
+            row.push_back(figure(edge.store.at({spice::number(slew), spice::number(stored_load(arc, load))}), transition));
         table.values.push_back(row);
     }
     return table;
@@ -304,6 +415,43 @@ bool settle(Context& context, Arc& arc) {
             complete = gather(context, arc, edge) && complete;
         if (!complete || arc.failed || arc.fixed)
             return complete;
+
+        if (arc.kind == Kind::disable) {
+            std::vector<double> added;
+            arc.misses.clear();
+            double load = arc.loads.front();
+            for (bool rising : {true, false}) {
+                bool present = std::any_of(arc.edges.begin(), arc.edges.end(),
+                                           [&](const Edge& edge) { return edge.output_rising == rising; });
+                if (!present)
+                    continue;
+                for (std::size_t i = 0; i + 1 < arc.slews.size(); ++i) {
+                    double middle = (arc.slews[i] + arc.slews[i + 1]) / 2;
+                    double simulated = worst_at(arc, rising, false, middle, load);
+                    double interpolated = (worst_at(arc, rising, false, arc.slews[i], load) +
+                                           worst_at(arc, rising, false, arc.slews[i + 1], load)) / 2;
+                    double miss = std::abs(interpolated - simulated);
+                    if (miss <= std::max(refine_pct / 100 * std::abs(simulated), refine_floor))
+                        continue;
+                    added.push_back(middle);
+                    std::ostringstream text;
+                    text << (rising ? "cell_rise" : "cell_fall") << " centre of slew interval " << i << " misses by "
+                         << miss * 1e12 << " ps (" << 100 * miss / std::abs(simulated) << "%)";
+                    arc.misses.push_back(text.str());
+                }
+            }
+            if (added.empty())
+                return true;
+            if (arc.refinements == refinement_rounds) {
+                arc.failed = true;
+                arc.failure = "grid still misses after " + std::to_string(refinement_rounds) +
+                              " refinements: " + arc.misses.front();
+                return true;
+            }
+            arc.slews = merged(arc.slews, added);
+            ++arc.refinements;
+            continue;
+        }
 
         liberty::Refinement wanted;
         arc.misses.clear();
@@ -351,6 +499,10 @@ Outcome characterise_cell(const Inputs& options) {
     auto plans = plan_arcs(context.kit);
     context.subcircuit = netlist::find_subcircuit(netlist::read_spice_file(options.netlist), options.cell);
     context.template_text = spice::read_text(options.deck_template);
+    if (!options.enable_template.empty())
+        context.enable_text = spice::read_text(options.enable_template);
+    if (!options.disable_template.empty())
+        context.disable_text = spice::read_text(options.disable_template);
 
     const char* root = std::getenv("PDK_ROOT");
     if (!root)
@@ -367,39 +519,40 @@ Outcome characterise_cell(const Inputs& options) {
     const auto& probe = options.probe;
     for (const auto& plan : plans) {
         const auto& index = plan.index;
-        const auto& states = plan.states;
-        if (probe && (probe->related_pin != index.related_pin || probe->pin != index.pin))
+        if (probe && (probe->related_pin != index.related_pin || probe->pin != index.pin ||
+                      probe->timing_type != index.timing_type))
             continue;
         Arc arc;
         arc.index = index;
+        arc.kind = kind_of(index.timing_type);
         if (options.fixed_grid.empty()) {
             for (double slew : index.slews)
                 arc.slews.push_back(slew * context.header.time_scale);
             for (double load : index.loads)
                 arc.loads.push_back(load * context.header.capacitance_scale);
         } else {
-            auto found = options.fixed_grid.find({index.related_pin, index.pin});
+            auto found = options.fixed_grid.find({index.related_pin, index.pin, index.timing_type});
             if (found == options.fixed_grid.end())
                 throw std::runtime_error(options.cell + ": the fixed grid has no arc " + index.related_pin + " to " +
-                                         index.pin);
+                                         index.pin + " " + index.timing_type);
             arc.slews = found->second.slews;
             arc.loads = found->second.loads;
             arc.fixed = true;
         }
-        for (const auto& state : states)
-            for (bool rising : {true, false}) {
-                if (probe && probe->output_rising != rising)
-                    continue;
-                Edge edge;
-                edge.state = state;
-                edge.output_rising = rising;
-                edge.input_rising = state.positive ? rising : !rising;
-                arc.edges.push_back(edge);
-            }
+        for (const auto& planned : plan.edges) {
+            if (probe && probe->output_rising != planned.output_rising)
+                continue;
+            Edge edge;
+            edge.state = planned.state;
+            edge.output_rising = planned.output_rising;
+            edge.input_rising = planned.input_rising;
+            arc.edges.push_back(edge);
+        }
         arcs.push_back(arc);
     }
     if (probe && arcs.empty())
-        throw std::runtime_error(options.cell + ": no arc " + probe->related_pin + " to " + probe->pin + " to probe");
+        throw std::runtime_error(options.cell + ": no arc " + probe->related_pin + " to " + probe->pin + " " +
+                                 probe->timing_type + " to probe");
 
     bool complete = true;
     for (auto& arc : arcs)
@@ -439,6 +592,8 @@ Outcome characterise_cell(const Inputs& options) {
                 pin[edge.input_rising] = capacitance;
         }
         std::string name = arc.index.related_pin + " to " + arc.index.pin;
+        if (arc.kind != Kind::combinational)
+            name += " " + arc.index.timing_type;
         if (arc.failed) {
             left_out.push_back({{"arc", name}, {"reason", arc.failure}});
             continue;
@@ -449,15 +604,20 @@ Outcome characterise_cell(const Inputs& options) {
                 continue;
             std::string word = rising ? "rise" : "fall";
             tables["cell_" + word] = table_json(table_of(arc, rising, false));
-            tables[word + "_transition"] = table_json(table_of(arc, rising, true));
+            // a disabled output has no transition, and Liberty takes a scalar zero
+            if (arc.kind == Kind::disable)
+                tables[word + "_transition"] = {{"values", {{0.0}}}};
+            else
+                tables[word + "_transition"] = table_json(table_of(arc, rising, true));
         }
         std::size_t points = 0;
         for (const auto& edge : arc.edges) {
             std::string word = edge.output_rising ? "rise" : "fall";
+            json edge_tables{{"cell_" + word, table_json(edge_table(arc, edge, false))}};
+            if (arc.kind != Kind::disable)
+                edge_tables[word + "_transition"] = table_json(edge_table(arc, edge, true));
             states.push_back({{"side", edge.state.levels}, {"input", edge.input_rising ? "rise" : "fall"},
-                              {"output", word},
-                              {"tables", {{"cell_" + word, table_json(edge_table(arc, edge, false))},
-                                          {word + "_transition", table_json(edge_table(arc, edge, true))}}}});
+                              {"output", word}, {"tables", edge_tables}});
             points += edge.store.size();
         }
         arcs_json.push_back({{"pin", arc.index.pin}, {"related_pin", arc.index.related_pin},
@@ -506,8 +666,8 @@ Outcome characterise_cell(const Inputs& options) {
 }
 
 
-std::map<std::pair<std::string, std::string>, Grid> written_grid(const json& result, const std::string& source) {
-    std::map<std::pair<std::string, std::string>, Grid> grid;
+std::map<ArcKey, Grid> written_grid(const json& result, const std::string& source) {
+    std::map<ArcKey, Grid> grid;
     try {
         for (const auto& arc : result.at("arcs")) {
             const auto& table = arc.at("tables").at("cell_rise");
@@ -516,13 +676,18 @@ std::map<std::pair<std::string, std::string>, Grid> written_grid(const json& res
                 throw std::runtime_error("an arc with an empty index");
             for (const char* name : {"cell_fall", "rise_transition", "fall_transition"}) {
                 const auto& other = arc.at("tables").at(name);
+                // scalar zero transitions of a disable arc
+                if (!other.contains("index_1") && arc.at("timing_type") == "three_state_disable")
+                    continue;
                 if (other.at("index_1").get<std::vector<double>>() != points.slews ||
                     other.at("index_2").get<std::vector<double>>() != points.loads)
                     throw std::runtime_error(std::string(name) + " has another index than cell_rise");
             }
-            auto key = std::make_pair(arc.at("related_pin").get<std::string>(), arc.at("pin").get<std::string>());
+            ArcKey key{arc.at("related_pin").get<std::string>(), arc.at("pin").get<std::string>(),
+                       arc.at("timing_type").get<std::string>()};
             if (!grid.emplace(key, points).second)
-                throw std::runtime_error("arc " + key.first + " to " + key.second + " twice");
+                throw std::runtime_error("arc " + std::get<0>(key) + " to " + std::get<1>(key) + " " +
+                                         std::get<2>(key) + " twice");
         }
     } catch (const std::exception& error) {
         throw std::runtime_error(source + ": " + error.what());

@@ -5,6 +5,7 @@
 #include <map>
 #include <optional>
 #include <string>
+#include <tuple>
 #include <utility>
 #include <vector>
 
@@ -15,15 +16,20 @@ struct Grid {
     std::vector<double> slews, loads;
 };
 
+// related pin, pin and timing type
+using ArcKey = std::tuple<std::string, std::string, std::string>;
+
 struct Inputs {
     std::string cell, kit_liberty, lef, netlist, deck_template, cache, corner = "tt";
-    // given, every arc is run at exactly these points, without centres or
-    // refinement; keyed by related pin and pin
-    std::map<std::pair<std::string, std::string>, Grid> fixed_grid;
+    // three-state arcs only
+    std::string enable_template, disable_template;
+    // given, every arc is run at exactly these points, without centres or refinement
+    std::map<ArcKey, Grid> fixed_grid;
     // given, only this arc and output edge are run, and no pin is measured
     struct Probe {
         std::string related_pin, pin;
         bool output_rising = true;
+        std::string timing_type = "combinational";
     };
     std::optional<Probe> probe;
 };
@@ -37,6 +43,6 @@ struct Outcome {
 Outcome characterise_cell(const Inputs& inputs);
 
 // the written grid of every arc of a characterisation result
-std::map<std::pair<std::string, std::string>, Grid> written_grid(const nlohmann::json& result, const std::string& source);
+std::map<ArcKey, Grid> written_grid(const nlohmann::json& result, const std::string& source);
 
 }

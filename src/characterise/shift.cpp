@@ -21,37 +21,47 @@ struct Table {
     std::vector<std::vector<double>> values;
 };
 
-using Arcs = std::map<std::pair<std::string, std::string>, std::pair<std::string, std::map<std::string, Table>>>;
+using Key = std::tuple<std::string, std::string, std::string>;
+using Arcs = std::map<Key, std::map<std::string, Table>>;
 
-// arcs of a result by related pin and pin: timing type and tables
+std::string key_name(const Key& key) {
+    return std::get<0>(key) + " to " + std::get<1>(key) +
+           (std::get<2>(key) == "combinational" ? "" : " " + std::get<2>(key));
+}
+
+// arcs of a result by related pin, pin and timing type: their tables with an index
 Arcs arcs_of(const std::string& cell, const std::string& view, const json& result) {
     Arcs arcs;
     try {
         if (result.at("cell").get<std::string>() != cell)
             throw std::runtime_error("it is of " + result.at("cell").get<std::string>());
         for (const auto& arc : result.at("arcs")) {
-            auto key = std::make_pair(arc.at("related_pin").get<std::string>(), arc.at("pin").get<std::string>());
+            Key key{arc.at("related_pin").get<std::string>(), arc.at("pin").get<std::string>(),
+                    arc.at("timing_type").get<std::string>()};
             auto& entry = arcs[key];
-            entry.first = arc.at("timing_type").get<std::string>();
+            auto arc_name = key_name(key);
             for (const char* name : table_names) {
                 const auto& table = arc.at("tables").at(name);
+                // a disable arc's scalar zero transition has no grid to shift
+                if (!table.contains("index_1") && std::get<2>(key) == "three_state_disable")
+                    continue;
                 Table read{table.at("index_1").get<std::vector<double>>(), table.at("index_2").get<std::vector<double>>(),
                            table.at("values").get<std::vector<std::vector<double>>>()};
                 if (read.values.size() != read.slews.size())
-                    throw std::runtime_error(std::string(name) + " of " + key.first + " to " + key.second + " has " +
+                    throw std::runtime_error(std::string(name) + " of " + arc_name + " has " +
                                              std::to_string(read.values.size()) + " rows for " +
                                              std::to_string(read.slews.size()) + " slews");
                 for (const auto& row : read.values) {
                     if (row.size() != read.loads.size())
-                        throw std::runtime_error(std::string(name) + " of " + key.first + " to " + key.second +
+                        throw std::runtime_error(std::string(name) + " of " + arc_name +
                                                  " has a row of " + std::to_string(row.size()) + " values for " +
                                                  std::to_string(read.loads.size()) + " loads");
                     for (double value : row)
                         if (!std::isfinite(value))
-                            throw std::runtime_error(std::string(name) + " of " + key.first + " to " + key.second +
+                            throw std::runtime_error(std::string(name) + " of " + arc_name +
                                                      " holds a value that is not a finite number");
                 }
-                entry.second[name] = read;
+                entry[name] = read;
             }
         }
     } catch (const std::exception& error) {
@@ -71,25 +81,34 @@ std::vector<ShiftPoint> shift_points(const std::string& cell, const json& rc, co
 
     std::vector<ShiftPoint> points;
     for (const auto& [key, rc_arc] : rc_arcs) {
-        auto arc_name = key.first + " to " + key.second;
+        auto arc_name = key_name(key);
         auto device_arc = device_arcs.find(key);
         auto plain_arc = plain_arcs.find(key);
         if (device_arc == device_arcs.end() || plain_arc == plain_arcs.end())
             throw std::runtime_error(cell + ": " + arc_name + " is missing from the " +
                                      (device_arc == device_arcs.end() ? "device view" : "plain netlist") + " result");
         for (const char* name : table_names) {
-            const auto& rc_table = rc_arc.second.at(name);
-            const auto& device_table = device_arc->second.second.at(name);
-            const auto& plain_table = plain_arc->second.second.at(name);
+            auto rc_found = rc_arc.find(name);
+            if (rc_found == rc_arc.end())
+                continue;
+            const auto& rc_table = rc_found->second;
+            auto device_found = device_arc->second.find(name), plain_found = plain_arc->second.find(name);
+            if (device_found == device_arc->second.end() || plain_found == plain_arc->second.end())
+                throw std::runtime_error(cell + ": " + name + " of " + arc_name + " is missing from the " +
+                                         (device_found == device_arc->second.end() ? "device view" : "plain netlist") +
+                                         " result");
+            const auto& device_table = device_found->second;
+            const auto& plain_table = plain_found->second;
             for (const auto* other : {&device_table, &plain_table})
                 if (other->slews != rc_table.slews || other->loads != rc_table.loads)
                     throw std::runtime_error(cell + ": " + name + " of " + arc_name + " lies on another grid in the " +
                                              (other == &device_table ? "device view" : "plain netlist") + " result");
-            auto arc_class = liberty::arc_class(name, rc_arc.first);
+            auto arc_class = liberty::arc_class(name, std::get<2>(key));
             for (std::size_t i = 0; i < rc_table.slews.size(); ++i)
                 for (std::size_t j = 0; j < rc_table.loads.size(); ++j)
-                    points.push_back({key.first, key.second, name, arc_class, rc_table.slews[i], rc_table.loads[j],
-                                      rc_table.values[i][j], device_table.values[i][j], plain_table.values[i][j]});
+                    points.push_back({std::get<0>(key), std::get<1>(key), name, arc_class, rc_table.slews[i],
+                                      rc_table.loads[j], rc_table.values[i][j], device_table.values[i][j],
+                                      plain_table.values[i][j], std::get<2>(key)});
         }
     }
     return points;

@@ -12,6 +12,7 @@ struct ShiftPoint {
     std::string related_pin, pin, table, arc_class;
     double slew = 0, load = 0;                   // seconds, farads
     double rc = 0, device = 0, plain = 0;
+    std::string timing_type = "combinational";
 
     double wiring() const { return rc - device; }
     double junction() const { return device - plain; }

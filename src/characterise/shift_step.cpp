@@ -19,7 +19,8 @@ namespace threadpi::characterise {
 namespace {
 
 json point_json(const ShiftPoint& point) {
-    return {{"related_pin", point.related_pin}, {"pin", point.pin}, {"table", point.table},
+    return {{"related_pin", point.related_pin}, {"pin", point.pin}, {"timing_type", point.timing_type},
+            {"table", point.table},
             {"arc_class", point.arc_class}, {"slew_ns", point.slew * 1e9}, {"load_ff", point.load * 1e15},
             {"rc_ps", point.rc * 1e12}, {"device_ps", point.device * 1e12}, {"plain_ps", point.plain * 1e12},
             {"wiring_ps", point.wiring() * 1e12}, {"junction_ps", point.junction() * 1e12}};
@@ -28,7 +29,8 @@ json point_json(const ShiftPoint& point) {
 // the one value of a table at the single point of a restored run
 double restored_value(const json& result, const ShiftPoint& point, const std::string& source) {
     for (const auto& arc : result.at("arcs"))
-        if (arc.at("related_pin") == point.related_pin && arc.at("pin") == point.pin) {
+        if (arc.at("related_pin") == point.related_pin && arc.at("pin") == point.pin &&
+            arc.at("timing_type") == point.timing_type) {
             const auto& values = arc.at("tables").at(point.table).at("values");
             if (values.size() != 1 || values.at(0).size() != 1)
                 throw std::runtime_error(source + ": the restored run holds more than its one point");
@@ -88,8 +90,9 @@ Outcome wiring_shift(const ShiftInputs& inputs) {
         run.netlist = path;
         // the one arc and edge of the largest shift, at its one point
         run.fixed_grid.clear();
-        run.fixed_grid[{top.related_pin, top.pin}] = Grid{{top.slew}, {top.load}};
-        run.probe = Inputs::Probe{top.related_pin, top.pin, top.table.find("rise") != std::string::npos};
+        run.fixed_grid[{top.related_pin, top.pin, top.timing_type}] = Grid{{top.slew}, {top.load}};
+        run.probe = Inputs::Probe{top.related_pin, top.pin, top.table.find("rise") != std::string::npos,
+                                  top.timing_type};
         auto restored = characterise_cell(run);
         outcome.pending.insert(outcome.pending.end(), restored.pending.begin(), restored.pending.end());
         if (!restored.complete) {

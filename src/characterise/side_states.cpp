@@ -56,6 +56,72 @@ std::string timing_sense(const std::vector<SideState>& states) {
     return positive ? "positive_unate" : "negative_unate";
 }
 
+std::vector<SideState> three_state_states(const std::string& function, const std::string& three_state,
+                                          const std::string& related_pin) {
+    auto enable_names = liberty::function_inputs(three_state);
+    if (std::find(enable_names.begin(), enable_names.end(), related_pin) == enable_names.end())
+        throw std::runtime_error("three_state \"" + three_state + "\" does not hold " + related_pin);
+    std::vector<std::string> others;
+    for (const auto& list : {liberty::function_inputs(function), enable_names})
+        for (const auto& name : list)
+            if (name != related_pin && std::find(others.begin(), others.end(), name) == others.end())
+                others.push_back(name);
+    std::sort(others.begin(), others.end());
+    if (others.size() > 16)
+        throw std::runtime_error("function and three_state have more than 16 side inputs");
+
+    std::vector<SideState> states;
+    for (unsigned long code = 0; code < (1ul << others.size()); ++code) {
+        SideState state;
+        for (std::size_t bit = 0; bit < others.size(); ++bit)
+            state.levels[others[bit]] = (code >> (others.size() - 1 - bit)) & 1;
+        auto levels = state.levels;
+        levels[related_pin] = true;
+        bool off_high = liberty::evaluate(three_state, levels);
+        levels[related_pin] = false;
+        bool off_low = liberty::evaluate(three_state, levels);
+        if (off_high == off_low)
+            continue;
+        levels[related_pin] = off_high ? false : true;
+        state.positive = liberty::evaluate(function, levels);
+        states.push_back(state);
+    }
+    if (states.empty())
+        throw std::runtime_error("no side state lets " + related_pin + " switch three_state \"" + three_state + "\"");
+    return states;
+}
+
+std::vector<std::map<std::string, bool>> enabling_levels(const std::string& three_state,
+                                                         const std::string& related_pin) {
+    auto names = liberty::function_inputs(three_state);
+    if (std::find(names.begin(), names.end(), related_pin) != names.end())
+        throw std::runtime_error("three_state \"" + three_state + "\" holds the related pin " + related_pin);
+    std::vector<std::map<std::string, bool>> found;
+    for (unsigned long code = 0; code < (1ul << names.size()); ++code) {
+        std::map<std::string, bool> levels;
+        for (std::size_t bit = 0; bit < names.size(); ++bit)
+            levels[names[bit]] = (code >> (names.size() - 1 - bit)) & 1;
+        if (!liberty::evaluate(three_state, levels))
+            found.push_back(levels);
+    }
+    if (found.empty())
+        throw std::runtime_error("three_state \"" + three_state + "\" never enables the output");
+    return found;
+}
+
+namespace {
+
+std::string edge_sense(const std::vector<PlannedEdge>& edges) {
+    bool rising = false, falling = false;
+    for (const auto& edge : edges)
+        (edge.input_rising ? rising : falling) = true;
+    if (rising && falling)
+        return "non_unate";
+    return rising ? "positive_unate" : "negative_unate";
+}
+
+}
+
 std::vector<ArcPlan> plan_arcs(const liberty::KitCell& kit) {
     std::map<std::string, const liberty::Pin*> pins;
     for (const auto& pin : kit.pins)
@@ -64,13 +130,16 @@ std::vector<ArcPlan> plan_arcs(const liberty::KitCell& kit) {
     std::vector<ArcPlan> plans;
     for (const auto& index : kit.timing) {
         std::string name = kit.name + ": arc " + index.related_pin + " to " + index.pin;
-        if (index.timing_type != "combinational" || !index.when.empty())
-            throw std::runtime_error(name + " of type " + index.timing_type +
-                                     (index.when.empty() ? "" : " when " + index.when) + " is not built yet");
+        const auto& type = index.timing_type;
+        bool three_state = type == "three_state_enable" || type == "three_state_disable";
+        if ((type != "combinational" && !three_state) || !index.when.empty())
+            throw std::runtime_error(name + " of type " + type + (index.when.empty() ? "" : " when " + index.when) +
+                                     " is not built yet");
 
         // the kit splits a non-unate arc into one group a sense
         auto same = std::find_if(plans.begin(), plans.end(), [&](const ArcPlan& plan) {
-            return plan.index.related_pin == index.related_pin && plan.index.pin == index.pin;
+            return plan.index.related_pin == index.related_pin && plan.index.pin == index.pin &&
+                   plan.index.timing_type == type;
         });
         if (same != plans.end()) {
             if (same->index.slews != index.slews || same->index.loads != index.loads)
@@ -82,11 +151,39 @@ std::vector<ArcPlan> plan_arcs(const liberty::KitCell& kit) {
         if (pin == pins.end())
             throw std::runtime_error(name + ": no pin " + index.pin);
         const auto& function = pin->second->function;
+        const auto& enable = pin->second->three_state;
         if (function.empty())
             throw std::runtime_error(name + ": pin " + index.pin + " has no function");
-        ArcPlan plan{index, {}};
+        if (three_state && enable.empty())
+            throw std::runtime_error(name + " of type " + type + ": pin " + index.pin + " has no three_state");
+
+        ArcPlan plan{index, {}, {}};
         try {
-            plan.states = side_states(function, index.related_pin);
+            if (three_state) {
+                plan.states = three_state_states(function, enable, index.related_pin);
+                for (const auto& state : plan.states) {
+                    bool enabling = type == "three_state_enable";
+                    // the enabling level of the related pin is the one that clears three_state
+                    auto levels = state.levels;
+                    levels[index.related_pin] = true;
+                    bool enabled_high = !liberty::evaluate(enable, levels);
+                    bool input_rising = enabling ? enabled_high : !enabled_high;
+                    plan.edges.push_back({state, input_rising, enabling ? state.positive : !state.positive});
+                }
+            } else {
+                auto states = side_states(function, index.related_pin);
+                auto enabling = enable.empty() ? std::vector<std::map<std::string, bool>>{{}}
+                                               : enabling_levels(enable, index.related_pin);
+                for (const auto& state : states)
+                    for (const auto& levels : enabling) {
+                        SideState merged = state;
+                        merged.levels.insert(levels.begin(), levels.end());
+                        plan.states.push_back(merged);
+                    }
+                for (const auto& state : plan.states)
+                    for (bool rising : {true, false})
+                        plan.edges.push_back({state, state.positive ? rising : !rising, rising});
+            }
         } catch (const std::runtime_error& error) {
             throw std::runtime_error(name + ": " + error.what());
         }
@@ -96,7 +193,7 @@ std::vector<ArcPlan> plan_arcs(const liberty::KitCell& kit) {
                 throw std::runtime_error(name + ": " + side + " in the function of " + index.pin +
                                          " is not an input pin");
         }
-        plan.index.timing_sense = timing_sense(plan.states);
+        plan.index.timing_sense = three_state ? edge_sense(plan.edges) : timing_sense(plan.states);
         plans.push_back(plan);
     }
     if (plans.empty())

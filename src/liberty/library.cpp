@@ -190,7 +190,19 @@ Table scaled_table(const Group& timing, const std::string& type, const std::stri
         throw std::runtime_error(place(path, found[1]->line) + ": " + what + " has more than one " + type);
     const Group& group = *found.front();
 
+    // a scalar table holds one value and no index
     Table table;
+    if (group.args.size() == 1 && group.args.front() == "scalar") {
+        const Attribute& values = required(group, "values", path);
+        std::string where = place(path, values.line) + ": scalar " + type + " values";
+        if (!values.complex || values.values.size() != 1)
+            throw std::runtime_error(where + " must be one value");
+        auto value = parse_number_list(values.values.front(), where);
+        if (value.size() != 1)
+            throw std::runtime_error(where + " must be one value");
+        table.values = {{value.front() * header.time_scale}};
+        return table;
+    }
     table.index_1 = scaled_index(group, "index_1", header.time_scale, path);
     table.index_2 = scaled_index(group, "index_2", header.capacitance_scale, path);
 

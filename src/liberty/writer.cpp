@@ -394,6 +394,17 @@ private:
     }
 
     void table_block(const json& table, const std::string& kind, const std::string& what, std::ostream& out) {
+        if (table.is_object() && !table.contains("index_1") && !table.contains("index_2")) {
+            const json& values = member(table, "values", what);
+            if (!values.is_array() || values.size() != 1 || !values[0].is_array() || values[0].size() != 1)
+                throw std::runtime_error(what + " without an index must hold one value");
+            double value = number_of(values[0][0], what + " value");
+            out << "                " << kind << " (\"scalar\") {\n"
+                << "                    values (\"" << number(value / header_.time_scale, table_digits, what)
+                << "\");\n"
+                << "                }\n";
+            return;
+        }
         auto slews = scaled_list(member(table, "index_1", what), header_.time_scale, what + " index_1");
         auto loads = scaled_list(member(table, "index_2", what), header_.capacitance_scale, what + " index_2");
         const json& values = member(table, "values", what);

@@ -46,14 +46,20 @@ KitErrors kit_errors(const json& result, const liberty::CellTables& kit) {
     std::string cell = result.at("cell").get<std::string>();
     for (const auto& arc : result.at("arcs")) {
         auto related = arc.at("related_pin").get<std::string>(), pin = arc.at("pin").get<std::string>();
+        auto type = arc.value("timing_type", std::string("combinational"));
         std::vector<const liberty::Arc*> groups;
         for (const auto& group : kit.arcs)
-            if (group.related_pin == related && group.pin == pin)
+            if (group.related_pin == related && group.pin == pin && group.timing_type == type)
                 groups.push_back(&group);
         if (groups.empty())
-            throw std::runtime_error(cell + ": the kit has no arc from " + related + " to " + pin);
+            throw std::runtime_error(cell + ": the kit has no " + type + " arc from " + related + " to " + pin);
 
         for (const auto& [name, table] : arc.at("tables").items()) {
+            // a scalar zero transition of a disable arc, as the kit writes it
+            if (!table.contains("index_1")) {
+                ++found.without_share;
+                continue;
+            }
             auto slews = table.at("index_1").get<std::vector<double>>();
             auto loads = table.at("index_2").get<std::vector<double>>();
             const auto& values = table.at("values");

@@ -26,7 +26,11 @@ const json& field(const json& object, const std::string& key, const std::string&
 
 std::string at_text(const json& point, const std::string& cell) {
     return field(point, "table", cell).get<std::string>() + " of " + field(point, "related_pin", cell).get<std::string>() +
-           " to " + field(point, "pin", cell).get<std::string>() + " at " +
+           " to " + field(point, "pin", cell).get<std::string>() +
+           (point.value("timing_type", "combinational") == "combinational"
+                ? ""
+                : " " + point.at("timing_type").get<std::string>()) +
+           " at " +
            fixed(field(point, "slew_ns", cell).get<double>(), 4) + " ns and " +
            fixed(field(point, "load_ff", cell).get<double>(), 3) + " fF";
 }

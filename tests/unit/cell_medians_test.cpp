@@ -28,6 +28,7 @@ liberty::Arc kit_arc(const std::string& related, double rise, double fall, doubl
     liberty::Arc arc;
     arc.pin = "Y";
     arc.related_pin = related;
+    arc.timing_type = "combinational";
     arc.cell_rise = table(rise);
     arc.cell_fall = table(fall);
     arc.rise_transition = table(rise_slew);
@@ -101,7 +102,7 @@ TEST(CellMedians, ArcMissingFromTheKitFails) {
     kit.name = "nokit_mux2i";
     kit.arcs.push_back(kit_arc("A0", 1e-10, 1e-10, 1e-10, 1e-10));
     expect_error([&] { kit_errors(result("A1", "cell_rise", 1e-11, 1e-15, 1e-10), kit); },
-                 "nokit_mux2i: the kit has no arc from A1 to Y");
+                 "nokit_mux2i: the kit has no combinational arc from A1 to Y");
     expect_error([&] { kit_errors(result("A0", "cell_rose", 1e-11, 1e-15, 1e-10), kit); }, "cell_rose");
     auto ragged = result("A0", "cell_rise", 1e-11, 1e-15, 1e-10);
     ragged["arcs"][0]["tables"]["cell_rise"]["values"] = json::array();

@@ -176,3 +176,89 @@ TEST(ArcPlans, UnknownKitCellFailsNamingIt) {
     expect_error([] { liberty::read_cell(std::string(THREADPI_SOURCE_DIR) + "/tests/cases/liberty/cell_tables.lib", "nokit"); },
                  "nokit");
 }
+
+namespace {
+
+liberty::KitCell buffer(const std::string& enable, std::vector<liberty::TimingIndex> timing) {
+    liberty::KitCell kit;
+    kit.name = "nokit_ebufn";
+    kit.pins.push_back({"A", "input", "", "", "", "", false, 0});
+    kit.pins.push_back({"TE_B", "input", "", "", "", "", false, 0});
+    kit.pins.push_back({"EN", "input", "", "", "", "", false, 0});
+    kit.pins.push_back({"Z", "output", "(A)", enable, "", "", false, 0});
+    kit.timing = std::move(timing);
+    return kit;
+}
+
+liberty::TimingIndex typed(const std::string& related, const std::string& type) {
+    auto index = arc(related, "Z");
+    index.timing_type = type;
+    return index;
+}
+
+}
+
+TEST(ThreeStatePlans, DataArcRunsWithTheOutputEnabled) {
+    auto plans = plan_arcs(buffer("(TE_B)", {typed("A", "combinational")}));
+    ASSERT_EQ(plans.size(), 1u);
+    EXPECT_EQ(names(plans[0].states), (std::vector<std::string>{"TE_B=0"}));
+    ASSERT_EQ(plans[0].edges.size(), 2u);
+    EXPECT_TRUE(plans[0].edges[0].input_rising);
+    EXPECT_TRUE(plans[0].edges[0].output_rising);
+    EXPECT_FALSE(plans[0].edges[1].input_rising);
+    EXPECT_FALSE(plans[0].edges[1].output_rising);
+    EXPECT_EQ(plans[0].index.timing_sense, "positive_unate");
+
+    // an active-high enable keeps its pin high instead
+    auto high = plan_arcs(buffer("(!EN)", {typed("A", "combinational")}));
+    EXPECT_EQ(names(high[0].states), (std::vector<std::string>{"EN=1"}));
+}
+
+TEST(ThreeStatePlans, EnableEdgeFallsOnTheEnablePinAndDrivesTheData) {
+    auto plans = plan_arcs(buffer("(TE_B)", {typed("TE_B", "three_state_enable")}));
+    ASSERT_EQ(plans.size(), 1u);
+    EXPECT_EQ(plans[0].index.timing_sense, "negative_unate");
+    ASSERT_EQ(plans[0].edges.size(), 2u);
+    // A low drives Z low, A high drives it high, both as TE_B falls
+    EXPECT_EQ(plans[0].edges[0].state.name(), "A=0");
+    EXPECT_FALSE(plans[0].edges[0].input_rising);
+    EXPECT_FALSE(plans[0].edges[0].output_rising);
+    EXPECT_EQ(plans[0].edges[1].state.name(), "A=1");
+    EXPECT_FALSE(plans[0].edges[1].input_rising);
+    EXPECT_TRUE(plans[0].edges[1].output_rising);
+}
+
+TEST(ThreeStatePlans, DisableRiseIsTheOutputLeavingZero) {
+    auto plans = plan_arcs(buffer("(TE_B)", {typed("TE_B", "three_state_disable")}));
+    ASSERT_EQ(plans.size(), 1u);
+    EXPECT_EQ(plans[0].index.timing_sense, "positive_unate");
+    ASSERT_EQ(plans[0].edges.size(), 2u);
+    EXPECT_EQ(plans[0].edges[0].state.name(), "A=0");
+    EXPECT_TRUE(plans[0].edges[0].input_rising);
+    EXPECT_TRUE(plans[0].edges[0].output_rising);
+    EXPECT_EQ(plans[0].edges[1].state.name(), "A=1");
+    EXPECT_TRUE(plans[0].edges[1].input_rising);
+    EXPECT_FALSE(plans[0].edges[1].output_rising);
+
+    auto high = plan_arcs(buffer("(!EN)", {typed("EN", "three_state_disable")}));
+    EXPECT_EQ(high[0].index.timing_sense, "negative_unate");
+    EXPECT_FALSE(high[0].edges[0].input_rising);
+}
+
+TEST(ThreeStatePlans, EnableAndDisableOfOnePinAreTwoArcs) {
+    auto plans = plan_arcs(buffer("(TE_B)", {typed("A", "combinational"), typed("TE_B", "three_state_enable"),
+                                             typed("TE_B", "three_state_disable")}));
+    ASSERT_EQ(plans.size(), 3u);
+    EXPECT_EQ(plans[1].index.timing_type, "three_state_enable");
+    EXPECT_EQ(plans[2].index.timing_type, "three_state_disable");
+}
+
+TEST(ThreeStatePlans, ThreeStateArcWithoutThreeStatePinFails) {
+    expect_error([] { plan_arcs(buffer("", {typed("TE_B", "three_state_enable")})); },
+                 "nokit_ebufn: arc TE_B to Z of type three_state_enable: pin Z has no three_state");
+    expect_error([] { plan_arcs(buffer("(TE_B)", {typed("A", "three_state_enable")})); },
+                 "nokit_ebufn: arc A to Z: three_state \"(TE_B)\" does not hold A");
+    expect_error([] { plan_arcs(buffer("(TE_B) & !TE_B", {typed("TE_B", "three_state_enable")})); },
+                 "no side state lets TE_B switch three_state");
+    expect_error([] { characterise::enabling_levels("(EN | !EN)", "A"); }, "never enables the output");
+}

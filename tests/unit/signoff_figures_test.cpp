@@ -178,13 +178,14 @@ TEST(SignoffFiguresDeck, UnknownKindWithTableThrows) {
 
 TEST(SignoffFiguresHistogram, MedianOfKnownValues) {
     auto rows = read_reference(case_file("known.csv"));
-    ASSERT_EQ(rows.size(), 10u);
+    ASSERT_EQ(rows.size(), 11u);
     EXPECT_NEAR(median(errors_of(rows, "combinational delay")), 2, 1e-9);
     EXPECT_NEAR(median(errors_of(rows, "transition")), 0, 1e-9);
     EXPECT_NEAR(median(errors_of(rows, "clock-to-Q")), 50, 1e-9);
     EXPECT_NEAR(median(errors_of(rows, "setup")), -25, 1e-9);
     EXPECT_NEAR(median(errors_of(rows, "hold")), -25, 1e-9);
-    EXPECT_NEAR(median(errors_of(rows, "three-state")), -10, 1e-9);
+    EXPECT_NEAR(median(errors_of(rows, "three-state enable")), -10, 1e-9);
+    EXPECT_NEAR(median(errors_of(rows, "three-state disable")), 20, 1e-9);
     EXPECT_DOUBLE_EQ(median({4, 1, 3, 2}), 2.5);
     expect_error([] { median({}); }, "no values");
 }

@@ -1,0 +1,30 @@
+#include "app/registry.hpp"
+#include "report/three_state.hpp"
+#include "spice/deck.hpp"
+
+#include <memory>
+
+namespace threadpi::app {
+
+namespace {
+
+Registration registration{[](CLI::App& app) {
+    auto inputs = std::make_shared<report::ThreeStateInputs>();
+    auto markdown = std::make_shared<std::string>();
+    auto* command = app.add_subcommand("three-state-report", "three-state arcs of one cell against the kit and second runs");
+    command->add_option("--kit-liberty", inputs->kit_liberty, "kit tt Liberty")->required();
+    command->add_option("--rc", inputs->rc, "characterisation result of the RC view")->required();
+    command->add_option("--device", inputs->device, "result of the device view")->required();
+    command->add_option("--plain", inputs->plain, "result of the kit's plain netlist")->required();
+    command->add_option("--disable", inputs->disable, "disable check result")->required();
+    command->add_option("--z-capacitance", inputs->z_capacitance, "driver-off capacitance result")->required();
+    command->add_option("--enable-second", inputs->enable_second, "output of the enable run without pull")->required();
+    command->add_option("--disable-second", inputs->disable_second, "output of the hand-written disable deck")->required();
+    command->add_option("--run", inputs->run, "the run that made the inputs")->required();
+    command->add_option("--markdown", *markdown, "report to write")->required();
+    command->callback([inputs, markdown] { spice::write_text(*markdown, report::three_state_markdown(*inputs)); });
+}};
+
+}
+
+}

@@ -1,0 +1,187 @@
+#include "characterise/disable_check.hpp"
+
+#include "liberty/table.hpp"
+#include "report/format.hpp"
+#include "spice/deck.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <random>
+#include <sstream>
+#include <stdexcept>
+
+using nlohmann::json;
+
+namespace threadpi::characterise {
+
+namespace {
+
+double rounded(double value) {
+    return std::stod(report::short_number(value));
+}
+
+bool near(double value, const std::vector<double>& grid, double share) {
+    for (double point : grid)
+        if (std::abs(value - point) <= share * std::abs(point))
+            return true;
+    return false;
+}
+
+const json& disable_arc(const json& result, const std::string& source) {
+    for (const auto& arc : result.at("arcs"))
+        if (arc.at("timing_type") == "three_state_disable")
+            return arc;
+    throw std::runtime_error(source + " has no three_state_disable arc");
+}
+
+liberty::Table table_at(const json& table) {
+    return {table.at("index_1").get<std::vector<double>>(), table.at("index_2").get<std::vector<double>>(),
+            table.at("values").get<std::vector<std::vector<double>>>()};
+}
+
+}
+
+std::vector<double> draw_slews(std::uint64_t seed, int count, double low, double high,
+                               const std::vector<double>& grid, double share) {
+    if (count < 1 || !(low > 0) || !(high > low) || !(share >= 0))
+        throw std::runtime_error("slew draw: needs a count and a rising positive range");
+    // mt19937_64's sequence is fixed by the standard, the library's distributions are not
+    std::mt19937_64 engine(seed);
+    auto uniform = [&] { return static_cast<double>(engine() >> 11) * 0x1.0p-53; };
+    constexpr int attempts = 1000;
+    std::vector<double> slews;
+    for (int attempt = 0; static_cast<int>(slews.size()) < count; ++attempt) {
+        if (attempt == attempts)
+            throw std::runtime_error("slew draw: " + std::to_string(slews.size()) + " slews off the grid in " +
+                                     std::to_string(attempts) + " draws");
+        double slew = rounded(std::exp(std::log(low) + uniform() * (std::log(high) - std::log(low))));
+        if (near(slew, grid, share) || near(slew, slews, share))
+            continue;
+        slews.push_back(slew);
+    }
+    std::sort(slews.begin(), slews.end());
+    return slews;
+}
+
+std::vector<double> parse_slews(const std::string& text, const std::string& source) {
+    std::istringstream lines(text);
+    std::string line;
+    std::vector<double> slews;
+    int number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream words(line);
+        double slew = 0;
+        std::string rest;
+        if (!(words >> slew) || (words >> rest) || !(slew > 0) || !std::isfinite(slew))
+            throw std::runtime_error(source + " line " + std::to_string(number) + ": \"" + line +
+                                     "\" is not one positive slew in ns");
+        slews.push_back(slew * 1e-9);
+    }
+    if (slews.empty())
+        throw std::runtime_error(source + " holds no slews");
+    return slews;
+}
+
+std::string slews_text(const std::vector<double>& slews, const std::vector<std::string>& heading) {
+    std::ostringstream text;
+    for (const auto& line : heading)
+        text << "# " << line << "\n";
+    text << "# slew_ns\n";
+    for (double slew : slews)
+        text << report::short_number(slew * 1e9) << "\n";
+    return text.str();
+}
+
+double DisablePoint::bound() const {
+    return std::max(disable_bound_share * std::abs(direct), disable_bound_floor);
+}
+
+bool DisablePoint::within() const {
+    return std::abs(error()) <= bound();
+}
+
+std::size_t worst_point(const std::vector<DisablePoint>& points) {
+    if (points.empty())
+        throw std::runtime_error("no disable points to judge");
+    std::size_t found = 0;
+    for (std::size_t i = 1; i < points.size(); ++i)
+        if (std::abs(points[i].error()) / points[i].bound() > std::abs(points[found].error()) / points[found].bound())
+            found = i;
+    return found;
+}
+
+DisableOutcome disable_check(const DisableInputs& inputs) {
+    auto result = spice::read_json(inputs.result);
+    const auto& arc = disable_arc(result, inputs.result);
+    auto slews = parse_slews(spice::read_text(inputs.cases), inputs.cases);
+    auto related = arc.at("related_pin").get<std::string>(), pin = arc.at("pin").get<std::string>();
+
+    // every slew the characterisation ran: the grid and its interval centres
+    auto grid = arc.at("tables").at("cell_rise").at("index_1").get<std::vector<double>>();
+    std::vector<double> ran = grid;
+    for (std::size_t i = 0; i + 1 < grid.size(); ++i)
+        ran.push_back((grid[i] + grid[i + 1]) / 2);
+    for (double slew : slews)
+        if (near(slew, ran, 1e-6))
+            throw std::runtime_error(inputs.cases + ": slew " + report::short_number(slew * 1e9) +
+                                     " ns was run by the characterisation, so it is not unseen");
+
+    DisableOutcome outcome;
+    outcome.complete = true;
+    double load = arc.at("tables").at("cell_rise").at("index_2").at(0).get<double>();
+    for (bool rising : {true, false}) {
+        std::string word = rising ? "rise" : "fall";
+        auto run = inputs.run;
+        run.fixed_grid.clear();
+        run.fixed_grid[{related, pin, "three_state_disable"}] = Grid{slews, {load}};
+        run.probe = Inputs::Probe{related, pin, rising, "three_state_disable"};
+        auto direct = characterise_cell(run);
+        outcome.pending.insert(outcome.pending.end(), direct.pending.begin(), direct.pending.end());
+        if (!direct.complete) {
+            outcome.complete = false;
+            continue;
+        }
+        if (!direct.cell.at("left_out").empty())
+            throw std::runtime_error(inputs.run.cell + ": the direct disable runs failed: " +
+                                     direct.cell.at("left_out").at(0).at("reason").get<std::string>());
+        auto written = table_at(arc.at("tables").at("cell_" + word));
+        auto measured = table_at(disable_arc(direct.cell, "the direct runs").at("tables").at("cell_" + word));
+        for (std::size_t i = 0; i < slews.size(); ++i)
+            outcome.points.push_back({word, slews[i], liberty::bilinear(written, slews[i], load),
+                                      measured.values.at(i).at(0)});
+    }
+    return outcome;
+}
+
+json points_json(const std::vector<DisablePoint>& points) {
+    json list = json::array();
+    for (const auto& point : points)
+        list.push_back({{"edge", point.edge}, {"slew", point.slew}, {"written", point.written}, {"direct", point.direct}});
+    return list;
+}
+
+std::vector<DisablePoint> points_from(const json& points, const std::string& source) {
+    std::vector<DisablePoint> found;
+    try {
+        for (const auto& point : points) {
+            DisablePoint read{point.at("edge").get<std::string>(), point.at("slew").get<double>(),
+                              point.at("written").get<double>(), point.at("direct").get<double>()};
+            if (read.edge != "rise" && read.edge != "fall")
+                throw std::runtime_error("edge \"" + read.edge + "\" is neither rise nor fall");
+            for (double value : {read.slew, read.written, read.direct})
+                if (!std::isfinite(value))
+                    throw std::runtime_error("a figure is not a finite number");
+            found.push_back(read);
+        }
+    } catch (const std::exception& error) {
+        throw std::runtime_error(source + ": " + error.what());
+    }
+    if (found.empty())
+        throw std::runtime_error(source + " holds no disable points");
+    return found;
+}
+
+}

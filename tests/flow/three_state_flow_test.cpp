@@ -1,0 +1,147 @@
+#include "characterise/disable_check.hpp"
+#include "spice/deck.hpp"
+
+#include "flow_support.hpp"
+
+#include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
+
+#include <cmath>
+#include <cstdlib>
+#include <regex>
+#include <string>
+
+using namespace threadpi;
+using nlohmann::json;
+
+namespace {
+
+using namespace flow;
+
+const std::string cell = "sky130_fd_sc_hd__ebufn_4";
+
+json result() {
+    return spice::read_json(source + "/build/char/" + cell + ".json");
+}
+
+const json& arc_of(const json& characterised, const std::string& related, const std::string& type) {
+    for (const auto& arc : characterised.at("arcs"))
+        if (arc.at("related_pin") == related && arc.at("timing_type") == type)
+            return arc;
+    throw std::runtime_error(cell + " has no " + type + " arc from " + related);
+}
+
+// name=value of the "second KIND" line of a hand-written deck's output
+double second_figure(const std::string& deck, const std::string& name) {
+    auto text = spice::read_text(source + "/build/three_state/" + deck + ".out");
+    std::smatch found;
+    if (!std::regex_search(text, found, std::regex(name + "=(\\S+)")))
+        throw std::runtime_error(deck + ".out has no " + name);
+    return std::stod(found[1]);
+}
+
+double at_slew(const json& table, double slew) {
+    const auto& slews = table.at("index_1");
+    for (std::size_t i = 0; i < slews.size(); ++i)
+        if (std::abs(slews[i].get<double>() - slew) <= 1e-6 * slew)
+            return table.at("values").at(i).at(0).get<double>();
+    throw std::runtime_error("no slew " + std::to_string(slew) + " in the table");
+}
+
+}
+
+// every arc of the kit, with the senses OpenSTA expects and Z's three_state
+TEST(ThreeStateFlow, ArcsSensesAndPin) {
+    auto characterised = result();
+    ASSERT_EQ(characterised.at("arcs").size(), 3u);
+    EXPECT_TRUE(characterised.at("left_out").empty());
+    EXPECT_EQ(arc_of(characterised, "A", "combinational").at("timing_sense"), "positive_unate");
+    EXPECT_EQ(arc_of(characterised, "TE_B", "three_state_enable").at("timing_sense"), "negative_unate");
+    const auto& disable = arc_of(characterised, "TE_B", "three_state_disable");
+    EXPECT_EQ(disable.at("timing_sense"), "positive_unate");
+    EXPECT_EQ(disable.at("tables").at("rise_transition"), json({{"values", {{0.0}}}}));
+    for (const auto& pin : characterised.at("pins"))
+        if (pin.at("name") == "Z")
+            EXPECT_EQ(pin.at("three_state"), "(TE_B)");
+    // the data arc runs enabled, the enable arc with the data at its output level
+    EXPECT_EQ(arc_of(characterised, "A", "combinational").at("side_states").at(0).at("side"), json({{"TE_B", false}}));
+    for (const auto& state : arc_of(characterised, "TE_B", "three_state_enable").at("side_states"))
+        EXPECT_EQ(state.at("side").at("A").get<bool>(), state.at("output") == "rise");
+}
+
+// a disable table is flat in load and every row holds one figure
+TEST(ThreeStateFlow, DisableIsFlatInLoad) {
+    auto characterised = result();
+    const auto& disable = arc_of(characterised, "TE_B", "three_state_disable");
+    for (const char* name : {"cell_rise", "cell_fall"})
+        for (const auto& row : disable.at("tables").at(name).at("values")) {
+            EXPECT_GT(row.at(0).get<double>(), 0) << name;
+            for (const auto& value : row)
+                EXPECT_EQ(value, row.at(0)) << name;
+        }
+}
+
+// the enable arc at 10 ps and 5.7 fF against a run with no pull element at all
+TEST(ThreeStateFlow, EnableAgreesWithARunWithoutPull) {
+    auto characterised = result();
+    const auto& tables = arc_of(characterised, "TE_B", "three_state_enable").at("tables");
+    double written_delay = tables.at("cell_rise").at("values").at(0).at(0).get<double>();
+    double written_transition = tables.at("rise_transition").at("values").at(0).at(0).get<double>();
+    ASSERT_NEAR(tables.at("cell_rise").at("index_1").at(0).get<double>(), 1e-11, 1e-17);
+    ASSERT_NEAR(tables.at("cell_rise").at("index_2").at(0).get<double>(), 5.7039e-15, 1e-21);
+    double delay = second_figure("enable_no_pull", "delay");
+    double transition = second_figure("enable_no_pull", "transition");
+    EXPECT_LE(std::abs(written_delay / delay - 1), 0.01) << written_delay << " against " << delay;
+    EXPECT_LE(std::abs(written_transition / transition - 1), 0.01) << written_transition << " against " << transition;
+}
+
+// one disable point against a hand-written deck of another form: a mean current
+// before the edge, and two crossings of its own
+TEST(ThreeStateFlow, DisablePointAgreesWithAHandDeck) {
+    auto characterised = result();
+    const auto& tables = arc_of(characterised, "TE_B", "three_state_disable").at("tables");
+    double written = at_slew(tables.at("cell_fall"), 1.22474e-10);
+    double hand = second_figure("disable_point", "delay");
+    EXPECT_GT(second_figure("disable_point", "before"), 0);
+    EXPECT_LE(std::abs(written - hand), std::max(0.01 * std::abs(hand), 0.5e-12)) << written << " against " << hand;
+}
+
+// the disable check's own result: every unseen slew of both edges within its bound
+TEST(ThreeStateFlow, DisableCheckHoldsAtEveryUnseenSlew) {
+    auto check = spice::read_json(source + "/build/three_state/" + cell + ".disable.json");
+    auto points = characterise::points_from(check.at("points"), "disable check");
+    auto slews = characterise::parse_slews(spice::read_text(source + "/tests/cases/three_state/disable_slews.txt"),
+                                           "disable slews");
+    ASSERT_EQ(points.size(), 2 * slews.size());
+    for (const auto& point : points)
+        EXPECT_TRUE(point.within()) << point.edge << " at " << point.slew;
+}
+
+// ebufn_4 written alone, as the liberty step writes it, read by OpenSTA and Yosys
+// with no warning, and its arcs as OpenSTA takes them
+TEST(ThreeStateFlow, WrittenCellReadsInOpenStaAndYosys) {
+    auto folder = scratch("three_state_liberty");
+    spice::write_text(folder + "/pending", "");
+    std::string kit = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    if (const char* root = std::getenv("PDK_ROOT"))
+        kit = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    auto written = run(tool + " liberty --kit-liberty " + kit + " --pending " + folder + "/pending --output " + folder +
+                       "/cell.lib --left-out " + folder + "/left_out.txt --lvs " + source + "/build/lvs" +
+                       " --output-capacitance " + source + "/build/char/" + cell + ".zcap.json " + source +
+                       "/build/char/" + cell + ".json");
+    ASSERT_EQ(written.status, 0) << written.output;
+
+    spice::write_text(folder + "/read.tcl", "read_liberty " + folder + "/cell.lib\nreport_lib_cell " +
+                                                "thread_pi_sky130_fd_sc_hd__tt_025C_1v80/" + cell + "\nexit\n");
+    auto sta = run("sta -no_init -exit " + folder + "/read.tcl");
+    ASSERT_EQ(sta.status, 0) << sta.output;
+    EXPECT_EQ(sta.output.find("\nWarning"), std::string::npos) << sta.output;
+    EXPECT_EQ(sta.output.find("\nError"), std::string::npos) << sta.output;
+    for (const char* line : {"Z tristate enable=!TE_B function=A", "tristate enable\n  v -> Z1\n  v -> Z0",
+                             "tristate disable\n  ^ -> 0Z\n  ^ -> 1Z", "combinational\n  ^ -> ^\n  v -> v"})
+        EXPECT_NE(sta.output.find(line), std::string::npos) << line << "\n" << sta.output;
+
+    auto yosys = run("yosys -p 'read_liberty -lib " + folder + "/cell.lib'");
+    ASSERT_EQ(yosys.status, 0) << yosys.output;
+    EXPECT_EQ(yosys.output.find("Warning"), std::string::npos) << yosys.output;
+}
