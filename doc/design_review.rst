@@ -38,8 +38,8 @@ First review of the plan
    * - DR-5
      - ebufn_4 TE_B rising with A=1 leaves Z floating near 1.8 V, which never crosses 50%, so ebufn_4 drops out.
      - serious
-     - Disable is timed to a 10% move of Z toward the other rail through a pull resistor and checked against signoff's arcs items.
-     - Open: ebufn_4 is not built (``flow:characterise:sky130_fd_sc_hd__ebufn_4``).
+     - Disable is timed to a 10% move of Z toward the other rail through a pull resistor and checked against signoff's arcs items. The fifth review replaced this (NR-1, NR-2).
+     - Covered as NR-2 has it: the disable delay is timed by the output device's current into a held Z, so no edge waits on a floating Z. ``ThreeStatePoint.DisabledCurrentMustFallToATenth`` fails a current that never falls to a tenth, and ``ThreeStateFlow.ArcsSensesAndPin`` runs on ebufn_4 as CI characterises it, with every arc written and none left out. ebufn_4 is then left out of the written libraries for the library median (its ``thread-pi:liberty`` row). With it written in a trial library of ``make cells=full`` of 46269aa, ``signoff --only logic,liberty,arcs,reference`` passed its logic and all 22 of its arcs items (``reports/three_state.md``).
    * - DR-6
      - Far-end delay as near-end arrival plus a wire-only Elmore misses the load pin capacitance (28 ps on net_long against a 17.5 ps bound) and is not what OpenSTA computes.
      - serious
@@ -222,22 +222,22 @@ One reviewer worked the flip-flops, ebufn_4's three-state arcs, the ``wrdata`` r
      - ebufn_4's enable arc (TE_B falling at 10 ps, A high, Z rising from 0) with a fixed pull resistor on Z during the edge: at 100 kOhm the slew is 87.3 ps against 80.5 ps with the pull released (+8.4%), at 10 kOhm Z stops at 1.29 V, at 3.64 kOhm at 0.65 V. ``signoff`` releases its own pull 0.6 ns before the edge, and a missed delay cannot stand on the list.
      - serious
      - Z is pulled by a switched element set per point and released before the edge.
-     - Open: ebufn_4 is not characterised (``flow:characterise:sky130_fd_sc_hd__ebufn_4``). The cover will be the enable arc within 1% of a run with no pull at 10 ps and 5.7 fF, and ``signoff``'s arcs items for TE_B.
+     - Covered: the enable deck (``decks/three_state_enable.sp``) pulls Z through a switch that lets go 10 ps before the edge, and each point must start within 1% of the far rail with under 1 nA in the switch during the edge (``ThreeStatePoint.EnabledOutputMustStartAtTheFarRail``, ``ThreeStatePoint.PullElementLeftOnFails``). ``ThreeStateFlow.EnableAgreesWithARunWithoutPull`` holds the written enable delay and transition at 10 ps and 5.7 fF within 1% of ``tests/cases/three_state/enable_no_pull.sp``, which starts Z at 0 V by an initial condition (88.02 against 88.02 ps, 80.63 against 80.63 ps, ``make cells=full`` of 46269aa). With ebufn_4 written in a trial library, signoff's arcs items for TE_B to Z passed at a grid point and between points on both edges. ebufn_4 stays out of the written libraries for the library median, so CI's own signoff does not run them.
    * - NR-2
      - Disable timed to a 10% move of Z through 100 kOhm gives 265 ps at 5.7 fF and 1.91 ns at 225 fF (25.7 ns at 1 MOhm), against the kit's 41 to 42 ps, flat in load. ``signoff`` does not simulate three_state_disable, yet OpenSTA uses the table in arrivals.
      - serious
      - Disable is the time until the output device's current falls to 10% of its value before the edge, with Z held by an ideal source 10% of the swing from its rail. The table is held to direct ngspice runs at unseen slews within 5% or 2 ps, and the TE_B arcs are compared arc by arc in the paths.
-     - Open: ebufn_4 is not characterised (``flow:characterise:sky130_fd_sc_hd__ebufn_4``). The cover will be the disable check and a hand-written deck at one point.
+     - Covered: ``build/three_state/CELL.disable.json`` holds the written disable tables to direct runs of the same definition at eight slews drawn once with seed 2291 (``tests/cases/three_state/disable_slews.txt``), both edges, within 5% or 2 ps, and the step fails CI on a miss (worst -3.73 ps against 9.60 ps in ``make cells=full`` of 46269aa). ``ThreeStateFlow.DisablePointAgreesWithAHandDeck`` holds one point within 1% or 0.5 ps of ``tests/cases/three_state/disable_point.sp`` (49.13 against 49.15 ps). ``DisablePoints.BoundIsFivePercentOrTwoPicoseconds`` tests the bound on both sides. The TE_B arcs in the paths go with ``flow:sta:ci_path``.
    * - NR-3
      - ebufn_4 Z with TE_B high: charge over swing 8.3 fF with A low and 9.1 fF with A high, small-signal capacitance at 1 MHz from 4.2 to 14.9 fF across 0 to 1.8 V. A check at one bias misses 2% by 17% to 20%, so ebufn_4 would be left out.
      - serious
      - The small-signal capacitance is integrated over a DC sweep of Z (at least 19 points, same A) and compared with the charge within 2%. The charge is taken after one full cycle, the larger over both levels of A.
-     - Open: ebufn_4 is not characterised (``flow:characterise:sky130_fd_sc_hd__ebufn_4``).
+     - Covered: ``build/char/CELL.zcap.json`` integrates 37 bias points a level of A at 53.05 MHz, the frequency whose period over 2 pi is the 3 ns settling flat of the charge runs, because the sweep's figure falls from 9.55 fF at 1 MHz to 8.69 fF at 1 GHz with A high (a probe before the step was built). The written 9.065 fF (A high, falling edge) lies -1.89% from its sweep in ``make cells=full`` of 46269aa, a small margin. ``ZCapacitance`` unit tests and ``ZCapacitanceFlow`` cover the pick, the 19-point floor and the bound, and the liberty step leaves a cell out on a miss (``OutputCapacitance.MissedCheckLeavesTheCellOutWithItsError``).
    * - NR-4
      - ``write_sdf -digits 4`` writes ``IOPATH TE_B Z (0.1269) (0.1191)`` with the enable values only. After ``read_sdf`` both TE_B arcs are unannotated with no warning, so a 0.1 ps read-back passes without covering them.
      - serious
      - Any unannotated cell arc fails the read-back except TE_B to Z, which is compared between the two OpenSTA runs by ``report_dcalc``. A row of ``signoff/pending`` says that the SDF lacks the disable values.
-     - Open: the SDF read-back is not built (``flow:sta:ci_path``).
+     - Open: the SDF read-back is not built, and the row of ``flow:sta:ci_path`` carries the rule and the missing disable values.
    * - NR-5
      - Unbuilt register and three-state path parts were to stand as rows of their own. Under ``flow:paths:`` the guard turns CI red, and under ``flow:sta:`` a built path gate could stand on the list unnoticed. CI's guard matched only ``flow:unseen:reduce``, so a later step's gate under another ``flow:unseen:`` key could stand on the list while CI passed.
      - serious
@@ -257,7 +257,7 @@ One reviewer worked the flip-flops, ebufn_4's three-state arcs, the ``wrdata`` r
      - The first swing after the operating point reads 9.75 fF on disabled Z, against 9.1 fF afterwards.
      - minor
      - Z's capacitance is measured after one full cycle (NR-3).
-     - Open: ebufn_4 is not characterised (``flow:characterise:sky130_fd_sc_hd__ebufn_4``).
+     - Covered: ``decks/z_capacitance.sp`` discards one full cycle before the measured edges, and ``ZCapacitanceFlow.Ebufn4BothLevelsAndTheLargest`` reads the step's result on the RC view. The step does not measure the first swing itself.
 
 
 Review of the reduce step

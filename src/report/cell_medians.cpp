@@ -41,12 +41,14 @@ std::string percent(double value) {
 
 }
 
-KitErrors kit_errors(const json& result, const liberty::CellTables& kit) {
+KitErrors kit_errors(const json& result, const liberty::CellTables& kit, bool with_disable) {
     KitErrors found;
     std::string cell = result.at("cell").get<std::string>();
     for (const auto& arc : result.at("arcs")) {
         auto related = arc.at("related_pin").get<std::string>(), pin = arc.at("pin").get<std::string>();
         auto type = arc.value("timing_type", std::string("combinational"));
+        if (type == "three_state_disable" && !with_disable)
+            continue;
         std::vector<const liberty::Arc*> groups;
         for (const auto& group : kit.arcs)
             if (group.related_pin == related && group.pin == pin && group.timing_type == type)
@@ -200,7 +202,9 @@ std::string cell_medians_report(const MedianInputs& inputs) {
         << "and plain columns by the junctions. Where the kit splits a non-unate arc into one group a sense, its "
         << "figure at a point is the greater of the two groups', table by table, as the written tables take the "
         << "worst side state. A negative kit figure (a slow input into a light load) counts by its magnitude, and "
-        << "an entry where the kit's figure is zero has no share and is counted apart.\n\n";
+        << "an entry where the kit's figure is zero has no share and is counted apart. A three_state_disable arc "
+        << "is left out of the count, as signoff's reference check leaves it out, because the kit times it by "
+        << "another definition (reports/three_state.md gives it apart).\n\n";
 
     out << "| cell | entries | without share | RC view | device view | plain netlist |"
         << (inputs.signoff_cells.empty() ? "" : " signoff |") << "\n"

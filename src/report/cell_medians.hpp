@@ -17,8 +17,10 @@ struct KitErrors {
 
 // 100 (own / kit - 1) of every written table entry, the kit's table interpolated at
 // the entry's slew and load; where the kit splits an arc by sense, the kit's figure
-// is the greater of its groups' at the point, table by table, as the written one is
-KitErrors kit_errors(const nlohmann::json& result, const liberty::CellTables& kit);
+// is the greater of its groups' at the point, table by table, as the written one is.
+// three_state_disable arcs count only when asked, because signoff's reference
+// check leaves them out and the kit times them by another definition
+KitErrors kit_errors(const nlohmann::json& result, const liberty::CellTables& kit, bool with_disable = false);
 
 // median of the magnitudes, percent
 double median_error(const std::vector<double>& errors);

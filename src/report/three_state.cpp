@@ -37,7 +37,7 @@ std::vector<double> errors_of(const json& result, const json& arc, const liberty
     json single = arc;
     if (!table.empty())
         single["tables"] = json{{table, arc.at("tables").at(table)}};
-    return kit_errors(json{{"cell", result.at("cell")}, {"arcs", json::array({single})}}, kit).errors;
+    return kit_errors(json{{"cell", result.at("cell")}, {"arcs", json::array({single})}}, kit, true).errors;
 }
 
 std::string name_of(const json& arc) {

@@ -255,3 +255,38 @@ TEST(CellMedians, ReportNamesTheChoiceAndTheSample) {
               std::string::npos)
         << text;
 }
+
+// enable and disable arcs of one pin each against the kit group of their own type,
+// and a scalar zero transition counted without a share
+TEST(CellMedians, ThreeStateArcsPairByTimingType) {
+    liberty::CellTables kit;
+    kit.name = "nokit_mux2i";
+    auto enable = kit_arc("S", 1e-10, 1e-10, 4e-11, 4e-11);
+    enable.timing_type = "three_state_enable";
+    auto disable = kit_arc("S", 4e-11, 4e-11, 0, 0);
+    disable.timing_type = "three_state_disable";
+    for (int order = 0; order < 2; ++order) {
+        kit.arcs = order ? std::vector<liberty::Arc>{enable, disable} : std::vector<liberty::Arc>{disable, enable};
+        json arcs = json::array();
+        arcs.push_back({{"related_pin", "S"}, {"pin", "Y"}, {"timing_type", "three_state_enable"},
+                        {"tables", {{"cell_rise", one_point(1e-11, 1e-15, 1.1e-10)}}}});
+        arcs.push_back({{"related_pin", "S"}, {"pin", "Y"}, {"timing_type", "three_state_disable"},
+                        {"tables", {{"cell_rise", one_point(1e-11, 1e-15, 3e-11)},
+                                    {"rise_transition", {{"values", {{0.0}}}}}}}});
+        auto found = kit_errors(json{{"cell", "nokit_mux2i"}, {"arcs", arcs}}, kit, true);
+        ASSERT_EQ(found.errors.size(), 2u);
+        EXPECT_NEAR(found.errors[0], 10, 1e-9);
+        EXPECT_NEAR(found.errors[1], -25, 1e-9);
+        EXPECT_EQ(found.without_share, 1u);
+        // the library's count leaves the disable arc out, as signoff's reference check does
+        auto counted = kit_errors(json{{"cell", "nokit_mux2i"}, {"arcs", arcs}}, kit);
+        ASSERT_EQ(counted.errors.size(), 1u);
+        EXPECT_NEAR(counted.errors[0], 10, 1e-9);
+        EXPECT_EQ(counted.without_share, 0u);
+    }
+    kit.arcs = {enable};
+    json lone{{"cell", "nokit_mux2i"},
+              {"arcs", {{{"related_pin", "S"}, {"pin", "Y"}, {"timing_type", "three_state_disable"},
+                         {"tables", {{"cell_rise", one_point(1e-11, 1e-15, 3e-11)}}}}}}};
+    expect_error([&] { kit_errors(lone, kit, true); }, "the kit has no three_state_disable arc from S to Y");
+}

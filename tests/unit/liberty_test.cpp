@@ -4,6 +4,7 @@
 #include "liberty/writer.hpp"
 
 #include "expect_error.hpp"
+#include "temp_folder.hpp"
 
 #include <gtest/gtest.h>
 
@@ -793,4 +794,100 @@ TEST(LibertyCellTables, FailuresNameTheFile) {
         expect_error([&] { read_cell_tables(path, "nokit_nand2", small_header()); }, change.error);
     }
     std::filesystem::remove_all(scratch_folder());
+}
+
+namespace {
+
+json disable_cell() {
+    json cell = small_cell();
+    json flat = {{"index_1", {1e-11, 1e-10}}, {"index_2", {1e-15, 1e-13}}, {"values", {{4e-11, 4e-11}, {6e-11, 6e-11}}}};
+    json zero = {{"values", {{0.0}}}};
+    cell["pins"][1]["three_state"] = "(TE_B)";
+    cell["pins"][1]["capacitance"] = 9.065e-15;
+    json enable{{"name", "TE_B"}, {"direction", "input"}, {"capacitance", 7e-15}};
+    cell["pins"].insert(cell["pins"].begin() + 1, enable);
+    cell["arcs"].push_back({{"pin", "X"}, {"related_pin", "TE_B"}, {"timing_type", "three_state_disable"},
+                            {"timing_sense", "positive_unate"},
+                            {"tables", {{"cell_rise", flat}, {"cell_fall", flat}, {"rise_transition", zero},
+                                        {"fall_transition", zero}}}});
+    return cell;
+}
+
+const char* const disable_group = R"lib(library (t) {
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, pf);
+    cell (nokit_ebufn) {
+        pin (Z) {
+            direction : output;
+            three_state : "(TE_B)";
+            timing () {
+                related_pin : "TE_B";
+                timing_sense : positive_unate;
+                timing_type : three_state_disable;
+                cell_rise ("t2x2") {
+                    index_1 ("0.01, 0.1");
+                    index_2 ("0.001, 0.01");
+                    values ("0.041, 0.042", "0.043, 0.044");
+                }
+                cell_fall ("t2x2") {
+                    index_1 ("0.01, 0.1");
+                    index_2 ("0.001, 0.01");
+                    values ("0.051, 0.052", "0.053, 0.054");
+                }
+                rise_transition ("scalar") {
+                    values ("0.0");
+                }
+                fall_transition ("scalar") {
+                    values ("FALL");
+                }
+            }
+        }
+    }
+}
+)lib";
+
+}
+
+TEST(LibertyWriter, DisableTransitionsAreScalarZero) {
+    std::string text = written({disable_cell()});
+    Group library = parse_liberty(text, "written.lib").library;
+    const Group& cell = only(library, "cell");
+    const Group& output = *cell.children("pin").at(2);
+    EXPECT_EQ(output.attribute("three_state")->values.at(0), "(TE_B)");
+    EXPECT_DOUBLE_EQ(parse_number(output.attribute("capacitance")->values.at(0), "capacitance"), 0.009065);
+    const Group& timing = *output.children("timing").at(1);
+    EXPECT_EQ(timing.attribute("timing_type")->values.at(0), "three_state_disable");
+    const Group& rise = only(timing, "rise_transition");
+    EXPECT_EQ(rise.args.at(0), "scalar");
+    EXPECT_EQ(rise.attribute("index_1"), nullptr);
+    EXPECT_EQ(rise.attribute("values")->values.at(0), "0");
+    EXPECT_EQ(only(timing, "cell_fall").args.at(0), "delay_template_2x2");
+
+    json two = disable_cell();
+    two["arcs"][1]["tables"]["fall_transition"]["values"] = {{0.0, 0.0}};
+    expect_error([&] { written({two}); }, "fall_transition without an index must hold one value");
+    json text_value = disable_cell();
+    text_value["arcs"][1]["tables"]["rise_transition"]["values"] = {{"zero"}};
+    expect_error([&] { written({text_value}); }, "rise_transition value is not a number");
+}
+
+TEST(LibertyCellTables, KitScalarTableHoldsOneValue) {
+    TempFolder folder;
+    std::string text = disable_group;
+    auto path = folder.file("ebufn.lib", std::string(text).replace(text.find("\"FALL\""), 6, "\"0.0\""));
+    CellTables cell = read_cell_tables(path, "nokit_ebufn", small_header());
+    ASSERT_EQ(cell.arcs.size(), 1u);
+    EXPECT_EQ(cell.arcs[0].timing_type, "three_state_disable");
+    EXPECT_TRUE(cell.arcs[0].rise_transition.index_1.empty());
+    EXPECT_EQ(cell.arcs[0].rise_transition.values, (std::vector<std::vector<double>>{{0.0}}));
+    EXPECT_NEAR(bilinear(cell.arcs[0].cell_fall, 0.1e-9, 0.01e-12), 0.054e-9, 1e-21);
+
+    auto garbled = folder.file("garbled.lib", text);
+    expect_error([&] { read_cell_tables(garbled, "nokit_ebufn", small_header()); }, "garbled.lib");
+    auto two = folder.file("two.lib", std::string(text).replace(text.find("\"FALL\""), 6, "\"0.0, 0.0\""));
+    expect_error([&] { read_cell_tables(two, "nokit_ebufn", small_header()); }, "scalar fall_transition values must be one value");
 }

@@ -168,3 +168,53 @@ TEST(WiringShiftReport, TablesSentenceAndHistograms) {
     expect_error([&] { report::wiring_shift_report({no_classes}, "run"); }, cell + " has no classes");
     expect_error([] { report::wiring_shift_report({}, "run"); }, "no results");
 }
+
+namespace {
+
+// a three-state buffer's enable and disable arcs from one pin; the disable arc's
+// transitions are scalar zeros
+json buffer_of(double base) {
+    json enable = result_of(base, 1 * ps).at("arcs").at(0);
+    enable["related_pin"] = "TE_B";
+    enable["pin"] = "Z";
+    enable["timing_type"] = "three_state_enable";
+    json disable = enable;
+    disable["timing_type"] = "three_state_disable";
+    disable["tables"]["cell_rise"]["values"] = {{base + 7 * ps, base + 7 * ps}, {base + 9 * ps, base + 9 * ps}};
+    disable["tables"]["rise_transition"] = {{"values", {{0.0}}}};
+    disable["tables"]["fall_transition"] = {{"values", {{0.0}}}};
+    return {{"cell", cell}, {"arcs", {enable, disable}}};
+}
+
+}
+
+TEST(WiringShift, EnableAndDisableOfOnePinStayApart) {
+    auto points = shift_points(cell, buffer_of(50 * ps), buffer_of(40 * ps), buffer_of(38 * ps));
+    // enable: four tables of four points; disable: its two delay tables alone
+    ASSERT_EQ(points.size(), 24u);
+    std::size_t enable = 0, disable = 0;
+    for (const auto& point : points) {
+        if (point.timing_type == "three_state_enable")
+            ++enable;
+        if (point.timing_type == "three_state_disable") {
+            ++disable;
+            EXPECT_TRUE(point.table == "cell_rise" || point.table == "cell_fall") << point.table;
+            EXPECT_EQ(point.arc_class, "three-state disable");
+        }
+    }
+    EXPECT_EQ(enable, 16u);
+    EXPECT_EQ(disable, 8u);
+    EXPECT_EQ(points[8].arc_class, "three-state enable");
+    EXPECT_EQ(points[8].timing_type, "three_state_enable");
+    auto summaries = summarise(points);
+    ASSERT_EQ(summaries.size(), 3u);
+    EXPECT_EQ(summaries[1].arc_class, "three-state enable");
+    EXPECT_EQ(summaries[2].arc_class, "three-state disable");
+    EXPECT_NEAR(summaries[2].median_wiring, 10 * ps, 1e-18);
+
+    // a disable arc the device view lacks is named with its type
+    auto lacking = buffer_of(40 * ps);
+    lacking["arcs"].erase(1);
+    expect_error([&] { shift_points(cell, buffer_of(50 * ps), lacking, buffer_of(38 * ps)); },
+                 "TE_B to Z three_state_disable is missing from the device view result");
+}

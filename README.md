@@ -1,6 +1,6 @@
 # thread-pi
 
-thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. An ngspice AC sweep of each CI cell and test net as a two-port is fitted to the lumped resistances and inductances of the semianalytical BSIM3v3 extraction, a method first proven on that paper's extrinsic network. Three test nets are drawn by the project and extracted the same way, and each is reduced to the pi of its first three admittance moments with poles at each load, proven against the full extracted net at points that no characterisation grid holds. ngspice characterises the RC view into NLDM delay and transition tables, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. After the library is written, the ceff step fits a ramp-plus-resistor driver to each driver cell's tables, solves the effective capacitance that it sees through each net's pi, and holds the project's own delay calculation to the same unseen points. Yosys maps a 4-bit ripple adder onto the written library, and the map check holds the mapped netlist to the library's cells and to the cell counts that Yosys printed. The SPEF of the reduced nets and the timed paths are planned and listed as open in `signoff/pending`.
+thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. An ngspice AC sweep of each CI cell and test net as a two-port is fitted to the lumped resistances and inductances of the semianalytical BSIM3v3 extraction, a method first proven on that paper's extrinsic network. Three test nets are drawn by the project and extracted the same way, and each is reduced to the pi of its first three admittance moments with poles at each load, proven against the full extracted net at points that no characterisation grid holds. ngspice characterises the RC view into NLDM delay and transition tables, ebufn_4's three-state enable and disable arcs among them, with its output capacitance measured with the driver off, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. After the library is written, the ceff step fits a ramp-plus-resistor driver to each driver cell's tables, solves the effective capacitance that it sees through each net's pi, and holds the project's own delay calculation to the same unseen points. Yosys maps a 4-bit ripple adder onto the written library, and the map check holds the mapped netlist to the library's cells and to the cell counts that Yosys printed. The SPEF of the reduced nets and the timed paths are planned and listed as open in `signoff/pending`.
 
 ## Commands
 
@@ -8,10 +8,10 @@ Both commands install the Debian packages they need (as root) and run on a fresh
 
 | Command | What it does |
 | --- | --- |
-| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set on its RC, device and plain views, runs LVS on every extracted cell, fits the two-ports, reduces the test nets and solves their effective capacitance, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md`, `build/report/lumped.md`, `build/report/reduction.md`, `build/report/wiring_shift.md`, `build/report/cell_medians.md` and `build/report/map.md` |
+| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set on its RC, device and plain views, runs LVS on every extracted cell, fits the two-ports, reduces the test nets and solves their effective capacitance, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md`, `build/report/lumped.md`, `build/report/reduction.md`, `build/report/wiring_shift.md`, `build/report/cell_medians.md`, `build/report/three_state.md` and `build/report/map.md` |
 | `make deps test` | builds the library as above, then runs the unit tests and the flow tests with ctest |
 
-`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, `make fit` only the two-port fits and what they read, `make reduce` only the reduced nets and what they read, `make ceff` the effective capacitance of each net, which needs the written library, `make shift` the wiring shift of every characterised cell, and `make map` the Yosys mapping of `tests/cases/map` onto the written library. `make signoff` runs the sign-off on what was built, and `make medians-signoff` writes the cell medians again with signoff's figures once it has run. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, the reduced nets and the ceff step with their error histograms, the wiring shift, the cell medians, the mapped cell counts, `signoff/pending`, the job count and the time of each step, and runs `.ci/accuracy-guard` on the list.
+`make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, `make fit` only the two-port fits and what they read, `make reduce` only the reduced nets and what they read, `make ceff` the effective capacitance of each net, which needs the written library, `make shift` the wiring shift of every characterised cell, and `make map` the Yosys mapping of `tests/cases/map` onto the written library. `make signoff` runs the sign-off on what was built, and `make medians-signoff` writes the cell medians again with signoff's figures once it has run. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, the reduced nets and the ceff step with their error histograms, the wiring shift, the cell medians, the three-state arcs, the mapped cell counts, signoff's figures with the error histograms of each class, `signoff/pending`, the job count and the time of each step, and runs `.ci/accuracy-guard` on the list.
 
 ## Sign-off
 
@@ -33,12 +33,15 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | lumped report | `thread-pi lumped-report` | every fit, the check results, `signoff/pending` | `build/report/lumped.csv`, `build/report/lumped.md` |
 | reduce | `thread-pi reduce`, ngspice | net netlist, check-net result, `tests/cases/reduce/cases.txt`, the drivers' RC views, PDK tt Liberty header and index values, `decks/reduced_net.sp`, `decks/net_admittance.sp`, `decks/pole_response.sp`, `signoff/pending` | `build/reduce/NET.json` |
 | reduction report | `thread-pi reduction-report` | every reduce result, every ceff result (`--ceff`) | `build/report/reduction.md` |
-| characterise | `thread-pi characterise`, ngspice | RC view, PDK tt Liberty header and index values, `decks/delay.sp` | `build/char/CELL.json` |
+| characterise | `thread-pi characterise`, ngspice | RC view, PDK tt Liberty header and index values, `decks/delay.sp`, `decks/three_state_enable.sp`, `decks/three_state_disable.sp` | `build/char/CELL.json` |
 | characterise again | `thread-pi characterise --grid-from`, ngspice | the RC view's result, the device view, the PDK SPICE netlist | `build/char/CELL.device.json`, `build/char/CELL.plain.json` |
 | wiring shift | `thread-pi wiring-shift`, ngspice | the three results, the RC and device views, `decks/delay.sp` | `build/shift/CELL.json`, `build/shift/CELL.NET.sp` (the device view with one net's wiring) |
 | wiring-shift report | `thread-pi wiring-shift-report` | every wiring-shift result | `build/report/wiring_shift.md` |
 | Z capacitance | `thread-pi z-capacitance`, ngspice | RC view of a three-state cell, PDK tt Liberty header, pins and supplies, `decks/z_capacitance.sp` | `build/char/CELL.zcap.json` |
-| liberty | `thread-pi liberty` | characterisation results, LVS results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
+| disable check | `thread-pi disable-check`, ngspice | the RC view and its result, `tests/cases/three_state/disable_slews.txt`, the deck templates | `build/three_state/CELL.disable.json` |
+| second decks | ngspice | `tests/cases/three_state/*.sp` with the models and the RC view filled in | `build/three_state/NAME.out` |
+| three-state report | `thread-pi three-state-report` | ebufn_4's three results, the disable check, the Z capacitance, the second decks' outputs, PDK tt Liberty | `build/report/three_state.md` |
+| liberty | `thread-pi liberty` | characterisation results, LVS results, Z capacitance results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
 | ceff | `thread-pi ceff`, ngspice | reduce result, net netlist and check-net result, the written library, PDK tt Liberty header, `tests/cases/ceff/loads.txt`, the drivers' RC views, `decks/ceff_lumped.sp`, `decks/ceff_charge.sp`, `signoff/pending` | `build/ceff/NET.json` |
 | map | Yosys (`tcl/map.tcl`) | the written library, `tests/cases/map/adder.v` | `build/map/netlist.v`, `build/map/yosys.log` |
 | map check | `thread-pi map-check` | the Yosys log, the mapped netlist, the written library, `signoff/pending` | `build/report/map.md` |
@@ -209,17 +212,31 @@ Each arc is run in every side state that lets its input switch the output, found
 | fa_1 | A, B, CIN to COUT | 2 | positive_unate |
 | fa_1 | A, B, CIN to SUM | 4 | non_unate |
 | inv, nand2, clkbuf | every input | 1 | as the function |
+| ebufn_4 | A to Z | 1 (TE_B low) | positive_unate |
+| ebufn_4 | TE_B to Z three_state_enable | 1 an output edge (A at the level Z goes to) | negative_unate |
+| ebufn_4 | TE_B to Z three_state_disable | 1 an output edge (A at the level Z leaves) | positive_unate |
 
 The written tables are when-less, so at each point the delay is the greatest over the side states of that output edge, and the transition is the greatest transition over the same states, taken apart from the delay. The side state that is slowest can change along a table, and its own transition jumps where it does. On mux2i_2 S to Y rising, the two states swap at a slew of about 0.31 ns while their transitions differ by 31 ps, so a table of the slowest state's transitions missed its centre by 8.7% after three refinements and was left out. Every side state's own tables are kept in `build/char/CELL.json`. Input capacitance is the larger charge over swing of the side states at the first grid point, per input edge. The wiring shift puts each net's wiring back for the one arc and output edge of the largest shift (a probe run), so a cell of many arcs and nets costs one deck a side state and net.
 
-The capacitance of ebufn_4's Z with the driver off (TE_B high) is measured by `thread-pi z-capacitance`, with one deck from `decks/z_capacitance.sp` for each level of A. An ideal source drives Z through one full cycle, which is discarded because the first swing after the operating point reads about 8% high, and then through a rising and a falling edge, each a 100 ps ramp and a 3 ns flat. An edge's capacitance is the integral of the source current over its ramp and flat, divided by the swing, and the figure written is the largest over both levels of A and both edges. The same deck sweeps the bias of Z from 0 V to the supply in 37 points and runs an AC analysis at each, at 1/(2 pi T) with T the 3 ns flat (53.05 MHz), so that the sweep sees the same inner nodes settle as the edges do. The small-signal capacitance is integrated over the sweep by trapezoids and divided by the swing, and it must agree with the written figure within 2% for the same level of A. A single bias cannot stand in for the sweep, because the capacitance moves from about 4 to 15 fF across the swing. A miss is written into the result with `within` false and the command still succeeds, while a missing, garbled or repeated result line fails naming its deck.
+ebufn_4's three-state arcs run from their own deck templates. The enable deck (`decks/three_state_enable.sp`) holds Z at the far rail through a switch (1 Ohm on, 1 TOhm off) while TE_B disables the output, and lets go 10 ps before the input edge starts, so that only the load sits on Z during the edge. Each point fails, naming the cell, arc and point, if Z does not start within 1% of the swing of the far rail or if the switch carries more than 1 nA from the edge to the end of the run. The enable tables are refined like any other. A disabled Z floats, so no voltage on it times the disable edge without a pull element and a dependence on the load. The disable deck (`decks/three_state_disable.sp`) therefore holds Z with an ideal source a tenth of the swing from the rail that A drives it to, and the delay runs from TE_B's 50% crossing to the last time the current into that source crosses a tenth of its value before the edge, which is the output device turning off. The run goes on 1 ns past the input ramp, and a current that is still over a tenth there fails the point. The disable delay does not see the load, so it is run once a slew, refined along the slew alone, and written flat across the PDK's loads, with both transitions a scalar zero as the PDK writes them. Its rise is Z leaving 0 for high impedance, as Liberty and OpenSTA take a three_state_disable arc.
 
-| A | Rising edge | Falling edge | Sweep, integrated |
+`signoff` does not simulate three_state_disable, so `thread-pi disable-check` holds the written disable tables to direct runs of the same definition at eight slews that the characterisation never ran, drawn once with a fixed seed (`make disable-slews`, `tests/cases/three_state/disable_slews.txt`). The bound is 5% of the direct figure or 2 ps, whichever is larger, and a miss fails the step and so CI. A slew of the list that the characterisation did run fails too, because it is then not unseen. Two hand-written decks give second figures: `tests/cases/three_state/enable_no_pull.sp` runs the enable edge at 10 ps and 5.7 fF with no pull element, Z starting at 0 V by an initial condition, and `tests/cases/three_state/disable_point.sp` times one disable point with its own measurements (a mean current before the edge). `thread-pi three-state-report` writes `build/report/three_state.md` with each arc's medians against the PDK, the disable check, the driver-off capacitance, the second figures and the error histograms of each class against the PDK.
+
+| Figure (`make cells=full` of 46269aa, `reports/three_state.md`) | Written | Second run | Bound |
+| --- | ---: | ---: | --- |
+| enable cell_rise at 10 ps and 5.7 fF, no pull element | 88.02 ps | 88.02 ps | 1% |
+| enable rise_transition, same run | 80.63 ps | 80.63 ps | 1% |
+| disable cell_fall at 0.1225 ns, hand-written deck | 49.13 ps | 49.15 ps | 1% or 0.5 ps |
+| disable check, worst of 16 points (0 to Z at 1.2134 ns) | 188.18 ps | 191.91 ps | 9.60 ps |
+
+The capacitance of ebufn_4's Z with the driver off (TE_B high) is measured by `thread-pi z-capacitance`, with one deck from `decks/z_capacitance.sp` for each level of A. An ideal source drives Z through one full cycle, which is discarded because the first swing after the operating point reads high (9.75 fF against 9.1 fF in the design review, NR-m3), and then through a rising and a falling edge, each a 100 ps ramp and a 3 ns flat. An edge's capacitance is the integral of the source current over its ramp and flat, divided by the swing, and the figure written is the largest over both levels of A and both edges. The same deck sweeps the bias of Z from 0 V to the supply in 37 points and runs an AC analysis at each, at 1/(2 pi T) with T the 3 ns flat (53.05 MHz), so that the sweep sees the same inner nodes settle as the edges do. The small-signal capacitance is integrated over the sweep by trapezoids and divided by the swing, and it must agree with the written figure within 2% for the same level of A. A single bias cannot stand in for the sweep, because the capacitance moves from about 4 to 15 fF across the swing. A miss is written into the result with `within` false and the command still succeeds, while a missing, garbled or repeated result line fails naming its deck.
+
+| A (`make cells=full` of 46269aa) | Rising edge | Falling edge | Sweep, integrated |
 | --- | --- | --- | --- |
-| 0 | 8.29 fF | 8.29 fF | 8.30 fF |
-| 1 | 9.06 fF | 9.07 fF | 9.24 fF |
+| 0 | 8.293 fF | 8.291 fF | 8.298 fF |
+| 1 | 9.062 fF | 9.065 fF | 9.240 fF |
 
-The written figure is A high on the falling edge, 1.89% below its sweep. A transient step of 1 ps is used, because a 5 ps step moves the two edges' charges apart by 0.8%.
+The written figure is A high on the falling edge, 1.89% below its sweep, which leaves little margin to the 2% bound. The sweep's figure depends on the frequency (with A high it fell from 9.55 fF at 1 MHz to 8.69 fF at 1 GHz in a probe run before the step was built), which is why the frequency is tied to the flat. The liberty step writes the figure as Z's `capacitance`, and leaves the cell out and lists it when the check misses. A transient step of 1 ps is used, because a coarser step moves the two edges' charges apart.
 
 ## Cell medians and mapping cells
 
@@ -230,6 +247,7 @@ The written figure is A high on the falling edge, 1.89% below its sweep. A trans
 | a2bb2oi_1 | 16.8% | 4.2% | 7.8% |
 | mux2i_2 | 12.7% | 13.2% | 19.0% |
 | fa_1 | 18.6% | 12.9% | 19.3% |
+| ebufn_4 | 24.1% | 8.8% | 10.3% |
 | clkbuf_1 | 16.7% | 7.4% | 13.1% |
 | clkbuf_2 | 10.2% | 9.8% | 13.4% |
 | clkbuf_4 | 10.0% | 11.0% | 14.3% |
@@ -240,9 +258,9 @@ The written figure is A high on the falling edge, 1.89% below its sweep. A trans
 | nand2_1 | 13.7% | 5.4% | 6.7% |
 | nand2_2 | 13.0% | 4.5% | 5.8% |
 
-The figures are from `make cells=full` of 05ce6c7 with every cell written. `signoff run signoff/thread-pi.toml -D cells=full --only logic,liberty,arcs,reference` on that library passed logic, liberty and all 213 arcs items, so every side-state and non-unate table holds to signoff's own ngspice runs within 5% or 2 ps, and gave a library median of 13.42% over 11580 entries. Its per-cell medians equal the RC column above (`reports/cell_medians.md`). Against the device view the small logic cells sit 4% to 5% from the PDK's tables, and on the RC view 11% to 17%, so the resistance of the wiring inside the cell, which the PDK's tables leave out, moves them past the bound. The clock buffers shift as much, but their device views are 8% to 15% fast against the PDK, so clkbuf_2, _4 and _8 land near or inside it. The full set keeps clkbuf_2, clkbuf_4, clkbuf_8 and inv_2 (9.8%) and leaves out fa_1, a2bb2oi_1, clkbuf_1, nand2_1, nand2_2, mux2i_2, inv_1 and inv_4 in that order. No library of these twelve cells that holds a logic gate comes within 10%, so the Yosys mapping and the planned CI path cannot yet be built from the written library (design review CM-1).
+The figures are from `make cells=full` of 05ce6c7 with every cell written. `signoff run signoff/thread-pi.toml -D cells=full --only logic,liberty,arcs,reference` on that library passed logic, liberty and all 213 arcs items, so every side-state and non-unate table holds to signoff's own ngspice runs within 5% or 2 ps, and gave a library median of 13.42% over 11580 entries. Its per-cell medians equal the RC column above (`reports/cell_medians.md`). Against the device view the small logic cells sit 4% to 5% from the PDK's tables, and on the RC view 11% to 17%, so the resistance of the wiring inside the cell, which the PDK's tables leave out, moves them past the bound. The clock buffers shift as much, but their device views are 8% to 15% fast against the PDK, so clkbuf_2, _4 and _8 land near or inside it. The full set keeps clkbuf_2, clkbuf_4, clkbuf_8 and inv_2 (9.8%) and leaves out fa_1, a2bb2oi_1, clkbuf_1, nand2_1, nand2_2, mux2i_2, inv_1 and inv_4 in that order. ebufn_4 joined both sets later (`make cells=full` of 46269aa): at 24.1% on its RC view, against 8.8% on its device view and 10.3% on the plain netlist, it is the furthest of either set and leaves first, and the rest leave as before. Its count leaves out the three_state_disable tables, as signoff's reference check does, because the PDK times that arc by another definition. The wiring of VPWR and of the node between the enable and output pull-ups carries most of its shift (`reports/wiring_shift.md`). No library of these twelve cells that holds a logic gate comes within 10%, so the Yosys mapping and the planned CI path cannot yet be built from the written library (design review CM-1).
 
-The mapping inverter and NAND2 are chosen by putting each candidate in the CI sample and holding the sample to the library median. The candidate chosen stays both in that library and in the full set's, with the least median of the sample's library, or where none stays in both, it is the one of least median on its RC view. inv_2 is the only inverter that stays in both (inv_1 gives the sample 9.2% but leaves the full set seventh), so it is the mapping inverter. Neither NAND2 stays, and nand2_2, the nearer of the two, is the sample's NAND2 and stands in `signoff/pending` as left out. The CI sample is clkbuf_8, a2bb2oi_1, inv_1, inv_2 and nand2_2. inv_1 stays characterised in CI as the reduce step's weak driver and as the case of the flow tests, but leaves the CI library, whose median is then 9.6% with clkbuf_8 and inv_2. The ceff step therefore fits only clkbuf_8, and its inv_1 rows stand in `signoff/pending`.
+The mapping inverter and NAND2 are chosen by putting each candidate in the CI sample and holding the sample to the library median. The candidate chosen stays both in that library and in the full set's, with the least median of the sample's library, or where none stays in both, it is the one of least median on its RC view. inv_2 is the only inverter that stays in both (inv_1 gives the sample 9.2% but leaves the full set seventh), so it is the mapping inverter. Neither NAND2 stays, and nand2_2, the nearer of the two, is the sample's NAND2 and stands in `signoff/pending` as left out. The CI sample is clkbuf_8, a2bb2oi_1, ebufn_4, inv_1, inv_2 and nand2_2. inv_1 stays characterised in CI as the reduce step's weak driver and as the case of the flow tests, but leaves the CI library, whose median is then 9.6% with clkbuf_8 and inv_2, ebufn_4 having left first. The ceff step therefore fits only clkbuf_8, and its inv_1 rows stand in `signoff/pending`.
 
 ## Mapping
 
@@ -274,7 +292,7 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `FitFlow*` | flow | Z of a series resistor and shunt capacitor from a hand-written ngspice deck against the hand formula |
 | `ExtractFlow*` | flow | two extractions give equal RC views, a missing layout, magic or ngspice and a garbled netlist fail by name, `check-net` passes a net of exactly its sections and fails one of a section fewer, and the three drawn nets hold their sections and their hand figures of R and C within 5% |
 | `Spice*` | unit | cache key through nested includes, loop rule, strict result parser on real ngspice output, the `wrdata` reader on a repeated stop time, a time repeated before the last row and a time that goes back (`tests/cases/spice/`) |
-| `Liberty*` | unit | PDK header and cell reader, bilinear interpolation, refinement, writer, function strings, open-items rows and the rows of one cell set |
+| `Liberty*` | unit | PDK header and cell reader with a scalar table, bilinear interpolation, refinement, writer with a three-state pin and scalar zero transitions, function strings, open-items rows and the rows of one cell set |
 | `SideStates*`, `ArcPlans*` | unit | side states of a2bb2oi_1, mux2i_2 and fa_1's functions, each named and none that holds the output, senses, both edges of a non-unate arc, the slowest in both orders, the kit's split arc as one, and a missing or garbled function, a side pin that is no input, an arc type not built and the made-up cell nokit failing by name |
 | `SideStateFlow*` | flow | the CI sample's a2bb2oi_1: four arcs of three side states each and their senses, and every written entry the greatest of its side states' delays and transitions, with some entries taking them from different states |
 | `CellMedians*` | unit | the error against a kit table off the grid in both axes and in the last interval, the greater group of a split arc in both orders, a negative and a zero kit figure, the leave-out rule just past the bound, the mapping choice in both orders, a candidate that leaves the sample's or the full library, and the report |
@@ -296,6 +314,12 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `MapFlow*` | flow | Yosys on the PATH, the map step after the liberty step, `tcl/map.tcl` without its library, the real map outputs through the checker against `signoff/pending` (counts taken from the netlist apart from the checker when the map passes, the map's row when it misses), and a planted Warning line in the real log against the list without the map's row |
 | `ShiftFlow*` | flow | a device view with another W, a missing plain result, a missing plain netlist and a garbled result fail naming inv_1; every wired net of inv_1 carries its part |
 | `ZCapacitance*` | unit | the largest charge over swing picked over levels and over edges in both orders and the first of equals, a sweep of 18 points failing and of 19 passing, a sweep that misses either end, a bias that repeats or goes back, a capacitance of zero or below, the trapezoids against a hand sum on uneven steps, the 2% bound just inside and just past on both sides, and a missing, garbled, repeated, stray or wrongly signed result line naming its deck |
+| `ThreeStatePlans*` | unit | the data arc of a three-state output run enabled (TE_B low, or EN high for an active-high enable), the enable edge falling on TE_B with A at the level Z goes to, the disable rise as Z leaving 0, enable and disable of one pin as two arcs, and a three-state arc without `three_state`, a related pin outside it and an expression that never enables, each failing by name |
+| `ThreeStatePoint*` | unit | an enabled output 0.0179 V and 0.0181 V from the far rail, one that never left its rail, a pull element at 0.99 nA and at 1.01 nA and one left on, a disabled current just under and just over a tenth in both signs, one too small to time, and the failing point of an ngspice output |
+| `DisableSlews*`, `DisablePoints*`, `DisableCheck*` | unit | the seeded draw off the grid, a draw that cannot leave it, the slew list and its garbled lines, the 5% and 2 ps bound just inside and just past on both sides, the worst point over its bound in both orders, the result's garbled forms, a missing result or list, and a listed slew on the grid or a centre |
+| `OutputCapacitance*` | unit | the driver-off capacitance written on a three-state pin, a missed check leaving the cell out with its error, a cell without a three-state pin untouched, and a missing result, another pin, no verdict, a text figure, a zero figure and a verdict that its figures contradict, each failing |
+| `WrittenGrid*`, `ThreeStateReport*` | unit | enable and disable of one pin as two grids, a scalar transition accepted on a disable arc alone, an arc twice, a transition on another index, and the second figure of a hand deck's output, missing or garbled |
+| `ThreeStateFlow*` | flow | ebufn_4 as CI characterises it: three arcs with their senses and none left out, the data arc enabled, disable tables flat in load with scalar zero transitions, the enable point against the run with no pull and one disable point against the hand deck, the disable check at every listed slew, and ebufn_4 written alone and read by OpenSTA (with its enable and disable arcs as OpenSTA lists them) and Yosys with no warning |
 | `ZCapacitanceFlow*` | flow | ebufn_4's Z result: both levels of A and both edges, at least 19 sweep points a level from 0 V to the supply, the written figure the largest of the four, and the check against its own level's sweep |
 
 ## Planted faults
