@@ -324,11 +324,12 @@ ceff: $(CEFFS)
 
 shift: build/report/wiring_shift.md
 
-$(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(THREE_STATE:%=build/char/%.zcap.json) $(TP) \
-  signoff/pending
+$(LIBRARY): $(CELLS:%=build/char/%.json) $(CELLS:%=build/lvs/%.result) $(THREE_STATE:%=build/char/%.zcap.json) \
+  $(THREE_STATE:%=build/three_state/%.disable.json) $(TP) signoff/pending
 	@mkdir -p $(dir $@) build/report
 	$(TP) liberty --kit-liberty $(KIT_LIB) --pending signoff/pending --signoff-name thread-pi-$(cells) --output $@ \
 	  --left-out build/report/left_out.txt $(THREE_STATE:%=--output-capacitance build/char/%.zcap.json) \
+	  $(THREE_STATE:%=--disable-check build/three_state/%.disable.json) \
 	  --lvs build/lvs $(CELLS:%=build/char/%.json)
 
 # a yosys run that ends in an error keeps its log and leaves no netlist, and

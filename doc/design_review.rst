@@ -227,7 +227,7 @@ One reviewer worked the flip-flops, ebufn_4's three-state arcs, the ``wrdata`` r
      - Disable timed to a 10% move of Z through 100 kOhm gives 265 ps at 5.7 fF and 1.91 ns at 225 fF (25.7 ns at 1 MOhm), against the kit's 41 to 42 ps, flat in load. ``signoff`` does not simulate three_state_disable, yet OpenSTA uses the table in arrivals.
      - serious
      - Disable is the time until the output device's current falls to 10% of its value before the edge, with Z held by an ideal source 10% of the swing from its rail. The table is held to direct ngspice runs at unseen slews within 5% or 2 ps, and the TE_B arcs are compared arc by arc in the paths.
-     - Covered: ``build/three_state/CELL.disable.json`` holds the written disable tables to direct runs of the same definition at eight slews drawn once with seed 2291 (``tests/cases/three_state/disable_slews.txt``), both edges, within 5% or 2 ps, and the step fails CI on a miss (worst -3.73 ps against 9.60 ps in ``make cells=full`` of 46269aa). ``ThreeStateFlow.DisablePointAgreesWithAHandDeck`` holds one point within 1% or 0.5 ps of ``tests/cases/three_state/disable_point.sp`` (49.13 against 49.15 ps). ``DisablePoints.BoundIsFivePercentOrTwoPicoseconds`` tests the bound on both sides. The TE_B arcs in the paths go with ``flow:sta:ci_path``.
+     - Covered: ``build/three_state/CELL.disable.json`` holds the written disable tables to direct runs of the same definition at eight slews drawn once with seed 2291 (``tests/cases/three_state/disable_slews.txt``), both edges, within 5% or 2 ps. A miss leaves ebufn_4 out of the library with its worst point and fails CI through ``ThreeStateFlow.DisableCheckHoldsAtEveryUnseenSlew`` (worst -3.73 ps against 9.60 ps in ``make cells=full`` of 46269aa). ``ThreeStateFlow.DisablePointAgreesWithAHandDeck`` holds one point within 1% or 0.5 ps of ``tests/cases/three_state/disable_point.sp`` (49.13 against 49.15 ps). ``DisablePoints.BoundIsFivePercentOrTwoPicoseconds`` tests the bound on both sides. The TE_B arcs in the paths go with ``flow:sta:ci_path``.
    * - NR-3
      - ebufn_4 Z with TE_B high: charge over swing 8.3 fF with A low and 9.1 fF with A high, small-signal capacitance at 1 MHz from 4.2 to 14.9 fF across 0 to 1.8 V. A check at one bias misses 2% by 17% to 20%, so ebufn_4 would be left out.
      - serious

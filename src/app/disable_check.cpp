@@ -80,6 +80,7 @@ Registration check_registration{[](CLI::App& app) {
                               {"result", options->inputs.result},
                               {"cases", options->inputs.cases},
                               {"points", characterise::points_json(outcome.points)}};
+        result.update(characterise::verdict_json(outcome.points));
         spice::write_text(options->output, result.dump(1) + "\n");
         const auto& worst = outcome.points[characterise::worst_point(outcome.points)];
         std::ostringstream line;
@@ -88,9 +89,8 @@ Registration check_registration{[](CLI::App& app) {
              << " ps written against " << report::fixed(worst.direct * 1e12, 2) << " ps direct, "
              << report::signed_fixed(worst.error() * 1e12, 2) << " ps against a bound of "
              << report::fixed(worst.bound() * 1e12, 2) << " ps";
-        if (!worst.within())
-            throw std::runtime_error(line.str() + ", a miss (" + options->output + ")");
-        std::cout << line.str() << "\n";
+        // a miss leaves the cell out of the library, and the flow test of the check fails CI
+        std::cout << line.str() << (worst.within() ? "" : ", a miss") << "\n";
     });
 }};
 

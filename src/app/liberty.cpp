@@ -1,4 +1,5 @@
 #include "app/registry.hpp"
+#include "characterise/disable_check.hpp"
 #include "extract/lvs.hpp"
 #include "liberty/library.hpp"
 #include "liberty/output_capacitance.hpp"
@@ -22,21 +23,26 @@ namespace {
 struct Options {
     std::string kit_liberty, output, left_out, pending, corner = "tt", library_name = "thread_pi_sky130_fd_sc_hd__tt_025C_1v80";
     std::string lvs, signoff_name;
-    std::vector<std::string> cells, output_capacitances;
+    std::vector<std::string> cells, output_capacitances, disable_checks;
 };
 
 void write(const Options& options) {
     auto header = liberty::read_header(options.kit_liberty);
     auto absent = liberty::absent_cells(options.pending, options.corner, options.signoff_name);
     std::vector<nlohmann::json> kept;
-    std::map<std::string, nlohmann::json> capacitances;
-    for (const auto& path : options.output_capacitances) {
-        std::ifstream input(path);
-        if (!input)
-            throw std::runtime_error("cannot read " + path);
-        auto result = nlohmann::json::parse(input);
-        capacitances[result.at("cell").get<std::string>()] = result;
-    }
+    auto by_cell = [](const std::vector<std::string>& paths) {
+        std::map<std::string, nlohmann::json> results;
+        for (const auto& path : paths) {
+            std::ifstream input(path);
+            if (!input)
+                throw std::runtime_error("cannot read " + path);
+            auto result = nlohmann::json::parse(input);
+            results[result.at("cell").get<std::string>()] = result;
+        }
+        return results;
+    };
+    auto capacitances = by_cell(options.output_capacitances);
+    auto disable_checks = by_cell(options.disable_checks);
     std::ofstream listing(options.left_out);
     if (!listing)
         throw std::runtime_error("cannot write " + options.left_out);
@@ -68,7 +74,13 @@ void write(const Options& options) {
             std::cout << name << ": left out of the library\n";
             continue;
         }
-        auto reason = liberty::apply_output_capacitance(cell, capacitances);
+        auto reason = characterise::disable_miss(cell, disable_checks);
+        if (!reason.empty()) {
+            listing << "thread-pi:liberty:" << name << "/" << options.corner << "/present  " << reason << "\n";
+            std::cout << name << ": left out of the library, as its disable check misses\n";
+            continue;
+        }
+        reason = liberty::apply_output_capacitance(cell, capacitances);
         if (!reason.empty()) {
             listing << "thread-pi:liberty:" << name << "/" << options.corner << "/present  " << reason << "\n";
             std::cout << name << ": left out of the library, as its output capacitance misses its check\n";
@@ -111,6 +123,8 @@ Registration registration{[](CLI::App& app) {
     command->add_option("--lvs", options->lvs, "folder of lvs results; a cell that fails is left out")->required();
     command->add_option("--output-capacitance", options->output_capacitances,
                         "driver-off capacitance result of a three-state cell")
+        ->allow_extra_args(false);
+    command->add_option("--disable-check", options->disable_checks, "disable check result of a three-state cell")
         ->allow_extra_args(false);
     command->add_option("cells", options->cells, "characterisation results")->required();
     command->callback([options] { write(*options); });

@@ -306,9 +306,7 @@ bool gather(Context& context, Arc& arc, Edge& edge) {
         results = spice::parse_results(output_text, keys, names);
     } catch (const std::exception& error) {
         arc.failed = true;
-        auto point = failing_point(output_text);
-        arc.failure = context.options.cell + ": " + arc_name + ", output " + edge_name +
-                      (point.empty() ? "" : ", at slew and load " + point) + ": " + error.what() + " (" +
+        arc.failure = failure_message(context.options.cell, arc_name, edge_name, output_text, error.what()) + " (" +
                       output.string() + ")";
         return true;
     }

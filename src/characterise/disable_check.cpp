@@ -184,4 +184,38 @@ std::vector<DisablePoint> points_from(const json& points, const std::string& sou
     return found;
 }
 
+json verdict_json(const std::vector<DisablePoint>& points) {
+    const auto& worst = points.at(worst_point(points));
+    return {{"within", worst.within()},
+            {"worst", {{"edge", worst.edge}, {"slew", worst.slew}, {"written", worst.written},
+                       {"direct", worst.direct}, {"bound", worst.bound()}}}};
+}
+
+std::string disable_miss(const json& cell, const std::map<std::string, json>& checks) {
+    auto name = cell.at("cell").get<std::string>();
+    bool disables = false;
+    for (const auto& arc : cell.at("arcs"))
+        disables = disables || arc.at("timing_type") == "three_state_disable";
+    if (!disables)
+        return "";
+    auto found = checks.find(name);
+    if (found == checks.end())
+        throw std::runtime_error(name + ": a three_state_disable arc without its disable check");
+    std::string what = name + " disable check";
+    if (!found->second.contains("points") || !found->second.contains("within") ||
+        !found->second.at("within").is_boolean())
+        throw std::runtime_error(what + " has no points or no verdict");
+    auto points = points_from(found->second.at("points"), what);
+    const auto& worst = points.at(worst_point(points));
+    if (found->second.at("within").get<bool>() != worst.within())
+        throw std::runtime_error(what + ": the verdict disagrees with its points");
+    if (worst.within())
+        return "";
+    return "three_state_disable misses its direct run at an unseen slew: " +
+           std::string(worst.edge == "rise" ? "0 to Z" : "1 to Z") + " at " + report::fixed(worst.slew * 1e9, 4) +
+           " ns, " + report::fixed(worst.written * 1e12, 2) + " ps written against " +
+           report::fixed(worst.direct * 1e12, 2) + " ps, " + report::signed_fixed(worst.error() * 1e12, 2) +
+           " ps against a bound of " + report::fixed(worst.bound() * 1e12, 2) + " ps";
+}
+
 }

@@ -5,6 +5,7 @@
 #include <nlohmann/json.hpp>
 
 #include <cstdint>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -51,6 +52,14 @@ struct DisableOutcome {
 DisableOutcome disable_check(const DisableInputs& inputs);
 
 nlohmann::json points_json(const std::vector<DisablePoint>& points);
+
+// the check's verdict, the worst point and its figures, for the result
+nlohmann::json verdict_json(const std::vector<DisablePoint>& points);
+
+// the reason to leave a cell out when its disable check (keyed by cell) missed,
+// else empty; a cell with a disable arc and no check, or a check whose verdict
+// its points contradict, throws
+std::string disable_miss(const nlohmann::json& cell, const std::map<std::string, nlohmann::json>& checks);
 std::vector<DisablePoint> points_from(const nlohmann::json& points, const std::string& source);
 
 }

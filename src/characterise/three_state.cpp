@@ -61,4 +61,10 @@ std::string failing_point(const std::string& output) {
     return "";
 }
 
+std::string failure_message(const std::string& cell, const std::string& arc, const std::string& edge,
+                            const std::string& output, const std::string& error) {
+    auto point = failing_point(output);
+    return cell + ": " + arc + ", output " + edge + (point.empty() ? "" : ", at slew and load " + point) + ": " + error;
+}
+
 }

@@ -37,4 +37,8 @@ void check_disable_point(const PointName& where, double current, double tail);
 // the last "point SLEW LOAD" line before the first failure in an ngspice output, or empty
 std::string failing_point(const std::string& output);
 
+// a failed run of one arc and output edge, named with the point where it failed when the output tells it
+std::string failure_message(const std::string& cell, const std::string& arc, const std::string& edge,
+                            const std::string& output, const std::string& error);
+
 }

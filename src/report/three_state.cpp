@@ -138,7 +138,8 @@ std::string three_state_markdown(const ThreeStateInputs& inputs) {
     out << "\n## Disable check\n\n"
         << "The written disable tables are interpolated at slews that the characterisation never ran, drawn once "
         << "(tests/cases/three_state/disable_slews.txt), and compared with direct runs of the same definition. The "
-        << "bound is 5% of the direct figure or 2 ps, whichever is larger, and a miss fails the step.\n\n"
+        << "bound is 5% of the direct figure or 2 ps, whichever is larger. A miss leaves the cell out of the "
+        << "library, and its flow test fails CI.\n\n"
         << "| edge | slew, ns | written, ps | direct, ps | error, ps | bound, ps | within |\n"
         << "| --- | ---: | ---: | ---: | ---: | ---: | --- |\n";
     for (const auto& point : points)

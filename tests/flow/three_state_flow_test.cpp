@@ -113,6 +113,7 @@ TEST(ThreeStateFlow, DisableCheckHoldsAtEveryUnseenSlew) {
     auto slews = characterise::parse_slews(spice::read_text(source + "/tests/cases/three_state/disable_slews.txt"),
                                            "disable slews");
     ASSERT_EQ(points.size(), 2 * slews.size());
+    EXPECT_TRUE(check.at("within").get<bool>());
     for (const auto& point : points)
         EXPECT_TRUE(point.within()) << point.edge << " at " << point.slew;
 }

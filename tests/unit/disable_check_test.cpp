@@ -5,6 +5,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 
 using namespace threadpi::characterise;
@@ -112,4 +113,31 @@ TEST(DisableCheck, SlewThatTheCharacterisationRanIsNotUnseen) {
     expect_error([&] { disable_check(inputs); }, "centre.txt: slew 0.02 ns was run by the characterisation");
     inputs.cases = folder.file("grid.txt", "0.03\n");
     expect_error([&] { disable_check(inputs); }, "slew 0.03 ns was run");
+}
+
+TEST(DisableCheck, MissLeavesTheCellOutWithItsWorstPoint) {
+    json cell{{"cell", "nokit_ebufn"}, {"arcs", {{{"timing_type", "combinational"}}, {{"timing_type", "three_state_disable"}}}}};
+    std::vector<DisablePoint> holding{{"rise", 1e-11, 104.9e-12, 100e-12}, {"fall", 2e-11, 31e-12, 30e-12}};
+    std::vector<DisablePoint> missing{{"rise", 1e-11, 104.9e-12, 100e-12}, {"fall", 2e-11, 32.1e-12, 30e-12}};
+    auto result = [](const std::vector<DisablePoint>& points) {
+        json check{{"cell", "nokit_ebufn"}, {"points", points_json(points)}};
+        check.update(verdict_json(points));
+        return check;
+    };
+    EXPECT_EQ(disable_miss(cell, {{"nokit_ebufn", result(holding)}}), "");
+    EXPECT_EQ(disable_miss(cell, {{"nokit_ebufn", result(missing)}}),
+              "three_state_disable misses its direct run at an unseen slew: 1 to Z at 0.0200 ns, 32.10 ps written "
+              "against 30.00 ps, +2.10 ps against a bound of 2.00 ps");
+    std::reverse(missing.begin(), missing.end());
+    EXPECT_NE(disable_miss(cell, {{"nokit_ebufn", result(missing)}}).find("1 to Z at 0.0200 ns"), std::string::npos);
+
+    expect_error([&] { disable_miss(cell, {}); }, "nokit_ebufn: a three_state_disable arc without its disable check");
+    auto contradicted = result(holding);
+    contradicted["within"] = false;
+    expect_error([&] { disable_miss(cell, {{"nokit_ebufn", contradicted}}); }, "verdict disagrees with its points");
+    auto bare = result(holding);
+    bare.erase("within");
+    expect_error([&] { disable_miss(cell, {{"nokit_ebufn", bare}}); }, "no points or no verdict");
+    json combinational{{"cell", "nokit_inv"}, {"arcs", {{{"timing_type", "combinational"}}}}};
+    EXPECT_EQ(disable_miss(combinational, {}), "");
 }

@@ -59,3 +59,16 @@ TEST(ThreeStatePoint, FailingPointIsTheLastBeforeTheFailure) {
     EXPECT_EQ(failing_point("point 1 2\nall fine\n"), "");
     EXPECT_EQ(failing_point("Error: no such vector\npoint 1 2\n"), "");
 }
+
+// an enabled Z that never leaves its rail fails its delay measurement, and the
+// arc is left out naming the cell, arc and the point where it failed
+TEST(ThreeStatePoint, OutputThatNeverLeavesItsRailIsNamedByPoint) {
+    std::string output = "point 1e-11 5.7039e-15\nresult 1e-11 5.7039e-15 delay=8.8e-11\npoint 1e-11 6.58256e-15\n"
+                         "meas tran delay failed\n";
+    EXPECT_EQ(failure_message("nokit_ebufn", "TE_B to Z three_state_enable", "rise, side A=1", output,
+                              "ngspice output line 4 shows a failure"),
+              "nokit_ebufn: TE_B to Z three_state_enable, output rise, side A=1, at slew and load 1e-11 6.58256e-15: "
+              "ngspice output line 4 shows a failure");
+    EXPECT_EQ(failure_message("nokit_ebufn", "A to Z", "fall", "no points\n", "garbled"),
+              "nokit_ebufn: A to Z, output fall: garbled");
+}
