@@ -128,7 +128,8 @@ TEST(ThreeStateFlow, WrittenCellReadsInOpenStaAndYosys) {
         kit = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
     auto written = run(tool + " liberty --kit-liberty " + kit + " --pending " + folder + "/pending --output " + folder +
                        "/cell.lib --left-out " + folder + "/left_out.txt --lvs " + source + "/build/lvs" +
-                       " --output-capacitance " + source + "/build/char/" + cell + ".zcap.json " + source +
+                       " --output-capacitance " + source + "/build/char/" + cell + ".zcap.json --disable-check " +
+                       source + "/build/three_state/" + cell + ".disable.json " + source +
                        "/build/char/" + cell + ".json");
     ASSERT_EQ(written.status, 0) << written.output;
 
