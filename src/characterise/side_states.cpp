@@ -14,6 +14,24 @@ std::string SideState::name() const {
     return text;
 }
 
+namespace {
+
+// every assignment of the names, in binary order with the first name most significant
+std::vector<std::map<std::string, bool>> assignments(const std::vector<std::string>& names) {
+    if (names.size() > 16)
+        throw std::runtime_error("more than 16 side inputs");
+    std::vector<std::map<std::string, bool>> all;
+    for (unsigned long code = 0; code < (1ul << names.size()); ++code) {
+        std::map<std::string, bool> levels;
+        for (std::size_t bit = 0; bit < names.size(); ++bit)
+            levels[names[bit]] = (code >> (names.size() - 1 - bit)) & 1;
+        all.push_back(levels);
+    }
+    return all;
+}
+
+}
+
 std::vector<SideState> side_states(const std::string& function, const std::string& related_pin) {
     auto names = liberty::function_inputs(function);
     if (std::find(names.begin(), names.end(), related_pin) == names.end())
@@ -26,10 +44,9 @@ std::vector<SideState> side_states(const std::string& function, const std::strin
         throw std::runtime_error("function \"" + function + "\" has more than 16 side inputs");
 
     std::vector<SideState> states;
-    for (unsigned long code = 0; code < (1ul << others.size()); ++code) {
+    for (const auto& assigned : assignments(others)) {
         SideState state;
-        for (std::size_t bit = 0; bit < others.size(); ++bit)
-            state.levels[others[bit]] = (code >> (others.size() - 1 - bit)) & 1;
+        state.levels = assigned;
         auto levels = state.levels;
         levels[related_pin] = true;
         bool high = liberty::evaluate(function, levels);
@@ -67,14 +84,11 @@ std::vector<SideState> three_state_states(const std::string& function, const std
             if (name != related_pin && std::find(others.begin(), others.end(), name) == others.end())
                 others.push_back(name);
     std::sort(others.begin(), others.end());
-    if (others.size() > 16)
-        throw std::runtime_error("function and three_state have more than 16 side inputs");
 
     std::vector<SideState> states;
-    for (unsigned long code = 0; code < (1ul << others.size()); ++code) {
+    for (const auto& assigned : assignments(others)) {
         SideState state;
-        for (std::size_t bit = 0; bit < others.size(); ++bit)
-            state.levels[others[bit]] = (code >> (others.size() - 1 - bit)) & 1;
+        state.levels = assigned;
         auto levels = state.levels;
         levels[related_pin] = true;
         bool off_high = liberty::evaluate(three_state, levels);
@@ -97,13 +111,9 @@ std::vector<std::map<std::string, bool>> enabling_levels(const std::string& thre
     if (std::find(names.begin(), names.end(), related_pin) != names.end())
         throw std::runtime_error("three_state \"" + three_state + "\" holds the related pin " + related_pin);
     std::vector<std::map<std::string, bool>> found;
-    for (unsigned long code = 0; code < (1ul << names.size()); ++code) {
-        std::map<std::string, bool> levels;
-        for (std::size_t bit = 0; bit < names.size(); ++bit)
-            levels[names[bit]] = (code >> (names.size() - 1 - bit)) & 1;
+    for (const auto& levels : assignments(names))
         if (!liberty::evaluate(three_state, levels))
             found.push_back(levels);
-    }
     if (found.empty())
         throw std::runtime_error("three_state \"" + three_state + "\" never enables the output");
     return found;

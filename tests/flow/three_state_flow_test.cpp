@@ -123,9 +123,7 @@ TEST(ThreeStateFlow, DisableCheckHoldsAtEveryUnseenSlew) {
 TEST(ThreeStateFlow, WrittenCellReadsInOpenStaAndYosys) {
     auto folder = scratch("three_state_liberty");
     spice::write_text(folder + "/pending", "");
-    std::string kit = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-    if (const char* root = std::getenv("PDK_ROOT"))
-        kit = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    auto kit = pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
     auto written = run(tool + " liberty --kit-liberty " + kit + " --pending " + folder + "/pending --output " + folder +
                        "/cell.lib --left-out " + folder + "/left_out.txt --lvs " + source + "/build/lvs" +
                        " --output-capacitance " + source + "/build/char/" + cell + ".zcap.json --disable-check " +
