@@ -122,20 +122,39 @@ Deck times of the .ci/run of 2f0e518 on a clean clone (8 cores, empty HOME), sum
 
 The CI sample's decks take 4984 core-seconds (83 core-minutes), two thirds of them a2bb2oi_1's. In `make cells=full` mux2i_2 took 44 RC-view decks and 5627 core-seconds for its 12 tables, and fa_1 88 decks and 20973 core-seconds for its 36, while the load average stood near 20 on 8 cores, so those two figures are about 2.5 times an unloaded run's. `make cells=full` was not timed from a clean tree.
 
+## ebufn_4
+
+Deck times of the .ci/run of 29c2550 on a clean clone (8 cores, empty HOME, `env -i`), summed over every deck of ebufn_4 from `build/run/decks/KEY/seconds`. The disable check's decks are the disable decks that run only the listed unseen slews. The two hand-written second decks run outside the deck cache and were not timed.
+
+| Part | Decks | Core-seconds | Tables or points |
+| --- | ---: | ---: | --- |
+| A to Z, RC view | 4 | 200 | 2 tables, 8 by 8 after one refinement, 246 points an edge |
+| TE_B to Z three_state_enable, RC view | 4 | 199 | 2 tables, 8 by 8 after one refinement, 246 points an edge |
+| TE_B to Z three_state_disable, RC view | 8 | 69 | 2 tables, 13 slews after three refinements, 50 runs an edge |
+| device view, all three arcs | 6 | 102 | written grid |
+| plain netlist, all three arcs | 6 | 106 | written grid |
+| wiring shift probes | 11 | 105 | one point a wired net |
+| disable check | 2 | 21 | 8 unseen slews an edge |
+| Z capacitance | 2 | 22 | one deck a level of A, 37 bias points each |
+| pin capacitance and wiring resistance checks | 2 | 7 | |
+| all | 45 | 831 | about 14 core-minutes |
+
+In the same run the make step took 641 s and the whole run 14 min 47 s, against 760 s and 17 min 32 s for 2f0e518 without ebufn_4. The two runs were not made under the same load, so the difference does not measure ebufn_4.
+
 ## CI steps
 
 From `.ci/run` on clean clones with an empty HOME on this machine: fdd851f with all 8 cores, and af8df99 with 2 cores taken by `taskset -c 6,7` (`nproc` then answers 2). 35b05d2 was started under `env -i` on both. The earlier figures of 3e49bcb and 38bfbf7 had no reduce step and compiled each fault in full.
 
-| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 35b05d2, 8 cores | eecd15d, 8 cores | 052aa78, 8 cores | 2f0e518, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores | 35b05d2, 2 cores |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| install packages (already installed) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | | 0 s | 0 s |
-| build and unit tests | 99 s | 130 s | 115 s | 140 s | 187 s | 198 s | | 281 s | 377 s |
-| extract, check, lvs, fit, reduce, characterise, liberty (ceff from eecd15d, wiring shift from 052aa78, the sample of five cells from 2f0e518) | 164 s | 224 s | 220 s | 249 s | 269 s | 760 s | | 496 s | 496 s |
-| tests (unit and flow) | 12 s | 15 s | 16 s | 18 s | 18 s | 20 s | | 48 s | 76 s |
-| signoff run | 104 s, two faults | 58 s, three faults | 69 s, three faults | 73 s, three faults | 71 s, three faults | 73 s, three faults | 478 s, two faults | 87 s, three faults | 103 s, three faults |
-| whole run | | 7 min 7 s | 7 min 0 s | 8 min 0 s | 9 min 6 s | 17 min 32 s | 19 min 58 s | 15 min 12 s | 17 min 32 s |
+| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 35b05d2, 8 cores | eecd15d, 8 cores | 052aa78, 8 cores | 2f0e518, 8 cores | 29c2550, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores | 35b05d2, 2 cores |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| install packages (already installed) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | | 0 s | 0 s |
+| build and unit tests | 99 s | 130 s | 115 s | 140 s | 187 s | 198 s | 173 s | | 281 s | 377 s |
+| extract, check, lvs, fit, reduce, characterise, liberty (ceff from eecd15d, wiring shift from 052aa78, the sample of five cells from 2f0e518, ebufn_4 from 29c2550) | 164 s | 224 s | 220 s | 249 s | 269 s | 760 s | 641 s | | 496 s | 496 s |
+| tests (unit and flow) | 12 s | 15 s | 16 s | 18 s | 18 s | 20 s | 14 s | | 48 s | 76 s |
+| signoff run | 104 s, two faults | 58 s, three faults | 69 s, three faults | 73 s, three faults | 71 s, three faults | 73 s, three faults | 58 s, three faults | 478 s, two faults | 87 s, three faults | 103 s, three faults |
+| whole run | | 7 min 7 s | 7 min 0 s | 8 min 0 s | 9 min 6 s | 17 min 32 s | 14 min 47 s | 19 min 58 s | 15 min 12 s | 17 min 32 s |
 
-The sample of 2f0e518 (clkbuf_8, a2bb2oi_1, inv_1, inv_2 and nand2_2, each on three views with its wiring shift) was not run on 2 cores. An estimate from the figures above: the make step of 35b05d2 took 496 s on 2 cores, and the new sample adds about 66 core-minutes of decks (83 against about 17 for clkbuf_8 and inv_1 with their wiring shift), so about 33 minutes more, and the whole run comes to about 50 minutes, inside the 60 but with little room.
+The sample of 2f0e518 (clkbuf_8, a2bb2oi_1, inv_1, inv_2 and nand2_2, each on three views with its wiring shift) was not run on 2 cores. An estimate from the figures above: the make step of 35b05d2 took 496 s on 2 cores, and the new sample adds about 66 core-minutes of decks (83 against about 17 for clkbuf_8 and inv_1 with their wiring shift), so about 33 minutes more, and the whole run comes to about 50 minutes, inside the 60 but with little room. ebufn_4 adds about 14 core-minutes more (the table above), about 7 minutes on 2 cores, so the estimate for 2 cores is now about 57 minutes, at the edge of the 60. It is an estimate, not a timed run.
 
 On 2 cores the ceff step adds its 30.5 core-seconds, about 15 s of wall time after the liberty step, to the 17 min 32 s of 35b05d2; that is an estimate from the 8-core run, not a timed run.
 
