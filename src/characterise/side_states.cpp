@@ -8,28 +8,7 @@
 namespace threadpi::characterise {
 
 std::string SideState::name() const {
-    std::string text;
-    for (const auto& [pin, level] : levels)
-        text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
-    return text;
-}
-
-namespace {
-
-// every assignment of the names, in binary order with the first name most significant
-std::vector<std::map<std::string, bool>> assignments(const std::vector<std::string>& names) {
-    if (names.size() > 16)
-        throw std::runtime_error("more than 16 side inputs");
-    std::vector<std::map<std::string, bool>> all;
-    for (unsigned long code = 0; code < (1ul << names.size()); ++code) {
-        std::map<std::string, bool> levels;
-        for (std::size_t bit = 0; bit < names.size(); ++bit)
-            levels[names[bit]] = (code >> (names.size() - 1 - bit)) & 1;
-        all.push_back(levels);
-    }
-    return all;
-}
-
+    return liberty::levels_name(levels);
 }
 
 std::vector<SideState> side_states(const std::string& function, const std::string& related_pin) {
@@ -44,7 +23,7 @@ std::vector<SideState> side_states(const std::string& function, const std::strin
         throw std::runtime_error("function \"" + function + "\" has more than 16 side inputs");
 
     std::vector<SideState> states;
-    for (const auto& assigned : assignments(others)) {
+    for (const auto& assigned : liberty::assignments(others)) {
         SideState state;
         state.levels = assigned;
         auto levels = state.levels;
@@ -86,7 +65,7 @@ std::vector<SideState> three_state_states(const std::string& function, const std
     std::sort(others.begin(), others.end());
 
     std::vector<SideState> states;
-    for (const auto& assigned : assignments(others)) {
+    for (const auto& assigned : liberty::assignments(others)) {
         SideState state;
         state.levels = assigned;
         auto levels = state.levels;
@@ -111,7 +90,7 @@ std::vector<std::map<std::string, bool>> enabling_levels(const std::string& thre
     if (std::find(names.begin(), names.end(), related_pin) != names.end())
         throw std::runtime_error("three_state \"" + three_state + "\" holds the related pin " + related_pin);
     std::vector<std::map<std::string, bool>> found;
-    for (const auto& levels : assignments(names))
+    for (const auto& levels : liberty::assignments(names))
         if (!liberty::evaluate(three_state, levels))
             found.push_back(levels);
     if (found.empty())

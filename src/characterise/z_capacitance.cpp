@@ -38,25 +38,6 @@ std::string edge_name(bool rising) {
     return rising ? "rise" : "fall";
 }
 
-std::string state_name(const std::map<std::string, bool>& levels) {
-    std::string name;
-    for (const auto& [pin, level] : levels)
-        name += (name.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
-    return name;
-}
-
-// every assignment of the pins, in binary order with the first pin most significant
-std::vector<std::map<std::string, bool>> assignments(const std::vector<std::string>& pins) {
-    std::vector<std::map<std::string, bool>> all;
-    for (std::size_t code = 0; code < (std::size_t{1} << pins.size()); ++code) {
-        std::map<std::string, bool> levels;
-        for (std::size_t i = 0; i < pins.size(); ++i)
-            levels[pins[i]] = (code >> (pins.size() - 1 - i)) & 1;
-        all.push_back(levels);
-    }
-    return all;
-}
-
 // blanks the result lines of the other analysis and keeps every other line, so
 // that a stray result line fails in both readings and line numbers hold
 std::string without_analysis(const std::string& output, const std::string& analysis) {
@@ -90,7 +71,7 @@ Plan plan_of(const liberty::KitCell& kit) {
 
     auto controls = liberty::function_inputs(plan.pin->three_state);
     bool found = false;
-    for (const auto& levels : assignments(controls))
+    for (const auto& levels : liberty::assignments(controls))
         if (liberty::evaluate(plan.pin->three_state, levels)) {
             plan.disabled = levels;
             found = true;
@@ -166,7 +147,7 @@ std::string deck_text(const Context& context, const std::map<std::string, bool>&
     std::map<std::string, std::string> fields{
         {"cell", context.inputs.cell},
         {"pin", context.plan.pin->name},
-        {"state", state_name(held)},
+        {"state", liberty::levels_name(held)},
         {"stamp", context.stamp},
         {"models", context.models},
         {"corner", context.inputs.corner},
@@ -313,9 +294,9 @@ Outcome z_capacitance(const ZCapacitanceInputs& inputs) {
     spice::DeckRuns runs{inputs.cache, {}};
     std::vector<LevelFigures> levels;
     bool complete = true;
-    for (const auto& data : assignments(context.plan.data)) {
+    for (const auto& data : liberty::assignments(context.plan.data)) {
         auto text = deck_text(context, data);
-        auto state = state_name(data);
+        auto state = liberty::levels_name(data);
         auto output = runs.output(text, context.plan.pin->name + " with " + state);
         if (!output) {
             complete = false;

@@ -131,4 +131,24 @@ std::vector<std::string> function_inputs(const std::string& function) {
     return {names.begin(), names.end()};
 }
 
+std::vector<std::map<std::string, bool>> assignments(const std::vector<std::string>& names) {
+    if (names.size() > 16)
+        throw std::runtime_error("more than 16 names to assign levels to");
+    std::vector<std::map<std::string, bool>> all;
+    for (unsigned long code = 0; code < (1ul << names.size()); ++code) {
+        std::map<std::string, bool> levels;
+        for (std::size_t bit = 0; bit < names.size(); ++bit)
+            levels[names[bit]] = (code >> (names.size() - 1 - bit)) & 1;
+        all.push_back(levels);
+    }
+    return all;
+}
+
+std::string levels_name(const std::map<std::string, bool>& levels) {
+    std::string text;
+    for (const auto& [name, level] : levels)
+        text += (text.empty() ? "" : " ") + name + "=" + (level ? "1" : "0");
+    return text;
+}
+
 }

@@ -1,4 +1,5 @@
 #include "characterise/side_states.hpp"
+#include "liberty/function.hpp"
 
 #include "expect_error.hpp"
 
@@ -261,4 +262,18 @@ TEST(ThreeStatePlans, ThreeStateArcWithoutThreeStatePinFails) {
     expect_error([] { plan_arcs(buffer("(TE_B) & !TE_B", {typed("TE_B", "three_state_enable")})); },
                  "no side state lets TE_B switch three_state");
     expect_error([] { characterise::enabling_levels("(EN | !EN)", "A"); }, "never enables the output");
+}
+
+TEST(SideStates, AssignmentsInBinaryOrderFirstNameHighest) {
+    auto all = liberty::assignments({"B", "A"});
+    ASSERT_EQ(all.size(), 4u);
+    EXPECT_EQ(liberty::levels_name(all[0]), "A=0 B=0");
+    EXPECT_EQ(liberty::levels_name(all[1]), "A=1 B=0");
+    EXPECT_EQ(liberty::levels_name(all[2]), "A=0 B=1");
+    EXPECT_EQ(liberty::levels_name(all[3]), "A=1 B=1");
+    EXPECT_EQ(liberty::assignments({}).size(), 1u);
+    std::vector<std::string> many;
+    for (int i = 0; i < 17; ++i)
+        many.push_back("P" + std::to_string(i));
+    expect_error([&] { liberty::assignments(many); }, "more than 16 names");
 }
