@@ -145,16 +145,16 @@ In the same run the make step took 641 s and the whole run 14 min 47 s, against 
 
 From `.ci/run` on clean clones with an empty HOME on this machine: fdd851f with all 8 cores, and af8df99 with 2 cores taken by `taskset -c 6,7` (`nproc` then answers 2). 35b05d2 was started under `env -i` on both. The earlier figures of 3e49bcb and 38bfbf7 had no reduce step and compiled each fault in full.
 
-| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 35b05d2, 8 cores | eecd15d, 8 cores | 052aa78, 8 cores | 2f0e518, 8 cores | 29c2550, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores | 35b05d2, 2 cores |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| install packages (already installed) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | | 0 s | 0 s |
-| build and unit tests | 99 s | 130 s | 115 s | 140 s | 187 s | 198 s | 173 s | | 281 s | 377 s |
-| extract, check, lvs, fit, reduce, characterise, liberty (ceff from eecd15d, wiring shift from 052aa78, the sample of five cells from 2f0e518, ebufn_4 from 29c2550) | 164 s | 224 s | 220 s | 249 s | 269 s | 760 s | 641 s | | 496 s | 496 s |
-| tests (unit and flow) | 12 s | 15 s | 16 s | 18 s | 18 s | 20 s | 14 s | | 48 s | 76 s |
-| signoff run | 104 s, two faults | 58 s, three faults | 69 s, three faults | 73 s, three faults | 71 s, three faults | 73 s, three faults | 58 s, three faults | 478 s, two faults | 87 s, three faults | 103 s, three faults |
-| whole run | | 7 min 7 s | 7 min 0 s | 8 min 0 s | 9 min 6 s | 17 min 32 s | 14 min 47 s | 19 min 58 s | 15 min 12 s | 17 min 32 s |
+| Step | 3e49bcb, 8 cores | fdd851f, 8 cores | 35b05d2, 8 cores | eecd15d, 8 cores | 052aa78, 8 cores | 2f0e518, 8 cores | 29c2550, 8 cores | 38bfbf7, 2 cores | af8df99, 2 cores | 35b05d2, 2 cores | 7b37600, 2 cores |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| install packages (already installed) | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | | 0 s | 0 s | 0 s |
+| build and unit tests | 99 s | 130 s | 115 s | 140 s | 187 s | 198 s | 173 s | | 281 s | 377 s | 518 s |
+| extract, check, lvs, fit, reduce, characterise, liberty (ceff from eecd15d, wiring shift from 052aa78, the sample of five cells from 2f0e518, ebufn_4 from 29c2550) | 164 s | 224 s | 220 s | 249 s | 269 s | 760 s | 641 s | | 496 s | 496 s | 2419 s |
+| tests (unit and flow) | 12 s | 15 s | 16 s | 18 s | 18 s | 20 s | 14 s | | 48 s | 76 s | 84 s |
+| signoff run | 104 s, two faults | 58 s, three faults | 69 s, three faults | 73 s, three faults | 71 s, three faults | 73 s, three faults | 58 s, three faults | 478 s, two faults | 87 s, three faults | 103 s, three faults | 87 s, three faults |
+| whole run | | 7 min 7 s | 7 min 0 s | 8 min 0 s | 9 min 6 s | 17 min 32 s | 14 min 47 s | 19 min 58 s | 15 min 12 s | 17 min 32 s | 51 min 48 s |
 
-The sample of 2f0e518 (clkbuf_8, a2bb2oi_1, inv_1, inv_2 and nand2_2, each on three views with its wiring shift) was not run on 2 cores. An estimate from the figures above: the make step of 35b05d2 took 496 s on 2 cores, and the new sample adds about 66 core-minutes of decks (83 against about 17 for clkbuf_8 and inv_1 with their wiring shift), so about 33 minutes more, and the whole run comes to about 50 minutes, inside the 60 but with little room. ebufn_4 adds about 14 core-minutes more (the table above), about 7 minutes on 2 cores, so the estimate for 2 cores is now about 57 minutes, at the edge of the 60. It is an estimate, not a timed run.
+The sample of 2f0e518 (clkbuf_8, a2bb2oi_1, inv_1, inv_2 and nand2_2, each on three views with its wiring shift) was not run on 2 cores. An estimate from the figures above: the make step of 35b05d2 took 496 s on 2 cores, and the new sample adds about 66 core-minutes of decks (83 against about 17 for clkbuf_8 and inv_1 with their wiring shift), so about 33 minutes more, and the whole run comes to about 50 minutes, inside the 60 but with little room. ebufn_4 adds about 14 core-minutes more (the table above). The .ci/run of 7b37600, with ebufn_4 in the sample, was then timed on a clean clone under `env -i` with an empty HOME and 2 cores taken by `taskset -c 0,1` (`nproc` answered 2): 51 min 48 s, with the make step at 2419 s, so the 60 minutes leave about 8 minutes for the flip-flops of the sample.
 
 On 2 cores the ceff step adds its 30.5 core-seconds, about 15 s of wall time after the liberty step, to the 17 min 32 s of 35b05d2; that is an estimate from the 8-core run, not a timed run.
 
