@@ -1,12 +1,12 @@
 #include "characterise/disable_check.hpp"
 
 #include "liberty/table.hpp"
+#include "reduce/cases.hpp"
 #include "report/format.hpp"
 #include "spice/deck.hpp"
 
 #include <algorithm>
 #include <cmath>
-#include <random>
 #include <sstream>
 #include <stdexcept>
 
@@ -18,13 +18,6 @@ namespace {
 
 double rounded(double value) {
     return std::stod(report::short_number(value));
-}
-
-bool near(double value, const std::vector<double>& grid, double share) {
-    for (double point : grid)
-        if (std::abs(value - point) <= share * std::abs(point))
-            return true;
-    return false;
 }
 
 const json& disable_arc(const json& result, const std::string& source) {
@@ -45,17 +38,15 @@ std::vector<double> draw_slews(std::uint64_t seed, int count, double low, double
                                const std::vector<double>& grid, double share) {
     if (count < 1 || !(low > 0) || !(high > low) || !(share >= 0))
         throw std::runtime_error("slew draw: needs a count and a rising positive range");
-    // mt19937_64's sequence is fixed by the standard, the library's distributions are not
-    std::mt19937_64 engine(seed);
-    auto uniform = [&] { return static_cast<double>(engine() >> 11) * 0x1.0p-53; };
+    reduce::LogUniform draw(seed);
     constexpr int attempts = 1000;
     std::vector<double> slews;
     for (int attempt = 0; static_cast<int>(slews.size()) < count; ++attempt) {
         if (attempt == attempts)
             throw std::runtime_error("slew draw: " + std::to_string(slews.size()) + " slews off the grid in " +
                                      std::to_string(attempts) + " draws");
-        double slew = rounded(std::exp(std::log(low) + uniform() * (std::log(high) - std::log(low))));
-        if (near(slew, grid, share) || near(slew, slews, share))
+        double slew = rounded(draw(low, high));
+        if (reduce::near_grid(slew, grid, share) || reduce::near_grid(slew, slews, share))
             continue;
         slews.push_back(slew);
     }
@@ -125,7 +116,7 @@ DisableOutcome disable_check(const DisableInputs& inputs) {
     for (std::size_t i = 0; i + 1 < grid.size(); ++i)
         ran.push_back((grid[i] + grid[i + 1]) / 2);
     for (double slew : slews)
-        if (near(slew, ran, 1e-6))
+        if (reduce::near_grid(slew, ran, 1e-6))
             throw std::runtime_error(inputs.cases + ": slew " + report::short_number(slew * 1e9) +
                                      " ns was run by the characterisation, so it is not unseen");
 
@@ -149,9 +140,15 @@ DisableOutcome disable_check(const DisableInputs& inputs) {
                                      direct.cell.at("left_out").at(0).at("reason").get<std::string>());
         auto written = table_at(arc.at("tables").at("cell_" + word));
         auto measured = table_at(disable_arc(direct.cell, "the direct runs").at("tables").at("cell_" + word));
-        for (std::size_t i = 0; i < slews.size(); ++i)
-            outcome.points.push_back({word, slews[i], liberty::bilinear(written, slews[i], load),
-                                      measured.values.at(i).at(0)});
+        for (double slew : slews) {
+            auto row = std::find_if(measured.index_1.begin(), measured.index_1.end(),
+                                    [&](double ran_slew) { return std::abs(ran_slew - slew) <= 1e-9 * slew; });
+            if (row == measured.index_1.end())
+                throw std::runtime_error(inputs.run.cell + ": the direct disable runs lack slew " +
+                                         report::short_number(slew * 1e9) + " ns");
+            outcome.points.push_back({word, slew, liberty::bilinear(written, slew, load),
+                                      measured.values.at(row - measured.index_1.begin()).at(0)});
+        }
     }
     return outcome;
 }

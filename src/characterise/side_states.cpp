@@ -11,6 +11,27 @@ std::string SideState::name() const {
     return liberty::levels_name(levels);
 }
 
+namespace {
+
+// every level of the other inputs under which related_pin switches expression,
+// with the expression's value when related_pin is high
+std::vector<std::pair<std::map<std::string, bool>, bool>> switching(const std::string& expression,
+                                                                   const std::string& related_pin,
+                                                                   const std::vector<std::string>& others) {
+    std::vector<std::pair<std::map<std::string, bool>, bool>> found;
+    for (const auto& assigned : liberty::assignments(others)) {
+        auto levels = assigned;
+        levels[related_pin] = true;
+        bool high = liberty::evaluate(expression, levels);
+        levels[related_pin] = false;
+        if (high != liberty::evaluate(expression, levels))
+            found.emplace_back(assigned, high);
+    }
+    return found;
+}
+
+}
+
 std::vector<SideState> side_states(const std::string& function, const std::string& related_pin) {
     auto names = liberty::function_inputs(function);
     if (std::find(names.begin(), names.end(), related_pin) == names.end())
@@ -23,16 +44,9 @@ std::vector<SideState> side_states(const std::string& function, const std::strin
         throw std::runtime_error("function \"" + function + "\" has more than 16 side inputs");
 
     std::vector<SideState> states;
-    for (const auto& assigned : liberty::assignments(others)) {
+    for (const auto& [levels, high] : switching(function, related_pin, others)) {
         SideState state;
-        state.levels = assigned;
-        auto levels = state.levels;
-        levels[related_pin] = true;
-        bool high = liberty::evaluate(function, levels);
-        levels[related_pin] = false;
-        bool low = liberty::evaluate(function, levels);
-        if (high == low)
-            continue;
+        state.levels = levels;
         state.positive = high;
         states.push_back(state);
     }
@@ -65,17 +79,11 @@ std::vector<SideState> three_state_states(const std::string& function, const std
     std::sort(others.begin(), others.end());
 
     std::vector<SideState> states;
-    for (const auto& assigned : liberty::assignments(others)) {
+    for (const auto& [assigned, off_high] : switching(three_state, related_pin, others)) {
         SideState state;
         state.levels = assigned;
-        auto levels = state.levels;
-        levels[related_pin] = true;
-        bool off_high = liberty::evaluate(three_state, levels);
-        levels[related_pin] = false;
-        bool off_low = liberty::evaluate(three_state, levels);
-        if (off_high == off_low)
-            continue;
-        levels[related_pin] = off_high ? false : true;
+        auto levels = assigned;
+        levels[related_pin] = !off_high;
         state.positive = liberty::evaluate(function, levels);
         states.push_back(state);
     }

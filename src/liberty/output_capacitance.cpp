@@ -11,7 +11,7 @@ namespace threadpi::liberty {
 
 namespace {
 
-double positive(const json& object, const std::string& key, const std::string& what) {
+double finite_figure(const json& object, const std::string& key, const std::string& what) {
     if (!object.contains(key) || !object.at(key).is_number())
         throw std::runtime_error(what + " has no figure " + key);
     double value = object.at(key).get<double>();
@@ -38,15 +38,15 @@ std::string apply_output_capacitance(json& cell, const std::map<std::string, jso
         if (result.value("pin", "") != pin_name)
             throw std::runtime_error(what + " is of pin " + result.value("pin", std::string("none")) + ", not " +
                                      pin_name);
-        double capacitance = positive(result, "capacitance", what);
+        double capacitance = finite_figure(result, "capacitance", what);
         if (!(capacitance > 0))
             throw std::runtime_error(what + " capacitance is not positive");
         if (!result.contains("check") || !result.at("check").is_object() ||
             !result.at("check").contains("within") || !result.at("check").at("within").is_boolean())
             throw std::runtime_error(what + " has no decided sweep check");
         const auto& check = result.at("check");
-        double error = positive(check, "error_pct", what + " check");
-        double bound = positive(check, "bound_pct", what + " check");
+        double error = finite_figure(check, "error_pct", what + " check");
+        double bound = finite_figure(check, "bound_pct", what + " check");
         if (check.at("within").get<bool>() != (std::abs(error) <= bound))
             throw std::runtime_error(what + ": the check's verdict disagrees with its error and bound");
         if (!check.at("within").get<bool>()) {

@@ -86,18 +86,19 @@ bool near_grid(double value, const std::vector<double>& grid, double share) {
     return false;
 }
 
+double LogUniform::operator()(double low, double high) {
+    double uniform = static_cast<double>(engine_() >> 11) * 0x1.0p-53;
+    return std::exp(std::log(low) + uniform * (std::log(high) - std::log(low)));
+}
+
 std::vector<Case> draw_cases(const std::vector<std::string>& nets, const std::map<std::string, DriverGrid>& drivers,
                              const Draw& draw) {
     if (draw.count < 1 || !(draw.slew_low > 0) || !(draw.slew_high > draw.slew_low) || !(draw.load_low > 0) ||
         !(draw.load_high > draw.load_low) || !(draw.share >= 0))
         throw std::runtime_error("case draw: needs a count and rising positive ranges");
 
-    // mt19937_64's sequence is fixed by the standard, the library's distributions are not
-    std::mt19937_64 engine(draw.seed);
-    auto uniform = [&] { return static_cast<double>(engine() >> 11) * 0x1.0p-53; };
-    auto logarithmic = [&](double low, double high) {
-        return rounded(std::exp(std::log(low) + uniform() * (std::log(high) - std::log(low))));
-    };
+    LogUniform draw_value(draw.seed);
+    auto logarithmic = [&](double low, double high) { return rounded(draw_value(low, high)); };
 
     constexpr int attempts = 1000;
     std::vector<Case> cases;

@@ -2,6 +2,7 @@
 
 #include <cstdint>
 #include <map>
+#include <random>
 #include <string>
 #include <vector>
 
@@ -24,6 +25,17 @@ std::vector<double> refined_grid(const std::vector<double>& index);
 
 // within share of a grid value, relative to that value
 bool near_grid(double value, const std::vector<double>& grid, double share);
+
+// log-uniform values of a fixed sequence: mt19937_64's sequence is fixed by the
+// standard, the library's distributions are not, so the draw is done by hand
+class LogUniform {
+public:
+    explicit LogUniform(std::uint64_t seed) : engine_(seed) {}
+    double operator()(double low, double high);
+
+private:
+    std::mt19937_64 engine_;
+};
 
 struct Draw {
     std::uint64_t seed = 0;

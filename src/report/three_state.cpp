@@ -114,7 +114,7 @@ std::string three_state_markdown(const ThreeStateInputs& inputs) {
         const auto& table = arc.at("tables").at("cell_rise");
         int refinements = -1;
         for (const auto& grid : rc.at("grids"))
-            if (grid.at("arc") == name_of(arc) || grid.at("arc") == related + " to " + arc.at("pin").get<std::string>())
+            if (grid.at("arc") == name_of(arc))
                 refinements = grid.at("refinements").get<int>();
         if (refinements < 0)
             throw std::runtime_error(inputs.rc + " has no grid entry for " + name_of(arc));

@@ -1,4 +1,5 @@
 #include "characterise/disable_check.hpp"
+#include "report/three_state.hpp"
 #include "spice/deck.hpp"
 
 #include "flow_support.hpp"
@@ -8,7 +9,7 @@
 
 #include <cmath>
 #include <cstdlib>
-#include <regex>
+#include <sstream>
 #include <string>
 
 using namespace threadpi;
@@ -31,13 +32,19 @@ const json& arc_of(const json& characterised, const std::string& related, const 
     throw std::runtime_error(cell + " has no " + type + " arc from " + related);
 }
 
-// name=value of the "second KIND" line of a hand-written deck's output
 double second_figure(const std::string& deck, const std::string& name) {
-    auto text = spice::read_text(source + "/build/three_state/" + deck + ".out");
-    std::smatch found;
-    if (!std::regex_search(text, found, std::regex(name + "=(\\S+)")))
-        throw std::runtime_error(deck + ".out has no " + name);
-    return std::stod(found[1]);
+    auto path = source + "/build/three_state/" + deck + ".out";
+    return report::second_figure(spice::read_text(path), name, path);
+}
+
+// lines of a tool's output that start with Warning or Error
+std::string warnings(const std::string& output) {
+    std::istringstream lines(output);
+    std::string line, found;
+    while (std::getline(lines, line))
+        if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0)
+            found += line + "\n";
+    return found;
 }
 
 double at_slew(const json& table, double slew) {
@@ -135,13 +142,12 @@ TEST(ThreeStateFlow, WrittenCellReadsInOpenStaAndYosys) {
                                                 "thread_pi_sky130_fd_sc_hd__tt_025C_1v80/" + cell + "\nexit\n");
     auto sta = run("sta -no_init -exit " + folder + "/read.tcl");
     ASSERT_EQ(sta.status, 0) << sta.output;
-    EXPECT_EQ(sta.output.find("\nWarning"), std::string::npos) << sta.output;
-    EXPECT_EQ(sta.output.find("\nError"), std::string::npos) << sta.output;
+    EXPECT_EQ(warnings(sta.output), "") << sta.output;
     for (const char* line : {"Z tristate enable=!TE_B function=A", "tristate enable\n  v -> Z1\n  v -> Z0",
                              "tristate disable\n  ^ -> 0Z\n  ^ -> 1Z", "combinational\n  ^ -> ^\n  v -> v"})
         EXPECT_NE(sta.output.find(line), std::string::npos) << line << "\n" << sta.output;
 
     auto yosys = run("yosys -p 'read_liberty -lib " + folder + "/cell.lib'");
     ASSERT_EQ(yosys.status, 0) << yosys.output;
-    EXPECT_EQ(yosys.output.find("Warning"), std::string::npos) << yosys.output;
+    EXPECT_EQ(warnings(yosys.output), "") << yosys.output;
 }
