@@ -6,10 +6,12 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <sstream>
 #include <string>
+#include <vector>
 
 using namespace threadpi;
 using namespace threadpi::reduce;
@@ -283,4 +285,17 @@ TEST(CeffSolve, OneStepLimitNamesItsOnlyIterate) {
         "net_long inv_1 rise point 11: Ceff did not settle in 1 steps; its only iterate is ");
     expect_error([&] { solve_ceff(fixed({0, 37 * ps, 1200}), pi, twenty_eighty, "net_long", {0, 1e-3}); },
                  "net_long: a Ceff search needs a step and a positive tolerance");
+}
+
+// the first three iterates lie above the answer, and the second and third halve the
+// low end's value; the fourth falls below it, where the high end keeps its value
+TEST(CeffSolve, IllinoisHalvingOnAThirtySectionLine) {
+    auto pi = line_pi(30, 1374.2, 127.3 * fF);
+    auto solved = solve_ceff(fixed({0, 37 * ps, 1200}), pi, twenty_eighty, "net_long");
+    EXPECT_EQ(solved.steps, 6);
+    std::vector<double> expected{88.487887, 71.243005, 58.021329, 57.640634, 57.853414, 57.852993};
+    EXPECT_EQ(solved.iterates.size(), expected.size());
+    for (std::size_t k = 0; k < std::min(expected.size(), solved.iterates.size()); ++k)
+        EXPECT_NEAR(solved.iterates[k] / fF, expected[k], 1e-6) << "iterate " << k + 1;
+    EXPECT_EQ(solved.ceff, solved.iterates.back());
 }
