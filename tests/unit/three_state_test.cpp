@@ -4,11 +4,26 @@
 
 #include <gtest/gtest.h>
 
+#include <functional>
+#include <stdexcept>
+#include <string>
+
 using namespace threadpi::characterise;
 
 namespace {
 
 const PointName where{"nokit_ebufn", "TE_B to Z three_state_enable", "rise", 1e-11, 5.7e-15};
+
+// the whole text of the error that action throws
+std::string message_of(const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no error";
+    return "";
+}
 
 }
 
@@ -39,6 +54,15 @@ TEST(ThreeStatePoint, PullElementLeftOnFails) {
                  "slew 0.0100 ns, load 5.700 fF: the pull element carries 1.01e-09 A during the edge");
     expect_error([] { check_enable_point(where, 0, true, 1.8, 0, -2e-4); },
                  "the pull element carries 2.00e-04 A during the edge");
+}
+
+// the larger current is named whichever element carries it, against a limit of one digit
+TEST(ThreeStatePoint, PullElementMessageInFull) {
+    const std::string head = "nokit_ebufn: TE_B to Z three_state_enable, output rise, slew 0.0100 ns, load 5.700 fF: ";
+    EXPECT_EQ(message_of([] { check_enable_point(where, 0, true, 1.8, 1.5e-9, -2.5e-9); }),
+              head + "the pull element carries 2.50e-09 A during the edge, over 1e-09 A");
+    EXPECT_EQ(message_of([] { check_enable_point(where, 0, true, 1.8, 2.5e-9, -1.5e-9); }),
+              head + "the pull element carries 2.50e-09 A during the edge, over 1e-09 A");
 }
 
 TEST(ThreeStatePoint, DisabledCurrentMustFallToATenth) {
