@@ -1,16 +1,22 @@
 #include "characterise/z_capacitance.hpp"
 #include "expect_error.hpp"
+#include "spice/cache.hpp"
 #include "spice/deck.hpp"
+#include "temp_folder.hpp"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <optional>
 #include <string>
 #include <vector>
 
 using namespace threadpi;
 using characterise::LevelFigures;
 using characterise::SweepPoint;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -49,6 +55,76 @@ std::string output(const std::vector<std::string>& lines) {
     for (const auto& line : lines)
         text += line + "\n";
     return text + "ngspice-45 done\n";
+}
+
+// PDK_ROOT set to a folder of the test's own, and put back after it
+class PdkRootFor {
+public:
+    explicit PdkRootFor(const std::string& folder) {
+        if (const char* saved = std::getenv("PDK_ROOT"))
+            saved_ = saved;
+        setenv("PDK_ROOT", folder.c_str(), 1);
+    }
+    ~PdkRootFor() {
+        if (saved_)
+            setenv("PDK_ROOT", saved_->c_str(), 1);
+        else
+            unsetenv("PDK_ROOT");
+    }
+    PdkRootFor(const PdkRootFor&) = delete;
+    PdkRootFor& operator=(const PdkRootFor&) = delete;
+
+private:
+    std::optional<std::string> saved_;
+};
+
+std::string stamp_line(const std::string& file) {
+    return "* input " + spice::sha256_file(file) + " " + file + "\n";
+}
+
+// the deck of ebufn_4's Z with TE_B high and A at a_volts
+std::string expected_deck(const std::string& models, const std::string& netlist, const std::string& state,
+                          const std::string& a_volts) {
+    return "* thread-pi capacitance of a disabled output: sky130_fd_sc_hd__ebufn_4 Z, " + state + "\n" +
+           stamp_line(netlist) + stamp_line(models) + "* ngspice " + spice::ngspice_version() + "\n" +
+           ".lib " + models + " tt\n"
+           ".include " + netlist + "\n"
+           ".temp 25\n"
+           ".option method=gear reltol=1e-4\n"
+           "\n"
+           "vvgnd vgnd 0 0\n"
+           "vvnb vnb 0 0\n"
+           "vvpb vpb 0 1.8\n"
+           "vvpwr vpwr 0 1.8\n"
+           "\n"
+           "vhold_a a 0 " + a_volts + "\n"
+           "vhold_te_b te_b 0 1.8\n"
+           "\n"
+           "* one full cycle first, then the measured rising and falling edges\n"
+           "vz z 0 dc 0 pwl(0 0 1e-10 1.8 3.1e-09 1.8 3.2e-09 0 6.2e-09 0 6.3e-09 1.8 9.3e-09 1.8 9.4e-09 0 "
+           "1.24e-08 0) ac 1\n"
+           "xdut a te_b vgnd vnb vpb vpwr z sky130_fd_sc_hd__ebufn_4\n"
+           "\n"
+           ".control\n"
+           "set num_threads=1\n"
+           "tran 1e-12 1.24e-08 0 1e-12\n"
+           "meas tran rise integ i(vz) from=6.2e-09 to=9.3e-09\n"
+           "meas tran fall integ i(vz) from=9.3e-09 to=1.24e-08\n"
+           "echo \"result tran rise=$&rise fall=$&fall\"\n"
+           "destroy all\n"
+           "\n"
+           "* small-signal capacitance at each bias of the pin\n"
+           "foreach bias 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 "
+           "1 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 1.55 1.6 1.65 1.7 1.75 1.8\n"
+           "  alter vz dc = $bias\n"
+           "  ac lin 1 53051647.7 53051647.7\n"
+           "  let capacitance = imag(-i(vz)) / (2 * pi * 53051647.7)\n"
+           "  echo \"result ac $bias capacitance=$&capacitance\"\n"
+           "  destroy all\n"
+           "end\n"
+           "quit\n"
+           ".endc\n"
+           ".end\n";
 }
 
 std::vector<std::string> good_lines() {
@@ -243,4 +319,31 @@ TEST(ZCapacitance, StrayResultLineNamesTheDeck) {
     lines.insert(lines.begin() + 3, "result dc 0.2 capacitance=5e-15");
     expect_error([&] { characterise::read_run(output(lines), biases(), swing, deck); },
                  deck + ": ngspice output line 7 (result dc 0.2 capacitance=5e-15)");
+}
+
+// ebufn_4 from the kit's tt Liberty, with stand-in models under a PDK_ROOT of the
+// test's own so that the stamp names two small files; no deck is run, so both wait
+TEST(ZCapacitanceDeck, OneDeckForEachLevelOfA) {
+    const char* root = std::getenv("PDK_ROOT");
+    ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
+    TempFolder folder;
+    characterise::ZCapacitanceInputs inputs;
+    inputs.cell = "sky130_fd_sc_hd__ebufn_4";
+    inputs.kit_liberty = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    inputs.netlist = folder.file("ebufn_4.sp", ".subckt sky130_fd_sc_hd__ebufn_4 A TE_B VGND VNB VPB VPWR Z\n"
+                                               "C0 Z VGND 1e-15\n"
+                                               ".ends\n");
+    inputs.deck_template = std::string(THREADPI_SOURCE_DIR) + "/decks/z_capacitance.sp";
+    inputs.cache = folder.path("cache");
+    fs::create_directories(folder.path() / "sky130A/libs.tech/combined");
+    auto models = folder.file("sky130A/libs.tech/combined/sky130.lib.spice", ".lib tt\n.endl tt\n");
+
+    PdkRootFor pdk_root(folder.path().string());
+    auto outcome = characterise::z_capacitance(inputs);
+    EXPECT_FALSE(outcome.complete);
+    ASSERT_EQ(outcome.pending.size(), 2u);
+    EXPECT_EQ(spice::read_text(folder.path("cache/" + outcome.pending[0] + ".sp")),
+              expected_deck(models, inputs.netlist, "A=0 TE_B=1", "0"));
+    EXPECT_EQ(spice::read_text(folder.path("cache/" + outcome.pending[1] + ".sp")),
+              expected_deck(models, inputs.netlist, "A=1 TE_B=1", "1.8"));
 }
