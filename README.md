@@ -303,7 +303,7 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `ReduceFlow*` | flow | no Liberty step among the reduce step's prerequisites, the committed case list equal to a fresh draw, seven points of a driver, a point on a grid, a case of a driver the step is not given, a garbled netlist, a floating node, a net without its driver pin, a missing check result and a missing ngspice fail by name, a listed net that holds fails, the pole choice on the drawn nets, every net proven at eight points of each driver and edge, net_long proven at a point whose transient ends with its stop time written twice |
 | `AccuracyGuard*` | flow | `.ci/accuracy-guard` on today's list, on copies with a made-up row under `flow:unseen:`, `flow:paths:`, `:reference` and `:arcs` (each fails), on rows of other checks, and on a missing list |
 | `CompilerCache*` | flow | the swap fault's tool built in a copy of the tree at another path under another LANG, with one compiler-cache miss (the patched file) and a hit for every other file |
-| `CeffDriver*`, `CeffSolve*` | unit | the ramp into a lumped load against its closed form, the ramp into a pi against small steps of RK4 and in its limits of a vanishing and a huge resistance, the table's crossings, the thresholds of both edges, a known ramp recovered from its own crossings, the residual of a straight-line table, a span just over and just under RdC ln 4, crossings out of order or never reaching 80%, Ceff at c_near + c_far and at c_near in the two limits, the secant on a 30-section line at 1.2 kOhm and a 37 ps ramp, and the step limit just reached and just not |
+| `CeffDriver*`, `CeffSolve*` | unit | the ramp into a lumped load against its closed form, the ramp into a pi against small steps of RK4 and in its limits of a vanishing and a huge resistance, the table's crossings, the thresholds of both edges, a known ramp recovered from its own crossings, the residual of a straight-line table, a span just over and just under RdC ln 4, crossings out of order or never reaching 80%, Ceff at c_near + c_far and at c_near in the two limits, the secant on a 30-section line at 1.2 kOhm and a 37 ps ramp, its six steps and each of their iterates on that line, and the step limit just reached and just not |
 | `CeffLoads*`, `CeffTables*`, `CeffCalculate*`, `CeffListing*`, `CeffStep*` | unit | the load-pin list and its garbled forms, the fit off the grid in both axes and on a grid value of a table whose corners all differ, each figure matched to its ngspice figure by pin and kind, the open items against the list, a driver or load cell absent from the written library, a missing library and garbled inputs, a net the reduce step left out |
 | `CeffDeckFlow*` | flow | the charge deck against the closed-form pi response on both edges, within 0.1%, and the lumped deck of inv_1 |
 | `CeffFlow*` | flow | the ceff step after the liberty step, every written driver within the bound at eight points of each edge and every missing one listed, the secant settled inside its bracket at all 96 points, net_long's shielding against net_short's, the charge into the pi against ngspice, a missing library |
@@ -313,9 +313,9 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `Mapping*` | unit | the map check on a hand-written Yosys log, netlist and library: a clean run and its report with and without stat's area column, Warning, ERROR, Error and ABC: Error lines named by line, an instance and a counted type outside the library, a count one more in stat and one more in the netlist, stat's total one more and one less than its rows, missing, empty and garbled logs, stat tables and netlists (each named by line), an escaped internal cell, a netlist without a module, a name or an endmodule, a second module or stat section, a row after the cell types, a log that stops early, no cells, every miss held against a list with and without the map's row, the report of a listed miss, plain errors that no row can hold, and a listed map that passes |
 | `MapFlow*` | flow | Yosys on the PATH, the map step after the liberty step, `tcl/map.tcl` without its library, the real map outputs through the checker against `signoff/pending` (counts taken from the netlist apart from the checker when the map passes, the map's row when it misses), and a planted Warning line in the real log against the list without the map's row |
 | `ShiftFlow*` | flow | a device view with another W, a missing plain result, a missing plain netlist and a garbled result fail naming inv_1; every wired net of inv_1 carries its part |
-| `ZCapacitance*` | unit | the largest charge over swing picked over levels and over edges in both orders and the first of equals, a sweep of 18 points failing and of 19 passing, a sweep that misses either end, a bias that repeats or goes back, a capacitance of zero or below, the trapezoids against a hand sum on uneven steps, the 2% bound just inside and just past on both sides, and a missing, garbled, repeated, stray or wrongly signed result line naming its deck |
+| `ZCapacitance*` | unit | the largest charge over swing picked over levels and over edges in both orders and the first of equals, a sweep of 18 points failing and of 19 passing, a sweep that misses either end, a bias that repeats or goes back, a capacitance of zero or below, the trapezoids against a hand sum on uneven steps, the 2% bound just inside and just past on both sides, a missing, garbled, repeated, stray or wrongly signed result line naming its deck, and ebufn_4's two decks rendered from `decks/z_capacitance.sp` against their full text |
 | `ThreeStatePlans*` | unit | the data arc of a three-state output run enabled (TE_B low, or EN high for an active-high enable), the enable edge falling on TE_B with A at the level Z goes to, the disable rise as Z leaving 0, enable and disable of one pin as two arcs, and a three-state arc without `three_state`, a related pin outside it and an expression that never enables, each failing by name |
-| `ThreeStatePoint*` | unit | an enabled output 0.0179 V and 0.0181 V from the far rail, one that never left its rail, a pull element at 0.99 nA and at 1.01 nA and one left on, a disabled current just under and just over a tenth in both signs, one too small to time, and the failing point of an ngspice output |
+| `ThreeStatePoint*` | unit | an enabled output 0.0179 V and 0.0181 V from the far rail, one that never left its rail, a pull element at 0.99 nA and at 1.01 nA and one left on, the whole message of a pull current over its limit with either element the larger, a disabled current just under and just over a tenth in both signs, one too small to time, and the failing point of an ngspice output |
 | `DisableSlews*`, `DisablePoints*`, `DisableCheck*` | unit | the seeded draw off the grid, a draw that cannot leave it, the slew list and its garbled lines, the 5% and 2 ps bound just inside and just past on both sides, the worst point over its bound in both orders, the result's garbled forms, a missing result or list, and a listed slew on the grid or a centre |
 | `OutputCapacitance*` | unit | the driver-off capacitance written on a three-state pin, a missed check leaving the cell out with its error, a cell without a three-state pin untouched, and a missing result, another pin, no verdict, a text figure, a zero figure and a verdict that its figures contradict, each failing |
 | `WrittenGrid*`, `ThreeStateReport*` | unit | enable and disable of one pin as two grids, a scalar transition accepted on a disable arc alone, an arc twice, a transition on another index, and the second figure of a hand deck's output, missing or garbled |
