@@ -17,6 +17,11 @@ CELLS_ci := $(addprefix sky130_fd_sc_hd__,clkbuf_8 a2bb2oi_1 ebufn_4 inv_1 inv_2
 CELLS_full := $(addprefix sky130_fd_sc_hd__,a2bb2oi_1 mux2i_2 fa_1 ebufn_4 clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 \
   inv_1 inv_2 inv_4 nand2_1 nand2_2)
 CELLS := $(CELLS_$(cells))
+# the device view and the kit's plain netlist of the wiring shift's junction and
+# capacitance parts; CI runs them for two cells, which keeps their code under test
+VIEW_CELLS_ci := $(addprefix sky130_fd_sc_hd__,inv_1 clkbuf_8)
+VIEW_CELLS_full := $(CELLS_full)
+VIEW_CELLS := $(VIEW_CELLS_$(cells))
 NETS := net_short net_branch net_long
 THREE_STATE := $(filter %ebufn_4,$(CELLS))
 DISABLE_SLEWS := tests/cases/three_state/disable_slews.txt
@@ -171,7 +176,11 @@ build/char/%.json: build/netlist/%.sp $(DELAY_DECKS) $(TP)
 	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist $< \
 	    $(DELAY_TEMPLATES) --cache build/cache --decks build/char/$*.decks --output $@,build/char/$*.decks)
 
-# the written grid again on the device view and on the kit's plain netlist, for the wiring shift
+# the written grid again on the RC view, the device view and the kit's plain netlist, for the wiring shift
+build/char/%.rc.json: build/char/%.json build/netlist/%.rc.sp $(DELAY_DECKS) $(TP)
+	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist build/netlist/$*.rc.sp \
+	    $(DELAY_TEMPLATES) --grid-from $< --cache build/cache --decks build/char/$*.rc.decks --output $@,build/char/$*.rc.decks)
+
 build/char/%.device.json: build/char/%.json build/netlist/%.sp $(DELAY_DECKS) $(TP)
 	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist build/netlist/$*.lvs.sp \
 	    $(DELAY_TEMPLATES) --grid-from $< --cache build/cache --decks build/char/$*.device.decks --output $@,build/char/$*.device.decks)
@@ -258,7 +267,7 @@ build/fit/extrinsic.json: tests/cases/fit/extrinsic.sp decks/two_port_ac.sp $(TP
 	$(call rounds,$(TP) fit --kind network --name extrinsic --netlist $< --subcircuit extrinsic \
 	    --template decks/two_port_ac.sp --cache build/cache --decks build/fit/extrinsic.decks --output $@,build/fit/extrinsic.decks)
 
-build/fit/sky130_fd_sc_hd__%.json: build/netlist/sky130_fd_sc_hd__%.sp decks/two_port_ac.sp $(TP)
+build/fit/sky130_fd_sc_hd__%.json: build/netlist/sky130_fd_sc_hd__%.rc.sp decks/two_port_ac.sp $(TP)
 	@mkdir -p build/fit build/cache
 	$(call rounds,$(TP) fit --kind cell --name sky130_fd_sc_hd__$* --netlist $< --subcircuit sky130_fd_sc_hd__$* \
 	    --kit-liberty $(KIT_LIB) --template decks/two_port_ac.sp --cache build/cache \
