@@ -82,7 +82,7 @@ RUN ?= make check
 space := $(subst ,, )
 comma := ,
 
-.PHONY: all deps unit tool tests-built test signoff run-decks check lvs fit reduce reduce-cases ceff shift map clean \
+.PHONY: all deps unit tool tests-built test test-after-signoff signoff run-decks check lvs fit reduce reduce-cases ceff shift map clean \
   medians-signoff disable-slews
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -374,7 +374,12 @@ signoff: $(LIBRARY) $(CELLS:%=build/netlist/%.sp)
 test: tests-built $(LIBRARY) $(CELLS:%=build/netlist/%.sp) build/report/extraction.md build/report/lvs.md \
   build/report/lumped.md build/report/reduction.md build/report/wiring_shift.md build/report/cell_medians.md \
   build/report/map.md $(THREE_STATE_RESULTS)
-	cd build/cmake && ctest --output-on-failure -j$(CORES)
+	cd build/cmake && ctest --output-on-failure -j$(CORES) -E '^AfterSignoff\.'
+
+# tests that read what signoff run wrote
+test-after-signoff: tests-built
+	@test -d $(SIGNOFF_DIR) || { echo "no signoff run in $(SIGNOFF_DIR)" >&2; exit 1; }
+	cd build/cmake && ctest --output-on-failure -R '^AfterSignoff\.'
 
 clean:
 	rm -rf build

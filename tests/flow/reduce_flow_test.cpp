@@ -27,8 +27,10 @@ std::string kit_liberty() {
     return pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 }
 
-// the reduce command as make runs it for net_short, with some inputs replaced
-std::string reduce_command(const std::string& folder, std::map<std::string, std::string> changed = {}) {
+// the reduce command as make runs it for net_short, with some inputs replaced; a driver
+// runs on its library view unless views names another of its netlists
+std::string reduce_command(const std::string& folder, std::map<std::string, std::string> changed = {},
+                           std::map<std::string, std::string> views = {}) {
     std::map<std::string, std::string> inputs{
         {"--net", "net_short"},
         {"--netlist", "build/extract/net_short.spice"},
@@ -48,8 +50,10 @@ std::string reduce_command(const std::string& folder, std::map<std::string, std:
     std::string command = "cd " + source + " && " + tool + " reduce";
     for (const auto& [option, value] : inputs)
         command += " " + option + " " + value;
-    for (const auto& driver : drivers)
-        command += " --driver " + driver + "=build/netlist/" + driver + ".sp";
+    for (const auto& driver : drivers) {
+        auto view = views.count(driver) ? views.at(driver) : "build/netlist/" + driver + ".sp";
+        command += " --driver " + driver + "=" + view;
+    }
     return command;
 }
 
@@ -210,7 +214,9 @@ TEST(ReduceFlow, EveryNetIsProvenAtItsPoints) {
 }
 
 // ngspice ends this point's transient with its stop time written twice, in
-// both edges' decks; the reader keeps the later sample and the net is proven
+// both edges' decks, when inv_1 drives as its RC view; the library view does not
+// repeat it at this point, so the case keeps the RC view's driver. The reader
+// keeps the later sample and the net is proven
 TEST(ReduceFlow, RepeatedStopTimeIsProven) {
     auto folder = scratch("reduce_flow_repeat");
     const std::string added = "net_long sky130_fd_sc_hd__inv_1 0.0256 26.14";
@@ -226,7 +232,8 @@ TEST(ReduceFlow, RepeatedStopTimeIsProven) {
                                            {"--netlist", "build/extract/net_long.spice"},
                                            {"--check", "build/check/net_long.json"},
                                            {"--cases", folder + "/cases.txt"},
-                                           {"--output", folder + "/net_long.json"}});
+                                           {"--output", folder + "/net_long.json"}},
+                                  {{"sky130_fd_sc_hd__inv_1", "build/netlist/sky130_fd_sc_hd__inv_1.rc.sp"}});
     Outcome outcome;
     for (int round = 0; round < 3; ++round) {
         outcome = run(command);
