@@ -117,10 +117,12 @@ build/extract/net_%.spice build/layout/net_%.geometry: layout/nets.tcl tcl/steps
 	@grep -qs '^\.subckt net_$* ' build/extract/net_$*.spice \
 	  || { rm -f build/layout/net_$*.geometry; echo "net_$*: magic wrote no subcircuit" >&2; exit 1; }
 
-# rc and device views
-build/netlist/%.sp: build/extract/%.spice $(TP)
+# capacitance (library), rc and device views from one parse; make takes the shortest
+# stem, so build/netlist/CELL.rc.sp comes from this rule with the stem CELL
+build/netlist/%.sp build/netlist/%.rc.sp build/netlist/%.lvs.sp: build/extract/%.spice $(TP)
 	@mkdir -p build/netlist
-	$(TP) prepare --cell $* --extracted $< --kit $(KIT_SPICE) --rc $@ --devices build/netlist/$*.lvs.sp
+	$(TP) prepare --cell $* --extracted $< --kit $(KIT_SPICE) --capacitance build/netlist/$*.sp \
+	  --rc build/netlist/$*.rc.sp --devices build/netlist/$*.lvs.sp
 
 # lvs of the device view against the kit CDL; a mismatch is recorded in the
 # result and judged by lvs-report against signoff/pending

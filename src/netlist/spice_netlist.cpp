@@ -415,10 +415,12 @@ Subcircuit reorder_ports(const Subcircuit& extracted, const std::vector<std::str
     return reordered;
 }
 
-Subcircuit device_view(const Subcircuit& rc_view) {
+namespace {
+
+// the name every node takes once the resistors are shorted: its port, else its net's base name
+std::map<std::string, std::string> shorted_names(const Subcircuit& rc_view) {
     std::set<std::string> ports(rc_view.ports.begin(), rc_view.ports.end());
 
-    // short every parasitic resistor
     UnionFind groups;
     for (const auto& card : rc_view.cards) {
         for (const auto& node : card.nodes)
@@ -427,12 +429,17 @@ Subcircuit device_view(const Subcircuit& rc_view) {
             continue;
         if (card.nodes.size() != 2)
             throw std::runtime_error("resistor " + card.name + " in " + rc_view.name + " does not have 2 nodes");
+        try {
+            parse_spice_number(card.value);
+        } catch (const std::exception&) {
+            throw std::runtime_error("resistor " + card.name + " in " + rc_view.name + " has value '" + card.value +
+                                     "' that is not a number");
+        }
         groups.join(card.nodes[0], card.nodes[1]);
     }
     for (const auto& port : rc_view.ports)
         groups.find(port);
 
-    // name each group after its port or the net base name
     std::map<std::string, std::set<std::string>> port_names;
     std::map<std::string, std::set<std::string>> base_names;
     for (const auto& [node, parent] : groups.parent) {
@@ -454,22 +461,70 @@ Subcircuit device_view(const Subcircuit& rc_view) {
         group_name[root] = *bases.begin();
     }
 
+    std::map<std::string, std::string> names;
+    for (const auto& [node, parent] : groups.parent)
+        names[node] = group_name.at(groups.find(node));
+    return names;
+}
+
+Card renamed(const Card& card, const std::map<std::string, std::string>& names) {
+    Card copy = card;
+    for (auto& node : copy.nodes)
+        node = names.at(node);
+    return copy;
+}
+
+}
+
+Subcircuit device_view(const Subcircuit& rc_view) {
+    auto names = shorted_names(rc_view);
     Subcircuit devices;
     devices.name = rc_view.name;
     devices.ports = rc_view.ports;
-    for (const auto& card : rc_view.cards) {
-        if (card.kind == 'r' || card.kind == 'c')
-            continue;
-        Card renamed = card;
-        for (auto& node : renamed.nodes)
-            node = group_name.at(groups.find(node));
-        devices.cards.push_back(std::move(renamed));
-    }
+    for (const auto& card : rc_view.cards)
+        if (card.kind != 'r' && card.kind != 'c')
+            devices.cards.push_back(renamed(card, names));
     return devices;
 }
 
-void write_spice(std::ostream& output, const Subcircuit& subcircuit, const std::string& title) {
+Subcircuit capacitance_view(const Subcircuit& rc_view, std::vector<DroppedCapacitor>& dropped) {
+    auto names = shorted_names(rc_view);
+    Subcircuit view;
+    view.name = rc_view.name;
+    view.ports = rc_view.ports;
+    for (const auto& card : rc_view.cards) {
+        if (card.kind == 'r')
+            continue;
+        auto copy = renamed(card, names);
+        if (card.kind == 'c') {
+            if (card.nodes.size() != 2)
+                throw std::runtime_error("capacitor " + card.name + " in " + rc_view.name + " does not have 2 nodes");
+            try {
+                parse_spice_number(card.value);
+            } catch (const std::exception&) {
+                throw std::runtime_error("capacitor " + card.name + " in " + rc_view.name + " has value '" +
+                                         card.value + "' that is not a number");
+            }
+            if (copy.nodes[0] == copy.nodes[1]) {
+                dropped.push_back({card, copy.nodes[0]});
+                continue;
+            }
+        }
+        view.cards.push_back(std::move(copy));
+    }
+    return view;
+}
+
+std::string dropped_note(const DroppedCapacitor& capacitor) {
+    return "dropped " + capacitor.card.name + " " + join(capacitor.card.nodes) + " " + capacitor.card.value +
+           " on net " + capacitor.net;
+}
+
+void write_spice(std::ostream& output, const Subcircuit& subcircuit, const std::string& title,
+                 const std::vector<std::string>& notes) {
     output << "* " << title << "\n";
+    for (const auto& note : notes)
+        output << "* " << note << "\n";
     output << ".subckt " << subcircuit.name;
     for (const auto& port : subcircuit.ports)
         output << " " << port;
@@ -490,11 +545,12 @@ void write_spice(std::ostream& output, const Subcircuit& subcircuit, const std::
     output << ".ends\n";
 }
 
-void write_spice_file(const std::string& path, const Subcircuit& subcircuit, const std::string& title) {
+void write_spice_file(const std::string& path, const Subcircuit& subcircuit, const std::string& title,
+                      const std::vector<std::string>& notes) {
     std::ofstream output(path);
     if (!output)
         throw std::runtime_error("cannot create " + path);
-    write_spice(output, subcircuit, title);
+    write_spice(output, subcircuit, title, notes);
     output.close();
     if (!output)
         throw std::runtime_error("cannot write " + path);

@@ -44,7 +44,22 @@ Subcircuit canonical_order(const Subcircuit& subcircuit);
 Subcircuit reorder_ports(const Subcircuit& extracted, const std::vector<std::string>& order);
 Subcircuit device_view(const Subcircuit& rc_view);
 
-void write_spice(std::ostream& output, const Subcircuit& subcircuit, const std::string& title);
-void write_spice_file(const std::string& path, const Subcircuit& subcircuit, const std::string& title);
+struct DroppedCapacitor {
+    Card card;                       // as in the rc view
+    std::string net;                 // the one node its two nodes merged into
+};
+
+// every resistor shorted as in the device view, every capacitor kept on the merged nodes,
+// and one whose two nodes merge into one handed back in dropped
+Subcircuit capacitance_view(const Subcircuit& rc_view, std::vector<DroppedCapacitor>& dropped);
+
+// the comment line that a written view carries for a dropped capacitor
+std::string dropped_note(const DroppedCapacitor& capacitor);
+
+// notes are written as comment lines after the title
+void write_spice(std::ostream& output, const Subcircuit& subcircuit, const std::string& title,
+                 const std::vector<std::string>& notes = {});
+void write_spice_file(const std::string& path, const Subcircuit& subcircuit, const std::string& title,
+                      const std::vector<std::string>& notes = {});
 
 }

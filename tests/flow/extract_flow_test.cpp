@@ -29,7 +29,8 @@ std::string extract_and_prepare(const std::string& cell, const std::string& fold
     if (extracted.status != 0)
         throw std::runtime_error("magic failed: " + extracted.output);
     auto prepared = run(tool + " prepare --cell " + cell + " --extracted " + folder + "/out.spice --kit " + kit +
-                        "/spice/sky130_fd_sc_hd.spice --rc " + folder + "/rc.sp --devices " + folder + "/devices.sp");
+                        "/spice/sky130_fd_sc_hd.spice --capacitance " + folder + "/capacitance.sp --rc " + folder +
+                        "/rc.sp --devices " + folder + "/devices.sp");
     if (prepared.status != 0)
         throw std::runtime_error("prepare failed: " + prepared.output);
     return spice::read_text(folder + "/rc.sp");
@@ -80,7 +81,8 @@ TEST(ExtractFlow, GarbledNetlistFails) {
     auto kit = pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd";
     auto input = source + "/tests/cases/extract/garbled.spice";
     auto outcome = run(tool + " prepare --cell sky130_fd_sc_hd__inv_1 --extracted " + input + " --kit " + kit +
-                       "/spice/sky130_fd_sc_hd.spice --rc " + folder + "/rc.sp --devices " + folder + "/devices.sp");
+                       "/spice/sky130_fd_sc_hd.spice --capacitance " + folder + "/capacitance.sp --rc " + folder +
+                       "/rc.sp --devices " + folder + "/devices.sp");
     EXPECT_EQ(outcome.status, 1);
     EXPECT_NE(outcome.output.find(input), std::string::npos) << outcome.output;
     EXPECT_NE(outcome.output.find("has no .ends"), std::string::npos) << outcome.output;

@@ -1,8 +1,12 @@
+#include "expect_error.hpp"
 #include "netlist/spice_netlist.hpp"
+#include "temp_folder.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cstdlib>
+#include <fstream>
+#include <iterator>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -286,6 +290,166 @@ TEST(NetlistDeviceView, JoinedInnerNetsThrow) {
         "R1 a_1.t0 a_2.t0 5\n"
         ".ends\n");
     EXPECT_THROW(device_view(rc), std::runtime_error);
+}
+
+namespace {
+
+// Y carries a second label joined by a resistor, X reaches its drain through a chain,
+// a_110_47 has no port, C4 couples Y to a_110_47 and C5 lies within Y
+const std::string labelled_cell =
+    ".subckt cell A Y X VSS\n"
+    "X0 Y.t0 A.t0 VSS VSS nfet ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15\n"
+    "X1 X.t1 a_110_47.t3 VSS VSS nfet ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15\n"
+    "X2 a_110_47.t1 Y.label2 VSS VSS nfet w=0.42 l=0.15\n"
+    "R0 Y Y.label2 18.92\n"
+    "R1 Y.label2 Y.t0 152.889\n"
+    "R2 X X.n0 10\n"
+    "R3 X.n0 X.n1 20\n"
+    "R4 X.n1 X.t1 30\n"
+    "R5 a_110_47.t3 a_110_47.n0 5\n"
+    "R6 a_110_47.n0 a_110_47.t1 5\n"
+    "R7 A A.t0 158.667\n"
+    "C0 Y.label2 VSS 0.2f\n"
+    "C1 X.n0 VSS 0.1f\n"
+    "C2 a_110_47.n0 VSS 0.07f\n"
+    "C3 A.t0 X.n1 0.011f\n"
+    "C4 Y.t0 a_110_47.n0 0.05f\n"
+    "C5 Y.label2 Y.t0 0.03f\n"
+    ".ends\n";
+
+Subcircuit capacitances_of(const std::string& text, std::vector<DroppedCapacitor>& dropped) {
+    return capacitance_view(read_text(text).subcircuits.at(0), dropped);
+}
+
+const Card& card_named(const Subcircuit& subcircuit, const std::string& name) {
+    for (const auto& card : subcircuit.cards)
+        if (card.name == name)
+            return card;
+    throw std::runtime_error("no card " + name + " in " + subcircuit.name);
+}
+
+}
+
+TEST(NetlistCapacitanceView, ResistorsShortedCapacitorsRenamed) {
+    std::vector<DroppedCapacitor> dropped;
+    auto view = capacitances_of(labelled_cell, dropped);
+    EXPECT_EQ(view.name, "cell");
+    EXPECT_EQ(view.ports, (std::vector<std::string>{"A", "Y", "X", "VSS"}));
+
+    std::vector<std::string> names;
+    for (const auto& card : view.cards)
+        names.push_back(card.name);
+    EXPECT_EQ(names, (std::vector<std::string>{"X0", "X1", "X2", "C0", "C1", "C2", "C3", "C4"}));
+
+    // two labels of one port
+    EXPECT_EQ(card_named(view, "X0").nodes, (std::vector<std::string>{"Y", "A", "VSS", "VSS"}));
+    EXPECT_EQ(card_named(view, "C0").nodes, (std::vector<std::string>{"Y", "VSS"}));
+    EXPECT_EQ(card_named(view, "X2").nodes, (std::vector<std::string>{"a_110_47", "Y", "VSS", "VSS"}));
+
+    // a chain into a drain, with the diffusion geometry as written
+    const auto& chained = card_named(view, "X1");
+    EXPECT_EQ(chained.nodes, (std::vector<std::string>{"X", "a_110_47", "VSS", "VSS"}));
+    EXPECT_EQ(chained.model, "nfet");
+    EXPECT_EQ(chained.params, (std::vector<std::pair<std::string, std::string>>{
+                                  {"ad", "0.26"}, {"pd", "2.52"}, {"as", "0.26"}, {"ps", "2.52"}, {"w", "1"}, {"l", "0.15"}}));
+    EXPECT_EQ(card_named(view, "C1").nodes, (std::vector<std::string>{"X", "VSS"}));
+
+    // a net without a port, and coupling between nets
+    EXPECT_EQ(card_named(view, "C2").nodes, (std::vector<std::string>{"a_110_47", "VSS"}));
+    EXPECT_EQ(card_named(view, "C3").nodes, (std::vector<std::string>{"A", "X"}));
+    EXPECT_EQ(card_named(view, "C3").value, "0.011f");
+    EXPECT_EQ(card_named(view, "C4").nodes, (std::vector<std::string>{"Y", "a_110_47"}));
+    EXPECT_EQ(card_named(view, "C4").value, "0.05f");
+
+    // within one net
+    ASSERT_EQ(dropped.size(), 1u);
+    EXPECT_EQ(dropped[0].card.name, "C5");
+    EXPECT_EQ(dropped[0].card.nodes, (std::vector<std::string>{"Y.label2", "Y.t0"}));
+    EXPECT_EQ(dropped[0].card.value, "0.03f");
+    EXPECT_EQ(dropped[0].net, "Y");
+    EXPECT_EQ(dropped_note(dropped[0]), "dropped C5 Y.label2 Y.t0 0.03f on net Y");
+}
+
+TEST(NetlistCapacitanceView, DevicesAsInTheDeviceView) {
+    std::vector<DroppedCapacitor> dropped;
+    auto view = capacitances_of(labelled_cell, dropped);
+    auto devices = device_view(single(labelled_cell));
+    ASSERT_EQ(devices.cards.size(), 3u);
+    for (const auto& device : devices.cards) {
+        const auto& kept = card_named(view, device.name);
+        EXPECT_EQ(kept.nodes, device.nodes) << device.name;
+        EXPECT_EQ(kept.model, device.model) << device.name;
+        EXPECT_EQ(kept.params, device.params) << device.name;
+    }
+}
+
+TEST(NetlistCapacitanceView, NothingDroppedBetweenNets) {
+    std::vector<DroppedCapacitor> dropped;
+    auto view = capacitances_of(magic_inverter, dropped);
+    EXPECT_TRUE(dropped.empty());
+    ASSERT_EQ(view.cards.size(), 4u);
+    EXPECT_EQ(view.cards[2].nodes, (std::vector<std::string>{"VPB", "Y"}));
+    EXPECT_EQ(view.cards[3].nodes, (std::vector<std::string>{"Y", "VNB"}));
+    EXPECT_EQ(view.cards[3].value, "0.0683f");
+}
+
+TEST(NetlistCapacitanceView, GarbledResistorFailsNamingIt) {
+    EXPECT_NE(error_of(".subckt cell Y VSS\nR3 Y Y.n0 Y.t0 5\n.ends\n").find("case.spice:2: card R3 needs 2 nodes"),
+              std::string::npos);
+    EXPECT_NE(error_of(".subckt cell Y VSS\nR3 Y Y.n0 5x5\n.ends\n")
+                  .find("case.spice:2: card R3 has value '5x5' that is not a number"),
+              std::string::npos);
+
+    auto three_nodes = single(labelled_cell);
+    for (auto& card : three_nodes.cards)
+        if (card.name == "R3")
+            card.nodes.push_back("X.t1");
+    std::vector<DroppedCapacitor> dropped;
+    expect_error([&] { capacitance_view(three_nodes, dropped); }, "resistor R3 in cell does not have 2 nodes");
+    expect_error([&] { device_view(three_nodes); }, "resistor R3 in cell does not have 2 nodes");
+
+    auto unparsable = single(labelled_cell);
+    for (auto& card : unparsable.cards)
+        if (card.name == "R3")
+            card.value = "2x0";
+    expect_error([&] { capacitance_view(unparsable, dropped); },
+                 "resistor R3 in cell has value '2x0' that is not a number");
+    expect_error([&] { device_view(unparsable); }, "resistor R3 in cell has value '2x0' that is not a number");
+    EXPECT_TRUE(dropped.empty());
+
+    auto bad_capacitor = single(labelled_cell);
+    for (auto& card : bad_capacitor.cards)
+        if (card.name == "C2")
+            card.value = "0.07q7";
+    expect_error([&] { capacitance_view(bad_capacitor, dropped); },
+                 "capacitor C2 in cell has value '0.07q7' that is not a number");
+}
+
+TEST(NetlistCapacitanceView, WrittenFileReadBack) {
+    TempFolder folder;
+    std::vector<DroppedCapacitor> dropped;
+    auto view = capacitances_of(labelled_cell, dropped);
+    auto path = folder.path("cell.sp");
+    write_spice_file(path, view, "cell capacitance view", {dropped_note(dropped.at(0))});
+
+    std::ifstream input(path);
+    std::string text((std::istreambuf_iterator<char>(input)), std::istreambuf_iterator<char>());
+    EXPECT_EQ(text.rfind("* cell capacitance view\n* dropped C5 Y.label2 Y.t0 0.03f on net Y\n.subckt cell A Y X VSS\n", 0),
+              0u)
+        << text;
+    EXPECT_NE(text.find("\nC4 Y a_110_47 0.05f\n"), std::string::npos) << text;
+    EXPECT_EQ(text.find("\nR"), std::string::npos) << text;
+
+    auto again = read_subcircuit(path, "cell");
+    EXPECT_EQ(again.ports, view.ports);
+    ASSERT_EQ(again.cards.size(), view.cards.size());
+    for (std::size_t index = 0; index < view.cards.size(); ++index) {
+        EXPECT_EQ(again.cards[index].name, view.cards[index].name);
+        EXPECT_EQ(again.cards[index].nodes, view.cards[index].nodes);
+        EXPECT_EQ(again.cards[index].model, view.cards[index].model);
+        EXPECT_EQ(again.cards[index].value, view.cards[index].value);
+        EXPECT_EQ(again.cards[index].params, view.cards[index].params);
+    }
 }
 
 TEST(NetlistWrite, RoundTripKeepsText) {
