@@ -234,9 +234,10 @@ build/report/wiring_shift.md: $(SHIFTS) $(TP)
 	$(TP) wiring-shift-report --markdown $@ --run "$(RUN)" $(SHIFTS) > /dev/null
 
 # extraction checks
-build/check/%.json: build/netlist/%.sp decks/pin_capacitance.sp decks/net_resistance.sp $(TP)
+build/check/%.json: build/netlist/%.rc.sp build/netlist/%.sp decks/pin_capacitance.sp decks/net_resistance.sp $(TP)
 	@mkdir -p build/check build/cache
-	$(call rounds,$(TP) check --cell $* --netlist $< --devices build/netlist/$*.lvs.sp --ext build/extract/$*.ext \
+	$(call rounds,$(TP) check --cell $* --netlist $< --library-view build/netlist/$*.sp \
+	    --devices build/netlist/$*.lvs.sp --ext build/extract/$*.ext \
 	    --kit $(KIT_SPICE) \
 	    --kit-liberty $(KIT_LIB) --capacitance-template decks/pin_capacitance.sp \
 	    --resistance-template decks/net_resistance.sp --probe-views build/check/$*.probe.sp \

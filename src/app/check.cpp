@@ -14,6 +14,8 @@ Registration registration{[](CLI::App& app) {
     auto* command = app.add_subcommand("check", "wiring capacitance and resistance of every net of one cell");
     command->add_option("--cell", inputs->cell, "full cell name")->required();
     command->add_option("--netlist", inputs->netlist, "prepared rc view")->required();
+    command->add_option("--library-view", inputs->library_view, "prepared capacitance view, the library view")
+        ->required();
     command->add_option("--devices", inputs->devices, "prepared device view")->required();
     command->add_option("--ext", inputs->ext, "magic's .ext of the cell, as extracted")->required();
     command->add_option("--kit", inputs->kit, "kit spice netlist")->required();
@@ -30,7 +32,10 @@ Registration registration{[](CLI::App& app) {
             if (!extract::check_cell(*inputs))
                 std::exit(3);
         } catch (const std::runtime_error& error) {
-            throw std::runtime_error(inputs->cell + ": " + error.what());
+            std::string message = error.what();
+            if (message.rfind(inputs->cell + ": ", 0) == 0)
+                throw;
+            throw std::runtime_error(inputs->cell + ": " + message);
         }
     });
 }};

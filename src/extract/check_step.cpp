@@ -14,6 +14,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <iostream>
 #include <map>
 #include <set>
@@ -34,6 +35,7 @@ constexpr double capacitance_floor = 0.01e-15;
 constexpr double resistance_bound_pct = 0.1;
 constexpr double hand_bound_pct = 5;
 constexpr double extraction_share = 1e-3;
+constexpr double library_view_bound = 0.01e-15;
 
 struct Run {
     std::string key;
@@ -129,6 +131,49 @@ std::string resistance_deck(const CellCheckInputs& inputs, const netlist::Subcir
     return spice::fill_template(spice::read_text(inputs.resistance_template), fields);
 }
 
+// capacitors by net, a coupling capacitor on both of its nets; with dropped given, one
+// whose two nodes lie on one net is listed there and left out
+std::map<std::string, double> capacitance_by_net(const netlist::Subcircuit& view,
+                                                 std::vector<netlist::DroppedCapacitor>* dropped) {
+    std::map<std::string, double> nets;
+    for (const auto& port : view.ports)
+        nets[port];
+    for (const auto& card : view.cards) {
+        for (const auto& node : card.nodes)
+            nets[netlist::net_of(node, view.ports)];
+        if (card.kind != 'c')
+            continue;
+        if (card.nodes.size() != 2)
+            throw std::runtime_error("capacitor " + card.name + " does not have 2 nodes");
+        double value = netlist::parse_spice_number(card.value);
+        auto first = netlist::net_of(card.nodes[0], view.ports), second = netlist::net_of(card.nodes[1], view.ports);
+        if (first == second && dropped) {
+            dropped->push_back({card, first});
+            continue;
+        }
+        nets[first] += value;
+        if (second != first)
+            nets[second] += value;
+    }
+    return nets;
+}
+
+std::string femtofarads(double farads) {
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(4) << farads * 1e15 << " fF";
+    return text.str();
+}
+
+std::string card_text(const netlist::Card& card) {
+    std::string text = card.name;
+    for (const auto& node : card.nodes)
+        text += " " + node;
+    text += " " + card.model;
+    for (const auto& [key, value] : card.params)
+        text += " " + key + "=" + value;
+    return text;
+}
+
 void write_if_changed(const std::string& path, const std::string& text) {
     if (fs::exists(path) && spice::read_text(path) == text)
         return;
@@ -172,9 +217,80 @@ netlist::Subcircuit with_net_ports(const netlist::Subcircuit& subcircuit, const 
     return probe;
 }
 
+LibraryViewCheck check_library_view(const std::string& cell, const netlist::Subcircuit& rc,
+                                    const std::string& library_view, const netlist::Subcircuit& devices) {
+    auto miss = [&](const std::string& what) { return std::runtime_error(cell + ": library view, " + what); };
+    netlist::Subcircuit library;
+    try {
+        library = netlist::read_subcircuit(library_view, cell);
+    } catch (const std::exception& error) {
+        throw miss(error.what());
+    }
+
+    LibraryViewCheck check;
+    for (const auto& card : library.cards)
+        if (card.kind == 'r')
+            throw miss("net " + netlist::net_of(card.nodes.at(0), library.ports) + ": resistor " + card.name +
+                       " remains");
+
+    // capacitance of every net
+    std::map<std::string, double> held, kept;
+    try {
+        held = capacitance_by_net(rc, &check.dropped);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(cell + ": rc view, " + error.what());
+    }
+    try {
+        kept = capacitance_by_net(library, nullptr);
+    } catch (const std::exception& error) {
+        throw miss(error.what());
+    }
+    std::set<std::string> nets;
+    for (const auto* sums : {&held, &kept})
+        for (const auto& [net, value] : *sums)
+            nets.insert(net);
+    for (const auto& net : nets) {
+        double difference = kept[net] - held[net];
+        if (std::abs(difference) > library_view_bound)
+            throw miss("net " + net + ": " + femtofarads(kept[net]) + " against " + femtofarads(held[net]) +
+                       " in the rc view, more than " + femtofarads(library_view_bound) + " apart");
+        if (check.largest_difference_net.empty() || std::abs(difference) > std::abs(check.largest_difference)) {
+            check.largest_difference = difference;
+            check.largest_difference_net = net;
+        }
+    }
+    check.nets = nets.size();
+
+    // devices card by card
+    std::map<std::string, const netlist::Card*> expected;
+    for (const auto& card : devices.cards)
+        if (card.kind != 'r' && card.kind != 'c' && !expected.emplace(card.name, &card).second)
+            throw std::runtime_error(cell + ": device view, device " + card.name + " is listed twice");
+    std::set<std::string> seen;
+    for (const auto& card : library.cards) {
+        if (card.kind == 'r' || card.kind == 'c')
+            continue;
+        auto found = expected.find(card.name);
+        if (found == expected.end())
+            throw miss("device " + card.name + ": not in the device view");
+        if (!seen.insert(card.name).second)
+            throw miss("device " + card.name + ": listed twice");
+        const auto& other = *found->second;
+        if (card.model != other.model || card.nodes != other.nodes || card.params != other.params)
+            throw miss("device " + card.name + ": " + card_text(card) + " against " + card_text(other) +
+                       " in the device view");
+        ++check.devices;
+    }
+    for (const auto& [name, card] : expected)
+        if (!seen.count(name))
+            throw miss("device " + name + ": missing, the device view holds it");
+    return check;
+}
+
 bool check_cell(const CellCheckInputs& inputs) {
     auto rc = netlist::read_subcircuit(inputs.netlist, inputs.cell);
     auto devices = netlist::read_subcircuit(inputs.devices, inputs.cell);
+    auto library = check_library_view(inputs.cell, rc, inputs.library_view, devices);
     auto kit = netlist::read_subcircuit(inputs.kit, inputs.cell);
     auto header = liberty::read_header(inputs.kit_liberty);
     auto kit_cell = liberty::read_cell(inputs.kit_liberty, inputs.cell);
@@ -330,9 +446,29 @@ bool check_cell(const CellCheckInputs& inputs) {
     }
     result["second"] = second;
 
+    json dropped = json::array();
+    for (const auto& capacitor : library.dropped)
+        dropped.push_back({{"name", capacitor.card.name},
+                           {"nodes", capacitor.card.nodes},
+                           {"value", capacitor.card.value},
+                           {"capacitance_ff", netlist::parse_spice_number(capacitor.card.value) * 1e15},
+                           {"net", capacitor.net}});
+    result["library_view"] = {{"netlist", inputs.library_view},
+                              {"nets", library.nets},
+                              {"bound_ff", library_view_bound * 1e15},
+                              {"largest_difference_ff", library.largest_difference * 1e15},
+                              {"largest_difference_net", library.largest_difference_net},
+                              {"dropped", dropped},
+                              {"resistors", library.resistors},
+                              {"devices", library.devices}};
+
     spice::write_text(inputs.output, result.dump(1) + "\n");
     std::cout << inputs.cell << ": " << wiring.size() << " nets checked, " << differences.size()
               << " differ from the kit netlist\n";
+    std::cout << inputs.cell << ": library view within " << femtofarads(library_view_bound) << " on " << library.nets
+              << " nets, largest " << femtofarads(library.largest_difference) << " on "
+              << library.largest_difference_net << ", " << library.dropped.size() << " capacitors dropped, "
+              << library.devices << " devices equal\n";
     return true;
 }
 

@@ -236,6 +236,30 @@ std::string extraction_markdown(const ExtractionChecks& checks, const Extraction
         }
     }
 
+    text << "\n## Library view\n\n";
+    text << "The written library is characterised on the capacitance view, which keeps every capacitor and the "
+            "devices' diffusion geometry with every resistor shorted. The check step holds each net's capacitor sum "
+            "on it to the RC view's within 0.01 fF, a coupling capacitor counted on both nets. The RC view's sum "
+            "leaves out a capacitor whose two nodes lie on one net, because the capacitance view drops it, and the "
+            "table lists each such capacitor. No resistor may remain, and every device must equal the device view's "
+            "in model, nodes and parameters. A miss stops the check step, so every cell below passed.\n\n";
+    text << "| cell | nets | largest difference, fF (net) | dropped capacitors | devices |\n";
+    text << "| --- | ---: | --- | --- | ---: |\n";
+    for (const auto& cell : checks.cells) {
+        if (!cell.contains("library_view"))
+            throw std::runtime_error(cell.at("cell").get<std::string>() +
+                                     " has no library view figures in its check result");
+        const auto& library = cell.at("library_view");
+        std::string dropped;
+        for (const auto& capacitor : library.at("dropped"))
+            dropped += (dropped.empty() ? "" : ", ") + capacitor.at("name").get<std::string>() + " " +
+                       fixed(capacitor.at("capacitance_ff"), 4) + " fF on " + capacitor.at("net").get<std::string>();
+        text << "| " << short_name(cell.at("cell")) << " | " << library.at("nets") << " | "
+             << signed_fixed(library.at("largest_difference_ff"), 4) << " ("
+             << library.at("largest_difference_net").get<std::string>() << ") | "
+             << (dropped.empty() ? std::string("none") : dropped) << " | " << library.at("devices") << " |\n";
+    }
+
     text << "\n## Second simulation\n\n";
     text << "One net of each cell, its first output, is simulated again. The capacitance is Im(Y)/w at 1 MHz of the "
             "unpowered RC view minus that of the PDK netlist with the extracted diffusion geometry, every other net "

@@ -65,7 +65,8 @@ TEST(ExtractFlow, MissingNgspiceFails) {
     auto cell = std::string("sky130_fd_sc_hd__inv_1");
     auto kit = pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd";
     auto outcome = run("env PATH=/usr/bin:/bin " + tool + " check --cell " + cell + " --netlist " + source +
-                       "/build/netlist/" + cell + ".sp --devices " + source + "/build/netlist/" + cell +
+                       "/build/netlist/" + cell + ".rc.sp --library-view " + source + "/build/netlist/" + cell +
+                       ".sp --devices " + source + "/build/netlist/" + cell +
                        ".lvs.sp --ext " + source + "/build/extract/" + cell + ".ext --kit " + kit + "/spice/sky130_fd_sc_hd.spice --kit-liberty " + kit +
                        "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --capacitance-template " + source +
                        "/decks/pin_capacitance.sp --resistance-template " + source +

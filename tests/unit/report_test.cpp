@@ -52,6 +52,15 @@ json cell_check(const std::string& cell, double width_um = 1, double resistance_
               {{"pin", "VGND"}, {"label", "VGND.label2"}, {"node", false}}}},
             {"extraction", {against_ext("A", 0.25, 0.25), against_ext("Y", 0.4, 0.4)}},
             {"terminal_differences", json::array()},
+            {"library_view",
+             {{"netlist", "build/netlist/" + cell + ".sp"},
+              {"nets", 3},
+              {"bound_ff", 0.01},
+              {"largest_difference_ff", -0.0031},
+              {"largest_difference_net", "Y"},
+              {"dropped", json::array()},
+              {"resistors", 0},
+              {"devices", 2}}},
             {"second",
              {{"net", "Y"},
               {"capacitance", {{"graph_ff", 0.4}, {"ngspice_ff", 0.401}, {"within", true}}},
@@ -217,11 +226,34 @@ TEST(ExtractionReport, SectionsAndMisses) {
     expect_holds(text, "## Misses\n\n| key | reason |\n| --- | --- |\n"
                        "| flow:layout:net_long | 3 sections in the netlist, drawn for at least 4 |\n");
 
+    expect_holds(text, "## Library view\n");
+    expect_holds(text, "| inv_1 | 3 | -0.0031 (Y) | none | 2 |\n");
+    expect_holds(text, "| inv_2 | 3 | -0.0031 (Y) | none | 2 |\n");
+
     auto unlabelled = cell_check(inverter);
     unlabelled.erase("labels");
     auto bare = extraction_checks({unlabelled, second_strength()});
     expect_error([&] { report::extraction_markdown(bare, report::judge_extraction(bare, strengths), "run"); },
                  inverter + " has no pin labels in its check result");
+
+    auto unchecked = cell_check(inverter);
+    unchecked.erase("library_view");
+    auto without_view = extraction_checks({second_strength(), unchecked});
+    expect_error(
+        [&] { report::extraction_markdown(without_view, report::judge_extraction(without_view, strengths), "run"); },
+        inverter + " has no library view figures in its check result");
+}
+
+TEST(ExtractionReport, LibraryViewWithDroppedCapacitors) {
+    auto cell = cell_check(inverter);
+    cell["library_view"]["largest_difference_ff"] = 0.0045;
+    cell["library_view"]["largest_difference_net"] = "A";
+    cell["library_view"]["dropped"] = {
+        {{"name", "C7"}, {"nodes", {"Y.n0", "Y.t1"}}, {"value", "0.0312f"}, {"capacitance_ff", 0.0312}, {"net", "Y"}},
+        {{"name", "C9"}, {"nodes", {"A", "A.t0"}}, {"value", "0.002f"}, {"capacitance_ff", 0.002}, {"net", "A"}}};
+    auto checks = extraction_checks({cell, second_strength()});
+    auto text = report::extraction_markdown(checks, report::judge_extraction(checks, strengths), "a test run");
+    expect_holds(text, "| inv_1 | 3 | +0.0045 (A) | C7 0.0312 fF on Y, C9 0.0020 fF on A | 2 |\n");
 }
 
 namespace {
