@@ -122,10 +122,12 @@ build/extract/net_%.spice build/layout/net_%.geometry: layout/nets.tcl tcl/steps
 	@grep -qs '^\.subckt net_$* ' build/extract/net_$*.spice \
 	  || { rm -f build/layout/net_$*.geometry; echo "net_$*: magic wrote no subcircuit" >&2; exit 1; }
 
-# rc and device views
-build/netlist/%.sp: build/extract/%.spice $(TP)
+# capacitance (library), rc and device views from one parse; make takes the shortest
+# stem, so build/netlist/CELL.rc.sp comes from this rule with the stem CELL
+build/netlist/%.sp build/netlist/%.rc.sp build/netlist/%.lvs.sp: build/extract/%.spice $(TP)
 	@mkdir -p build/netlist
-	$(TP) prepare --cell $* --extracted $< --kit $(KIT_SPICE) --rc $@ --devices build/netlist/$*.lvs.sp
+	$(TP) prepare --cell $* --extracted $< --kit $(KIT_SPICE) --capacitance build/netlist/$*.sp \
+	  --rc build/netlist/$*.rc.sp --devices build/netlist/$*.lvs.sp
 
 # lvs of the device view against the kit CDL; a mismatch is recorded in the
 # result and judged by lvs-report against signoff/pending
@@ -241,9 +243,10 @@ build/report/wiring_shift.md: $(SHIFTS) $(TP)
 	$(TP) wiring-shift-report --markdown $@ --run "$(RUN)" $(SHIFTS) > /dev/null
 
 # extraction checks
-build/check/%.json: build/netlist/%.sp decks/pin_capacitance.sp decks/net_resistance.sp $(TP)
+build/check/%.json: build/netlist/%.rc.sp build/netlist/%.sp decks/pin_capacitance.sp decks/net_resistance.sp $(TP)
 	@mkdir -p build/check build/cache
-	$(call rounds,$(TP) check --cell $* --netlist $< --devices build/netlist/$*.lvs.sp --ext build/extract/$*.ext \
+	$(call rounds,$(TP) check --cell $* --netlist $< --library-view build/netlist/$*.sp \
+	    --devices build/netlist/$*.lvs.sp --ext build/extract/$*.ext \
 	    --kit $(KIT_SPICE) \
 	    --kit-liberty $(KIT_LIB) --capacitance-template decks/pin_capacitance.sp \
 	    --resistance-template decks/net_resistance.sp --probe-views build/check/$*.probe.sp \
