@@ -79,7 +79,8 @@ Registration check_registration{[](CLI::App& app) {
         nlohmann::json result{{"cell", cell},
                               {"result", options->inputs.result},
                               {"cases", options->inputs.cases},
-                              {"points", characterise::points_json(outcome.points)}};
+                              {"points", characterise::points_json(outcome.points)},
+                              {"decks", outcome.decks}};
         result.update(characterise::verdict_json(outcome.points));
         spice::write_text(options->output, result.dump(1) + "\n");
         const auto& worst = outcome.points[characterise::worst_point(outcome.points)];

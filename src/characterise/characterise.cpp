@@ -87,6 +87,7 @@ struct Context {
     std::string stamp;
     std::string template_text, enable_text, disable_text;
     std::vector<std::string> pending;
+    std::vector<std::string> read;               // decks whose results the store holds
 };
 
 std::vector<double> midpoints(const std::vector<double>& index) {
@@ -290,6 +291,7 @@ bool gather(Context& context, Arc& arc, Edge& edge) {
         context.pending.push_back(key);
         return false;
     }
+    context.read.push_back(key);
 
     std::vector<std::string> names{"delay", "transition", "charge"};
     if (arc.kind == Kind::enable)
@@ -658,6 +660,7 @@ Outcome characterise_cell(const Inputs& options) {
     cell["arcs"] = arcs_json;
     cell["left_out"] = left_out;
     cell["grids"] = grids;
+    cell["decks"] = context.read;
 
     outcome.cell = cell;
     return outcome;

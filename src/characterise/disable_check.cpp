@@ -135,6 +135,8 @@ DisableOutcome disable_check(const DisableInputs& inputs) {
             outcome.complete = false;
             continue;
         }
+        for (const auto& key : direct.cell.at("decks"))
+            outcome.decks.push_back(key.get<std::string>());
         if (!direct.cell.at("left_out").empty())
             throw std::runtime_error(inputs.run.cell + ": the direct disable runs failed: " +
                                      direct.cell.at("left_out").at(0).at("reason").get<std::string>());

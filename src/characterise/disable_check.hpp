@@ -44,6 +44,7 @@ struct DisableOutcome {
     bool complete = false;
     std::vector<std::string> pending;
     std::vector<DisablePoint> points;
+    std::vector<std::string> decks;              // the direct runs' decks
 };
 
 // the written disable tables of a result against direct runs of the same
