@@ -72,59 +72,141 @@ Arcs arcs_of(const std::string& cell, const std::string& view, const json& resul
     return arcs;
 }
 
+// the same table of another view, on the same grid
+const Table& same_grid(const std::string& cell, const Arcs& arcs, const Key& key, const char* name,
+                       const Table& reference, const std::string& view) {
+    auto arc = arcs.find(key);
+    if (arc == arcs.end())
+        throw std::runtime_error(cell + ": " + key_name(key) + " is missing from the " + view + " result");
+    auto table = arc->second.find(name);
+    if (table == arc->second.end())
+        throw std::runtime_error(cell + ": " + name + " of " + key_name(key) + " is missing from the " + view +
+                                 " result");
+    if (table->second.slews != reference.slews || table->second.loads != reference.loads)
+        throw std::runtime_error(cell + ": " + name + " of " + key_name(key) + " lies on another grid in the " + view +
+                                 " result");
+    return table->second;
 }
 
-std::vector<ShiftPoint> shift_points(const std::string& cell, const json& rc, const json& device, const json& plain) {
+// an arc that the capacitance view lacks was run on another grid source
+void no_extra_arcs(const std::string& cell, const Arcs& arcs, const Arcs& reference, const std::string& view) {
+    for (const auto& [key, tables] : arcs)
+        if (!reference.count(key))
+            throw std::runtime_error(cell + ": the " + view + " result holds " + key_name(key) +
+                                     ", which the capacitance view result lacks");
+}
+
+}
+
+const std::vector<Part>& parts() {
+    static const std::vector<Part> all{Part::junction, Part::capacitance, Part::resistance};
+    return all;
+}
+
+std::string part_name(Part part) {
+    switch (part) {
+    case Part::junction:
+        return "junction";
+    case Part::capacitance:
+        return "capacitance";
+    case Part::resistance:
+        return "resistance";
+    }
+    throw std::logic_error("unknown part");
+}
+
+std::vector<ShiftPoint> shift_points(const std::string& cell, const json& capacitance, const json& rc,
+                                     const json* device, const json* plain) {
+    if ((device == nullptr) != (plain == nullptr))
+        throw std::runtime_error(cell + ": the " + (device ? "device view" : "plain netlist") +
+                                 " result is given without the " + (device ? "plain netlist" : "device view") +
+                                 " result, and the junction and capacitance parts need both");
+    auto capacitance_arcs = arcs_of(cell, "capacitance view", capacitance);
     auto rc_arcs = arcs_of(cell, "RC view", rc);
-    auto device_arcs = arcs_of(cell, "device view", device);
-    auto plain_arcs = arcs_of(cell, "plain netlist", plain);
+    no_extra_arcs(cell, rc_arcs, capacitance_arcs, "RC view");
+    std::optional<Arcs> device_arcs, plain_arcs;
+    if (device) {
+        device_arcs = arcs_of(cell, "device view", *device);
+        plain_arcs = arcs_of(cell, "plain netlist", *plain);
+        no_extra_arcs(cell, *device_arcs, capacitance_arcs, "device view");
+        no_extra_arcs(cell, *plain_arcs, capacitance_arcs, "plain netlist");
+    }
 
     std::vector<ShiftPoint> points;
-    for (const auto& [key, rc_arc] : rc_arcs) {
-        auto arc_name = key_name(key);
-        auto device_arc = device_arcs.find(key);
-        auto plain_arc = plain_arcs.find(key);
-        if (device_arc == device_arcs.end() || plain_arc == plain_arcs.end())
-            throw std::runtime_error(cell + ": " + arc_name + " is missing from the " +
-                                     (device_arc == device_arcs.end() ? "device view" : "plain netlist") + " result");
+    for (const auto& [key, tables] : capacitance_arcs)
         for (const char* name : table_names) {
-            auto rc_found = rc_arc.find(name);
-            if (rc_found == rc_arc.end())
+            auto found = tables.find(name);
+            if (found == tables.end())
                 continue;
-            const auto& rc_table = rc_found->second;
-            auto device_found = device_arc->second.find(name), plain_found = plain_arc->second.find(name);
-            if (device_found == device_arc->second.end() || plain_found == plain_arc->second.end())
-                throw std::runtime_error(cell + ": " + name + " of " + arc_name + " is missing from the " +
-                                         (device_found == device_arc->second.end() ? "device view" : "plain netlist") +
-                                         " result");
-            const auto& device_table = device_found->second;
-            const auto& plain_table = plain_found->second;
-            for (const auto* other : {&device_table, &plain_table})
-                if (other->slews != rc_table.slews || other->loads != rc_table.loads)
-                    throw std::runtime_error(cell + ": " + name + " of " + arc_name + " lies on another grid in the " +
-                                             (other == &device_table ? "device view" : "plain netlist") + " result");
+            const auto& base = found->second;
+            const auto& rc_table = same_grid(cell, rc_arcs, key, name, base, "RC view");
+            const Table* device_table = nullptr;
+            const Table* plain_table = nullptr;
+            if (device_arcs) {
+                device_table = &same_grid(cell, *device_arcs, key, name, base, "device view");
+                plain_table = &same_grid(cell, *plain_arcs, key, name, base, "plain netlist");
+            }
+
             auto arc_class = liberty::arc_class(name, std::get<2>(key));
-            for (std::size_t i = 0; i < rc_table.slews.size(); ++i)
-                for (std::size_t j = 0; j < rc_table.loads.size(); ++j)
-                    points.push_back({std::get<0>(key), std::get<1>(key), name, arc_class, rc_table.slews[i],
-                                      rc_table.loads[j], rc_table.values[i][j], device_table.values[i][j],
-                                      plain_table.values[i][j], std::get<2>(key)});
+            for (std::size_t i = 0; i < base.slews.size(); ++i)
+                for (std::size_t j = 0; j < base.loads.size(); ++j) {
+                    ShiftPoint point{std::get<0>(key), std::get<1>(key), name, arc_class, base.slews[i],
+                                     base.loads[j], base.values[i][j], rc_table.values[i][j], std::nullopt,
+                                     std::nullopt, std::get<2>(key)};
+                    if (device_table) {
+                        point.device = device_table->values[i][j];
+                        point.plain = plain_table->values[i][j];
+                    }
+                    points.push_back(point);
+                }
         }
-    }
     return points;
 }
 
-double part_of(const ShiftPoint& point, Part part) {
-    return part == Part::wiring ? point.wiring() : point.junction();
+std::optional<double> part_of(const ShiftPoint& point, Part part) {
+    switch (part) {
+    case Part::junction:
+        if (point.device && point.plain)
+            return *point.device - *point.plain;
+        return std::nullopt;
+    case Part::capacitance:
+        if (point.device)
+            return point.capacitance - *point.device;
+        return std::nullopt;
+    case Part::resistance:
+        return point.rc - point.capacitance;
+    }
+    throw std::logic_error("unknown part");
+}
+
+std::optional<double> base_of(const ShiftPoint& point, Part part) {
+    switch (part) {
+    case Part::junction:
+        return point.plain;
+    case Part::capacitance:
+        return point.device;
+    case Part::resistance:
+        return point.capacitance;
+    }
+    throw std::logic_error("unknown part");
 }
 
 std::size_t largest(const std::vector<ShiftPoint>& points, Part part) {
     if (points.empty())
-        throw std::runtime_error("no shift to rank");
+        throw std::runtime_error("no " + part_name(part) + " part to rank");
+    auto size = [&](const ShiftPoint& point) {
+        auto value = part_of(point, part);
+        if (!value)
+            throw std::runtime_error("the " + part_name(part) + " part was not run");
+        return std::abs(*value);
+    };
     std::size_t found = 0;
+    double greatest = size(points[0]);
     for (std::size_t index = 1; index < points.size(); ++index)
-        if (std::abs(part_of(points[index], part)) > std::abs(part_of(points[found], part)))
+        if (size(points[index]) > greatest) {
             found = index;
+            greatest = size(points[index]);
+        }
     return found;
 }
 
@@ -140,28 +222,54 @@ std::vector<ClassSummary> summarise(const std::vector<ShiftPoint>& points) {
         ClassSummary summary;
         summary.arc_class = name;
         summary.count = own.size();
-        std::vector<double> wiring, junction, wiring_pct, junction_pct;
-        for (const auto& point : own) {
-            wiring.push_back(point.wiring());
-            junction.push_back(point.junction());
-            if (!(point.rc > 0)) {
-                ++summary.without_share;
+        for (auto part : parts()) {
+            if (!part_of(own.front(), part))
                 continue;
+            PartSummary each;
+            std::vector<double> values, shares;
+            for (const auto& point : own) {
+                values.push_back(*part_of(point, part));
+                double base = *base_of(point, part);
+                if (!(base > 0)) {
+                    ++each.without_share;
+                    continue;
+                }
+                shares.push_back(100 * values.back() / base);
             }
-            wiring_pct.push_back(100 * point.wiring() / point.rc);
-            junction_pct.push_back(100 * point.junction() / point.rc);
+            if (shares.empty())
+                throw std::runtime_error("no " + name + " figure under the " + part_name(part) +
+                                         " part is positive, so no share can be given");
+            each.median = report::median(values);
+            each.median_pct = report::median(shares);
+            each.largest = own[largest(own, part)];
+            summary.parts[part] = each;
         }
-        summary.median_wiring = report::median(wiring);
-        summary.median_junction = report::median(junction);
-        if (wiring_pct.empty())
-            throw std::runtime_error("no " + name + " figure of the RC view is positive, so no share can be given");
-        summary.median_wiring_pct = report::median(wiring_pct);
-        summary.median_junction_pct = report::median(junction_pct);
-        summary.largest_wiring = own[largest(own, Part::wiring)];
-        summary.largest_junction = own[largest(own, Part::junction)];
         summaries.push_back(summary);
     }
     return summaries;
+}
+
+std::string net_group(const std::string& net) {
+    if (net == "VPWR" || net == "VGND")
+        return "supply";
+    if (net == "VPB" || net == "VNB")
+        return "body";
+    return "signal";
+}
+
+NetShare net_share(const std::string& net, double restored, double reference, const ShiftPoint& point) {
+    double whole = *part_of(point, Part::resistance);
+    if (!(std::abs(whole) > 0))
+        throw std::runtime_error("no resistance part at the point to share out");
+    double share = restored - reference;
+    return {net, restored, share, share / whole};
+}
+
+std::map<std::string, double> group_sums(const std::vector<NetShare>& shares) {
+    std::map<std::string, double> sums{{"supply", 0.0}, {"body", 0.0}, {"signal", 0.0}};
+    for (const auto& share : shares)
+        sums[net_group(share.net)] += share.share;
+    return sums;
 }
 
 }
