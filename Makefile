@@ -218,18 +218,30 @@ build/report/three_state.md: build/char/sky130_fd_sc_hd__ebufn_4.json build/char
 	  --z-capacitance build/char/sky130_fd_sc_hd__ebufn_4.zcap.json --enable-second build/three_state/enable_no_pull.out \
 	  --disable-second build/three_state/disable_point.out --markdown $@ --run "$(RUN)"
 
-# the wiring shift, with each pin's wiring alone put back at the largest
-build/shift/%.json: build/char/%.json build/char/%.device.json build/char/%.plain.json build/netlist/%.sp \
-  $(DELAY_DECKS) $(TP)
+# the wiring shift's resistance part for every cell, and the junction and capacitance parts and the split
+# by net where the device view and the plain netlist are run (inv_1 and clkbuf_8 in CI, every cell in full)
+SHIFT_ALL_PARTS_ci := $(addprefix sky130_fd_sc_hd__,inv_1 clkbuf_8)
+SHIFT_ALL_PARTS_full := $(CELLS_full)
+SHIFT_ALL_PARTS := $(filter $(SHIFT_ALL_PARTS_$(cells)),$(CELLS))
+SHIFT_RESISTANCE := $(filter-out $(SHIFT_ALL_PARTS),$(CELLS))
+SHIFT = $(TP) wiring-shift --cell $* --capacitance build/char/$*.json --rc build/char/$*.rc.json \
+  --capacitance-view build/netlist/$*.sp --rc-view build/netlist/$*.rc.sp --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) \
+  $(DELAY_TEMPLATES) --cache build/cache --restored build/shift --decks build/shift/$*.decks --output $@
+
+$(SHIFT_ALL_PARTS:%=build/shift/%.json): build/shift/%.json: build/char/%.json build/char/%.rc.json \
+  build/char/%.device.json build/char/%.plain.json build/netlist/%.sp build/netlist/%.rc.sp $(DELAY_DECKS) $(TP)
 	@mkdir -p build/shift build/cache
-	$(call rounds,$(TP) wiring-shift --cell $* --rc build/char/$*.json --device build/char/$*.device.json \
-	    --plain build/char/$*.plain.json --rc-view build/netlist/$*.sp --device-view build/netlist/$*.lvs.sp \
-	    --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) $(DELAY_TEMPLATES) --cache build/cache --restored build/shift \
-	    --decks build/shift/$*.decks --output $@,build/shift/$*.decks)
+	$(call rounds,$(SHIFT) --device build/char/$*.device.json --plain build/char/$*.plain.json \
+	    --device-view build/netlist/$*.lvs.sp --per-net,build/shift/$*.decks)
+
+$(SHIFT_RESISTANCE:%=build/shift/%.json): build/shift/%.json: build/char/%.json build/char/%.rc.json \
+  build/netlist/%.sp build/netlist/%.rc.sp $(DELAY_DECKS) $(TP)
+	@mkdir -p build/shift build/cache
+	$(call rounds,$(SHIFT),build/shift/$*.decks)
 
 build/report/wiring_shift.md: $(SHIFTS) $(TP)
 	@mkdir -p build/report
-	$(TP) wiring-shift-report --markdown $@ --run "$(RUN)" $(SHIFTS) > /dev/null
+	$(TP) wiring-shift-report --cell-set $(cells) --markdown $@ --run "$(RUN)" $(SHIFTS) > /dev/null
 
 # extraction checks
 build/check/%.json: build/netlist/%.sp decks/pin_capacitance.sp decks/net_resistance.sp $(TP)

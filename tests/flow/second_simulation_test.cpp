@@ -12,6 +12,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 namespace fs = std::filesystem;
 using namespace threadpi;
@@ -166,40 +167,50 @@ TEST(SecondSimulation, Clkbuf8PinCapacitance) {
     EXPECT_NEAR(written, farads, 0.02 * farads) << "Liberty " << written * 1e15 << " fF, hand deck " << farads * 1e15 << " fF";
 }
 
-// rc view minus device view is the wiring shift, device view minus kit netlist the junction part
+// device view less plain netlist is the junction part, capacitance view less device view the
+// capacitance part, RC view less capacitance view the resistance part
 TEST(SecondSimulation, Inv1WiringShiftThreeViews) {
     const char* root = std::getenv("PDK_ROOT");
     if (!root)
         throw std::runtime_error("PDK_ROOT is not set");
     const std::string cell = "sky130_fd_sc_hd__inv_1";
     const std::string ports = "A VGND VNB VPB VPWR Y";
-    EXPECT_EQ(ports, write_renamed_view(source + "/build/netlist/" + cell + ".sp", cell, "inv_1_rc_view"));
+    EXPECT_EQ(ports, write_renamed_view(source + "/build/netlist/" + cell + ".rc.sp", cell, "inv_1_rc_view"));
+    EXPECT_EQ(ports, write_renamed_view(source + "/build/netlist/" + cell + ".sp", cell, "inv_1_capacitance_view"));
     EXPECT_EQ(ports, write_renamed_view(source + "/build/netlist/" + cell + ".lvs.sp", cell, "inv_1_device_view"));
     auto kit = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
     EXPECT_EQ(ports, write_renamed_view(kit, cell, "inv_1_plain"));
-    auto output = run_hand_deck("tests/cases/second/inv_1_three_views.sp");
+    auto output = run_hand_deck("tests/cases/second/inv_1_four_views.sp");
     double rc = measured(output, "delay_rc");
+    double capacitance = measured(output, "delay_capacitance");
     double device = measured(output, "delay_device");
     double plain = measured(output, "delay_plain");
 
     // smallest slew and load of the kit index: 0.01 ns, 0.0005 pF
     double slew = 10e-12, load = 0.5e-15, allowed = 0.5e-12;
-    double rc_table = figure_at(characterised_table(cell, "cell_rise"), slew, load);
-    EXPECT_NEAR(rc_table, rc, allowed)
-        << "rc view: table " << rc_table * 1e12 << " ps, hand deck " << rc * 1e12 << " ps";
-    double device_table = figure_at(characterised_table(cell + ".device", "cell_rise"), slew, load);
-    EXPECT_NEAR(device_table, device, allowed)
-        << "device view: table " << device_table * 1e12 << " ps, hand deck " << device * 1e12 << " ps";
-    double plain_table = figure_at(characterised_table(cell + ".plain", "cell_rise"), slew, load);
-    EXPECT_NEAR(plain_table, plain, allowed)
-        << "kit netlist: table " << plain_table * 1e12 << " ps, hand deck " << plain * 1e12 << " ps";
+    struct View {
+        const char* name;
+        std::string result;
+        double hand;
+        double table = 0;
+    };
+    std::vector<View> views{{"rc view", cell + ".rc", rc},
+                            {"capacitance view", cell, capacitance},
+                            {"device view", cell + ".device", device},
+                            {"kit netlist", cell + ".plain", plain}};
+    for (auto& view : views) {
+        view.table = figure_at(characterised_table(view.result, "cell_rise"), slew, load);
+        EXPECT_NEAR(view.table, view.hand, allowed)
+            << view.name << ": table " << view.table * 1e12 << " ps, hand deck " << view.hand * 1e12 << " ps";
+    }
+    double rc_table = views[0].table, capacitance_table = views[1].table, device_table = views[2].table,
+           plain_table = views[3].table;
 
-    // a common offset of the three cancels in the shifts; 1 ps is both allowances
-    EXPECT_GT(rc - device, 0) << "wiring shift in the hand deck " << (rc - device) * 1e12 << " ps";
+    // a common offset cancels in the parts; 1 ps is both allowances
+    EXPECT_GT(rc - capacitance, 0) << "resistance part in the hand deck " << (rc - capacitance) * 1e12 << " ps";
+    EXPECT_GT(capacitance - device, 0) << "capacitance part in the hand deck " << (capacitance - device) * 1e12 << " ps";
     EXPECT_GT(device - plain, 0) << "junction part in the hand deck " << (device - plain) * 1e12 << " ps";
-    EXPECT_GT(rc_table - device_table, 0) << "characterised wiring shift " << (rc_table - device_table) * 1e12 << " ps";
-    EXPECT_GT(device_table - plain_table, 0)
-        << "characterised junction part " << (device_table - plain_table) * 1e12 << " ps";
-    EXPECT_NEAR(rc_table - device_table, rc - device, 2 * allowed);
-    EXPECT_NEAR(device_table - plain_table, device - plain, 2 * allowed);
+    EXPECT_NEAR(rc_table - capacitance_table, rc - capacitance, 2 * allowed) << "resistance part";
+    EXPECT_NEAR(capacitance_table - device_table, capacitance - device, 2 * allowed) << "capacitance part";
+    EXPECT_NEAR(device_table - plain_table, device - plain, 2 * allowed) << "junction part";
 }
