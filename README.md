@@ -35,7 +35,7 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | reduction report | `thread-pi reduction-report` | every reduce result, every ceff result (`--ceff`) | `build/report/reduction.md` |
 | characterise | `thread-pi characterise`, ngspice | RC view, PDK tt Liberty header and index values, `decks/delay.sp`, `decks/three_state_enable.sp`, `decks/three_state_disable.sp` | `build/char/CELL.json` |
 | characterise again | `thread-pi characterise --grid-from`, ngspice | the RC view's result, the device view, the PDK SPICE netlist | `build/char/CELL.device.json`, `build/char/CELL.plain.json` |
-| wiring shift | `thread-pi wiring-shift`, ngspice | the three results, the RC and device views, `decks/delay.sp` | `build/shift/CELL.json`, `build/shift/CELL.NET.sp` (the device view with one net's wiring) |
+| wiring shift | `thread-pi wiring-shift`, ngspice | the capacitance view's and RC view's results, the device view's and plain netlist's where they are run, the capacitance, RC and device views, `decks/delay.sp` | `build/shift/CELL.json`, `build/shift/CELL.NET.sp` (the capacitance view with one net's resistors) |
 | wiring-shift report | `thread-pi wiring-shift-report` | every wiring-shift result | `build/report/wiring_shift.md` |
 | Z capacitance | `thread-pi z-capacitance`, ngspice | RC view of a three-state cell, PDK tt Liberty header, pins and supplies, `decks/z_capacitance.sp` | `build/char/CELL.zcap.json` |
 | disable check | `thread-pi disable-check`, ngspice | the RC view and its result, `tests/cases/three_state/disable_slews.txt`, the deck templates | `build/three_state/CELL.disable.json` |
@@ -184,18 +184,27 @@ The table gives the range of Ceff's share and the worst error of each class over
 
 ## Wiring shift
 
-Every characterised cell is characterised twice more at its written grid points, without centres or refinement, through the same decks and cache: on its device view (the extracted devices with their diffusion geometry, resistors shorted and capacitors dropped, the view netgen reads) and on the kit's plain SPICE netlist. The wiring shift is the RC view's figure less the device view's, the wiring's own effect on delay and transition. The junction part is the device view's figure less the plain netlist's. The plain netlist gives its devices no drain and source geometry, so that part is the junctions and is never counted as wiring. `thread-pi wiring-shift` first holds the device view's devices to the RC view's (model, terminals by net and every parameter within 1e-6) and fails naming the cell and device where they differ.
+The written library is characterised on the capacitance view, so the resistance inside each cell is not in its tables. Every characterised cell is therefore run again at its written grid points, without centres or refinement, through the same decks and cache: on its RC view (`build/char/CELL.rc.json`), and where the parts below are run, on its device view (the extracted devices with their diffusion geometry, resistors shorted and capacitors dropped, the view netgen reads) and on the kit's plain SPICE netlist. `thread-pi wiring-shift` splits the distance from the plain netlist to the RC view into three parts at every grid point.
 
-At the largest wiring shift of each cell, every net with wiring is put back alone on the device view (its resistors, and the capacitors that touch it) and that one point is run again, so that the report can say which wire carries the shift.
+| Part | Figure | In percent of | What it holds |
+| --- | --- | --- | --- |
+| junction | device view less plain netlist | plain netlist | the drain and source junctions, which the plain netlist leaves out |
+| capacitance | capacitance view less device view | device view | the wiring capacitance, which the written tables hold |
+| resistance | RC view less capacitance view | capacitance view | the wiring resistance, which the written tables leave out |
 
-| Cell | Class | Median wiring shift | Largest wiring shift | Median junction part | Largest shift carried by |
-| --- | --- | ---: | ---: | ---: | --- |
-| clkbuf_8 | combinational delay | +41.36 ps (+16.8%) | +267.39 ps (cell_rise, 1.5 ns, 909 fF) | +4.18 ps (+1.7%) | |
-| clkbuf_8 | transition | +14.44 ps (+24.4%) | +335.99 ps (rise_transition, 1.5 ns, 909 fF) | +1.68 ps (+2.9%) | VPWR 269.87 ps, X 65.13 ps |
-| inv_1 | combinational delay | +13.36 ps (+7.3%) | +91.49 ps (cell_rise, 10 ps, 181 fF) | +3.87 ps (+3.7%) | |
-| inv_1 | transition | +9.63 ps (+7.8%) | +138.18 ps (rise_transition, 10 ps, 181 fF) | +4.25 ps (+3.3%) | VPWR 108.18 ps, Y 31.16 ps |
+Each part is summarised per arc class with its median in ps and in percent, and its largest value with its point. A share is taken only where the figure beneath it is positive. Before comparing, the tool holds the capacitance view's devices, and the device view's when it is given, to the RC view's (model, terminals by net and every parameter within 1e-6) and fails naming the cell and device where they differ. A device view result without the plain netlist's, or the reverse, fails naming the cell, and so does a missing, unparsed or other-grid result.
 
-The figures are from the .ci/run of 052aa78 (`reports/wiring_shift.md`). The largest shifts sit at the heaviest load on the rising edge, where the pull-up's current flows through the cell's own VPWR wiring (265 Ohm to inv_1's pull-up source in its RC view), and VPWR's wiring alone gives 78% to 80% of them. That resistance runs from the VPWR label to the device, while in a placed row the rail is fed along its whole length by its neighbours, so the supply part is an upper bound for a cell in a row. On inv_1 cell_rise at 10 ps and 0.5 fF the three views give 26.89, 21.29 and 17.22 ps, so the wiring adds 5.60 ps and the junctions 4.07 ps; a hand-written deck of the three netlists (`tests/cases/second/inv_1_three_views.sp`) gives the same figures within 0.5 ps.
+At the largest resistance part of each cell, in magnitude and the first of equals, each net's resistors are put back alone on the capacitance view. Every other net is merged as the capacitance view merges it, every capacitor is kept on the merged names, and a capacitor whose two nodes merge into one is dropped. The arc and output edge of that point are run again at that one point for each net and for the capacitance view itself, and a net's share is its figure less the capacitance view's. The shares of the supply nets (VPWR, VGND), of the signal nets and of the body nets (VPB, VNB) are summed apart and reported beside the whole resistance part.
+
+CI runs the device view, the plain netlist and the per-net runs for inv_1 and clkbuf_8 only. The other cells of the CI sample get the resistance part alone, and the report says that their junction and capacitance parts were not run in CI. `make cells=full` runs every part of every cell, a missing part fails its report there, and `reports/wiring_shift.md` is written from it.
+
+| Cell | Point | Plain | Device | Capacitance | RC | Junction | Capacitance part | Resistance part |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| inv_1 | cell_rise, 10 ps, 0.5 fF | 17.22 ps | 21.29 ps | 24.90 ps | 26.89 ps | +4.07 ps | +3.61 ps | +1.99 ps |
+| inv_1 | rise_transition, 10 ps, 181 fF | 1907.45 ps | 1912.25 ps | 1916.33 ps | 2050.43 ps | +4.80 ps | +4.08 ps | +134.10 ps |
+| clkbuf_8 | rise_transition, 122.5 ps, 909 fF | 1199.73 ps | 1201.44 ps | 1205.30 ps | 1537.38 ps | +1.71 ps | +3.86 ps | +332.08 ps |
+
+The second and third rows are the largest resistance parts of the two cells. There the supply nets carry 107.00 of inv_1's 134.10 ps (VPWR alone) and 269.93 of clkbuf_8's 332.08 ps (VPWR 269.51 ps), the signal nets 27.18 ps (Y 27.08 ps) and 62.30 ps (X 61.23 ps), and the body nets under 1 ps. The figures are from `make cells=ci build/shift/sky130_fd_sc_hd__inv_1.json build/shift/sky130_fd_sc_hd__clkbuf_8.json` of ffacf92, run before the prepare step wrote the capacitance view, so that view came from a local rule that merged the RC view's nodes by the same rule. The largest resistance parts sit at the heaviest load on the rising edge, where the pull-up's current flows through the cell's own VPWR wiring (265 Ohm to inv_1's pull-up source in its RC view). That resistance runs from the VPWR label to the device, while in a placed row the rail is fed along its whole length by its neighbours, so the supply part is an upper bound for a cell in a row. A hand-written deck of the four netlists of inv_1 (`tests/cases/second/inv_1_four_views.sp`) gives the figures of the first row within 0.01 ps.
 
 ## Characterisation
 
@@ -216,7 +225,7 @@ Each arc is run in every side state that lets its input switch the output, found
 | ebufn_4 | TE_B to Z three_state_enable | 1 an output edge (A at the level Z goes to) | negative_unate |
 | ebufn_4 | TE_B to Z three_state_disable | 1 an output edge (A at the level Z leaves) | positive_unate |
 
-The written tables are when-less, so at each point the delay is the greatest over the side states of that output edge, and the transition is the greatest transition over the same states, taken apart from the delay. The side state that is slowest can change along a table, and its own transition jumps where it does. On mux2i_2 S to Y rising, the two states swap at a slew of about 0.31 ns while their transitions differ by 31 ps, so a table of the slowest state's transitions missed its centre by 8.7% after three refinements and was left out. Every side state's own tables are kept in `build/char/CELL.json`. Input capacitance is the larger charge over swing of the side states at the first grid point, per input edge. The wiring shift puts each net's wiring back for the one arc and output edge of the largest shift (a probe run), so a cell of many arcs and nets costs one deck a side state and net.
+The written tables are when-less, so at each point the delay is the greatest over the side states of that output edge, and the transition is the greatest transition over the same states, taken apart from the delay. The side state that is slowest can change along a table, and its own transition jumps where it does. On mux2i_2 S to Y rising, the two states swap at a slew of about 0.31 ns while their transitions differ by 31 ps, so a table of the slowest state's transitions missed its centre by 8.7% after three refinements and was left out. Every side state's own tables are kept in `build/char/CELL.json`. Input capacitance is the larger charge over swing of the side states at the first grid point, per input edge. The wiring shift puts each net's resistors back for the one arc and output edge of the largest resistance part (a probe run), so a cell of many arcs and nets costs one deck a side state and net, and one more for the capacitance view at that point.
 
 ebufn_4's three-state arcs run from their own deck templates. The enable deck (`decks/three_state_enable.sp`) holds Z at the far rail through a switch (1 Ohm on, 1 TOhm off) while TE_B disables the output, and lets go 10 ps before the input edge starts, so that only the load sits on Z during the edge. Each point fails, naming the cell, arc and point, if Z does not start within 1% of the swing of the far rail or if the switch carries more than 1 nA from the edge to the end of the run. The enable tables are refined like any other. A disabled Z floats, so no voltage on it times the disable edge without a pull element and a dependence on the load. The disable deck (`decks/three_state_disable.sp`) therefore holds Z with an ideal source a tenth of the swing from the rail that A drives it to, and the delay runs from TE_B's 50% crossing to the last time the current into that source crosses a tenth of its value before the edge, which is the output device turning off. The run goes on 1 ns past the input ramp, and a current that is still over a tenth there fails the point. The disable delay does not see the load, so it is run once a slew, refined along the slew alone, and written flat across the PDK's loads, with both transitions a scalar zero as the PDK writes them. Its rise is Z leaving 0 for high impedance, as Liberty and OpenSTA take a three_state_disable arc.
 
@@ -307,12 +316,12 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `CeffLoads*`, `CeffTables*`, `CeffCalculate*`, `CeffListing*`, `CeffStep*` | unit | the load-pin list and its garbled forms, the fit off the grid in both axes and on a grid value of a table whose corners all differ, each figure matched to its ngspice figure by pin and kind, the open items against the list, a driver or load cell absent from the written library, a missing library and garbled inputs, a net the reduce step left out |
 | `CeffDeckFlow*` | flow | the charge deck against the closed-form pi response on both edges, within 0.1%, and the lumped deck of inv_1 |
 | `CeffFlow*` | flow | the ceff step after the liberty step, every written driver within the bound at eight points of each edge and every missing one listed, the secant settled inside its bracket at all 96 points, net_long's shielding against net_short's, the charge into the pi against ngspice, a missing library |
-| `SecondSimulation*` | flow | hand-written ngspice decks in `tests/cases/second/` against the written tables and pin capacitance, and inv_1's three netlists at 10 ps and 0.5 fF against the three characterisations within 0.5 ps |
-| `WiringShift*`, `WiringShiftReport*` | unit | the shift and the junction part on small tables with known values, the largest picked in both orders and by size, a delay at or below zero without a share, garbled, missing and other-grid results naming the cell, a net's share by hand, the report's tables, net table and histograms |
-| `ViewsNet*`, `ViewsRestore*`, `ViewsSameDevices*` | unit | a node's net, the device view with one net's wiring put back on a hand-written pair of nets and on inv_1, the device check against a changed W, a missing device and a terminal on another net |
+| `SecondSimulation*` | flow | hand-written ngspice decks in `tests/cases/second/` against the written tables and pin capacitance, and inv_1's four netlists at 10 ps and 0.5 fF against the four characterisations within 0.5 ps and the three parts within 1 ps |
+| `WiringShift*`, `WiringShiftResult*`, `WiringShiftReport*` | unit | the junction, capacitance and resistance parts on small tables with known values, the resistance part alone, a device result without the plain one and the reverse, the largest of each part picked in both orders and by size, a figure at or below zero without a share, garbled, missing and other-grid results naming the cell, a net's share by hand, the supply, signal and body sums in both orders, the report with and without the device and plain parts, in CI and in a full run |
+| `ViewsNet*`, `ViewsRestore*`, `ViewsSameDevices*` | unit | a node's net, the capacitance view with one net's resistors put back on a hand-written pair of nets and on inv_1 (every capacitor kept, one whose nodes merge dropped), the device check against a changed W, a missing device, a terminal on another net and a card that the view may not hold |
 | `Mapping*` | unit | the map check on a hand-written Yosys log, netlist and library: a clean run and its report with and without stat's area column, Warning, ERROR, Error and ABC: Error lines named by line, an instance and a counted type outside the library, a count one more in stat and one more in the netlist, stat's total one more and one less than its rows, missing, empty and garbled logs, stat tables and netlists (each named by line), an escaped internal cell, a netlist without a module, a name or an endmodule, a second module or stat section, a row after the cell types, a log that stops early, no cells, every miss held against a list with and without the map's row, the report of a listed miss, plain errors that no row can hold, and a listed map that passes |
 | `MapFlow*` | flow | Yosys on the PATH, the map step after the liberty step, `tcl/map.tcl` without its library, the real map outputs through the checker against `signoff/pending` (counts taken from the netlist apart from the checker when the map passes, the map's row when it misses), and a planted Warning line in the real log against the list without the map's row |
-| `ShiftFlow*` | flow | a device view with another W, a missing plain result, a missing plain netlist and a garbled result fail naming inv_1; every wired net of inv_1 carries its part |
+| `ShiftFlow*` | flow | a device view and a capacitance view with another W, a missing plain result, a device result without the plain one and the reverse, a missing plain netlist, garbled results and an RC result on another grid fail naming inv_1; inv_1 without the device view and the plain netlist runs the resistance part alone and no deck; every net of inv_1 with resistors carries its share, its restored view holds its own resistors alone, and the group sums add up |
 | `ZCapacitance*` | unit | the largest charge over swing picked over levels and over edges in both orders and the first of equals, a sweep of 18 points failing and of 19 passing, a sweep that misses either end, a bias that repeats or goes back, a capacitance of zero or below, the trapezoids against a hand sum on uneven steps, the 2% bound just inside and just past on both sides, and a missing, garbled, repeated, stray or wrongly signed result line naming its deck |
 | `ThreeStatePlans*` | unit | the data arc of a three-state output run enabled (TE_B low, or EN high for an active-high enable), the enable edge falling on TE_B with A at the level Z goes to, the disable rise as Z leaving 0, enable and disable of one pin as two arcs, and a three-state arc without `three_state`, a related pin outside it and an expression that never enables, each failing by name |
 | `ThreeStatePoint*` | unit | an enabled output 0.0179 V and 0.0181 V from the far rail, one that never left its rail, a pull element at 0.99 nA and at 1.01 nA and one left on, a disabled current just under and just over a tenth in both signs, one too small to time, and the failing point of an ngspice output |
