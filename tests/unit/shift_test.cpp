@@ -218,6 +218,10 @@ TEST(WiringShift, GarbledResultsFailNamingTheCell) {
     both_arcs["arcs"].push_back(other_arc["arcs"][0]);
     expect_error([&] { shift_points(cell, both_arcs, good, nullptr, nullptr); },
                  cell + ": B to Y is missing from the RC view result");
+    expect_error([&] { shift_points(cell, good, both_arcs, nullptr, nullptr); },
+                 cell + ": the RC view result holds B to Y, which the capacitance view result lacks");
+    expect_error([&] { shift_points(cell, good, good, &both_arcs, &good); },
+                 cell + ": the device view result holds B to Y, which the capacitance view result lacks");
     auto other_cell = good;
     other_cell["cell"] = "sky130_fd_sc_hd__inv_1";
     expect_error([&] { shift_points(cell, good, other_cell, nullptr, nullptr); },
