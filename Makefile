@@ -179,7 +179,9 @@ build/char/%.json: build/netlist/%.sp $(DELAY_DECKS) $(TP)
 	    $(DELAY_TEMPLATES) --cache build/cache --decks build/char/$*.decks --output $@,build/char/$*.decks)
 
 # the written grid again on the RC view, the device view and the kit's plain netlist, for the wiring shift
-build/char/%.rc.json: build/char/%.json build/netlist/%.rc.sp $(DELAY_DECKS) $(TP)
+# static, because build/char/%.json would also match with the stem CELL.rc
+$(patsubst %,build/char/%.rc.json,$(sort $(CELLS_ci) $(CELLS_full))): build/char/%.rc.json: build/char/%.json build/netlist/%.rc.sp \
+  $(DELAY_DECKS) $(TP)
 	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist build/netlist/$*.rc.sp \
 	    $(DELAY_TEMPLATES) --grid-from $< --cache build/cache --decks build/char/$*.rc.decks --output $@,build/char/$*.rc.decks)
 
@@ -230,10 +232,8 @@ build/report/three_state.md: build/char/sky130_fd_sc_hd__ebufn_4.json build/char
 	  --disable-second build/three_state/disable_point.out --markdown $@ --run "$(RUN)"
 
 # the wiring shift's resistance part for every cell, and the junction and capacitance parts and the split
-# by net where the device view and the plain netlist are run (inv_1 and clkbuf_8 in CI, every cell in full)
-SHIFT_ALL_PARTS_ci := $(addprefix sky130_fd_sc_hd__,inv_1 clkbuf_8)
-SHIFT_ALL_PARTS_full := $(CELLS_full)
-SHIFT_ALL_PARTS := $(filter $(SHIFT_ALL_PARTS_$(cells)),$(CELLS))
+# by net where the device view and the plain netlist are run
+SHIFT_ALL_PARTS := $(filter $(VIEW_CELLS),$(CELLS))
 SHIFT_RESISTANCE := $(filter-out $(SHIFT_ALL_PARTS),$(CELLS))
 SHIFT = $(TP) wiring-shift --cell $* --capacitance build/char/$*.json --rc build/char/$*.rc.json \
   --capacitance-view build/netlist/$*.sp --rc-view build/netlist/$*.rc.sp --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) \
