@@ -38,9 +38,11 @@ constexpr double edge_start = 20e-12;
 constexpr double largest_step = 5e-12;
 constexpr double refine_pct = 2.5;
 constexpr double refine_floor = 1e-12;
-// a disable run goes on this long after the input edge, so the output device's current has settled
+// a disable run goes on this long after the input edge, so the output devices' current has settled
 constexpr double disable_tail = 1e-9;
 constexpr double switch_time = 1e-12;
+// the cell's instance in every deck template
+const std::string dut_instance = "xdut";
 
 struct Measured {
     double delay = 0, transition = 0, charge = 0;
@@ -144,6 +146,9 @@ std::string control_points(const Context& context, const Arc& arc, const Edge& e
     std::string in = spice::node_name(arc.index.related_pin), out = spice::node_name(arc.index.pin);
     std::string in_word = in_rise ? "rise=1" : "fall=1";
     std::string out_word = out_rise ? "rise=1" : "fall=1";
+    std::vector<PinDevice> devices;
+    if (arc.kind == Kind::disable)
+        devices = pin_devices(context.subcircuit, arc.index.pin);
     std::ostringstream text;
 
     for (const auto& [slew, loads] : rows) {
@@ -162,11 +167,12 @@ std::string control_points(const Context& context, const Arc& arc, const Edge& e
             text << "echo \"point " << spice::number(slew) << " " << spice::number(load) << "\"\n";
             text << "tran " << spice::number(step / 10) << " " << spice::number(window) << " 0 " << spice::number(step)
                  << "\n";
-            text << "meas tran current find i(vhold) at=" << spice::number(edge_start) << "\n";
+            text << "let drive = " << pin_current(devices, context.subcircuit.ports, dut_instance) << "\n";
+            text << "meas tran current find drive at=" << spice::number(edge_start) << "\n";
             text << "let target = " << spice::number(disable_share) << " * current\n";
             text << "meas tran delay trig v(" << in << ") val=" << spice::number(input_share * vdd) << " " << in_word
-                 << " targ i(vhold) val=$&target cross=last\n";
-            text << "meas tran tail find i(vhold) at=" << spice::number(window - step) << "\n";
+                 << " targ drive val=$&target cross=last\n";
+            text << "meas tran tail find drive at=" << spice::number(window - step) << "\n";
             text << "meas tran charge integ i(vin) from=0 to=" << spice::number(window) << "\n";
             text << "echo \"result " << spice::number(slew) << " " << spice::number(load)
                  << " delay=$&delay current=$&current tail=$&tail charge=$&charge\"\n";
@@ -251,6 +257,10 @@ std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, 
     if (arc.kind == Kind::disable) {
         // rise is the output leaving 0 for Z
         fields["hold_volts"] = spice::number(hold_volts(!edge.output_rising, header.voltage));
+        std::string currents;
+        for (const auto& device : pin_devices(context.subcircuit, arc.index.pin))
+            currents += (currents.empty() ? "" : " ") + channel_current(device, dut_instance);
+        fields["currents"] = currents;
         template_text = &context.disable_text;
     } else {
         fields["first_load"] = spice::number(arc.loads.front());
@@ -318,7 +328,7 @@ bool gather(Context& context, Arc& arc, Edge& edge) {
                     check_enable_point(where, row.values.at("rail"), edge.output_rising, context.header.voltage,
                                        row.values.at("pull_high"), row.values.at("pull_low"));
                 else
-                    check_disable_point(where, row.values.at("current"), row.values.at("tail"));
+                    check_disable_point(where, row.values.at("current"), row.values.at("tail"), !edge.output_rising);
             } catch (const std::runtime_error& error) {
                 arc.failed = true;
                 arc.failure = std::string(error.what()) + " (" + output.string() + ")";

@@ -4,11 +4,32 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
+#include <sstream>
+
+using namespace threadpi;
 using namespace threadpi::characterise;
 
 namespace {
 
 const PointName where{"nokit_ebufn", "TE_B to Z three_state_enable", "rise", 1e-11, 5.7e-15};
+
+netlist::Subcircuit cell_of(const std::string& text) {
+    std::istringstream input(text);
+    return netlist::read_spice(input, "case.spice").subcircuits.at(0);
+}
+
+// a drain on the pin's wiring, a source on the port, a gate and a channel of the net to itself,
+// with wiring between the pin's nodes and a coupling capacitor
+const std::string buffer =
+    ".subckt nokit_ebufn A TE_B VGND VNB VPB VPWR Z\n"
+    "X0 Z.t1 gate up VPB nokit_pfet w=1 l=0.15\n"
+    "X1 VGND Z VGND VNB nokit_nfet w=0.65 l=0.15\n"
+    "X2 down gate Z VNB nokit_nfet w=0.65 l=0.15\n"
+    "X3 Z.t1 TE_B Z VNB nokit_nfet w=0.65 l=0.15\n"
+    "R0 Z Z.t1 12.5\n"
+    "C0 Z TE_B 1e-15\n"
+    ".ends\n";
 
 }
 
@@ -42,14 +63,25 @@ TEST(ThreeStatePoint, PullElementLeftOnFails) {
 }
 
 TEST(ThreeStatePoint, DisabledCurrentMustFallToATenth) {
-    check_disable_point(where, 5e-5, 4.99e-6);
-    check_disable_point(where, -5e-5, -4.99e-6);
-    expect_error([] { check_disable_point(where, 5e-5, 5.01e-6); },
+    check_disable_point(where, 5e-5, 4.99e-6, true);
+    check_disable_point(where, -5e-5, -4.99e-6, false);
+    expect_error([] { check_disable_point(where, 5e-5, 5.01e-6, true); },
                  "nokit_ebufn: TE_B to Z three_state_enable, output rise, slew 0.0100 ns, load 5.700 fF: the output "
-                 "device's current never falls to 10% of its 5.00e-05 A");
-    expect_error([] { check_disable_point(where, -5e-5, 5.01e-6); }, "never falls to 10%");
-    expect_error([] { check_disable_point(where, 0.99e-7, 0); }, "carries 9.90e-08 A before the edge");
-    check_disable_point(where, -1.01e-7, 0);
+                 "devices' current never falls to 10% of its 5.00e-05 A");
+    expect_error([] { check_disable_point(where, -5e-5, 5.01e-6, false); }, "never falls to 10%");
+    expect_error([] { check_disable_point(where, 0.99e-7, 0, true); }, "carry 9.90e-08 A before the edge");
+    check_disable_point(where, -1.01e-7, 0, false);
+}
+
+// the summed current before the edge must flow toward the rail the output was driven to
+TEST(ThreeStatePoint, DisabledCurrentAgainstItsRailFails) {
+    expect_error([] { check_disable_point(where, -5e-5, 0, true); },
+                 "load 5.700 fF: the output devices carry -5.00e-05 A into the output before the edge, against its "
+                 "high rail");
+    expect_error([] { check_disable_point(where, 5e-5, 0, false); },
+                 "carry 5.00e-05 A into the output before the edge, against its low rail");
+    expect_error([] { check_disable_point(where, std::nan(""), 0, true); }, "carry nan A before the edge");
+    expect_error([] { check_disable_point(where, 5e-5, std::nan(""), true); }, "never falls to 10%");
 }
 
 TEST(ThreeStatePoint, FailingPointIsTheLastBeforeTheFailure) {
@@ -71,4 +103,52 @@ TEST(ThreeStatePoint, OutputThatNeverLeavesItsRailIsNamedByPoint) {
               "ngspice output line 4 shows a failure");
     EXPECT_EQ(failure_message("nokit_ebufn", "A to Z", "fall", "no points\n", "garbled"),
               "nokit_ebufn: A to Z, output fall: garbled");
+}
+
+TEST(ThreeStateDevices, DrainAndSourceOnThePinNet) {
+    auto devices = pin_devices(cell_of(buffer), "Z");
+    ASSERT_EQ(devices.size(), 2u);
+    EXPECT_EQ(devices[0].card, "X0");
+    EXPECT_EQ(devices[0].model, "nokit_pfet");
+    EXPECT_TRUE(devices[0].drain_on_pin);
+    EXPECT_EQ(devices[0].pin_node, "Z.t1");
+    EXPECT_EQ(devices[0].other_node, "up");
+    EXPECT_EQ(devices[1].card, "X2");
+    EXPECT_FALSE(devices[1].drain_on_pin);
+    EXPECT_EQ(devices[1].pin_node, "Z");
+    EXPECT_EQ(devices[1].other_node, "down");
+}
+
+TEST(ThreeStateDevices, VectorsOfTheChannelCurrentsAndNodes) {
+    auto subcircuit = cell_of(buffer);
+    auto devices = pin_devices(subcircuit, "Z");
+    EXPECT_EQ(channel_current(devices[0], "xdut"), "@m.xdut.x0.mnokit_pfet[id]");
+    EXPECT_EQ(node_voltage("Z", subcircuit.ports, "xdut"), "v(z)");
+    EXPECT_EQ(node_voltage("TE_B", subcircuit.ports, "xdut"), "v(te_b)");
+    EXPECT_EQ(node_voltage("Z.t1", subcircuit.ports, "xdut"), "v(xdut.z.t1)");
+    EXPECT_EQ(node_voltage("a_320_309#", subcircuit.ports, "XDUT"), "v(xdut.a_320_309#)");
+}
+
+// each channel current signed by its far terminal over its pin terminal, whichever of drain and source is on the pin
+TEST(ThreeStateDevices, SumSignsEachDeviceByItsFarTerminal) {
+    auto subcircuit = cell_of(buffer);
+    EXPECT_EQ(pin_current(pin_devices(subcircuit, "Z"), subcircuit.ports, "xdut"),
+              "((v(xdut.up) gt v(xdut.z.t1)) - (v(xdut.up) lt v(xdut.z.t1))) * @m.xdut.x0.mnokit_pfet[id] + "
+              "((v(xdut.down) gt v(z)) - (v(xdut.down) lt v(z))) * @m.xdut.x2.mnokit_nfet[id]");
+    expect_error([] { pin_current({}, {"Z"}, "xdut"); }, "no device current to sum");
+}
+
+TEST(ThreeStateDevices, PinWithoutADeviceFailsNamingCellAndPin) {
+    expect_error([] { pin_devices(cell_of(buffer), "A"); }, "nokit_ebufn: no device has its drain or source on pin A");
+    // a gate alone is no channel onto the net
+    expect_error([] { pin_devices(cell_of(buffer), "TE_B"); }, "nokit_ebufn: no device has its drain or source on pin TE_B");
+}
+
+TEST(ThreeStateDevices, OtherCardsOnThePinFail) {
+    expect_error([] { pin_devices(cell_of(".subckt c Z A\nM0 Z A 0 0 nmos\n.ends\n"), "Z"); },
+                 "c: card M0 on pin Z is neither a resistor, a capacitor nor an X card");
+    expect_error([] { pin_devices(cell_of(".subckt c Z A\nX0 Z A 0 nokit_fet\n.ends\n"), "Z"); },
+                 "c: card X0 on pin Z has 3 nodes, not a drain, gate, source and bulk");
+    // away from the pin neither matters
+    EXPECT_EQ(pin_devices(cell_of(".subckt c Z A\nM0 A A 0 0 nmos\nX1 Z A 0 0 nokit_fet\n.ends\n"), "Z").size(), 1u);
 }
