@@ -1,4 +1,7 @@
+#include "characterise/characterise.hpp"
 #include "characterise/disable_check.hpp"
+#include "characterise/three_state.hpp"
+#include "netlist/spice_netlist.hpp"
 #include "report/three_state.hpp"
 #include "spice/deck.hpp"
 
@@ -9,6 +12,7 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <filesystem>
 #include <sstream>
 #include <string>
 
@@ -45,6 +49,83 @@ std::string warnings(const std::string& output) {
         if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0)
             found += line + "\n";
     return found;
+}
+
+// the hand deck's slew and the kit's first load of Z, which the disable edge does not see
+constexpr double hand_slew = 1.22474e-10;
+constexpr double first_load = 5.7039e-15;
+
+std::string view() {
+    return source + "/build/netlist/" + cell + ".sp";
+}
+
+// ngspice on each deck of a cache, as make's run-decks does
+void run_decks(const std::string& cache, const std::vector<std::string>& keys) {
+    for (const auto& key : keys) {
+        auto folder = cache + "/run/" + key;
+        std::filesystem::create_directories(folder);
+        auto outcome = run("cd " + folder + " && OMP_NUM_THREADS=1 ngspice -b " + cache + "/" + key + ".sp");
+        spice::write_text(cache + "/" + key + (outcome.status == 0 ? ".out" : ".err"), outcome.output);
+    }
+}
+
+// the characterise step's disable arc at one slew and edge of a netlist, run in a cache of its own
+json disable_run(const std::string& netlist, double slew, bool rising, const std::string& cache) {
+    auto kit = pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd";
+    characterise::Inputs inputs;
+    inputs.cell = cell;
+    inputs.kit_liberty = kit + "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    inputs.lef = kit + "/lef/sky130_fd_sc_hd.lef";
+    inputs.netlist = netlist;
+    inputs.deck_template = source + "/decks/delay.sp";
+    inputs.disable_template = source + "/decks/three_state_disable.sp";
+    inputs.cache = cache;
+    inputs.fixed_grid[{"TE_B", "Z", "three_state_disable"}] = characterise::Grid{{slew}, {first_load}};
+    inputs.probe = characterise::Inputs::Probe{"TE_B", "Z", rising, "three_state_disable"};
+    for (int round = 0; round < 2; ++round) {
+        auto outcome = characterise::characterise_cell(inputs);
+        if (outcome.complete)
+            return outcome.cell;
+        run_decks(cache, outcome.pending);
+    }
+    throw std::runtime_error("the disable run of " + netlist + " did not finish in two rounds");
+}
+
+double disable_delay(const std::string& netlist, double slew, bool rising, const std::string& cache) {
+    auto characterised = disable_run(netlist, slew, rising, cache);
+    if (!characterised.at("left_out").empty())
+        throw std::runtime_error(characterised.at("left_out").at(0).at("reason").get<std::string>());
+    const auto& tables = arc_of(characterised, "TE_B", "three_state_disable").at("tables");
+    return tables.at(rising ? "cell_rise" : "cell_fall").at("values").at(0).at(0).get<double>();
+}
+
+// a hand deck of tests/cases/three_state filled with the models and a netlist, and its second figure
+double hand_delay(const std::string& deck, const std::string& netlist, const std::string& folder) {
+    auto text = spice::read_text(source + "/tests/cases/three_state/" + deck + ".sp");
+    for (const auto& [field, value] :
+         {std::pair<std::string, std::string>{"{models}", pdk() + "/sky130A/libs.tech/combined/sky130.lib.spice"},
+          {"{netlist}", netlist}}) {
+        auto at = text.find(field);
+        if (at == std::string::npos)
+            throw std::runtime_error(deck + " has no " + field);
+        text.replace(at, field.size(), value);
+    }
+    spice::write_text(folder + "/" + deck + ".sp", text);
+    auto outcome = run("cd " + folder + " && OMP_NUM_THREADS=1 ngspice -b " + deck + ".sp");
+    if (outcome.status != 0)
+        throw std::runtime_error("ngspice failed on " + folder + "/" + deck + ".sp:\n" + outcome.output);
+    return report::second_figure(outcome.output, "delay", folder + "/" + deck + ".sp");
+}
+
+// a copy of the cell's view with one more card before its .ends
+std::string with_card(const std::string& netlist, const std::string& card, const std::string& target) {
+    auto text = spice::read_text(netlist);
+    auto end = text.find("\n.ends");
+    if (end == std::string::npos || text.find("\n.ends", end + 1) != std::string::npos)
+        throw std::runtime_error(netlist + " does not hold one .ends");
+    text.insert(end + 1, card + "\n");
+    spice::write_text(target, text);
+    return target;
 }
 
 double at_slew(const json& table, double slew) {
@@ -102,8 +183,8 @@ TEST(ThreeStateFlow, EnableAgreesWithARunWithoutPull) {
     EXPECT_LE(std::abs(written_transition / transition - 1), 0.01) << written_transition << " against " << transition;
 }
 
-// one disable point against a hand-written deck of another form: a mean current
-// before the edge, and two crossings of its own
+// one disable point against a hand-written deck of another form: the devices signed by
+// kind, a mean current before the edge, and two crossings of its own
 TEST(ThreeStateFlow, DisablePointAgreesWithAHandDeck) {
     auto characterised = result();
     const auto& tables = arc_of(characterised, "TE_B", "three_state_disable").at("tables");
@@ -111,6 +192,57 @@ TEST(ThreeStateFlow, DisablePointAgreesWithAHandDeck) {
     double hand = second_figure("disable_point", "delay");
     EXPECT_GT(second_figure("disable_point", "before"), 0);
     EXPECT_LE(std::abs(written - hand), std::max(0.01 * std::abs(hand), 0.5e-12)) << written << " against " << hand;
+}
+
+// 1 fF from TE_B to Z in a copy of the view: Z is held by an ideal source, so the copy moves
+// the current of that source by the coupling and leaves the devices' currents as they were
+TEST(ThreeStateFlow, CouplingToTheOutputMovesOnlyTheHoldingSource) {
+    auto folder = scratch("three_state_coupling");
+    auto coupled = with_card(view(), "Ccoupling TE_B Z 1f", folder + "/coupled.sp");
+
+    double plain = disable_delay(view(), hand_slew, false, folder + "/cache");
+    double moved = disable_delay(coupled, hand_slew, false, folder + "/cache");
+    std::filesystem::create_directories(folder + "/plain");
+    std::filesystem::create_directories(folder + "/coupled");
+    double held = hand_delay("disable_holding_source", view(), folder + "/plain");
+    double held_moved = hand_delay("disable_holding_source", coupled, folder + "/coupled");
+
+    EXPECT_GT(plain, 0);
+    EXPECT_LT(std::abs(moved - plain), 1e-12) << plain << " and " << moved << " by the devices";
+    EXPECT_GT(std::abs(held_moved - held), 1e-12) << held << " and " << held_moved << " by the holding source";
+}
+
+// a device on Z whose model is a subcircuit without an M card of its name has no channel
+// current, and the point fails rather than summing the others
+TEST(ThreeStateFlow, DisablePointWithoutADeviceCurrentFails) {
+    auto folder = scratch("three_state_missing_current");
+    auto cut = netlist::read_subcircuit(view(), cell);
+    auto device = characterise::pin_devices(cut, "Z").front();
+
+    netlist::Subcircuit wrapper{"nokit_wrapped_fet", {"d", "g", "s", "b"}, {}};
+    for (auto& card : cut.cards)
+        if (card.name == device.card) {
+            wrapper.cards.push_back(card);
+            wrapper.cards.back().name = "X0";
+            wrapper.cards.back().nodes = wrapper.ports;
+            card.model = wrapper.name;
+            card.params.clear();
+        }
+    std::ostringstream text;
+    netlist::write_spice(text, cut, cell + " with one device wrapped");
+    netlist::write_spice(text, wrapper, "the device alone");
+    spice::write_text(folder + "/wrapped.sp", text.str());
+
+    auto characterised = disable_run(folder + "/wrapped.sp", hand_slew, false, folder + "/cache");
+    ASSERT_EQ(characterised.at("left_out").size(), 1u) << characterised.dump(1);
+    auto reason = characterised.at("left_out").at(0).at("reason").get<std::string>();
+    EXPECT_EQ(characterised.at("left_out").at(0).at("arc"), "TE_B to Z three_state_disable");
+    EXPECT_NE(reason.find("output fall, side A=1, at slew and load 1.22474e-10 5.7039e-15: ngspice output line"),
+              std::string::npos)
+        << reason;
+    EXPECT_NE(reason.find("shows a failure"), std::string::npos) << reason;
+    EXPECT_NE(reason.find("@m.xdut." + spice::node_name(device.card) + ".mnokit_wrapped_fet[id]"), std::string::npos)
+        << reason;
 }
 
 // the disable check's own result: every unseen slew of both edges within its bound
