@@ -218,16 +218,16 @@ Each arc is run in every side state that lets its input switch the output, found
 
 The written tables are when-less, so at each point the delay is the greatest over the side states of that output edge, and the transition is the greatest transition over the same states, taken apart from the delay. The side state that is slowest can change along a table, and its own transition jumps where it does. On mux2i_2 S to Y rising, the two states swap at a slew of about 0.31 ns while their transitions differ by 31 ps, so a table of the slowest state's transitions missed its centre by 8.7% after three refinements and was left out. Every side state's own tables are kept in `build/char/CELL.json`. Input capacitance is the larger charge over swing of the side states at the first grid point, per input edge. The wiring shift puts each net's wiring back for the one arc and output edge of the largest shift (a probe run), so a cell of many arcs and nets costs one deck a side state and net.
 
-ebufn_4's three-state arcs run from their own deck templates. The enable deck (`decks/three_state_enable.sp`) holds Z at the far rail through a switch (1 Ohm on, 1 TOhm off) while TE_B disables the output, and lets go 10 ps before the input edge starts, so that only the load sits on Z during the edge. Each point fails, naming the cell, arc and point, if Z does not start within 1% of the swing of the far rail or if the switch carries more than 1 nA from the edge to the end of the run. The enable tables are refined like any other. A disabled Z floats, so no voltage on it times the disable edge without a pull element and a dependence on the load. The disable deck (`decks/three_state_disable.sp`) therefore holds Z with an ideal source a tenth of the swing from the rail that A drives it to, and the delay runs from TE_B's 50% crossing to the last time the current into that source crosses a tenth of its value before the edge, which is the output device turning off. The run goes on 1 ns past the input ramp, and a current that is still over a tenth there fails the point. The disable delay does not see the load, so it is run once a slew, refined along the slew alone, and written flat across the PDK's loads, with both transitions a scalar zero as the PDK writes them. Its rise is Z leaving 0 for high impedance, as Liberty and OpenSTA take a three_state_disable arc.
+ebufn_4's three-state arcs run from their own deck templates. The enable deck (`decks/three_state_enable.sp`) holds Z at the far rail through a switch (1 Ohm on, 1 TOhm off) while TE_B disables the output, and lets go 10 ps before the input edge starts, so that only the load sits on Z during the edge. Each point fails, naming the cell, arc and point, if Z does not start within 1% of the swing of the far rail or if the switch carries more than 1 nA from the edge to the end of the run. The enable tables are refined like any other. A disabled Z floats, so no voltage on it times the disable edge without a pull element and a dependence on the load. The disable deck (`decks/three_state_disable.sp`) therefore holds Z with an ideal source a tenth of the swing from the rail that A drives it to, and times the edge by the summed channel current of the devices whose drain or source lies on Z's net. The characterise step finds those devices in the netlist that the deck includes, by the net of each node, so the same code serves the capacitance, RC and device views and the PDK's plain netlist. Each device is an X card of a model subcircuit that holds one M card named after the model, so its channel current is the vector `@m.xdut.CARD.mMODEL[id]`, saved before the runs. ngspice gives that current the same sign whichever of drain and source is the higher, so each device's current takes the sign of its far terminal's voltage over its terminal on Z, and the sum is the current from the devices into Z. The delay runs from TE_B's 50% crossing to the last time that sum crosses a tenth of its value before the edge, which is the output devices turning off. The current through the holding source is not used, because wiring capacitance joins Z to nodes that swing on this edge and that current carries their coupling. On a capacitance view at 10 ps it put the disable fall at 21.09 ps against 26.26 ps by the devices, as the design review found (Review of the capacitance view as the library view, LV-4). Before the edge the sum must flow toward the rail that A drives Z to. The run goes on 1 ns past the input ramp, and a sum that is still over a tenth there fails the point. A device whose current vector ngspice lacks fails the point, and a pin with no device on it fails the cell, naming cell and pin. The disable delay does not see the load, so it is run once a slew, refined along the slew alone, and written flat across the PDK's loads, with both transitions a scalar zero as the PDK writes them. Its rise is Z leaving 0 for high impedance, as Liberty and OpenSTA take a three_state_disable arc.
 
-`signoff` does not simulate three_state_disable, so `thread-pi disable-check` holds the written disable tables to direct runs of the same definition at eight slews that the characterisation never ran, drawn once with a fixed seed (`make disable-slews`, `tests/cases/three_state/disable_slews.txt`). The bound is 5% of the direct figure or 2 ps, whichever is larger. A miss leaves the cell out of the library, listed with its worst point, and fails CI through `ThreeStateFlow.DisableCheckHoldsAtEveryUnseenSlew`. A slew of the list that the characterisation did run fails too, because it is then not unseen. Two hand-written decks give second figures: `tests/cases/three_state/enable_no_pull.sp` runs the enable edge at 10 ps and 5.7 fF with no pull element, Z starting at 0 V by an initial condition, and `tests/cases/three_state/disable_point.sp` times one disable point with its own measurements (a mean current before the edge). `thread-pi three-state-report` writes `build/report/three_state.md` with each arc's medians against the PDK, the disable check, the driver-off capacitance, the second figures and the error histograms of each class against the PDK.
+`signoff` does not simulate three_state_disable, so `thread-pi disable-check` holds the written disable tables to direct runs of the same definition at eight slews that the characterisation never ran, drawn once with a fixed seed (`make disable-slews`, `tests/cases/three_state/disable_slews.txt`). The bound is 5% of the direct figure or 2 ps, whichever is larger. A miss leaves the cell out of the library, listed with its worst point, and fails CI through `ThreeStateFlow.DisableCheckHoldsAtEveryUnseenSlew`. A slew of the list that the characterisation did run fails too, because it is then not unseen. Two hand-written decks give second figures: `tests/cases/three_state/enable_no_pull.sp` runs the enable edge at 10 ps and 5.7 fF with no pull element, Z starting at 0 V by an initial condition, and `tests/cases/three_state/disable_point.sp` times one disable point by the devices' current with its own measurements (the eight devices on Z named and signed by kind, a mean current before the edge). `tests/cases/three_state/disable_holding_source.sp` times the same point by the holding source's current, and `ThreeStateFlow.CouplingToTheOutputMovesOnlyTheHoldingSource` runs it and the characterise step's deck on the cell's view and on a copy with 1 fF from TE_B to Z. The step's delay must move by under 1 ps and the holding source's by more. On the RC view the step gave 59.04 ps on both netlists and the holding source 49.15 ps and 102.20 ps, and on a capacitance view made by shorting the RC view's resistors 30.74 ps on both and 24.19 ps and 102.17 ps. `thread-pi three-state-report` writes `build/report/three_state.md` with each arc's medians against the PDK, the disable check, the driver-off capacitance, the second figures and the error histograms of each class against the PDK.
 
-| Figure (`make cells=full` of 46269aa, `reports/three_state.md`) | Written | Second run | Bound |
-| --- | ---: | ---: | --- |
-| enable cell_rise at 10 ps and 5.7 fF, no pull element | 88.02 ps | 88.02 ps | 1% |
-| enable rise_transition, same run | 80.63 ps | 80.63 ps | 1% |
-| disable cell_fall at 0.1225 ns, hand-written deck | 49.13 ps | 49.15 ps | 1% or 0.5 ps |
-| disable check, worst of 16 points (0 to Z at 1.2134 ns) | 188.18 ps | 191.91 ps | 9.60 ps |
+| Figure | Run | Written | Second run | Bound |
+| --- | --- | ---: | ---: | --- |
+| enable cell_rise at 10 ps and 5.7 fF, no pull element | `make cells=full` of 46269aa | 88.02 ps | 88.02 ps | 1% |
+| enable rise_transition, same run | `make cells=full` of 46269aa | 80.63 ps | 80.63 ps | 1% |
+| disable cell_fall at 0.1225 ns, hand-written deck | ebufn_4's targets of ba4ab37, RC view | 59.04 ps | 59.20 ps | 1% or 0.5 ps |
+| disable check, worst of 16 points (1 to Z at 1.1206 ns) | ebufn_4's targets of ba4ab37, RC view | 19.07 ps | 18.40 ps | 2.00 ps |
 
 The capacitance of ebufn_4's Z with the driver off (TE_B high) is measured by `thread-pi z-capacitance`, with one deck from `decks/z_capacitance.sp` for each level of A. An ideal source drives Z through one full cycle, which is discarded because the first swing after the operating point reads high (9.75 fF against 9.1 fF in the design review, NR-m3), and then through a rising and a falling edge, each a 100 ps ramp and a 3 ns flat. An edge's capacitance is the integral of the source current over its ramp and flat, divided by the swing, and the figure written is the largest over both levels of A and both edges. The same deck sweeps the bias of Z from 0 V to the supply in 37 points and runs an AC analysis at each, at 1/(2 pi T) with T the 3 ns flat (53.05 MHz), so that the sweep sees the same inner nodes settle as the edges do. The small-signal capacitance is integrated over the sweep by trapezoids and divided by the swing, and it must agree with the written figure within 2% for the same level of A. A single bias cannot stand in for the sweep, because the capacitance moves from about 4 to 15 fF across the swing. A miss is written into the result with `within` false and the command still succeeds, while a missing, garbled or repeated result line fails naming its deck.
 
@@ -296,7 +296,7 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `SideStates*`, `ArcPlans*` | unit | side states of a2bb2oi_1, mux2i_2 and fa_1's functions, each named and none that holds the output, senses, both edges of a non-unate arc, the slowest in both orders, the kit's split arc as one, and a missing or garbled function, a side pin that is no input, an arc type not built and the made-up cell nokit failing by name |
 | `SideStateFlow*` | flow | the CI sample's a2bb2oi_1: four arcs of three side states each and their senses, and every written entry the greatest of its side states' delays and transitions, with some entries taking them from different states |
 | `CellMedians*` | unit | the error against a kit table off the grid in both axes and in the last interval, the greater group of a split arc in both orders, a negative and a zero kit figure, the leave-out rule just past the bound, the mapping choice in both orders, a candidate that leaves the sample's or the full library, and the report |
-| `Deck*` | unit | template fields and the input edge |
+| `Deck*`, `DisableDeck*` | unit | template fields and the input edge, the disable deck of a cut-down ebufn_4 with one drain and one source on Z's net (its saved vectors, the signed sum and every measurement on it), a pin with no device, and a missing, garbled or wrongly signed device current failing the point |
 | `SignoffFigures*` | unit | grid-point difference and histograms |
 | `Reduce*` | unit | moments and pi of networks worked by hand, transfer moments against the Elmore delay, the pole choice on a near-driver branch, on a net_long-like ladder and with the roots just either side of real, the response through one, two and a double pole against closed forms, the series fit and an admittance that is zero at every sample, a waveform that starts at the crossing level, the bound just inside and past 5% and 2 ps, the worst figure in both orders, the 1000-section ladder against C/6, 5C/6 and 12R/25 within 0.5%, networks that fail by name, the case list and its draw, the open-items rule, the proof, admittance and pole decks rendered from their templates against the expected text, the moment, pole and proof checks just within and just past their bounds, the driver's refined grid and a case just either side of 2% from it |
 | `CeffReport*` | unit | the ceff sections of the reduction report from hand-made results of a figured net with a driver not in the library and a net left out: each section's rows, the worst row in both orders of its points, a histogram's counts beyond 15%, and a result lacking a section failing by net and section |
@@ -315,11 +315,12 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `ShiftFlow*` | flow | a device view with another W, a missing plain result, a missing plain netlist and a garbled result fail naming inv_1; every wired net of inv_1 carries its part |
 | `ZCapacitance*` | unit | the largest charge over swing picked over levels and over edges in both orders and the first of equals, a sweep of 18 points failing and of 19 passing, a sweep that misses either end, a bias that repeats or goes back, a capacitance of zero or below, the trapezoids against a hand sum on uneven steps, the 2% bound just inside and just past on both sides, and a missing, garbled, repeated, stray or wrongly signed result line naming its deck |
 | `ThreeStatePlans*` | unit | the data arc of a three-state output run enabled (TE_B low, or EN high for an active-high enable), the enable edge falling on TE_B with A at the level Z goes to, the disable rise as Z leaving 0, enable and disable of one pin as two arcs, and a three-state arc without `three_state`, a related pin outside it and an expression that never enables, each failing by name |
-| `ThreeStatePoint*` | unit | an enabled output 0.0179 V and 0.0181 V from the far rail, one that never left its rail, a pull element at 0.99 nA and at 1.01 nA and one left on, a disabled current just under and just over a tenth in both signs, one too small to time, and the failing point of an ngspice output |
+| `ThreeStatePoint*` | unit | an enabled output 0.0179 V and 0.0181 V from the far rail, one that never left its rail, a pull element at 0.99 nA and at 1.01 nA and one left on, a disabled current just under and just over a tenth in both signs, one too small to time, one against its rail on either edge, and the failing point of an ngspice output |
+| `ThreeStateDevices*` | unit | the devices on a pin's net by drain and by source with a gate and a channel of the net to itself left out, their vectors and signed sum, and a pin with no device, a card of another kind and an X card of three nodes, each failing by name |
 | `DisableSlews*`, `DisablePoints*`, `DisableCheck*` | unit | the seeded draw off the grid, a draw that cannot leave it, the slew list and its garbled lines, the 5% and 2 ps bound just inside and just past on both sides, the worst point over its bound in both orders, the result's garbled forms, a missing result or list, and a listed slew on the grid or a centre |
 | `OutputCapacitance*` | unit | the driver-off capacitance written on a three-state pin, a missed check leaving the cell out with its error, a cell without a three-state pin untouched, and a missing result, another pin, no verdict, a text figure, a zero figure and a verdict that its figures contradict, each failing |
 | `WrittenGrid*`, `ThreeStateReport*` | unit | enable and disable of one pin as two grids, a scalar transition accepted on a disable arc alone, an arc twice, a transition on another index, and the second figure of a hand deck's output, missing or garbled |
-| `ThreeStateFlow*` | flow | ebufn_4 as CI characterises it: three arcs with their senses and none left out, the data arc enabled, disable tables flat in load with scalar zero transitions, the enable point against the run with no pull and one disable point against the hand deck, the disable check at every listed slew, and ebufn_4 written alone and read by OpenSTA (with its enable and disable arcs as OpenSTA lists them) and Yosys with no warning |
+| `ThreeStateFlow*` | flow | ebufn_4 as CI characterises it: three arcs with their senses and none left out, the data arc enabled, disable tables flat in load with scalar zero transitions, the enable point against the run with no pull and one disable point against the hand deck, 1 fF from TE_B to Z moving the step's disable delay by under 1 ps and the holding source's by more, a device on Z with no channel current failing the point, the disable check at every listed slew, and ebufn_4 written alone and read by OpenSTA (with its enable and disable arcs as OpenSTA lists them) and Yosys with no warning |
 | `ZCapacitanceFlow*` | flow | ebufn_4's Z result: both levels of A and both edges, at least 19 sweep points a level from 0 V to the supply, the written figure the largest of the four, and the check against its own level's sweep |
 
 ## Planted faults
