@@ -12,36 +12,24 @@ namespace {
 
 struct Options {
     std::string kit_liberty, markdown, run, report, reference, liberty;
-    std::vector<std::string> rc, device, plain, families, sample;
+    std::vector<std::string> capacitance, rc, device, plain, families, sample;
     double bound_pct = 10;
 };
 
 void run(const Options& options) {
-    if (options.rc.size() != options.plain.size() || options.rc.size() != options.device.size())
-        throw std::runtime_error("--rc, --device and --plain need one result each for every cell");
     auto header = liberty::read_header(options.kit_liberty);
+    report::ResultFiles files{{report::View::capacitance, options.capacitance},
+                              {report::View::rc, options.rc},
+                              {report::View::device, options.device},
+                              {report::View::plain, options.plain}};
+    auto measured = report::measure(
+        files, [&](const std::string& cell) { return liberty::read_cell_tables(options.kit_liberty, cell, header); });
 
     report::MedianInputs inputs;
     inputs.run = options.run;
     inputs.bound_pct = options.bound_pct;
-    for (std::size_t i = 0; i < options.rc.size(); ++i) {
-        auto rc = spice::read_json(options.rc[i]), device = spice::read_json(options.device[i]),
-             plain = spice::read_json(options.plain[i]);
-        auto cell = rc.at("cell").get<std::string>();
-        if (device.at("cell") != cell)
-            throw std::runtime_error(options.device[i] + " is not a result of " + cell);
-        if (plain.at("cell") != cell)
-            throw std::runtime_error(options.plain[i] + " is not a result of " + cell);
-        if (inputs.rc_errors.count(cell))
-            throw std::runtime_error(cell + " is given twice");
-        auto kit = liberty::read_cell_tables(options.kit_liberty, cell, header);
-        auto errors = report::kit_errors(rc, kit);
-        auto device_errors = report::kit_errors(device, kit);
-        auto plain_errors = report::kit_errors(plain, kit);
-        inputs.cells.push_back({cell, errors.errors.size(), errors.without_share, report::median_error(errors.errors),
-                                report::median_error(device_errors.errors), report::median_error(plain_errors.errors)});
-        inputs.rc_errors[cell] = errors.errors;
-    }
+    inputs.cells = measured.cells;
+    inputs.library_errors = measured.library_errors;
 
     if (options.report.empty() != options.reference.empty() || options.report.empty() != options.liberty.empty())
         throw std::runtime_error("--report, --reference and --liberty go together");
@@ -80,11 +68,12 @@ Registration registration{[](CLI::App& app) {
     auto options = std::make_shared<Options>();
     auto* command = app.add_subcommand("cell-medians", "each written cell's median error against the kit's tables");
     command->add_option("--kit-liberty", options->kit_liberty, "kit tt Liberty")->required();
-    command->add_option("--rc", options->rc, "characterisation results of the RC views")->required();
-    command->add_option("--device", options->device, "the same cells on their device views, in the same order")
+    command->add_option("--capacitance", options->capacitance,
+                        "characterisation results of the capacitance views, the written library, one for every cell")
         ->required();
-    command->add_option("--plain", options->plain, "the same cells on the kit's plain netlist, in the same order")
-        ->required();
+    command->add_option("--rc", options->rc, "results of the RC views at the written grid");
+    command->add_option("--device", options->device, "results of the device views at the written grid");
+    command->add_option("--plain", options->plain, "results of the kit's plain netlist at the written grid");
     command->add_option("--report", options->report, "signoff's report.json, for its library median");
     command->add_option("--reference", options->reference, "signoff's models/reference.tt.csv, for each cell's");
     command->add_option("--liberty", options->liberty, "the written library that signoff read");

@@ -4,6 +4,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -11,8 +12,9 @@
 namespace threadpi::report {
 
 struct KitErrors {
-    std::vector<double> errors;
-    std::size_t without_share = 0;                // entries where the kit's figure is zero
+    std::vector<double> errors;                   // the library's count
+    std::size_t without_share = 0;                // entries of the count where the kit's figure is zero
+    std::map<std::string, std::vector<double>> by_edge;   // every arc's entries, disable included, by class and edge
 };
 
 // 100 (own / kit - 1) of every written table entry, the kit's table interpolated at
@@ -22,20 +24,42 @@ struct KitErrors {
 // check leaves them out and the kit times them by another definition
 KitErrors kit_errors(const nlohmann::json& result, const liberty::CellTables& kit, bool with_disable = false);
 
+// delay rise, delay fall, transition rise, transition fall, enable rise, enable fall, disable rise, disable fall
+const std::vector<std::string>& edge_classes();
+std::string edge_class(const std::string& table, const std::string& timing_type);
+
 // median of the magnitudes, percent
 double median_error(const std::vector<double>& errors);
+
+// median of the errors with their signs, percent
+double signed_median(const std::vector<double>& errors);
 
 // cells left out one at a time, furthest own median first, until the median over
 // the entries of the rest is at most bound_pct
 std::vector<std::string> leave_out(const std::map<std::string, std::vector<double>>& errors, double bound_pct);
 
-struct CellMedian {
-    std::string cell;
+enum class View { capacitance, rc, device, plain };
+
+const std::vector<View>& all_views();
+std::string view_name(View view);
+
+struct ViewMedians {
     std::size_t entries = 0, without_share = 0;
-    double rc_pct = 0, device_pct = 0, plain_pct = 0;
+    double magnitude_pct = 0, signed_pct = 0;
+    std::map<std::string, double> by_edge_pct;    // signed, only the classes and edges the cell has
 };
 
-// the candidate of least median on its RC view, the first of equals
+ViewMedians view_medians(const KitErrors& errors);
+
+struct CellMedian {
+    std::string cell;
+    std::map<View, ViewMedians> views;            // a view that was not run is absent
+
+    // the magnitude median on the capacitance view, the written library's
+    double library_pct() const;
+};
+
+// the candidate of least median on its capacitance view, the first of equals
 const CellMedian& least(const std::vector<CellMedian>& medians, const std::vector<std::string>& candidates);
 
 // a library of some cells after the leave-out rule
@@ -60,13 +84,24 @@ std::vector<Weighed> weigh(const std::map<std::string, std::vector<double>>& err
                            const Library& full, double bound_pct);
 
 // the candidate that stays in both libraries with the least median of the sample's,
-// the first of equals; where none does, the one of least median on its RC view
+// the first of equals; where none does, the one of least median on its capacitance view
 std::string choose(const std::vector<Weighed>& weighed, const std::vector<CellMedian>& medians);
+
+// result files of each view, matched to their cells by the cell name each holds
+using ResultFiles = std::map<View, std::vector<std::string>>;
+using KitCell = std::function<liberty::CellTables(const std::string& cell)>;
+
+struct Measured {
+    std::vector<CellMedian> cells;                // in the order of the capacitance results
+    std::map<std::string, std::vector<double>> library_errors;   // the capacitance view's count
+};
+
+Measured measure(const ResultFiles& files, const KitCell& kit);
 
 struct MedianInputs {
     std::string run;
     std::vector<CellMedian> cells;
-    std::map<std::string, std::vector<double>> rc_errors;
+    std::map<std::string, std::vector<double>> library_errors;
     double bound_pct = 10;
     double signoff_pct = -1;                      // the library median from report.json, below 0 when not given
     std::string signoff_source;
