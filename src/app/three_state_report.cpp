@@ -13,9 +13,11 @@ Registration registration{[](CLI::App& app) {
     auto markdown = std::make_shared<std::string>();
     auto* command = app.add_subcommand("three-state-report", "three-state arcs of one cell against the kit and second runs");
     command->add_option("--kit-liberty", inputs->kit_liberty, "kit tt Liberty")->required();
-    command->add_option("--rc", inputs->rc, "characterisation result of the RC view")->required();
-    command->add_option("--device", inputs->device, "result of the device view")->required();
-    command->add_option("--plain", inputs->plain, "result of the kit's plain netlist")->required();
+    command->add_option("--capacitance", inputs->capacitance, "result of the capacitance view, the written tables")
+        ->required();
+    command->add_option("--rc", inputs->rc, "result of the RC view at the written grid")->required();
+    command->add_option("--device", inputs->device, "result of the device view at the written grid");
+    command->add_option("--plain", inputs->plain, "result of the kit's plain netlist at the written grid");
     command->add_option("--disable", inputs->disable, "disable check result")->required();
     command->add_option("--z-capacitance", inputs->z_capacitance, "driver-off capacitance result")->required();
     command->add_option("--enable-second", inputs->enable_second, "output of the enable run without pull")->required();

@@ -40,6 +40,21 @@ std::vector<double> errors_of(const json& result, const json& arc, const liberty
     return kit_errors(json{{"cell", result.at("cell")}, {"arcs", json::array({single})}}, kit, true).errors;
 }
 
+// a characterisation result, failing by its path on anything but a cell and its arcs
+json read_result(const std::string& path) {
+    auto result = spice::read_json(path);
+    if (!result.is_object() || !result.contains("cell") || !result.at("cell").is_string() || !result.contains("arcs") ||
+        !result.at("arcs").is_array() || result.at("arcs").empty())
+        throw std::runtime_error(path + " is not a characterisation result with a cell and its arcs");
+    return result;
+}
+
+// an error's text led by the file it concerns, once
+std::string naming(const std::string& path, const std::exception& error) {
+    std::string text = error.what();
+    return text.rfind(path, 0) == 0 ? text : path + ": " + text;
+}
+
 std::string name_of(const json& arc) {
     auto type = arc.at("timing_type").get<std::string>();
     return arc.at("related_pin").get<std::string>() + " to " + arc.at("pin").get<std::string>() +
@@ -78,10 +93,23 @@ double second_figure(const std::string& output, const std::string& name, const s
 }
 
 std::string three_state_markdown(const ThreeStateInputs& inputs) {
-    auto rc = spice::read_json(inputs.rc);
-    auto device = spice::read_json(inputs.device);
-    auto plain = spice::read_json(inputs.plain);
-    auto cell = rc.at("cell").get<std::string>();
+    if (inputs.capacitance.empty() || inputs.rc.empty())
+        throw std::runtime_error("the three-state report needs the capacitance view's and the RC view's results");
+    auto written = read_result(inputs.capacitance);
+    auto cell = written.at("cell").get<std::string>();
+
+    // the other views, a view not given left null
+    std::vector<std::pair<std::string, json>> views;
+    for (const auto& path : {inputs.rc, inputs.device, inputs.plain}) {
+        json result;
+        if (!path.empty()) {
+            result = read_result(path);
+            if (result.at("cell") != cell)
+                throw std::runtime_error(path + " is a result of " + result.at("cell").get<std::string>() +
+                                         ", not of " + cell);
+        }
+        views.emplace_back(path, result);
+    }
     auto header = liberty::read_header(inputs.kit_liberty);
     auto kit = liberty::read_cell_tables(inputs.kit_liberty, cell, header);
     std::ostringstream out;
@@ -103,33 +131,54 @@ std::string three_state_markdown(const ThreeStateInputs& inputs) {
         << "42 ps that do not change with the load (design review of the plan, NR-2).\n\n";
 
     // arcs
+    bool partial = inputs.device.empty() || inputs.plain.empty();
     out << "## Arcs against the kit\n\n"
-        << "Median magnitude of 100 (own / kit - 1) over the written entries, on the RC view, the device view and "
-        << "the kit's plain netlist at the same grid.\n\n"
-        << "| arc | sense | slews x loads | refinements | RC view | device view | plain netlist |\n"
-        << "| --- | --- | --- | ---: | ---: | ---: | ---: |\n";
+        << "Median magnitude of 100 (own / kit - 1) over the written entries, on the capacitance view (the written "
+        << "tables), and on the RC view, the device view and the kit's plain netlist at the written grid."
+        << (partial ? " The device view and the plain netlist are run by `make cells=full` only." : "") << "\n\n"
+        << "| arc | sense | slews x loads | refinements | capacitance view | RC view | device view | plain netlist |\n"
+        << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: |\n";
     std::map<std::string, std::vector<double>> by_class;
-    for (const auto& arc : rc.at("arcs")) {
-        auto related = arc.at("related_pin").get<std::string>(), type = arc.at("timing_type").get<std::string>();
-        const auto& table = arc.at("tables").at("cell_rise");
-        int refinements = -1;
-        for (const auto& grid : rc.at("grids"))
-            if (grid.at("arc") == name_of(arc))
-                refinements = grid.at("refinements").get<int>();
-        if (refinements < 0)
-            throw std::runtime_error(inputs.rc + " has no grid entry for " + name_of(arc));
-        out << "| " << name_of(arc) << " | " << arc.at("timing_sense").get<std::string>() << " | "
-            << table.at("index_1").size() << " x " << table.at("index_2").size() << " | " << refinements << " | "
-            << fixed(median_error(errors_of(rc, arc, kit)), 1) << "% | "
-            << fixed(median_error(errors_of(device, arc_of(device, related, type, inputs.device), kit)), 1) << "% | "
-            << fixed(median_error(errors_of(plain, arc_of(plain, related, type, inputs.plain), kit)), 1) << "% |\n";
-        for (const auto& [name, written] : arc.at("tables").items()) {
-            if (!written.contains("index_1"))
-                continue;
-            auto errors = errors_of(rc, arc, kit, name);
-            auto& list = by_class[liberty::arc_class(name, type)];
-            list.insert(list.end(), errors.begin(), errors.end());
+    for (const auto& arc : written.at("arcs")) {
+        std::string row;
+        try {
+            auto type = arc.at("timing_type").get<std::string>();
+            const auto& table = arc.at("tables").at("cell_rise");
+            int refinements = -1;
+            for (const auto& grid : written.at("grids"))
+                if (grid.at("arc") == name_of(arc))
+                    refinements = grid.at("refinements").get<int>();
+            if (refinements < 0)
+                throw std::runtime_error("no grid entry for " + name_of(arc));
+            row = "| " + name_of(arc) + " | " + arc.at("timing_sense").get<std::string>() + " | " +
+                  std::to_string(table.at("index_1").size()) + " x " + std::to_string(table.at("index_2").size()) +
+                  " | " + std::to_string(refinements) + " | " + fixed(median_error(errors_of(written, arc, kit)), 1) +
+                  "% |";
+            for (const auto& [name, entries] : arc.at("tables").items()) {
+                if (!entries.contains("index_1"))
+                    continue;
+                auto errors = errors_of(written, arc, kit, name);
+                auto& list = by_class[liberty::arc_class(name, type)];
+                list.insert(list.end(), errors.begin(), errors.end());
+            }
+        } catch (const std::exception& error) {
+            throw std::runtime_error(naming(inputs.capacitance, error));
         }
+
+        for (const auto& [path, result] : views) {
+            if (path.empty()) {
+                row += " not run in CI |";
+                continue;
+            }
+            try {
+                const auto& same = arc_of(result, arc.at("related_pin").get<std::string>(),
+                                          arc.at("timing_type").get<std::string>(), path);
+                row += " " + fixed(median_error(errors_of(result, same, kit)), 1) + "% |";
+            } catch (const std::exception& error) {
+                throw std::runtime_error(naming(path, error));
+            }
+        }
+        out << row << "\n";
     }
 
     // disable check
@@ -173,8 +222,8 @@ std::string three_state_markdown(const ThreeStateInputs& inputs) {
         << fixed(verdict.at("bound_pct").get<double>(), 0) << "%.\n";
 
     // second figures
-    const auto& enable = arc_of(rc, "TE_B", "three_state_enable", inputs.rc).at("tables");
-    const auto& disable = arc_of(rc, "TE_B", "three_state_disable", inputs.rc).at("tables");
+    const auto& enable = arc_of(written, "TE_B", "three_state_enable", inputs.capacitance).at("tables");
+    const auto& disable = arc_of(written, "TE_B", "three_state_disable", inputs.capacitance).at("tables");
     auto enable_text = spice::read_text(inputs.enable_second), disable_text = spice::read_text(inputs.disable_second);
     double enable_delay = second_figure(enable_text, "delay", inputs.enable_second);
     double enable_transition = second_figure(enable_text, "transition", inputs.enable_second);
@@ -196,7 +245,8 @@ std::string three_state_markdown(const ThreeStateInputs& inputs) {
 
     // histograms
     out << "\n## Histograms against the kit\n\n"
-        << "Error of every written RC-view entry against the kit's table at the same point, percent, by class.\n\n";
+        << "Error of every written entry (capacitance view) against the kit's table at the same point, percent, by "
+        << "class.\n\n";
     for (const auto& name : liberty::arc_classes()) {
         auto found = by_class.find(name);
         if (found == by_class.end())

@@ -5,7 +5,8 @@
 namespace threadpi::report {
 
 struct ThreeStateInputs {
-    std::string kit_liberty, rc, device, plain, disable, z_capacitance, enable_second, disable_second, run;
+    std::string kit_liberty, capacitance, rc, disable, z_capacitance, enable_second, disable_second, run;
+    std::string device, plain;                    // empty when not run
 };
 
 // the figure name=value of the "second" line of a hand-written deck's ngspice output
