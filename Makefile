@@ -46,9 +46,13 @@ MAP_TOP := ripple_adder
 MEDIANS_full = --family inverter=$(subst $(space),$(comma),$(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4)) \
   --family nand2=$(subst $(space),$(comma),$(addprefix sky130_fd_sc_hd__,nand2_1 nand2_2)) $(CELLS_ci:%=--sample %)
 MEDIANS_ci = $(CELLS_ci:%=--sample %)
-MEDIANS = $(TP) cell-medians --kit-liberty $(KIT_LIB) $(CELLS:%=--rc build/char/%.json) \
-  $(CELLS:%=--device build/char/%.device.json) $(CELLS:%=--plain build/char/%.plain.json) $(MEDIANS_$(cells)) \
-  --run "$(RUN)"
+# the device view and the plain netlist run for every cell of the full set, in CI for inv_1 and clkbuf_8
+MEDIANS_FOUR_VIEWS_ci := $(addprefix sky130_fd_sc_hd__,inv_1 clkbuf_8)
+MEDIANS_FOUR_VIEWS_full := $(CELLS_full)
+MEDIANS_FOUR_VIEWS := $(filter $(MEDIANS_FOUR_VIEWS_$(cells)),$(CELLS))
+MEDIANS = $(TP) cell-medians --kit-liberty $(KIT_LIB) $(CELLS:%=--capacitance build/char/%.json) \
+  $(CELLS:%=--rc build/char/%.rc.json) $(MEDIANS_FOUR_VIEWS:%=--device build/char/%.device.json) \
+  $(MEDIANS_FOUR_VIEWS:%=--plain build/char/%.plain.json) $(MEDIANS_$(cells)) --run "$(RUN)"
 SIGNOFF_DIR := build/signoff/thread-pi-$(cells)
 
 # signoff runs faults with OMP_NUM_THREADS=1, which GNU nproc would answer
@@ -208,12 +212,17 @@ build/three_state/%.out: tests/cases/three_state/%.sp build/netlist/sky130_fd_sc
 	@grep -q '^second ' build/run/three_state/$*/ngspice.out || { echo "$*: no second figure" >&2; exit 1; }
 	@cp build/run/three_state/$*/ngspice.out $@
 
-build/report/three_state.md: build/char/sky130_fd_sc_hd__ebufn_4.json build/char/sky130_fd_sc_hd__ebufn_4.device.json \
-  build/char/sky130_fd_sc_hd__ebufn_4.plain.json build/three_state/sky130_fd_sc_hd__ebufn_4.disable.json \
-  build/char/sky130_fd_sc_hd__ebufn_4.zcap.json build/three_state/enable_no_pull.out build/three_state/disable_point.out $(TP)
+# ebufn_4's device view and plain netlist run in the full set only
+THREE_STATE_VIEWS := $(filter $(THREE_STATE),$(MEDIANS_FOUR_VIEWS))
+
+build/report/three_state.md: build/char/sky130_fd_sc_hd__ebufn_4.json build/char/sky130_fd_sc_hd__ebufn_4.rc.json \
+  $(THREE_STATE_VIEWS:%=build/char/%.device.json) $(THREE_STATE_VIEWS:%=build/char/%.plain.json) \
+  build/three_state/sky130_fd_sc_hd__ebufn_4.disable.json build/char/sky130_fd_sc_hd__ebufn_4.zcap.json \
+  build/three_state/enable_no_pull.out build/three_state/disable_point.out $(TP)
 	@mkdir -p build/report
-	$(TP) three-state-report --kit-liberty $(KIT_LIB) --rc build/char/sky130_fd_sc_hd__ebufn_4.json \
-	  --device build/char/sky130_fd_sc_hd__ebufn_4.device.json --plain build/char/sky130_fd_sc_hd__ebufn_4.plain.json \
+	$(TP) three-state-report --kit-liberty $(KIT_LIB) --capacitance build/char/sky130_fd_sc_hd__ebufn_4.json \
+	  --rc build/char/sky130_fd_sc_hd__ebufn_4.rc.json $(THREE_STATE_VIEWS:%=--device build/char/%.device.json) \
+	  $(THREE_STATE_VIEWS:%=--plain build/char/%.plain.json) \
 	  --disable build/three_state/sky130_fd_sc_hd__ebufn_4.disable.json \
 	  --z-capacitance build/char/sky130_fd_sc_hd__ebufn_4.zcap.json --enable-second build/three_state/enable_no_pull.out \
 	  --disable-second build/three_state/disable_point.out --markdown $@ --run "$(RUN)"
@@ -305,9 +314,10 @@ build/report/reduction.md: $(REDUCTIONS) $(CEFFS) $(TP)
 	@mkdir -p build/report
 	$(TP) reduction-report --markdown $@ --run "$(RUN)" $(CEFFS:%=--ceff %) $(REDUCTIONS) > /dev/null
 
-# each cell's median against the kit, RC view beside plain netlist; medians-signoff
+# each cell's median against the kit on the views run for it; medians-signoff
 # adds signoff's figures once signoff has run
-MEDIAN_RESULTS := $(CELLS:%=build/char/%.json) $(CELLS:%=build/char/%.device.json) $(CELLS:%=build/char/%.plain.json)
+MEDIAN_RESULTS := $(CELLS:%=build/char/%.json) $(CELLS:%=build/char/%.rc.json) \
+  $(MEDIANS_FOUR_VIEWS:%=build/char/%.device.json) $(MEDIANS_FOUR_VIEWS:%=build/char/%.plain.json)
 
 build/report/cell_medians.md: $(MEDIAN_RESULTS) $(TP)
 	@mkdir -p build/report
