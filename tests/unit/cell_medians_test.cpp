@@ -485,7 +485,8 @@ TEST(CellMedians, ResultsMatchByCellNameInBothOrders) {
     auto write = [&](const std::string& name, const json& result) { return folder.file(name, result.dump()); };
     auto inverter_capacitance = write("inv.json", inverter(1)), buffer_capacitance = write("ebufn.json", buffer(1));
     auto inverter_rc = write("inv.rc.json", inverter(2)), buffer_rc = write("ebufn.rc.json", buffer(2));
-    auto inverter_device = write("inv.device.json", inverter(3)), inverter_plain = write("inv.plain.json", inverter(-1));
+    auto inverter_device = write("inv.device.json", inverter(3));
+    auto inverter_plain = write("inv.plain.json", inverter(-1));
 
     for (int order = 0; order < 2; ++order) {
         report::ResultFiles files{
@@ -522,41 +523,41 @@ TEST(CellMedians, ResultsMatchByCellNameInBothOrders) {
 TEST(CellMedians, ResultsWithoutTheirCapacitanceViewOrTwiceFail) {
     TempFolder folder;
     auto write = [&](const std::string& name, const json& result) { return folder.file(name, result.dump()); };
-    auto inverter_capacitance = write("inv.json", inverter(1));
-    auto buffer_device = write("ebufn.device.json", buffer(3));
-    auto inverter_rc = write("inv.rc.json", inverter(2)), inverter_rc_again = write("inv.rc.again.json", inverter(2));
+    auto measure = [](const report::ResultFiles& files) { report::measure(files, kit_of); };
+    auto capacitance = write("inv.json", inverter(1));
+    auto device = write("ebufn.device.json", buffer(3));
+    auto rc = write("inv.rc.json", inverter(2)), rc_again = write("inv.rc.again.json", inverter(2));
 
-    expect_error([&] { report::measure({{View::capacitance, {inverter_capacitance}}, {View::device, {buffer_device}}}, kit_of); },
-                 buffer_device + ": nokit_ebufn has no capacitance view result");
-    expect_error([&] { report::measure({{View::capacitance, {inverter_capacitance}}, {View::rc, {inverter_rc, inverter_rc_again}}}, kit_of); },
-                 inverter_rc_again + ": a second RC view result of nokit_inv, after " + inverter_rc);
-    expect_error([&] { report::measure({{View::capacitance, {inverter_capacitance, inverter_capacitance}}}, kit_of); },
-                 inverter_capacitance + ": a second capacitance view result of nokit_inv, after " + inverter_capacitance);
-    expect_error([&] { report::measure({{View::rc, {inverter_rc}}}, kit_of); }, "no capacitance view results");
-    expect_error([&] { report::measure({{View::capacitance, {}}, {View::rc, {inverter_rc}}}, kit_of); },
-                 "no capacitance view results");
+    expect_error([&] { measure({{View::capacitance, {capacitance}}, {View::device, {device}}}); },
+                 device + ": nokit_ebufn has no capacitance view result");
+    expect_error([&] { measure({{View::capacitance, {capacitance}}, {View::rc, {rc, rc_again}}}); },
+                 rc_again + ": a second RC view result of nokit_inv, after " + rc);
+    expect_error([&] { measure({{View::capacitance, {capacitance, capacitance}}}); },
+                 capacitance + ": a second capacitance view result of nokit_inv, after " + capacitance);
+    expect_error([&] { measure({{View::rc, {rc}}}); }, "no capacitance view results");
+    expect_error([&] { measure({{View::capacitance, {}}, {View::rc, {rc}}}); }, "no capacitance view results");
 }
 
 TEST(CellMedians, MissingOrGarbledResultFailsNamingTheFile) {
     TempFolder folder;
-    auto inverter_capacitance = folder.file("inv.json", inverter(1).dump());
+    auto measure = [](const report::ResultFiles& files) { report::measure(files, kit_of); };
+    auto capacitance = folder.file("inv.json", inverter(1).dump());
     auto missing = folder.path("inv.device.json");
-    expect_error([&] { report::measure({{View::capacitance, {inverter_capacitance}}, {View::device, {missing}}}, kit_of); },
+    expect_error([&] { measure({{View::capacitance, {capacitance}}, {View::device, {missing}}}); },
                  "cannot read " + missing);
 
     auto cut = folder.file("cut.json", inverter(1).dump().substr(0, 40));
-    expect_error([&] { report::measure({{View::capacitance, {cut}}}, kit_of); }, cut + ": ");
+    expect_error([&] { measure({{View::capacitance, {cut}}}); }, cut + ": ");
     auto no_arcs = folder.file("no_arcs.json", json{{"cell", "nokit_inv"}}.dump());
-    expect_error([&] { report::measure({{View::capacitance, {no_arcs}}}, kit_of); }, no_arcs + ": ");
+    expect_error([&] { measure({{View::capacitance, {no_arcs}}}); }, no_arcs + ": ");
     auto no_cell = folder.file("no_cell.json", json{{"arcs", json::array()}}.dump());
-    expect_error([&] { report::measure({{View::capacitance, {no_cell}}}, kit_of); }, no_cell + ": ");
+    expect_error([&] { measure({{View::capacitance, {no_cell}}}); }, no_cell + ": ");
     auto no_kit = folder.file("no_kit.json", json{{"cell", "nokit_nand"}, {"arcs", json::array()}}.dump());
-    expect_error([&] { report::measure({{View::capacitance, {no_kit}}}, kit_of); },
-                 no_kit + ": the kit has no cell nokit_nand");
+    expect_error([&] { measure({{View::capacitance, {no_kit}}}); }, no_kit + ": the kit has no cell nokit_nand");
     auto ragged = inverter(1);
     ragged["arcs"][0]["tables"]["cell_rise"]["index_2"] = {1e-15};
     auto ragged_rc = folder.file("ragged.rc.json", ragged.dump());
-    expect_error([&] { report::measure({{View::capacitance, {inverter_capacitance}}, {View::rc, {ragged_rc}}}, kit_of); },
+    expect_error([&] { measure({{View::capacitance, {capacitance}}, {View::rc, {ragged_rc}}}); },
                  ragged_rc + ": nokit_inv A to Y cell_rise: a row differs from index_2");
 }
 

@@ -193,7 +193,8 @@ TEST(ThreeStateReport, ArcsOnEveryView) {
     text = report::three_state_markdown(device_only);
     EXPECT_NE(text.find("at the written grid. The device view and the plain netlist are run by `make cells=full` "
                         "only.\n\n" +
-                        arcs_heading + "| A to Z | positive_unate | 1 x 2 | 1 | 4.0% | 8.0% | 12.0% | not run in CI |\n"),
+                        arcs_heading +
+                        "| A to Z | positive_unate | 1 x 2 | 1 | 4.0% | 8.0% | 12.0% | not run in CI |\n"),
               std::string::npos)
         << text;
 }
