@@ -52,9 +52,7 @@ MEDIANS_full = --family inverter=$(subst $(space),$(comma),$(addprefix sky130_fd
   --family nand2=$(subst $(space),$(comma),$(addprefix sky130_fd_sc_hd__,nand2_1 nand2_2)) $(CELLS_ci:%=--sample %)
 MEDIANS_ci = $(CELLS_ci:%=--sample %)
 # the device view and the plain netlist run for every cell of the full set, in CI for inv_1 and clkbuf_8
-MEDIANS_FOUR_VIEWS_ci := $(addprefix sky130_fd_sc_hd__,inv_1 clkbuf_8)
-MEDIANS_FOUR_VIEWS_full := $(CELLS_full)
-MEDIANS_FOUR_VIEWS := $(filter $(MEDIANS_FOUR_VIEWS_$(cells)),$(CELLS))
+MEDIANS_FOUR_VIEWS := $(filter $(VIEW_CELLS),$(CELLS))
 MEDIANS = $(TP) cell-medians --kit-liberty $(KIT_LIB) $(CELLS:%=--capacitance build/char/%.json) \
   $(CELLS:%=--rc build/char/%.rc.json) $(MEDIANS_FOUR_VIEWS:%=--device build/char/%.device.json) \
   $(MEDIANS_FOUR_VIEWS:%=--plain build/char/%.plain.json) $(MEDIANS_$(cells)) --run "$(RUN)"
