@@ -383,3 +383,69 @@ The characterise step gained side states and non-unate arcs, the cell medians ga
      - Open: no C-only view is characterised in the flow.
 
 Checked and found sound in this round: the side-state enumeration and senses, the worst-delay and worst-transition tables (signoff's arcs check passed 213 of 213 items on all twelve cells), input capacitance within the PDK's by a factor under 1.35, the scoping of ``thread-pi-SET:`` and ``flow-SET:`` rows, the accuracy guard's pattern, and by the project's rule the order of leaving and the figures of the CI sample as it stood then (clkbuf_8, a2bb2oi_1, inv_1, nand2_2: 14.1%, 11.9% and 9.2%).
+
+
+Review of the capacitance view as the library view
+--------------------------------------------------
+
+The kit's tables do not follow the RC view: a2bb2oi_1 came to 17.8% against the kit on it, nand2_2 to 13.6% and ebufn_4 to 23.9%, so the library median left every logic gate out (CM-1). The written library moved to a capacitance view, in which every resistor is shorted and every capacitor kept, and the cells' resistance became the resistance part of the wiring shift. One reviewer who had no part in the change worked cases through it with ngspice 45 on the project's views and ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - LV-1
+     - ``signoff/cells-ci.toml`` named the RC view, and nothing named a view for the disable check, its second deck or the flip-flops' reruns. With the library on the capacitance view, ebufn_4's disable fall at 10 ps read 21.09 ps written against 29.24 ps on the RC view (-28%), and clkbuf_8's rise at 53 ps and 13.7 fF 116.9 ps against 129.8 ps (-9.9%), each past 5% or 2 ps.
+     - serious
+     - Each view is its own file. ``build/netlist/CELL.sp`` is the capacitance view, the RC view is ``CELL.rc.sp`` and the device view ``CELL.lvs.sp``. The characterisation, ``signoff``, the disable check and its second deck, the Z capacitance, and the drivers and second figures of the reduce and ceff steps all take ``CELL.sp``.
+     - ``LibraryViewFlow.CharacterisationDecksSimulateTheLibraryView`` and ``LibraryViewFlow.ChecksOfWrittenFiguresSimulateTheLibraryView`` read the netlist's SHA-256 in the decks of each of those steps, and ``AfterSignoff.SignoffSimulatesTheLibraryView``, which ``.ci/run`` runs after ``signoff run``, hashes the netlist that signoff's decks include. ``LibraryViewFlow.GridRunsSimulateTheirOwnViews`` holds the RC view's grid runs to ``CELL.rc.sp``. The flip-flops' push-out proof is open with the flip-flops (``flow:characterise:setup_hold_pushout``).
+   * - LV-2
+     - The ceff step listed net_long with clkbuf_8 (near-end slew +13.93%) under ``flow:ceff:``, and the guard, which reads only ``flow:unseen:``, ``flow:paths:``, ``:reference`` and ``:arcs``, passed that list.
+     - checked, no fault
+     - A model that misses is left out and listed by name with its error under its own step's key, as a cell is under ``:liberty:``. A step fails on a miss that the list does not name and on a listed item that holds.
+     - ``CeffListing`` tests the step's judging of its listing, and the ceff step judges the list in every CI run.
+   * - LV-3
+     - The 2-core ``.ci/run`` of 1bc5177 took 70 min 56 s. With the RC view's grid runs and dfxtp_1's searches the estimate came to about 63 minutes.
+     - serious
+     - The RC view's constraint searches run only in ``make cells=full``. In CI the device view, the plain netlist and the per-net runs of the wiring shift run for inv_1 and clkbuf_8 only, and CI must stay within 50 minutes on 2 cores.
+     - ``reports/budget.md`` gives a timed 2-core ``.ci/run``.
+   * - LV-4
+     - ebufn_4's disable on the capacitance view was timed by the current of the source that holds Z. Wiring capacitance joins Z to nodes that swing on this edge, so that current peaked at 249% and dipped to -14% at 65 ps while the output devices' current stayed near zero, and the last crossing of a tenth came 5.2 ps (20%) early.
+     - serious
+     - The disable edge is timed by the summed channel current of the devices with a terminal on Z, each signed by the voltage across it.
+     - ``ThreeStateFlow.CouplingToTheOutputMovesOnlyTheHoldingSource`` adds 1 fF from TE_B to Z on the capacitance view at 0.1225 ns and sees the devices' timing move by under 1 ps, while a hand-written deck timed by the holding source moves by more. ``ThreeStateDevices`` and ``DisableDeck`` test the devices found, their vectors and the signed sum.
+   * - LV-5
+     - Nothing tied the library view to the extraction. A prepare fault that dropped the wiring capacitors would pass every gate: over the six CI cells the device view pools at 6.35% against the kit and the capacitance view at 6.34%, while clkbuf_8 would lose about 10% of its delay.
+     - serious
+     - The check step reads the library view: each net's capacitance equal to the RC view's within 0.01 fF, no resistor, devices equal to the device view's, and any capacitor whose nodes merge dropped and listed.
+     - ``ExtractLibraryView`` (a lost capacitor, a kept resistor, a device of another width, 0.011 fF and 0.009 fF off) and the check step on every extracted cell in CI, whose figures ``build/report/extraction.md`` prints.
+   * - LV-m1
+     - "Only the capacitance view comes close on every cell" did not hold: ebufn_4 is 13.6% on it, and pooled without the disable arcs the device view is 6.04% against 6.19%.
+     - minor
+     - The choice rests on clkbuf_8's wiring capacitance, which the kit's table shows, and the pooled figures are given.
+     - ``build/report/cell_medians.md`` gives every cell's medians on the four views, signed and per edge.
+   * - LV-m2
+     - The ceff step's second figure holds the fitted driver's 20% crossing to 1%, but a Liberty gives no 20% time, so it misses by design.
+     - minor
+     - Left as it is and listed. The 50% crossing and the span, which the fit matches, are reported beside it.
+     - ``flow:ceff:NET:second`` rows in ``signoff/pending`` with their figures.
+   * - LV-m3
+     - The Z capacitance clears its 2% bound by 0.11% on the RC view and 0.18% on the capacitance view.
+     - minor
+     - None. The margin is reported.
+     - ``build/report/three_state.md``.
+   * - LV-m4
+     - The Verification table had no row for the wiring shift, whose second simulation needs four views.
+     - minor
+     - Decks of inv_1 written apart from the templates on four views.
+     - ``SecondSimulation.Inv1WiringShiftThreeViews`` runs inv_1 cell_rise at 10 ps and 0.5 fF on the plain netlist and the device, capacitance and RC views within 0.5 ps of each characterisation and the three parts within 1 ps.
+   * - LV-m5
+     - The plan said Phase 2 scales the resistance part; its sweep scales the nets' segments.
+     - minor
+     - Sentence corrected in the plan.
+     - Open with Phase 2 (``flow:phase2:resistance_growth``).
