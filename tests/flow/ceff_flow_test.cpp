@@ -88,8 +88,8 @@ TEST(CeffFlow, SecantSettlesAtEveryPoint) {
                 EXPECT_LE(ceff, pi.at("c_near_ff").get<double>() + pi.at("c_far_ff").get<double>()) << net;
             }
     }
-    // clkbuf_8 alone, since inv_1 leaves the written library for its median
-    EXPECT_EQ(points, 48);
+    // clkbuf_8 and inv_1, eight points of each edge on each net
+    EXPECT_EQ(points, 96);
 }
 
 // net_long's resistance hides more than half its capacitance from clkbuf_8,

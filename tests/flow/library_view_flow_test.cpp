@@ -36,6 +36,12 @@ std::vector<std::string> cells_of(const std::string& set) {
     return cells;
 }
 
+// a deck named by its key or by its file in the cache
+std::string key_of(const std::string& named) {
+    auto name = fs::path(named).filename().string();
+    return name.size() > 3 && name.compare(name.size() - 3, 3, ".sp") == 0 ? name.substr(0, name.size() - 3) : name;
+}
+
 // every deck key that a result names, under "deck", "decks" or "*_deck", at any depth
 void collect_decks(const json& node, std::vector<std::string>& keys) {
     if (node.is_object()) {
@@ -43,10 +49,10 @@ void collect_decks(const json& node, std::vector<std::string>& keys) {
             bool named = name == "deck" || name == "decks" ||
                          (name.size() > 5 && name.compare(name.size() - 5, 5, "_deck") == 0);
             if (named && value.is_string())
-                keys.push_back(value.get<std::string>());
+                keys.push_back(key_of(value.get<std::string>()));
             else if (named && value.is_array())
                 for (const auto& key : value)
-                    keys.push_back(key.get<std::string>());
+                    keys.push_back(key_of(key.get<std::string>()));
             else
                 collect_decks(value, keys);
         }
@@ -149,7 +155,7 @@ TEST(AfterSignoff, SignoffSimulatesTheLibraryView) {
     auto folder = fs::path(source) / "build/signoff/thread-pi-ci/models";
     ASSERT_TRUE(fs::is_directory(folder)) << folder << " is missing: signoff has not run";
     std::map<std::string, int> seen;
-    std::regex include(R"(^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?)", std::regex::icase);
+    std::regex include(R"re(^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?)re", std::regex::icase);
     for (const auto& entry : fs::recursive_directory_iterator(folder)) {
         if (!entry.is_regular_file())
             continue;

@@ -157,13 +157,15 @@ TEST(ThreeStateFlow, ArcsSensesAndPin) {
         EXPECT_EQ(state.at("side").at("A").get<bool>(), state.at("output") == "rise");
 }
 
-// a disable table is flat in load and every row holds one figure
+// a disable table is flat in load and every row holds one figure. The output devices
+// can turn off before a slow TE_B edge reaches its 50% point, so a delay may be negative,
+// as some of the kit's own disable entries are
 TEST(ThreeStateFlow, DisableIsFlatInLoad) {
     auto characterised = result();
     const auto& disable = arc_of(characterised, "TE_B", "three_state_disable");
     for (const char* name : {"cell_rise", "cell_fall"})
         for (const auto& row : disable.at("tables").at(name).at("values")) {
-            EXPECT_GT(row.at(0).get<double>(), 0) << name;
+            EXPECT_TRUE(std::isfinite(row.at(0).get<double>())) << name;
             for (const auto& value : row)
                 EXPECT_EQ(value, row.at(0)) << name;
         }
