@@ -8,7 +8,7 @@ Both commands install the Debian packages they need (as root) and run on a fresh
 
 | Command | What it does |
 | --- | --- |
-| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set on its RC, device and plain views, runs LVS on every extracted cell, fits the two-ports, reduces the test nets and solves their effective capacitance, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md`, `build/report/lumped.md`, `build/report/reduction.md`, `build/report/wiring_shift.md`, `build/report/cell_medians.md`, `build/report/three_state.md` and `build/report/map.md` |
+| `make deps all` | builds `thread-pi`, extracts and checks every cell and test net, characterises the CI cell set on its capacitance view, runs its RC view at the written grid and the device view and plain netlist of inv_1 and clkbuf_8, runs LVS on every extracted cell, fits the two-ports, reduces the test nets and solves their effective capacitance, and writes `build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib`, `build/report/extraction.md`, `build/report/lvs.md`, `build/report/lumped.md`, `build/report/reduction.md`, `build/report/wiring_shift.md`, `build/report/cell_medians.md`, `build/report/three_state.md` and `build/report/map.md` |
 | `make deps test` | builds the library as above, then runs the unit tests and the flow tests with ctest |
 
 `make cells=full` builds the whole cell list of `signoff/cells-full.toml`. `make check` runs only the extraction and its checks, `make lvs` only the extraction and LVS, `make fit` only the two-port fits and what they read, `make reduce` only the reduced nets and what they read, `make ceff` the effective capacitance of each net, which needs the written library, `make shift` the wiring shift of every characterised cell, and `make map` the Yosys mapping of `tests/cases/map` onto the written library. `make signoff` runs the sign-off on what was built, and `make medians-signoff` writes the cell medians again with signoff's figures once it has run. CI runs `.ci/run`, which calls both commands, runs `signoff run signoff/thread-pi.toml -D cells=ci` whole, prints the extraction figures, the LVS table, the fitted elements, the reduced nets and the ceff step with their error histograms, the wiring shift, the cell medians, the three-state arcs, the mapped cell counts, signoff's figures with the error histograms of each class, `signoff/pending`, the job count and the time of each step, and runs `.ci/accuracy-guard` on the list.
@@ -23,30 +23,30 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | --- | --- | --- | --- |
 | extract | Magic (`tcl/extract.tcl`) | PDK .mag view | `build/extract/CELL.spice`, `build/extract/CELL.ext` (Magic's figures before extresist) |
 | layout | Magic (`layout/nets.tcl`) | the drawing in the script | `build/extract/NET.spice`, `build/extract/NET.ext`, `build/layout/NET.geometry` |
-| prepare | `thread-pi prepare` | extracted netlist, PDK SPICE netlist | `build/netlist/CELL.sp` (RC view, capacitors in a fixed order), `build/netlist/CELL.lvs.sp` (device view) |
+| prepare | `thread-pi prepare` | extracted netlist, PDK SPICE netlist | `build/netlist/CELL.sp` (capacitance view, the library view), `build/netlist/CELL.rc.sp` (RC view, capacitors in a fixed order), `build/netlist/CELL.lvs.sp` (device view) |
 | lvs | netgen (`tcl/lvs.tcl`, `tcl/netgen_setup.tcl`) | device view, PDK CDL | `build/lvs/CELL.log` (netgen's comparison), `build/lvs/CELL.result` (pass or fail and netgen's summary) |
 | lvs report | `thread-pi lvs-report` | every LVS result, `signoff/pending` | `build/report/lvs.md` |
-| check | `thread-pi check`, ngspice | RC and device views, `.ext`, PDK netlist and tt Liberty, `decks/pin_capacitance.sp`, `decks/net_resistance.sp` | `build/check/CELL.json` |
+| check | `thread-pi check`, ngspice | RC, capacitance and device views, `.ext`, PDK netlist and tt Liberty, `decks/pin_capacitance.sp`, `decks/net_resistance.sp` | `build/check/CELL.json` |
 | check-net | `thread-pi check-net` | net netlist, `.ext`, geometry, Magic technology file | `build/check/NET.json` |
 | extraction report | `thread-pi extraction-report` | every check result, `signoff/pending` | `build/report/extraction.csv`, `build/report/extraction.md` |
 | fit | `thread-pi fit`, ngspice | two-port netlist, `decks/two_port_ac.sp`, PDK tt Liberty (cells), check-net result (nets) | `build/fit/NAME.json` |
 | lumped report | `thread-pi lumped-report` | every fit, the check results, `signoff/pending` | `build/report/lumped.csv`, `build/report/lumped.md` |
-| reduce | `thread-pi reduce`, ngspice | net netlist, check-net result, `tests/cases/reduce/cases.txt`, the drivers' RC views, PDK tt Liberty header and index values, `decks/reduced_net.sp`, `decks/net_admittance.sp`, `decks/pole_response.sp`, `signoff/pending` | `build/reduce/NET.json` |
+| reduce | `thread-pi reduce`, ngspice | net netlist, check-net result, `tests/cases/reduce/cases.txt`, the drivers' capacitance views, PDK tt Liberty header and index values, `decks/reduced_net.sp`, `decks/net_admittance.sp`, `decks/pole_response.sp`, `signoff/pending` | `build/reduce/NET.json` |
 | reduction report | `thread-pi reduction-report` | every reduce result, every ceff result (`--ceff`) | `build/report/reduction.md` |
-| characterise | `thread-pi characterise`, ngspice | RC view, PDK tt Liberty header and index values, `decks/delay.sp`, `decks/three_state_enable.sp`, `decks/three_state_disable.sp` | `build/char/CELL.json` |
-| characterise again | `thread-pi characterise --grid-from`, ngspice | the RC view's result, the device view, the PDK SPICE netlist | `build/char/CELL.device.json`, `build/char/CELL.plain.json` |
+| characterise | `thread-pi characterise`, ngspice | capacitance view, PDK tt Liberty header and index values, `decks/delay.sp`, `decks/three_state_enable.sp`, `decks/three_state_disable.sp` | `build/char/CELL.json` |
+| characterise again | `thread-pi characterise --grid-from`, ngspice | the capacitance view's result, the RC view, the device view, the PDK SPICE netlist | `build/char/CELL.rc.json`, `build/char/CELL.device.json`, `build/char/CELL.plain.json` |
 | wiring shift | `thread-pi wiring-shift`, ngspice | the capacitance view's and RC view's results, the device view's and plain netlist's where they are run, the capacitance, RC and device views, `decks/delay.sp` | `build/shift/CELL.json`, `build/shift/CELL.NET.sp` (the capacitance view with one net's resistors) |
 | wiring-shift report | `thread-pi wiring-shift-report` | every wiring-shift result | `build/report/wiring_shift.md` |
-| Z capacitance | `thread-pi z-capacitance`, ngspice | RC view of a three-state cell, PDK tt Liberty header, pins and supplies, `decks/z_capacitance.sp` | `build/char/CELL.zcap.json` |
-| disable check | `thread-pi disable-check`, ngspice | the RC view and its result, `tests/cases/three_state/disable_slews.txt`, the deck templates | `build/three_state/CELL.disable.json` |
-| second decks | ngspice | `tests/cases/three_state/*.sp` with the models and the RC view filled in | `build/three_state/NAME.out` |
-| three-state report | `thread-pi three-state-report` | ebufn_4's three results, the disable check, the Z capacitance, the second decks' outputs, PDK tt Liberty | `build/report/three_state.md` |
+| Z capacitance | `thread-pi z-capacitance`, ngspice | capacitance view of a three-state cell, PDK tt Liberty header, pins and supplies, `decks/z_capacitance.sp` | `build/char/CELL.zcap.json` |
+| disable check | `thread-pi disable-check`, ngspice | the capacitance view and its result, `tests/cases/three_state/disable_slews.txt`, the deck templates | `build/three_state/CELL.disable.json` |
+| second decks | ngspice | `tests/cases/three_state/*.sp` with the models and the capacitance view filled in | `build/three_state/NAME.out` |
+| three-state report | `thread-pi three-state-report` | ebufn_4's results on the capacitance and RC views, and on the device view and plain netlist where they are run, the disable check, the Z capacitance, the second decks' outputs, PDK tt Liberty | `build/report/three_state.md` |
 | liberty | `thread-pi liberty` | characterisation results, LVS results, Z capacitance results, PDK tt Liberty header | `build/lib/tt/*.lib`, `build/report/left_out.txt` |
-| ceff | `thread-pi ceff`, ngspice | reduce result, net netlist and check-net result, the written library, PDK tt Liberty header, `tests/cases/ceff/loads.txt`, the drivers' RC views, `decks/ceff_lumped.sp`, `decks/ceff_charge.sp`, `signoff/pending` | `build/ceff/NET.json` |
+| ceff | `thread-pi ceff`, ngspice | reduce result, net netlist and check-net result, the written library, PDK tt Liberty header, `tests/cases/ceff/loads.txt`, the drivers' capacitance views, `decks/ceff_lumped.sp`, `decks/ceff_charge.sp`, `signoff/pending` | `build/ceff/NET.json` |
 | map | Yosys (`tcl/map.tcl`) | the written library, `tests/cases/map/adder.v` | `build/map/netlist.v`, `build/map/yosys.log` |
 | map check | `thread-pi map-check` | the Yosys log, the mapped netlist, the written library, `signoff/pending` | `build/report/map.md` |
-| signoff | `signoff run` | Liberty, RC views | `build/signoff/thread-pi-SET/report.json` |
-| cell medians | `thread-pi cell-medians` | the RC, device and plain results of every cell, PDK tt Liberty, report.json and `models/reference.tt.csv` (`make medians-signoff`) | `build/report/cell_medians.md` |
+| signoff | `signoff run` | Liberty, capacitance views | `build/signoff/thread-pi-SET/report.json` |
+| cell medians | `thread-pi cell-medians` | the capacitance and RC results of every cell, the device and plain results where they are run, PDK tt Liberty, report.json and `models/reference.tt.csv` (`make medians-signoff`) | `build/report/cell_medians.md` |
 | figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv` | `build/report/signoff_figures.md` |
 
 The check, fit, reduce and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. Sweep files that a deck writes with `wrdata` are kept beside its output as `KEY.NAME.wrdata`. ngspice can write a transient's stop time twice, the second value differing in the last printed digit, so the reader keeps the later of two samples at the last time and fails, naming the file and line, on any other time that repeats or goes back. A characterisation deck holds one table (one arc and output edge) and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
@@ -293,8 +293,9 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 
 | Suite | Kind | What it holds |
 | --- | --- | --- |
-| `Netlist*` | unit | SPICE reading, port order against the PDK netlist, the device view |
+| `Netlist*` | unit | SPICE reading, port order against the PDK netlist, the device view, the capacitance view (two labels of one port, a chain of resistors into a device terminal, a net with no port, a coupling capacitor kept and one within a net dropped and reported, a garbled resistor card) |
 | `Extract*` | unit | resistance solve, net figures, terminal sets, geometry copy, canonical capacitor order, drive-strength scaling, technology and geometry readers (poly's capacitance reached through an alias on the active plane, the sections line), hand figures of a wire in pieces, section counts against the drawing, Magic's .ext, open items |
+| `ExtractLibraryView*` | unit | the library view against the RC and device views: a lost capacitor, a kept resistor, a device of another width, a missing or added device, a net 0.011 fF and 0.009 fF off in both signs, the largest difference in both orders, a capacitor within one net dropped and listed, a missing view and an unparsable resistor card |
 | `Lvs*` | unit | netgen result reader, device counts, mismatch summary, garbled results |
 | `LvsFlow*` | flow | netgen on `tests/cases/lvs/`: a W just over and just under 1%, a missing CDL or netgen, a garbled device view and an unknown cell fail by name, the report against the open items, and a library left with no cell |
 | `Fit*` | unit | wrdata reader and its garbled inputs, the Y and Z conversion, recovery of the extrinsic network from its exact Z, also with a source resistance that Rg and Rd must not take, Rg + Rd of net_short's resistor between two capacitors within 1%, too few frequencies, a rank-deficient sweep, the 1% recovery bound |
@@ -310,6 +311,8 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `Reduce*` | unit | moments and pi of networks worked by hand, transfer moments against the Elmore delay, the pole choice on a near-driver branch, on a net_long-like ladder and with the roots just either side of real, the response through one, two and a double pole against closed forms, the series fit and an admittance that is zero at every sample, a waveform that starts at the crossing level, the bound just inside and past 5% and 2 ps, the worst figure in both orders, the 1000-section ladder against C/6, 5C/6 and 12R/25 within 0.5%, networks that fail by name, the case list and its draw, the open-items rule, the proof, admittance and pole decks rendered from their templates against the expected text, the moment, pole and proof checks just within and just past their bounds, the driver's refined grid and a case just either side of 2% from it |
 | `CeffReport*` | unit | the ceff sections of the reduction report from hand-made results of a figured net with a driver not in the library and a net left out: each section's rows, the worst row in both orders of its points, a histogram's counts beyond 15%, and a result lacking a section failing by net and section |
 | `ReduceFlow*` | flow | no Liberty step among the reduce step's prerequisites, the committed case list equal to a fresh draw, seven points of a driver, a point on a grid, a case of a driver the step is not given, a garbled netlist, a floating node, a net without its driver pin, a missing check result and a missing ngspice fail by name, a listed net that holds fails, the pole choice on the drawn nets, every net proven at eight points of each driver and edge, net_long proven at a point whose transient ends with its stop time written twice |
+| `LibraryViewFlow*` | flow | the SHA-256 of the library view in the decks of the characterisation, the disable check, the Z capacitance, the reduce step's proof, the ceff step's second figures and the hand-written three-state decks, and the RC view in its own grid runs |
+| `AfterSignoff*` | flow | run by `make test-after-signoff` after `signoff run`: every netlist that signoff's decks include is the library view of its cell, with the SHA-256 of the characterised one, and every written cell is simulated |
 | `AccuracyGuard*` | flow | `.ci/accuracy-guard` on today's list, on copies with a made-up row under `flow:unseen:`, `flow:paths:`, `:reference` and `:arcs` (each fails), on rows of other checks, and on a missing list |
 | `CompilerCache*` | flow | the swap fault's tool built in a copy of the tree at another path under another LANG, with one compiler-cache miss (the patched file) and a hit for every other file |
 | `CeffDriver*`, `CeffSolve*` | unit | the ramp into a lumped load against its closed form, the ramp into a pi against small steps of RK4 and in its limits of a vanishing and a huge resistance, the table's crossings, the thresholds of both edges, a known ramp recovered from its own crossings, the residual of a straight-line table, a span just over and just under RdC ln 4, crossings out of order or never reaching 80%, Ceff at c_near + c_far and at c_near in the two limits, the secant on a 30-section line at 1.2 kOhm and a 37 ps ramp, its six steps and each of their iterates on that line, and the step limit just reached and just not |
@@ -338,7 +341,7 @@ Each fault is a patch in `tests/faults/`, listed as a `[[fault]]` in `signoff/th
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
-| ebufn_4_pulldown_length | `prepare` doubles L of the four nfet fingers on ebufn_4 Z, in both views | `make lvs` on ebufn_4: netgen's `l circuit1: 0.3   circuit2: 0.15   (delta=66.7%, cutoff=1%)` |
+| ebufn_4_pulldown_length | `prepare` doubles L of the four nfet fingers on ebufn_4 Z, in the RC, capacitance and device views | `make lvs` on ebufn_4: netgen's `l circuit1: 0.3   circuit2: 0.15   (delta=66.7%, cutoff=1%)` |
 | fit_resistance_zero | the fit returns zero for Rd and Rg | `make build/fit/extrinsic.json`: `Rd 0 Ohm against 35 Ohm` and Rg against 80 Ohm, outside 1% |
 | pi_swap_net_long | c_near and c_far of net_long change places in every pi that the reduce step computes | `make build/reduce/net_long.json`: `net_long misses: far-end delay` at the unseen points, beyond 5% or 2 ps |
 
