@@ -360,7 +360,7 @@ The characterise step gained side states and non-unate arcs, the cell medians ga
      - No library of the twelve cells that holds a logic gate meets the 10% library median. Over all 4095 subsets the lowest median of a library holding each gate is 11.06% (mux2i_2), 11.25% (nand2_2), 11.30% (nand2_1), 12.37% (fa_1) and 12.46% (a2bb2oi_1). The Yosys mapping onto the written library and the CI path through a2bb2oi_1 and the NAND2 therefore cannot pass, whatever the order of leaving.
      - serious
      - None in this change. The plan must decide how the mapping and the paths are built before ``flow:map:yosys`` and ``flow:sta:ci_path`` are, for example from a second, unsigned library of every characterised cell beside the signed one.
-     - Open: ``flow:sta:ci_path`` and ``flow:map:yosys`` carry it. ``reports/cell_medians.md`` gives every cell's medians.
+     - Closed by the capacitance view (LV rows below): on it the CI sample's six cells hold a library median of 6.02% in ``signoff run`` (``make cells=ci`` of 794c046), so every cell of the sample is written, Yosys maps the adder onto inv_1 and nand2_2, and ``flow:map:yosys`` left ``signoff/pending``. ``flow:sta:ci_path`` stands as not built. ``reports/cell_medians.md`` gives every cell's medians on four views.
    * - CM-2
      - The mapping choice took inv_1, which gives the CI sample 9.25% against 9.55% with inv_2, but the full set leaves inv_1 seventh and keeps inv_2, so the full library would lack the mapping inverter.
      - serious
@@ -380,7 +380,7 @@ The characterise step gained side states and non-unate arcs, the cell medians ga
      - The report said that the wiring moves the small logic cells past the bound. On signed delay medians it moves clkbuf_8 as much (+17.5 points against +15.6 for a2bb2oi_1), and a C-only run splits the shift: a2bb2oi_1 B1 rise +1.0% on the device view, +3.2% C only, +15.8% RC; nand2_2 A fall -3.5%, +1.1%, +13.6%; clkbuf_8 rise -17.3%, -5.6%, +2.5%. The resistance adds 5 to 13 points in every cell tried, and a2bb2oi_1's VPWR has 609.9 Ohm through one p-diffusion contact.
      - minor
      - The README says that resistance moves every cell and that the kept clock buffers start from a fast device view.
-     - Open: no C-only view is characterised in the flow.
+     - Covered: the capacitance view is the library view, and the wiring shift splits every cell's shift into junction, capacitance and resistance parts (``reports/wiring_shift.md``).
 
 Checked and found sound in this round: the side-state enumeration and senses, the worst-delay and worst-transition tables (signoff's arcs check passed 213 of 213 items on all twelve cells), input capacitance within the PDK's by a factor under 1.35, the scoping of ``thread-pi-SET:`` and ``flow-SET:`` rows, the accuracy guard's pattern, and by the project's rule the order of leaving and the figures of the CI sample as it stood then (clkbuf_8, a2bb2oi_1, inv_1, nand2_2: 14.1%, 11.9% and 9.2%).
 

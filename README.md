@@ -139,17 +139,17 @@ The reduce step reads no Liberty but the PDK's header and index values, so it ru
 | summed capacitance | c_near + c_far of the wire alone | within 0.5 fF of the check step's extracted total | none |
 | moments | y1, y2, y3 from the graph | within 1% of an ngspice AC sweep of the driving point with the load pins open, fitted by least squares to y1 s + ... + y6 s^6 over three decades up to a tenth of the pi's own pole | the AC sweep |
 | pole response | each load's far end from the pi run's near end, computed exactly for a waveform linear between samples | within 0.5% or 0.1 ps of ngspice at the 20%, 50% and 80% thresholds | an ngspice deck of the same poles as buffered RC stages, at one point per net |
-| unseen points | near-end delay and slew, and far-end delay and slew (20% to 80%) at every load | worst error at most 5% or 2 ps, whichever is larger | the driver's RC view into the full extracted net in ngspice |
+| unseen points | near-end delay and slew, and far-end delay and slew (20% to 80%) at every load | worst error at most 5% or 2 ps, whichever is larger | the driver's capacitance view into the full extracted net in ngspice |
 
-The unseen points are drawn once by `make reduce-cases` with a fixed seed and committed as `tests/cases/reduce/cases.txt`: eight points a net and driver, log-uniform from 10 ps to 1.5 ns of input slew and from 0.5 fF to 50 fF on each load pin, each more than 2% from every slew and load index value of its driver in the PDK and from every point that three midpoint refinements of the characterisation can add. The reduce step checks the list again and fails on a point that lies on a grid. The drivers are clkbuf_8 and inv_1, each simulated as its RC view. One deck for each net, driver and output edge holds the driver into the full RC net and, in the same circuit, a second copy into the pi, and steps through the points with `alter` on the input, the pi and the load capacitors. Near-end figures come from ngspice for both. The far-end figures of the reduced model are the pi run's near-end waveform (`wrdata`) passed through each load's poles in C++, against the full net's own load pins.
+The unseen points are drawn once by `make reduce-cases` with a fixed seed and committed as `tests/cases/reduce/cases.txt`: eight points a net and driver, log-uniform from 10 ps to 1.5 ns of input slew and from 0.5 fF to 50 fF on each load pin, each more than 2% from every slew and load index value of its driver in the PDK and from every point that three midpoint refinements of the characterisation can add. The reduce step checks the list again and fails on a point that lies on a grid. The drivers are clkbuf_8 and inv_1, each simulated as its capacitance view, the view whose tables the library holds, so that the ceff step compares its delay calculation with the same cell. One deck for each net, driver and output edge holds the driver into the full RC net and, in the same circuit, a second copy into the pi, and steps through the points with `alter` on the input, the pi and the load capacitors. Near-end figures come from ngspice for both. The far-end figures of the reduced model are the pi run's near-end waveform (`wrdata`) passed through each load's poles in C++, against the full net's own load pins.
 
 | Net | c_near (fF) | r_pi (Ohm) | c_far (fF) | near-end delay | near-end slew | far-end delay | far-end slew |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| net_short | 0.328 | 8.98 | 1.378 | +0.00% | +0.00% | -0.00% | +0.07% |
-| net_branch | 3.667 | 64.70 | 18.422 | -0.00% | +0.01% | -0.01% | +0.13% |
-| net_long | 20.020 | 652.61 | 107.266 | -0.39% | -0.36% | +0.21% | +0.15% |
+| net_short | 0.328 | 8.98 | 1.378 | +0.00% | +0.00% | -0.00% | +0.08% |
+| net_branch | 3.667 | 64.70 | 18.422 | -0.00% | -0.00% | -0.01% | +0.18% |
+| net_long | 20.020 | 652.61 | 107.266 | -0.78% | -1.42% | +0.26% | +0.28% |
 
-The table gives the pi of the wire alone and the worst error of each class over both drivers, both edges and every point, from the .ci/run of af8df99 (`reports/reduction.md`). net_long's far end takes two poles, and the branch of net_branch takes one (b2 = -0.144 ps^2). With c_near and c_far of net_long exchanged, the same points give a far-end delay error of +17.1% and a near-end delay error of +32.1%.
+The table gives the pi of the wire alone and the worst error of each class over both drivers, both edges and every point, from `make cells=ci` of 794c046 (`reports/reduction.md`). net_long's far end takes two poles, and the branch of net_branch takes one (b2 = -0.144 ps^2). With c_near and c_far of net_long exchanged (the planted fault `pi_swap_net_long` in the `signoff run` of the CI sample at 794c046), the same points give a far-end delay error of +18.62% and a near-end delay error of +39.44%, both with clkbuf_8 rising at 0.05859 ns into 35.75 fF.
 
 The unseen points are an accuracy gate, whose key `flow:unseen:reduce` never stands in `signoff/pending`. `.ci/accuracy-guard`, which `.ci/run` calls after printing the list, fails on any row under `flow:unseen:` or `flow:paths:` and on signoff's `:reference` and `:arcs` items, whatever step adds them. A net that misses any check of the table is written without its model, and the reduce step fails unless `signoff/pending` lists it as `flow:reduce:NET` with its measured error; a listed net that holds every bound fails too. `thread-pi reduction-report` writes the pi, the load poles, the second figures, the worst error per net, driver and class and one histogram per class (near-end delay, near-end slew, far-end delay, far-end slew) to `build/report/reduction.md`, which CI prints. `reports/reduction.md` is the report of a clean CI run.
 
@@ -165,22 +165,22 @@ Ceff makes the charge that the driver fitted at Ceff delivers into Ceff up to th
 
 | Check | Figure | Bound | Against |
 | --- | --- | --- | --- |
-| unseen points | near-end delay and slew, far-end delay and slew at every load, at the reduce step's points and loads | worst error at most 5% or 2 ps, whichever is larger, per net and driver | the reduce step's ngspice runs of the driver's RC view into the full net |
-| fitted driver | the fitted driver's 20%, 50% and 80% crossings into a lumped Ceff, at one point per net | within 1% | the driver's RC view into the same lumped Ceff in ngspice (`decks/ceff_lumped.sp`) |
+| unseen points | near-end delay and slew, far-end delay and slew at every load, at the reduce step's points and loads | worst error at most 5% or 2 ps, whichever is larger, per net and driver | the reduce step's ngspice runs of the driver's capacitance view into the full net |
+| fitted driver | the fitted driver's 20%, 50% and 80% crossings into a lumped Ceff, at one point per net | within 1% | the driver's capacitance view into the same lumped Ceff in ngspice (`decks/ceff_lumped.sp`) |
 | charge | the charge into the pi up to its near-end 50% crossing and that crossing's time, at the same point | within 1% | the fitted ramp and Rd into the pi in ngspice (`decks/ceff_charge.sp`) |
 
 The unseen points are an accuracy gate like the reduce step's. A net and driver that miss are left out of the step's results and stand in `signoff/pending` as `flow:ceff:NET:DRIVER` with their measured error, and a second figure that misses stands as `flow:ceff:NET:second`. The step fails when the list and its open items differ. Beside the gated figures, the step reads the written table at Ceff and takes it as the near end, as a single-Ceff calculation would, and reports its error against the same ngspice runs. That figure gates nothing, because OpenSTA computes its own Ceff, and because one capacitor cannot carry the long tail of the near end on a resistive net.
 
 | Net and driver | Ceff over c_near + c_far | near-end delay | near-end slew | far-end delay | far-end slew | table at Ceff, delay and slew |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| net_short, clkbuf_8 | 0.98 to 1.00 | -1.36% | +2.00% | -1.36% | +2.00% | -1.36%, +1.99% |
-| net_short, inv_1 | 0.99 to 1.00 | -1.41% | -0.87% | -1.41% | -0.87% | -1.45%, -0.92% |
-| net_branch, clkbuf_8 | 0.90 to 0.98 | -0.93% | -1.57% | -0.93% | -1.52% | -1.55%, -8.70% |
-| net_branch, inv_1 | 0.96 to 0.99 | -1.48% | +1.63% | -1.48% | +1.62% | -2.17%, -4.52% |
-| net_long, clkbuf_8 | 0.37 to 0.56 | -5.37% | +14.49% | -1.50% | +9.71% | -11.33%, -54.26% |
-| net_long, inv_1 | 0.71 to 0.89 | -2.86% | +7.39% | -1.02% | +9.31% | -14.86%, -32.02% |
+| net_short, clkbuf_8 | 0.98 to 1.00 | -0.90% | +1.27% | -0.89% | +1.28% | -0.92%, -1.47% |
+| net_short, inv_1 | 0.99 to 1.00 | -1.43% | -0.88% | -1.42% | -0.88% | -1.46%, -0.93% |
+| net_branch, clkbuf_8 | 0.88 to 0.97 | -1.01% | +1.96% | -1.00% | +2.00% | -1.62%, -9.94% |
+| net_branch, inv_1 | 0.96 to 0.99 | -1.50% | +1.81% | -1.49% | +1.83% | -2.37%, -4.79% |
+| net_long, clkbuf_8 | 0.34 to 0.52 | -5.08% | +25.65% | +1.52% | +15.10% | -10.39%, -58.55% |
+| net_long, inv_1 | 0.69 to 0.88 | -3.55% | +8.86% | -1.33% | +11.08% | -15.89%, -33.49% |
 
-The table gives the range of Ceff's share and the worst error of each class over both edges and eight points of each, from the .ci/run of eecd15d (`reports/reduction.md`), whose figures equal those of `make ceff` on f6a37b4. net_long misses with both drivers: the fitted ramp behind one resistance gives the pi's near end too slow a tail, so its slew comes out 7% to 14% high. `build/report/reduction.md` gives every point, the fitted drivers, the histograms and the second figures. Since the library median took inv_1 out of the written library (`reports/cell_medians.md`), the ceff step fits clkbuf_8 alone, and the inv_1 rows above are those of that earlier run, when inv_1 was written. Its three nets stand in `signoff/pending` as `flow:ceff:NET:sky130_fd_sc_hd__inv_1`.
+The table gives the range of Ceff's share and the worst error of each class over both edges and eight points of each, from `make cells=ci` of 794c046 (`reports/reduction.md`). The drivers' tables and the ngspice runs are both on the capacitance view. net_long misses with both drivers: the fitted ramp behind one resistance gives the pi's near end too slow a tail, so its slew comes out 9% (inv_1) to 26% (clkbuf_8) high, against 7% to 14% when the library and the runs were on the RC view. `build/report/reduction.md` gives every point, the fitted drivers, the histograms and the second figures. With the library on the capacitance view inv_1 is written again, so the ceff step fits both drivers, and net_long's two stand in `signoff/pending` as `flow:ceff:net_long:DRIVER` with their figures.
 
 ## Wiring shift
 
