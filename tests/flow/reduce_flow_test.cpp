@@ -27,10 +27,8 @@ std::string kit_liberty() {
     return pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 }
 
-// the reduce command as make runs it for net_short, with some inputs replaced; a driver
-// runs on its library view unless views names another of its netlists
-std::string reduce_command(const std::string& folder, std::map<std::string, std::string> changed = {},
-                           std::map<std::string, std::string> views = {}) {
+// the reduce command as make runs it for net_short, with some inputs replaced
+std::string reduce_command(const std::string& folder, std::map<std::string, std::string> changed = {}) {
     std::map<std::string, std::string> inputs{
         {"--net", "net_short"},
         {"--netlist", "build/extract/net_short.spice"},
@@ -50,10 +48,8 @@ std::string reduce_command(const std::string& folder, std::map<std::string, std:
     std::string command = "cd " + source + " && " + tool + " reduce";
     for (const auto& [option, value] : inputs)
         command += " " + option + " " + value;
-    for (const auto& driver : drivers) {
-        auto view = views.count(driver) ? views.at(driver) : "build/netlist/" + driver + ".sp";
-        command += " --driver " + driver + "=" + view;
-    }
+    for (const auto& driver : drivers)
+        command += " --driver " + driver + "=build/netlist/" + driver + ".sp";
     return command;
 }
 
@@ -214,9 +210,8 @@ TEST(ReduceFlow, EveryNetIsProvenAtItsPoints) {
 }
 
 // ngspice ends this point's transient with its stop time written twice, in
-// both edges' decks, when inv_1 drives as its RC view; the library view does not
-// repeat it at this point, so the case keeps the RC view's driver. The reader
-// keeps the later sample and the net is proven
+// both edges' decks, with inv_1 as its capacitance view as it was with the RC
+// view; the reader keeps the later sample and the net is proven
 TEST(ReduceFlow, RepeatedStopTimeIsProven) {
     auto folder = scratch("reduce_flow_repeat");
     const std::string added = "net_long sky130_fd_sc_hd__inv_1 0.0256 26.14";
@@ -232,8 +227,7 @@ TEST(ReduceFlow, RepeatedStopTimeIsProven) {
                                            {"--netlist", "build/extract/net_long.spice"},
                                            {"--check", "build/check/net_long.json"},
                                            {"--cases", folder + "/cases.txt"},
-                                           {"--output", folder + "/net_long.json"}},
-                                  {{"sky130_fd_sc_hd__inv_1", "build/netlist/sky130_fd_sc_hd__inv_1.rc.sp"}});
+                                           {"--output", folder + "/net_long.json"}});
     Outcome outcome;
     for (int round = 0; round < 3; ++round) {
         outcome = run(command);
