@@ -1,6 +1,6 @@
 # thread-pi
 
-thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order, the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. An ngspice AC sweep of each CI cell and test net as a two-port is fitted to the lumped resistances and inductances of the semianalytical BSIM3v3 extraction, a method first proven on that paper's extrinsic network. Three test nets are drawn by the project and extracted the same way, and each is reduced to the pi of its first three admittance moments with poles at each load, proven against the full extracted net at points that no characterisation grid holds. ngspice characterises the RC view into NLDM delay and transition tables, ebufn_4's three-state enable and disable arcs among them, with its output capacitance measured with the driver off, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. After the library is written, the ceff step fits a ramp-plus-resistor driver to each driver cell's tables, solves the effective capacitance that it sees through each net's pi, and holds the project's own delay calculation to the same unseen points. Yosys maps a 4-bit ripple adder onto the written library, and the map check holds the mapped netlist to the library's cells and to the cell counts that Yosys printed. The SPEF of the reduced nets and the timed paths are planned and listed as open in `signoff/pending`.
+thread-pi measures how the wiring inside sky130_fd_sc_hd cells, and the nets between them, moves delay. Magic extracts each cell from the PDK layout with resistance, the `prepare` step puts the extracted netlist in the PDK netlist's port order and writes it as three views (RC, capacitance and device), the `check` step measures the wiring resistance and capacitance of every net and holds it to Magic's own extraction, to the PDK netlist and to ngspice, and netgen compares each cell's devices with the PDK's CDL. An ngspice AC sweep of each CI cell and test net as a two-port is fitted to the lumped resistances and inductances of the semianalytical BSIM3v3 extraction, a method first proven on that paper's extrinsic network. Three test nets are drawn by the project and extracted the same way, and each is reduced to the pi of its first three admittance moments with poles at each load, proven against the full extracted net at points that no characterisation grid holds. ngspice characterises the capacitance view, in which every resistor is shorted and every capacitor kept, into NLDM delay and transition tables, because the PDK's tables follow a capacitance-only extraction, ebufn_4's three-state enable and disable arcs among them, with its output capacitance measured with the driver off, which are written as a Liberty library that OpenSTA and Yosys read. Every number in that library comes from the project's own ngspice runs. The cells' own wiring resistance is measured apart, as the resistance part of the wiring shift, beside its junction and capacitance parts. After the library is written, the ceff step fits a ramp-plus-resistor driver to each driver cell's tables, solves the effective capacitance that it sees through each net's pi, and holds the project's own delay calculation to the same unseen points. Yosys maps a 4-bit ripple adder onto the written library, and the map check holds the mapped netlist to the library's cells and to the cell counts that Yosys printed. The SPEF of the reduced nets and the timed paths are planned and listed as open in `signoff/pending`.
 
 ## Commands
 
