@@ -279,13 +279,14 @@ The mapping inverter and NAND2 are chosen by putting each candidate in the CI sa
 
 | Library | Cells in the mapped netlist |
 | --- | --- |
-| the written CI library of 05ce6c7 (clkbuf_8, a2bb2oi_1, inv_1, nand2_2) | 20 inv_1, 28 nand2_2 (`reports/map.md`) |
+| the written CI library of 05ce6c7 (clkbuf_8, a2bb2oi_1, inv_1, nand2_2) | 20 inv_1, 28 nand2_2 |
 | the written CI library of a trial run with nand2_2's left-out row taken from the list (clkbuf_8, inv_2, nand2_2) | 20 inv_2, 28 nand2_2 |
-| the written CI library now (clkbuf_8, inv_2) | none, abc stops with "Library with only 2 cell classes cannot be used." |
+| the written CI library on the RC view (clkbuf_8, inv_2) | none, abc stops with "Library with only 2 cell classes cannot be used." |
+| the written CI library on the capacitance view (clkbuf_8, a2bb2oi_1, ebufn_4, inv_1, inv_2, nand2_2), `make cells=ci` of 40d68e8 | 20 inv_1, 28 nand2_2 (`reports/map.md`) |
 | the kit's tt library with every cell but clkbuf_8, a2bb2oi_1, inv_1 and nand2_2 passed to abc as `-dont_use` | 20 inv_1, 28 nand2_2 |
 | the kit's tt library, whole | 4 maj3_1, 8 xnor2_1 |
 
-abc builds the adder from the inverter and the NAND2 alone and leaves a2bb2oi_1 and clkbuf_8 unused. The library median now leaves nand2_2 out of the written library, so the map of the CI library stands open in `signoff/pending` until a NAND2 is written again.
+abc builds the adder from the inverter and the NAND2 alone and leaves a2bb2oi_1, ebufn_4, inv_2 and clkbuf_8 unused. With the library on the capacitance view every cell of the CI sample is written, so the map of the CI library passes and `flow:map:yosys` has left `signoff/pending`.
 
 Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPDIR, found again by the file's path and trusted while it is no older than the file to the second. A library written again within a second of an earlier map would be read stale, so the Makefile gives every Yosys run an empty TMPDIR under `build/run/map`.
 
