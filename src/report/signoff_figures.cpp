@@ -66,7 +66,9 @@ std::vector<std::string> deck_classes(const std::vector<DeckDifference>& differe
     std::vector<std::string> found;
     for (const auto& difference : differences) {
         std::string table = deck_table(difference);
-        auto entry = classes.find({difference.cell, difference.arc, table});
+        // signoff names a pin pair of two timing groups by sense (TE_B-Z~neg), the reference by pins alone
+        auto arc = difference.arc.substr(0, difference.arc.find('~'));
+        auto entry = classes.find({difference.cell, arc, table});
         if (entry == classes.end())
             throw std::runtime_error(reference_path + " has no " + table + " rows for " + difference.cell + " " +
                                      difference.arc + ", which " + difference.name + " needs for its class");
@@ -149,15 +151,11 @@ std::vector<DeckDifference> deck_differences(const nlohmann::json& report, const
         difference.edge = parts[4];
         difference.table_ps = finite_number(item["table_ps"], where + ": table_ps");
 
-        // the first of equally distant runs is kept
-        double furthest = -1;
+        // signoff gives the range over the side states, and a written entry is the greatest of them
         for (std::size_t run = 0; run < runs.size(); ++run) {
             double value = finite_number(runs[run], where + ": ngspice_ps[" + std::to_string(run) + "]");
-            double distance = std::fabs(value - difference.table_ps);
-            if (distance > furthest) {
-                furthest = distance;
+            if (run == 0 || value > difference.ngspice_ps)
                 difference.ngspice_ps = value;
-            }
         }
         if (difference.ngspice_ps == 0)
             throw std::runtime_error(where + ": ngspice gives 0 ps, so the difference has no share");
@@ -272,7 +270,7 @@ SignoffFigures signoff_figures(const std::string& report_path, const std::string
     out << "# Sign-off figures\n\n";
     out << "## Deck difference at grid points\n\n";
     out << "These are the delay and slew items of signoff's arcs check taken at grid points, from " << report_path
-        << ". The difference is ngspice minus the table, with the ngspice run furthest from the table, and its "
+        << ". The difference is ngspice minus the table, with the greatest of signoff's runs over the side states, which is the one the written entry holds, and its "
         << "share is of the ngspice value. The allowed difference is the larger of " << short_number(pct)
         << "% of the ngspice value and " << short_number(floor_ps) << " ps.\n\n";
     out << "| cell | arc/edge | kind | table ps | ngspice ps | difference ps | difference % | allowed ps | within |\n";

@@ -10,7 +10,7 @@ namespace threadpi::report {
 struct DeckDifference {
     std::string name;                             // the arcs item
     std::string cell, corner, kind, arc, edge;    // kind is delay or slew
-    double table_ps = 0, ngspice_ps = 0;          // ngspice_ps: the value furthest from the table
+    double table_ps = 0, ngspice_ps = 0;          // ngspice_ps: the greatest over the side states
     double difference_ps = 0;                     // ngspice minus table
     double difference_pct = 0;                    // of |ngspice|
     double allowed_ps = 0;

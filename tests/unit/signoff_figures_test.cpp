@@ -6,6 +6,8 @@
 
 #include <gtest/gtest.h>
 
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <stdexcept>
 #include <string>
@@ -102,18 +104,26 @@ TEST(SignoffFiguresDeck, WorstOfUnequalInBothOrders) {
     EXPECT_EQ(worst_difference(deck_differences(report({large, small}), "test.json")).name, rise_slew);
 }
 
-TEST(SignoffFiguresDeck, FurthestRunFirst) {
-    auto difference = only(report({item(fall_delay, 100, {97, 101})}));
-    EXPECT_DOUBLE_EQ(difference.ngspice_ps, 97);
-    EXPECT_DOUBLE_EQ(difference.difference_ps, -3);
+// the written entry is the greatest over the side states, so the fast state's run is not its figure
+TEST(SignoffFiguresDeck, GreatestRunFirst) {
+    auto difference = only(report({item(fall_delay, 100, {104, 97})}));
+    EXPECT_DOUBLE_EQ(difference.ngspice_ps, 104);
+    EXPECT_DOUBLE_EQ(difference.difference_ps, 4);
     EXPECT_FALSE(difference.within);
 }
 
-TEST(SignoffFiguresDeck, FurthestRunSecond) {
-    auto difference = only(report({item(fall_delay, 100, {101, 97})}));
-    EXPECT_DOUBLE_EQ(difference.ngspice_ps, 97);
-    EXPECT_DOUBLE_EQ(difference.difference_ps, -3);
+TEST(SignoffFiguresDeck, GreatestRunSecond) {
+    auto difference = only(report({item(fall_delay, 100, {97, 104})}));
+    EXPECT_DOUBLE_EQ(difference.ngspice_ps, 104);
+    EXPECT_DOUBLE_EQ(difference.difference_ps, 4);
     EXPECT_FALSE(difference.within);
+}
+
+// a slow side state that the table holds, beside a fast one far below it
+TEST(SignoffFiguresDeck, FastSideStateIsNotTheTablesFigure) {
+    auto difference = only(report({item(fall_delay, 194.775, {164.856, 194.675})}));
+    EXPECT_DOUBLE_EQ(difference.ngspice_ps, 194.675);
+    EXPECT_TRUE(difference.within);
 }
 
 TEST(SignoffFiguresDeck, BetweenItemIgnored) {
@@ -261,4 +271,28 @@ TEST(SignoffFiguresReport, CutDownRun) {
 TEST(SignoffFiguresReport, ItemMissingFromReferenceThrows) {
     expect_error([] { signoff_figures(case_file("report.json"), case_file("known.csv")); },
                  "has no cell_fall rows for sky130_fd_sc_hd__clkbuf_8 A-X");
+}
+
+// signoff names ebufn_4's enable arc TE_B-Z~neg, and its reference rows stand under TE_B-Z
+TEST(SignoffFiguresReport, SenseLabelledArcTakesItsPinsRows) {
+    auto folder = std::string(::testing::TempDir()) + "/signoff_figures_sense";
+    std::filesystem::create_directories(folder);
+    auto write = [&](const std::string& name, const std::string& text) {
+        std::ofstream(folder + "/" + name) << text;
+        return folder + "/" + name;
+    };
+    auto enable = "sky130_fd_sc_hd__ebufn_4/tt/delay/TE_B-Z~neg/fall";
+    auto path = write("report.json", report({item(enable, 100.0, {100.5})}).dump());
+    const std::string head = "cell,arc,timing_type,table,index,own_ps,kit_ps\n";
+    const std::string enable_row = "sky130_fd_sc_hd__ebufn_4,TE_B-Z,three_state_enable,cell_fall,0 0,110,100\n";
+    auto figures = signoff_figures(path, write("enable.csv", head + enable_row));
+    ASSERT_EQ(figures.differences.size(), 1u);
+    EXPECT_NE(figures.text.find("### three-state enable\n\n1 grid points"), std::string::npos) << figures.text;
+
+    // the pins alone must not reach another timing group's rows of the same table
+    const std::string disable_row = "sky130_fd_sc_hd__ebufn_4,TE_B-Z,three_state_disable,cell_fall,0 0,40,42\n";
+    auto both = write("both.csv", head + enable_row + disable_row);
+    expect_error([&] { signoff_figures(path, both); }, "fall in more than one class");
+    auto other = write("other.csv", head + "sky130_fd_sc_hd__ebufn_4,A-Z,combinational,cell_fall,0 0,110,100\n");
+    expect_error([&] { signoff_figures(path, other); }, "has no cell_fall rows for sky130_fd_sc_hd__ebufn_4 TE_B-Z~neg");
 }
