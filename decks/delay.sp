@@ -1,4 +1,4 @@
-* thread-pi delay and transition: {cell} {related} to {pin}, output {edge}{state}
+* thread-pi delay and transition: {cell} {related} to {pin}, output {edges}{state}
 {stamp}
 .lib {models} {corner}
 .include {netlist}

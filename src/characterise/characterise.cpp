@@ -222,8 +222,10 @@ std::string control_points(const Context& context, const Arc& arc, const Edge& e
     return text.str();
 }
 
-std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, const std::string& points) {
+std::string deck_text(const Context& context, const Arc& arc, const std::vector<Edge*>& edges,
+                      const std::vector<std::string>& words, const std::string& points) {
     const auto& header = context.header;
+    const Edge& edge = *edges.front();
     std::ostringstream supplies, sides, dut;
     for (const auto& pg : context.kit.pg_pins)
         supplies << "v" << spice::node_name(pg.name) << " " << spice::node_name(pg.name) << " 0 "
@@ -238,7 +240,6 @@ std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, 
         {"cell", context.options.cell},
         {"related", arc.index.related_pin},
         {"pin", arc.index.pin},
-        {"edge", edge.output_rising ? "rise" : "fall"},
         {"state", edge.state.levels.empty() ? "" : ", side " + edge.state.name()},
         {"stamp", context.stamp},
         {"models", context.models},
@@ -255,6 +256,14 @@ std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, 
         {"points", points},
     };
     const std::string* template_text = &context.template_text;
+    if (arc.kind == Kind::combinational) {
+        std::string named;
+        for (const auto& word : words)
+            named += (named.empty() ? "" : " and ") + word;
+        fields["edges"] = named;
+    } else {
+        fields["edge"] = words.front();
+    }
     if (arc.kind == Kind::disable) {
         // rise is the output leaving 0 for Z
         fields["hold_volts"] = spice::number(hold_volts(!edge.output_rising, header.voltage));
@@ -278,14 +287,51 @@ std::string deck_text(const Context& context, const Arc& arc, const Edge& edge, 
     return text;
 }
 
-// true when every point of this edge is in the store
-bool gather(Context& context, Arc& arc, Edge& edge) {
-    auto rows = missing_points(arc, edge);
-    if (rows.empty())
-        return true;
-    std::vector<std::vector<std::string>> keys;
-    auto points = control_points(context, arc, edge, rows, keys);
-    auto text = deck_text(context, arc, edge, points);
+// the points of one edge into its store; a point that fails its check fails the arc
+void store_points(Context& context, Arc& arc, Edge& edge, const std::string& arc_name, const std::string& edge_name,
+                  const std::vector<spice::ResultRow>& results, const fs::path& output) {
+    for (const auto& row : results) {
+        PointName where{context.options.cell, arc_name, edge_name, std::stod(row.keys[0]), std::stod(row.keys[1])};
+        if (arc.kind != Kind::combinational) {
+            try {
+                if (arc.kind == Kind::enable)
+                    check_enable_point(where, row.values.at("rail"), edge.output_rising, context.header.voltage,
+                                       row.values.at("pull_high"), row.values.at("pull_low"));
+                else
+                    check_disable_point(where, row.values.at("current"), row.values.at("tail"), !edge.output_rising);
+            } catch (const std::runtime_error& error) {
+                arc.failed = true;
+                arc.failure = std::string(error.what()) + " (" + output.string() + ")";
+                return;
+            }
+        }
+        if (arc.kind == Kind::disable) {
+            edge.store[{row.keys[0], row.keys[1]}] = Measured{row.values.at("delay"), 0, row.values.at("charge")};
+            continue;
+        }
+        Measured measured{row.values.at("delay"), row.values.at("transition") / context.header.thresholds.slew_derate,
+                          row.values.at("charge")};
+        // a slow input into a light load can cross the output threshold first, so only the transition must be positive
+        if (!(measured.transition > 0))
+            throw std::runtime_error(context.options.cell + ": non-positive transition at slew " + row.keys[0] +
+                                     " load " + row.keys[1] + " in " + output.string());
+        edge.store[{row.keys[0], row.keys[1]}] = measured;
+    }
+}
+
+// true when every point of these edges is in the store
+bool gather(Context& context, Arc& arc, const std::vector<Edge*>& edges) {
+    bool marked = arc.kind == Kind::combinational;
+    std::vector<std::string> words;
+    std::vector<std::vector<std::vector<std::string>>> keys(edges.size());
+    std::string points;
+    for (std::size_t i = 0; i < edges.size(); ++i) {
+        words.push_back(edges[i]->output_rising ? "rise" : "fall");
+        if (marked)
+            points += "echo \"edge " + words.back() + "\"\n";
+        points += control_points(context, arc, *edges[i], missing_points(arc, *edges[i]), keys[i]);
+    }
+    auto text = deck_text(context, arc, edges, words, points);
     auto key = spice::cache_key(text);
     fs::path cache(context.options.cache);
     auto output = cache / (key + ".out");
@@ -309,47 +355,50 @@ bool gather(Context& context, Arc& arc, Edge& edge) {
     if (arc.kind == Kind::disable)
         names = {"delay", "current", "tail", "charge"};
     std::string arc_name = arc.index.related_pin + " to " + arc.index.pin + " " + arc.index.timing_type;
-    std::string edge_name = std::string(edge.output_rising ? "rise" : "fall") +
-                            (edge.state.levels.empty() ? "" : ", side " + edge.state.name());
+    const auto& state = edges.front()->state;
+    std::string side = state.levels.empty() ? "" : ", side " + state.name();
 
-    std::vector<spice::ResultRow> results;
+    // every edge's block parses before any point is stored, so a bad block fails the whole deck
     auto output_text = spice::read_text(output.string());
-    try {
-        results = spice::parse_results(output_text, keys, names);
-    } catch (const std::exception& error) {
-        arc.failed = true;
-        arc.failure = failure_message(context.options.cell, arc_name, edge_name, output_text, error.what()) + " (" +
-                      output.string() + ")";
-        return true;
-    }
-    for (const auto& row : results) {
-        PointName where{context.options.cell, arc_name, edge_name, std::stod(row.keys[0]), std::stod(row.keys[1])};
-        if (arc.kind != Kind::combinational) {
-            try {
-                if (arc.kind == Kind::enable)
-                    check_enable_point(where, row.values.at("rail"), edge.output_rising, context.header.voltage,
-                                       row.values.at("pull_high"), row.values.at("pull_low"));
-                else
-                    check_disable_point(where, row.values.at("current"), row.values.at("tail"), !edge.output_rising);
-            } catch (const std::runtime_error& error) {
-                arc.failed = true;
-                arc.failure = std::string(error.what()) + " (" + output.string() + ")";
-                return true;
-            }
+    std::vector<std::string> blocks{output_text};
+    if (marked) {
+        try {
+            blocks = edge_blocks(output_text, words, output.string());
+        } catch (const std::exception& error) {
+            arc.failed = true;
+            arc.failure = context.options.cell + ": " + arc_name + side + ": " + error.what();
+            return true;
         }
-        if (arc.kind == Kind::disable) {
-            edge.store[{row.keys[0], row.keys[1]}] = Measured{row.values.at("delay"), 0, row.values.at("charge")};
-            continue;
-        }
-        Measured measured{row.values.at("delay"), row.values.at("transition") / context.header.thresholds.slew_derate,
-                          row.values.at("charge")};
-        // a slow input into a light load can cross the output threshold first, so only the transition must be positive
-        if (!(measured.transition > 0))
-            throw std::runtime_error(context.options.cell + ": non-positive transition at slew " + row.keys[0] +
-                                     " load " + row.keys[1] + " in " + output.string());
-        edge.store[{row.keys[0], row.keys[1]}] = measured;
     }
+    std::vector<std::vector<spice::ResultRow>> results;
+    for (std::size_t i = 0; i < edges.size(); ++i) {
+        try {
+            results.push_back(spice::parse_results(blocks[i], keys[i], names));
+        } catch (const std::exception& error) {
+            arc.failed = true;
+            arc.failure = failure_message(context.options.cell, arc_name, words[i] + side, blocks[i], error.what()) +
+                          " (" + output.string() + ")";
+            return true;
+        }
+    }
+
+    for (std::size_t i = 0; i < edges.size(); ++i)
+        store_points(context, arc, *edges[i], arc_name, words[i] + side, results[i], output);
     return true;
+}
+
+// the decks of an arc's edges that still lack points
+std::vector<std::vector<Edge*>> decks_of(Arc& arc) {
+    std::vector<DeckEdge> planned;
+    for (const auto& edge : arc.edges)
+        planned.push_back({edge.state.levels, edge.output_rising, !missing_points(arc, edge).empty()});
+    std::vector<std::vector<Edge*>> decks;
+    for (const auto& group : deck_groups(arc.index.timing_type, planned)) {
+        decks.emplace_back();
+        for (auto i : group)
+            decks.back().push_back(&arc.edges[i]);
+    }
+    return decks;
 }
 
 // the worst side state with this output edge: the greatest delay, and apart from
@@ -421,8 +470,8 @@ std::vector<double> merged(std::vector<double> index, const std::vector<double>&
 bool settle(Context& context, Arc& arc) {
     for (;;) {
         bool complete = true;
-        for (auto& edge : arc.edges)
-            complete = gather(context, arc, edge) && complete;
+        for (const auto& deck : decks_of(arc))
+            complete = gather(context, arc, deck) && complete;
         if (!complete || arc.failed || arc.fixed)
             return complete;
 
@@ -676,6 +725,74 @@ Outcome characterise_cell(const Inputs& options) {
     return outcome;
 }
 
+std::vector<std::vector<std::size_t>> deck_groups(const std::string& timing_type, const std::vector<DeckEdge>& edges) {
+    bool shared = kind_of(timing_type) == Kind::combinational;
+    std::vector<std::vector<std::size_t>> groups;
+    std::map<std::map<std::string, bool>, std::size_t> by_side;
+    for (std::size_t i = 0; i < edges.size(); ++i) {
+        if (!edges[i].missing)
+            continue;
+        if (shared) {
+            auto [found, added] = by_side.emplace(edges[i].side, groups.size());
+            if (!added) {
+                auto& group = groups[found->second];
+                for (auto j : group)
+                    if (edges[j].output_rising == edges[i].output_rising)
+                        throw std::runtime_error(std::string("two edges of output ") +
+                                                 (edges[i].output_rising ? "rise" : "fall") + " with side " +
+                                                 liberty::levels_name(edges[i].side) + " in one deck");
+                group.push_back(i);
+                continue;
+            }
+        }
+        groups.push_back({i});
+    }
+    return groups;
+}
+
+std::vector<std::string> edge_blocks(const std::string& output, const std::vector<std::string>& words,
+                                     const std::string& deck) {
+    if (words.empty())
+        throw std::runtime_error("deck " + deck + ": no edge to cut the output at");
+    std::vector<std::string> lines;
+    std::istringstream stream(output);
+    for (std::string line; std::getline(stream, line);)
+        lines.push_back(line);
+
+    // the block of each line, the lines before the first marker in the first
+    std::vector<std::size_t> owner(lines.size(), 0);
+    std::size_t next = 0;
+    for (std::size_t n = 0; n < lines.size(); ++n) {
+        std::istringstream line(lines[n]);
+        std::string first, word, extra;
+        line >> first >> word >> extra;
+        std::string where = "deck " + deck + " line " + std::to_string(n + 1) + ": ";
+        if (first == "result" && next == 0)
+            throw std::runtime_error(where + "result line before the marker of output " + words.front());
+        if (first == "edge") {
+            auto found = std::find(words.begin(), words.end(), word);
+            if (found == words.end() || !extra.empty())
+                throw std::runtime_error(where + "marker \"" + lines[n] + "\" names no output edge of the deck");
+            auto index = static_cast<std::size_t>(found - words.begin());
+            if (index < next)
+                throw std::runtime_error(where + "marker of output " + word + " repeated");
+            if (index > next)
+                throw std::runtime_error(where + "marker of output " + word + " before that of output " +
+                                         words[next]);
+            ++next;
+        }
+        if (next > 0)
+            owner[n] = next - 1;
+    }
+    if (next < words.size())
+        throw std::runtime_error("deck " + deck + ": no marker of output " + words[next]);
+
+    std::vector<std::string> blocks(words.size());
+    for (std::size_t n = 0; n < lines.size(); ++n)
+        for (std::size_t b = 0; b < blocks.size(); ++b)
+            blocks[b] += (owner[n] == b ? lines[n] : "") + "\n";
+    return blocks;
+}
 
 std::map<ArcKey, Grid> written_grid(const json& result, const std::string& source) {
     std::map<ArcKey, Grid> grid;

@@ -42,6 +42,26 @@ struct Outcome {
 
 Outcome characterise_cell(const Inputs& inputs);
 
+// one edge of an arc as its decks are planned
+struct DeckEdge {
+    std::map<std::string, bool> side;
+    bool output_rising = true;
+    bool missing = true;                         // a point of it is not in the store yet
+};
+
+// the decks of an arc, each a list of indices into edges in their order; the missing
+// combinational edges of one side state share a deck, and an enable or disable edge
+// has a deck of its own, since its template takes fields of one output edge
+std::vector<std::vector<std::size_t>> deck_groups(const std::string& timing_type, const std::vector<DeckEdge>& edges);
+
+// the output of a deck cut at the "edge WORD" lines that open each edge's block, one text
+// for each word in the order given. A text keeps every line of the file, those of other
+// blocks blank, so that the parser names lines as the file numbers them; the lines before
+// the first marker go with the first block. A marker missing, repeated, out of order or
+// unknown, or a result line before the first marker, throws naming the deck and the edge.
+std::vector<std::string> edge_blocks(const std::string& output, const std::vector<std::string>& words,
+                                     const std::string& deck);
+
 // the written grid of every arc of a characterisation result
 std::map<ArcKey, Grid> written_grid(const nlohmann::json& result, const std::string& source);
 
