@@ -49,7 +49,7 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | cell medians | `thread-pi cell-medians` | the capacitance and RC results of every cell, the device and plain results where they are run, PDK tt Liberty, report.json and `models/reference.tt.csv` (`make medians-signoff`) | `build/report/cell_medians.md` |
 | figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv` | `build/report/signoff_figures.md` |
 
-The check, fit, reduce and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. Sweep files that a deck writes with `wrdata` are kept beside its output as `KEY.NAME.wrdata`. ngspice can write a transient's stop time twice, the second value differing in the last printed digit, so the reader keeps the later of two samples at the last time and fails, naming the file and line, on any other time that repeats or goes back. A characterisation deck holds one table (one arc and output edge) and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
+The check, fit, reduce and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. Sweep files that a deck writes with `wrdata` are kept beside its output as `KEY.NAME.wrdata`. ngspice can write a transient's stop time twice, the second value differing in the last printed digit, so the reader keeps the later of two samples at the last time and fails, naming the file and line, on any other time that repeats or goes back. A characterisation deck holds the tables of one arc and side state, both output edges of a combinational arc or one edge of a three-state arc, and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
 
 ## Extraction
 
@@ -210,7 +210,7 @@ The second and third rows are the largest resistance parts of the two cells. The
 
 The grid starts from the PDK's own slew and load indices. Every grid cell's centre is simulated too, and a slew and load midpoint are added where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger. This leaves half of the specification's 5% or 2 ps for the difference between the project's decks and those of `signoff`. After three refinements an arc that still misses is left out of the library and listed.
 
-Each arc is run in every side state that lets its input switch the output, found from the output pin's function with the other inputs held at a rail (`vside_` sources in `decks/delay.sp`). One deck holds one side state and output edge. The kit splits a non-unate arc into two timing groups of opposite sense, and the project writes one arc with `timing_sense : "non_unate"`, taking its sense from the function rather than from the kit.
+Each arc is run in every side state that lets its input switch the output, found from the output pin's function with the other inputs held at a rail (`vside_` sources in `decks/delay.sp`). A combinational arc runs both output edges of a side state in one deck, since they share the circuit and differ only in the input ramp, which `alter @vin[pwl]` sets for each slew, and in the measurements. This halves the model loads of the delay decks. Each edge's block opens with an `echo` of `edge rise` or `edge fall`, and the output is cut at these lines before each block's result lines go through the strict parser. A marker that is missing, repeated, out of order or unknown, or a result line before the first marker, fails the whole deck and leaves its arc out, naming the deck and the edge. A deck holds only the edges that still lack points, so the probe run of the wiring shift has a deck of one edge. The three-state enable and disable arcs keep one deck for each side state and output edge, because their templates take fields of one edge (the rail the output starts from, the level Z is held at, the pull switch). In a run of `make cells=ci` for inv_1 and nand2_2 they took 3 and 5 decks, one for each arc and round, against 6 and 10 on 09c583c, and every table came out the same to the last digit. The kit splits a non-unate arc into two timing groups of opposite sense, and the project writes one arc with `timing_sense : "non_unate"`, taking its sense from the function rather than from the kit.
 
 | Cell | Arcs | Side states an arc | Sense |
 | --- | --- | --- | --- |
@@ -308,6 +308,7 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `SideStateFlow*` | flow | the CI sample's a2bb2oi_1: four arcs of three side states each and their senses, and every written entry the greatest of its side states' delays and transitions, with some entries taking them from different states |
 | `CellMedians*` | unit | the error against a kit table off the grid in both axes and in the last interval, the greater group of a split arc in both orders, a negative and a zero kit figure, the leave-out rule just past the bound, the mapping choice in both orders, a candidate that leaves the sample's or the full library, and the report |
 | `Deck*`, `DisableDeck*` | unit | template fields and the input edge, the disable deck of a cut-down ebufn_4 with one drain and one source on Z's net (its saved vectors, the signed sum and every measurement on it), a pin with no device, and a missing, garbled or wrongly signed device current failing the point |
+| `DeckGroup*` | unit | the delay deck of both edges of a cut-down nand2_1's side state against its full text, each block's figures stored on its own edge, a missing marker, a garbled line in the second block, a line moved across a marker and a failure before the first marker each failing the whole deck by deck and edge, the output cut with its lines kept, a repeated, out-of-order or unknown marker and a result line before the first, the grouping by side state with an edge that lacks no point, the enable and disable edges one deck each on a cut-down ebufn_4, the probe's one-edge deck, and a cut-down inv_1 taking one deck a round through its refinements |
 | `SignoffFigures*` | unit | grid-point difference and histograms |
 | `Reduce*` | unit | moments and pi of networks worked by hand, transfer moments against the Elmore delay, the pole choice on a near-driver branch, on a net_long-like ladder and with the roots just either side of real, the response through one, two and a double pole against closed forms, the series fit and an admittance that is zero at every sample, a waveform that starts at the crossing level, the bound just inside and past 5% and 2 ps, the worst figure in both orders, the 1000-section ladder against C/6, 5C/6 and 12R/25 within 0.5%, networks that fail by name, the case list and its draw, the open-items rule, the proof, admittance and pole decks rendered from their templates against the expected text, the moment, pole and proof checks just within and just past their bounds, the driver's refined grid and a case just either side of 2% from it |
 | `CeffReport*` | unit | the ceff sections of the reduction report from hand-made results of a figured net with a driver not in the library and a net left out: each section's rows, the worst row in both orders of its points, a histogram's counts beyond 15%, and a result lacking a section failing by net and section |
