@@ -350,7 +350,7 @@ TEST(DeckGroup, OneEdgeTwiceInASideStateThrows) {
 }
 
 // A to Z shares one deck, the enable and disable arcs keep one a side state and edge
-TEST(DeckGroup, ThreeStateCellKeepsADeckAnEnableEdge) {
+TEST(DeckGroup, ThreeStateArcsKeepADeckAnEdge) {
     CellRun run("sky130_fd_sc_hd__ebufn_4", cut_buffer);
     run.inputs.fixed_grid[{"A", "Z", "combinational"}] = characterise::Grid{{1e-11}, {5e-16}};
     run.inputs.fixed_grid[{"TE_B", "Z", "three_state_enable"}] = characterise::Grid{{1e-11}, {5e-16}};
