@@ -198,13 +198,25 @@ At the largest resistance part of each cell, in magnitude and the first of equal
 
 CI runs the device view, the plain netlist and the per-net runs for inv_1 and clkbuf_8 only. The other cells of the CI sample get the resistance part alone, and the report says that their junction and capacitance parts were not run in CI. `make cells=full` runs every part of every cell, a missing part fails its report there, and `reports/wiring_shift.md` is written from it.
 
-| Cell | Point | Plain | Device | Capacitance | RC | Junction | Capacitance part | Resistance part |
-| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| inv_1 | cell_rise, 10 ps, 0.5 fF | 17.22 ps | 21.29 ps | 24.90 ps | 26.89 ps | +4.07 ps | +3.61 ps | +1.99 ps |
-| inv_1 | rise_transition, 10 ps, 181 fF | 1907.45 ps | 1912.25 ps | 1916.33 ps | 2050.43 ps | +4.80 ps | +4.08 ps | +134.10 ps |
-| clkbuf_8 | rise_transition, 122.5 ps, 909 fF | 1199.73 ps | 1201.44 ps | 1205.30 ps | 1537.38 ps | +1.71 ps | +3.86 ps | +332.08 ps |
+The table gives, per cell, the median of each part over the combinational delay entries (in percent of the figure it adds to), the largest resistance part over every delay and transition entry with its point, and at that point the sums of the shares of the supply nets and of the signal nets, from `make cells=full` of a6beedc (`reports/wiring_shift.md`, which also gives the transition classes, every net and the histograms).
 
-The second and third rows are the largest resistance parts of the two cells. There the supply nets carry 107.00 of inv_1's 134.10 ps (VPWR alone) and 269.93 of clkbuf_8's 332.08 ps (VPWR 269.51 ps), the signal nets 27.18 ps (Y 27.08 ps) and 62.30 ps (X 61.23 ps), and the body nets under 1 ps. The figures are from `make cells=ci build/shift/sky130_fd_sc_hd__inv_1.json build/shift/sky130_fd_sc_hd__clkbuf_8.json` of ffacf92, run before the prepare step wrote the capacitance view, so that view came from a local rule that merged the RC view's nodes by the same rule. The largest resistance parts sit at the heaviest load on the rising edge, where the pull-up's current flows through the cell's own VPWR wiring (265 Ohm to inv_1's pull-up source in its RC view). That resistance runs from the VPWR label to the device, while in a placed row the rail is fed along its whole length by its neighbours, so the supply part is an upper bound for a cell in a row. A hand-written deck of the four netlists of inv_1 (`tests/cases/second/inv_1_four_views.sp`) gives the figures of the first row within 0.01 ps.
+| Cell | Delay: junction | Delay: capacitance | Delay: resistance | Largest resistance part | Supply nets | Signal nets |
+| --- | ---: | ---: | ---: | --- | ---: | ---: |
+| a2bb2oi_1 | +14.05 ps (+7.5%) | +14.01 ps (+7.7%) | +13.38 ps (+5.8%) | +256.17 ps (rise_transition, A1_N to Y, 651 ps, 69.6 fF) | +111.65 ps | +146.70 ps |
+| mux2i_2 | +15.42 ps (+9.0%) | +12.15 ps (+6.9%) | +33.71 ps (+17.6%) | +418.55 ps (rise_transition, A1 to Y, 88 ps, 108.0 fF) | +104.25 ps | +318.51 ps |
+| fa_1 | +27.36 ps (+6.8%) | +120.70 ps (+28.1%) | +21.61 ps (+4.9%) | +266.82 ps (rise_transition, A to SUM, 1500 ps, 155.7 fF) | +223.72 ps | +43.10 ps |
+| ebufn_4 | +6.65 ps (+3.5%) | +25.00 ps (+12.5%) | +22.47 ps (+11.4%) | +353.82 ps (rise_transition, A to Z, 10 ps, 224.9 fF) | +168.92 ps | +188.38 ps |
+| clkbuf_1 | +12.46 ps (+8.1%) | +22.17 ps (+13.7%) | +7.63 ps (+5.6%) | +141.55 ps (rise_transition, A to X, 1500 ps, 130.0 fF) | +102.20 ps | +39.51 ps |
+| clkbuf_2 | +8.55 ps (+4.9%) | +20.59 ps (+11.7%) | +9.87 ps (+6.3%) | +310.59 ps (rise_transition, A to X, 122 ps, 281.1 fF) | +183.36 ps | +129.12 ps |
+| clkbuf_4 | +6.41 ps (+3.5%) | +22.63 ps (+11.5%) | +13.12 ps (+6.4%) | +300.05 ps (rise_transition, A to X, 122 ps, 517.3 fF) | +219.09 ps | +82.10 ps |
+| clkbuf_8 | +4.07 ps (+2.1%) | +19.83 ps (+10.7%) | +15.06 ps (+7.4%) | +332.08 ps (rise_transition, A to X, 122 ps, 909.1 fF) | +269.93 ps | +62.30 ps |
+| inv_1 | +3.87 ps (+3.8%) | +3.49 ps (+3.4%) | +5.07 ps (+4.8%) | +134.10 ps (rise_transition, A to Y, 10 ps, 181.3 fF) | +107.00 ps | +27.18 ps |
+| inv_2 | +1.67 ps (+1.6%) | +2.40 ps (+2.3%) | +5.54 ps (+5.3%) | +151.18 ps (rise_transition, A to Y, 10 ps, 331.4 fF) | +96.68 ps | +54.74 ps |
+| inv_4 | +1.90 ps (+2.0%) | +3.18 ps (+3.4%) | +9.36 ps (+10.0%) | +255.00 ps (rise_transition, A to Y, 88 ps, 563.1 fF) | +192.26 ps | +63.10 ps |
+| nand2_1 | +4.32 ps (+2.9%) | +4.96 ps (+3.5%) | +6.24 ps (+4.1%) | +125.55 ps (rise_transition, A to Y, 53 ps, 166.6 fF) | +95.64 ps | +29.98 ps |
+| nand2_2 | +4.19 ps (+3.7%) | +4.94 ps (+4.9%) | +10.24 ps (+9.4%) | +232.95 ps (fall_transition, A to Y, 88 ps, 295.7 fF) | +133.65 ps | +98.25 ps |
+
+The largest resistance part of every cell sits on an output transition at a heavy load, where the output current flows through the cell's own wiring, and VPWR carries most of it on the rising edge (inv_1 107.00 of 134.10 ps, clkbuf_8 269.51 of 332.08 ps). That resistance runs from the VPWR label to the device, while in a placed row the rail is fed along its whole length by its neighbours, so the supply part is an upper bound for a cell in a row. In a2bb2oi_1 and ebufn_4 the node between two stacked pull-ups carries more than VPWR (a_397_297 133.12 ps of 256.17 ps in a2bb2oi_1). fa_1's wiring capacitance is its largest part (+28.1% median on delay), because its internal nets are long. The body nets (VPB, VNB) carry under 1 ps in every cell. On inv_1 cell_rise at 10 ps and 0.5 fF the four netlists give 17.22, 21.29, 24.90 and 26.89 ps, and a hand-written deck of the four (`tests/cases/second/inv_1_four_views.sp`) gives the same figures within 0.01 ps.
 
 ## Characterisation
 
@@ -249,27 +261,27 @@ The written figure is A high on the falling edge, 1.89% below its sweep, which l
 
 ## Cell medians and mapping cells
 
-`thread-pi cell-medians` compares every written table entry of each cell with the PDK's tt table interpolated at the same point, as 100 (own / kit - 1) %, and takes the median of the magnitudes on the RC view, the device view and the plain netlist. Where the PDK splits a non-unate arc into two groups, the greater of the two is taken table by table, as the written tables take the worst side state. The library median is signoff's reference check, the specification's 10% for extracted netlists. While it holds, no cell leaves for its own median. When it misses, cells leave the library one at a time, furthest first, until it holds, and each stands in `signoff/pending` with its three medians. The CI sample and the full set are held apart, each under its own signoff name.
+`thread-pi cell-medians` compares every written table entry of each cell with the PDK's tt table interpolated at the same point, as 100 (own / kit - 1) %, and takes the median of the magnitudes, the signed median and the signed medians per class and edge (delay rise and fall, transition rise and fall, the three-state enable and disable edges) on each view that was run: the capacitance view (the written library, refined), and at its written grid the RC view, the device view and the plain netlist. Results are matched to cells by the cell name they hold, because CI runs the device view and the plain netlist for inv_1 and clkbuf_8 only, and a view that was not run is printed as such. Where the PDK splits a non-unate arc into two groups, the greater of the two is taken table by table, as the written tables take the worst side state. The library median is signoff's reference check, the specification's 10% for extracted netlists. While it holds, no cell leaves for its own median. When it misses, cells leave the library one at a time, furthest first on the capacitance view, until it holds, and each stands in `signoff/pending` with its medians. The CI sample and the full set are held apart, each under its own signoff name.
 
-| Cell | RC view | Device view | Plain netlist |
-| --- | ---: | ---: | ---: |
-| a2bb2oi_1 | 16.8% | 4.2% | 7.8% |
-| mux2i_2 | 12.7% | 13.2% | 19.0% |
-| fa_1 | 18.6% | 12.9% | 19.3% |
-| ebufn_4 | 24.1% | 8.8% | 10.3% |
-| clkbuf_1 | 16.7% | 7.4% | 13.1% |
-| clkbuf_2 | 10.2% | 9.8% | 13.4% |
-| clkbuf_4 | 10.0% | 11.0% | 14.3% |
-| clkbuf_8 | 6.1% | 14.8% | 18.2% |
-| inv_1 | 12.6% | 8.7% | 11.1% |
-| inv_2 | 10.7% | 4.6% | 5.6% |
-| inv_4 | 11.0% | 4.2% | 6.1% |
-| nand2_1 | 13.7% | 5.4% | 6.7% |
-| nand2_2 | 13.0% | 4.5% | 5.8% |
+| Cell | Capacitance view | RC view | Device view | Plain netlist |
+| --- | ---: | ---: | ---: | ---: |
+| a2bb2oi_1 | 6.0% | 16.9% | 4.3% | 7.9% |
+| mux2i_2 | 8.2% | 12.7% | 13.3% | 19.2% |
+| fa_1 | 8.8% | 18.5% | 13.3% | 19.4% |
+| ebufn_4 | 13.6% | 24.8% | 8.5% | 10.0% |
+| clkbuf_1 | 10.1% | 16.7% | 7.4% | 13.0% |
+| clkbuf_2 | 2.9% | 10.2% | 9.8% | 13.4% |
+| clkbuf_4 | 5.2% | 10.2% | 11.1% | 15.0% |
+| clkbuf_8 | 4.8% | 6.1% | 14.8% | 18.1% |
+| inv_1 | 10.0% | 12.6% | 8.7% | 11.1% |
+| inv_2 | 7.1% | 10.5% | 4.6% | 5.5% |
+| inv_4 | 3.2% | 10.8% | 3.9% | 5.6% |
+| nand2_1 | 9.1% | 13.7% | 5.4% | 6.7% |
+| nand2_2 | 4.4% | 13.1% | 4.6% | 6.1% |
 
-The figures are from `make cells=full` of 05ce6c7 with every cell written. `signoff run signoff/thread-pi.toml -D cells=full --only logic,liberty,arcs,reference` on that library passed logic, liberty and all 213 arcs items, so every side-state and non-unate table holds to signoff's own ngspice runs within 5% or 2 ps, and gave a library median of 13.42% over 11580 entries. Its per-cell medians equal the RC column above (`reports/cell_medians.md`). Against the device view the small logic cells sit 4% to 5% from the PDK's tables, and on the RC view 11% to 17%, so the resistance of the wiring inside the cell, which the PDK's tables leave out, moves them past the bound. The clock buffers shift as much, but their device views are 8% to 15% fast against the PDK, so clkbuf_2, _4 and _8 land near or inside it. The full set keeps clkbuf_2, clkbuf_4, clkbuf_8 and inv_2 (9.8%) and leaves out fa_1, a2bb2oi_1, clkbuf_1, nand2_1, nand2_2, mux2i_2, inv_1 and inv_4 in that order. ebufn_4 joined both sets later (`make cells=full` of 46269aa): at 24.1% on its RC view, against 8.8% on its device view and 10.3% on the plain netlist, it is the furthest of either set and leaves first, and the rest leave as before. Its count leaves out the three_state_disable tables, as signoff's reference check does, because the PDK times that arc by another definition. The wiring of VPWR and of the node between the enable and output pull-ups carries most of its shift (`reports/wiring_shift.md`). No library of these twelve cells that holds a logic gate comes within 10%, so the Yosys mapping and the planned CI path cannot yet be built from the written library (design review CM-1).
+The figures are from `make cells=full` of a6beedc (`reports/cell_medians.md`). The library of all thirteen cells holds a median of 6.5% over 12540 entries on the capacitance view by this count, so every cell is written, and the CI sample's six cells hold 6.0%. On the RC view the twelve cells of the earlier full set gave 13.42% in signoff (`make cells=full` of 05ce6c7), and no library of them that held a logic gate came within 10% (design review CM-1). ebufn_4 is the furthest cell at 13.6%, its output transitions lying 8% to 15% over the PDK's (signed medians by edge in the report). Its count leaves out the three_state_disable tables, as signoff's reference check does, because the PDK times that arc by another definition. clkbuf_8's device view is 14.8% off, fast, and its capacitance view 4.8%, because its internal net carries 2 fF of wiring that the PDK's table holds. inv_1's rising delay stays slow against the PDK on every view, its plain netlist included (signed median +20.7% on the plain netlist, +22.6% on the device view, +26.9% on the capacitance view and +33.0% on the RC view), which is the PDK's table against its own models, and no view removes it.
 
-The mapping inverter and NAND2 are chosen by putting each candidate in the CI sample and holding the sample to the library median. The candidate chosen stays both in that library and in the full set's, with the least median of the sample's library, or where none stays in both, it is the one of least median on its RC view. inv_2 is the only inverter that stays in both (inv_1 gives the sample 9.2% but leaves the full set seventh), so it is the mapping inverter. Neither NAND2 stays, and nand2_2, the nearer of the two, is the sample's NAND2 and stands in `signoff/pending` as left out. The CI sample is clkbuf_8, a2bb2oi_1, ebufn_4, inv_1, inv_2 and nand2_2. inv_1 stays characterised in CI as the reduce step's weak driver and as the case of the flow tests, but leaves the CI library, whose median is then 9.6% with clkbuf_8 and inv_2, ebufn_4 having left first. The ceff step therefore fits only clkbuf_8, and its inv_1 rows stand in `signoff/pending`.
+The mapping inverter and NAND2 are chosen by putting each candidate in the CI sample and holding the sample to the library median. The candidate chosen stays both in that library and in the full set's, with the least median of the sample's library. On the capacitance view every candidate stays in both, and the rule chooses inv_4 (the sample at 5.0% with it, against 5.8% with inv_2 and 5.9% with inv_1) and nand2_2 (6.0%, against 7.6% with nand2_1). The CI sample keeps inv_1 and inv_2, as it was fixed before: inv_1 is the reduce step's weak driver and the case of the flow tests, and abc maps the adder onto inv_1 and nand2_2 of the CI library. Changing the sample's inverter to inv_4 is left to a commit that states the measured reason and its cost in CI time.
 
 ## Mapping
 
