@@ -239,25 +239,25 @@ Each arc is run in every side state that lets its input switch the output, found
 
 The written tables are when-less, so at each point the delay is the greatest over the side states of that output edge, and the transition is the greatest transition over the same states, taken apart from the delay. The side state that is slowest can change along a table, and its own transition jumps where it does. On mux2i_2 S to Y rising, the two states swap at a slew of about 0.31 ns while their transitions differ by 31 ps, so a table of the slowest state's transitions missed its centre by 8.7% after three refinements and was left out. Every side state's own tables are kept in `build/char/CELL.json`. Input capacitance is the larger charge over swing of the side states at the first grid point, per input edge. The wiring shift puts each net's resistors back for the one arc and output edge of the largest resistance part (a probe run), so a cell of many arcs and nets costs one deck a side state and net, and one more for the capacitance view at that point.
 
-ebufn_4's three-state arcs run from their own deck templates. The enable deck (`decks/three_state_enable.sp`) holds Z at the far rail through a switch (1 Ohm on, 1 TOhm off) while TE_B disables the output, and lets go 10 ps before the input edge starts, so that only the load sits on Z during the edge. Each point fails, naming the cell, arc and point, if Z does not start within 1% of the swing of the far rail or if the switch carries more than 1 nA from the edge to the end of the run. The enable tables are refined like any other. A disabled Z floats, so no voltage on it times the disable edge without a pull element and a dependence on the load. The disable deck (`decks/three_state_disable.sp`) therefore holds Z with an ideal source a tenth of the swing from the rail that A drives it to, and times the edge by the summed channel current of the devices whose drain or source lies on Z's net. The characterise step finds those devices in the netlist that the deck includes, by the net of each node, so the same code serves the capacitance, RC and device views and the PDK's plain netlist. Each device is an X card of a model subcircuit that holds one M card named after the model, so its channel current is the vector `@m.xdut.CARD.mMODEL[id]`, saved before the runs. ngspice gives that current the same sign whichever of drain and source is the higher, so each device's current takes the sign of its far terminal's voltage over its terminal on Z, and the sum is the current from the devices into Z. The delay runs from TE_B's 50% crossing to the last time that sum crosses a tenth of its value before the edge, which is the output devices turning off. The current through the holding source is not used, because wiring capacitance joins Z to nodes that swing on this edge and that current carries their coupling. On a capacitance view at 10 ps it put the disable fall at 21.09 ps against 26.26 ps by the devices, as the design review found (Review of the capacitance view as the library view, LV-4). Before the edge the sum must flow toward the rail that A drives Z to. The run goes on 1 ns past the input ramp, and a sum that is still over a tenth there fails the point. A device whose current vector ngspice lacks fails the point, and a pin with no device on it fails the cell, naming cell and pin. The disable delay does not see the load, so it is run once a slew, refined along the slew alone, and written flat across the PDK's loads, with both transitions a scalar zero as the PDK writes them. Its rise is Z leaving 0 for high impedance, as Liberty and OpenSTA take a three_state_disable arc.
+ebufn_4's three-state arcs run from their own deck templates. The enable deck (`decks/three_state_enable.sp`) holds Z at the far rail through a switch (1 Ohm on, 1 TOhm off) while TE_B disables the output, and lets go 10 ps before the input edge starts, so that only the load sits on Z during the edge. Each point fails, naming the cell, arc and point, if Z does not start within 1% of the swing of the far rail or if the switch carries more than 1 nA from the edge to the end of the run. The enable tables are refined like any other. A disabled Z floats, so no voltage on it times the disable edge without a pull element and a dependence on the load. The disable deck (`decks/three_state_disable.sp`) therefore holds Z with an ideal source a tenth of the swing from the rail that A drives it to, and times the edge by the summed channel current of the devices whose drain or source lies on Z's net. The characterise step finds those devices in the netlist that the deck includes, by the net of each node, so the same code serves the capacitance, RC and device views and the PDK's plain netlist. Each device is an X card of a model subcircuit that holds one M card named after the model, so its channel current is the vector `@m.xdut.CARD.mMODEL[id]`, saved before the runs. ngspice gives that current the same sign whichever of drain and source is the higher, so each device's current takes the sign of its far terminal's voltage over its terminal on Z, and the sum is the current from the devices into Z. The delay runs from TE_B's 50% crossing to the last time that sum crosses a tenth of its value before the edge, which is the output devices turning off. The current through the holding source is not used, because wiring capacitance joins Z to nodes that swing on this edge and that current carries their coupling. On a capacitance view at 10 ps it put the disable fall at 21.09 ps against 26.26 ps by the devices, as the design review found (Review of the capacitance view as the library view, LV-4). Before the edge the sum must flow toward the rail that A drives Z to. The run goes on 1 ns past the input ramp, and a sum that is still over a tenth there fails the point. A device whose current vector ngspice lacks fails the point, and a pin with no device on it fails the cell, naming cell and pin. The disable delay does not see the load, so it is run once a slew, refined along the slew alone, and written flat across the PDK's loads, with both transitions a scalar zero as the PDK writes them. Its rise is Z leaving 0 for high impedance, as Liberty and OpenSTA take a three_state_disable arc. On the capacitance view the output devices of the falling edge (1 to Z) turn off before a slow TE_B edge reaches its 50% point, so that edge's delay is negative at the slowest slews (-18.82 ps at 1.1206 ns and -22.43 ps at 1.2134 ns in the disable check of `make cells=full` of a6beedc), as some of the PDK's own disable entries are.
 
 `signoff` does not simulate three_state_disable, so `thread-pi disable-check` holds the written disable tables to direct runs of the same definition at eight slews that the characterisation never ran, drawn once with a fixed seed (`make disable-slews`, `tests/cases/three_state/disable_slews.txt`). The bound is 5% of the direct figure or 2 ps, whichever is larger. A miss leaves the cell out of the library, listed with its worst point, and fails CI through `ThreeStateFlow.DisableCheckHoldsAtEveryUnseenSlew`. A slew of the list that the characterisation did run fails too, because it is then not unseen. Two hand-written decks give second figures: `tests/cases/three_state/enable_no_pull.sp` runs the enable edge at 10 ps and 5.7 fF with no pull element, Z starting at 0 V by an initial condition, and `tests/cases/three_state/disable_point.sp` times one disable point by the devices' current with its own measurements (the eight devices on Z named and signed by kind, a mean current before the edge). `tests/cases/three_state/disable_holding_source.sp` times the same point by the holding source's current, and `ThreeStateFlow.CouplingToTheOutputMovesOnlyTheHoldingSource` runs it and the characterise step's deck on the cell's view and on a copy with 1 fF from TE_B to Z. The step's delay must move by under 1 ps and the holding source's by more. On the RC view the step gave 59.04 ps on both netlists and the holding source 49.15 ps and 102.20 ps, and on a capacitance view made by shorting the RC view's resistors 30.74 ps on both and 24.19 ps and 102.17 ps. `thread-pi three-state-report` writes `build/report/three_state.md` with each arc's medians against the PDK, the disable check, the driver-off capacitance, the second figures and the error histograms of each class against the PDK.
 
 | Figure | Run | Written | Second run | Bound |
 | --- | --- | ---: | ---: | --- |
-| enable cell_rise at 10 ps and 5.7 fF, no pull element | `make cells=full` of 46269aa | 88.02 ps | 88.02 ps | 1% |
-| enable rise_transition, same run | `make cells=full` of 46269aa | 80.63 ps | 80.63 ps | 1% |
-| disable cell_fall at 0.1225 ns, hand-written deck | ebufn_4's targets of ba4ab37, RC view | 59.04 ps | 59.20 ps | 1% or 0.5 ps |
-| disable check, worst of 16 points (1 to Z at 1.1206 ns) | ebufn_4's targets of ba4ab37, RC view | 19.07 ps | 18.40 ps | 2.00 ps |
+| enable cell_rise at 10 ps and 5.7 fF, no pull element | `make cells=full` of a6beedc | 68.31 ps | 68.31 ps | 1% |
+| enable rise_transition, same run | `make cells=full` of a6beedc | 60.91 ps | 60.91 ps | 1% |
+| disable cell_fall at 0.1225 ns, hand-written deck | `make cells=full` of a6beedc | 30.74 ps | 30.92 ps | 1% or 0.5 ps |
+| disable check, nearest its bound of 16 points (1 to Z at 0.0287 ns) | `make cells=full` of a6beedc | 29.61 ps | 29.03 ps | 2.00 ps |
 
 The capacitance of ebufn_4's Z with the driver off (TE_B high) is measured by `thread-pi z-capacitance`, with one deck from `decks/z_capacitance.sp` for each level of A. An ideal source drives Z through one full cycle, which is discarded because the first swing after the operating point reads high (9.75 fF against 9.1 fF in the design review, NR-m3), and then through a rising and a falling edge, each a 100 ps ramp and a 3 ns flat. An edge's capacitance is the integral of the source current over its ramp and flat, divided by the swing, and the figure written is the largest over both levels of A and both edges. The same deck sweeps the bias of Z from 0 V to the supply in 37 points and runs an AC analysis at each, at 1/(2 pi T) with T the 3 ns flat (53.05 MHz), so that the sweep sees the same inner nodes settle as the edges do. The small-signal capacitance is integrated over the sweep by trapezoids and divided by the swing, and it must agree with the written figure within 2% for the same level of A. A single bias cannot stand in for the sweep, because the capacitance moves from about 4 to 15 fF across the swing. A miss is written into the result with `within` false and the command still succeeds, while a missing, garbled or repeated result line fails naming its deck.
 
-| A (`make cells=full` of 46269aa) | Rising edge | Falling edge | Sweep, integrated |
+| A (`make cells=full` of a6beedc) | Rising edge | Falling edge | Sweep, integrated |
 | --- | --- | --- | --- |
-| 0 | 8.293 fF | 8.291 fF | 8.298 fF |
-| 1 | 9.062 fF | 9.065 fF | 9.240 fF |
+| 0 | 8.307 fF | 8.298 fF | 8.299 fF |
+| 1 | 9.059 fF | 9.071 fF | 9.239 fF |
 
-The written figure is A high on the falling edge, 1.89% below its sweep, which leaves little margin to the 2% bound. The sweep's figure depends on the frequency (with A high it fell from 9.55 fF at 1 MHz to 8.69 fF at 1 GHz in a probe run before the step was built), which is why the frequency is tied to the flat. The liberty step writes the figure as Z's `capacitance`, and leaves the cell out and lists it when the check misses. A transient step of 1 ps is used, because a coarser step moves the two edges' charges apart.
+The written figure is A high on the falling edge, 1.82% below its sweep, which leaves little margin to the 2% bound. The sweep's figure depends on the frequency (with A high it fell from 9.55 fF at 1 MHz to 8.69 fF at 1 GHz in a probe run before the step was built), which is why the frequency is tied to the flat. The liberty step writes the figure as Z's `capacitance`, and leaves the cell out and lists it when the check misses. A transient step of 1 ps is used, because a coarser step moves the two edges' charges apart.
 
 ## Cell medians and mapping cells
 
