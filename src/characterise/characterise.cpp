@@ -769,6 +769,8 @@ std::vector<std::string> edge_blocks(const std::string& output, const std::vecto
         std::string where = "deck " + deck + " line " + std::to_string(n + 1) + ": ";
         if (first == "result" && next == 0)
             throw std::runtime_error(where + "result line before the marker of output " + words.front());
+        if (next == 0 && spice::shows_failure(lines[n]))
+            throw std::runtime_error(where + "ngspice failed before the first edge: " + lines[n]);
         if (first == "edge") {
             auto found = std::find(words.begin(), words.end(), word);
             if (found == words.end() || !extra.empty())

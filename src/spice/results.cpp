@@ -62,18 +62,6 @@ bool parse_number(const std::string& text, double& value)
     return std::isfinite(value);
 }
 
-// ngspice keeps running after most failures, so these texts are the only sign of them
-bool shows_failure(const std::string& line)
-{
-    static const char* const marks[] = {"failed", "error:", "no such vector", "no such variable",
-                                        "aborted", "timestep too small", "singular matrix"};
-    const auto text = lower(line);
-    const auto start = text.find_first_not_of(" \t");
-    if (start != std::string::npos && text.compare(start, 5, "error") == 0)
-        return true;
-    return std::any_of(std::begin(marks), std::end(marks),
-                       [&](const char* mark) { return text.find(mark) != std::string::npos; });
-}
 
 std::vector<std::string> split_words(const std::string& line)
 {
@@ -85,6 +73,19 @@ std::vector<std::string> split_words(const std::string& line)
     return result;
 }
 
+}
+
+// ngspice keeps running after most failures, so these texts are the only sign of them
+bool shows_failure(const std::string& line)
+{
+    static const char* const marks[] = {"failed", "error:", "no such vector", "no such variable",
+                                        "aborted", "timestep too small", "singular matrix"};
+    const auto text = lower(line);
+    const auto start = text.find_first_not_of(" \t");
+    if (start != std::string::npos && text.compare(start, 5, "error") == 0)
+        return true;
+    return std::any_of(std::begin(marks), std::end(marks),
+                       [&](const char* mark) { return text.find(mark) != std::string::npos; });
 }
 
 std::vector<ResultRow> parse_results(const std::string& output,

@@ -275,8 +275,8 @@ TEST(DeckGroup, FailureBeforeTheFirstMarkerFailsTheDeck) {
     run.answer(first, "Error: no such model\n" + both_edges);
     run.answer(run.key_of("B to Y"), both_edges);
     EXPECT_EQ(reason(characterise::characterise_cell(run.inputs)),
-              "A to Y: sky130_fd_sc_hd__nand2_1: A to Y combinational, output rise, side B=1: ngspice output line 1 "
-              "shows a failure: Error: no such model (" + run.output_path(first) + ")");
+              "A to Y: sky130_fd_sc_hd__nand2_1: A to Y combinational, side B=1: deck " + run.output_path(first) +
+                  " line 1: ngspice failed before the first edge: Error: no such model");
 }
 
 TEST(DeckGroup, SplitKeepsTheFileLines) {

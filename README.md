@@ -222,7 +222,7 @@ The largest resistance part of every cell sits on an output transition at a heav
 
 The grid starts from the PDK's own slew and load indices. Every grid cell's centre is simulated too, and a slew and load midpoint are added where bilinear interpolation misses the centre by more than 2.5% or 1 ps, whichever is larger. This leaves half of the specification's 5% or 2 ps for the difference between the project's decks and those of `signoff`. After three refinements an arc that still misses is left out of the library and listed.
 
-Each arc is run in every side state that lets its input switch the output, found from the output pin's function with the other inputs held at a rail (`vside_` sources in `decks/delay.sp`). A combinational arc runs both output edges of a side state in one deck, since they share the circuit and differ only in the input ramp, which `alter @vin[pwl]` sets for each slew, and in the measurements. This halves the model loads of the delay decks. Each edge's block opens with an `echo` of `edge rise` or `edge fall`, and the output is cut at these lines before each block's result lines go through the strict parser. A marker that is missing, repeated, out of order or unknown, or a result line before the first marker, fails the whole deck and leaves its arc out, naming the deck and the edge. A deck holds only the edges that still lack points, so the probe run of the wiring shift has a deck of one edge. The three-state enable and disable arcs keep one deck for each side state and output edge, because their templates take fields of one edge (the rail the output starts from, the level Z is held at, the pull switch). In a run of `make cells=ci` for inv_1 and nand2_2 they took 3 and 5 decks, one for each arc and round, against 6 and 10 on 09c583c, and every table came out the same to the last digit. The kit splits a non-unate arc into two timing groups of opposite sense, and the project writes one arc with `timing_sense : "non_unate"`, taking its sense from the function rather than from the kit.
+Each arc is run in every side state that lets its input switch the output, found from the output pin's function with the other inputs held at a rail (`vside_` sources in `decks/delay.sp`). A combinational arc runs both output edges of a side state in one deck, since they share the circuit and differ only in the input ramp, which `alter @vin[pwl]` sets for each slew, and in the measurements. This halves the model loads of the delay decks. Each edge's block opens with an `echo` of `edge rise` or `edge fall`, and the output is cut at these lines before each block's result lines go through the strict parser. A marker that is missing, repeated, out of order or unknown, or a result line before the first marker, fails the whole deck and leaves its arc out, naming the deck and the edge. A deck holds only the edges that still lack points, and the probe run of the wiring shift keeps one output edge, so its decks hold one edge. The three-state enable and disable arcs keep one deck for each side state and output edge, because their templates take fields of one edge (the rail the output starts from, the level Z is held at, the pull switch). In a run of `make cells=ci` for inv_1 and nand2_2 they took 3 and 5 decks, one for each arc and round, against 6 and 10 on 09c583c, and every table came out the same to the last digit. The kit splits a non-unate arc into two timing groups of opposite sense, and the project writes one arc with `timing_sense : "non_unate"`, taking its sense from the function rather than from the kit.
 
 | Cell | Arcs | Side states an arc | Sense |
 | --- | --- | --- | --- |
