@@ -449,3 +449,36 @@ The kit's tables do not follow the RC view: a2bb2oi_1 came to 17.8% against the 
      - minor
      - Sentence corrected in the plan.
      - Open with Phase 2 (``flow:phase2:resistance_growth``).
+
+
+Review of the two-edge characterisation deck
+--------------------------------------------
+
+On this machine loading the sky130A models takes 7 to 11 s of every deck, and the 2-core ``.ci/run`` of 794c046, with one deck a table, reached its sign-off figures step at 50 min 19 s. The plan's Simulation section gives each table its own deck. The change puts both output edges of one combinational arc and side state into one deck, each edge's block opened by an ``echo`` marker at which the output is cut before the strict parser reads it, and keeps one deck an edge for the enable and disable arcs, whose templates take per-edge fields. One reviewer who had no part in the change worked cases through it with ngspice 45 and the project's tool.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - TE-1
+     - An ngspice failure printed before a deck's first marker was blamed on the first edge: ``Error: no such model`` on line 1 gave "A to Y combinational, output rise, side B=1: ngspice output line 1 shows a failure".
+     - minor
+     - The lines before the first marker are checked for failures apart, and such a failure names the deck and says that it came before the first edge.
+     - ``DeckGroup.FailureBeforeTheFirstMarkerFailsTheDeck`` with the new message.
+   * - TE-2
+     - The README said that the wiring shift's probe has a deck of one edge because the other edge's points are stored. A probe keeps one output edge, whatever is stored.
+     - minor
+     - Sentence corrected.
+     - ``DeckGroup.ProbeRunsOneEdgeDeck``.
+   * - TE-3
+     - The plan's Simulation section still says that a deck holds one table of one arc, side state and edge, and the budget's deck section says the same.
+     - minor
+     - This project's README and ``reports/budget.md`` state the rule as built: both output edges of one combinational arc and side state, one edge of a three-state arc. The plan itself is outside this tree.
+     - The timed 2-core ``.ci/run`` in ``reports/budget.md``.
+
+Checked and found sound in this round: every value of the sixteen CI results of ``make cells=ci`` of 46ba735 equals that of ``make cells=full`` of a6beedc, made with one deck a table (largest difference 0), and so do the wiring-shift results of inv_1 and clkbuf_8 and the reviewer's own grid runs of inv_1, mux2i_2 (with its non-unate S to Y, whose two side states switch the input in opposite directions) and a2bb2oi_1; no state passes from one edge's block into the next, because every row sets the input waveform and the load before its transient, ``let window`` restarts at 12 ns at each row, and ``destroy all`` clears the previous block's measures (a failed measure in the falling block read ``no such variable``, not the rising block's value); both edges of a side state lack the same added points in every refinement round, because the grid belongs to the arc; a failed two-edge run leaves the arc out, as a failed one-edge run did before; peak memory was 91.7 MB for the one-edge and the two-edge clkbuf_8 deck alike. Measured from an empty cache with two ngspice processes, inv_1 and nand2_2 went from 16 decks and 268 to 290 core-seconds to 8 decks and 205 to 217 core-seconds, about 8.5 s saved a deck. On 8 cores a cell of one deck a round (clkbuf_8, inv_1, inv_2) takes longer per round, about 2 to 3 minutes at worst on clkbuf_8's chain.
