@@ -413,7 +413,7 @@ The kit's tables do not follow the RC view: a2bb2oi_1 came to 17.8% against the 
      - The 2-core ``.ci/run`` of 1bc5177 took 70 min 56 s. With the RC view's grid runs and dfxtp_1's searches the estimate came to about 63 minutes.
      - serious
      - The RC view's constraint searches run only in ``make cells=full``. In CI the device view, the plain netlist and the per-net runs of the wiring shift run for inv_1 and clkbuf_8 only, and CI must stay within 50 minutes on 2 cores.
-     - ``reports/budget.md`` gives a timed 2-core ``.ci/run``.
+     - ``reports/budget.md``: the 2-core ``.ci/run`` of 46ba735 took 43 min 37 s with both output edges of a combinational arc in one deck (next section), and the run of 794c046 with one deck a table reached its last steps at 50 min 19 s. Open: dfxtp_1's searches, about 8.5 minutes on 2 cores by the plan's estimate, would bring CI to about 52 minutes, so the room that the flip-flops need is not there yet (``flow:characterise:sky130_fd_sc_hd__dfxtp_1``).
    * - LV-4
      - ebufn_4's disable on the capacitance view was timed by the current of the source that holds Z. Wiring capacitance joins Z to nodes that swing on this edge, so that current peaked at 249% and dipped to -14% at 65 ps while the output devices' current stayed near zero, and the last crossing of a tenth came 5.2 ps (20%) early.
      - serious

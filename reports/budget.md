@@ -1,5 +1,67 @@
 # Budget
 
+## CI on 2 cores
+
+The run below is `.ci/run` of commit 46ba735 on a clean clone under /work, started as `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=<empty folder> CI=true PDK_ROOT=/opt/pdk taskset -c 6,7 bash .ci/run`, so `nproc` answered 2. This machine runs at 2.0 GHz, where one load of the sky130A models takes 7 to 11 s. The other six cores were busy for most of the run (`make cells=full` and its `signoff run`, a CI-sample build and a review's ngspice runs), which shares the memory bus, so the figures are an upper bound for an idle 2-core machine. The run exited 0 with `SIGNOFF PASS thread-pi-ci` and every test passed.
+
+| Step | Time |
+| --- | ---: |
+| install packages (already installed) | 0 s |
+| build and unit tests | 622 s |
+| extract, check, lvs, fit, reduce, characterise, liberty, ceff, wiring shift, map | 1758 s |
+| tests (unit and flow) | 152 s |
+| signoff run (three faults, each built through the compiler cache) | 83 s |
+| tests of signoff's decks | 1 s |
+| reports | 1 s |
+| whole run | 2617 s (43 min 37 s) |
+
+Deck times are the wall time of each `ngspice -b` process, read from `build/run/decks/KEY/seconds`, with its model load. A characterisation deck holds both output edges of one combinational arc and side state, and one edge of a three-state arc. ebufn_4's capacitance-view decks include its disable check and its Z capacitance is listed apart. The one-net decks are the wiring shift's runs with one net's resistors put back, and the capacitance view alone, at the point of the largest resistance part.
+
+| Cell | View | Decks | Core-minutes |
+| --- | --- | ---: | ---: |
+| a2bb2oi_1 | RC view | 12 | 10.6 |
+| a2bb2oi_1 | capacitance view | 24 | 14.8 |
+| clkbuf_8 | RC view | 1 | 1.8 |
+| clkbuf_8 | capacitance view | 3 | 1.8 |
+| clkbuf_8 | device view | 1 | 0.7 |
+| clkbuf_8 | one net restored | 7 | 1.1 |
+| clkbuf_8 | plain netlist | 1 | 0.7 |
+| ebufn_4 | RC view | 5 | 3.3 |
+| ebufn_4 | capacitance view | 14 | 6.4 |
+| inv_1 | RC view | 1 | 0.4 |
+| inv_1 | capacitance view | 4 | 1.0 |
+| inv_1 | device view | 1 | 0.3 |
+| inv_1 | one net restored | 6 | 1.1 |
+| inv_1 | plain netlist | 1 | 0.3 |
+| inv_2 | RC view | 1 | 0.5 |
+| inv_2 | capacitance view | 3 | 1.5 |
+| nand2_2 | RC view | 2 | 1.6 |
+| nand2_2 | capacitance view | 5 | 3.0 |
+
+| Other decks | Decks | Core-minutes |
+| --- | ---: | ---: |
+| a driver cell into a lumped Ceff (ceff step) | 3 | 0.4 |
+| capacitance of a disabled output | 2 | 0.4 |
+| driving-point admittance | 3 | 0.0 |
+| load poles as buffered RC stages | 3 | 0.0 |
+| pin capacitance | 15 | 2.6 |
+| fitted ramp into the pi (ceff step) | 3 | 0.0 |
+| reduced net against the full RC net (reduce step and its flow test) | 14 | 2.7 |
+| two-port ac sweep | 6 | 0.3 |
+| wiring resistance | 15 | 0.0 |
+
+All 156 decks took 57.2 core-minutes.
+
+The decks kept both cores busy for the 29 minutes of the make step. a2bb2oi_1 takes 25.4 of the 57.2 core-minutes, 14.8 on its capacitance view with refinement and 10.6 on its RC view at the written grid.
+
+The 2-core `.ci/run` of 794c046, one deck a table, ran beside the same kind of load and reached its sign-off figures step at 3019 s (50 min 19 s), where it failed on ebufn_4's enable arc, which the sign-off figures could not yet name (mended before 46ba735). The two-edge decks of 46ba735 removed 61 model loads. The build step of that run took about 12.5 minutes and its make step about 35, read from the log's times while it ran (the log was not kept).
+
+The plan puts dfxtp_1's constraint searches at about 17 core-minutes on the library view (design review NR-m2). At the rate of this run that is about 8.5 minutes on 2 cores, which would bring the run to about 52 minutes, past the 50 that CI is held to on 2 cores. The room is therefore not there yet. The flip-flops' issue must find it, for instance by the study of a step limit fine only around the edges that the plan names.
+
+## Earlier runs
+
+The sections below are the budget of the RC-view library, before the library moved to the capacitance view, and name their own runs.
+
 The figures below come from one run of `.ci/run` on a clean clone of commit 486976a on this machine (8 cores, ngspice 45), unless a row names another run. Deck times are the wall time of each `ngspice -b` process, read from `build/run/decks/KEY/seconds`, and include the model load.
 
 ## Model load
