@@ -360,7 +360,7 @@ The characterise step gained side states and non-unate arcs, the cell medians ga
      - No library of the twelve cells that holds a logic gate meets the 10% library median. Over all 4095 subsets the lowest median of a library holding each gate is 11.06% (mux2i_2), 11.25% (nand2_2), 11.30% (nand2_1), 12.37% (fa_1) and 12.46% (a2bb2oi_1). The Yosys mapping onto the written library and the CI path through a2bb2oi_1 and the NAND2 therefore cannot pass, whatever the order of leaving.
      - serious
      - None in this change. The plan must decide how the mapping and the paths are built before ``flow:map:yosys`` and ``flow:sta:ci_path`` are, for example from a second, unsigned library of every characterised cell beside the signed one.
-     - Closed by the capacitance view (LV rows below). On it all thirteen cells of the full set hold 6.518% in ``signoff run -D cells=full`` on ``make cells=full`` of a6beedc, which ended SIGNOFF PASS (``reports/signoff_full.md``), and the CI sample's six cells 6.02% in the ``signoff run`` of the CI sample at 794c046. Every cell is written, Yosys maps the adder onto inv_1 and nand2_2, and ``flow:map:yosys`` left ``signoff/pending``. ``flow:sta:ci_path`` stands as not built. ``reports/cell_medians.md`` gives every cell's medians on four views.
+     - Closed by the capacitance view (LV rows below). On it all thirteen cells of the full set hold 6.518% in ``signoff run -D cells=full`` on ``make cells=full`` of a6beedc, which ended SIGNOFF PASS (``reports/signoff_full.md``), and the CI sample's six cells 6.02% in the ``signoff run`` of the 2-core ``.ci/run`` of 46ba735, which ended SIGNOFF PASS. Every cell is written, Yosys maps the adder onto inv_1 and nand2_2, and ``flow:map:yosys`` left ``signoff/pending``. ``flow:sta:ci_path`` stands as not built. ``reports/cell_medians.md`` gives every cell's medians on four views.
    * - CM-2
      - The mapping choice took inv_1, which gives the CI sample 9.25% against 9.55% with inv_2, but the full set leaves inv_1 seventh and keeps inv_2, so the full library would lack the mapping inverter.
      - serious

@@ -149,7 +149,7 @@ The unseen points are drawn once by `make reduce-cases` with a fixed seed and co
 | net_branch | 3.667 | 64.70 | 18.422 | -0.00% | -0.00% | -0.01% | +0.18% |
 | net_long | 20.020 | 652.61 | 107.266 | -0.78% | -1.42% | +0.26% | +0.28% |
 
-The table gives the pi of the wire alone and the worst error of each class over both drivers, both edges and every point, from `make cells=ci` of 794c046 (`reports/reduction.md`). net_long's far end takes two poles, and the branch of net_branch takes one (b2 = -0.144 ps^2). With c_near and c_far of net_long exchanged (the planted fault `pi_swap_net_long` in the `signoff run` of the CI sample at 794c046), the same points give a far-end delay error of +18.62% and a near-end delay error of +39.44%, both with clkbuf_8 rising at 0.05859 ns into 35.75 fF.
+The table gives the pi of the wire alone and the worst error of each class over both drivers, both edges and every point, from the 2-core .ci/run of 46ba735 (`reports/reduction.md`). net_long's far end takes two poles, and the branch of net_branch takes one (b2 = -0.144 ps^2). With c_near and c_far of net_long exchanged (the planted fault `pi_swap_net_long` in the `signoff run` of the same .ci/run), the same points give a far-end delay error of +18.62% and a near-end delay error of +39.44%, both with clkbuf_8 rising at 0.05859 ns into 35.75 fF.
 
 The unseen points are an accuracy gate, whose key `flow:unseen:reduce` never stands in `signoff/pending`. `.ci/accuracy-guard`, which `.ci/run` calls after printing the list, fails on any row under `flow:unseen:` or `flow:paths:` and on signoff's `:reference` and `:arcs` items, whatever step adds them. A net that misses any check of the table is written without its model, and the reduce step fails unless `signoff/pending` lists it as `flow:reduce:NET` with its measured error; a listed net that holds every bound fails too. `thread-pi reduction-report` writes the pi, the load poles, the second figures, the worst error per net, driver and class and one histogram per class (near-end delay, near-end slew, far-end delay, far-end slew) to `build/report/reduction.md`, which CI prints. `reports/reduction.md` is the report of a clean CI run.
 
@@ -180,7 +180,7 @@ The unseen points are an accuracy gate like the reduce step's. A net and driver 
 | net_long, clkbuf_8 | 0.34 to 0.52 | -5.08% | +25.65% | +1.52% | +15.10% | -10.39%, -58.55% |
 | net_long, inv_1 | 0.69 to 0.88 | -3.55% | +8.86% | -1.33% | +11.08% | -15.89%, -33.49% |
 
-The table gives the range of Ceff's share and the worst error of each class over both edges and eight points of each, from `make cells=ci` of 794c046 (`reports/reduction.md`). The drivers' tables and the ngspice runs are both on the capacitance view. net_long misses with both drivers: the fitted ramp behind one resistance gives the pi's near end too slow a tail, so its slew comes out 9% (inv_1) to 26% (clkbuf_8) high, against 7% to 14% when the library and the runs were on the RC view. `build/report/reduction.md` gives every point, the fitted drivers, the histograms and the second figures. With the library on the capacitance view inv_1 is written again, so the ceff step fits both drivers, and net_long's two stand in `signoff/pending` as `flow:ceff:net_long:DRIVER` with their figures.
+The table gives the range of Ceff's share and the worst error of each class over both edges and eight points of each, from the 2-core .ci/run of 46ba735 (`reports/reduction.md`). The drivers' tables and the ngspice runs are both on the capacitance view. net_long misses with both drivers: the fitted ramp behind one resistance gives the pi's near end too slow a tail, so its slew comes out 9% (inv_1) to 26% (clkbuf_8) high, against 7% to 14% when the library and the runs were on the RC view. `build/report/reduction.md` gives every point, the fitted drivers, the histograms and the second figures. With the library on the capacitance view inv_1 is written again, so the ceff step fits both drivers, and net_long's two stand in `signoff/pending` as `flow:ceff:net_long:DRIVER` with their figures.
 
 ## Wiring shift
 
@@ -294,7 +294,7 @@ The mapping inverter and NAND2 are chosen by putting each candidate in the CI sa
 | the written CI library of 05ce6c7 (clkbuf_8, a2bb2oi_1, inv_1, nand2_2) | 20 inv_1, 28 nand2_2 |
 | the written CI library of a trial run with nand2_2's left-out row taken from the list (clkbuf_8, inv_2, nand2_2) | 20 inv_2, 28 nand2_2 |
 | the written CI library on the RC view (clkbuf_8, inv_2) | none, abc stops with "Library with only 2 cell classes cannot be used." |
-| the written CI library on the capacitance view (clkbuf_8, a2bb2oi_1, ebufn_4, inv_1, inv_2, nand2_2), `make cells=ci` of 40d68e8 | 20 inv_1, 28 nand2_2 (`reports/map.md`) |
+| the written CI library on the capacitance view (clkbuf_8, a2bb2oi_1, ebufn_4, inv_1, inv_2, nand2_2), the 2-core .ci/run of 46ba735 | 20 inv_1, 28 nand2_2 (`reports/map.md`) |
 | the kit's tt library with every cell but clkbuf_8, a2bb2oi_1, inv_1 and nand2_2 passed to abc as `-dont_use` | 20 inv_1, 28 nand2_2 |
 | the kit's tt library, whole | 4 maj3_1, 8 xnor2_1 |
 
