@@ -58,6 +58,10 @@ The 2-core `.ci/run` of 794c046, one deck a table, ran beside the same kind of l
 
 The plan puts dfxtp_1's constraint searches at about 17 core-minutes on the library view (design review NR-m2). At the rate of this run that is about 8.5 minutes on 2 cores, which would bring the run to about 52 minutes, past the 50 that CI is held to on 2 cores. The room is therefore not there yet. The flip-flops' issue must find it, for instance by the study of a step limit fine only around the edges that the plan names.
 
+## CI on 8 cores
+
+`.ci/run` of 652db21, which differs from 46ba735 in documents, reports and one failure message of the deck split, on a clean clone under /work with `env -i` and an empty HOME on all 8 cores of an otherwise quiet machine, exited 0 in 996 s (16 min 36 s): build and unit tests 240 s, make step 631 s, tests 60 s, signoff run 63 s, `SIGNOFF PASS thread-pi-ci`.
+
 ## Earlier runs
 
 The sections below are the budget of the RC-view library, before the library moved to the capacitance view, and name their own runs.
