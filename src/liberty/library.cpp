@@ -387,6 +387,18 @@ CellTables read_cell_tables(const std::string& liberty_path, const std::string& 
     return cell;
 }
 
+const Table& table_of(const Arc& arc, const std::string& name) {
+    if (name == "cell_rise")
+        return arc.cell_rise;
+    if (name == "cell_fall")
+        return arc.cell_fall;
+    if (name == "rise_transition")
+        return arc.rise_transition;
+    if (name == "fall_transition")
+        return arc.fall_transition;
+    throw std::runtime_error("no table " + name + " in the arc from " + arc.related_pin + " to " + arc.pin);
+}
+
 const Arc& arc_of(const CellTables& cell, const std::string& related_pin, const std::string& pin) {
     const Arc* found = nullptr;
     for (const Arc& arc : cell.arcs) {

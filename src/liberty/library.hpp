@@ -98,6 +98,9 @@ std::vector<std::string> cell_names(const std::string& liberty_path);
 // the one arc from related_pin to pin
 const Arc& arc_of(const CellTables& cell, const std::string& related_pin, const std::string& pin);
 
+// an arc's table by its Liberty name; throws on any other name
+const Table& table_of(const Arc& arc, const std::string& name);
+
 // the input edge of a slew in seconds: the nearest row of the header's driver
 // waveform, stretched so that its slew thresholds lie the derated slew apart,
 // starting at start; times in seconds, volts from 0 to the header's voltage

@@ -18,18 +18,6 @@ namespace threadpi::report {
 
 namespace {
 
-const liberty::Table& kit_table(const liberty::Arc& arc, const std::string& name) {
-    if (name == "cell_rise")
-        return arc.cell_rise;
-    if (name == "cell_fall")
-        return arc.cell_fall;
-    if (name == "rise_transition")
-        return arc.rise_transition;
-    if (name == "fall_transition")
-        return arc.fall_transition;
-    throw std::runtime_error("no kit table " + name);
-}
-
 const CellMedian& find_cell(const std::vector<CellMedian>& medians, const std::string& cell) {
     auto it = std::find_if(medians.begin(), medians.end(), [&](const CellMedian& m) { return m.cell == cell; });
     if (it == medians.end())
@@ -105,7 +93,7 @@ KitErrors kit_errors(const json& result, const liberty::CellTables& kit, bool wi
                 for (std::size_t j = 0; j < loads.size(); ++j) {
                     std::vector<double> figures;
                     for (const auto* group : groups)
-                        figures.push_back(liberty::bilinear(kit_table(*group, name), slews[i], loads[j]));
+                        figures.push_back(liberty::bilinear(liberty::table_of(*group, name), slews[i], loads[j]));
                     double reference = figures[characterise::slowest(figures)];
                     if (reference == 0) {
                         if (counted)

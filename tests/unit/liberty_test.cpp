@@ -891,3 +891,18 @@ TEST(LibertyCellTables, KitScalarTableHoldsOneValue) {
     auto two = folder.file("two.lib", std::string(text).replace(text.find("\"FALL\""), 6, "\"0.0, 0.0\""));
     expect_error([&] { read_cell_tables(two, "nokit_ebufn", small_header()); }, "scalar fall_transition values must be one value");
 }
+
+TEST(LibertyCellTables, TableOfEachNameAndNoOther) {
+    Arc arc;
+    arc.related_pin = "A";
+    arc.pin = "Y";
+    arc.cell_rise.values = {{1}};
+    arc.cell_fall.values = {{2}};
+    arc.rise_transition.values = {{3}};
+    arc.fall_transition.values = {{4}};
+    EXPECT_EQ(table_of(arc, "cell_rise").values, (std::vector<std::vector<double>>{{1}}));
+    EXPECT_EQ(table_of(arc, "cell_fall").values, (std::vector<std::vector<double>>{{2}}));
+    EXPECT_EQ(table_of(arc, "rise_transition").values, (std::vector<std::vector<double>>{{3}}));
+    EXPECT_EQ(table_of(arc, "fall_transition").values, (std::vector<std::vector<double>>{{4}}));
+    expect_error([&] { table_of(arc, "rise_constraint"); }, "no table rise_constraint in the arc from A to Y");
+}

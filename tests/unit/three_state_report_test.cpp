@@ -49,15 +49,8 @@ const liberty::CellTables& kit() {
 
 const liberty::Table& kit_table(const std::string& related, const std::string& type, const std::string& name) {
     for (const auto& arc : kit().arcs)
-        if (arc.related_pin == related && arc.timing_type == type) {
-            if (name == "cell_rise")
-                return arc.cell_rise;
-            if (name == "cell_fall")
-                return arc.cell_fall;
-            if (name == "rise_transition")
-                return arc.rise_transition;
-            return arc.fall_transition;
-        }
+        if (arc.related_pin == related && arc.timing_type == type)
+            return liberty::table_of(arc, name);
     throw std::runtime_error("the kit has no " + type + " arc from " + related);
 }
 
