@@ -173,11 +173,15 @@ TEST(AfterSignoff, SignoffSimulatesTheLibraryView) {
             ++seen[cell];
         }
     }
+    auto library = spice::read_text(source + "/build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib");
+    int written = 0;
     for (const auto& cell : cells_of("ci")) {
-        auto library = spice::read_text(source + "/build/lib/tt/thread_pi_sky130_fd_sc_hd__tt_025C_1v80.lib");
         if (library.find("cell (\"" + cell + "\")") == std::string::npos &&
             library.find("cell (" + cell + ")") == std::string::npos)
             continue;
+        ++written;
         EXPECT_GT(seen[cell], 0) << "no signoff deck includes " << cell;
     }
+    // a library whose cell lines this reader misses must not pass for want of cells
+    EXPECT_GT(written, 0) << "no cell of the CI sample found in the written library";
 }
