@@ -21,7 +21,7 @@ CELLS := $(CELLS_$(cells))
 # capacitance parts; CI runs them for two cells, which keeps their code under test
 VIEW_CELLS_ci := $(addprefix sky130_fd_sc_hd__,inv_1 clkbuf_8)
 VIEW_CELLS_full := $(CELLS_full)
-VIEW_CELLS := $(VIEW_CELLS_$(cells))
+VIEW_CELLS := $(filter $(VIEW_CELLS_$(cells)),$(CELLS))
 NETS := net_short net_branch net_long
 THREE_STATE := $(filter %ebufn_4,$(CELLS))
 DISABLE_SLEWS := tests/cases/three_state/disable_slews.txt
@@ -51,11 +51,9 @@ MAP_TOP := ripple_adder
 MEDIANS_full = --family inverter=$(subst $(space),$(comma),$(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4)) \
   --family nand2=$(subst $(space),$(comma),$(addprefix sky130_fd_sc_hd__,nand2_1 nand2_2)) $(CELLS_ci:%=--sample %)
 MEDIANS_ci = $(CELLS_ci:%=--sample %)
-# the device view and the plain netlist run for every cell of the full set, in CI for inv_1 and clkbuf_8
-MEDIANS_FOUR_VIEWS := $(filter $(VIEW_CELLS),$(CELLS))
 MEDIANS = $(TP) cell-medians --kit-liberty $(KIT_LIB) $(CELLS:%=--capacitance build/char/%.json) \
-  $(CELLS:%=--rc build/char/%.rc.json) $(MEDIANS_FOUR_VIEWS:%=--device build/char/%.device.json) \
-  $(MEDIANS_FOUR_VIEWS:%=--plain build/char/%.plain.json) $(MEDIANS_$(cells)) --run "$(RUN)"
+  $(CELLS:%=--rc build/char/%.rc.json) $(VIEW_CELLS:%=--device build/char/%.device.json) \
+  $(VIEW_CELLS:%=--plain build/char/%.plain.json) $(MEDIANS_$(cells)) --run "$(RUN)"
 SIGNOFF_DIR := build/signoff/thread-pi-$(cells)
 
 # signoff runs faults with OMP_NUM_THREADS=1, which GNU nproc would answer
@@ -224,7 +222,7 @@ build/three_state/%.out: tests/cases/three_state/%.sp build/netlist/sky130_fd_sc
 	@cp build/run/three_state/$*/ngspice.out $@
 
 # ebufn_4's device view and plain netlist run in the full set only
-THREE_STATE_VIEWS := $(filter $(THREE_STATE),$(MEDIANS_FOUR_VIEWS))
+THREE_STATE_VIEWS := $(filter $(THREE_STATE),$(VIEW_CELLS))
 
 build/report/three_state.md: build/char/sky130_fd_sc_hd__ebufn_4.json build/char/sky130_fd_sc_hd__ebufn_4.rc.json \
   $(THREE_STATE_VIEWS:%=build/char/%.device.json) $(THREE_STATE_VIEWS:%=build/char/%.plain.json) \
@@ -240,13 +238,12 @@ build/report/three_state.md: build/char/sky130_fd_sc_hd__ebufn_4.json build/char
 
 # the wiring shift's resistance part for every cell, and the junction and capacitance parts and the split
 # by net where the device view and the plain netlist are run
-SHIFT_ALL_PARTS := $(filter $(VIEW_CELLS),$(CELLS))
-SHIFT_RESISTANCE := $(filter-out $(SHIFT_ALL_PARTS),$(CELLS))
+SHIFT_RESISTANCE := $(filter-out $(VIEW_CELLS),$(CELLS))
 SHIFT = $(TP) wiring-shift --cell $* --capacitance build/char/$*.json --rc build/char/$*.rc.json \
   --capacitance-view build/netlist/$*.sp --rc-view build/netlist/$*.rc.sp --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) \
   $(DELAY_TEMPLATES) --cache build/cache --restored build/shift --decks build/shift/$*.decks --output $@
 
-$(SHIFT_ALL_PARTS:%=build/shift/%.json): build/shift/%.json: build/char/%.json build/char/%.rc.json \
+$(VIEW_CELLS:%=build/shift/%.json): build/shift/%.json: build/char/%.json build/char/%.rc.json \
   build/char/%.device.json build/char/%.plain.json build/netlist/%.sp build/netlist/%.rc.sp $(DELAY_DECKS) $(TP)
 	@mkdir -p build/shift build/cache
 	$(call rounds,$(SHIFT) --device build/char/$*.device.json --plain build/char/$*.plain.json \
@@ -339,7 +336,7 @@ build/report/reduction.md: $(REDUCTIONS) $(CEFFS) $(TP)
 # each cell's median against the kit on the views run for it; medians-signoff
 # adds signoff's figures once signoff has run
 MEDIAN_RESULTS := $(CELLS:%=build/char/%.json) $(CELLS:%=build/char/%.rc.json) \
-  $(MEDIANS_FOUR_VIEWS:%=build/char/%.device.json) $(MEDIANS_FOUR_VIEWS:%=build/char/%.plain.json)
+  $(VIEW_CELLS:%=build/char/%.device.json) $(VIEW_CELLS:%=build/char/%.plain.json)
 
 build/report/cell_medians.md: $(MEDIAN_RESULTS) $(TP)
 	@mkdir -p build/report
