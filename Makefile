@@ -23,7 +23,8 @@ VIEW_CELLS_ci := $(addprefix sky130_fd_sc_hd__,inv_1 clkbuf_8)
 VIEW_CELLS_full := $(CELLS_full)
 VIEW_CELLS := $(filter $(VIEW_CELLS_$(cells)),$(CELLS))
 NETS := net_short net_branch net_long
-THREE_STATE := $(filter %ebufn_4,$(CELLS))
+THREE_STATE_CELLS := sky130_fd_sc_hd__ebufn_4
+THREE_STATE := $(filter $(THREE_STATE_CELLS),$(CELLS))
 DISABLE_SLEWS := tests/cases/three_state/disable_slews.txt
 THREE_STATE_RESULTS := $(if $(THREE_STATE),build/report/three_state.md)
 
@@ -173,10 +174,14 @@ define rounds
 done; echo "$*: ngspice rounds did not finish in $(ROUNDS) rounds" >&2; exit 1
 endef
 
+# a three-state output's load index holds its own driver-off capacitance
 build/char/%.json: build/netlist/%.sp $(DELAY_DECKS) $(TP)
 	@mkdir -p build/char build/cache
 	$(call rounds,$(TP) characterise --cell $* --kit-liberty $(KIT_LIB) --lef $(KIT_LEF) --netlist $< \
+	    $(if $(filter $*,$(THREE_STATE_CELLS)),--pin-capacitance build/char/$*.zcap.json) \
 	    $(DELAY_TEMPLATES) --cache build/cache --decks build/char/$*.decks --output $@,build/char/$*.decks)
+
+$(THREE_STATE_CELLS:%=build/char/%.json): build/char/%.json: build/char/%.zcap.json
 
 # the written grid again on the RC view, the device view and the kit's plain netlist, for the wiring shift
 # static, because build/char/%.json would also match with the stem CELL.rc

@@ -243,6 +243,11 @@ One reviewer worked the flip-flops, ebufn_4's three-state arcs, the ``wrdata`` r
      - serious
      - Unbuilt parts stand under their step's key and say so. ``flow:unseen:`` and ``flow:paths:`` name built gates and never stand on the list. The path parts need no rows, because the cells' ``flow:characterise`` rows hold them.
      - Covered: ``.ci/accuracy-guard`` fails on every ``flow:unseen:`` and ``flow:paths:`` row and on signoff's ``:reference`` and ``:arcs`` items, and ``AccuracyGuard.GateRowOfEachKindFails`` runs it on copies of the list with ``flow:unseen:nokit``, ``flow:paths:nokit``, ``thread-pi:reference:nokit`` and ``thread-pi:arcs:nokit``, each of which fails, while ``AccuracyGuard.TodaysListPasses`` passes on today's list.
+   * - NR-6
+     - OpenSTA reads Z's tables at the net's total capacitance, Z's own 9.071 fF included. Indexed by the external capacitor, A to Z rise at 30 ps and 7.3 fF read +31%.
+     - serious
+     - Z's index is the total.
+     - ``ThreeStateSta``
    * - NR-m1
      - After five doublings, 7 bisection steps leave a 16 ps bracket, not one under 1 ps.
      - minor

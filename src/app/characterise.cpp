@@ -1,5 +1,6 @@
 #include "app/registry.hpp"
 #include "characterise/characterise.hpp"
+#include "liberty/output_capacitance.hpp"
 #include "spice/deck.hpp"
 
 #include <cstdlib>
@@ -15,6 +16,7 @@ namespace {
 struct Options {
     characterise::Inputs inputs;
     std::string decks_list, output, grid_from;
+    std::vector<std::string> pin_capacitances;
 };
 
 Registration registration{[](CLI::App& app) {
@@ -31,12 +33,22 @@ Registration registration{[](CLI::App& app) {
     command->add_option("--cache", inputs.cache, "deck cache folder")->required();
     command->add_option("--grid-from", options->grid_from,
                         "a characterisation result whose written grid is run as it is, without refinement");
+    command->add_option("--pin-capacitance", options->pin_capacitances,
+                        "driver-off capacitance result of a three-state output, which its load index includes")
+        ->allow_extra_args(false);
     command->add_option("--decks", options->decks_list, "list of decks still to run")->required();
     command->add_option("--output", options->output, "characterisation result")->required();
     command->callback([options] {
         auto& inputs = options->inputs;
         characterise::Outcome outcome;
         try {
+            for (const auto& path : options->pin_capacitances) {
+                auto result = spice::read_json(path);
+                auto pin = result.value("pin", std::string());
+                if (!inputs.pin_capacitance.emplace(pin, liberty::driver_off_capacitance(result, inputs.cell, pin))
+                         .second)
+                    throw std::runtime_error(path + ": a second capacitance of pin " + pin);
+            }
             if (!options->grid_from.empty())
                 inputs.fixed_grid = characterise::written_grid(spice::read_json(options->grid_from), options->grid_from);
             outcome = characterise::characterise_cell(inputs);

@@ -72,6 +72,7 @@ struct Arc {
     liberty::TimingIndex index;
     Kind kind = Kind::combinational;
     std::vector<double> slews, loads;
+    double pin_capacitance = 0;                  // the output's own, which every load includes
     std::vector<Edge> edges;
     int refinements = 0;
     bool fixed = false;                          // written points only, no centres, no refinement
@@ -131,9 +132,16 @@ std::vector<std::pair<double, std::vector<double>>> missing_points(const Arc& ar
     return missing;
 }
 
+// the deck's capacitor at a load of the index, which holds the output's own capacitance
+double external(const Arc& arc, double load) {
+    return load - arc.pin_capacitance;
+}
+
+// expected_keys are the keys of the deck's result lines; store_keys gives the point each is stored under
 std::string control_points(const Context& context, const Arc& arc, const Edge& edge,
                            const std::vector<std::pair<double, std::vector<double>>>& rows,
-                           std::vector<std::vector<std::string>>& expected_keys) {
+                           std::vector<std::vector<std::string>>& expected_keys,
+                           std::map<std::string, std::string>& store_keys) {
     const auto& header = context.header;
     const auto& thresholds = header.thresholds;
     double vdd = header.voltage;
@@ -179,6 +187,7 @@ std::string control_points(const Context& context, const Arc& arc, const Edge& e
                  << " delay=$&delay current=$&current tail=$&tail charge=$&charge\"\n";
             text << "destroy all\n";
             expected_keys.push_back({spice::number(slew), spice::number(load)});
+            store_keys[spice::number(load)] = spice::number(load);
             continue;
         }
 
@@ -190,7 +199,7 @@ std::string control_points(const Context& context, const Arc& arc, const Edge& e
         text << "let window = " << spice::number(first_window) << "\n";
         text << "foreach load";
         for (double load : loads)
-            text << " " << spice::number(load);
+            text << " " << spice::number(external(arc, load));
         text << "\n";
         text << "  alter cload = $load\n";
         if (arc.kind == Kind::enable)
@@ -216,8 +225,10 @@ std::string control_points(const Context& context, const Arc& arc, const Edge& e
         text << "  let window = " << spice::number(ramp_end) << " + 3 * (delay + transition)\n";
         text << "  destroy all\n";
         text << "end\n";
-        for (double load : loads)
-            expected_keys.push_back({spice::number(slew), spice::number(load)});
+        for (double load : loads) {
+            expected_keys.push_back({spice::number(slew), spice::number(external(arc, load))});
+            store_keys[spice::number(external(arc, load))] = spice::number(load);
+        }
     }
     return text.str();
 }
@@ -273,7 +284,7 @@ std::string deck_text(const Context& context, const Arc& arc, const std::vector<
         fields["currents"] = currents;
         template_text = &context.disable_text;
     } else {
-        fields["first_load"] = spice::number(arc.loads.front());
+        fields["first_load"] = spice::number(external(arc, arc.loads.front()));
     }
     if (arc.kind == Kind::enable) {
         fields["rail_volts"] = spice::number(edge.output_rising ? 0 : header.voltage);
@@ -289,8 +300,10 @@ std::string deck_text(const Context& context, const Arc& arc, const std::vector<
 
 // the points of one edge into its store; a point that fails its check fails the arc
 void store_points(Context& context, Arc& arc, Edge& edge, const std::string& arc_name, const std::string& edge_name,
-                  const std::vector<spice::ResultRow>& results, const fs::path& output) {
-    for (const auto& row : results) {
+                  const std::vector<spice::ResultRow>& results, const std::map<std::string, std::string>& store_keys,
+                  const fs::path& output) {
+    for (auto row : results) {
+        row.keys[1] = store_keys.at(row.keys[1]);
         PointName where{context.options.cell, arc_name, edge_name, std::stod(row.keys[0]), std::stod(row.keys[1])};
         if (arc.kind != Kind::combinational) {
             try {
@@ -324,12 +337,13 @@ bool gather(Context& context, Arc& arc, const std::vector<Edge*>& edges) {
     bool marked = arc.kind == Kind::combinational;
     std::vector<std::string> words;
     std::vector<std::vector<std::vector<std::string>>> keys(edges.size());
+    std::vector<std::map<std::string, std::string>> store_keys(edges.size());
     std::string points;
     for (std::size_t i = 0; i < edges.size(); ++i) {
         words.push_back(edges[i]->output_rising ? "rise" : "fall");
         if (marked)
             points += "echo \"edge " + words.back() + "\"\n";
-        points += control_points(context, arc, *edges[i], missing_points(arc, *edges[i]), keys[i]);
+        points += control_points(context, arc, *edges[i], missing_points(arc, *edges[i]), keys[i], store_keys[i]);
     }
     auto text = deck_text(context, arc, edges, words, points);
     auto key = spice::cache_key(text);
@@ -383,7 +397,7 @@ bool gather(Context& context, Arc& arc, const std::vector<Edge*>& edges) {
     }
 
     for (std::size_t i = 0; i < edges.size(); ++i)
-        store_points(context, arc, *edges[i], arc_name, words[i] + side, results[i], output);
+        store_points(context, arc, *edges[i], arc_name, words[i] + side, results[i], store_keys[i], output);
     return true;
 }
 
@@ -574,6 +588,18 @@ Outcome characterise_cell(const Inputs& options) {
         context.stamp.pop_back();
     fs::create_directories(options.cache);
 
+    // the written capacitance of every three-state output, and of no other pin
+    std::set<std::string> three_state;
+    for (const auto& pin : context.kit.pins)
+        if (pin.direction == "output" && !pin.three_state.empty())
+            three_state.insert(pin.name);
+    for (const auto& [pin, capacitance] : options.pin_capacitance) {
+        if (!three_state.count(pin))
+            throw std::runtime_error(options.cell + ": " + pin + " is no three-state output, so it takes no capacitance");
+        if (!std::isfinite(capacitance) || !(capacitance > 0))
+            throw std::runtime_error(options.cell + ": the capacitance of " + pin + " is not a positive figure");
+    }
+
     std::vector<Arc> arcs;
     const auto& probe = options.probe;
     for (const auto& plan : plans) {
@@ -587,8 +613,17 @@ Outcome characterise_cell(const Inputs& options) {
         if (options.fixed_grid.empty()) {
             for (double slew : index.slews)
                 arc.slews.push_back(slew * context.header.time_scale);
+            if (three_state.count(index.pin)) {
+                auto found = options.pin_capacitance.find(index.pin);
+                if (found == options.pin_capacitance.end())
+                    throw std::runtime_error(options.cell + ": three-state output " + index.pin +
+                                             " needs its driver-off capacitance, which its load index includes");
+                arc.pin_capacitance = found->second;
+            }
+            std::vector<double> kit_loads;
             for (double load : index.loads)
-                arc.loads.push_back(load * context.header.capacitance_scale);
+                kit_loads.push_back(load * context.header.capacitance_scale);
+            arc.loads = load_index(kit_loads, arc.pin_capacitance);
         } else {
             auto found = options.fixed_grid.find({index.related_pin, index.pin, index.timing_type});
             if (found == options.fixed_grid.end())
@@ -596,8 +631,20 @@ Outcome characterise_cell(const Inputs& options) {
                                          index.pin + " " + index.timing_type);
             arc.slews = found->second.slews;
             arc.loads = found->second.loads;
+            arc.pin_capacitance = found->second.pin_capacitance;
             arc.fixed = true;
+            auto given = options.pin_capacitance.find(index.pin);
+            if (given != options.pin_capacitance.end() && given->second != arc.pin_capacitance)
+                throw std::runtime_error(options.cell + ": " + index.pin + " is given another capacitance than the "
+                                         "fixed grid's");
         }
+        if (!std::isfinite(arc.pin_capacitance) || arc.pin_capacitance < 0)
+            throw std::runtime_error(options.cell + ": the capacitance of " + index.pin + " is not a figure");
+        for (double load : arc.loads)
+            if (!(external(arc, load) > 0))
+                throw std::runtime_error(options.cell + ": load " + spice::number(load) + " of " + index.related_pin +
+                                         " to " + index.pin + " is not above the pin's own capacitance " +
+                                         spice::number(arc.pin_capacitance));
         for (const auto& planned : plan.edges) {
             if (probe && probe->output_rising != planned.output_rising)
                 continue;
@@ -640,8 +687,7 @@ Outcome characterise_cell(const Inputs& options) {
     json arcs_json = json::array(), left_out = json::array(), grids = json::array();
     for (const auto& arc : arcs) {
         for (const auto& edge : arc.edges) {
-            auto first = edge.store.find({spice::number(arc.index.slews.front() * context.header.time_scale),
-                                          spice::number(arc.index.loads.front() * context.header.capacitance_scale)});
+            auto first = edge.store.find({spice::number(arc.slews.front()), spice::number(arc.loads.front())});
             if (first == edge.store.end())
                 continue;
             double capacitance = std::abs(first->second.charge) / context.header.voltage;
@@ -681,7 +727,8 @@ Outcome characterise_cell(const Inputs& options) {
         }
         arcs_json.push_back({{"pin", arc.index.pin}, {"related_pin", arc.index.related_pin},
                              {"timing_type", arc.index.timing_type}, {"timing_sense", arc.index.timing_sense},
-                             {"when", arc.index.when}, {"tables", tables}, {"side_states", states}});
+                             {"when", arc.index.when}, {"pin_capacitance", arc.pin_capacitance},
+                             {"tables", tables}, {"side_states", states}});
         grids.push_back({{"arc", name}, {"slews", arc.slews.size()}, {"loads", arc.loads.size()},
                          {"refinements", arc.refinements}, {"side_states", arc.edges.size() / 2},
                          {"points", points}});
@@ -796,12 +843,24 @@ std::vector<std::string> edge_blocks(const std::string& output, const std::vecto
     return blocks;
 }
 
+std::vector<double> load_index(const std::vector<double>& kit_loads, double pin_capacitance) {
+    if (kit_loads.empty())
+        throw std::runtime_error("an empty load index");
+    if (pin_capacitance == 0)
+        return kit_loads;
+    std::vector<double> loads;
+    for (double load : kit_loads)
+        loads.push_back(load - kit_loads.front() + pin_capacitance + smallest_load);
+    return loads;
+}
+
 std::map<ArcKey, Grid> written_grid(const json& result, const std::string& source) {
     std::map<ArcKey, Grid> grid;
     try {
         for (const auto& arc : result.at("arcs")) {
             const auto& table = arc.at("tables").at("cell_rise");
-            Grid points{table.at("index_1").get<std::vector<double>>(), table.at("index_2").get<std::vector<double>>()};
+            Grid points{table.at("index_1").get<std::vector<double>>(), table.at("index_2").get<std::vector<double>>(),
+                        arc.at("pin_capacitance").get<double>()};
             if (points.slews.empty() || points.loads.empty())
                 throw std::runtime_error("an arc with an empty index");
             for (const char* name : {"cell_fall", "rise_transition", "fall_transition"}) {

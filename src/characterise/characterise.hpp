@@ -11,10 +11,16 @@
 
 namespace threadpi::characterise {
 
-// slews and loads of one arc, seconds and farads
+// slews and loads of one arc, seconds and farads. A load is the net's total
+// capacitance, so where the output pin carries a capacitance of its own the
+// deck's capacitor is the load less that capacitance
 struct Grid {
     std::vector<double> slews, loads;
+    double pin_capacitance = 0;
 };
+
+// the PDK's least load index value, farads, which a pin's own capacitance is added to
+constexpr double smallest_load = 0.5e-15;
 
 // related pin, pin and timing type
 using ArcKey = std::tuple<std::string, std::string, std::string>;
@@ -25,6 +31,8 @@ struct Inputs {
     std::string enable_template, disable_template;
     // given, every arc is run at exactly these points, without centres or refinement
     std::map<ArcKey, Grid> fixed_grid;
+    // the written capacitance of each three-state output, by pin; the grid's own otherwise
+    std::map<std::string, double> pin_capacitance;
     // given, only this arc and output edge are run, and no pin is measured
     struct Probe {
         std::string related_pin, pin;
@@ -61,6 +69,10 @@ std::vector<std::vector<std::size_t>> deck_groups(const std::string& timing_type
 // unknown, or a result line before the first marker, throws naming the deck and the edge.
 std::vector<std::string> edge_blocks(const std::string& output, const std::vector<std::string>& words,
                                      const std::string& deck);
+
+// the load index of an output that carries its own capacitance: the kit's index moved so
+// that its first value is that capacitance plus the smallest load; the kit's own otherwise
+std::vector<double> load_index(const std::vector<double>& kit_loads, double pin_capacitance);
 
 // the written grid of every arc of a characterisation result
 std::map<ArcKey, Grid> written_grid(const nlohmann::json& result, const std::string& source);

@@ -123,11 +123,12 @@ DisableOutcome disable_check(const DisableInputs& inputs) {
     DisableOutcome outcome;
     outcome.complete = true;
     double load = arc.at("tables").at("cell_rise").at("index_2").at(0).get<double>();
+    double pin_capacitance = arc.at("pin_capacitance").get<double>();
     for (bool rising : {true, false}) {
         std::string word = rising ? "rise" : "fall";
         auto run = inputs.run;
         run.fixed_grid.clear();
-        run.fixed_grid[{related, pin, "three_state_disable"}] = Grid{slews, {load}};
+        run.fixed_grid[{related, pin, "three_state_disable"}] = Grid{slews, {load}, pin_capacitance};
         run.probe = Inputs::Probe{related, pin, rising, "three_state_disable"};
         auto direct = characterise_cell(run);
         outcome.pending.insert(outcome.pending.end(), direct.pending.begin(), direct.pending.end());

@@ -68,12 +68,12 @@ double probe_value(const json& result, const ShiftPoint& point, const std::strin
 
 // one arc and output edge at one point, through the same decks and cache as the grid runs
 std::optional<double> probe(const ShiftInputs& inputs, const std::string& netlist, const ShiftPoint& point,
-                            Outcome& outcome) {
+                            double pin_capacitance, Outcome& outcome) {
     auto run = inputs.run;
     run.cell = inputs.cell;
     run.netlist = netlist;
     run.fixed_grid.clear();
-    run.fixed_grid[{point.related_pin, point.pin, point.timing_type}] = Grid{{point.slew}, {point.load}};
+    run.fixed_grid[{point.related_pin, point.pin, point.timing_type}] = Grid{{point.slew}, {point.load}, pin_capacitance};
     run.probe = Inputs::Probe{point.related_pin, point.pin, point.table.find("rise") != std::string::npos,
                               point.timing_type};
     auto result = characterise_cell(run);
@@ -169,12 +169,26 @@ Outcome wiring_shift(const ShiftInputs& inputs) {
     auto points = shift_points(cell, capacitance, rc, device ? &*device : nullptr, plain ? &*plain : nullptr);
     const auto& top = points.at(largest(points, Part::resistance));
 
+    // every view run with the same capacitor behind each load
+    auto grid = written_grid(capacitance, inputs.capacitance_result);
+    std::vector<std::pair<const json*, std::string>> others{{&rc, "RC view"}};
+    if (device)
+        others.insert(others.end(), {{&*device, "device view"}, {&*plain, "plain netlist"}});
+    for (const auto& [other, view] : others)
+        for (const auto& [key, arc] : written_grid(*other, cell + " " + view)) {
+            auto found = grid.find(key);
+            if (found != grid.end() && found->second.pin_capacitance != arc.pin_capacitance)
+                throw std::runtime_error(cell + ": " + std::get<0>(key) + " to " + std::get<1>(key) +
+                                         " holds another capacitance of its pin in the " + view);
+        }
+    double pin_capacitance = grid.at({top.related_pin, top.pin, top.timing_type}).pin_capacitance;
+
     Outcome outcome;
     outcome.complete = true;
     std::optional<PerNet> per_net;
     if (inputs.per_net) {
         per_net.emplace();
-        auto reference = probe(inputs, inputs.capacitance_view, top, outcome);
+        auto reference = probe(inputs, inputs.capacitance_view, top, pin_capacitance, outcome);
         for (const auto& net : nets_with_resistors(rc_view)) {
             fs::create_directories(inputs.restored_folder);
             auto path = (fs::path(inputs.restored_folder) / (cell + "." + spice::node_name(net) + ".sp")).string();
@@ -185,7 +199,7 @@ Outcome wiring_shift(const ShiftInputs& inputs) {
                 spice::write_text(path, text.str());
             per_net->views[net] = path;
 
-            auto restored = probe(inputs, path, top, outcome);
+            auto restored = probe(inputs, path, top, pin_capacitance, outcome);
             if (restored && reference)
                 per_net->shares.push_back(net_share(net, *restored, *reference, top));
         }

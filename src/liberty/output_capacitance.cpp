@@ -22,9 +22,22 @@ double finite_figure(const json& object, const std::string& key, const std::stri
 
 }
 
+double driver_off_capacitance(const json& result, const std::string& cell, const std::string& pin) {
+    std::string what = cell + " driver-off capacitance result";
+    if (result.value("cell", "") != cell)
+        throw std::runtime_error(what + " is of cell " + result.value("cell", std::string("none")));
+    if (result.value("pin", "") != pin)
+        throw std::runtime_error(what + " is of pin " + result.value("pin", std::string("none")) + ", not " + pin);
+    double capacitance = finite_figure(result, "capacitance", what);
+    if (!(capacitance > 0))
+        throw std::runtime_error(what + " capacitance is not positive");
+    return capacitance;
+}
+
 std::string apply_output_capacitance(json& cell, const std::map<std::string, json>& results) {
     auto name = cell.at("cell").get<std::string>();
     std::string reason;
+    std::map<std::string, double> written;
     for (auto& pin : cell.at("pins")) {
         if (pin.value("direction", "") != "output" || pin.value("three_state", "").empty())
             continue;
@@ -35,12 +48,7 @@ std::string apply_output_capacitance(json& cell, const std::map<std::string, jso
                                      " has no driver-off capacitance result");
         const auto& result = found->second;
         std::string what = name + " driver-off capacitance result";
-        if (result.value("pin", "") != pin_name)
-            throw std::runtime_error(what + " is of pin " + result.value("pin", std::string("none")) + ", not " +
-                                     pin_name);
-        double capacitance = finite_figure(result, "capacitance", what);
-        if (!(capacitance > 0))
-            throw std::runtime_error(what + " capacitance is not positive");
+        double capacitance = driver_off_capacitance(result, name, pin_name);
         if (!result.contains("check") || !result.at("check").is_object() ||
             !result.at("check").contains("within") || !result.at("check").at("within").is_boolean())
             throw std::runtime_error(what + " has no decided sweep check");
@@ -49,6 +57,7 @@ std::string apply_output_capacitance(json& cell, const std::map<std::string, jso
         double bound = finite_figure(check, "bound_pct", what + " check");
         if (check.at("within").get<bool>() != (std::abs(error) <= bound))
             throw std::runtime_error(what + ": the check's verdict disagrees with its error and bound");
+        written[pin_name] = capacitance;
         if (!check.at("within").get<bool>()) {
             reason = pin_name + " capacitance with the driver off, " + report::fixed(capacitance * 1e15, 3) +
                      " fF, misses the integrated small-signal sweep by " + report::signed_fixed(error, 2) +
@@ -56,6 +65,25 @@ std::string apply_output_capacitance(json& cell, const std::map<std::string, jso
             continue;
         }
         pin["capacitance"] = capacitance;
+    }
+
+    // OpenSTA looks a table up at the net's whole capacitance, the pin's own included
+    for (const auto& arc : cell.at("arcs")) {
+        auto pin_name = arc.at("pin").get<std::string>();
+        auto own = written.find(pin_name);
+        std::string what = name + ": " + arc.at("related_pin").get<std::string>() + " to " + pin_name + " " +
+                           arc.at("timing_type").get<std::string>();
+        if (own == written.end()) {
+            if (arc.contains("pin_capacitance") && finite_figure(arc, "pin_capacitance", what) != 0)
+                throw std::runtime_error(what + " was characterised with a capacitance of its pin, which is not "
+                                                "written");
+            continue;
+        }
+        double indexed = finite_figure(arc, "pin_capacitance", what);
+        if (std::abs(indexed - own->second) > 1e-9 * own->second)
+            throw std::runtime_error(what + " was characterised with " + report::fixed(indexed * 1e15, 3) +
+                                     " fF of its pin in the load index, against " +
+                                     report::fixed(own->second * 1e15, 3) + " fF written");
     }
     return reason;
 }

@@ -10,6 +10,7 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <vector>
 
 namespace fs = std::filesystem;
 using namespace threadpi;
@@ -63,6 +64,36 @@ TEST(AccuracyGuard, GateRowOfEachKindFails) {
         EXPECT_NE(outcome.status, 0) << key;
         EXPECT_NE(outcome.output.find(key), std::string::npos) << outcome.output;
     }
+}
+
+// signoff's delay and slew items of ebufn_4 into Z may stand as one 'tool:' row, which the ThreeStateSta
+// gate stands in for; another reason, a row that also holds the capacitance items, another cell or item,
+// another cell set, or the row twice still fails
+TEST(AccuracyGuard, OneToolRowOfTheThreeStateArcsPasses) {
+    const std::string key = "thread-pi:arcs:sky130_fd_sc_hd__ebufn_4/tt/*-Z*";
+    auto folder = scratch("guard_tool_row");
+    std::string list = source + "/signoff/pending";
+    auto text = spice::read_text(list);
+    if (text.find("\n" + key + "  tool:") == std::string::npos)
+        list = list_with(folder, key + "  tool: a made-up reason");
+    EXPECT_EQ(run(guard(list)).status, 0);
+
+    const std::string reason = "  tool: a made-up reason";
+    std::vector<std::string> others{key + "  misses by 30%",
+                                    "thread-pi:arcs:sky130_fd_sc_hd__ebufn_4/tt/*" + reason,
+                                    "thread-pi:arcs:sky130_fd_sc_hd__inv_1/tt/*-Z*" + reason,
+                                    "thread-pi:arcs:sky130_fd_sc_hd__ebufn_4/tt/delay/A-Z/rise" + reason,
+                                    "thread-pi-ci:arcs:sky130_fd_sc_hd__ebufn_4/tt/*-Z*" + reason};
+    for (const auto& row : others) {
+        auto copy = scratch("guard_tool_row_other");
+        std::ofstream(copy + "/pending") << spice::read_text(list) << row << "\n";
+        auto outcome = run(guard(copy + "/pending"));
+        EXPECT_NE(outcome.status, 0) << row;
+        EXPECT_NE(outcome.output.find(row), std::string::npos) << outcome.output;
+    }
+    auto twice = scratch("guard_tool_row_twice");
+    std::ofstream(twice + "/pending") << spice::read_text(list) << key << "  tool: a made-up reason\n";
+    EXPECT_NE(run(guard(twice + "/pending")).status, 0);
 }
 
 TEST(AccuracyGuard, RowsOfOtherChecksPass) {

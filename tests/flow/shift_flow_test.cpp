@@ -10,6 +10,7 @@
 #include <fstream>
 #include <map>
 #include <string>
+#include <tuple>
 
 using namespace threadpi;
 using nlohmann::json;
@@ -119,6 +120,19 @@ TEST(ShiftFlow, OtherGridResultFails) {
     spice::write_text(folder + "/other.rc.json", rc.dump());
     expect_failure(run(shift_command(folder, {{"--rc", folder + "/other.rc.json"}})),
                    inverter + ": cell_fall of A to Y lies on another grid in the RC view result");
+}
+
+// a view run with another capacitor behind each load of the same index is another grid too
+TEST(ShiftFlow, OtherPinCapacitanceFails) {
+    auto folder = scratch("shift_pin_capacitance");
+    for (const auto& [option, view, name] : {std::tuple<std::string, std::string, std::string>{"--rc", "rc", "RC view"},
+                                             {"--plain", "plain", "plain netlist"}}) {
+        auto result = spice::read_json(source + "/build/char/" + inverter + "." + view + ".json");
+        result["arcs"][0]["pin_capacitance"] = 1e-15;
+        spice::write_text(folder + "/pin." + view + ".json", result.dump());
+        expect_failure(run(shift_command(folder, {{option, folder + "/pin." + view + ".json"}})),
+                       inverter + ": A to Y holds another capacitance of its pin in the " + name);
+    }
 }
 
 TEST(ShiftFlow, MissingPlainNetlistFails) {

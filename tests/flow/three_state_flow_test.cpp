@@ -171,14 +171,17 @@ TEST(ThreeStateFlow, DisableIsFlatInLoad) {
         }
 }
 
-// the enable arc at 10 ps and 5.7 fF against a run with no pull element at all
+// the enable arc at 10 ps and the first load, whose capacitor on Z is the smallest load,
+// against a run with no pull element at all
 TEST(ThreeStateFlow, EnableAgreesWithARunWithoutPull) {
     auto characterised = result();
-    const auto& tables = arc_of(characterised, "TE_B", "three_state_enable").at("tables");
+    const auto& enable = arc_of(characterised, "TE_B", "three_state_enable");
+    const auto& tables = enable.at("tables");
     double written_delay = tables.at("cell_rise").at("values").at(0).at(0).get<double>();
     double written_transition = tables.at("rise_transition").at("values").at(0).at(0).get<double>();
     ASSERT_NEAR(tables.at("cell_rise").at("index_1").at(0).get<double>(), 1e-11, 1e-17);
-    ASSERT_NEAR(tables.at("cell_rise").at("index_2").at(0).get<double>(), 5.7039e-15, 1e-21);
+    ASSERT_NEAR(tables.at("cell_rise").at("index_2").at(0).get<double>() - enable.at("pin_capacitance").get<double>(),
+                0.5e-15, 1e-21);
     double delay = second_figure("enable_no_pull", "delay");
     double transition = second_figure("enable_no_pull", "transition");
     EXPECT_LE(std::abs(written_delay / delay - 1), 0.01) << written_delay << " against " << delay;

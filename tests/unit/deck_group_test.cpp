@@ -462,3 +462,93 @@ TEST(DeckGroup, InverterRunsOneDeckARound) {
     EXPECT_EQ(grid.at("slews"), 14);
     EXPECT_EQ(grid.at("loads"), 25);
 }
+
+// the kit's load index of ebufn_4 Z, whose first value holds the kit's own Z capacitance
+TEST(PinLoad, IndexStartsAtThePinAndTheSmallestLoad) {
+    std::vector<double> kit{5.7039e-15, 6.58256e-15, 9.00533e-15, 2.2494e-13};
+    auto moved = characterise::load_index(kit, 9.071e-15);
+    ASSERT_EQ(moved.size(), kit.size());
+    EXPECT_DOUBLE_EQ(characterise::smallest_load, 0.5e-15);
+    EXPECT_NEAR(moved.front(), 9.571e-15, 1e-24);
+    for (std::size_t i = 0; i < kit.size(); ++i)
+        EXPECT_NEAR(moved[i] - moved.front(), kit[i] - kit.front(), 1e-24) << i;
+    EXPECT_EQ(characterise::load_index(kit, 0), kit);
+    expect_error([] { characterise::load_index({}, 9e-15); }, "an empty load index");
+}
+
+namespace {
+
+// ebufn_4's A to Z, rising, at one slew and the given loads of the whole net
+struct BufferLoadRun : CellRun {
+    explicit BufferLoadRun(std::vector<double> loads, double pin_capacitance)
+        : CellRun("sky130_fd_sc_hd__ebufn_4", cut_buffer) {
+        inputs.fixed_grid[{"A", "Z", "combinational"}] = characterise::Grid{{1e-11}, loads, pin_capacitance};
+        inputs.probe = characterise::Inputs::Probe{"A", "Z", true};
+    }
+};
+
+}
+
+// the deck's capacitor is the load less the pin's own capacitance, and each point is
+// stored under the load of the index
+TEST(PinLoad, DeckCapacitorLeavesOutThePin) {
+    BufferLoadRun run({9.571e-15, 2e-14}, 9.071e-15);
+    auto keys = run.pending();
+    ASSERT_EQ(keys.size(), 1u);
+    auto deck = run.deck(keys.front());
+    EXPECT_EQ(count(deck, "\ncload z 0 5e-16\n"), 1u) << deck;
+    EXPECT_EQ(count(deck, "\nforeach load 5e-16 1.0929e-14\n"), 1u) << deck;
+
+    run.answer(keys.front(), "edge rise\n"
+                             "result 1e-11 5e-16 delay=3.1e-11 transition=4.1e-11 charge=1e-15\n"
+                             "result 1e-11 1.0929e-14 delay=6.2e-11 transition=9.3e-11 charge=1e-15\n");
+    auto outcome = characterise::characterise_cell(run.inputs);
+    ASSERT_TRUE(outcome.complete);
+    const auto& arc = outcome.cell.at("arcs").at(0);
+    EXPECT_EQ(arc.at("pin_capacitance").get<double>(), 9.071e-15);
+    EXPECT_EQ(arc.at("tables").at("cell_rise").at("index_2"), (std::vector<double>{9.571e-15, 2e-14}));
+    EXPECT_EQ(arc.at("tables").at("cell_rise").at("values"), (std::vector<std::vector<double>>{{3.1e-11, 6.2e-11}}));
+}
+
+// a result line keyed by the load of the index rather than the deck's capacitor is not the deck's
+TEST(PinLoad, ResultUnderTheIndexLoadFails) {
+    BufferLoadRun run({9.571e-15, 2e-14}, 9.071e-15);
+    auto keys = run.pending();
+    run.answer(keys.front(), "edge rise\n"
+                             "result 1e-11 9.571e-15 delay=3.1e-11 transition=4.1e-11 charge=1e-15\n"
+                             "result 1e-11 2e-14 delay=6.2e-11 transition=9.3e-11 charge=1e-15\n");
+    EXPECT_NE(reason(characterise::characterise_cell(run.inputs)).find("A to Z"), std::string::npos);
+}
+
+TEST(PinLoad, LoadMustLieAboveThePin) {
+    BufferLoadRun above({9.071e-15 + 1e-20}, 9.071e-15);
+    EXPECT_EQ(count(above.deck(above.pending().front()), "\nforeach load 1e-20\n"), 1u);
+    BufferLoadRun at({9.071e-15}, 9.071e-15);
+    expect_error([&] { at.pending(); }, "load 9.071e-15 of A to Z is not above the pin's own capacitance 9.071e-15");
+}
+
+// a three-state output's index needs its capacitance, and no other pin takes one
+TEST(PinLoad, ThreeStateOutputNeedsItsCapacitance) {
+    CellRun run("sky130_fd_sc_hd__ebufn_4", cut_buffer);
+    expect_error([&] { run.pending(); },
+                 "sky130_fd_sc_hd__ebufn_4: three-state output Z needs its driver-off capacitance");
+    run.inputs.pin_capacitance["A"] = 2e-15;
+    expect_error([&] { run.pending(); }, "A is no three-state output, so it takes no capacitance");
+    run.inputs.pin_capacitance.clear();
+    for (double wrong : {0.0, -1e-15, std::nan("")}) {
+        run.inputs.pin_capacitance["Z"] = wrong;
+        expect_error([&] { run.pending(); }, "the capacitance of Z is not a positive figure");
+    }
+    NandRun nand;
+    nand.inputs.pin_capacitance["Y"] = 1e-15;
+    expect_error([&] { nand.pending(); }, "Y is no three-state output");
+}
+
+// a fixed grid brings its own capacitance, and another one given with it fails
+TEST(PinLoad, FixedGridKeepsItsOwnCapacitance) {
+    BufferLoadRun run({9.571e-15}, 9.071e-15);
+    run.inputs.pin_capacitance["Z"] = 9.071e-15;
+    EXPECT_EQ(count(run.deck(run.pending().front()), "\ncload z 0 5e-16\n"), 1u);
+    run.inputs.pin_capacitance["Z"] = 9.0e-15;
+    expect_error([&] { run.pending(); }, "Z is given another capacitance than the fixed grid's");
+}

@@ -70,8 +70,8 @@ json off_kit(const std::string& related, const std::string& type, const std::str
 json written(double scale, const std::string& cell = ebufn) {
     json zero{{"values", {{0.0}}}};
     auto arc = [](const std::string& related, const std::string& type, const std::string& sense, const json& tables) {
-        return json{{"related_pin", related}, {"pin", "Z"}, {"timing_type", type}, {"timing_sense", sense},
-                    {"tables", tables}};
+        return json{{"related_pin", related}, {"pin", "Z"},         {"timing_type", type},
+                    {"timing_sense", sense}, {"pin_capacitance", 5.2e-15}, {"tables", tables}};
     };
     json data = arc("A", "combinational", "positive_unate",
                     {{"cell_rise", off_kit("A", "combinational", "cell_rise", {4, -6}, scale)},
@@ -190,6 +190,23 @@ TEST(ThreeStateReport, ArcsOnEveryView) {
                         "| A to Z | positive_unate | 1 x 2 | 1 | 4.0% | 8.0% | 12.0% | not run in CI |\n"),
               std::string::npos)
         << text;
+}
+
+// the enable point of the run without a pull element, named by its load and the capacitor on Z
+TEST(ThreeStateReport, SecondFiguresNameTheLoadAndTheCapacitorOnZ) {
+    TempFolder folder;
+    auto inputs = inputs_in(folder, false);
+    auto text = report::three_state_markdown(inputs);
+    EXPECT_NE(text.find("| enable cell_rise at 0.0100 ns and 5.704 fF, 0.504 fF of it on Z's capacitor, run with no "
+                        "pull element | "),
+              std::string::npos)
+        << text;
+
+    auto bare = written(1);
+    bare["arcs"][1].erase("pin_capacitance");
+    inputs.capacitance = folder.file("bare.json", bare.dump());
+    expect_error([&] { report::three_state_markdown(inputs); },
+                 inputs.capacitance + ": the enable arc has no figure pin_capacitance");
 }
 
 TEST(ThreeStateReport, MissingOrGarbledResultFailsNamingTheFile) {

@@ -1,4 +1,5 @@
-* ebufn_4 enable at 10 ps and 5.7039 ff with no pull element: z starts at 0 by an initial condition
+* ebufn_4 enable at 10 ps and the first load of z's index, 0.5 ff on z beside its own capacitance, with no pull
+* element: z starts at 0 by an initial condition
 .lib {models} tt
 .include {netlist}
 .temp 25
@@ -11,7 +12,7 @@ vvpwr vpwr 0 1.8
 va a 0 1.8
 * the kit's driver waveform for a 10 ps slew, falling from 20 ps
 vte te_b 0 pwl(0 1.8 20p 1.8 28.3333331p 0.9 36.6666667p 0 1 0)
-cload z 0 5.7039f
+cload z 0 0.5f
 xdut a te_b vgnd vnb vpb vpwr z sky130_fd_sc_hd__ebufn_4
 .ic v(z)=0
 
