@@ -164,6 +164,13 @@ std::vector<DeckDifference> deck_differences(const nlohmann::json& report, const
         difference.difference_pct = 100 * difference.difference_ps / std::fabs(difference.ngspice_ps);
         difference.allowed_ps = std::max(pct / 100 * std::fabs(difference.ngspice_ps), floor_ps);
         difference.within = std::fabs(difference.difference_ps) <= difference.allowed_ps;
+        if (item.contains("pending")) {
+            if (!item["pending"].is_string())
+                throw std::runtime_error(where + ": pending is not a text");
+            auto reason = item["pending"].get<std::string>();
+            if (reason.rfind("tool:", 0) == 0)
+                difference.tool = reason;
+        }
         differences.push_back(difference);
     }
 
@@ -173,13 +180,14 @@ std::vector<DeckDifference> deck_differences(const nlohmann::json& report, const
 }
 
 const DeckDifference& worst_difference(const std::vector<DeckDifference>& differences) {
-    if (differences.empty())
-        throw std::runtime_error("no deck difference to rank");
-    const DeckDifference* worst = &differences.front();
+    const DeckDifference* worst = nullptr;
     for (const auto& difference : differences)
-        if (std::fabs(difference.difference_ps) / difference.allowed_ps >
-            std::fabs(worst->difference_ps) / worst->allowed_ps)
+        if (difference.tool.empty() &&
+            (!worst || std::fabs(difference.difference_ps) / difference.allowed_ps >
+                           std::fabs(worst->difference_ps) / worst->allowed_ps))
             worst = &difference;
+    if (!worst)
+        throw std::runtime_error("no deck difference to rank");
     return *worst;
 }
 
@@ -187,7 +195,7 @@ void require_within_bound(const std::vector<DeckDifference>& differences) {
     std::string past;
     std::size_t count = 0;
     for (const auto& difference : differences) {
-        if (difference.within)
+        if (difference.within || !difference.tool.empty())
             continue;
         ++count;
         past += "\n  " + difference.name + ": " + fixed(difference.difference_ps, 3) + " ps, allowed " +
@@ -276,24 +284,37 @@ SignoffFigures signoff_figures(const std::string& report_path, const std::string
     out << "| cell | arc/edge | kind | table ps | ngspice ps | difference ps | difference % | allowed ps | within |\n";
     out << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |\n";
     std::size_t past = 0;
+    std::vector<std::string> tool_items;
     for (const auto& difference : figures.differences) {
+        bool held = difference.tool.empty();
         out << "| " << difference.cell << " | " << difference.arc << "/" << difference.edge << " | "
             << difference.kind << " | " << fixed(difference.table_ps, 3) << " | " << fixed(difference.ngspice_ps, 3)
             << " | " << fixed(difference.difference_ps, 3) << " | " << fixed(difference.difference_pct, 2) << " | "
-            << fixed(difference.allowed_ps, 3) << " | " << (difference.within ? "yes" : "no") << " |\n";
-        if (!difference.within)
+            << fixed(difference.allowed_ps, 3) << " | "
+            << (held ? (difference.within ? "yes" : "no") : "not held, tool: row") << " |\n";
+        if (!held)
+            tool_items.push_back(difference.name);
+        else if (!difference.within)
             ++past;
     }
     const auto& worst = worst_difference(figures.differences);
-    out << "\n" << figures.differences.size() << " grid points, " << past << " past the allowed difference. "
-        << "Nearest its bound: " << worst.name << ", " << fixed(worst.difference_ps, 3) << " ps of "
-        << fixed(worst.allowed_ps, 3) << " ps allowed.\n\n";
+    out << "\n" << figures.differences.size() - tool_items.size() << " grid points held, " << past
+        << " past the allowed difference. Nearest its bound: " << worst.name << ", " << fixed(worst.difference_ps, 3)
+        << " ps of " << fixed(worst.allowed_ps, 3) << " ps allowed.\n\n";
+    if (!tool_items.empty()) {
+        out << tool_items.size() << " grid points stand on a 'tool:' row of signoff/pending, where signoff runs "
+            << "another load than the entry's, so they are not held to the allowed difference and are left out of "
+            << "the histograms below:";
+        for (const auto& name : tool_items)
+            out << " " << name;
+        out << ".\n\n";
+    }
 
     // deck difference per class
     for (const auto& class_name : liberty::arc_classes()) {
         std::vector<double> values;
         for (std::size_t i = 0; i < figures.differences.size(); ++i)
-            if (classes[i] == class_name)
+            if (classes[i] == class_name && figures.differences[i].tool.empty())
                 values.push_back(figures.differences[i].difference_pct);
         if (!values.empty())
             out << class_section(class_name, values, "grid points", -5, 5, 0.5);

@@ -15,6 +15,7 @@ struct DeckDifference {
     double difference_pct = 0;                    // of |ngspice|
     double allowed_ps = 0;
     bool within = true;
+    std::string tool;                             // the 'tool:' row of signoff/pending that holds the item, if any
 };
 
 nlohmann::json read_report(const std::string& path);
@@ -23,10 +24,12 @@ nlohmann::json read_report(const std::string& path);
 std::vector<DeckDifference> deck_differences(const nlohmann::json& report, const std::string& source,
                                              double pct = 2.5, double floor_ps = 1.0);
 
-// the difference with the largest share of its allowed value; the first of equals
+// the difference with the largest share of its allowed value, the first of equals, among
+// those that stand on no 'tool:' row
 const DeckDifference& worst_difference(const std::vector<DeckDifference>& differences);
 
-// throws naming every difference past its allowed value
+// throws naming every difference past its allowed value; an item that stands on a 'tool:'
+// row of signoff/pending is run on another load than its entry, so it is not held
 void require_within_bound(const std::vector<DeckDifference>& differences);
 
 struct ReferenceRow {

@@ -296,3 +296,64 @@ TEST(SignoffFiguresReport, SenseLabelledArcTakesItsPinsRows) {
     auto other = write("other.csv", head + "sky130_fd_sc_hd__ebufn_4,A-Z,combinational,cell_fall,0 0,110,100\n");
     expect_error([&] { signoff_figures(path, other); }, "has no cell_fall rows for sky130_fd_sc_hd__ebufn_4 TE_B-Z~neg");
 }
+
+namespace {
+
+json tool_item(const std::string& name, double table_ps, double ngspice_ps, const std::string& reason) {
+    auto entry = item(name, table_ps, {ngspice_ps});
+    entry["status"] = "fail";
+    entry["pending"] = reason;
+    return entry;
+}
+
+const std::string enable_rise = "sky130_fd_sc_hd__ebufn_4/tt/delay/TE_B-Z~neg/rise";
+
+}
+
+// an item that stands on a 'tool:' row is run on another load than its entry, so its
+// difference is kept but not held; a row of another reason holds nothing
+TEST(SignoffFiguresDeck, ItemOnAToolRowIsNotHeld) {
+    auto held = only(report({tool_item(enable_rise, 509, 555.4, "tool: a made-up reason")}));
+    EXPECT_FALSE(held.within);
+    EXPECT_EQ(held.tool, "tool: a made-up reason");
+    EXPECT_NO_THROW(require_within_bound({held}));
+
+    auto listed = only(report({tool_item(enable_rise, 509, 555.4, "misses by 8%, tool: none")}));
+    EXPECT_EQ(listed.tool, "");
+    expect_error([&] { require_within_bound({listed}); }, enable_rise);
+
+    auto garbled = report({tool_item(enable_rise, 509, 555.4, "")});
+    garbled["checks"]["arcs"]["items"][0]["pending"] = 3;
+    expect_error([&] { deck_differences(garbled, "test.json"); }, enable_rise + ": pending is not a text");
+}
+
+// the nearest item to its bound is taken among the held ones, in both orders
+TEST(SignoffFiguresDeck, WorstLeavesOutToolItemsInBothOrders) {
+    auto tool = tool_item(enable_rise, 509, 555.4, "tool: a made-up reason");
+    auto small = item(fall_delay, 100.5, {100});
+    EXPECT_EQ(worst_difference(deck_differences(report({tool, small}), "test.json")).name, fall_delay);
+    EXPECT_EQ(worst_difference(deck_differences(report({small, tool}), "test.json")).name, fall_delay);
+    expect_error([&] { worst_difference(deck_differences(report({tool}), "test.json")); }, "no deck difference to rank");
+}
+
+// the report counts the held items and names the ones on a 'tool:' row
+TEST(SignoffFiguresReport, ToolItemsNamedApart) {
+    auto folder = std::string(::testing::TempDir()) + "/signoff_figures_tool";
+    std::filesystem::create_directories(folder);
+    auto path = folder + "/report.json";
+    std::ofstream(path) << report({item("sky130_fd_sc_hd__ebufn_4/tt/delay/TE_B-Z~neg/fall", 100.0, {100.5}),
+                                   tool_item(enable_rise, 509, 555.4, "tool: a made-up reason")})
+                               .dump();
+    auto reference = folder + "/reference.csv";
+    std::ofstream(reference) << "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                                "sky130_fd_sc_hd__ebufn_4,TE_B-Z,three_state_enable,cell_fall,0 0,110,100\n"
+                                "sky130_fd_sc_hd__ebufn_4,TE_B-Z,three_state_enable,cell_rise,0 0,110,100\n";
+    auto figures = signoff_figures(path, reference);
+    EXPECT_NE(figures.text.find("| 509.000 | 555.400 | 46.400 | 8.35 | 13.885 | not held, tool: row |"),
+              std::string::npos)
+        << figures.text;
+    EXPECT_NE(figures.text.find("1 grid points held, 0 past the allowed difference."), std::string::npos);
+    EXPECT_NE(figures.text.find("1 grid points stand on a 'tool:' row of signoff/pending"), std::string::npos);
+    EXPECT_NE(figures.text.find("### three-state enable\n\n1 grid points"), std::string::npos) << figures.text;
+    EXPECT_NO_THROW(require_within_bound(figures.differences));
+}
