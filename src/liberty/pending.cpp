@@ -1,5 +1,7 @@
 #include "liberty/pending.hpp"
 
+#include <fnmatch.h>
+
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -49,6 +51,25 @@ std::map<std::string, OpenItem> absent_cells(const std::string& path, const std:
         }
     }
     return cells;
+}
+
+std::vector<OpenItem> tool_rows(const std::string& path, const std::string& check, const std::string& variant) {
+    std::vector<OpenItem> rows;
+    std::vector<std::string> prefixes{"thread-pi:" + check + ":"};
+    if (!variant.empty() && variant != "thread-pi")
+        prefixes.push_back(variant + ":" + check + ":");
+    for (const auto& item : read_open_items(path)) {
+        if (item.reason.rfind("tool:", 0) != 0)
+            continue;
+        for (const auto& prefix : prefixes)
+            if (item.key.rfind(prefix, 0) == 0 && item.key.size() > prefix.size())
+                rows.push_back({item.key.substr(prefix.size()), item.reason});
+    }
+    return rows;
+}
+
+bool item_matches(const std::string& pattern, const std::string& name) {
+    return fnmatch(pattern.c_str(), name.c_str(), 0) == 0;
 }
 
 }

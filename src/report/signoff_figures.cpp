@@ -103,7 +103,7 @@ nlohmann::json read_report(const std::string& path) {
 }
 
 std::vector<DeckDifference> deck_differences(const nlohmann::json& report, const std::string& source, double pct,
-                                             double floor_ps) {
+                                             double floor_ps, const std::vector<liberty::OpenItem>& tool_rows) {
     if (!report.is_object() || !report.contains("checks") || !report["checks"].is_object() ||
         !report["checks"].contains("arcs") || !report["checks"]["arcs"].is_object())
         throw std::runtime_error(source + ": the report has no checks.arcs");
@@ -164,13 +164,9 @@ std::vector<DeckDifference> deck_differences(const nlohmann::json& report, const
         difference.difference_pct = 100 * difference.difference_ps / std::fabs(difference.ngspice_ps);
         difference.allowed_ps = std::max(pct / 100 * std::fabs(difference.ngspice_ps), floor_ps);
         difference.within = std::fabs(difference.difference_ps) <= difference.allowed_ps;
-        if (item.contains("pending")) {
-            if (!item["pending"].is_string())
-                throw std::runtime_error(where + ": pending is not a text");
-            auto reason = item["pending"].get<std::string>();
-            if (reason.rfind("tool:", 0) == 0)
-                difference.tool = reason;
-        }
+        for (const auto& row : tool_rows)
+            if (difference.tool.empty() && liberty::item_matches(row.key, name))
+                difference.tool = row.reason;
         differences.push_back(difference);
     }
 
@@ -266,10 +262,17 @@ std::vector<ReferenceRow> read_reference(const std::string& path) {
     return rows;
 }
 
-SignoffFigures signoff_figures(const std::string& report_path, const std::string& reference_path, double pct,
-                               double floor_ps) {
+SignoffFigures signoff_figures(const std::string& report_path, const std::string& reference_path,
+                               const std::string& pending_path, double pct, double floor_ps) {
     SignoffFigures figures;
-    figures.differences = deck_differences(read_report(report_path), report_path, pct, floor_ps);
+    auto report = read_report(report_path);
+    std::vector<liberty::OpenItem> tool_rows;
+    if (!pending_path.empty()) {
+        if (!report.contains("name") || !report["name"].is_string() || report["name"].get<std::string>().empty())
+            throw std::runtime_error(report_path + ": the report has no name to read " + pending_path + "'s rows under");
+        tool_rows = liberty::tool_rows(pending_path, "arcs", report["name"].get<std::string>());
+    }
+    figures.differences = deck_differences(report, report_path, pct, floor_ps, tool_rows);
     auto rows = read_reference(reference_path);
     auto classes = deck_classes(figures.differences, rows, reference_path);
     std::ostringstream out;

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "liberty/pending.hpp"
+
 #include <nlohmann/json.hpp>
 
 #include <string>
@@ -15,14 +17,16 @@ struct DeckDifference {
     double difference_pct = 0;                    // of |ngspice|
     double allowed_ps = 0;
     bool within = true;
-    std::string tool;                             // the 'tool:' row of signoff/pending that holds the item, if any
+    std::string tool;                             // the reason of the 'tool:' row that holds the item, if any
 };
 
 nlohmann::json read_report(const std::string& path);
 
-// grid-point delay and slew items of checks.arcs; allowed is max(pct of |ngspice|, floor_ps)
+// grid-point delay and slew items of checks.arcs; allowed is max(pct of |ngspice|, floor_ps). An item
+// that a 'tool:' row's pattern matches takes that row's reason
 std::vector<DeckDifference> deck_differences(const nlohmann::json& report, const std::string& source,
-                                             double pct = 2.5, double floor_ps = 1.0);
+                                             double pct = 2.5, double floor_ps = 1.0,
+                                             const std::vector<liberty::OpenItem>& tool_rows = {});
 
 // the difference with the largest share of its allowed value, the first of equals, among
 // those that stand on no 'tool:' row
@@ -47,7 +51,8 @@ struct SignoffFigures {
     std::vector<DeckDifference> differences;
 };
 
+// pending_path, when given, is read for the 'tool:' rows of signoff's arcs check under the report's name
 SignoffFigures signoff_figures(const std::string& report_path, const std::string& reference_path,
-                               double pct = 2.5, double floor_ps = 1.0);
+                               const std::string& pending_path = "", double pct = 2.5, double floor_ps = 1.0);
 
 }

@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -38,6 +39,16 @@ inline std::string scratch(const std::string& name) {
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
     return folder.string();
+}
+
+// lines of a tool's output that start with Warning or Error
+inline std::string warnings(const std::string& output) {
+    std::istringstream lines(output);
+    std::string line, found;
+    while (std::getline(lines, line))
+        if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0)
+            found += line + "\n";
+    return found;
 }
 
 inline std::string pdk() {

@@ -41,16 +41,6 @@ double second_figure(const std::string& deck, const std::string& name) {
     return report::second_figure(spice::read_text(path), name, path);
 }
 
-// lines of a tool's output that start with Warning or Error
-std::string warnings(const std::string& output) {
-    std::istringstream lines(output);
-    std::string line, found;
-    while (std::getline(lines, line))
-        if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0)
-            found += line + "\n";
-    return found;
-}
-
 // the hand deck's slew and the kit's first load of Z, which the disable edge does not see
 constexpr double hand_slew = 1.22474e-10;
 constexpr double first_load = 5.7039e-15;

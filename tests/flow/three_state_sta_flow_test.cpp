@@ -73,16 +73,6 @@ std::size_t position(const std::vector<double>& values, double value, const std:
     throw std::runtime_error(what + " " + number(value) + " is not one of the points");
 }
 
-// lines of a tool's output that start with Warning or Error
-std::string warnings(const std::string& output) {
-    std::istringstream lines(output);
-    std::string line, found;
-    while (std::getline(lines, line))
-        if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0)
-            found += line + "\n";
-    return found;
-}
-
 std::string filled(std::string text, const std::vector<std::pair<std::string, std::string>>& fields,
                    const std::string& name) {
     for (const auto& [field, value] : fields) {

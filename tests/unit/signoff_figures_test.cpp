@@ -299,61 +299,108 @@ TEST(SignoffFiguresReport, SenseLabelledArcTakesItsPinsRows) {
 
 namespace {
 
-json tool_item(const std::string& name, double table_ps, double ngspice_ps, const std::string& reason) {
-    auto entry = item(name, table_ps, {ngspice_ps});
-    entry["status"] = "fail";
-    entry["pending"] = reason;
-    return entry;
-}
-
 const std::string enable_rise = "sky130_fd_sc_hd__ebufn_4/tt/delay/TE_B-Z~neg/rise";
+const std::vector<threadpi::liberty::OpenItem> z_row{{"sky130_fd_sc_hd__ebufn_4/tt/*-Z*", "tool: a made-up reason"}};
 
 }
 
-// an item that stands on a 'tool:' row is run on another load than its entry, so its
-// difference is kept but not held; a row of another reason holds nothing
+// an item that a 'tool:' row holds is run on another load than its entry, so its difference
+// is kept but not held, whether signoff passed it or not; an item outside the row is held
 TEST(SignoffFiguresDeck, ItemOnAToolRowIsNotHeld) {
-    auto held = only(report({tool_item(enable_rise, 509, 555.4, "tool: a made-up reason")}));
-    EXPECT_FALSE(held.within);
-    EXPECT_EQ(held.tool, "tool: a made-up reason");
-    EXPECT_NO_THROW(require_within_bound({held}));
+    auto held = deck_differences(report({item(enable_rise, 509, {555.4})}), "test.json", 2.5, 1.0, z_row);
+    ASSERT_EQ(held.size(), 1u);
+    EXPECT_FALSE(held.front().within);
+    EXPECT_EQ(held.front().tool, "tool: a made-up reason");
+    EXPECT_NO_THROW(require_within_bound(held));
 
-    auto listed = only(report({tool_item(enable_rise, 509, 555.4, "misses by 8%, tool: none")}));
-    EXPECT_EQ(listed.tool, "");
-    expect_error([&] { require_within_bound({listed}); }, enable_rise);
-
-    auto garbled = report({tool_item(enable_rise, 509, 555.4, "")});
-    garbled["checks"]["arcs"]["items"][0]["pending"] = 3;
-    expect_error([&] { deck_differences(garbled, "test.json"); }, enable_rise + ": pending is not a text");
+    auto outside = deck_differences(report({item(fall_delay, 90, {100})}), "test.json", 2.5, 1.0, z_row);
+    EXPECT_EQ(outside.front().tool, "");
+    expect_error([&] { require_within_bound(outside); }, fall_delay);
 }
 
 // the nearest item to its bound is taken among the held ones, in both orders
 TEST(SignoffFiguresDeck, WorstLeavesOutToolItemsInBothOrders) {
-    auto tool = tool_item(enable_rise, 509, 555.4, "tool: a made-up reason");
+    auto tool = item(enable_rise, 509, {555.4});
     auto small = item(fall_delay, 100.5, {100});
-    EXPECT_EQ(worst_difference(deck_differences(report({tool, small}), "test.json")).name, fall_delay);
-    EXPECT_EQ(worst_difference(deck_differences(report({small, tool}), "test.json")).name, fall_delay);
-    expect_error([&] { worst_difference(deck_differences(report({tool}), "test.json")); }, "no deck difference to rank");
+    EXPECT_EQ(worst_difference(deck_differences(report({tool, small}), "test.json", 2.5, 1.0, z_row)).name, fall_delay);
+    EXPECT_EQ(worst_difference(deck_differences(report({small, tool}), "test.json", 2.5, 1.0, z_row)).name, fall_delay);
+    expect_error([&] { worst_difference(deck_differences(report({tool}), "test.json", 2.5, 1.0, z_row)); },
+                 "no deck difference to rank");
 }
 
-// the report counts the held items and names the ones on a 'tool:' row
+// a row's * runs over slashes, so one pattern holds every delay and slew item into Z and no capacitance item
+TEST(SignoffFiguresDeck, ToolRowPatterns) {
+    using threadpi::liberty::item_matches;
+    const std::string pattern = z_row.front().key;
+    EXPECT_TRUE(item_matches(pattern, enable_rise));
+    EXPECT_TRUE(item_matches(pattern, "sky130_fd_sc_hd__ebufn_4/tt/slew/A-Z/fall"));
+    EXPECT_FALSE(item_matches(pattern, "sky130_fd_sc_hd__ebufn_4/tt/capacitance/TE_B"));
+    EXPECT_FALSE(item_matches(pattern, "sky130_fd_sc_hd__inv_1/tt/delay/A-Y/fall"));
+}
+
+namespace {
+
+std::string pending_file(const std::string& folder, const std::string& text) {
+    std::filesystem::create_directories(folder);
+    std::ofstream(folder + "/pending") << text;
+    return folder + "/pending";
+}
+
+}
+
+// rows of every variant and of this one, 'tool:' rows of the arcs check alone
+TEST(SignoffFiguresDeck, ToolRowsOfTheCheckAndVariant) {
+    auto path = pending_file(std::string(::testing::TempDir()) + "/signoff_figures_rows",
+                             "# a comment\n"
+                             "thread-pi:arcs:a/*  tool: of every variant\n"
+                             "thread-pi-ci:arcs:b/*  tool: of the CI set\n"
+                             "thread-pi-full:arcs:c/*  tool: of the full set\n"
+                             "thread-pi:arcs:d/*  misses by 30%\n"
+                             "thread-pi:reference:e  tool: another check\n");
+    auto rows = threadpi::liberty::tool_rows(path, "arcs", "thread-pi-ci");
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].key, "a/*");
+    EXPECT_EQ(rows[1].key, "b/*");
+    EXPECT_EQ(rows[1].reason, "tool: of the CI set");
+    EXPECT_EQ(threadpi::liberty::tool_rows(path, "arcs", "thread-pi-full").at(1).key, "c/*");
+
+    auto bare = pending_file(std::string(::testing::TempDir()) + "/signoff_figures_bare", "thread-pi:arcs:a/*\n");
+    expect_error([&] { threadpi::liberty::tool_rows(bare, "arcs", "thread-pi-ci"); }, "gives no reason");
+    expect_error([] { threadpi::liberty::tool_rows("/nonexistent/pending", "arcs", "thread-pi-ci"); }, "cannot read");
+}
+
+// the report counts the held items and names the ones on a 'tool:' row, read from the list under the
+// report's name; a report without a name cannot be matched to the list
 TEST(SignoffFiguresReport, ToolItemsNamedApart) {
     auto folder = std::string(::testing::TempDir()) + "/signoff_figures_tool";
     std::filesystem::create_directories(folder);
     auto path = folder + "/report.json";
-    std::ofstream(path) << report({item("sky130_fd_sc_hd__ebufn_4/tt/delay/TE_B-Z~neg/fall", 100.0, {100.5}),
-                                   tool_item(enable_rise, 509, 555.4, "tool: a made-up reason")})
-                               .dump();
+    auto document = report({item("sky130_fd_sc_hd__ebufn_4/tt/delay/TE_B-Z~neg/fall", 100.0, {100.5}),
+                            item("sky130_fd_sc_hd__inv_1/tt/delay/A-Y/fall", 100.0, {100.5}),
+                            item(enable_rise, 509, {555.4})});
+    document["name"] = "thread-pi-ci";
+    std::ofstream(path) << document.dump();
     auto reference = folder + "/reference.csv";
     std::ofstream(reference) << "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
                                 "sky130_fd_sc_hd__ebufn_4,TE_B-Z,three_state_enable,cell_fall,0 0,110,100\n"
-                                "sky130_fd_sc_hd__ebufn_4,TE_B-Z,three_state_enable,cell_rise,0 0,110,100\n";
-    auto figures = signoff_figures(path, reference);
+                                "sky130_fd_sc_hd__ebufn_4,TE_B-Z,three_state_enable,cell_rise,0 0,110,100\n"
+                                "sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_fall,0 0,110,100\n";
+    auto pending = pending_file(folder, "thread-pi:arcs:sky130_fd_sc_hd__ebufn_4/tt/*-Z*  tool: a made-up reason\n");
+    auto figures = signoff_figures(path, reference, pending);
     EXPECT_NE(figures.text.find("| 509.000 | 555.400 | 46.400 | 8.35 | 13.885 | not held, tool: row |"),
               std::string::npos)
         << figures.text;
-    EXPECT_NE(figures.text.find("1 grid points held, 0 past the allowed difference."), std::string::npos);
-    EXPECT_NE(figures.text.find("1 grid points stand on a 'tool:' row of signoff/pending"), std::string::npos);
-    EXPECT_NE(figures.text.find("### three-state enable\n\n1 grid points"), std::string::npos) << figures.text;
+    EXPECT_NE(figures.text.find("1 grid points held, 0 past the allowed difference. Nearest its bound: "
+                                "sky130_fd_sc_hd__inv_1/tt/delay/A-Y/fall"),
+              std::string::npos)
+        << figures.text;
+    EXPECT_NE(figures.text.find("2 grid points stand on a 'tool:' row of signoff/pending"), std::string::npos);
+    EXPECT_NE(figures.text.find("### combinational delay\n\n1 grid points"), std::string::npos) << figures.text;
+    auto deck_part = figures.text.substr(0, figures.text.find("## Error against the kit's tables"));
+    EXPECT_EQ(deck_part.find("### three-state enable"), std::string::npos) << figures.text;
     EXPECT_NO_THROW(require_within_bound(figures.differences));
+
+    document.erase("name");
+    std::ofstream(path) << document.dump();
+    expect_error([&] { signoff_figures(path, reference, pending); }, "the report has no name");
 }

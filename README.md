@@ -15,7 +15,7 @@ Both commands install the Debian packages they need (as root) and run on a fresh
 
 ## Sign-off
 
-The project needs the `signoff` tool installed on the machine. It reads the written Liberty in OpenSTA and Yosys, simulates each delay and transition table again in ngspice on and between grid points, compares pin capacitance, and holds the library's median error against the PDK's tt tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. The limits are the specification's, in the locked file `signoff/thread-pi.limits.toml`. Each cell set runs under its own name (`thread-pi-ci`, `thread-pi-full`), so a `thread-pi-full:` row of `signoff/pending` holds for the full set alone, while a `thread-pi:` row holds for both. A cell left out of the written library stands in `signoff/pending` as `NAME:liberty:CELL/tt/present`, and signoff then ends `SIGNOFF OPEN`, not `PASS`, for as long as the row stands. signoff's arcs check places the whole load index of ebufn_4's Z on the pin as an external capacitor, while the written index is the net's total capacitance, Z's own included, as OpenSTA reads it, so ebufn_4's delay and slew items into Z stand as one `tool:` row of `signoff/pending` and every sign-off of a library that holds ebufn_4 ends `SIGNOFF OPEN`. `ThreeStateSta.OffGridPointsAgreeWithNgspice` stands in for them, and `thread-pi signoff-figures` names those items apart and holds no deck difference on them, because signoff ran them on another load than the entry's. It reads the written library in OpenSTA and compares `report_dcalc` of A to Z and the enable arc, both output edges, at 30 ps and 300 ps into 7.3 fF and 41.3 fF on Z, with ngspice runs of the capacitance view (`tests/cases/three_state/sta_points.sp`) driven by the same ramp into the same capacitor, and fails CI when one of the 32 figures misses 5% or 2 ps. `.ci/accuracy-guard` lets that one row stand and no other arcs row.
+The project needs the `signoff` tool installed on the machine. It reads the written Liberty in OpenSTA and Yosys, simulates each delay and transition table again in ngspice on and between grid points, compares pin capacitance, and holds the library's median error against the PDK's tt tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. The limits are the specification's, in the locked file `signoff/thread-pi.limits.toml`. Each cell set runs under its own name (`thread-pi-ci`, `thread-pi-full`), so a `thread-pi-full:` row of `signoff/pending` holds for the full set alone, while a `thread-pi:` row holds for both. A cell left out of the written library stands in `signoff/pending` as `NAME:liberty:CELL/tt/present`, and signoff then ends `SIGNOFF OPEN`, not `PASS`, for as long as the row stands. signoff's arcs check places the whole load index of ebufn_4's Z on the pin as an external capacitor, while the written index is the net's total capacitance, Z's own included, as OpenSTA reads it, so ebufn_4's delay and slew items into Z stand as one `tool:` row of `signoff/pending` and every sign-off of a library that holds ebufn_4 ends `SIGNOFF OPEN`. `ThreeStateSta.OffGridPointsAgreeWithNgspice` stands in for them, and `thread-pi signoff-figures` names every item that the row's pattern holds apart and holds no deck difference on it, passed or not, because signoff ran it on another load than the entry's. It reads the written library in OpenSTA and compares `report_dcalc` of A to Z and the enable arc, both output edges, at 30 ps and 300 ps into 7.3 fF and 41.3 fF on Z, with ngspice runs of the capacitance view (`tests/cases/three_state/sta_points.sp`) driven by the same ramp into the same capacitor, and fails CI when one of the 32 figures misses 5% or 2 ps. `.ci/accuracy-guard` lets that one row stand and no other arcs row.
 
 ## Flow
 
@@ -47,7 +47,7 @@ The project needs the `signoff` tool installed on the machine. It reads the writ
 | map check | `thread-pi map-check` | the Yosys log, the mapped netlist, the written library, `signoff/pending` | `build/report/map.md` |
 | signoff | `signoff run` | Liberty, capacitance views | `build/signoff/thread-pi-SET/report.json` |
 | cell medians | `thread-pi cell-medians` | the capacitance and RC results of every cell, the device and plain results where they are run, PDK tt Liberty, report.json and `models/reference.tt.csv` (`make medians-signoff`) | `build/report/cell_medians.md` |
-| figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv` | `build/report/signoff_figures.md` |
+| figures | `thread-pi signoff-figures` | report.json, `models/reference.tt.csv`, `signoff/pending` | `build/report/signoff_figures.md` |
 
 The check, fit, reduce and characterise steps run ngspice in rounds. The tool writes every deck that the cache lacks into `build/cache/KEY.sp`, where KEY is the SHA-256 of the deck text, and exits with status 3. The Makefile then runs those decks with `make -j`, one ngspice process per deck in its own folder under `build/run/decks/`, and the tool is called again. Sweep files that a deck writes with `wrdata` are kept beside its output as `KEY.NAME.wrdata`. ngspice can write a transient's stop time twice, the second value differing in the last printed digit, so the reader keeps the later of two samples at the last time and fails, naming the file and line, on any other time that repeats or goes back. A characterisation deck holds the tables of one arc and side state, both output edges of a combinational arc or one edge of a three-state arc, and loops over slews and loads with `foreach` and `alter` after loading the models once. The deck text carries the SHA-256 of every file it reads, through nested `.lib` and `.include` lines, and the ngspice version, so a change to a model file or netlist changes the key. A run that ngspice ends with an error is kept as `KEY.err`. Its arc is then left out and listed, or its cell fails the extraction check. An interrupted run leaves no entry.
 
@@ -322,7 +322,7 @@ Yosys 0.69 keeps abc's conversion of a Liberty file in a cache folder under TMPD
 | `Deck*`, `DisableDeck*` | unit | template fields and the input edge, the disable deck of a cut-down ebufn_4 with one drain and one source on Z's net (its saved vectors, the signed sum and every measurement on it), a pin with no device, and a missing, garbled or wrongly signed device current failing the point |
 | `DeckGroup*` | unit | the delay deck of both edges of a cut-down nand2_1's side state against its full text, each block's figures stored on its own edge, a missing marker, a garbled line in the second block, a line moved across a marker and a failure before the first marker each failing the whole deck by deck and edge, the output cut with its lines kept, a repeated, out-of-order or unknown marker and a result line before the first, the grouping by side state with an edge that lacks no point, the enable and disable edges one deck each on a cut-down ebufn_4, the probe's one-edge deck, and a cut-down inv_1 taking one deck a round through its refinements |
 | `PinLoad*` | unit | the load index of a three-state output moved to start at the pin's capacitance plus 0.5 fF with the PDK's spacing, and the PDK's own with no capacitance, a cut-down ebufn_4's deck holding the index less the pin's capacitance and each point stored under the index, a result line under the index load failing, a load just above the pin's capacitance running and one equal to it failing, a three-state output without its capacitance, a capacitance on an input or an ordinary output and one of zero, below zero or not a number failing, and a fixed grid given another capacitance failing |
-| `SignoffFigures*` | unit | grid-point difference and histograms, an item on a `tool:` row of `signoff/pending` kept but not held, named apart and left out of the histograms and the nearest item in both orders, a row of another reason still held, and a garbled pending reason failing |
+| `SignoffFigures*` | unit | grid-point difference and histograms, an item that a `tool:` row of `signoff/pending` holds (its pattern's `*` running over slashes, rows of every cell set and of the report's own) kept but not held, whether signoff passed it or not, named apart and left out of the histograms and of the nearest item in both orders, an item outside the row still held, rows of another check, cell set or reason left aside, and a row without a reason, a missing list and a report without a name failing |
 | `Reduce*` | unit | moments and pi of networks worked by hand, transfer moments against the Elmore delay, the pole choice on a near-driver branch, on a net_long-like ladder and with the roots just either side of real, the response through one, two and a double pole against closed forms, the series fit and an admittance that is zero at every sample, a waveform that starts at the crossing level, the bound just inside and past 5% and 2 ps, the worst figure in both orders, the 1000-section ladder against C/6, 5C/6 and 12R/25 within 0.5%, networks that fail by name, the case list and its draw, the open-items rule, the proof, admittance and pole decks rendered from their templates against the expected text, the moment, pole and proof checks just within and just past their bounds, the driver's refined grid and a case just either side of 2% from it |
 | `CeffReport*` | unit | the ceff sections of the reduction report from hand-made results of a figured net with a driver not in the library and a net left out: each section's rows, the worst row in both orders of its points, a histogram's counts beyond 15%, and a result lacking a section failing by net and section |
 | `ReduceFlow*` | flow | no Liberty step among the reduce step's prerequisites, the committed case list equal to a fresh draw, seven points of a driver, a point on a grid, a case of a driver the step is not given, a garbled netlist, a floating node, a net without its driver pin, a missing check result and a missing ngspice fail by name, a listed net that holds fails, the pole choice on the drawn nets, every net proven at eight points of each driver and edge, net_long proven at a point whose transient ends with its stop time written twice |
