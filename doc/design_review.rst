@@ -222,7 +222,7 @@ One reviewer worked the flip-flops, ebufn_4's three-state arcs, the ``wrdata`` r
      - ebufn_4's enable arc (TE_B falling at 10 ps, A high, Z rising from 0) with a fixed pull resistor on Z during the edge: at 100 kOhm the slew is 87.3 ps against 80.5 ps with the pull released (+8.4%), at 10 kOhm Z stops at 1.29 V, at 3.64 kOhm at 0.65 V. ``signoff`` releases its own pull 0.6 ns before the edge, and a missed delay cannot stand on the list.
      - serious
      - Z is pulled by a switched element set per point and released before the edge.
-     - Covered: the enable deck (``decks/three_state_enable.sp``) pulls Z through a switch that lets go 10 ps before the edge, and each point must start within 1% of the far rail with under 1 nA in the switch during the edge (``ThreeStatePoint.EnabledOutputMustStartAtTheFarRail``, ``ThreeStatePoint.PullElementLeftOnFails``). ``ThreeStateFlow.EnableAgreesWithARunWithoutPull`` holds the written enable delay and transition at 10 ps and 5.7 fF within 1% of ``tests/cases/three_state/enable_no_pull.sp``, which starts Z at 0 V by an initial condition (88.02 against 88.02 ps, 80.63 against 80.63 ps, ``make cells=full`` of 46269aa). With ebufn_4 written in a trial library, signoff's arcs items for TE_B to Z passed at a grid point and between points on both edges. ebufn_4 stays out of the written libraries for the library median, so CI's own signoff does not run them.
+     - Covered: the enable deck (``decks/three_state_enable.sp``) pulls Z through a switch that lets go 10 ps before the edge, and each point must start within 1% of the far rail with under 1 nA in the switch during the edge (``ThreeStatePoint.EnabledOutputMustStartAtTheFarRail``, ``ThreeStatePoint.PullElementLeftOnFails``). ``ThreeStateFlow.EnableAgreesWithARunWithoutPull`` holds the written enable delay and transition at 10 ps and the first load (0.5 fF on Z) within 1% of ``tests/cases/three_state/enable_no_pull.sp``, which starts Z at 0 V by an initial condition (46.80 against 46.80 ps, 33.57 against 33.57 ps, ``make cells=full`` of 8c12d9e). signoff's arcs items for TE_B to Z place the whole load index on Z and stand as one ``tool:`` row of ``signoff/pending`` (NR-6), and ``ThreeStateSta.OffGridPointsAgreeWithNgspice`` holds the enable arc through OpenSTA against ngspice on both edges instead.
    * - NR-2
      - Disable timed to a 10% move of Z through 100 kOhm gives 265 ps at 5.7 fF and 1.91 ns at 225 fF (25.7 ns at 1 MOhm), against the kit's 41 to 42 ps, flat in load. ``signoff`` does not simulate three_state_disable, yet OpenSTA uses the table in arrivals.
      - serious

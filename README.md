@@ -198,14 +198,14 @@ At the largest resistance part of each cell, in magnitude and the first of equal
 
 CI runs the device view, the plain netlist and the per-net runs for inv_1 and clkbuf_8 only. The other cells of the CI sample get the resistance part alone, and the report says that their junction and capacitance parts were not run in CI. `make cells=full` runs every part of every cell, a missing part fails its report there, and `reports/wiring_shift.md` is written from it.
 
-The table gives, per cell, the median of each part over the combinational delay entries (in percent of the figure it adds to), the largest resistance part over every delay and transition entry with its point, and at that point the sums of the shares of the supply nets and of the signal nets, from `make cells=full` of a6beedc (`reports/wiring_shift.md`, which also gives the transition classes, every net and the histograms).
+The table gives, per cell, the median of each part over the combinational delay entries (in percent of the figure it adds to), the largest resistance part over every delay and transition entry with its point, and at that point the sums of the shares of the supply nets and of the signal nets, from `make cells=full` of 8c12d9e (`reports/wiring_shift.md`, which also gives the transition classes, every net and the histograms).
 
 | Cell | Delay: junction | Delay: capacitance | Delay: resistance | Largest resistance part | Supply nets | Signal nets |
 | --- | ---: | ---: | ---: | --- | ---: | ---: |
 | a2bb2oi_1 | +14.05 ps (+7.5%) | +14.01 ps (+7.7%) | +13.38 ps (+5.8%) | +256.17 ps (rise_transition, A1_N to Y, 651 ps, 69.6 fF) | +111.65 ps | +146.70 ps |
 | mux2i_2 | +15.42 ps (+9.0%) | +12.15 ps (+6.9%) | +33.71 ps (+17.6%) | +418.55 ps (rise_transition, A1 to Y, 88 ps, 108.0 fF) | +104.25 ps | +318.51 ps |
 | fa_1 | +27.36 ps (+6.8%) | +120.70 ps (+28.1%) | +21.61 ps (+4.9%) | +266.82 ps (rise_transition, A to SUM, 1500 ps, 155.7 fF) | +223.72 ps | +43.10 ps |
-| ebufn_4 | +6.65 ps (+3.5%) | +25.00 ps (+12.5%) | +22.47 ps (+11.4%) | +353.82 ps (rise_transition, A to Z, 10 ps, 224.9 fF) | +168.92 ps | +188.38 ps |
+| ebufn_4 | +6.88 ps (+4.0%) | +24.73 ps (+14.3%) | +19.02 ps (+10.1%) | +345.91 ps (rise_transition, A to Z, 122 ps, 228.8 fF) | +165.15 ps | +184.16 ps |
 | clkbuf_1 | +12.46 ps (+8.1%) | +22.17 ps (+13.7%) | +7.63 ps (+5.6%) | +141.55 ps (rise_transition, A to X, 1500 ps, 130.0 fF) | +102.20 ps | +39.51 ps |
 | clkbuf_2 | +8.55 ps (+4.9%) | +20.59 ps (+11.7%) | +9.87 ps (+6.3%) | +310.59 ps (rise_transition, A to X, 122 ps, 281.1 fF) | +183.36 ps | +129.12 ps |
 | clkbuf_4 | +6.41 ps (+3.5%) | +22.63 ps (+11.5%) | +13.12 ps (+6.4%) | +300.05 ps (rise_transition, A to X, 122 ps, 517.3 fF) | +219.09 ps | +82.10 ps |
@@ -216,7 +216,7 @@ The table gives, per cell, the median of each part over the combinational delay 
 | nand2_1 | +4.32 ps (+2.9%) | +4.96 ps (+3.5%) | +6.24 ps (+4.1%) | +125.55 ps (rise_transition, A to Y, 53 ps, 166.6 fF) | +95.64 ps | +29.98 ps |
 | nand2_2 | +4.19 ps (+3.7%) | +4.94 ps (+4.9%) | +10.24 ps (+9.4%) | +232.95 ps (fall_transition, A to Y, 88 ps, 295.7 fF) | +133.65 ps | +98.25 ps |
 
-The largest resistance part of every cell sits on an output transition at a heavy load, where the output current flows through the cell's own wiring, and VPWR carries most of it on the rising edge (inv_1 107.00 of 134.10 ps, clkbuf_8 269.51 of 332.08 ps). That resistance runs from the VPWR label to the device, while in a placed row the rail is fed along its whole length by its neighbours, so the supply part is an upper bound for a cell in a row. In a2bb2oi_1 and ebufn_4 the node between two stacked pull-ups carries more than VPWR (a_397_297 133.12 ps of 256.17 ps in a2bb2oi_1). fa_1's wiring capacitance is its largest part (+28.1% median on delay), because its internal nets are long. The body nets (VPB, VNB) carry under 1 ps in every cell. On inv_1 cell_rise at 10 ps and 0.5 fF the four netlists give 17.22, 21.29, 24.90 and 26.89 ps, and a hand-written deck of the four (`tests/cases/second/inv_1_four_views.sp`) gives the same figures within 0.01 ps.
+The largest resistance part of every cell sits on an output transition at a heavy load, where the output current flows through the cell's own wiring, and VPWR carries most of it on the rising edge (inv_1 107.00 of 134.10 ps, clkbuf_8 269.51 of 332.08 ps). That resistance runs from the VPWR label to the device, while in a placed row the rail is fed along its whole length by its neighbours, so the supply part is an upper bound for a cell in a row. In a2bb2oi_1 the node between two stacked pull-ups carries more than VPWR (a_397_297 133.12 ps of 256.17 ps), and in ebufn_4 nearly as much (a_320_309 139.84 ps beside VPWR's 164.70 ps of 345.91 ps). fa_1's wiring capacitance is its largest part (+28.1% median on delay), because its internal nets are long. The body nets (VPB, VNB) carry under 1 ps in every cell. On inv_1 cell_rise at 10 ps and 0.5 fF the four netlists give 17.22, 21.29, 24.90 and 26.89 ps, and a hand-written deck of the four (`tests/cases/second/inv_1_four_views.sp`) gives the same figures within 0.01 ps.
 
 ## Characterisation
 
@@ -239,20 +239,20 @@ Each arc is run in every side state that lets its input switch the output, found
 
 The written tables are when-less, so at each point the delay is the greatest over the side states of that output edge, and the transition is the greatest transition over the same states, taken apart from the delay. The side state that is slowest can change along a table, and its own transition jumps where it does. On mux2i_2 S to Y rising, the two states swap at a slew of about 0.31 ns while their transitions differ by 31 ps, so a table of the slowest state's transitions missed its centre by 8.7% after three refinements and was left out. Every side state's own tables are kept in `build/char/CELL.json`. Input capacitance is the larger charge over swing of the side states at the first grid point, per input edge. The wiring shift puts each net's resistors back for the one arc and output edge of the largest resistance part (a probe run), so a cell of many arcs and nets costs one deck a side state and net, and one more for the capacitance view at that point.
 
-ebufn_4's three-state arcs run from their own deck templates. The enable deck (`decks/three_state_enable.sp`) holds Z at the far rail through a switch (1 Ohm on, 1 TOhm off) while TE_B disables the output, and lets go 10 ps before the input edge starts, so that only the load sits on Z during the edge. Each point fails, naming the cell, arc and point, if Z does not start within 1% of the swing of the far rail or if the switch carries more than 1 nA from the edge to the end of the run. The enable tables are refined like any other. A disabled Z floats, so no voltage on it times the disable edge without a pull element and a dependence on the load. The disable deck (`decks/three_state_disable.sp`) therefore holds Z with an ideal source a tenth of the swing from the rail that A drives it to, and times the edge by the summed channel current of the devices whose drain or source lies on Z's net. The characterise step finds those devices in the netlist that the deck includes, by the net of each node, so the same code serves the capacitance, RC and device views and the PDK's plain netlist. Each device is an X card of a model subcircuit that holds one M card named after the model, so its channel current is the vector `@m.xdut.CARD.mMODEL[id]`, saved before the runs. ngspice gives that current the same sign whichever of drain and source is the higher, so each device's current takes the sign of its far terminal's voltage over its terminal on Z, and the sum is the current from the devices into Z. The delay runs from TE_B's 50% crossing to the last time that sum crosses a tenth of its value before the edge, which is the output devices turning off. The current through the holding source is not used, because wiring capacitance joins Z to nodes that swing on this edge and that current carries their coupling. On a capacitance view at 10 ps it put the disable fall at 21.09 ps against 26.26 ps by the devices, as the design review found (Review of the capacitance view as the library view, LV-4). Before the edge the sum must flow toward the rail that A drives Z to. The run goes on 1 ns past the input ramp, and a sum that is still over a tenth there fails the point. A device whose current vector ngspice lacks fails the point, and a pin with no device on it fails the cell, naming cell and pin. The disable delay does not see the load, so it is run once a slew, refined along the slew alone, and written flat across Z's load index, with both transitions a scalar zero as the PDK writes them. Its rise is Z leaving 0 for high impedance, as Liberty and OpenSTA take a three_state_disable arc. On the capacitance view the output devices of the falling edge (1 to Z) turn off before a slow TE_B edge reaches its 50% point, so that edge's delay is negative at the slowest slews (-18.82 ps at 1.1206 ns and -22.43 ps at 1.2134 ns in the disable check of `make cells=full` of a6beedc), as some of the PDK's own disable entries are.
+ebufn_4's three-state arcs run from their own deck templates. The enable deck (`decks/three_state_enable.sp`) holds Z at the far rail through a switch (1 Ohm on, 1 TOhm off) while TE_B disables the output, and lets go 10 ps before the input edge starts, so that only the load sits on Z during the edge. Each point fails, naming the cell, arc and point, if Z does not start within 1% of the swing of the far rail or if the switch carries more than 1 nA from the edge to the end of the run. The enable tables are refined like any other. A disabled Z floats, so no voltage on it times the disable edge without a pull element and a dependence on the load. The disable deck (`decks/three_state_disable.sp`) therefore holds Z with an ideal source a tenth of the swing from the rail that A drives it to, and times the edge by the summed channel current of the devices whose drain or source lies on Z's net. The characterise step finds those devices in the netlist that the deck includes, by the net of each node, so the same code serves the capacitance, RC and device views and the PDK's plain netlist. Each device is an X card of a model subcircuit that holds one M card named after the model, so its channel current is the vector `@m.xdut.CARD.mMODEL[id]`, saved before the runs. ngspice gives that current the same sign whichever of drain and source is the higher, so each device's current takes the sign of its far terminal's voltage over its terminal on Z, and the sum is the current from the devices into Z. The delay runs from TE_B's 50% crossing to the last time that sum crosses a tenth of its value before the edge, which is the output devices turning off. The current through the holding source is not used, because wiring capacitance joins Z to nodes that swing on this edge and that current carries their coupling. On a capacitance view at 10 ps it put the disable fall at 21.09 ps against 26.26 ps by the devices, as the design review found (Review of the capacitance view as the library view, LV-4). Before the edge the sum must flow toward the rail that A drives Z to. The run goes on 1 ns past the input ramp, and a sum that is still over a tenth there fails the point. A device whose current vector ngspice lacks fails the point, and a pin with no device on it fails the cell, naming cell and pin. The disable delay does not see the load, so it is run once a slew, refined along the slew alone, and written flat across Z's load index, with both transitions a scalar zero as the PDK writes them. Its rise is Z leaving 0 for high impedance, as Liberty and OpenSTA take a three_state_disable arc. On the capacitance view the output devices of the falling edge (1 to Z) turn off before a slow TE_B edge reaches its 50% point, so that edge's delay is negative at the slowest slews (-18.82 ps at 1.1206 ns and -22.43 ps at 1.2134 ns in the disable check of `make cells=full` of 8c12d9e), as some of the PDK's own disable entries are.
 
 `signoff` does not simulate three_state_disable, so `thread-pi disable-check` holds the written disable tables to direct runs of the same definition at eight slews that the characterisation never ran, drawn once with a fixed seed (`make disable-slews`, `tests/cases/three_state/disable_slews.txt`). The bound is 5% of the direct figure or 2 ps, whichever is larger. A miss leaves the cell out of the library, listed with its worst point, and fails CI through `ThreeStateFlow.DisableCheckHoldsAtEveryUnseenSlew`. A slew of the list that the characterisation did run fails too, because it is then not unseen. Two hand-written decks give second figures: `tests/cases/three_state/enable_no_pull.sp` runs the enable edge at 10 ps and the first load of Z's index (0.5 fF on Z) with no pull element, Z starting at 0 V by an initial condition, and `tests/cases/three_state/disable_point.sp` times one disable point by the devices' current with its own measurements (the eight devices on Z named and signed by kind, a mean current before the edge). `tests/cases/three_state/disable_holding_source.sp` times the same point by the holding source's current, and `ThreeStateFlow.CouplingToTheOutputMovesOnlyTheHoldingSource` runs it and the characterise step's deck on the cell's view and on a copy with 1 fF from TE_B to Z. The step's delay must move by under 1 ps and the holding source's by more. On the RC view the step gave 59.04 ps on both netlists and the holding source 49.15 ps and 102.20 ps, and on a capacitance view made by shorting the RC view's resistors 30.74 ps on both and 24.19 ps and 102.17 ps. `thread-pi three-state-report` writes `build/report/three_state.md` with each arc's medians against the PDK, the disable check, the driver-off capacitance, the second figures and the error histograms of each class against the PDK.
 
 | Figure | Run | Written | Second run | Bound |
 | --- | --- | ---: | ---: | --- |
-| enable cell_rise at 10 ps and 5.7 fF, no pull element | `make cells=full` of a6beedc | 68.31 ps | 68.31 ps | 1% |
-| enable rise_transition, same run | `make cells=full` of a6beedc | 60.91 ps | 60.91 ps | 1% |
-| disable cell_fall at 0.1225 ns, hand-written deck | `make cells=full` of a6beedc | 30.74 ps | 30.92 ps | 1% or 0.5 ps |
-| disable check, nearest its bound of 16 points (1 to Z at 0.0287 ns) | `make cells=full` of a6beedc | 29.61 ps | 29.03 ps | 2.00 ps |
+| enable cell_rise at 10 ps and 9.571 fF (0.5 fF on Z), no pull element | `make cells=full` of 8c12d9e | 46.80 ps | 46.80 ps | 1% |
+| enable rise_transition, same run | `make cells=full` of 8c12d9e | 33.57 ps | 33.57 ps | 1% |
+| disable cell_fall at 0.1225 ns, hand-written deck | `make cells=full` of 8c12d9e | 30.74 ps | 30.92 ps | 1% or 0.5 ps |
+| disable check, nearest its bound of 16 points (1 to Z at 0.0287 ns) | `make cells=full` of 8c12d9e | 29.61 ps | 29.03 ps | 2.00 ps |
 
 The capacitance of ebufn_4's Z with the driver off (TE_B high) is measured by `thread-pi z-capacitance`, with one deck from `decks/z_capacitance.sp` for each level of A. An ideal source drives Z through one full cycle, which is discarded because the first swing after the operating point reads high (9.75 fF against 9.1 fF in the design review, NR-m3), and then through a rising and a falling edge, each a 100 ps ramp and a 3 ns flat. An edge's capacitance is the integral of the source current over its ramp and flat, divided by the swing, and the figure written is the largest over both levels of A and both edges. The same deck sweeps the bias of Z from 0 V to the supply in 37 points and runs an AC analysis at each, at 1/(2 pi T) with T the 3 ns flat (53.05 MHz), so that the sweep sees the same inner nodes settle as the edges do. The small-signal capacitance is integrated over the sweep by trapezoids and divided by the swing, and it must agree with the written figure within 2% for the same level of A. A single bias cannot stand in for the sweep, because the capacitance moves from about 4 to 15 fF across the swing. A miss is written into the result with `within` false and the command still succeeds, while a missing, garbled or repeated result line fails naming its deck.
 
-| A (`make cells=full` of a6beedc) | Rising edge | Falling edge | Sweep, integrated |
+| A (`make cells=full` of 8c12d9e) | Rising edge | Falling edge | Sweep, integrated |
 | --- | --- | --- | --- |
 | 0 | 8.307 fF | 8.298 fF | 8.299 fF |
 | 1 | 9.059 fF | 9.071 fF | 9.239 fF |
@@ -268,7 +268,7 @@ The written figure is A high on the falling edge, 1.82% below its sweep, which l
 | a2bb2oi_1 | 6.0% | 16.9% | 4.3% | 7.9% |
 | mux2i_2 | 8.2% | 12.7% | 13.3% | 19.2% |
 | fa_1 | 8.8% | 18.5% | 13.3% | 19.4% |
-| ebufn_4 | 13.6% | 24.8% | 8.5% | 10.0% |
+| ebufn_4 | 18.1% | 10.7% | 24.9% | 27.8% |
 | clkbuf_1 | 10.1% | 16.7% | 7.4% | 13.0% |
 | clkbuf_2 | 2.9% | 10.2% | 9.8% | 13.4% |
 | clkbuf_4 | 5.2% | 10.2% | 11.1% | 15.0% |
@@ -279,9 +279,9 @@ The written figure is A high on the falling edge, 1.82% below its sweep, which l
 | nand2_1 | 9.1% | 13.7% | 5.4% | 6.7% |
 | nand2_2 | 4.4% | 13.1% | 4.6% | 6.1% |
 
-The figures are from `make cells=full` of a6beedc (`reports/cell_medians.md`). The library of all thirteen cells holds a median of 6.5% over 12540 entries on the capacitance view by this count, so every cell is written, and the CI sample's six cells hold 6.0%. On the RC view the twelve cells of the earlier full set gave 13.42% in signoff (`make cells=full` of 05ce6c7), and no library of them that held a logic gate came within 10% (design review CM-1). ebufn_4 is the furthest cell at 13.6%, its output transitions lying 8% to 15% over the PDK's (signed medians by edge in the report). Its count leaves out the three_state_disable tables, as signoff's reference check does, because the PDK times that arc by another definition. clkbuf_8's device view is 14.8% off, fast, and its capacitance view 4.8%, because its internal net carries 2 fF of wiring that the PDK's table holds. inv_1's rising delay stays slow against the PDK on every view, its plain netlist included (signed median +20.7% on the plain netlist, +22.6% on the device view, +26.9% on the capacitance view and +33.0% on the RC view), which is the PDK's table against its own models, and no view removes it.
+The figures are from `make cells=full` of 8c12d9e (`reports/cell_medians.md`). The library of all thirteen cells holds a median of 6.6% over 12604 entries on the capacitance view by this count (6.55% in signoff's reference check of the same run, `reports/signoff_full.md`), so every cell is written, and the CI sample's six cells hold 6.1%. On the RC view the twelve cells of the earlier full set gave 13.42% in signoff (`make cells=full` of 05ce6c7), and no library of them that held a logic gate came within 10% (design review CM-1). ebufn_4 is the furthest cell at 18.1%, fast against the PDK (signed median -18.1%, and -28.8% on its rising transitions). Its tables and the PDK's are compared at the same total capacitance on Z, as signoff's reference check compares them, and its written Z capacitance of 9.071 fF is 3.87 fF above the 5.204 fF that the PDK writes, so at every index value the written tables hold 3.87 fF less load outside the cell than the PDK's. The device view and the plain netlist carry the same capacitor on Z at each point and less capacitance of their own, so they lie further below the PDK (24.9% and 27.8%). Its count leaves out the three_state_disable tables, as signoff's reference check does, because the PDK times that arc by another definition. clkbuf_8's device view is 14.8% off, fast, and its capacitance view 4.8%, because its internal net carries 2 fF of wiring that the PDK's table holds. inv_1's rising delay stays slow against the PDK on every view, its plain netlist included (signed median +20.7% on the plain netlist, +22.6% on the device view, +26.9% on the capacitance view and +33.0% on the RC view), which is the PDK's table against its own models, and no view removes it.
 
-The mapping inverter and NAND2 are chosen by putting each candidate in the CI sample and holding the sample to the library median. The candidate chosen stays both in that library and in the full set's, with the least median of the sample's library. On the capacitance view every candidate stays in both, and the rule chooses inv_4 (the sample at 5.0% with it, against 5.8% with inv_2 and 5.9% with inv_1) and nand2_2 (6.0%, against 7.6% with nand2_1). The CI sample keeps inv_1 and inv_2, as it was fixed before: inv_1 is the reduce step's weak driver and the case of the flow tests, and abc maps the adder onto inv_1 and nand2_2 of the CI library. Changing the sample's inverter to inv_4 is left to a commit that states the measured reason and its cost in CI time.
+The mapping inverter and NAND2 are chosen by putting each candidate in the CI sample and holding the sample to the library median. The candidate chosen stays both in that library and in the full set's, with the least median of the sample's library. On the capacitance view every candidate stays in both, and the rule chooses inv_4 (the sample at 5.0% with it, against 5.9% with inv_2 and 6.0% with inv_1) and nand2_2 (6.1%, against 8.0% with nand2_1). The CI sample keeps inv_1 and inv_2, as it was fixed before: inv_1 is the reduce step's weak driver and the case of the flow tests, and abc maps the adder onto inv_1 and nand2_2 of the CI library. Changing the sample's inverter to inv_4 is left to a commit that states the measured reason and its cost in CI time.
 
 ## Mapping
 
